@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Netlist elaboration check"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LEAVES = ["ckrx", "ckbuf", "ser2", "hr_latch", "hr_mux", "tap_buf", "sst_leg", "pad"]
+PARENTS = ["serializer", "ffe_mux", "driver", "tx_lane"]
+PROBLEM = re.compile(r"error|unknown subckt|could not find|no such", re.IGNORECASE)
+
+
+def lane_ports():
+    selects = [f"{kind}{leg}" for kind in ("sm", "sa", "sb") for leg in range(24)]
+    trims = [f"{kind}{bit}" for kind in ("tp", "tn") for bit in range(6)]
+    return ([f"b{bit}" for bit in range(8)] + ["ck2g", "ck4g", "ckp", "ckn", "iref"]
+            + selects + trims + ["txp", "txn", "vdd", "0"])
+
+
+def deck_text():
+    lines = ["* Texra elaboration",
+             f".include {PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm",
+             ".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0"]
+    for name in LEAVES + PARENTS:
+        lines.append(f".include {ROOT}/circuits/{name}.sp")
+    lines.append(f".include {ROOT}/channel/channel.sp")
+
+    # Instantiate the top parents once
+    lines.append("Xlane " + " ".join(lane_ports()) + " tx_lane")
+    lines.append("Xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    missing = [name for name in LEAVES + PARENTS
+               if not (ROOT / "circuits" / f"{name}.sp").is_file()]
+    if not (ROOT / "channel" / "channel.sp").is_file():
+        missing.append("channel")
+    if missing:
+        print("FAIL missing circuit files: " + " ".join(missing))
+        return 1
+
+    work = ROOT / "build" / "elaborate"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(
+        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    (work / "elaborate.sp").write_text(deck_text())
+
+    print("elaborate: parsing every leaf, parent and the channel in ngspice")
+    result = subprocess.run(["ngspice", "-b", "elaborate.sp"], cwd=work,
+                            capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    (work / "elaborate.out").write_text(output)
+    problems = [line for line in output.splitlines() if PROBLEM.search(line)]
+    if result.returncode != 0 or problems:
+        print(f"FAIL ngspice exit {result.returncode}")
+        for line in problems[:20]:
+            print("  " + line)
+        return 1
+
+    print("elaborate: every netlist elaborated")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

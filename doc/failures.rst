@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each design failure met while building Texra is kept here with its cause and its fix, newest last.
+
+Channel impedance too high at low frequency
+-------------------------------------------
+With 0.4 ohm/mm at DC, the odd-mode impedance was 78 ohm at 100 MHz and the delay 8 ps/mm. A skin
+ladder that alone makes 6 dB at 8 GHz carries an internal reactance as large as its resistance, which
+inflated the low-frequency inductance. The DC resistance was raised to 1 ohm/mm with the skin onset at
+0.7 GHz, and the rest of the loss was given to the dielectric branches (loss tangent 0.069).
+
+Channel ladder too coarse
+-------------------------
+Twenty sections gave a 4.5% pulse error against a fine ladder and a rising group delay above 16 GHz,
+because each section was too long for 15 ps edges. The channel uses 30 sections (2.8%).
+
+Leg trim sweep failed to converge
+---------------------------------
+The 64-code DC sweep took about 1300 iterations an operating point at typical, and every point failed at
+ff_cold. Plain Newton stalls on stacked gates, and at -40 C the nodes between two off devices float. The
+leg bench now steps the codes in one transient with PWL trims (200 ps a code), with ``noopiter`` and a
+shunt of 1e10 ohm.
+
+Settling check failed on ringing
+--------------------------------
+Sampled path currents were 0.1% off and failed the settling check, because the trapezoidal method rang.
+The leg bench uses ``method=gear``.
+
+Post tap late through the selection mux
+---------------------------------------
+With an AOI222 selection mux, the post tap arrived 6.7 ps behind main at ss_cold, because the three
+inputs sat at different depths of the PMOS stack. The mux is now three equal tristate inverters.
+
+Crowbar current in the leg
+--------------------------
+The pull-up turned on 8 ps before the pull-down turned off, which cost 0.41 fJ a bit in each leg. The
+pre-drivers were symmetric and the down path was slow. Each pre-driver now turns its switch on through
+a weaker side than it turns it off, which brought the loss to 0.19 fJ.
+
+Leg delay moved with the preceding bits
+---------------------------------------
+At ss_hot the delay moved by 2 ps with the preceding bits and internal edges reached 38 ps, from a 3-fin
+mux and pre-drivers at fan-out 17. A 4-fin mux and a fan-out near 11 bring it to 1.3 ps, with 11 ps
+edges at the pad.
+
+Slow tap buffer edges
+---------------------
+A 6/6-fin tap_buf gave 50 ps edges, because 24 leg inputs and their wires make 12 to 14 fF. The output
+stage is now 36/42 fins.
+
+Operating point lost at ss_cold
+-------------------------------
+At ss_cold the hr_mux, and later the serializer deck, stopped with "Transient op failed". The middle
+node of a clocked-inverter stack is cut off on both sides, and at -40 C its leakage is too small for the
+operating-point solve, so gmin and source stepping both fail. The decks carry ``.options rshunt=1e9``
+(1e10 served the hr_mux alone but not the serializer).
+
+Slow hr_mux at ss_hot
+---------------------
+The hr_mux took 20.6 ps from clock to output at ss_hot, with 3.4 ps between q and qb, because its 4-fin
+select stacks had a weak pull-up. The stacks and the pull-up were enlarged.
+
+hr_mux delay followed the previous bit
+--------------------------------------
+The hr_mux delay moved 1.6 ps peak to peak with the previous bit. The clock devices next to the output
+left the stack node holding the last bit, which shared charge at turn-on. The clock devices now sit at
+the rails (12 and 9 fins), and the spread is 0.4 ps.
+
+Clock energy read near zero
+---------------------------
+The serializer bench read almost no clock energy, because an ideal ramp source takes the pin charge back
+on the falling edge. The bench now drives its clocks through two inverters on the block supply.
+
+Setup margin lost to the real load
+----------------------------------
+The 8 GHz setup margin fell from 35% to 31% at ss_hot once the first even latch carried its real hr_mux
+load. ck4 now rises 85 ps after ck8 instead of 90 ps.
+
+Failed run printed zero errors
+------------------------------
+A serializer run whose operating point failed still printed ``bit_errors = 0``, because the check was
+skipped with nothing flagged. The bit counts now start at the worst value, and a run that does not
+finish prints FAIL with every bit counted as an error.
