@@ -30,9 +30,10 @@ def deck_text():
     lines.append(f".include {ROOT}/channel/channel.sp")
 
     # Instantiate the top parents once
+    lines.append("Vsupply vdd 0 0.7")
     lines.append("Xlane " + " ".join(lane_ports()) + " tx_lane")
     lines.append("Xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel")
-    lines.append(".end")
+    lines += [".tran 1f 2f uic", ".control", "run", "echo elaborated", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -57,6 +58,8 @@ def main():
     output = result.stdout + result.stderr
     (work / "elaborate.out").write_text(output)
     problems = [line for line in output.splitlines() if PROBLEM.search(line)]
+    if "elaborated" not in output:
+        problems.append("the control block never ran")
     if result.returncode != 0 or problems:
         print(f"FAIL ngspice exit {result.returncode}")
         for line in problems[:20]:

@@ -23,6 +23,9 @@ LEGS = 24
 RUN_BITS = 190
 MIN_BITS = 127
 TIME_STEP = 1e-12
+
+# Compare from 3 ns on, after the first byte has crossed the serializer (about 1.2 ns)
+# and the channel's tail of about 1 ns
 SETTLE = 3.0e-9
 LATENCIES = range(0, 64)
 PULSE_STEP = 0.5e-12
@@ -319,14 +322,21 @@ def deck(env, name, stop, statics, bytes_bits, sources, aggressors, probes):
         lines.append(f"Rf{index}n {far_n} fa{index}mid 50")
         lines.append(f"Cf{index}mid fa{index}mid 0 10p")
 
-    # Transient with at most 1 ps steps
+    # Saved nets
     lines.append("")
     nets = {"vck2": "xlane.ck2", "vck4": "xlane.ck4", "vck8": "xlane.ck8", "vev": "xlane.ev",
             "vod": "xlane.od", "vpre": "xlane.pre", "vmain": "xlane.main", "vpost": "xlane.post"}
     saved = " ".join(f"v({nets[probe]})" for probe in probes)
     lines.append(f".save v(fvp) v(fvn) v(txp) v(txn) i(vip) {saved}".rstrip())
-    # Start from zero with uic, because the operating point of the latches and the legs
-    # falls back to a long pseudo-transient. The compare window starts well after power-up.
+
+    # Start the clock receiver's duty loop settled. Its averaging filters take about 95 ns,
+    # far longer than the run, so they begin at half supply and the loop output near its
+    # trip point, as in the receiver's own bench.
+    lines.append(".ic v(xlane.xckrx.avg_ck)={vdd/2} v(xlane.xckrx.avg_ckb)={vdd/2} "
+                 "v(xlane.xckrx.slicer_bias)={0.6*vdd}")
+
+    # Transient from zero with at most 1 ps steps. uic skips the operating point, whose
+    # search for the latches and legs falls back to a long pseudo-transient.
     lines.append(".options klu")
     lines.append(f".tran {TIME_STEP * 1e12:g}p {stop * 1e12:.4f}p 0 {TIME_STEP * 1e12:g}p uic")
     lines.append(".control")
