@@ -329,11 +329,15 @@ def deck(env, name, stop, statics, bytes_bits, sources, aggressors, probes):
     saved = " ".join(f"v({nets[probe]})" for probe in probes)
     lines.append(f".save v(fvp) v(fvn) v(txp) v(txn) i(vip) {saved}".rstrip())
 
-    # Start the clock receiver's duty loop settled. Its averaging filters take about 95 ns,
-    # far longer than the run, so they begin at half supply and the loop output near its
-    # trip point, as in the receiver's own bench.
-    lines.append(".ic v(xlane.xckrx.avg_ck)={vdd/2} v(xlane.xckrx.avg_ckb)={vdd/2} "
-                 "v(xlane.xckrx.slicer_bias)={0.6*vdd}")
+    # Start the clock receiver biased. Its input bias divider and the duty loop's averaging
+    # filters settle in about 9 ns and 95 ns, far longer than the run, so they begin at their
+    # resting points: the divider at 0.65 vdd, the averages at half supply and the loop
+    # output near its trip point, as in the receiver's own bench.
+    receiver = "xlane.xckrx"
+    lines.append(f".ic v({receiver}.in_bias)={{0.65*vdd}} v({receiver}.gate_p)={{0.65*vdd}} "
+                 f"v({receiver}.gate_n)={{0.65*vdd}}")
+    lines.append(f".ic v({receiver}.avg_ck)={{vdd/2}} v({receiver}.avg_ckb)={{vdd/2}} "
+                 f"v({receiver}.slicer_bias)={{0.6*vdd}}")
 
     # Transient from zero with at most 1 ps steps. uic skips the operating point, whose
     # search for the latches and legs falls back to a long pseudo-transient.

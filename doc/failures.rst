@@ -82,3 +82,13 @@ Failed run printed zero errors
 A serializer run whose operating point failed still printed ``bit_errors = 0``, because the check was
 skipped with nothing flagged. The bit counts now start at the worst value, and a run that does not
 finish prints FAIL with every bit counted as an error.
+
+Transistor lane far over its CPU budget
+---------------------------------------
+The plan allows about 3 CPU seconds a bit for the transistor lane. With the real driver the lane took
+2751 CPU seconds for 190 bits at typical (14.5 s a bit), before the clock receiver was swapped in. A
+short run of the driver alone showed why: the load phase of the BSIM-CMG models takes about 9 us a
+device and iteration, the driver holds 5256 FinFETs (109 a leg, most of them the gating of the seven
+branches of each path), and the 1 ps step limit gives about 12,000 time points at three iterations
+each. The lane runs as it is, with its corners in parallel in the sign-off, so CI stays within its
+time. A leaner leg, with fewer devices in the branch gating, is the fix for later lanes.
