@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -51,8 +52,8 @@ def main(argv):
     first, last = table[0, 0], table[-1, 0]
     start, stop = first * ui + offset - ui, (last + 1) * ui + offset - ui
     print(f"plot_eye: folding {int(last - first + 1)} UI of {run_dir / 'lane.txt'}")
-    step = ui / 100
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    step = ui / 40
+    figure, axes = plt.subplots(figsize=(4.6, 3.2), dpi=100)
     for n in range(int(first), int(last) + 1):
         centre = n * ui + offset
         grid = np.arange(centre - ui, centre + ui + step / 2, step)
@@ -74,6 +75,9 @@ def main(argv):
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
+
+    # Keep the figure small with a 64-colour palette
+    Image.open(output).convert("RGB").quantize(colors=64).save(output, optimize=True)
     print(f"plot_eye: wrote {output}")
     return 0
 

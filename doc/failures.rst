@@ -92,3 +92,34 @@ device and iteration, the driver holds 5256 FinFETs (109 a leg, most of them the
 branches of each path), and the 1 ps step limit gives about 12,000 time points at three iterations
 each. The lane runs as it is, with its corners in parallel in the sign-off, so CI stays within its
 time. A leaner leg, with fewer devices in the branch gating, is the fix for later lanes.
+
+Single-pair duty loop amplifier
+-------------------------------
+A duty loop with a single input pair cannot hold the ck8 duty cycle within 1%, because the pair's
+21 mV offset faces a sensed signal of only 14 mV per 1% of duty, whatever the loop gain. The first
+amplifier stage is now 64 unit pairs and the second 16, each unit a separate device, so the offsets
+average.
+
+Clock receiver at a third of the clock rate
+-------------------------------------------
+At ss_cold, ck8 ran with a 375 ps period while the duty loop read 50%. The slicer saw only 0.1 V of
+swing and the loop rang. The CML stage now carries 120 uA into 3.75 kohm loads with 12 fF coupling,
+the slicer bias rests on a replica of the slicer, and the bench checks every period.
+
+Duty loop ringing at ss_cold
+----------------------------
+The loop gain is about five times higher at -40 C than at 125 C, and the slicer coupling added a pole.
+The dominant pole is sized at ss_cold and the replica node has a low impedance.
+
+Clock receiver silent at the start of the lane
+----------------------------------------------
+With the clock receiver in place, the lane's characterisation run saw the near end toggle once in
+1.3 ns. The lane starts from zero (uic), and the receiver's input bias divider settles in about 9 ns,
+so its CML pair stayed off. The lane now starts the divider node and both input gates at 0.65 VDD,
+beside the duty loop's averages, which it already started at their resting points.
+
+Lane silent at ss_cold (open)
+-----------------------------
+At ss_cold, and at ss_hot with doubled wire loads, the near end still toggles at most twice in the
+characterisation run, so the lane gives no figures there. The cause is not found yet. The rows of
+those corners stay in the pending list.
