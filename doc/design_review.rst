@@ -68,8 +68,9 @@ First review of the plan
      - medium
      - Crosstalk budgeted at 14 ps, duty cycle at 1% and stream skew at 1.5 ps. The aggressors launch at
        the phase found worst for the victim.
-     - the lane picks the worst aggressor phase from the channel's pulse responses; ``ckrx``,
-       ``ckrx_mc`` and ``tap_buf`` benches
+     - the lane picks the worst aggressor phase from the channel's pulse responses; ``tap_buf``
+       bench (rows ``tap_buf_skew`` and ``tap_buf_edge``); the ckrx duty-cycle benches are pending
+       (``ckrx-corners``)
    * - 9
      - The CPU budget counted half the transistor lanes.
      - medium
@@ -114,7 +115,9 @@ Second reading of the plan
        the ck8 high time by 2.8 ps per sigma against a 1.25 ps budget.
      - high
      - ckrx carries duty-cycle correction, and the ck8 duty cycle is measured over fixed mismatch seeds.
-     - ``ckrx_mc`` bench over eight seeds at typical
+     - fixed in the circuit: ckrx carries a duty loop whose error amplifier stages are arrays of
+       unit pairs, so their offsets average. The bench over eight mismatch seeds is not yet a row:
+       pending ``ckrx-corners``
    * - 5
      - One cmp_sel bit cannot name three comparator connections, so logic and circuit can disagree and
        the offset step runs to its end.
