@@ -18,7 +18,7 @@ def lane_ports():
     selects = [f"{kind}{leg}" for kind in ("sm", "sa", "sb") for leg in range(24)]
     trims = [f"{kind}{bit}" for kind in ("tp", "tn") for bit in range(6)]
     return ([f"b{bit}" for bit in range(8)] + ["ck2g", "ck4g", "ckp", "ckn", "iref"]
-            + selects + trims + ["txp", "txn", "vdd", "0"])
+            + selects + trims + ["txp", "txn", "vddip", "0"])
 
 
 def deck_text():
@@ -30,7 +30,7 @@ def deck_text():
     lines.append(f".include {ROOT}/channel/channel.sp")
 
     # Instantiate the top parents once
-    lines.append("Vsupply vdd 0 0.7")
+    lines.append("Vsupply vddip 0 0.7")
     lines.append("Xlane " + " ".join(lane_ports()) + " tx_lane")
     lines.append("Xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel")
     lines += [".tran 1f 2f uic", ".control", "run", "echo elaborated", ".endc", ".end"]

@@ -123,3 +123,15 @@ Lane silent at ss_cold (open)
 At ss_cold, and at ss_hot with doubled wire loads, the near end still toggles at most twice in the
 characterisation run, so the lane gives no figures there. The cause is not found yet. The rows of
 those corners stay in the pending list.
+
+Lane supply node renamed by ngspice
+-----------------------------------
+The lane first failed with "singular matrix: check node {vdd}", and the IP supply drew no current.
+ngspice replaces a node named like a ``.param`` with the parameter on an X line of more than 100
+tokens, and the tx_lane instance has 127. The bench's supply node is named ``vddip``.
+
+Lane operating point
+--------------------
+The operating point of the whole lane failed in gmin and source stepping and then in a ten-minute
+pseudo-transient, because of the latches and the legs. The lane starts from zero with ``uic``, with its
+slow clock-receiver nodes set by ``.ic``.
