@@ -2,10 +2,10 @@
 
 CONFIG   := signoff/texra.toml
 PYTHON   ?= python3
-BENCHES  := ckrx ser2 hr_mux tap_buf leg channel
+BENCHES  := ser2 hr_mux serializer tap_buf leg channel
 CORNERS  := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists test lane blocks leg-corners ckrx-corners figures signoff clean
+.PHONY: all netlists test lane blocks leg-corners figures signoff clean
 
 all: netlists
 
@@ -26,9 +26,6 @@ blocks:
 
 leg-corners:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) leg --corner $$corner || exit 1; done
-
-ckrx-corners:
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) ckrx --corner $$corner || exit 1; done
 
 # Plots from the latest typical runs
 figures:

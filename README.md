@@ -33,11 +33,11 @@ last 140 are compared. Such a short run shows that the lane carries data; it pro
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, both aggressors switching | 0 | 0 of 140 | 0 of 140 | no run (see below) | LANE_FFC | transistors, `lane` bench |
-| Far-end eye height | at least 80 mV (slow corners) | 278.9 mV | 254.1 mV | no run | LANE_FFC_EH | transistors, `lane` bench |
-| Far-end eye width | at least 0.50 UI (slow corners) | 0.945 UI | 0.938 UI | no run | LANE_FFC_EW | transistors, `lane` bench |
+| PRBS7 bit errors, both aggressors switching | 0 | 0 of 140 | 0 of 140 | no run (see below) | 0 of 140 | transistors, `lane` bench |
+| Far-end eye height | at least 80 mV (slow corners) | 278.9 mV | 254.1 mV | no run | 304.3 mV | transistors, `lane` bench |
+| Far-end eye width | at least 0.50 UI (slow corners) | 0.945 UI | 0.938 UI | no run | 0.944 UI | transistors, `lane` bench |
 | Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit (stretch 0.45) | 0.294 pJ/bit | | | | transistors, `lane` bench |
-| CPU time of the lane | (plan: 3 s a bit) | 15.5 s a bit | | | | `lane` bench |
+| CPU time of the lane | (plan: 3 s a bit) | 14.6 s a bit | 14.0 s a bit | | 16.0 s a bit | `lane` bench |
 | Channel loss at 8 GHz, pads excluded | 5.75 to 6.25 dB | 6.00 dB | | | | channel model, `channel` bench |
 | Channel far-end crosstalk at 8 GHz, each aggressor pair | -27 to -25 dB | -26.0 dB | | | | channel model, `channel` bench |
 | Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 29 | 50 / 48 | 44 / 44 | 13 / 14 | transistors, `leg` bench |
@@ -57,8 +57,16 @@ Both stand in for calibration and training, which are not built yet.
 At ss_cold, and at ss_hot with doubled wire loads, the lane stops in its short characterisation run
 because the near end has not toggled by its end, so those corners give no lane figures. The cause,
 most likely the start-up of the clock receiver from zero, is not found yet. The clock receiver's own
-duty-cycle and skew benches (`ckrx`, `ckrx_mc`) are not yet held as rows of the sign-off, so no
-figure of theirs is listed here.
+duty-cycle and skew benches over corners and mismatch seeds are not in the tree yet, so no figure of
+theirs is listed here.
+
+![Far-end eye at typical](doc/figures/eye_tt.png)
+
+The eye above is the far-end differential voltage of the typical lane run, folded over its 140
+compared bits (transistors, `signoff sim signoff/texra.toml lane --corner tt`, drawn by
+`benches/plot_eye.py`). `doc/figures/channel.png` shows the channel's differential loss and its
+far-end crosstalk from each aggressor pair against frequency (channel model, `channel` bench at
+typical, drawn by `benches/plot_channel.py`).
 
 ## Use
 
@@ -101,7 +109,7 @@ the StrongARM comparator, the real-number model and the link budget, and the zou
 xtalk and model benches. Until calibration and training land, the lane finds its own trim and FFE codes
 as described under Results. The devices carry no junction areas yet.
 
-The transistor lane costs about 15 CPU seconds a bit at typical, five times the plan's budget, because
+The transistor lane costs about 15 CPU seconds a bit, five times the plan's budget, because
 the driver holds 5256 FinFETs. The sign-off runs the corners in parallel. `doc/failures.rst` keeps the
 design failures met so far with their causes and fixes, and `doc/design_review.rst` the findings of
 the plan's review with the run that covers each.
