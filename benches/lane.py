@@ -332,7 +332,7 @@ def deck(env, name, stop, statics, bytes_bits, sources, aggressors, probes):
     # Start the clock receiver biased. Its input bias divider and the duty loop's averaging
     # filters settle in about 9 ns and 95 ns, far longer than the run, so they begin at their
     # resting points: the divider at 0.65 vdd, the averages at half supply and the loop
-    # output near its trip point, as in the receiver's own bench.
+    # output near its trip point.
     receiver = "xlane.xckrx"
     lines.append(f".ic v({receiver}.in_bias)={{0.65*vdd}} v({receiver}.gate_p)={{0.65*vdd}} "
                  f"v({receiver}.gate_n)={{0.65*vdd}}")
