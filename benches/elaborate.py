@@ -24,7 +24,8 @@ def lane_ports():
 def deck_text():
     lines = ["* Texra elaboration",
              f".include {PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm",
-             ".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0"]
+             ".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0",
+             f".include {ROOT}/circuits/junction.inc"]
     for name in LEAVES + PARENTS:
         lines.append(f".include {ROOT}/circuits/{name}.sp")
     lines.append(f".include {ROOT}/channel/channel.sp")

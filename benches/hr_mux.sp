@@ -23,10 +23,10 @@ Xl1 s1 ck ckb d1 vdd vss hr_latch
 Xmux d0 d1 ck ckb q qb vdd vss hr_mux
 
 * Tap buffer inputs of 10 fins a side
-Nmpl ql q vdd vdd pmos_rvt l=20n nfin=10
-Nmnl ql q vss vss nmos_rvt l=20n nfin=10
-Nmplb qlb qb vdd vdd pmos_rvt l=20n nfin=10
-Nmnlb qlb qb vss vss nmos_rvt l=20n nfin=10
+Nmpl ql q vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnl ql q vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmplb qlb qb vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnlb qlb qb vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
 
 * Keep stack nodes that are cut off on both sides from breaking the operating point at ss_cold
 .options rshunt=1e9

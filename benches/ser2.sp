@@ -25,28 +25,28 @@ R2b c2bs ck2b 100
 * Byte bits 0, 2, 4 and 6 through 100 ohm and two inverters
 Vb0 b0s 0 pwl(0p 0 492.5p 0 507.5p {vdd} 992.5p {vdd} 1007.5p 0) td={tb+shift_ck4+shift_ck2+shift_byte}
 Rb0 b0s b0r 100
-Nmpb0a b0i b0r vdd vdd pmos_rvt l=20n nfin=2
-Nmnb0a b0i b0r vss vss nmos_rvt l=20n nfin=2
-Nmpb0b b0 b0i vdd vdd pmos_rvt l=20n nfin=2
-Nmnb0b b0 b0i vss vss nmos_rvt l=20n nfin=2
+Nmpb0a b0i b0r vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb0a b0i b0r vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmpb0b b0 b0i vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb0b b0 b0i vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Vb2 b2s 0 pwl(0p {vdd}) td={tb+shift_ck4+shift_ck2+shift_byte}
 Rb2 b2s b2r 100
-Nmpb2a b2i b2r vdd vdd pmos_rvt l=20n nfin=2
-Nmnb2a b2i b2r vss vss nmos_rvt l=20n nfin=2
-Nmpb2b b2 b2i vdd vdd pmos_rvt l=20n nfin=2
-Nmnb2b b2 b2i vss vss nmos_rvt l=20n nfin=2
+Nmpb2a b2i b2r vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb2a b2i b2r vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmpb2b b2 b2i vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb2b b2 b2i vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Vb4 b4s 0 pwl(0p {vdd} 492.5p {vdd} 507.5p 0 992.5p 0 1007.5p {vdd}) td={tb+shift_ck4+shift_ck2+shift_byte}
 Rb4 b4s b4r 100
-Nmpb4a b4i b4r vdd vdd pmos_rvt l=20n nfin=2
-Nmnb4a b4i b4r vss vss nmos_rvt l=20n nfin=2
-Nmpb4b b4 b4i vdd vdd pmos_rvt l=20n nfin=2
-Nmnb4b b4 b4i vss vss nmos_rvt l=20n nfin=2
+Nmpb4a b4i b4r vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb4a b4i b4r vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmpb4b b4 b4i vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb4b b4 b4i vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Vb6 b6s 0 pwl(0p 0 492.5p 0 507.5p {vdd} 992.5p {vdd} 1007.5p 0) td={tb+shift_ck4+shift_ck2+shift_byte}
 Rb6 b6s b6r 100
-Nmpb6a b6i b6r vdd vdd pmos_rvt l=20n nfin=2
-Nmnb6a b6i b6r vss vss nmos_rvt l=20n nfin=2
-Nmpb6b b6 b6i vdd vdd pmos_rvt l=20n nfin=2
-Nmnb6b b6 b6i vss vss nmos_rvt l=20n nfin=2
+Nmpb6a b6i b6r vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb6a b6i b6r vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmpb6b b6 b6i vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nmnb6b b6 b6i vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 
 * First rank at 2 GHz
 Xa b0 b4 ck2 ck2b qa vdd vss ser2

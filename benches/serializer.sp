@@ -20,35 +20,35 @@ V4b c4bs 0 pulse({vdd} 0 166.5p 15p 15p 110p 250p)
 V2 c2s 0 pulse(0 {vdd} 249.5p 15p 15p 235p 500p)
 V2b c2bs 0 pulse({vdd} 0 249.5p 15p 15p 235p 500p)
 Rck8 c8s ck8r 100
-Nmpck8a ck8i ck8r vffe vffe pmos_rvt l=20n nfin=4
-Nmnck8a ck8i ck8r vss vss nmos_rvt l=20n nfin=4
-Nmpck8b ck8 ck8i vffe vffe pmos_rvt l=20n nfin=16
-Nmnck8b ck8 ck8i vss vss nmos_rvt l=20n nfin=16
+Nmpck8a ck8i ck8r vffe vffe pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmnck8a ck8i ck8r vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmpck8b ck8 ck8i vffe vffe pmos_rvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)}
+Nmnck8b ck8 ck8i vss vss nmos_rvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)}
 Rck8b c8bs ck8br 100
-Nmpck8ba ck8bi ck8br vffe vffe pmos_rvt l=20n nfin=4
-Nmnck8ba ck8bi ck8br vss vss nmos_rvt l=20n nfin=4
-Nmpck8bb ck8b ck8bi vffe vffe pmos_rvt l=20n nfin=16
-Nmnck8bb ck8b ck8bi vss vss nmos_rvt l=20n nfin=16
+Nmpck8ba ck8bi ck8br vffe vffe pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmnck8ba ck8bi ck8br vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmpck8bb ck8b ck8bi vffe vffe pmos_rvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)}
+Nmnck8bb ck8b ck8bi vss vss nmos_rvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)}
 Rck4 c4s ck4r 100
-Nmpck4a ck4i ck4r vser vser pmos_rvt l=20n nfin=4
-Nmnck4a ck4i ck4r vss vss nmos_rvt l=20n nfin=4
-Nmpck4b ck4 ck4i vser vser pmos_rvt l=20n nfin=8
-Nmnck4b ck4 ck4i vss vss nmos_rvt l=20n nfin=8
+Nmpck4a ck4i ck4r vser vser pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmnck4a ck4i ck4r vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmpck4b ck4 ck4i vser vser pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
+Nmnck4b ck4 ck4i vss vss nmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 Rck4b c4bs ck4br 100
-Nmpck4ba ck4bi ck4br vser vser pmos_rvt l=20n nfin=4
-Nmnck4ba ck4bi ck4br vss vss nmos_rvt l=20n nfin=4
-Nmpck4bb ck4b ck4bi vser vser pmos_rvt l=20n nfin=8
-Nmnck4bb ck4b ck4bi vss vss nmos_rvt l=20n nfin=8
+Nmpck4ba ck4bi ck4br vser vser pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmnck4ba ck4bi ck4br vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmpck4bb ck4b ck4bi vser vser pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
+Nmnck4bb ck4b ck4bi vss vss nmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 Rck2 c2s ck2r 100
-Nmpck2a ck2i ck2r vser vser pmos_rvt l=20n nfin=4
-Nmnck2a ck2i ck2r vss vss nmos_rvt l=20n nfin=4
-Nmpck2b ck2 ck2i vser vser pmos_rvt l=20n nfin=12
-Nmnck2b ck2 ck2i vss vss nmos_rvt l=20n nfin=12
+Nmpck2a ck2i ck2r vser vser pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmnck2a ck2i ck2r vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmpck2b ck2 ck2i vser vser pmos_rvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
+Nmnck2b ck2 ck2i vss vss nmos_rvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
 Rck2b c2bs ck2br 100
-Nmpck2ba ck2bi ck2br vser vser pmos_rvt l=20n nfin=4
-Nmnck2ba ck2bi ck2br vss vss nmos_rvt l=20n nfin=4
-Nmpck2bb ck2b ck2bi vser vser pmos_rvt l=20n nfin=12
-Nmnck2bb ck2b ck2bi vss vss nmos_rvt l=20n nfin=12
+Nmpck2ba ck2bi ck2br vser vser pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmnck2ba ck2bi ck2br vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmpck2bb ck2b ck2bi vser vser pmos_rvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
+Nmnck2bb ck2b ck2bi vss vss nmos_rvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
 
 * Eight bytes of PRBS7, bit 0 first, through 100 ohm
 Vb0 b0s 0 pwl(0p {vdd} 492.5p {vdd} 507.5p 0 1992.5p 0 2007.5p {vdd} 2492.5p {vdd} 2507.5p 0 2992.5p 0 3007.5p {vdd}) td=20p
@@ -75,18 +75,18 @@ Xser b0 b1 b2 b3 b4 b5 b6 b7 ck2 ck2b ck4 ck4b ev od vser vss serializer
 Xffe ev od ck8 ck8b pre preb main mainb post postb vffe vss ffe_mux
 
 * Tap buffer inputs of 10 fins a side
-Nmplpre lpre pre vdd vdd pmos_rvt l=20n nfin=10
-Nmnlpre lpre pre vss vss nmos_rvt l=20n nfin=10
-Nmplpreb lpreb preb vdd vdd pmos_rvt l=20n nfin=10
-Nmnlpreb lpreb preb vss vss nmos_rvt l=20n nfin=10
-Nmplmain lmain main vdd vdd pmos_rvt l=20n nfin=10
-Nmnlmain lmain main vss vss nmos_rvt l=20n nfin=10
-Nmplmainb lmainb mainb vdd vdd pmos_rvt l=20n nfin=10
-Nmnlmainb lmainb mainb vss vss nmos_rvt l=20n nfin=10
-Nmplpost lpost post vdd vdd pmos_rvt l=20n nfin=10
-Nmnlpost lpost post vss vss nmos_rvt l=20n nfin=10
-Nmplpostb lpostb postb vdd vdd pmos_rvt l=20n nfin=10
-Nmnlpostb lpostb postb vss vss nmos_rvt l=20n nfin=10
+Nmplpre lpre pre vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnlpre lpre pre vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmplpreb lpreb preb vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnlpreb lpreb preb vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmplmain lmain main vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnlmain lmain main vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmplmainb lmainb mainb vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnlmainb lmainb mainb vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmplpost lpost post vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnlpost lpost post vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmplpostb lpostb postb vdd vdd pmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Nmnlpostb lpostb postb vss vss nmos_rvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
 
 * Keep stack nodes that are cut off on both sides from breaking the operating point at ss_cold
 .options rshunt=1e9

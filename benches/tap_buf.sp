@@ -6,28 +6,28 @@ vsupply vdd 0 pwl(0 0 50p {vdd})
 
 * Drive each stream like an hr_mux output, a 3-fin inverter from a 15 ps source
 vsource_pre source_pre 0 pwl(0p 0 50p {vdd} 142.5p {vdd} 157.5p 0 292.5p 0 307.5p {vdd} 442.5p {vdd} 457.5p 0)
-Nsource_pre_n pre source_pre 0 0 nmos_rvt l=20n nfin=3
-Nsource_pre_p pre source_pre vdd vdd pmos_rvt l=20n nfin=3
+Nsource_pre_n pre source_pre 0 0 nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Nsource_pre_p pre source_pre vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Cw_pre pre 0 {0.15f*wire_scale}
 vsource_preb source_preb 0 pwl(0p 0 50p 0 142.5p 0 157.5p {vdd} 292.5p {vdd} 307.5p 0 442.5p 0 457.5p {vdd})
-Nsource_preb_n preb source_preb 0 0 nmos_rvt l=20n nfin=3
-Nsource_preb_p preb source_preb vdd vdd pmos_rvt l=20n nfin=3
+Nsource_preb_n preb source_preb 0 0 nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Nsource_preb_p preb source_preb vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Cw_preb preb 0 {0.15f*wire_scale}
 vsource_main source_main 0 pwl(0p 0 50p {vdd} 142.5p {vdd} 157.5p 0 292.5p 0 307.5p {vdd} 442.5p {vdd} 457.5p 0)
-Nsource_main_n main source_main 0 0 nmos_rvt l=20n nfin=3
-Nsource_main_p main source_main vdd vdd pmos_rvt l=20n nfin=3
+Nsource_main_n main source_main 0 0 nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Nsource_main_p main source_main vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Cw_main main 0 {0.15f*wire_scale}
 vsource_mainb source_mainb 0 pwl(0p 0 50p 0 142.5p 0 157.5p {vdd} 292.5p {vdd} 307.5p 0 442.5p 0 457.5p {vdd})
-Nsource_mainb_n mainb source_mainb 0 0 nmos_rvt l=20n nfin=3
-Nsource_mainb_p mainb source_mainb vdd vdd pmos_rvt l=20n nfin=3
+Nsource_mainb_n mainb source_mainb 0 0 nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Nsource_mainb_p mainb source_mainb vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Cw_mainb mainb 0 {0.15f*wire_scale}
 vsource_post source_post 0 pwl(0p 0 50p {vdd} 142.5p {vdd} 157.5p 0 292.5p 0 307.5p {vdd} 442.5p {vdd} 457.5p 0)
-Nsource_post_n post source_post 0 0 nmos_rvt l=20n nfin=3
-Nsource_post_p post source_post vdd vdd pmos_rvt l=20n nfin=3
+Nsource_post_n post source_post 0 0 nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Nsource_post_p post source_post vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Cw_post post 0 {0.15f*wire_scale}
 vsource_postb source_postb 0 pwl(0p 0 50p 0 142.5p 0 157.5p {vdd} 292.5p {vdd} 307.5p 0 442.5p 0 457.5p {vdd})
-Nsource_postb_n postb source_postb 0 0 nmos_rvt l=20n nfin=3
-Nsource_postb_p postb source_postb vdd vdd pmos_rvt l=20n nfin=3
+Nsource_postb_n postb source_postb 0 0 nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Nsource_postb_p postb source_postb vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Cw_postb postb 0 {0.15f*wire_scale}
 
 * Select main on every leg, so the main streams carry 24 selected leg inputs and the

@@ -2,154 +2,154 @@
 .subckt sst_leg m a b sm sa sb tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pad vdd vss
 
 * Invert the selects
-Nsel_m_inv_n sm_b sm vss vss nmos_rvt l=20n nfin=1
-Nsel_m_inv_p sm_b sm vdd vdd pmos_rvt l=20n nfin=1
-Nsel_a_inv_n sa_b sa vss vss nmos_rvt l=20n nfin=1
-Nsel_a_inv_p sa_b sa vdd vdd pmos_rvt l=20n nfin=1
-Nsel_b_inv_n sb_b sb vss vss nmos_rvt l=20n nfin=1
-Nsel_b_inv_p sb_b sb vdd vdd pmos_rvt l=20n nfin=1
+Nsel_m_inv_n sm_b sm vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nsel_m_inv_p sm_b sm vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nsel_a_inv_n sa_b sa vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nsel_a_inv_p sa_b sa vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nsel_b_inv_n sb_b sb vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nsel_b_inv_p sb_b sb vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Decode active, high when any stream is selected
-Nactive_p1 active sm_b vdd vdd pmos_rvt l=20n nfin=1
-Nactive_p2 active sa_b vdd vdd pmos_rvt l=20n nfin=1
-Nactive_p3 active sb_b vdd vdd pmos_rvt l=20n nfin=1
-Nactive_n1 active sm_b active_stack1 vss nmos_rvt l=20n nfin=1
-Nactive_n2 active_stack1 sa_b active_stack2 vss nmos_rvt l=20n nfin=1
-Nactive_n3 active_stack2 sb_b vss vss nmos_rvt l=20n nfin=1
+Nactive_p1 active sm_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nactive_p2 active sa_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nactive_p3 active sb_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nactive_n1 active sm_b active_stack1 vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nactive_n2 active_stack1 sa_b active_stack2 vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nactive_n3 active_stack2 sb_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Select the stream
 * Three equal tristate inverters share data_b. An AOI222 would put the three inputs at
 * different depths of its pmos stack and delay the post tap 6 ps behind main at ss_cold.
-Nmux_m_p1 mux_m_pstack m vdd vdd pmos_rvt l=20n nfin=4       ; 4 fins: 0.4 fF a leg input
-Nmux_m_p2 data_b sm_b mux_m_pstack vdd pmos_rvt l=20n nfin=4
-Nmux_m_n2 data_b sm mux_m_nstack vss nmos_rvt l=20n nfin=4
-Nmux_m_n1 mux_m_nstack m vss vss nmos_rvt l=20n nfin=4
-Nmux_a_p1 mux_a_pstack a vdd vdd pmos_rvt l=20n nfin=4
-Nmux_a_p2 data_b sa_b mux_a_pstack vdd pmos_rvt l=20n nfin=4
-Nmux_a_n2 data_b sa mux_a_nstack vss nmos_rvt l=20n nfin=4
-Nmux_a_n1 mux_a_nstack a vss vss nmos_rvt l=20n nfin=4
-Nmux_b_p1 mux_b_pstack b vdd vdd pmos_rvt l=20n nfin=4
-Nmux_b_p2 data_b sb_b mux_b_pstack vdd pmos_rvt l=20n nfin=4
-Nmux_b_n2 data_b sb mux_b_nstack vss nmos_rvt l=20n nfin=4
-Nmux_b_n1 mux_b_nstack b vss vss nmos_rvt l=20n nfin=4
+Nmux_m_p1 mux_m_pstack m vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}       ; 4 fins: 0.4 fF a leg input
+Nmux_m_p2 data_b sm_b mux_m_pstack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_m_n2 data_b sm mux_m_nstack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_m_n1 mux_m_nstack m vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_a_p1 mux_a_pstack a vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_a_p2 data_b sa_b mux_a_pstack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_a_n2 data_b sa mux_a_nstack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_a_n1 mux_a_nstack a vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_b_p1 mux_b_pstack b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_b_p2 data_b sb_b mux_b_pstack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_b_n2 data_b sb mux_b_nstack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nmux_b_n1 mux_b_nstack b vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 
 * Hold data_b high when idle
-Nidle data_b active vdd vdd pmos_rvt l=20n nfin=1
+Nidle data_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Restore the selected data for the pull-up drivers
-Ndata_n data data_b vss vss nmos_rvt l=20n nfin=4            ; fall faster than rise, so pull-ups turn off first
-Ndata_p data data_b vdd vdd pmos_rvt l=20n nfin=3
+Ndata_n data data_b vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}            ; fall faster than rise, so pull-ups turn off first
+Ndata_p data data_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 
 * Gate the pull-down drivers with active, so an idle leg drives neither way
-Ndown_n1 down_b data_b down_stack vss nmos_rvt l=20n nfin=3  ; rise faster than fall, so pull-downs turn off first
-Ndown_n2 down_stack active vss vss nmos_rvt l=20n nfin=3
-Ndown_p1 down_b data_b vdd vdd pmos_rvt l=20n nfin=4
-Ndown_p2 down_b active vdd vdd pmos_rvt l=20n nfin=1
+Ndown_n1 down_b data_b down_stack vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}  ; rise faster than fall, so pull-downs turn off first
+Ndown_n2 down_stack active vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ndown_p1 down_b data_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Ndown_p2 down_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Invert the pull-down trims
-Ntrim_n0_inv_n tn0_b tn0 vss vss nmos_rvt l=20n nfin=1
-Ntrim_n0_inv_p tn0_b tn0 vdd vdd pmos_rvt l=20n nfin=1
-Ntrim_n1_inv_n tn1_b tn1 vss vss nmos_rvt l=20n nfin=1
-Ntrim_n1_inv_p tn1_b tn1 vdd vdd pmos_rvt l=20n nfin=1
-Ntrim_n2_inv_n tn2_b tn2 vss vss nmos_rvt l=20n nfin=1
-Ntrim_n2_inv_p tn2_b tn2 vdd vdd pmos_rvt l=20n nfin=1
-Ntrim_n3_inv_n tn3_b tn3 vss vss nmos_rvt l=20n nfin=1
-Ntrim_n3_inv_p tn3_b tn3 vdd vdd pmos_rvt l=20n nfin=1
-Ntrim_n4_inv_n tn4_b tn4 vss vss nmos_rvt l=20n nfin=1
-Ntrim_n4_inv_p tn4_b tn4 vdd vdd pmos_rvt l=20n nfin=1
-Ntrim_n5_inv_n tn5_b tn5 vss vss nmos_rvt l=20n nfin=1
-Ntrim_n5_inv_p tn5_b tn5 vdd vdd pmos_rvt l=20n nfin=1
+Ntrim_n0_inv_n tn0_b tn0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n0_inv_p tn0_b tn0 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n1_inv_n tn1_b tn1 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n1_inv_p tn1_b tn1 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n2_inv_n tn2_b tn2 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n2_inv_p tn2_b tn2 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n3_inv_n tn3_b tn3 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n3_inv_p tn3_b tn3 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n4_inv_n tn4_b tn4 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n4_inv_p tn4_b tn4 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n5_inv_n tn5_b tn5 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntrim_n5_inv_p tn5_b tn5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Drive the pull-up switches
 * Each driver turns its switch on through a weaker side than it turns it off, so the
 * pull-up and pull-down of a leg break before they make and the crowbar current stays low.
-Ngate_p_base_n gate_p_base data vss vss nmos_rvt l=20n nfin=3 ; turn-on, fan-out 11
-Ngate_p_base_p gate_p_base data vdd vdd pmos_rvt l=20n nfin=4 ; turn-off
-Ngate_p0_n1 gate_p0 data gate_p0_stack vss nmos_rvt l=20n nfin=1
-Ngate_p0_n2 gate_p0_stack tp0 vss vss nmos_rvt l=20n nfin=1
-Ngate_p0_p1 gate_p0 data vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p0_p2 gate_p0 tp0 vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p1_n1 gate_p1 data gate_p1_stack vss nmos_rvt l=20n nfin=1
-Ngate_p1_n2 gate_p1_stack tp1 vss vss nmos_rvt l=20n nfin=1
-Ngate_p1_p1 gate_p1 data vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p1_p2 gate_p1 tp1 vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p2_n1 gate_p2 data gate_p2_stack vss nmos_rvt l=20n nfin=1
-Ngate_p2_n2 gate_p2_stack tp2 vss vss nmos_rvt l=20n nfin=1
-Ngate_p2_p1 gate_p2 data vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p2_p2 gate_p2 tp2 vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p3_n1 gate_p3 data gate_p3_stack vss nmos_rvt l=20n nfin=1
-Ngate_p3_n2 gate_p3_stack tp3 vss vss nmos_rvt l=20n nfin=1
-Ngate_p3_p1 gate_p3 data vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p3_p2 gate_p3 tp3 vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p4_n1 gate_p4 data gate_p4_stack vss nmos_rvt l=20n nfin=2
-Ngate_p4_n2 gate_p4_stack tp4 vss vss nmos_rvt l=20n nfin=2
-Ngate_p4_p1 gate_p4 data vdd vdd pmos_rvt l=20n nfin=2
-Ngate_p4_p2 gate_p4 tp4 vdd vdd pmos_rvt l=20n nfin=1
-Ngate_p5_n1 gate_p5 data gate_p5_stack vss nmos_rvt l=20n nfin=3
-Ngate_p5_n2 gate_p5_stack tp5 vss vss nmos_rvt l=20n nfin=3
-Ngate_p5_p1 gate_p5 data vdd vdd pmos_rvt l=20n nfin=3
-Ngate_p5_p2 gate_p5 tp5 vdd vdd pmos_rvt l=20n nfin=1
+Ngate_p_base_n gate_p_base data vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; turn-on, fan-out 11
+Ngate_p_base_p gate_p_base data vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; turn-off
+Ngate_p0_n1 gate_p0 data gate_p0_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p0_n2 gate_p0_stack tp0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p0_p1 gate_p0 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p0_p2 gate_p0 tp0 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p1_n1 gate_p1 data gate_p1_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p1_n2 gate_p1_stack tp1 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p1_p1 gate_p1 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p1_p2 gate_p1 tp1 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p2_n1 gate_p2 data gate_p2_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p2_n2 gate_p2_stack tp2 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p2_p1 gate_p2 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p2_p2 gate_p2 tp2 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p3_n1 gate_p3 data gate_p3_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p3_n2 gate_p3_stack tp3 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p3_p1 gate_p3 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p3_p2 gate_p3 tp3 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p4_n1 gate_p4 data gate_p4_stack vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_p4_n2 gate_p4_stack tp4 vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_p4_p1 gate_p4 data vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_p4_p2 gate_p4 tp4 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_p5_n1 gate_p5 data gate_p5_stack vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_p5_n2 gate_p5_stack tp5 vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_p5_p1 gate_p5 data vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_p5_p2 gate_p5 tp5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Drive the pull-down switches
-Ngate_n_base_n gate_n_base down_b vss vss nmos_rvt l=20n nfin=4 ; turn-off
-Ngate_n_base_p gate_n_base down_b vdd vdd pmos_rvt l=20n nfin=3 ; turn-on, fan-out 8
-Ngate_n0_p1 gate_n0_stack tn0_b vdd vdd pmos_rvt l=20n nfin=1
-Ngate_n0_p2 gate_n0 down_b gate_n0_stack vdd pmos_rvt l=20n nfin=1
-Ngate_n0_n1 gate_n0 down_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n0_n2 gate_n0 tn0_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n1_p1 gate_n1_stack tn1_b vdd vdd pmos_rvt l=20n nfin=1
-Ngate_n1_p2 gate_n1 down_b gate_n1_stack vdd pmos_rvt l=20n nfin=1
-Ngate_n1_n1 gate_n1 down_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n1_n2 gate_n1 tn1_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n2_p1 gate_n2_stack tn2_b vdd vdd pmos_rvt l=20n nfin=1
-Ngate_n2_p2 gate_n2 down_b gate_n2_stack vdd pmos_rvt l=20n nfin=1
-Ngate_n2_n1 gate_n2 down_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n2_n2 gate_n2 tn2_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n3_p1 gate_n3_stack tn3_b vdd vdd pmos_rvt l=20n nfin=1
-Ngate_n3_p2 gate_n3 down_b gate_n3_stack vdd pmos_rvt l=20n nfin=1
-Ngate_n3_n1 gate_n3 down_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n3_n2 gate_n3 tn3_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n4_p1 gate_n4_stack tn4_b vdd vdd pmos_rvt l=20n nfin=2
-Ngate_n4_p2 gate_n4 down_b gate_n4_stack vdd pmos_rvt l=20n nfin=2
-Ngate_n4_n1 gate_n4 down_b vss vss nmos_rvt l=20n nfin=2
-Ngate_n4_n2 gate_n4 tn4_b vss vss nmos_rvt l=20n nfin=1
-Ngate_n5_p1 gate_n5_stack tn5_b vdd vdd pmos_rvt l=20n nfin=3
-Ngate_n5_p2 gate_n5 down_b gate_n5_stack vdd pmos_rvt l=20n nfin=3
-Ngate_n5_n1 gate_n5 down_b vss vss nmos_rvt l=20n nfin=3
-Ngate_n5_n2 gate_n5 tn5_b vss vss nmos_rvt l=20n nfin=1
+Ngate_n_base_n gate_n_base down_b vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; turn-off
+Ngate_n_base_p gate_n_base down_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; turn-on, fan-out 8
+Ngate_n0_p1 gate_n0_stack tn0_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n0_p2 gate_n0 down_b gate_n0_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n0_n1 gate_n0 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n0_n2 gate_n0 tn0_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n1_p1 gate_n1_stack tn1_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n1_p2 gate_n1 down_b gate_n1_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n1_n1 gate_n1 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n1_n2 gate_n1 tn1_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n2_p1 gate_n2_stack tn2_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n2_p2 gate_n2 down_b gate_n2_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n2_n1 gate_n2 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n2_n2 gate_n2 tn2_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n3_p1 gate_n3_stack tn3_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n3_p2 gate_n3 down_b gate_n3_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n3_n1 gate_n3 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n3_n2 gate_n3 tn3_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n4_p1 gate_n4_stack tn4_b vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_n4_p2 gate_n4 down_b gate_n4_stack vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_n4_n1 gate_n4 down_b vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_n4_n2 gate_n4 tn4_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ngate_n5_p1 gate_n5_stack tn5_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_n5_p2 gate_n5 down_b gate_n5_stack vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_n5_n1 gate_n5 down_b vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_n5_n2 gate_n5 tn5_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Pull-up branches, resistors on the pad side to keep the switch drains off the pad node
 * Each resistor is its branch's share of 1200 ohm less the switch at tt, so the branches
 * are binary at tt and the base carries 69% of the path conductance.
-Nsw_p_base mid_p_base gate_p_base vdd vdd pmos_rvt l=20n nfin=34 ; 18% of the branch at ss_hot
+Nsw_p_base mid_p_base gate_p_base vdd vdd pmos_rvt l=20n nfin=34 asej={junction_area(34)} adej={junction_area(34)} psej={junction_perimeter(34)} pdej={junction_perimeter(34)} ; 18% of the branch at ss_hot
 Rp_base mid_p_base pad {1498*res_scale}
-Nsw_p0 mid_p0 gate_p0 vdd vdd pmos_rvt l=20n nfin=1          ; 10% at ss_hot
+Nsw_p0 mid_p0 gate_p0 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}          ; 10% at ss_hot
 Rp0 mid_p0 pad {106094*res_scale}
-Nsw_p1 mid_p1 gate_p1 vdd vdd pmos_rvt l=20n nfin=1          ; 19% at ss_hot
+Nsw_p1 mid_p1 gate_p1 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}          ; 19% at ss_hot
 Rp1 mid_p1 pad {48951*res_scale}
-Nsw_p2 mid_p2 gate_p2 vdd vdd pmos_rvt l=20n nfin=2          ; 19% at ss_hot
+Nsw_p2 mid_p2 gate_p2 vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}          ; 19% at ss_hot
 Rp2 mid_p2 pad {24475*res_scale}
-Nsw_p3 mid_p3 gate_p3 vdd vdd pmos_rvt l=20n nfin=4          ; 19% at ss_hot
+Nsw_p3 mid_p3 gate_p3 vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}          ; 19% at ss_hot
 Rp3 mid_p3 pad {12238*res_scale}
-Nsw_p4 mid_p4 gate_p4 vdd vdd pmos_rvt l=20n nfin=8          ; 19% at ss_hot
+Nsw_p4 mid_p4 gate_p4 vdd vdd pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}          ; 19% at ss_hot
 Rp4 mid_p4 pad {6119*res_scale}
-Nsw_p5 mid_p5 gate_p5 vdd vdd pmos_rvt l=20n nfin=16         ; 19% at ss_hot
+Nsw_p5 mid_p5 gate_p5 vdd vdd pmos_rvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)}         ; 19% at ss_hot
 Rp5 mid_p5 pad {3059*res_scale}
 
 * Pull-down branches, resistors on the pad side
-Nsw_n_base mid_n_base gate_n_base vss vss nmos_rvt l=20n nfin=23 ; 18% of the branch at ss_hot
+Nsw_n_base mid_n_base gate_n_base vss vss nmos_rvt l=20n nfin=23 asej={junction_area(23)} adej={junction_area(23)} psej={junction_perimeter(23)} pdej={junction_perimeter(23)} ; 18% of the branch at ss_hot
 Rn_base mid_n_base pad {1481*res_scale}
-Nsw_n0 mid_n0 gate_n0 vss vss nmos_rvt l=20n nfin=1          ; 6% at ss_hot
+Nsw_n0 mid_n0 gate_n0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}          ; 6% at ss_hot
 Rn0 mid_n0 pad {108350*res_scale}
-Nsw_n1 mid_n1 gate_n1 vss vss nmos_rvt l=20n nfin=1          ; 13% at ss_hot
+Nsw_n1 mid_n1 gate_n1 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}          ; 13% at ss_hot
 Rn1 mid_n1 pad {51207*res_scale}
-Nsw_n2 mid_n2 gate_n2 vss vss nmos_rvt l=20n nfin=2          ; 13% at ss_hot
+Nsw_n2 mid_n2 gate_n2 vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}          ; 13% at ss_hot
 Rn2 mid_n2 pad {25603*res_scale}
-Nsw_n3 mid_n3 gate_n3 vss vss nmos_rvt l=20n nfin=3          ; 17% at ss_hot
+Nsw_n3 mid_n3 gate_n3 vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}          ; 17% at ss_hot
 Rn3 mid_n3 pad {12307*res_scale}
-Nsw_n4 mid_n4 gate_n4 vss vss nmos_rvt l=20n nfin=6          ; 17% at ss_hot
+Nsw_n4 mid_n4 gate_n4 vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}          ; 17% at ss_hot
 Rn4 mid_n4 pad {6154*res_scale}
-Nsw_n5 mid_n5 gate_n5 vss vss nmos_rvt l=20n nfin=12         ; 17% at ss_hot
+Nsw_n5 mid_n5 gate_n5 vss vss nmos_rvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}         ; 17% at ss_hot
 Rn5 mid_n5 pad {3077*res_scale}
 
 * Wire loads
