@@ -1,0 +1,112 @@
+"""Corner environment and ngspice runs"""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import time
+
+import measure
+
+HEARTBEAT_S = 300
+PROBLEMS = ("error", "timestep too small", "singular matrix", "aborted", "unknown subckt",
+            "could not find", "no such")
+CORNER_VARIABLES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                    "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE",
+                    "SIGNOFF_WIRE_SCALE"]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError) as exc:
+        raise SpiceError(f"{what} is not a number: {text!r}") from exc
+    if value != value or value in (float("inf"), float("-inf")):
+        raise SpiceError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def corner():
+    """The corner that signoff set up for a command bench."""
+    missing = [name for name in CORNER_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("missing corner variables: " + " ".join(missing))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SpiceError(f"missing file {path}")
+    run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    if not 0.5 < vdd < 1.0:
+        raise SpiceError(f"SIGNOFF_VDD {vdd} V is outside the kit's range")
+    return {"header": header, "netlist": netlist, "run_dir": run_dir, "vdd": vdd,
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "temp": number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
+            "res_scale": number(os.environ["SIGNOFF_RES_SCALE"], "SIGNOFF_RES_SCALE"),
+            "cap_scale": number(os.environ["SIGNOFF_CAP_SCALE"], "SIGNOFF_CAP_SCALE"),
+            "wire_scale": number(os.environ["SIGNOFF_WIRE_SCALE"], "SIGNOFF_WIRE_SCALE"),
+            "seed": int(os.environ.get("SIGNOFF_SEED", "1"))}
+
+
+def spiceinit(folder):
+    """Start-up file for the OSDI model, where signoff has not set one."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    (folder / ".spiceinit").write_text(
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+
+
+def run(folder, name, deck, log=print):
+    """Run one deck in batch mode; return its output and CPU seconds, or raise on any problem."""
+    folder = pathlib.Path(folder)
+    spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    output_path = folder / f"{name}.out"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Report every few minutes while ngspice works
+    with open(output_path, "w") as output_file:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                   stdout=output_file, stderr=subprocess.STDOUT)
+        started = time.monotonic()
+        while True:
+            try:
+                returncode = process.wait(timeout=HEARTBEAT_S)
+                break
+            except subprocess.TimeoutExpired:
+                log(f"ngspice {name} running, {(time.monotonic() - started) / 60:.0f} min")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = output_path.read_text(errors="replace")
+
+    # Any complaint voids the run
+    problems = [line.strip() for line in output.splitlines()
+                if any(word in line.lower() for word in PROBLEMS)]
+    if returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {returncode}"
+        detail = re.sub(r"(?i)timestep too small", "time step too small", detail)
+        raise SpiceError(f"ngspice {name} failed ({detail}), see {output_path}")
+    return output, cpu
+
+
+def waves(folder, name, columns, stop):
+    """Read a wrdata file and check that the transient reached its stop time."""
+    try:
+        instants, values = measure.read_columns(pathlib.Path(folder) / f"{name}.txt", columns)
+    except measure.MeasureError as exc:
+        raise SpiceError(f"ngspice {name}: {exc}") from exc
+    if instants[-1] < stop * (1 - 1e-6):
+        raise SpiceError(f"ngspice {name} stopped at {instants[-1] * 1e9:.3f} ns "
+                         f"of {stop * 1e9:.3f} ns")
+    return instants, values
