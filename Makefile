@@ -1,38 +1,62 @@
 # Texra make targets
 
 CONFIG   := signoff/texra.toml
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+PACKAGES := numpy scikit-rf matplotlib pytest
 BENCHES  := ser2 hr_mux serializer tap_buf leg channel
 CORNERS  := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists test lane blocks leg-corners figures signoff clean
+# Benches run by signoff find the project's Python packages first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners figures signoff clean
 
 all: netlists
 
+# Set up the Python packages on first use
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	@echo "make: creating $(VENV) with $(PACKAGES)"
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
 # Elaborate every circuit once
 netlists:
-	$(PYTHON) benches/elaborate.py
+	python3 benches/elaborate.py
 
-test:
+test: venv
 	$(PYTHON) -m pytest -v tests
 
-# Transistor lane at typical
-lane:
-	signoff sim $(CONFIG) lane --corner tt
+# Transistor lane at typical. The wire-load rows would add a second lane at wire_scale 2,
+# so the parameter is held at 1.
+lane: venv
+	signoff sim $(CONFIG) lane --corner tt --at wire_scale=1
+
+# The lane with the 48-leg driver, and both drivers over a short run
+lane-full: venv
+	TEXRA_LANE_MODE=full signoff sim $(CONFIG) lane --corner tt --at wire_scale=1 \
+		--out build/signoff/lane-full
+
+lane-compare: venv
+	TEXRA_LANE_MODE=compare signoff sim $(CONFIG) lane --corner tt --at wire_scale=1 \
+		--out build/signoff/lane-compare
 
 # Block benches at typical
-blocks:
+blocks: venv
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 leg-corners:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) leg --corner $$corner || exit 1; done
 
 # Plots from the latest typical runs
-figures:
+figures: venv
 	$(PYTHON) benches/plot_channel.py build/signoff/texra.sim.channel/spec/channel/tt
-	$(PYTHON) benches/plot_eye.py build/signoff/texra.sim.lane/spec/lane/tt
+	$(PYTHON) benches/plot_eye.py build/signoff/texra.sim.lane/spec/lane/tt_wire_scale_1.0
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG)
 
 clean:

@@ -151,6 +151,39 @@ def eye(time, voltage, sent, ui, start, stop, latencies, phase_steps=125):
     return result
 
 
+def duty_cycle(time, voltage, level, start, stop):
+    """High time over period of a clock, over its whole periods between start and stop."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    check_waveform(time, voltage)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError("duty-cycle window lies outside the waveform")
+
+    # Crossings of the level, each with its direction
+    above = voltage > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[edges], time[edges + 1]
+    v0, v1 = voltage[edges] - level, voltage[edges + 1] - level
+    instants = t0 + (t1 - t0) * v0 / (v0 - v1)
+    rising = above[edges + 1]
+    keep = (instants >= start) & (instants <= stop)
+    instants, rising = instants[keep], rising[keep]
+
+    # Every period runs from a rise through one fall to the next rise
+    rises = np.nonzero(rising)[0]
+    if rises.size < 3:
+        raise MeasureError(f"clock rises {rises.size} times in the window, fewer than 3")
+    periods = np.diff(instants[rises])
+    typical = np.median(periods)
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        length = instants[second] - instants[first]
+        if second - first != 2 or abs(length - typical) > 0.25 * typical:
+            raise MeasureError(f"clock is irregular near {instants[first] * 1e9:.3f} ns")
+        high += instants[first + 1] - instants[first]
+    return float(high / periods.sum())
+
+
 def energy_per_bit(time, current, vdd, start, stop, bits):
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)

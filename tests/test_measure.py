@@ -228,3 +228,46 @@ def test_behavioural_scan(tmp_path):
     import lane
     found = lane.behavioural_elements([path])
     assert len(found) == 1 and "By" in found[0]
+
+
+def square_clock(duty, period, edge, stop, level_low=0.0, level_high=0.7):
+    time = np.arange(0.0, stop, STEP)
+    phase = np.mod(time, period)
+    rise_end = edge
+    fall_start = duty * period
+    voltage = np.where(phase < rise_end, level_low + (level_high - level_low) * phase / edge,
+                       np.where(phase < fall_start, level_high,
+                                np.where(phase < fall_start + edge,
+                                         level_high - (level_high - level_low)
+                                         * (phase - fall_start) / edge, level_low)))
+    return time, voltage
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_duty_cycle_known_clock(duty):
+    print(f"measure: 8 GHz clock at {duty:.0%} duty cycle")
+    time, voltage = square_clock(duty, 125e-12, 10e-12, 3e-9)
+    found = measure.duty_cycle(time, voltage, 0.35, 0.2e-9, 2.9e-9)
+    assert found == pytest.approx(duty, abs=0.002)
+
+
+def test_duty_cycle_inverted_clock():
+    print("measure: the inverted clock reads one minus the duty cycle")
+    time, voltage = square_clock(0.45, 125e-12, 10e-12, 3e-9)
+    found = measure.duty_cycle(time, 0.7 - voltage, 0.35, 0.2e-9, 2.9e-9)
+    assert found == pytest.approx(0.55, abs=0.002)
+
+
+def test_duty_cycle_silent_or_irregular_clock_fails():
+    print("measure: a flat clock and a clock with a runt pulse must fail")
+    time = np.arange(0.0, 2e-9, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, np.full(time.size, 0.7), 0.35, 0.1e-9, 1.9e-9)
+    time, voltage = square_clock(0.5, 125e-12, 10e-12, 2e-9)
+    voltage = voltage.copy()
+    voltage[(time > 1.0e-9) & (time < 1.03e-9)] = 0.7
+    voltage[(time > 1.01e-9) & (time < 1.02e-9)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, voltage, 0.35, 0.1e-9, 1.9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, voltage, 0.35, 0.1e-9, 2.5e-9)
