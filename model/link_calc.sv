@@ -1,0 +1,251 @@
+// Far-end waveform by superposition
+
+package link_calc;
+  import model_params::*;
+
+  localparam int LEGS = 24;
+  localparam int MAX_PRE = 4;
+  localparam int MAX_POST = 7;
+  localparam real TERM_OHM = 50.0;
+  localparam int VICTIM_SEED = 'h7F;
+  localparam int AGGRESSOR1_SEED = 'h4A3D;
+  localparam int AGGRESSOR2_SEED = 'h1B77;
+
+  // Step responses, built once from the pulse records
+  real leg_step[], fext1_step[], fext2_step[];
+
+  // Present waveform: victim slot amplitudes in leg units, aggressor symbols, launches in samples
+  real victim[];
+  real aggressor1[], aggressor2[];
+  real launch1, launch2;
+  bit aggressors_on;
+  real duty_shift;
+
+  function automatic void check_finite(real value, string what);
+    assert (finite(value)) else $fatal(1, "link_calc: %s is not finite", what);
+  endfunction
+
+  function automatic void integrate(ref real pulse[], ref real step[]);
+    step = new[pulse.size()];
+    foreach (pulse[j]) begin
+      step[j] = pulse[j] + (j >= samples_per_ui ? step[j - samples_per_ui] : 0.0);
+      check_finite(step[j], "step response");
+    end
+  endfunction
+
+  // A pulse is the step less the step one UI later, so the step is the sum of pulses a UI apart
+  function automatic void prepare();
+    if (leg_step.size() != 0) return;
+    integrate(leg_pulse_v, leg_step);
+    integrate(fext1_v, fext1_step);
+    integrate(fext2_v, fext2_step);
+    duty_shift = 2.0 * samples_per_ui * duty_error_pct / 100.0;
+    check_finite(duty_shift, "duty-cycle shift");
+  endfunction
+
+  function automatic real interpolate(ref real response[], input real position);
+    int below;
+    real fraction;
+    if (position <= 0.0) return 0.0;
+    if (position >= response.size() - 1) return response[response.size() - 1];
+    below = int'($floor(position));
+    fraction = position - below;
+    return response[below] + fraction * (response[below + 1] - response[below]);
+  endfunction
+
+  // Conductance of one leg against the characterised leg, loaded by the termination
+  function automatic real leg_weight(int active, int trim_p, int trim_n);
+    real siemens, pulse_siemens, weight;
+    assert (trim_p inside {[0:CODES-1]} && trim_n inside {[0:CODES-1]})
+      else $fatal(1, "link_calc: trim code out of range (%0d, %0d)", trim_p, trim_n);
+    assert (active > 0 && active <= LEGS) else $fatal(1, "link_calc: %0d active legs", active);
+    siemens = 0.5 * (1.0 / leg_up_ohm[trim_p] + 1.0 / leg_down_ohm[trim_n]);
+    pulse_siemens = 0.5 * (1.0 / leg_up_ohm[pulse_trim_p] + 1.0 / leg_down_ohm[pulse_trim_n]);
+    weight = siemens / pulse_siemens * (pulse_legs * pulse_siemens + 1.0 / TERM_OHM)
+             / (active * siemens + 1.0 / TERM_OHM);
+    assert (finite(weight) && weight > 0.0) else $fatal(1, "link_calc: leg weight %g", weight);
+    return weight;
+  endfunction
+
+  function automatic void prbs(int order, int seed, int count, ref bit bits[]);
+    int unsigned state, mask, first, second;
+    case (order)
+      7: begin first = 6; second = 5; end
+      15: begin first = 14; second = 13; end
+      31: begin first = 30; second = 27; end
+      default: $fatal(1, "link_calc: no PRBS%0d", order);
+    endcase
+    mask = order == 31 ? 32'h7FFF_FFFF : (32'd1 << order) - 1;
+    state = seed & mask;
+    assert (state != 0) else $fatal(1, "link_calc: PRBS%0d seed is zero", order);
+    bits = new[count];
+    foreach (bits[n]) begin
+      bits[n] = state[first] ^ state[second];
+      state = ((state << 1) | 32'(bits[n])) & mask;
+    end
+  endfunction
+
+  // Pre legs carry the inverted next bit and post legs the inverted previous bit
+  function automatic void set_victim(ref bit bits[], input int main, input int pre, input int post,
+                                     input real weight);
+    int count;
+    real now, next, previous;
+    count = bits.size();
+    victim = new[count];
+    foreach (bits[n]) begin
+      now = bits[n] ? 1.0 : -1.0;
+      next = bits[n < count - 1 ? n + 1 : n] ? 1.0 : -1.0;
+      previous = bits[n > 0 ? n - 1 : n] ? 1.0 : -1.0;
+      victim[n] = weight * (main * now - pre * next - post * previous);
+    end
+  endfunction
+
+  function automatic void set_aggressors(ref bit first[], ref bit second[]);
+    aggressor1 = new[first.size()];
+    aggressor2 = new[second.size()];
+    foreach (first[n]) aggressor1[n] = first[n] ? 1.0 : -1.0;
+    foreach (second[n]) aggressor2[n] = second[n] ? 1.0 : -1.0;
+  endfunction
+
+  // Sum the transitions of one pattern that can still reach time now (samples)
+  function automatic real pattern_at(ref real levels[], ref real step[], input real now,
+                                     input real launch, input bit duty);
+    int span, last, first;
+    real total, boundary;
+    span = step.size() / samples_per_ui + 2;
+    last = int'($floor((now - launch) / samples_per_ui)) + 1;
+    if (last > levels.size() - 1) last = levels.size() - 1;
+    first = last - span;
+    if (first < 1) first = 1;
+    if (last < 1) return 0.5 * levels[0] * step[step.size() - 1];
+    total = 0.5 * levels[first - 1] * step[step.size() - 1];
+    for (int k = first; k <= last; k++) begin
+      if (levels[k] == levels[k - 1]) continue;
+      boundary = real'(k * samples_per_ui) + launch + (duty && k % 2 == 1 ? duty_shift : 0.0);
+      total += 0.5 * (levels[k] - levels[k - 1]) * interpolate(step, now - boundary);
+    end
+    return total;
+  endfunction
+
+  // Far-end differential voltage at bit n, sampled phase samples after its boundary
+  function automatic real far_end(int n, real phase);
+    real now, total;
+    now = real'(n * samples_per_ui) + phase;
+    total = pattern_at(victim, leg_step, now, 0.0, 1);
+    if (aggressors_on) begin
+      total += pattern_at(aggressor1, fext1_step, now, launch1, 0);
+      total += pattern_at(aggressor2, fext2_step, now, launch2, 0);
+    end
+    check_finite(total, "far-end voltage");
+    return total;
+  endfunction
+
+  // Sample index of the largest equalised symbol response, where the search for a phase centres
+  function automatic int cursor_index(int main, int pre, int post);
+    int best;
+    real value, largest;
+    best = 0;
+    largest = 0.0;
+    foreach (leg_pulse_v[j]) begin
+      value = main * leg_pulse_v[j];
+      if (j + samples_per_ui < leg_pulse_v.size()) value -= pre * leg_pulse_v[j + samples_per_ui];
+      if (j >= samples_per_ui) value -= post * leg_pulse_v[j - samples_per_ui];
+      if (value > largest) begin
+        largest = value;
+        best = j;
+      end
+    end
+    return best;
+  endfunction
+
+  // Worst launch of one aggressor against a victim sampled at phase, by peak distortion
+  function automatic real worst_launch(ref real pulse[], input real phase);
+    int worst, index;
+    real distortion, largest;
+    worst = 0;
+    largest = -1.0;
+    for (int launch = 0; launch < samples_per_ui; launch++) begin
+      distortion = 0.0;
+      index = int'($floor(phase)) - launch;
+      index = ((index % samples_per_ui) + samples_per_ui) % samples_per_ui;
+      for (int j = index; j < pulse.size(); j += samples_per_ui) distortion += 0.5 * (pulse[j] < 0.0 ? -pulse[j] : pulse[j]);
+      if (distortion > largest) begin
+        largest = distortion;
+        worst = launch;
+      end
+    end
+    return real'(worst);
+  endfunction
+
+  // Signed sample of every bit from first to last at one phase
+  function automatic void margins(ref bit bits[], input int first, input int last, input real phase,
+                                  ref real result[]);
+    result = new[last - first + 1];
+    for (int n = first; n <= last; n++)
+      result[n - first] = (bits[n] ? 1.0 : -1.0) * far_end(n, phase);
+  endfunction
+
+  function automatic real smallest(ref real values[]);
+    real least;
+    least = values[0];
+    foreach (values[i]) if (values[i] < least) least = values[i];
+    return least;
+  endfunction
+
+  function automatic real eye_height(ref bit bits[], ref real samples[], input int first);
+    real lowest_one, highest_zero, value;
+    bit any_one, any_zero;
+    foreach (samples[i]) begin
+      value = bits[first + i] ? samples[i] : -samples[i];
+      if (bits[first + i]) begin
+        if (!any_one || value < lowest_one) lowest_one = value;
+        any_one = 1;
+      end else begin
+        if (!any_zero || value > highest_zero) highest_zero = value;
+        any_zero = 1;
+      end
+    end
+    assert (any_one && any_zero) else $fatal(1, "link_calc: compared bits hold no ones or no zeros");
+    return lowest_one - highest_zero;
+  endfunction
+
+  // Ideal clock recovery: the phase within a UI of the cursor with the largest figure, where
+  // the figure is the eye height when by_height is set and the smallest signed sample otherwise
+  function automatic real best_phase(ref bit bits[], input int first, input int last,
+                                     input int cursor, input bit by_height);
+    real phase, best, figure, best_figure, samples[];
+    bit found;
+    best = real'(cursor);
+    best_figure = 0.0;
+    found = 0;
+    for (int offset = -samples_per_ui / 2; offset < samples_per_ui / 2; offset++) begin
+      phase = real'(cursor + offset);
+      if (phase < 0.0) continue;
+      margins(bits, first, last, phase, samples);
+      figure = by_height ? eye_height(bits, samples, first) : smallest(samples);
+      if (!found || figure > best_figure) begin
+        found = 1;
+        best_figure = figure;
+        best = phase;
+      end
+    end
+    return best;
+  endfunction
+
+  // Phase, then the worst launches at that phase, then the phase again with the aggressors
+  function automatic real settle_phase(ref bit bits[], input int first, input int last,
+                                       input int cursor, input bit by_height);
+    real phase;
+    aggressors_on = 0;
+    phase = best_phase(bits, first, last, cursor, by_height);
+    launch1 = worst_launch(fext1_v, phase);
+    launch2 = worst_launch(fext2_v, phase);
+    aggressors_on = 1;
+    return best_phase(bits, first, last, cursor, by_height);
+  endfunction
+
+  function automatic int history_bits();
+    return leg_pulse_v.size() / samples_per_ui + 4;
+  endfunction
+
+endpackage
