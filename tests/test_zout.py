@@ -1,0 +1,137 @@
+"""Output impedance measurement tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import spice  # noqa: E402
+import zout  # noqa: E402
+
+VDD = 0.7
+PREAMBLE = ["* Known source network"]
+
+
+def network(source_p, source_n, windows=2):
+    """Two Thevenin sources with pad capacitance, driving high in window 0 and low in window 1."""
+    def lines(window_s):
+        levels = [VDD if k % 2 == 0 else 0.0 for k in range(windows)]
+        out = []
+        for pad, resistance, polarity in (("txp", source_p, 1), ("txn", source_n, 0)):
+            wanted = levels if polarity else [VDD - level for level in levels]
+            out.append(f"Vopen_{pad} open_{pad} 0 " + zout.pwl(zout.window_levels(wanted, window_s)))
+            out.append(f"Rsource_{pad} open_{pad} {pad} {resistance}")
+            out.append(f"Cpad_{pad} {pad} 0 150f")
+        return out
+    return lines
+
+
+def run(tmp_path, source_p, source_n, name="known"):
+    print(f"measuring a {source_p} ohm and a {source_n} ohm source")
+    return zout.measure(tmp_path, name, PREAMBLE, network(source_p, source_n), 2,
+                        log=print)[0]
+
+
+# Known networks
+
+def test_matched_source_reads_50_not_37_5(tmp_path):
+    results = run(tmp_path, 50, 50)
+    for result in results:
+        for pad in zout.PADS:
+            assert result[pad]["ohm"] == pytest.approx(50.0, rel=2e-3)
+
+    # Terminated point of a perfect driver lies a quarter of the supply in from each rail
+    assert results[0]["txp"]["volts"] == pytest.approx(0.75 * VDD, abs=1e-4)
+    assert results[0]["txn"]["volts"] == pytest.approx(0.25 * VDD, abs=1e-4)
+    assert results[1]["txp"]["volts"] == pytest.approx(0.25 * VDD, abs=1e-4)
+
+
+@pytest.mark.parametrize("source_p, source_n", [(45, 55), (55, 45)])
+def test_unequal_sources_keep_their_pads(tmp_path, source_p, source_n):
+    for result in run(tmp_path, source_p, source_n):
+        assert result["txp"]["ohm"] == pytest.approx(source_p, rel=2e-3)
+        assert result["txn"]["ohm"] == pytest.approx(source_n, rel=2e-3)
+
+
+def test_terminated_point_follows_unequal_sources(tmp_path):
+    print("checking the terminated point of a 45 and a 55 ohm source")
+    results = run(tmp_path, 45, 55)
+    current = VDD / (45 + 55 + zout.TERMINATION_OHM)
+    assert results[0]["txp"]["volts"] == pytest.approx(VDD - 45 * current, abs=1e-4)
+    assert results[0]["txn"]["volts"] == pytest.approx(55 * current, abs=1e-4)
+
+
+# Division and worst state
+
+def test_impedance_division():
+    print("checking the step over the change in current")
+    assert zout.impedance(5e-3, 1.0e-3, 1.1e-3) == pytest.approx(50.0)
+    assert zout.impedance(5e-3, -2.0e-3, -1.9e-3) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("base, stepped", [(1e-3, 1e-3), (1.1e-3, 1e-3), (math.nan, 1e-3),
+                                           (1e-3, math.inf), ("1e-3", 1.1e-3)])
+def test_impedance_rejects_bad_currents(base, stepped):
+    print(f"checking that currents {base!r} and {stepped!r} fail")
+    with pytest.raises(zout.ZoutError):
+        zout.impedance(5e-3, base, stepped)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 47.0, "b": 55.0}, ("b", 55.0)), ({"a": 55.0, "b": 47.0}, ("a", 55.0)),
+    ({"a": 45.0, "b": 52.0}, ("a", 45.0)), ({"a": 52.0, "b": 45.0}, ("b", 45.0))])
+def test_worst_in_both_orders(values, expected):
+    print(f"checking the worst of {values}")
+    assert zout.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(zout.ZoutError):
+        zout.worst({})
+
+
+# Bad simulator output
+
+def test_moving_sample_fails():
+    print("checking that a waveform still moving at its sample fails")
+    instants = np.linspace(0.0, 1e-9, 1001)
+    with pytest.raises(zout.ZoutError):
+        zout.settled(instants, instants * 1e6, 0.9e-9, 1e-6, "ramp")
+    assert zout.settled(instants, np.full_like(instants, 0.3), 0.9e-9, 1e-6, "flat") == 0.3
+
+
+def test_sample_outside_run_fails():
+    instants = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(zout.ZoutError):
+        zout.settled(instants, np.zeros_like(instants), 1.2e-9, 1e-6, "late")
+
+
+def test_missing_waveform_fails(tmp_path):
+    print("checking that a missing waveform file fails")
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "absent", ["vtxp", "vtxn"], 1e-9)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    print("checking that a garbled waveform file fails")
+    (tmp_path / "garbled.txt").write_text("0 0.1 0 0.2\n1e-10 0.1 1e-10 nonsense\n")
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "garbled", ["vtxp", "vtxn"], 1e-10)
+
+
+def test_short_waveform_fails(tmp_path):
+    print("checking that a run that stopped early fails")
+    (tmp_path / "short.txt").write_text("0 0.1 0 0.2\n1e-10 0.1 1e-10 0.2\n")
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "short", ["vtxp", "vtxn"], 1e-9)
+
+
+def test_broken_deck_fails(tmp_path):
+    print("checking that a deck ngspice cannot run fails")
+    broken = lambda window_s: ["Rsource_txp txp 0 50", "Xmissing txn 0 no_such_cell"]  # noqa: E731
+    with pytest.raises(spice.SpiceError):
+        zout.measure(tmp_path, "broken", PREAMBLE, broken, 1, log=print)
+
