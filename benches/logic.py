@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Logic bench of tx_ctrl on the models, and the calibration and training run"""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ["tx_pkg", "synchronizers", "gearbox", "prbs", "leg_map", "zcal_fsm", "ffe_train", "apb_regs", "tx_ctrl"]
+MODEL = ["model_params", "link_calc", "zcal_model", "link_model"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic_tt.txt"
+LINK_FIGURES = ["cmp_trim", "trim_p", "trim_n", "zcal_timeout"]
+TRAINING_FIGURES = ["pre", "post", "margin_mv", "train_timeout", "converged"]
+PAIRS = 40
+RUN_LIMIT_S = 900
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"logic: {message}", flush=True)
+
+
+def sources(top):
+    files = [ROOT / "rtl" / f"{name}.sv" for name in RTL] + [ROOT / "model" / f"{name}.sv" for name in MODEL]
+    files.append(ROOT / "verif" / f"{top}.sv")
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise LogicError("missing source " + " ".join(missing))
+    return files
+
+
+def build(folder, top):
+    """Build one bench top in Verilator and return the binary."""
+    folder = pathlib.Path(folder).resolve()
+    objects = folder / f"obj_{top}"
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-j", "2",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'verif'}", "--top-module", top,
+               "-Mdir", str(objects), "-o", top] + [str(path) for path in sources(top)]
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"building {top} in Verilator")
+
+    # Keep the build's own messages in a log, since they name warnings that are not ours to judge
+    with open(folder / f"build_{top}.log", "w") as build_log:
+        result = subprocess.run(command, stdout=build_log, stderr=subprocess.STDOUT, cwd=folder,
+                                env=dict(os.environ, TMPDIR="/tmp"))
+    binary = objects / top
+    if result.returncode != 0 or not binary.is_file():
+        raise LogicError(f"Verilator build of {top} failed, see {folder / f'build_{top}.log'}")
+    return binary
+
+
+def simulate(binary, plusargs, log_path):
+    """Run a bench binary and return its output and CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run([str(binary)] + list(plusargs), capture_output=True, text=True,
+                                timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired as exc:
+        raise LogicError(f"{binary.name} ran past {RUN_LIMIT_S} s") from exc
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = result.stdout + result.stderr
+    pathlib.Path(log_path).write_text(output)
+    if result.returncode != 0:
+        raise LogicError(f"{binary.name} exited with {result.returncode}, see {log_path}")
+    return output, after.ru_utime - before.ru_utime
+
+
+def build_link_run(folder):
+    """Build the calibration and training run."""
+    return build(folder, "link_run")
+
+
+def parse_link(output):
+    """Figures and training trace from the output of a link run."""
+    figures = {}
+    trace = []
+    for line in output.splitlines():
+        if line.startswith("FAIL"):
+            raise LogicError(line)
+        match = re.fullmatch(r"(\w+) = (-?\d+)", line.strip())
+        if match:
+            figures[match.group(1)] = int(match.group(2))
+            continue
+        match = re.fullmatch(r"trace (\d+) (\d+) (-?\d+)", line.strip())
+        if match:
+            trace.append(tuple(int(value) for value in match.groups()))
+    missing = [name for name in LINK_FIGURES if name not in figures]
+    if missing:
+        raise LogicError("link run printed no " + " ".join(missing))
+    if "pre" in figures or trace:
+        missing = [name for name in TRAINING_FIGURES if name not in figures]
+        if missing:
+            raise LogicError("link run printed no " + " ".join(missing))
+        if not figures["train_timeout"] and len(trace) != PAIRS:
+            raise LogicError(f"link run traced {len(trace)} pairs, not {PAIRS}")
+    figures["trace"] = trace
+    return figures
+
+
+def run_link(binary, params, rref_ohm=300.0, extra=()):
+    """Calibrate and train on one parameter file; return the figures and the trace as a dict.
+
+    extra takes more plusargs, such as +sampler_mute or +calibrate_only.
+    """
+    binary = pathlib.Path(binary)
+    params = pathlib.Path(params).resolve()
+    if not params.is_file():
+        raise LogicError(f"no parameter file {params}")
+    plusargs = [f"+params={params}", f"+rref_ohm={rref_ohm:g}"] + list(extra)
+    log_path = binary.parent.parent / f"link_run_{params.stem}_{rref_ohm:g}.log"
+    output, cpu_s = simulate(binary, plusargs, log_path)
+    figures = parse_link(output)
+    figures["cpu_s"] = cpu_s
+    return figures
+
+
+def corner_files():
+    return {corner: ROOT / "tests" / "cases" / f"model_{corner}.txt" for corner in CORNERS}
+
+
+def cases():
+    """Every case as (name, bench case, parameter file, plusargs)."""
+    listed = [(name, name, SYNTHETIC, []) for name in
+              ["apb", "prbs7", "prbs15", "prbs31", "gearbox", "leg_map", "idle"]]
+    listed.append(("calibration_synthetic", "calibration", SYNTHETIC, []))
+    for corner, path in corner_files().items():
+        listed.append((f"calibration_{corner}", "calibration", path, []))
+    listed.append(("calibration_1200_ohm", "calibration_timeout", SYNTHETIC, ["+rref_ohm=1200"]))
+    listed.append(("calibration_75_ohm", "calibration_timeout", SYNTHETIC, ["+rref_ohm=75"]))
+    listed.append(("training_synthetic", "training", SYNTHETIC, []))
+    for corner, path in corner_files().items():
+        listed.append((f"training_{corner}", "training", path, []))
+    listed.append(("training_tie", "training_tie", SYNTHETIC, []))
+    listed.append(("training_largest", "training_largest", SYNTHETIC, []))
+    listed.append(("training_mute", "training_mute", SYNTHETIC, ["+sampler_mute"]))
+    return listed
+
+
+def run_case(binary, folder, name, bench_case, params, plusargs):
+    """Run one case; return (passed, line, cpu_s, crashed)."""
+    if not params.is_file():
+        return False, f"FAIL {name} no parameter file {params.relative_to(ROOT)}", 0.0, False
+    arguments = [f"+case={bench_case}", f"+params={params}"] + plusargs
+    try:
+        output, cpu_s = simulate(binary, arguments, folder / f"{name}.log")
+    except LogicError as exc:
+        return False, f"FAIL {name} {exc}", 0.0, True
+    verdicts = [line for line in output.splitlines() if line.startswith(("PASS ", "FAIL "))]
+    if not verdicts:
+        return False, f"FAIL {name} printed no verdict, see {folder / f'{name}.log'}", cpu_s, True
+    failures = [line.split(" ", 2)[-1] for line in verdicts if line.startswith("FAIL ")]
+    if failures:
+        return False, f"FAIL {name} " + "; ".join(failures), cpu_s, False
+    figures = verdicts[0].split(" ", 2)[2] if len(verdicts[0].split(" ", 2)) > 2 else ""
+    return True, f"PASS {name} {figures} params={params.stem} cpu_s={cpu_s:.1f}", cpu_s, False
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        binary = build(folder, "logic_tb")
+    except LogicError as exc:
+        print(f"FAIL build {exc}", flush=True)
+        return 1
+
+    # Run every case
+    failures = 0
+    crashed = 0
+    total_cpu_s = 0.0
+    listed = cases()
+    for name, bench_case, params, plusargs in listed:
+        log(f"running {name}")
+        passed, line, cpu_s, broke = run_case(binary, folder, name, bench_case, params, plusargs)
+        print(line, flush=True)
+        failures += not passed
+        crashed += broke
+        total_cpu_s += cpu_s
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(listed)}")
+    print(f"cpu_s = {total_cpu_s:.1f}")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
