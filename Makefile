@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners figures signoff clean
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners logic reset figures signoff clean
 
 all: netlists
 
@@ -50,6 +50,13 @@ blocks: venv
 
 leg-corners:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) leg --corner $$corner || exit 1; done
+
+# Logic bench on the models, and the reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic
+
+reset:
+	signoff sim $(CONFIG) reset
 
 # Plots from the latest typical runs
 figures: venv
