@@ -119,3 +119,550 @@ def read_params(path):
             params[name] = np.array(values)
     check_params(params)
     return params
+
+
+# Characterisation
+UI_S = 62.5e-12
+SAMPLES_PER_UI = 32
+PULSE_UIS = 32
+LEGS = 24
+STREAM_EDGE_S = 15e-12
+STREAM_SOURCE_OHM = 100
+SELECT_OHM = 1000
+AGGRESSOR_EDGE_S = 20e-12
+STEP_AT_S = 100e-12
+PAD_F = 150e-15
+
+
+def corner_env():
+    import spice
+    try:
+        return spice.corner()
+    except spice.SpiceError as exc:
+        raise ModelError(str(exc)) from exc
+
+
+def leg_tables(env, folder):
+    import leg
+    import spice
+    spice.spiceinit(folder)
+    try:
+        figures = leg.find_codes(str(env["header"]), str(env["netlist"]), str(folder))
+    except leg.LegError as exc:
+        raise ModelError(f"leg trim sweep: {exc}") from exc
+    return figures
+
+
+def pulse_deck(env, code_p, code_n, stop):
+    import group
+    vdd = env["vdd"]
+    lines = ["* Driver step into the channel", f".include {env['header']}",
+             f".include {env['netlist']}", f".include {ROOT / 'channel' / 'channel.sp'}", ""]
+    lines.append(group.grouped_leg("sst_leg_group"))
+    lines.append(group.grouped_driver(0, 0, name="driver_step", leg_name="sst_leg_group"))
+    ports = ["pre", "preb", "main", "mainb", "post", "postb"]
+    ports += [f"{kind}{leg}" for kind in ("sm", "sa", "sb") for leg in range(LEGS)]
+    ports += [f"tp{bit}" for bit in range(6)] + [f"tn{bit}" for bit in range(6)]
+    lines.append(group.wrap(ports + ["txp", "txn", "vddip", "0", "driver_step"], "Xdriver"))
+
+    # Supplies, named apart from the vdd parameter
+    lines += ["Vip vddip 0 {vdd}", "Vbench vbench 0 {vdd}"]
+
+    # Main steps up at STEP_AT_S, the unused taps rest low
+    rise = f"PWL(0 0 {STEP_AT_S - STREAM_EDGE_S / 2:.6g} 0 {STEP_AT_S + STREAM_EDGE_S / 2:.6g} {vdd:.6g})"
+    fall = f"PWL(0 {vdd:.6g} {STEP_AT_S - STREAM_EDGE_S / 2:.6g} {vdd:.6g} " \
+           f"{STEP_AT_S + STREAM_EDGE_S / 2:.6g} 0)"
+    for stream, source in (("main", rise), ("mainb", fall), ("pre", "0"), ("preb", f"{vdd:.6g}"),
+                           ("post", "0"), ("postb", f"{vdd:.6g}")):
+        lines.append(f"V{stream} {stream}_source 0 {source}")
+        lines.append(f"R{stream} {stream}_source {stream} {STREAM_SOURCE_OHM}")
+
+    # Every leg on main, trims at the codes nearest 1200 ohm
+    for kind in ("sm", "sa", "sb"):
+        for leg in range(LEGS):
+            level = "vbench" if kind == "sm" else "0"
+            lines.append(f"R{kind}{leg} {kind}{leg} {level} {SELECT_OHM}")
+    for bit in range(6):
+        lines.append(f"Rtp{bit} tp{bit} {'vbench' if code_p >> bit & 1 else '0'} {SELECT_OHM}")
+        lines.append(f"Rtn{bit} tn{bit} {'vbench' if code_n >> bit & 1 else '0'} {SELECT_OHM}")
+
+    # Pads, channel, far-end pads and terminations, quiet aggressors
+    lines += ["Xpadp txp vddip 0 pad", "Xpadn txn vddip 0 pad",
+              "Xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel",
+              "Xfarp fvp vbench 0 pad", "Xfarn fvn vbench 0 pad",
+              "Rtermp fvp fvmid 50", "Rtermn fvn fvmid 50", "Ctermmid fvmid 0 10p"]
+    for index in (1, 2):
+        lines += [f"Ra{index}p a{index}p 0 50", f"Ra{index}n a{index}n vbench 50",
+                  f"Rf{index}p fa{index}p fa{index}mid 50", f"Rf{index}n fa{index}n fa{index}mid 50",
+                  f"Cf{index}mid fa{index}mid 0 10p"]
+
+    # Operating point, then the step with 1 ps at most
+    lines += [".options klu rshunt=1e9", f".tran 1p {stop * 1e12:.1f}p 0 1p", ".control", "run",
+              "let vfar = v(fvp) - v(fvn)", "let vnear = v(txp) - v(txn)",
+              "wrdata step.txt vfar vnear", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def step_pulse(instants, far, near, legs=LEGS, ui_s=UI_S, samples_per_ui=SAMPLES_PER_UI,
+               uis=PULSE_UIS):
+    """Per-leg far-end pulse from one step, t = 0 at the near end's mid crossing.
+
+    The pulse is the step less the step one UI later, over legs legs.
+    """
+    import measure
+    instants = np.asarray(instants, dtype=float)
+    far = np.asarray(far, dtype=float)
+    near = np.asarray(near, dtype=float)
+    measure.check_waveform(instants, far, near)
+    low, high = near[0], near[-1]
+    if not high - low > 0.05:
+        raise ModelError(f"near end moved {1e3 * (high - low):.1f} mV, not a step up")
+    found = measure.crossings(instants, near, instants[0], instants[-1], level=0.5 * (low + high))
+    if len(found) != 1:
+        raise ModelError(f"near end crosses its mid level {len(found)} times, not once")
+    dt = ui_s / samples_per_ui
+    grid = found[0] + np.arange(samples_per_ui * uis) * dt
+    if grid[-1] > instants[-1]:
+        raise ModelError("the step run ends before the pulse record")
+    step = np.interp(grid, instants, far - far[0])
+    before = np.interp(grid - ui_s, instants, far - far[0], left=0.0)
+    return (step - before) / legs, float(found[0])
+
+
+def victim_pulse(env, folder, code_p, code_n):
+    stop = STEP_AT_S + (PULSE_UIS + 8) * UI_S
+    import spice
+    output, cpu = spice.run(folder, "step", pulse_deck(env, code_p, code_n, stop))
+    instants, columns = spice.waves(folder, "step", ["vfar", "vnear"], stop)
+    pulse, crossing = step_pulse(instants, columns["vfar"], columns["vnear"])
+    return pulse, crossing, cpu
+
+
+def shunt_loaded(network, ports, capacitance):
+    """The network with a shunt capacitor on each of ports, port order kept."""
+    import skrf.media
+    from skrf.network import connect
+    media = skrf.media.DefinedGammaZ0(network.frequency, z0=network.z0[0, 0])
+    loaded = network
+    for port in ports:
+        shunt = media.shunt_capacitor(capacitance)
+        loaded = connect(loaded, port, shunt, 0)
+    loaded.port_names = network.port_names
+    return loaded
+
+
+def crosstalk_pulses(env, folder, samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS):
+    """Far-end victim responses to one-UI pulses of each aggressor pair's bench sources.
+
+    Each aggressor line swings 0 to vdd through 50 ohm, so a pulse launches vdd
+    differentially, and t = 0 is the middle of the aggressor's first edge.
+    """
+    import channel
+    try:
+        network = channel.simulate(folder, ROOT / "channel" / "channel.sp")
+        loaded = shunt_loaded(network, [channel.PORTS.index("fvp"), channel.PORTS.index("fvn")],
+                              PAD_F * env["cap_scale"])
+        fine = 0.5e-12
+        pulses = channel.pulse_responses(loaded, UI_S, rise_s=AGGRESSOR_EDGE_S, dt_s=fine,
+                                          span_s=(uis + 2) * UI_S)
+    except channel.ChannelError as exc:
+        raise ModelError(f"channel crosstalk: {exc}") from exc
+    grid = AGGRESSOR_EDGE_S / 2 + np.arange(samples_per_ui * uis) * UI_S / samples_per_ui
+    if grid[-1] > pulses.time_s[-1]:
+        raise ModelError("the crosstalk record is shorter than the pulse record")
+    return [env["vdd"] * np.interp(grid, pulses.time_s, wave)
+            for wave in (pulses.fext_a1, pulses.fext_a2)]
+
+
+def characterise(env, folder):
+    """Simulate the blocks at the corner and write the parameter file; return its path."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = env["corner"]
+    params = {"vdd": env["vdd"], "vref": env["vdd"] / 2, "ui_s": UI_S,
+              "samples_per_ui": SAMPLES_PER_UI, "pulse_legs": LEGS}
+    sources = {"vdd": f"corner supply at {corner}",
+               "vref": "divider of two equal resistors, vdd/2",
+               "ui_s": "16 Gb/s", "samples_per_ui": "model sampling",
+               "pulse_legs": "every leg on main in the step run"}
+    missing = []
+    cpu = {}
+
+    # Leg resistance against trim code
+    log(f"{corner}: leg trim sweep (benches/leg.py)")
+    figures = leg_tables(env, folder / "leg")
+    params["leg_up_ohm"] = figures["table"]["up"]
+    params["leg_down_ohm"] = figures["table"]["down"]
+    code_p, code_n = figures["code_p"], figures["code_n"]
+    params["pulse_trim_p"], params["pulse_trim_n"] = code_p, code_n
+    for name in ("leg_up_ohm", "leg_down_ohm"):
+        sources[name] = f"benches/leg.py transient sweep at {corner}, VDD/4 across the path"
+    for name in ("pulse_trim_p", "pulse_trim_n"):
+        sources[name] = "leg codes nearest 1200 ohm from benches/leg.py"
+    log(f"{corner}: leg codes nearest 1200 ohm p {code_p} n {code_n}")
+
+    # Driver step through pads and channel
+    try:
+        import group  # noqa: F401
+    except ImportError:
+        missing.append("benches/group.py is not in the tree, so the driver step cannot be run")
+    else:
+        log(f"{corner}: driver step into the channel, 24 grouped legs on main")
+        try:
+            pulse, crossing, cpu["step"] = victim_pulse(env, folder / "step", code_p, code_n)
+        except Exception as exc:
+            raise ModelError(f"driver step: {exc}") from exc
+        params["leg_pulse_v"] = pulse
+        sources["leg_pulse_v"] = (f"transient of the grouped driver, pads and channel/channel.sp "
+                                  f"at {corner}, step less the step one UI later over 24 legs")
+        log(f"{corner}: near end crosses {crossing * 1e12:.1f} ps, peak per leg "
+            f"{1e3 * pulse.max():.3f} mV, {cpu['step']:.0f} CPU s")
+
+    # Aggressor crosstalk with the far-end pads
+    log(f"{corner}: channel crosstalk (benches/channel.py) with the far-end pads")
+    fext1, fext2 = crosstalk_pulses(env, folder / "channel")
+    params["fext1_v"], params["fext2_v"] = fext1, fext2
+    for name in ("fext1_v", "fext2_v"):
+        sources[name] = ("inverse FFT of the channel's S-parameters from benches/channel.py with "
+                         f"{PAD_F * env['cap_scale'] * 1e15:.1f} fF pads at the victim's far end, "
+                         "aggressor lines 0 to vdd through 50 ohm with 20 ps edges")
+
+    # Replicas and comparator
+    try:
+        import zcal
+    except ImportError:
+        missing.append("benches/zcal.py is not in the tree, so the replica tables and comparator "
+                       "offsets cannot be simulated")
+    else:
+        log(f"{corner}: replica tables and comparator offsets (benches/zcal.py)")
+        tables = zcal.replica_tables(env, folder / "zcal")
+        params["replica_up_ohm"] = tables["up"]
+        params["replica_down_ohm"] = tables["down"]
+        params["cmp_offset_v"] = zcal.comparator_offsets(env, folder / "zcal_cmp")
+        for name in ("replica_up_ohm", "replica_down_ohm"):
+            sources[name] = f"benches/zcal.py replica_tables at {corner}"
+        sources["cmp_offset_v"] = f"benches/zcal.py comparator_offsets at {corner}"
+
+    # Clock duty cycle
+    try:
+        import ckrx
+    except ImportError:
+        missing.append("benches/ckrx.py is not in the tree, so the ck8 duty cycle cannot be "
+                       "simulated")
+    else:
+        log(f"{corner}: ck8 duty cycle (benches/ckrx.py)")
+        settled = ckrx.settle(env, folder / "ckrx")
+        params["duty_error_pct"] = float(settled["duty_error_pct"])
+        sources["duty_error_pct"] = f"benches/ckrx.py settle at {corner}"
+
+    if missing:
+        raise ModelError("characterisation incomplete: " + "; ".join(missing))
+    path = folder / f"model_{corner}.txt"
+    write_params(path, params, corner, sources,
+                 [f"Texra model parameters at {corner}, from block simulations"])
+    log(f"{corner}: wrote {path}")
+    return path
+
+
+# Model runs in Verilator
+MODEL_SOURCES = ["model/model_params.sv", "model/link_calc.sv"]
+EVAL_TOP = "model/link_eval.sv"
+AGGRESSOR_SEEDS = (0x4A3D, 0x1B77)
+
+
+def run_command(command, folder, name):
+    """Run a command in folder with its output kept in name.log; return the output."""
+    import resource
+    import subprocess
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        lines = [line for line in output.splitlines() if line.strip()]
+        raise ModelError(f"{name} exited with {result.returncode} "
+                         f"({' | '.join(lines[-3:])}), see {folder / (name + '.log')}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return output, cpu
+
+
+def build_eval(folder):
+    """Compile the evaluation top; return the path of the binary."""
+    folder = pathlib.Path(folder)
+    sources = [str(ROOT / name) for name in MODEL_SOURCES + [EVAL_TOP]]
+    run_command(["verilator", "--binary", "-j", "2", "--assert", "-Wno-fatal", "--top-module",
+                 "link_eval", "-Mdir", "obj_eval", "-o", "link_eval"] + sources, folder, "build_eval")
+    binary = folder / "obj_eval" / "link_eval"
+    if not binary.is_file():
+        raise ModelError(f"Verilator wrote no {binary}")
+    return binary
+
+
+def parse_eval(output):
+    """Figures printed by the evaluation top."""
+    figures = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == "link_eval:":
+            try:
+                values = [float(word) for word in words[2:]]
+            except ValueError as exc:
+                raise ModelError(f"garbled model line: {line!r}") from exc
+            if not all(math.isfinite(value) for value in values):
+                raise ModelError(f"model printed a value that is not finite: {line!r}")
+            figures[words[1]] = values if len(values) > 1 else values[0]
+    missing = [name for name in ("weight", "phase_s", "launches_s", "eye_height_v", "errors", "bits")
+               if name not in figures]
+    if missing:
+        raise ModelError("the model printed no " + " ".join(missing))
+    return figures
+
+
+def code_arguments(codes):
+    arguments = []
+    for name, largest in (("trim_p", 63), ("trim_n", 63), ("pre", 4), ("post", 7)):
+        value = codes.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) \
+                or not 0 <= value <= largest:
+            raise ModelError(f"code {name} is {value!r}, not 0 to {largest}")
+        arguments.append(f"+{name}={int(value)}")
+    return arguments
+
+
+def prbs(order, seed, count):
+    taps = {7: (6, 5), 15: (14, 13), 31: (30, 27)}[order]
+    mask = (1 << order) - 1
+    state = seed & mask
+    if state == 0:
+        raise ModelError(f"PRBS{order} seed is zero")
+    bits = []
+    for _ in range(count):
+        bit = ((state >> taps[0]) ^ (state >> taps[1])) & 1
+        state = ((state << 1) | bit) & mask
+        bits.append(bit)
+    return bits
+
+
+def write_stimulus(path, bits, aggressors, launches=None, compare_from=0):
+    bits = [int(bit) for bit in bits]
+    if len(bits) < 2 or any(bit not in (0, 1) for bit in bits):
+        raise ModelError("victim bits must be a list of 0 and 1")
+    lines = [f"victim {len(bits)} " + " ".join(map(str, bits))]
+    for index, pattern in enumerate(aggressors, start=1):
+        pattern = [int(bit) for bit in pattern]
+        if len(pattern) < len(bits) or any(bit not in (0, 1) for bit in pattern):
+            raise ModelError(f"aggressor {index} pattern must cover the victim bits with 0 and 1")
+        lines.append(f"aggressor{index} {len(pattern)} " + " ".join(map(str, pattern)))
+    if launches is not None:
+        if len(launches) != 2 or not all(math.isfinite(value) for value in launches):
+            raise ModelError(f"two finite launches needed, not {launches!r}")
+        lines.append(f"launch_s 2 {launches[0]:.9g} {launches[1]:.9g}")
+    lines.append(f"compare_from 1 {int(compare_from)}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def model_eye(params_path, codes, bits, launches, aggressor_bits=None, compare_from=None,
+              folder=None, binary=None):
+    """Model eye height in volts on the given victim bits, codes and aggressor launches.
+
+    codes holds trim_p, trim_n, pre and post. The aggressors send aggressor_bits, by default
+    the lane's PRBS15 patterns, launched launches seconds after the victim's bit boundary.
+    Bits before compare_from (by default the channel's tail) only build the history.
+    """
+    import tempfile
+    params = read_params(params_path)
+    tail = len(params["leg_pulse_v"]) // int(params["samples_per_ui"]) + 4
+    if compare_from is None:
+        compare_from = tail
+    if aggressor_bits is None:
+        aggressor_bits = [prbs(15, seed, len(bits)) for seed in AGGRESSOR_SEEDS]
+    if len(bits) < compare_from + 16:
+        raise ModelError(f"{len(bits)} bits leave too few after the first {compare_from}")
+    folder = pathlib.Path(folder or tempfile.mkdtemp(prefix="model_eye_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    write_stimulus(folder / "stimulus.txt", bits, aggressor_bits, launches, compare_from)
+    binary = binary or build_eval(folder)
+    output, _ = run_command([str(binary), f"+params={pathlib.Path(params_path).resolve()}",
+                             "+stimulus=stimulus.txt"] + code_arguments(codes), folder, "model_eye")
+    return parse_eval(output)["eye_height_v"]
+
+
+def prbs31_run(params_path, codes, bits, folder, binary=None):
+    """PRBS31 through the model at the given codes with both aggressors switching."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = binary or build_eval(folder)
+    output, cpu = run_command([str(binary), f"+params={pathlib.Path(params_path).resolve()}",
+                               f"+prbs31={int(bits)}"] + code_arguments(codes), folder, "prbs31")
+    figures = parse_eval(output)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+# Calibration and training in Verilator
+RREF_OHM = 300.0
+OUT_OF_RANGE_OHM = (1200.0, 75.0)
+
+
+def logic_module():
+    try:
+        import logic
+    except ImportError as exc:
+        raise ModelError(f"benches/logic.py cannot be imported, so calibration and training "
+                         f"cannot run: {exc}") from exc
+    return logic
+
+
+def model_launches(log_text, pre, post, trim_p, trim_n):
+    """Aggressor launches that the model found worst at the given codes, from a run's output."""
+    found = None
+    for line in log_text.splitlines():
+        words = line.split()
+        if words[:2] != ["link_model:", "main"] or "launches_s" not in words:
+            continue
+        try:
+            key = (int(words[4]), int(words[6]), int(words[8]), int(words[9]))
+            at = words.index("launches_s")
+            launches = [float(words[at + 1]), float(words[at + 2])]
+        except (IndexError, ValueError) as exc:
+            raise ModelError(f"garbled model line: {line!r}") from exc
+        if key == (pre, post, trim_p, trim_n):
+            found = launches
+    if found is None or not all(math.isfinite(value) for value in found):
+        raise ModelError(f"the model printed no launches for pre {pre} post {post}")
+    return found
+
+
+def link_run(binary, params_path, rref_ohm=RREF_OHM, calibrate_only=False):
+    logic = logic_module()
+    extra = ["+calibrate_only"] if calibrate_only else []
+    try:
+        result = logic.run_link(binary, params_path, rref_ohm, extra)
+    except logic.LogicError as exc:
+        raise ModelError(f"link run with {rref_ohm:g} ohm: {exc}") from exc
+    if not calibrate_only:
+        log_path = (pathlib.Path(binary).parent.parent
+                    / f"link_run_{pathlib.Path(params_path).stem}_{rref_ohm:g}.log")
+        result["launches_s"] = model_launches(log_path.read_text(), result["pre"], result["post"],
+                                              result["trim_p"], result["trim_n"])
+    return result
+
+
+def calibrate_and_train(env, folder, params_path=None):
+    """Characterise, then calibrate and train the logic on the model with the 300 ohm reference."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if params_path is None:
+        params_path = characterise(env, folder)
+    logic = logic_module()
+    try:
+        binary = logic.build_link_run(folder / "verilator")
+    except logic.LogicError as exc:
+        raise ModelError(str(exc)) from exc
+    result = link_run(binary, params_path)
+    result["converged"] = int(result["converged"] == 1 and result["zcal_timeout"] == 0
+                              and result["train_timeout"] == 0)
+    result["params_path"] = pathlib.Path(params_path)
+    result["binary"] = binary
+    return result
+
+
+# Model bench
+PRBS31_BITS = 100000
+
+
+def write_trace(path, trace, corner):
+    lines = [f"# training trace at {corner}, model", "# pre post margin_mv"]
+    lines += [f"{pre} {post} {margin}" for pre, post, margin in trace]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def bench(_lane_env=None):
+    """The model bench at the corner that signoff set up; return the exit status."""
+    import resource
+    sys.path.insert(0, str(ROOT / "budget"))
+    import link_budget
+    env = corner_env()
+    corner = env["corner"]
+    folder = env["run_dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"corner {corner}, vdd {env['vdd']} V, run folder {folder}")
+
+    # Parameters, calibration and training
+    params_path = characterise(env, folder)
+    log(f"{corner}: calibration and training in Verilator (verif/link_run.sv on the model)")
+    result = calibrate_and_train(env, folder, params_path)
+    log(f"{corner}: cmp_trim {result['cmp_trim']} trim_p {result['trim_p']} "
+        f"trim_n {result['trim_n']} pre {result['pre']} post {result['post']} "
+        f"margin {result['margin_mv']} mV, aggressor launches "
+        + " ".join(f"{1e12 * value:.1f} ps" for value in result["launches_s"]))
+    write_trace(folder / "training_trace.txt", result["trace"], corner)
+
+    # Out-of-range references must time out
+    flags = []
+    for rref_ohm in OUT_OF_RANGE_OHM:
+        check = link_run(result["binary"], params_path, rref_ohm, calibrate_only=True)
+        log(f"{corner}: reference {rref_ohm:g} ohm, zcal_timeout {check['zcal_timeout']}, "
+            f"trim_p {check['trim_p']} trim_n {check['trim_n']}")
+        flags.append(check["zcal_timeout"] == 1)
+
+    # Long PRBS31 run with both aggressors switching
+    codes = {name: result[name] for name in ("trim_p", "trim_n", "pre", "post")}
+    log(f"{corner}: {PRBS31_BITS} bits of PRBS31 through the model, both aggressors switching")
+    long_run = prbs31_run(params_path, codes, PRBS31_BITS, folder / "prbs31")
+
+    # Link budget from the model's pulse and crosstalk
+    params = read_params(params_path)
+    log(f"{corner}: channel S-parameters and the pulse check against the inverse FFT of S21")
+    network, channel_figures = link_budget.channel_figures(folder / "budget")
+    check_pct = link_budget.pulse_check(network, folder / "budget" / "check")
+    weight = link_budget.leg_weight(params, LEGS, codes["trim_p"], codes["trim_n"])
+    if abs(weight - long_run["weight"]) > 1e-6 * weight:
+        raise ModelError(f"the budget's leg weight {weight:.9f} differs from the model's "
+                         f"{long_run['weight']:.9f}")
+    log(f"{corner}: the BER is an estimate from the model's pulse and crosstalk at the trained "
+        f"codes, with {link_budget.RJ_RMS_S * 1e12:g} ps rms random jitter and "
+        f"{link_budget.NOISE_RMS_V * 1e3:g} mV rms input noise")
+    log10_ber, phases, ber = link_budget.estimate(params, codes, result["launches_s"])
+    link_budget.write_bathtub(folder / "bathtub.txt", phases, ber,
+                              f"{corner}, model, codes {codes}, estimate with 1.5 ps rms random "
+                              "jitter and 2 mV rms noise")
+
+    # Figures
+    figures = [("converged", result["converged"]), ("timeout_reported", int(all(flags))),
+               ("log10_ber", f"{log10_ber:.2f}"), ("prbs31_errors", int(long_run["errors"])),
+               ("prbs31_bits", int(long_run["bits"])), ("cmp_trim", result["cmp_trim"]),
+               ("trim_p", result["trim_p"]), ("trim_n", result["trim_n"]),
+               ("trim_margin_codes", min(min(result[name], CODES - 1 - result[name])
+                                         for name in ("trim_p", "trim_n"))),
+               ("pre", result["pre"]), ("post", result["post"]),
+               ("margin_mv", result["margin_mv"]),
+               ("model_eye_height_mv", f"{1e3 * long_run['eye_height_v']:.2f}"),
+               ("loss_8g_db", f"{channel_figures['loss_8g_db']:.3f}"),
+               ("fext1_8g_db", f"{channel_figures['fext1_8g_db']:.3f}"),
+               ("fext2_8g_db", f"{channel_figures['fext2_8g_db']:.3f}"),
+               ("pulse_check_pct", f"{check_pct:.2f}"),
+               ("aggressor1_launch_ps", f"{1e12 * result['launches_s'][0]:.1f}"),
+               ("aggressor2_launch_ps", f"{1e12 * result['launches_s'][1]:.1f}")]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    figures.append(("cpu_s", f"{cpu:.0f}"))
+    for name, value in figures:
+        print(f"{name} = {value}", flush=True)
+    return 0
+
+
+def main(_lane_env=None):
+    try:
+        return bench()
+    except Exception as exc:
+        print(f"FAIL model: {type(exc).__name__}: {exc}", flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

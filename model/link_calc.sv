@@ -11,12 +11,17 @@ package link_calc;
   localparam int AGGRESSOR1_SEED = 'h4A3D;
   localparam int AGGRESSOR2_SEED = 'h1B77;
 
-  // Step responses, built once from the pulse records
-  real leg_step[], fext1_step[], fext2_step[];
+  localparam int MAX_STEP = 16384;
+  localparam int MAX_BITS = 262144;
+
+  // Step responses, built once from the pulse records. Fixed arrays, because Verilator
+  // runs the inner loops several times slower on dynamic ones.
+  real leg_step[MAX_STEP], fext1_step[MAX_STEP], fext2_step[MAX_STEP];
+  int step_size;
 
   // Present waveform: victim slot amplitudes in leg units, aggressor symbols, launches in samples
-  real victim[];
-  real aggressor1[], aggressor2[];
+  real victim[MAX_BITS], aggressor1[MAX_BITS], aggressor2[MAX_BITS];
+  int victim_size, aggressor1_size, aggressor2_size;
   real launch1, launch2;
   bit aggressors_on;
   real duty_shift;
@@ -25,32 +30,51 @@ package link_calc;
     assert (finite(value)) else $fatal(1, "link_calc: %s is not finite", what);
   endfunction
 
-  function automatic void integrate(ref real pulse[], ref real step[]);
-    step = new[pulse.size()];
-    foreach (pulse[j]) begin
-      step[j] = pulse[j] + (j >= samples_per_ui ? step[j - samples_per_ui] : 0.0);
-      check_finite(step[j], "step response");
-    end
-  endfunction
-
   // A pulse is the step less the step one UI later, so the step is the sum of pulses a UI apart
   function automatic void prepare();
-    if (leg_step.size() != 0) return;
-    integrate(leg_pulse_v, leg_step);
-    integrate(fext1_v, fext1_step);
-    integrate(fext2_v, fext2_step);
+    if (step_size != 0) return;
+    step_size = leg_pulse_v.size();
+    assert (step_size <= MAX_STEP) else $fatal(1, "link_calc: pulse records longer than %0d", MAX_STEP);
+    for (int j = 0; j < step_size; j++) begin
+      leg_step[j] = leg_pulse_v[j] + (j >= samples_per_ui ? leg_step[j - samples_per_ui] : 0.0);
+      fext1_step[j] = fext1_v[j] + (j >= samples_per_ui ? fext1_step[j - samples_per_ui] : 0.0);
+      fext2_step[j] = fext2_v[j] + (j >= samples_per_ui ? fext2_step[j - samples_per_ui] : 0.0);
+      check_finite(leg_step[j] + fext1_step[j] + fext2_step[j], "step response");
+    end
     duty_shift = 2.0 * samples_per_ui * duty_error_pct / 100.0;
     check_finite(duty_shift, "duty-cycle shift");
   endfunction
 
-  function automatic real interpolate(ref real response[], input real position);
-    int below;
-    real fraction;
+  // Step response of pattern which (0 victim, 1 and 2 the aggressors) at position samples.
+  // The arrays are named directly because Verilator copies an array passed by ref here.
+  function automatic real step_at(int which, real position);
+    int below, size;
+    real fraction, low, high;
+    size = step_size;
     if (position <= 0.0) return 0.0;
-    if (position >= response.size() - 1) return response[response.size() - 1];
+    if (position >= size - 1) begin
+      case (which)
+        0: return leg_step[size - 1];
+        1: return fext1_step[size - 1];
+        default: return fext2_step[size - 1];
+      endcase
+    end
     below = int'($floor(position));
     fraction = position - below;
-    return response[below] + fraction * (response[below + 1] - response[below]);
+    case (which)
+      0: begin low = leg_step[below]; high = leg_step[below + 1]; end
+      1: begin low = fext1_step[below]; high = fext1_step[below + 1]; end
+      default: begin low = fext2_step[below]; high = fext2_step[below + 1]; end
+    endcase
+    return low + fraction * (high - low);
+  endfunction
+
+  function automatic real level_at(int which, int k);
+    case (which)
+      0: return victim[k];
+      1: return aggressor1[k];
+      default: return aggressor2[k];
+    endcase
   endfunction
 
   // Conductance of one leg against the characterised leg, loaded by the termination
@@ -91,7 +115,8 @@ package link_calc;
     int count;
     real now, next, previous;
     count = bits.size();
-    victim = new[count];
+    assert (count <= MAX_BITS) else $fatal(1, "link_calc: more than %0d bits", MAX_BITS);
+    victim_size = count;
     foreach (bits[n]) begin
       now = bits[n] ? 1.0 : -1.0;
       next = bits[n < count - 1 ? n + 1 : n] ? 1.0 : -1.0;
@@ -101,28 +126,34 @@ package link_calc;
   endfunction
 
   function automatic void set_aggressors(ref bit first[], ref bit second[]);
-    aggressor1 = new[first.size()];
-    aggressor2 = new[second.size()];
+    assert (first.size() <= MAX_BITS && second.size() <= MAX_BITS)
+      else $fatal(1, "link_calc: more than %0d aggressor bits", MAX_BITS);
+    aggressor1_size = first.size();
+    aggressor2_size = second.size();
     foreach (first[n]) aggressor1[n] = first[n] ? 1.0 : -1.0;
     foreach (second[n]) aggressor2[n] = second[n] ? 1.0 : -1.0;
   endfunction
 
   // Sum the transitions of one pattern that can still reach time now (samples)
-  function automatic real pattern_at(ref real levels[], ref real step[], input real now,
-                                     input real launch, input bit duty);
+  function automatic real pattern_at(int which, int size, real now, real launch, bit duty);
     int span, last, first;
-    real total, boundary;
-    span = step.size() / samples_per_ui + 2;
+    real total, boundary, level, previous, settled;
+    span = step_size / samples_per_ui + 2;
+    settled = step_at(which, real'(step_size));
     last = int'($floor((now - launch) / samples_per_ui)) + 1;
-    if (last > levels.size() - 1) last = levels.size() - 1;
+    if (last > size - 1) last = size - 1;
+    if (last < 1) return 0.5 * level_at(which, 0) * settled;
     first = last - span;
     if (first < 1) first = 1;
-    if (last < 1) return 0.5 * levels[0] * step[step.size() - 1];
-    total = 0.5 * levels[first - 1] * step[step.size() - 1];
+    previous = level_at(which, first - 1);
+    total = 0.5 * previous * settled;
     for (int k = first; k <= last; k++) begin
-      if (levels[k] == levels[k - 1]) continue;
-      boundary = real'(k * samples_per_ui) + launch + (duty && k % 2 == 1 ? duty_shift : 0.0);
-      total += 0.5 * (levels[k] - levels[k - 1]) * interpolate(step, now - boundary);
+      level = level_at(which, k);
+      if (level != previous) begin
+        boundary = real'(k * samples_per_ui) + launch + (duty && k % 2 == 1 ? duty_shift : 0.0);
+        total += 0.5 * (level - previous) * step_at(which, now - boundary);
+      end
+      previous = level;
     end
     return total;
   endfunction
@@ -131,10 +162,10 @@ package link_calc;
   function automatic real far_end(int n, real phase);
     real now, total;
     now = real'(n * samples_per_ui) + phase;
-    total = pattern_at(victim, leg_step, now, 0.0, 1);
+    total = pattern_at(0, victim_size, now, 0.0, 1);
     if (aggressors_on) begin
-      total += pattern_at(aggressor1, fext1_step, now, launch1, 0);
-      total += pattern_at(aggressor2, fext2_step, now, launch2, 0);
+      total += pattern_at(1, aggressor1_size, now, launch1, 0);
+      total += pattern_at(2, aggressor2_size, now, launch2, 0);
     end
     check_finite(total, "far-end voltage");
     return total;

@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""Link budget"""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import channel  # noqa: E402
+import model  # noqa: E402
+
+RJ_RMS_S = 1.5e-12
+NOISE_RMS_V = 2e-3
+UPSAMPLE = 8
+BIN_V = 0.1e-3
+TERM_OHM = 50.0
+LEGS = 24
+CHECK_EDGE_S = 20e-12
+CHECK_STOP_S = 2.5e-9
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"budget: {message}", flush=True)
+
+
+def leg_weight(params, active, trim_p, trim_n):
+    """Pulse scale of one leg at the trims against the characterised leg, as the model takes it."""
+    if not 0 < active <= LEGS:
+        raise BudgetError(f"{active} active legs")
+    siemens = 0.5 * (1 / params["leg_up_ohm"][trim_p] + 1 / params["leg_down_ohm"][trim_n])
+    pulse_siemens = 0.5 * (1 / params["leg_up_ohm"][params["pulse_trim_p"]]
+                           + 1 / params["leg_down_ohm"][params["pulse_trim_n"]])
+    return (siemens / pulse_siemens * (params["pulse_legs"] * pulse_siemens + 1 / TERM_OHM)
+            / (active * siemens + 1 / TERM_OHM))
+
+
+def symbol_responses(params, codes):
+    """Victim and aggressor responses to one +1 symbol, in volts, one sample every UI/S."""
+    samples = int(params["samples_per_ui"])
+    pre, post = codes["pre"], codes["post"]
+    main = LEGS - pre - post
+    weight = leg_weight(params, LEGS, codes["trim_p"], codes["trim_n"])
+    pulse = np.asarray(params["leg_pulse_v"], dtype=float)
+    early = np.concatenate((pulse[samples:], np.zeros(samples)))
+    late = np.concatenate((np.zeros(samples), pulse[:-samples]))
+    victim = 0.5 * weight * (main * pulse - pre * early - post * late)
+    aggressors = [0.5 * np.asarray(params[name], dtype=float) for name in ("fext1_v", "fext2_v")]
+    return victim, aggressors, weight
+
+
+def upsample(response, factor):
+    grid = np.arange(len(response) * factor) / factor
+    return np.interp(grid, np.arange(len(response)), response)
+
+
+def cursors(response, position, period):
+    """Samples of response at position plus every whole period, inside the record."""
+    first = position % period
+    return response[first::period], (position - first) // period
+
+
+def largest_sum(response, period):
+    """Largest sum of magnitudes over the samples one period apart."""
+    padded = np.concatenate((np.abs(response), np.zeros(-len(response) % period)))
+    return float(padded.reshape(-1, period).sum(axis=0).max())
+
+
+def spread(pdf, offsets):
+    """Distribution of x plus or minus each offset with equal chance, on the bin grid."""
+    for offset in offsets:
+        shift = int(round(abs(offset) / BIN_V))
+        if shift == 0:
+            continue
+        if shift >= len(pdf) // 2:
+            raise BudgetError("the voltage grid is too narrow for the intersymbol interference")
+        wider = np.zeros_like(pdf)
+        wider[shift:] += 0.5 * pdf[:-shift]
+        wider[:-shift] += 0.5 * pdf[shift:]
+        pdf = wider
+    return pdf
+
+
+def q_table(reach, noise_v):
+    """Gaussian tail probability on the bin grid, for voltages from -reach to reach."""
+    voltages = np.arange(-reach, reach + BIN_V, BIN_V)
+    return voltages, 0.5 * np.array([math.erfc(value / noise_v / math.sqrt(2)) for value in voltages])
+
+
+def bathtub(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
+    """BER against sampling phase over one UI around the main cursor.
+
+    Intersymbol interference and both aggressors at their launches are taken as equally
+    likely +1 and -1 symbols, the noise as Gaussian with noise_v rms at the sampler, the
+    random jitter as Gaussian with rj_s rms on the sampling instant, and the ck8 duty-cycle
+    error as two equal jitter peaks one duty-cycle shift apart. Returns the phase offsets in
+    seconds from the cursor and the BER at each.
+    """
+    if rj_s <= 0 or noise_v <= 0:
+        raise BudgetError("jitter and noise must be positive")
+    samples = int(params["samples_per_ui"])
+    ui_s = float(params["ui_s"])
+    period = samples * UPSAMPLE
+    dt = ui_s / period
+    victim, aggressors, _ = symbol_responses(params, codes)
+    victim = upsample(victim, UPSAMPLE)
+    aggressors = [upsample(response, UPSAMPLE) for response in aggressors]
+    cursor = int(np.argmax(victim))
+
+    # Voltage grid wide enough for every cursor at once
+    reach = sum(largest_sum(response, period) for response in [victim] + aggressors)
+    half = int(math.ceil((reach + 8 * noise_v) / BIN_V)) + 1
+    grid = (np.arange(2 * half + 1) - half) * BIN_V
+
+    # BER with a fixed sampling instant, from one UI before the cursor to one after
+    table_v, table_q = q_table(2 * reach + 8 * noise_v, noise_v)
+    offsets = np.arange(-period, period + 1)
+    fixed = np.full(len(offsets), 0.5)
+    for index, offset in enumerate(offsets):
+        position = cursor + offset
+        if position < 0 or position >= len(victim):
+            continue
+        pdf = np.zeros(len(grid))
+        pdf[half] = 1.0
+        others, main_index = cursors(victim, position, period)
+        pdf = spread(pdf, np.delete(others, main_index))
+        for response, launch in zip(aggressors, launches_s):
+            pdf = spread(pdf, cursors(response, position - int(round(launch / dt)), period)[0])
+        keep = pdf > 0
+        errors = float(np.sum(pdf[keep] * np.interp(victim[position] + grid[keep], table_v, table_q)))
+        fixed[index] = min(0.5, errors)
+
+    # Random jitter and the two duty-cycle peaks on the sampling instant
+    shift = 0.5 * 2 * ui_s * float(params["duty_error_pct"]) / 100
+    steps = np.arange(-int(math.ceil(6 * rj_s / dt)), int(math.ceil(6 * rj_s / dt)) + 1)
+    weights = np.exp(-0.5 * (steps * dt / rj_s) ** 2)
+    weights /= weights.sum()
+    total = np.zeros(len(offsets))
+    for peak in (-shift, shift):
+        moved = steps + peak / dt
+        for weight, step in zip(weights, moved):
+            total += 0.5 * weight * np.interp(np.arange(len(offsets)) + step, np.arange(len(offsets)),
+                                              fixed, left=0.5, right=0.5)
+    return offsets * dt, total
+
+
+def estimate(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
+    """log10 of the lowest BER over the bathtub, with the bathtub itself."""
+    phases, ber = bathtub(params, codes, launches_s, rj_s, noise_v)
+    floor = max(float(ber.min()), 1e-300)
+    return math.log10(floor), phases, ber
+
+
+def check_deck(netlist, stop):
+    """Channel alone, a 1 V differential pulse launched on the victim, every port at 50 ohm."""
+    ui = channel.UI_S
+    edge = CHECK_EDGE_S
+    lines = ["* Channel pulse against the inverse FFT", f".include {netlist}",
+             "Xchannel " + " ".join(f"p{i}" for i in range(12)) + " channel"]
+    for i, name in enumerate(channel.PORTS):
+        if name in ("vp", "vn"):
+            level = 1.0 if name == "vp" else -1.0
+            lines.append(f"V{name} s{i} 0 PWL(0 0 {edge:.6g} {level} {ui:.6g} {level} "
+                         f"{ui + edge:.6g} 0)")
+            lines.append(f"R{name} s{i} p{i} {channel.Z0_OHM:g}")
+        else:
+            lines.append(f"R{name} p{i} 0 {channel.Z0_OHM:g}")
+    far_p, far_n = channel.PORTS.index("fvp"), channel.PORTS.index("fvn")
+    lines += [f".tran 0.5p {stop:.6g} 0 0.5p", ".control", "run",
+              f"let vfar = v(p{far_p}) - v(p{far_n})", "wrdata check.txt vfar", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_check(network, folder, stop=CHECK_STOP_S):
+    """Largest difference between the transient and inverse-FFT pulses, in % of the peak."""
+    import spice
+    folder = pathlib.Path(folder)
+    netlist = ROOT / "channel" / "channel.sp"
+    spice.run(folder, "check", check_deck(netlist, stop))
+    instants, columns = spice.waves(folder, "check", ["vfar"], stop)
+    reference = channel.pulse_responses(network, channel.UI_S, rise_s=CHECK_EDGE_S, dt_s=0.5e-12)
+    keep = reference.time_s <= stop
+    transient = np.interp(reference.time_s[keep], instants, columns["vfar"])
+    peak = np.abs(reference.victim[keep]).max()
+    if not peak > 0:
+        raise BudgetError("the inverse FFT pulse is empty")
+    return float(100 * np.abs(transient - reference.victim[keep]).max() / peak)
+
+
+def channel_figures(folder):
+    folder = pathlib.Path(folder)
+    try:
+        network = channel.simulate(folder / "ac", ROOT / "channel" / "channel.sp")
+        loss = channel.loss_db(network)
+        fext = channel.fext_db(network)
+    except channel.ChannelError as exc:
+        raise BudgetError(f"channel: {exc}") from exc
+    return network, {"loss_8g_db": loss, "fext1_8g_db": fext[0], "fext2_8g_db": fext[1]}
+
+
+def write_bathtub(path, phases, ber, label):
+    lines = [f"# {label}", "# phase_s ber"]
+    lines += [f"{phase:.6e} {value:.6e}" for phase, value in zip(phases, ber)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Link budget at the given codes")
+    parser.add_argument("params")
+    parser.add_argument("--trim-p", type=int, required=True)
+    parser.add_argument("--trim-n", type=int, required=True)
+    parser.add_argument("--pre", type=int, required=True)
+    parser.add_argument("--post", type=int, required=True)
+    parser.add_argument("--launches", type=float, nargs=2, required=True, metavar="SECONDS")
+    parser.add_argument("--folder", default="build/budget")
+    parser.add_argument("--channel", action="store_true", help="also simulate and check the channel")
+    options = parser.parse_args(argv)
+    folder = pathlib.Path(options.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        params = model.read_params(options.params)
+        codes = {"trim_p": options.trim_p, "trim_n": options.trim_n, "pre": options.pre,
+                 "post": options.post}
+        if options.channel:
+            network, figures = channel_figures(folder)
+            for name, value in figures.items():
+                print(f"{name} = {value:.3f}")
+            print(f"pulse_check_pct = {pulse_check(network, folder / 'check'):.2f}")
+        log(f"BER estimate with {RJ_RMS_S * 1e12:g} ps rms random jitter and "
+            f"{NOISE_RMS_V * 1e3:g} mV rms noise")
+        log10_ber, phases, ber = estimate(params, codes, options.launches)
+    except (BudgetError, model.ModelError) as exc:
+        print(f"FAIL budget: {exc}")
+        return 1
+    write_bathtub(folder / "bathtub.txt", phases, ber, f"{options.params} {codes}")
+    print(f"log10_ber = {log10_ber:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

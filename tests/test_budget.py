@@ -1,0 +1,102 @@
+# Link budget
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "budget"))
+import link_budget  # noqa: E402
+import model  # noqa: E402
+
+SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic_tt.txt"
+SAMPLES = 32
+CODES = {"trim_p": 32, "trim_n": 32, "pre": 0, "post": 0}
+
+
+def say(message):
+    print(f"test_budget: {message}", file=sys.stderr, flush=True)
+
+
+def q(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def flat(main_v, fext1_v=0.0, fext2_v=0.0, duty_pct=0.0):
+    """Flat one-UI pulses: the victim symbol gives main_v at the cursor over 24 legs."""
+    params = model.read_params(SYNTHETIC)
+    pulse = np.zeros(SAMPLES * 32)
+    pulse[3 * SAMPLES:4 * SAMPLES] = 2 * main_v / 24
+    first, second = np.zeros(SAMPLES * 32), np.zeros(SAMPLES * 32)
+    first[3 * SAMPLES:4 * SAMPLES] = 2 * fext1_v
+    second[3 * SAMPLES:4 * SAMPLES] = 2 * fext2_v
+    params.update(leg_pulse_v=pulse, fext1_v=first, fext2_v=second, duty_error_pct=duty_pct,
+                  pulse_trim_p=32, pulse_trim_n=32)
+    return params
+
+
+def test_weight_known_answer():
+    say("leg weight: 1 at the characterised codes, 24 legs into 50 ohm otherwise")
+    params = flat(0.01)
+    assert link_budget.leg_weight(params, 24, 32, 32) == pytest.approx(1.0)
+    params["leg_up_ohm"] = np.full(64, 1200.0)
+    params["leg_down_ohm"] = np.full(64, 1200.0)
+    params["leg_up_ohm"][10] = 600.0
+    params["leg_down_ohm"][10] = 600.0
+    # 24 legs of 600 ohm give 25 ohm against 50 ohm a side, so the swing grows by (50/75) / (50/100)
+    assert link_budget.leg_weight(params, 24, 10, 10) == pytest.approx((50 / 75) / (50 / 100))
+
+
+def test_noise_only_known_answer():
+    say("a clean 10 mV cursor with 2 mV rms noise gives Q(5) at the eye centre")
+    log10_ber, phases, ber = link_budget.estimate(flat(0.010), CODES, [0.0, 0.0])
+    assert log10_ber == pytest.approx(math.log10(q(5)), abs=0.05)
+
+    # The flat top runs one UI from the cursor, so its middle lies half a UI later
+    assert ber[np.argmin(np.abs(phases - 31.25e-12))] == pytest.approx(q(5), rel=0.1)
+    assert link_budget.estimate(flat(0.020), CODES, [0.0, 0.0])[0] == \
+        pytest.approx(math.log10(q(10)), abs=0.05)
+
+
+def test_jitter_closes_the_edges():
+    say("random jitter raises the BER at the edges of the bathtub, not at its centre")
+    phases, sharp = link_budget.bathtub(flat(0.010), CODES, [0.0, 0.0], rj_s=0.1e-12)
+    phases, blurred = link_budget.bathtub(flat(0.010), CODES, [0.0, 0.0], rj_s=5e-12)
+    centre = np.argmin(np.abs(phases - 31.25e-12))
+    assert blurred[centre] == pytest.approx(sharp[centre], rel=0.05)
+    edge = np.argmin(np.abs(phases - 2e-12))
+    assert blurred[edge] > 10 * sharp[edge]
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.0), (0.0, 0.003), (0.003, 0.001), (0.001, 0.003)])
+def test_crosstalk_in_both_orders(first, second):
+    say(f"aggressors of {first * 1e3:g} and {second * 1e3:g} mV on a 10 mV cursor")
+    log10_ber = link_budget.estimate(flat(0.010, first, second), CODES, [0.0, 0.0])[0]
+    expected = 0.0
+    for sign1 in (-1, 1):
+        for sign2 in (-1, 1):
+            expected += 0.25 * q((0.010 + sign1 * first + sign2 * second) / 0.002)
+    assert log10_ber == pytest.approx(math.log10(expected), abs=0.05)
+
+
+def test_bad_inputs_fail():
+    say("zero noise, a missing record and too few legs fail")
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.bathtub(flat(0.01), CODES, [0.0, 0.0], noise_v=0.0)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.leg_weight(flat(0.01), 0, 32, 32)
+    params = flat(0.01)
+    del params["fext2_v"]
+    with pytest.raises(KeyError):
+        link_budget.estimate(params, CODES, [0.0, 0.0])
+
+
+def test_check_deck_launches_one_volt():
+    say("the channel check deck drives the victim pair with 1 V and -1 V behind 50 ohm")
+    deck = link_budget.check_deck(ROOT / "channel" / "channel.sp", 2e-9)
+    assert "Vvp s2 0 PWL(0 0 2e-11 1.0" in deck
+    assert "Vvn s3 0 PWL(0 0 2e-11 -1.0" in deck
+    assert deck.count(" 50\n") >= 10

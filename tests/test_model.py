@@ -1,0 +1,191 @@
+# Model parameter file and model runs
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic_tt.txt"
+SAMPLES = 32
+UIS = 32
+VERILATOR = shutil.which("verilator")
+
+
+def say(message):
+    print(f"test_model: {message}", file=sys.stderr, flush=True)
+
+
+def rectangular(level_v, fext_v=0.0, duty_pct=0.0):
+    """Parameters with a one-UI flat leg pulse 3 UI after the boundary and flat crosstalk."""
+    params = model.read_params(SYNTHETIC)
+    pulse = np.zeros(SAMPLES * UIS)
+    pulse[3 * SAMPLES:4 * SAMPLES] = level_v
+    fext = np.zeros(SAMPLES * UIS)
+    fext[3 * SAMPLES:4 * SAMPLES] = fext_v
+    params.update(leg_pulse_v=pulse, fext1_v=fext, fext2_v=fext.copy(), duty_error_pct=duty_pct,
+                  pulse_trim_p=32, pulse_trim_n=32)
+    return params
+
+
+def write(tmp_path, params, name="params.txt"):
+    sources = {name: "test" for name in model.SCALARS + model.TABLES + model.PULSES}
+    return model.write_params(tmp_path / name, params, "test", sources)
+
+
+def test_synthetic_file_reads():
+    say("reading the synthetic typical file")
+    params = model.read_params(SYNTHETIC)
+    assert params["corner"] == "tt_synthetic"
+    assert params["samples_per_ui"] == SAMPLES
+    assert len(params["leg_up_ohm"]) == 64
+    assert params["sources"]["leg_pulse_v"].startswith("synthetic")
+
+
+def test_round_trip(tmp_path):
+    say("writing and reading back a parameter file")
+    params = rectangular(0.01)
+    path = write(tmp_path, params)
+    again = model.read_params(path)
+    for name in model.TABLES + model.PULSES:
+        assert np.allclose(again[name], params[name], rtol=1e-8, atol=1e-15)
+    assert again["pulse_trim_p"] == 32 and again["vdd"] == params["vdd"]
+
+
+@pytest.mark.parametrize("change", ["missing", "count", "unknown", "nan", "short", "twice"])
+def test_garbled_file_fails(tmp_path, change):
+    say(f"garbled parameter file: {change}")
+    text = write(tmp_path, rectangular(0.01)).read_text().splitlines()
+    index = next(i for i, line in enumerate(text) if line.startswith("leg_up_ohm "))
+    if change == "missing":
+        del text[index]
+    elif change == "count":
+        text[index] = text[index].replace("leg_up_ohm 64", "leg_up_ohm 65")
+    elif change == "unknown":
+        text.append("leg_sideways_ohm 1 5")
+    elif change == "nan":
+        text[index] = text[index] + " nan"
+        text[index] = text[index].replace("leg_up_ohm 64", "leg_up_ohm 65")
+    elif change == "short":
+        words = text[index].split()
+        text[index] = " ".join(["leg_up_ohm", "63"] + words[2:-1])
+    else:
+        text.append(text[index])
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+
+
+def test_writer_needs_sources(tmp_path):
+    say("a record without its origin is refused")
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "p.txt", rectangular(0.01), "test", {"vdd": "x"})
+
+
+def test_step_pulse_known_answer():
+    say("pulse from a step: origin at the near-end crossing, step less the step one UI later")
+    ui = model.UI_S
+    instants = np.arange(0, 3e-9, 0.25e-12)
+    near = np.where(instants < 200e-12, -0.3, 0.3)
+    far = np.where(instants < 400e-12, -0.2, -0.2 + 0.48 * (1 - np.exp(-(instants - 400e-12) / 50e-12)))
+    pulse, crossing = model.step_pulse(instants, far, near, legs=24)
+    assert crossing == pytest.approx(200e-12, abs=0.3e-12)
+    grid = crossing + np.arange(len(pulse)) * ui / model.SAMPLES_PER_UI
+    step = np.where(grid < 400e-12, 0, 0.48 * (1 - np.exp(-(grid - 400e-12) / 50e-12)))
+    late = np.where(grid - ui < 400e-12, 0, 0.48 * (1 - np.exp(-(grid - ui - 400e-12) / 50e-12)))
+    assert np.allclose(pulse, (step - late) / 24, atol=2e-4)
+    assert pulse.max() == pytest.approx(0.48 * (1 - math.exp(-ui / 50e-12)) / 24, rel=0.02)
+
+
+def test_step_pulse_needs_a_step():
+    say("a waveform without a rising near end fails")
+    instants = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(model.ModelError):
+        model.step_pulse(instants, np.zeros_like(instants), np.zeros_like(instants))
+    with pytest.raises(model.ModelError):
+        model.step_pulse(instants, np.zeros_like(instants), np.where(instants < 1e-10, 0.3, -0.3))
+
+
+def test_prbs_matches_lane():
+    say("PRBS7 period and the lane's generator")
+    bits = model.prbs(7, 0x7F, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    with pytest.raises(model.ModelError):
+        model.prbs(7, 0, 10)
+
+
+def test_code_arguments_reject_out_of_range():
+    say("codes out of range are refused before the model runs")
+    with pytest.raises(model.ModelError):
+        model.code_arguments({"trim_p": 64, "trim_n": 3, "pre": 0, "post": 0})
+    with pytest.raises(model.ModelError):
+        model.code_arguments({"trim_p": 3, "trim_n": 3, "pre": 5, "post": 0})
+
+
+def test_launches_from_the_model_lines():
+    say("launches are taken from the model's line at the trained codes, and must be there")
+    text = ("link_model: main 22 pre 0 post 2 trim 31 33 weight 1.0 phase_s 1.8e-10 "
+            "launches_s 2.0e-11 4.0e-11 eye_v 0.1\n"
+            "link_model: main 21 pre 1 post 2 trim 31 33 weight 1.0 phase_s 1.8e-10 "
+            "launches_s 3.0e-11 5.0e-11 eye_v 0.1\n")
+    assert model.model_launches(text, 1, 2, 31, 33) == [3.0e-11, 5.0e-11]
+    assert model.model_launches(text, 0, 2, 31, 33) == [2.0e-11, 4.0e-11]
+    with pytest.raises(model.ModelError):
+        model.model_launches(text, 0, 3, 31, 33)
+    with pytest.raises(model.ModelError):
+        model.model_launches(text.replace("3.0e-11", "x"), 1, 2, 31, 33)
+
+
+@pytest.fixture(scope="module")
+def evaluator(tmp_path_factory):
+    if VERILATOR is None:
+        pytest.fail("verilator is not on PATH")
+    say("building the evaluation top in Verilator")
+    return model.build_eval(tmp_path_factory.mktemp("eval"))
+
+
+def test_model_eye_known_answer(tmp_path, evaluator):
+    say("model eye on flat pulses: 24 legs, then post 2, then both aggressors")
+    level = 0.01
+    bits = model.prbs(7, 0x7F, 400)
+    codes = {"trim_p": 32, "trim_n": 32, "pre": 0, "post": 0}
+    quiet = write(tmp_path, rectangular(level), "quiet.txt")
+    assert model.model_eye(quiet, codes, bits, [0.0, 0.0], folder=tmp_path / "a", binary=evaluator) == \
+        pytest.approx(24 * level, rel=1e-6)
+    codes["post"] = 2
+    assert model.model_eye(quiet, codes, bits, [0.0, 0.0], folder=tmp_path / "b", binary=evaluator) == \
+        pytest.approx(20 * level, rel=1e-6)
+    noisy = write(tmp_path, rectangular(level, fext_v=0.004), "noisy.txt")
+    assert model.model_eye(noisy, codes, bits, [0.0, 0.0], folder=tmp_path / "c", binary=evaluator) == \
+        pytest.approx(20 * level - 2 * 0.004, rel=1e-6)
+
+
+def test_model_weight_and_prbs31(tmp_path, evaluator):
+    say("PRBS31 run: leg weight against the budget's, and no errors on a clean link")
+    sys.path.insert(0, str(ROOT / "budget"))
+    import link_budget
+    params = rectangular(0.01)
+    path = write(tmp_path, params)
+    codes = {"trim_p": 10, "trim_n": 15, "pre": 1, "post": 3}
+    figures = model.prbs31_run(path, codes, 5000, tmp_path / "long", binary=evaluator)
+    assert figures["bits"] == 5000
+    assert figures["errors"] == 0
+    expected = link_budget.leg_weight(params, 24, 10, 15)
+    assert expected != pytest.approx(1.0, abs=0.01)
+    assert figures["weight"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_model_refuses_garbled_file(tmp_path, evaluator):
+    say("the SystemVerilog reader stops on an unknown record")
+    path = write(tmp_path, rectangular(0.01))
+    path.write_text(path.read_text() + "leg_sideways_ohm 1 5\n")
+    with pytest.raises(model.ModelError):
+        model.model_eye(path, {"trim_p": 32, "trim_n": 32, "pre": 0, "post": 0},
+                        model.prbs(7, 0x7F, 300), [0.0, 0.0], folder=tmp_path / "g", binary=evaluator)
