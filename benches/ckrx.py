@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+"""Clock receiver settling and bench"""
+
+import math
+import pathlib
+import random
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import clocking  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+IREF = 20e-6
+IREF_SHUNT_OHM = 1e6
+TIME_STEP = 1e-12
+
+# Settling runs: the fast nodes settle in the first nanosecond, the duty cycle is read over
+# the next eight ck8 periods
+SETTLE_STOP = 2.0e-9
+SETTLE_FROM = 1.0e-9
+SETTLE_RUNS = 5
+SETTLE_CHANGE_PCT = 0.02
+
+# Slope of the outputs' difference against the sensed difference (avg_ck - avg_ckb), for the
+# first secant step only
+LOOP_GAIN_GUESS = -15.0
+
+# The input divider rests at 260/400 of the supply
+DIVIDER_SHARE = 260.0 / 400.0
+
+# Start-up run from a supply ramp
+STARTUP_RAMP = 100e-12
+STARTUP_STOP = 120e-9
+STARTUP_WINDOW = 16
+STARTUP_LIMIT_PCT = 1.0
+STARTUP_CORNERS = ("ss_cold",)
+
+# Mismatch draws at tt
+MISMATCH_CORNERS = ("tt",)
+MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
+MISMATCH_SIGMA = 0.015
+MISMATCH_CELLS = ("ckrx", "ckbuf")
+
+WAVES = ["ckr", "ckrb", "ck", "ckb"]
+
+# Receiver nodes that a run starts from and the lane sets by .ic
+BIAS_NODES = ["in_bias", "gate_p", "gate_n", "cml_tail", "cml_p", "cml_n", "slicer_in",
+              "slicer_bias", "trip_ref", "dummy_in", "avg_ck", "avg_ckb", "amp1_a", "amp1_b",
+              "amp1_tail", "amp2_a", "amp2_b", "amp2_tail", "amp3_mirror", "amp3_tail"]
+
+
+class ReceiverError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"ckrx: {message}", flush=True)
+
+
+def slow_nodes(vdd, difference, common=None):
+    """Start voltages of the receiver's slow nodes for a sensed difference."""
+    common = vdd / 2 if common is None else common
+    bias = DIVIDER_SHARE * vdd
+    return {"in_bias": bias, "gate_p": bias, "gate_n": bias,
+            "avg_ck": common + difference / 2, "avg_ckb": common - difference / 2}
+
+
+def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=False):
+    """Receiver, ck8 buffer and the ffe_mux it clocks, from the host's differential clock."""
+    vdd = env["vdd"]
+    lines = [f"* {name}", f".include {env['header']}", f".include {cells or env['netlist']}",
+             f".include {ROOT / 'circuits' / 'ffe_mux.sp'}", ""]
+
+    # Supply, ramped for the start-up run
+    if startup:
+        lines.append(f"Vdd vdd 0 PWL(0 0 {STARTUP_RAMP * 1e12:g}p {{vdd}})")
+    else:
+        lines.append("Vdd vdd 0 {vdd}")
+    lines.append("Vss vss 0 0")
+
+    # Host clock, rising crossing of ckp - ckn at time zero
+    frequency = 1 / clocking.CK8_PERIOD
+    for pin, phase in (("ckp", 0), ("ckn", 180)):
+        lines.append(f"V{pin} {pin}s 0 SIN({clocking.CK8_COMMON} {clocking.CK8_AMPLITUDE} "
+                     f"{frequency:.6g} 0 0 {phase})")
+        lines.append(f"R{pin} {pin}s {pin} {clocking.CK8_SOURCE_OHM}")
+
+    # Reference current
+    lines.append(f"Iref 0 iref {IREF:g}")
+    lines.append(f"Rref iref 0 {IREF_SHUNT_OHM:g}")
+
+    # Receiver and buffer as in the lane
+    lines.append("Xckrx ckp ckn iref ckr ckrb vdd vss ckrx")
+    lines.append("Xck8buf ckr ck ckb vdd vss ckbuf")
+    for net in ("ckr", "ckrb", "ck", "ckb"):
+        lines.append(f"Cw_{net} {net} vss {{0.15f*wire_scale}}")
+
+    # The ffe_mux as the clock load, its streams held static
+    lines.append(f"Rev ev vss {100}")
+    lines.append(f"Rod od vdd {100}")
+    lines.append("Xffe ev od ck ckb pre preb main mainb post postb vdd vss ffe_mux")
+
+    # Slow nodes
+    if ic:
+        lines.append(".ic " + " ".join(f"v(xckrx.{node})={volts:.6g}" for node, volts in ic.items()))
+
+    lines.append(".options rshunt=1e9")
+    start = "" if operating_point else " uic"
+    lines.append(f".tran {TIME_STEP * 1e12:g}p {stop * 1e12:.4f}p 0 {TIME_STEP * 1e12:g}p{start}")
+    lines.append(".control")
+    lines.append("run")
+    for net in WAVES:
+        lines.append(f"let {net} = v({net})")
+    for node in BIAS_NODES:
+        lines.append(f"let {node} = v(xckrx.{node})")
+    lines.append(f"wrdata {name}.txt {' '.join(WAVES + BIAS_NODES)}")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def whole_periods(time, clock, level, start, stop):
+    """First and last rising crossing of clock in the window, at least two periods apart."""
+    rises = [instant for instant, rising in edges(time, clock, level, start, stop) if rising]
+    if len(rises) < 3:
+        raise measure.MeasureError(f"clock rises {len(rises)} times in the window, fewer than 3")
+    return rises[0], rises[-1]
+
+
+def edges(time, voltage, level, start, stop):
+    """Crossings of level between start and stop, each with True for a rising one."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    measure.check_waveform(time, voltage)
+    above = voltage > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = voltage[index] - level, voltage[index + 1] - level
+    instants = t0 + (t1 - t0) * v0 / (v0 - v1)
+    keep = (instants >= start) & (instants <= stop)
+    return list(zip(instants[keep].tolist(), above[index + 1][keep].tolist()))
+
+
+def mean_over(time, voltage, first, last):
+    """Time average of voltage between two instants."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if first < time[0] or last > time[-1] or last <= first:
+        raise measure.MeasureError("averaging window lies outside the waveform")
+    inside = (time > first) & (time < last)
+    points = np.concatenate(([first], time[inside], [last]))
+    values = np.interp(points, time, voltage)
+    return float(np.trapezoid(values, points) / (last - first))
+
+
+def skew(time, true, complement, level, start, stop):
+    """Worst mean offset between the crossings of a clock and its complement."""
+    true_edges = edges(time, true, level, start, stop)
+    other_edges = edges(time, complement, level, time[0], time[-1])
+    if len(true_edges) < 4 or len(other_edges) < 4:
+        raise measure.MeasureError("clock pair toggles too few times for a skew")
+    period = np.median(np.diff([instant for instant, rising in true_edges if rising]))
+    worst = 0.0
+    for direction in (True, False):
+        offsets = []
+        for instant, rising in true_edges:
+            if rising != direction:
+                continue
+            partners = [other for other, other_rising in other_edges
+                        if other_rising != direction and abs(other - instant) < period / 4]
+            if len(partners) != 1:
+                raise measure.MeasureError(f"no single complement edge near {instant * 1e9:.3f} ns")
+            offsets.append(partners[0] - instant)
+        worst = max(worst, abs(float(np.mean(offsets))))
+    return worst
+
+
+def clock_figures(time, columns, vdd, start, stop):
+    """Duty cycle error and skew at the hr_mux load, and the sensed difference at the receiver."""
+    level = vdd / 2
+    duty = measure.duty_cycle(time, columns["ck"], level, start, stop)
+    first, last = whole_periods(time, columns["ckr"], level, start, stop)
+    true_mean = mean_over(time, columns["ckr"], first, last)
+    complement_mean = mean_over(time, columns["ckrb"], first, last)
+    return {"duty_error_pct": abs(duty - 0.5) * 100, "duty_pct": duty * 100,
+            "skew_ps": skew(time, columns["ck"], columns["ckb"], level, start, stop) * 1e12,
+            "difference": true_mean - complement_mean,
+            "common": (true_mean + complement_mean) / 2}
+
+
+def secant_step(points, slope=LOOP_GAIN_GUESS):
+    """Next sensed difference from the last two (difference, residual) pairs, or a first step."""
+    if not points:
+        raise ReceiverError("secant step needs at least one run")
+    if len(points) == 1:
+        x0, r0 = points[0]
+        return x0 + r0 / (1 - slope)
+    (x0, r0), (x1, r1) = points[-2], points[-1]
+    if r1 == r0:
+        raise ReceiverError("secant step has a flat residual")
+    return x1 - r1 * (x1 - x0) / (r1 - r0)
+
+
+def loop_slope(points):
+    """Slope of the outputs' difference against the sensed one over the first two runs."""
+    (x0, r0), (x1, r1) = points[0], points[1]
+    if x1 == x0:
+        return LOOP_GAIN_GUESS
+    return (r1 - r0) / (x1 - x0) + 1
+
+
+def node_means(time, columns, first, last):
+    """Averages of the receiver's bias nodes over whole clock periods."""
+    return {node: mean_over(time, columns[node], first, last) for node in BIAS_NODES}
+
+
+def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_GUESS):
+    """Settled start voltages of the receiver's nodes, found by a secant search.
+
+    Each run solves the operating point with the slow nodes held, the averaging nodes at a
+    sensed difference x, and measures the difference m(x) that the outputs then give. The
+    loop rests where m(x) = x. The start voltages returned are the averages of every bias
+    node over the last run, for a lane that starts with uic.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    ic = slow_nodes(vdd, start)
+    points = []
+    previous = None
+    total_cpu = 0.0
+    for run in range(1, SETTLE_RUNS + 1):
+        name = f"{label}{run}"
+        text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=True)
+        output, cpu = spice.run(folder, name, text, log=log)
+        total_cpu += cpu
+        time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, SETTLE_STOP)
+        try:
+            figures = clock_figures(time, columns, vdd, SETTLE_FROM, SETTLE_STOP)
+            first, last = whole_periods(time, columns["ckr"], vdd / 2, SETTLE_FROM, SETTLE_STOP)
+            means = node_means(time, columns, first, last)
+        except measure.MeasureError as exc:
+            raise ReceiverError(f"{name}: {exc}") from exc
+        difference = ic["avg_ck"] - ic["avg_ckb"]
+        log(f"{name}: sensed {difference * 1e3:+.3f} mV, outputs "
+            f"{figures['difference'] * 1e3:+.3f} mV, duty {figures['duty_pct']:.3f}%, "
+            f"skew {figures['skew_ps']:.2f} ps, {cpu:.0f} CPU s")
+        points.append((difference, figures["difference"] - difference))
+        if previous is not None and abs(figures["duty_pct"] - previous) < SETTLE_CHANGE_PCT:
+            return {"ic": means, "duty_error_pct": figures["duty_error_pct"],
+                    "skew_ps": figures["skew_ps"], "duty_pct": figures["duty_pct"],
+                    "runs": run, "cpu_s": total_cpu, "difference": difference,
+                    "slope": loop_slope(points)}
+        previous = figures["duty_pct"]
+
+        # Hold the averages at the secant's difference and their measured common level
+        ic = slow_nodes(vdd, secant_step(points, slope), figures["common"])
+    raise ReceiverError(f"duty error still moving after {SETTLE_RUNS} runs")
+
+
+def mismatch_cells(netlist, seed, path):
+    """Copy of the cells with a threshold offset drawn for every device of ckrx and ckbuf."""
+    generator = random.Random(seed)
+    lines, inside, drawn = [], None, 0
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() if len(words) > 1 else None
+        elif words and words[0].lower().startswith(".ends"):
+            inside = None
+        elif inside in MISMATCH_CELLS and words and words[0][0] in "Nn":
+            device, semicolon, note = line.partition(";")
+            offset = generator.gauss(0.0, MISMATCH_SIGMA)
+            line = f"{device.rstrip()} delvtrand={offset:.6f}"
+            if semicolon:
+                line += f" ;{note}"
+            drawn += 1
+        lines.append(line)
+    if drawn == 0:
+        raise ReceiverError(f"no ckrx or ckbuf device found in {netlist}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return drawn
+
+
+def period_duties(time, voltage, level):
+    """Start, length and high share of every whole period of a clock."""
+    crossings = edges(time, voltage, level, time[0], time[-1])
+    periods = []
+    for index in range(len(crossings) - 2):
+        (rise, rising), (fall, falling), (next_rise, next_rising) = crossings[index:index + 3]
+        if rising and not falling and next_rising:
+            periods.append((rise, next_rise - rise, (fall - rise) / (next_rise - rise)))
+    return periods
+
+
+def startup_time(time, voltage, level, period, limit_pct, window):
+    """End of the last period that is irregular or outside the duty limit, followed by at
+    least window good periods up to the end of the run."""
+    periods = period_duties(time, voltage, level)
+    if not periods:
+        raise measure.MeasureError("the clock never completes a period")
+    settled_from = time[0]
+    for start, length, duty in periods:
+        if abs(length - period) > 0.1 * period or abs(duty - 0.5) * 100 > limit_pct:
+            settled_from = start + length
+    good = [start for start, length, duty in periods if start >= settled_from]
+    if len(good) < window or time[-1] - settled_from > (len(good) + 1.5) * period:
+        raise measure.MeasureError("the clock does not run within the duty limit at the end of the run")
+    return settled_from
+
+
+def startup(env, folder):
+    """Time from a supply ramp to a clock within the duty limit at the hr_mux load."""
+    name = "startup"
+    output, cpu = spice.run(folder, name, deck(env, name, STARTUP_STOP, startup=True), log=log)
+    time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, STARTUP_STOP)
+    try:
+        settled = startup_time(time, columns["ck"], env["vdd"] / 2, clocking.CK8_PERIOD,
+                               STARTUP_LIMIT_PCT, STARTUP_WINDOW)
+    except measure.MeasureError as exc:
+        raise ReceiverError(f"{name}: {exc}") from exc
+    return settled, cpu
+
+
+def run_bench():
+    env = spice.corner()
+    corner = env["corner"]
+    folder = env["run_dir"]
+    spice.spiceinit(folder)
+    log(f"corner {corner}, vdd {env['vdd']} V, run folder {folder}")
+
+    # Settled receiver at the corner
+    nominal = settle(env, folder / "nominal")
+    cpu = nominal["cpu_s"]
+    log(f"settled in {nominal['runs']} runs, duty {nominal['duty_pct']:.3f}%, "
+        f"skew {nominal['skew_ps']:.2f} ps")
+    print(f"duty_error_pct = {nominal['duty_error_pct']:.4f}")
+    print(f"skew_ps = {nominal['skew_ps']:.3f}")
+
+    # Mismatch seeds at tt, each search started from the nominal resting point
+    if corner in MISMATCH_CORNERS:
+        worst_duty, worst_skew = 0.0, 0.0
+        for seed in MISMATCH_SEEDS:
+            cells = folder / f"cells_seed{seed}.spice"
+            drawn = mismatch_cells(env["netlist"], seed, cells)
+            result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["difference"],
+                            slope=nominal["slope"])
+            cpu += result["cpu_s"]
+            log(f"seed {seed}: {drawn} devices drawn, settled in {result['runs']} runs, "
+                f"duty {result['duty_pct']:.3f}%, skew {result['skew_ps']:.2f} ps")
+            worst_duty = max(worst_duty, result["duty_error_pct"])
+            worst_skew = max(worst_skew, result["skew_ps"])
+        print(f"duty_error_mismatch_pct = {worst_duty:.4f}")
+        print(f"skew_mismatch_ps = {worst_skew:.3f}")
+        print(f"mismatch_seeds = {len(MISMATCH_SEEDS)}")
+
+    # One long run from power-up
+    if corner in STARTUP_CORNERS:
+        settled, startup_cpu = startup(env, folder / "startup")
+        cpu += startup_cpu
+        log(f"start-up run {STARTUP_STOP * 1e9:.0f} ns in {startup_cpu:.0f} CPU s")
+        print(f"startup_ns = {settled * 1e9:.2f}")
+    else:
+        log(f"start-up run skipped at {corner}, it runs at {', '.join(STARTUP_CORNERS)}")
+    log(f"{cpu:.0f} CPU s in all")
+    return 0
+
+
+def main():
+    try:
+        return run_bench()
+    except (ReceiverError, spice.SpiceError, measure.MeasureError) as exc:
+        print(f"FAIL {exc}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

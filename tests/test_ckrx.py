@@ -1,0 +1,237 @@
+"""Clock receiver measurements and settling search"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ckrx  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+PERIOD = 125e-12
+STEP = 0.25e-12
+VDD = 0.7
+
+
+def square(stop, duty, delay=0.0, edge=10e-12, period=PERIOD, high=VDD):
+    """Trapezoid clock, rising 50% crossings at delay + n * period, falling ones duty later."""
+    time = np.arange(0.0, stop, STEP)
+    phase = ((time - delay) / period) % 1.0
+    ramp = edge / period
+    rising = np.clip(0.5 + phase / ramp, 0, 1)
+    falling = np.clip(0.5 - (phase - duty) / ramp, 0, 1)
+    next_rise = np.clip(0.5 + (phase - 1) / ramp, 0, 1)
+    return time, high * np.maximum(np.minimum(rising, falling), next_rise)
+
+
+def pair(stop, duty, skew_rise=0.0, skew_fall=0.0):
+    """A clock and its complement, whose crossings lag the clock's rise and fall by the skews."""
+    time, true = square(stop, duty)
+    start = duty * PERIOD + skew_fall
+    high = (PERIOD + skew_rise - start) / PERIOD
+    complement = square(stop, high, delay=start)[1]
+    return time, true, complement
+
+
+def test_square_helper_has_the_asked_duty():
+    print("ckrx: the test clock has its duty cycle")
+    time, clock = square(2e-9, 0.45)
+    assert measure.duty_cycle(time, clock, VDD / 2, 0.2e-9, 1.9e-9) == pytest.approx(0.45, abs=1e-3)
+
+
+def test_clock_figures_known_duty_and_skew():
+    print("ckrx: duty error and skew of a 45% clock with a 2 ps late complement")
+    time, true, complement = pair(2e-9, 0.45, skew_rise=2e-12, skew_fall=2e-12)
+    columns = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+    figures = ckrx.clock_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
+    assert figures["duty_error_pct"] == pytest.approx(5.0, abs=0.05)
+    assert figures["duty_pct"] == pytest.approx(45.0, abs=0.05)
+    assert figures["skew_ps"] == pytest.approx(2.0, abs=0.05)
+
+    # A 45% clock averages 0.45 VDD and its complement 0.55 VDD
+    assert figures["difference"] == pytest.approx(-0.1 * VDD, abs=2e-3)
+    assert figures["common"] == pytest.approx(VDD / 2, abs=2e-3)
+
+
+def test_duty_error_is_absolute():
+    print("ckrx: 55% and 45% give the same duty error")
+    for duty in (0.55, 0.45):
+        time, true, complement = pair(2e-9, duty)
+        columns = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+        figures = ckrx.clock_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
+        assert figures["duty_error_pct"] == pytest.approx(5.0, abs=0.05)
+        assert figures["skew_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("rise_lag, fall_lag", [(3e-12, -1e-12), (-1e-12, 3e-12)])
+def test_skew_takes_the_worse_edge(rise_lag, fall_lag):
+    print(f"ckrx: skew of {rise_lag * 1e12:+.0f} ps and {fall_lag * 1e12:+.0f} ps reads 3 ps")
+    time, true, complement = pair(2e-9, 0.5, skew_rise=rise_lag, skew_fall=fall_lag)
+    assert ckrx.skew(time, true, complement, VDD / 2, 0.5e-9, 1.9e-9) == pytest.approx(3e-12, abs=5e-14)
+
+
+def test_skew_sign_does_not_matter():
+    print("ckrx: a complement 2 ps early reads 2 ps")
+    time, true, complement = pair(2e-9, 0.5, skew_rise=-2e-12, skew_fall=-2e-12)
+    assert ckrx.skew(time, true, complement, VDD / 2, 0.5e-9, 1.9e-9) == pytest.approx(2e-12, abs=5e-14)
+
+
+def test_flat_clock_fails():
+    print("ckrx: a clock that never toggles fails")
+    time = np.arange(0.0, 2e-9, STEP)
+    flat = np.full_like(time, VDD)
+    columns = {"ck": flat, "ckb": flat * 0, "ckr": flat, "ckrb": flat * 0}
+    with pytest.raises(measure.MeasureError):
+        ckrx.clock_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    print("ckrx: a missing or garbled wrdata file fails")
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "absent", ckrx.WAVES, 1e-9)
+    garbled = ROOT / "tests" / "cases" / "ckrx_garbled.txt"
+    (tmp_path / "garbled.txt").write_text(garbled.read_text())
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "garbled", ckrx.WAVES, 1e-9)
+
+
+def test_short_waveform_fails(tmp_path):
+    print("ckrx: a run that stopped early fails")
+    time, true, complement = pair(1e-9, 0.5)
+    rows = np.column_stack([np.column_stack((time, wave)) for wave in (true, complement, true, complement)])
+    np.savetxt(tmp_path / "short.txt", rows)
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "short", ckrx.WAVES, 2e-9)
+
+
+def test_secant_step_solves_a_line():
+    print("ckrx: the secant step lands on the rest point of a linear loop")
+    rest = 0.4e-3
+    slope = -12.0
+
+    def residual(x):
+        return slope * (x - rest) + rest - x
+
+    first = ckrx.secant_step([(0.0, residual(0.0))], slope=-5.0)
+    second = ckrx.secant_step([(0.0, residual(0.0)), (first, residual(first))])
+    assert second == pytest.approx(rest, rel=1e-9)
+    assert ckrx.loop_slope([(0.0, residual(0.0)), (first, residual(first))]) == pytest.approx(slope)
+    with pytest.raises(ckrx.ReceiverError):
+        ckrx.secant_step([])
+
+
+def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
+    print("ckrx: settle finds the rest point of a model loop within five runs")
+    rest, slope, offset = -0.6e-3, -12.0, 0.02
+    runs = []
+
+    def fake_run(folder, name, deck, log=print):
+        held = {}
+        for word in deck.split():
+            if word.startswith("v(xckrx.avg_ck") and "=" in word:
+                node, _, volts = word.partition("=")
+                held[node[len("v(xckrx."):-1]] = float(volts)
+        runs.append((name, held))
+        return "", 1.0
+
+    def fake_waves(folder, name, columns, stop):
+        held = runs[-1][1]
+        difference = held["avg_ck"] - held["avg_ckb"]
+        measured = rest + slope * (difference - rest)
+        duty = 0.5 + measured / (2 * VDD) + offset
+        time, true, complement = pair(stop, min(max(duty, 0.3), 0.7))
+        waves = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+        for node in ckrx.BIAS_NODES:
+            waves[node] = np.full_like(time, 0.3)
+        return time, {column: waves[column] for column in columns}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "waves", fake_waves)
+    result = ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path)
+    assert result["runs"] <= ckrx.SETTLE_RUNS
+    assert set(result["ic"]) == set(ckrx.BIAS_NODES)
+
+    # The outputs' difference is VDD (2 duty - 1), so the loop rests where x = m(x)
+    fixed = rest + 2 * VDD * offset / (1 - slope)
+    assert result["difference"] == pytest.approx(fixed, abs=1e-5)
+    assert result["duty_error_pct"] == pytest.approx(100 * fixed / (2 * VDD), abs=0.01)
+
+
+def test_settle_fails_when_the_loop_does_not_rest(tmp_path, monkeypatch):
+    print("ckrx: settle fails when the duty cycle keeps moving")
+    count = []
+
+    def fake_run(folder, name, deck, log=print):
+        count.append(name)
+        return "", 1.0
+
+    def fake_waves(folder, name, columns, stop):
+        duty = 0.4 if len(count) % 2 else 0.6
+        time, true, complement = pair(stop, duty)
+        waves = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+        for node in ckrx.BIAS_NODES:
+            waves[node] = np.full_like(time, 0.3)
+        return time, {column: waves[column] for column in columns}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "waves", fake_waves)
+    with pytest.raises(ckrx.ReceiverError):
+        ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path)
+    assert len(count) == ckrx.SETTLE_RUNS
+
+
+def test_startup_time_known_answer():
+    print("ckrx: a clock at 60% that corrects at 3 ns starts at 3 ns")
+    time, early = square(3e-9, 0.6)
+    late_time, late = square(3e-9, 0.5)
+    time = np.concatenate((time, late_time + 3e-9))
+    clock = np.concatenate((early, late))
+    settled = ckrx.startup_time(time, clock, VDD / 2, PERIOD, 1.0, 16)
+    assert settled == pytest.approx(3e-9, abs=PERIOD)
+
+
+def test_startup_fails_when_the_clock_stops():
+    print("ckrx: a clock that stops before the end of the run has not started")
+    time, clock = square(4e-9, 0.5)
+    clock[time > 3e-9] = VDD
+    with pytest.raises(measure.MeasureError):
+        ckrx.startup_time(time, clock, VDD / 2, PERIOD, 1.0, 16)
+
+
+def test_mismatch_copy_draws_every_receiver_device(tmp_path):
+    print("ckrx: the mismatch copy draws every ckrx and ckbuf device, repeatably by seed")
+    netlist = tmp_path / "cells.spice"
+    cells = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in ("ckrx", "ckbuf", "hr_mux")]
+    netlist.write_text("\n".join(cells))
+    devices = sum(1 for text in cells[:2] for line in text.splitlines() if line.startswith("N"))
+    first = tmp_path / "first.spice"
+    again = tmp_path / "again.spice"
+    other = tmp_path / "other.spice"
+    assert ckrx.mismatch_cells(netlist, 3, first) == devices
+    ckrx.mismatch_cells(netlist, 3, again)
+    ckrx.mismatch_cells(netlist, 4, other)
+    assert first.read_text() == again.read_text() != other.read_text()
+
+    # Offsets sit before any comment and only in the receiver and buffer
+    offsets = []
+    for line in first.read_text().splitlines():
+        if "delvtrand=" in line:
+            device = line.partition(";")[0]
+            offsets.append(float(device.split("delvtrand=")[1]))
+    assert len(offsets) == devices
+    assert 0.010 < np.std(offsets) < 0.020
+    hr_mux = first.read_text().split(".subckt hr_mux")[1]
+    assert "delvtrand" not in hr_mux
+
+
+def test_mismatch_copy_fails_without_the_receiver(tmp_path):
+    print("ckrx: a netlist without ckrx or ckbuf fails")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits" / "hr_mux.sp").read_text())
+    with pytest.raises(ckrx.ReceiverError):
+        ckrx.mismatch_cells(netlist, 1, tmp_path / "copy.spice")
