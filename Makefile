@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners logic reset figures signoff clean
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners logic reset model-params figures signoff clean
 
 all: netlists
 
@@ -57,6 +57,11 @@ logic:
 
 reset:
 	signoff sim $(CONFIG) reset
+
+# Corner parameter files of the model for the logic bench, from block simulations
+model-params: venv
+	@for corner in $(CORNERS); do TEXRA_MODEL_PARAMS=$(CURDIR)/tests/cases signoff sim $(CONFIG) \
+		model --corner $$corner --out build/signoff/model-params || exit 1; done
 
 # Plots from the latest typical runs
 figures: venv

@@ -89,20 +89,34 @@ def spread(pdf, offsets):
     return pdf
 
 
-def q_table(reach, noise_v):
-    """Gaussian tail probability on the bin grid, for voltages from -reach to reach."""
-    voltages = np.arange(-reach, reach + BIN_V, BIN_V)
-    return voltages, 0.5 * np.array([math.erfc(value / noise_v / math.sqrt(2)) for value in voltages])
+def log10_sum(values, axis=None):
+    """log10 of the sum of 10**values, without underflow."""
+    values = np.asarray(values, dtype=float)
+    top = np.max(values, axis=axis, keepdims=True)
+    total = top + np.log10(np.sum(10 ** (values - top), axis=axis, keepdims=True))
+    return np.squeeze(total, axis=axis) if axis is not None else float(total.item())
+
+
+def log10_q(x):
+    """log10 of the Gaussian tail probability, with the asymptotic series where erfc underflows."""
+    x = np.atleast_1d(np.asarray(x, dtype=float))
+    result = np.empty_like(x)
+    direct = x < 30
+    result[direct] = np.log10([0.5 * math.erfc(value / math.sqrt(2)) for value in x[direct]])
+    far = x[~direct]
+    result[~direct] = (-0.5 * far ** 2 * math.log10(math.e) - np.log10(far * math.sqrt(2 * math.pi))
+                       + np.log10(1 - 1 / far ** 2 + 3 / far ** 4))
+    return result
 
 
 def bathtub(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
-    """BER against sampling phase over one UI around the main cursor.
+    """log10 BER against sampling phase over one UI either side of the main cursor.
 
     Intersymbol interference and both aggressors at their launches are taken as equally
     likely +1 and -1 symbols, the noise as Gaussian with noise_v rms at the sampler, the
     random jitter as Gaussian with rj_s rms on the sampling instant, and the ck8 duty-cycle
     error as two equal jitter peaks one duty-cycle shift apart. Returns the phase offsets in
-    seconds from the cursor and the BER at each.
+    seconds from the cursor and log10 of the BER at each.
     """
     if rj_s <= 0 or noise_v <= 0:
         raise BudgetError("jitter and noise must be positive")
@@ -119,11 +133,13 @@ def bathtub(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
     reach = sum(largest_sum(response, period) for response in [victim] + aggressors)
     half = int(math.ceil((reach + 8 * noise_v) / BIN_V)) + 1
     grid = (np.arange(2 * half + 1) - half) * BIN_V
+    table_v = np.arange(-2 * reach - BIN_V, 2 * reach + 2 * BIN_V, BIN_V)
+    table_q = log10_q(table_v / noise_v)
 
     # BER with a fixed sampling instant, from one UI before the cursor to one after
-    table_v, table_q = q_table(2 * reach + 8 * noise_v, noise_v)
+    half_ber = math.log10(0.5)
     offsets = np.arange(-period, period + 1)
-    fixed = np.full(len(offsets), 0.5)
+    fixed = np.full(len(offsets), half_ber)
     for index, offset in enumerate(offsets):
         position = cursor + offset
         if position < 0 or position >= len(victim):
@@ -135,28 +151,26 @@ def bathtub(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
         for response, launch in zip(aggressors, launches_s):
             pdf = spread(pdf, cursors(response, position - int(round(launch / dt)), period)[0])
         keep = pdf > 0
-        errors = float(np.sum(pdf[keep] * np.interp(victim[position] + grid[keep], table_v, table_q)))
-        fixed[index] = min(0.5, errors)
+        terms = np.log10(pdf[keep]) + np.interp(victim[position] + grid[keep], table_v, table_q)
+        fixed[index] = min(half_ber, log10_sum(terms))
 
-    # Random jitter and the two duty-cycle peaks on the sampling instant
+    # Random jitter over the whole span and the two duty-cycle peaks on the sampling instant
     shift = 0.5 * 2 * ui_s * float(params["duty_error_pct"]) / 100
-    steps = np.arange(-int(math.ceil(6 * rj_s / dt)), int(math.ceil(6 * rj_s / dt)) + 1)
-    weights = np.exp(-0.5 * (steps * dt / rj_s) ** 2)
-    weights /= weights.sum()
-    total = np.zeros(len(offsets))
+    steps = np.arange(-period, period + 1)
+    weights = -0.5 * (steps * dt / rj_s) ** 2 * math.log10(math.e)
+    weights -= log10_sum(weights)
+    terms = []
     for peak in (-shift, shift):
-        moved = steps + peak / dt
-        for weight, step in zip(weights, moved):
-            total += 0.5 * weight * np.interp(np.arange(len(offsets)) + step, np.arange(len(offsets)),
-                                              fixed, left=0.5, right=0.5)
-    return offsets * dt, total
+        moved = np.arange(len(offsets))[:, None] + steps[None, :] + peak / dt
+        values = np.interp(moved, np.arange(len(offsets)), fixed, left=half_ber, right=half_ber)
+        terms.append(math.log10(0.5) + weights[None, :] + values)
+    return offsets * dt, log10_sum(np.concatenate(terms, axis=1), axis=1)
 
 
 def estimate(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
-    """log10 of the lowest BER over the bathtub, with the bathtub itself."""
-    phases, ber = bathtub(params, codes, launches_s, rj_s, noise_v)
-    floor = max(float(ber.min()), 1e-300)
-    return math.log10(floor), phases, ber
+    """log10 of the lowest BER over the bathtub, with the bathtub itself in log10."""
+    phases, log10_ber = bathtub(params, codes, launches_s, rj_s, noise_v)
+    return float(log10_ber.min()), phases, log10_ber
 
 
 def check_deck(netlist, stop):
@@ -207,7 +221,7 @@ def channel_figures(folder):
 
 
 def write_bathtub(path, phases, ber, label):
-    lines = [f"# {label}", "# phase_s ber"]
+    lines = [f"# {label}", "# phase_s log10_ber"]
     lines += [f"{phase:.6e} {value:.6e}" for phase, value in zip(phases, ber)]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 

@@ -56,7 +56,7 @@ def test_noise_only_known_answer():
     assert log10_ber == pytest.approx(math.log10(q(5)), abs=0.05)
 
     # The flat top runs one UI from the cursor, so its middle lies half a UI later
-    assert ber[np.argmin(np.abs(phases - 31.25e-12))] == pytest.approx(q(5), rel=0.1)
+    assert 10 ** ber[np.argmin(np.abs(phases - 31.25e-12))] == pytest.approx(q(5), rel=0.1)
     assert link_budget.estimate(flat(0.020), CODES, [0.0, 0.0])[0] == \
         pytest.approx(math.log10(q(10)), abs=0.05)
 
@@ -66,9 +66,9 @@ def test_jitter_closes_the_edges():
     phases, sharp = link_budget.bathtub(flat(0.010), CODES, [0.0, 0.0], rj_s=0.1e-12)
     phases, blurred = link_budget.bathtub(flat(0.010), CODES, [0.0, 0.0], rj_s=5e-12)
     centre = np.argmin(np.abs(phases - 31.25e-12))
-    assert blurred[centre] == pytest.approx(sharp[centre], rel=0.05)
+    assert blurred[centre] == pytest.approx(sharp[centre], abs=0.02)
     edge = np.argmin(np.abs(phases - 2e-12))
-    assert blurred[edge] > 10 * sharp[edge]
+    assert blurred[edge] > sharp[edge] + 1
 
 
 @pytest.mark.parametrize("first, second", [(0.003, 0.0), (0.0, 0.003), (0.003, 0.001), (0.001, 0.003)])
@@ -80,6 +80,19 @@ def test_crosstalk_in_both_orders(first, second):
         for sign2 in (-1, 1):
             expected += 0.25 * q((0.010 + sign1 * first + sign2 * second) / 0.002)
     assert log10_ber == pytest.approx(math.log10(expected), abs=0.05)
+
+
+def test_tail_below_double_range():
+    say("a 400 mV cursor with 2 mV noise gives a finite log10 BER far below 1e-300")
+    log10_ber = link_budget.estimate(flat(0.400), CODES, [0.0, 0.0], rj_s=0.1e-12)[0]
+    expected = link_budget.log10_q(np.array([200.0]))[0]
+    assert math.isfinite(log10_ber)
+    assert log10_ber == pytest.approx(expected, rel=0.01)
+    assert expected == pytest.approx(-8690.0, rel=0.01)
+
+    # With 1.5 ps of jitter the edges half a UI away set the rate
+    log10_ber = link_budget.estimate(flat(0.400), CODES, [0.0, 0.0])[0]
+    assert log10_ber == pytest.approx(link_budget.log10_q(np.array([31.25 / 1.5]))[0], abs=0.3)
 
 
 def test_bad_inputs_fail():
