@@ -2,6 +2,7 @@
 """Driver output impedance"""
 
 import concurrent.futures
+import os
 import pathlib
 import re
 import resource
@@ -333,7 +334,7 @@ def mismatched_driver(netlist_text, driver_text, seed, name):
         if needed not in source:
             raise ZoutError(f"no subcircuit {needed} to copy")
     generator = np.random.default_rng(seed)
-    lines, devices = [], 0
+    copies, lines, devices = [], [], 0
     for line in parents["driver"]:
         words = line.split()
         if words[0].lower() == ".subckt":
@@ -341,14 +342,14 @@ def mismatched_driver(netlist_text, driver_text, seed, name):
         elif words[0].lower() == ".ends":
             lines.append(f".ends {name}")
         elif words[0][0].lower() == "x" and words[-1] in ("sst_leg", "tap_buf"):
-            copy = f"{words[-1]}_{words[0][1:]}_seed{seed}"
+            copy = f"{words[0][1:]}_seed{seed}"
             body, count = mismatched_copy(cells[words[-1]], copy, generator)
+            copies += body
             devices += count
-            lines = body + lines
             lines.append(" ".join(words[:-1] + [copy]))
         else:
             lines.append(line)
-    return "\n".join(lines) + "\n", devices
+    return "\n".join(copies + lines) + "\n", devices
 
 
 # Codes
@@ -361,8 +362,9 @@ def trained_codes(env, folder, log=log):
     """Trim and FFE codes, each with the source it came from."""
     folder = pathlib.Path(folder)
 
-    # Calibration and training in the logic on the model
-    if module_file("model"):
+    # Calibration and training in the logic on the model, which takes its replica tables
+    # from benches/zcal.py
+    if module_file("model") and module_file("zcal"):
         import model
         if hasattr(model, "calibrate_and_train"):
             result = model.calibrate_and_train(env, folder / "model")
@@ -392,7 +394,8 @@ def trained_codes(env, folder, log=log):
         trim_source = "stand-in, DC search on one leg for 1200 ohm (leg.find_codes)"
     pre, post = STAND_IN_PAIR
     return {**trims, "pre": pre, "post": post, "trim_source": trim_source,
-            "pair_source": "stand-in pair, training on the model is not in the tree yet"}
+            "pair_source": "stand-in pair, because training on the model needs the replica "
+                           "tables of benches/zcal.py, which is not in the tree yet"}
 
 
 # Benches
@@ -495,6 +498,9 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in modes:
         print(f"FAIL usage: zout.py MODE, with MODE one of {', '.join(modes)}")
         return 2
+    # Drop an empty seed variable, which the corner reader would take for a number
+    if not os.environ.get("SIGNOFF_SEED", "x").strip():
+        del os.environ["SIGNOFF_SEED"]
     try:
         env = spice.corner()
         return modes[argv[1]](env)
