@@ -563,6 +563,9 @@ module logic_tb;
         logic        refused;
         bit          finished;
 
+        // Start from other codes, so that the time-out must bring them to (0, 0)
+        apb_write(FFE, 32'h0000_0603, refused);
+        check(!refused, "FFE (3, 6) refused");
         run_training(status, codes, margin, finished);
         check(finished, "training did not finish");
         check(status[STATUS_TRAIN_TIMEOUT], "no time-out flag");
