@@ -103,7 +103,8 @@ module tx_ctrl
         .decisions(zcal_decisions)
     );
 
-    assign cmp_trim = zcal_busy ? zcal_cmp_trim : reg_cmp_trim;
+    // Hold the calibrated offset code through the cycle in which the register takes it
+    assign cmp_trim = (zcal_busy || zcal_load) ? zcal_cmp_trim : reg_cmp_trim;
 
     // FFE training
     ffe_train training (
