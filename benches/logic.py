@@ -13,6 +13,7 @@ RTL = ["tx_pkg", "synchronizers", "gearbox", "prbs", "leg_map", "zcal_fsm", "ffe
 MODEL = ["model_params", "link_calc", "zcal_model", "link_model"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic_tt.txt"
+SKEWED = ROOT / "tests" / "cases" / "logic_skewed_tt.txt"
 LINK_FIGURES = ["cmp_trim", "trim_p", "trim_n", "zcal_timeout"]
 TRAINING_FIGURES = ["pre", "post", "margin_mv", "train_timeout", "converged"]
 PAIRS = 40
@@ -130,6 +131,7 @@ def cases():
     listed = [(name, name, SYNTHETIC, []) for name in
               ["apb", "prbs7", "prbs15", "prbs31", "gearbox", "leg_map", "idle"]]
     listed.append(("calibration_synthetic", "calibration", SYNTHETIC, []))
+    listed.append(("calibration_skewed", "calibration", SKEWED, []))
     for corner, path in corner_files().items():
         listed.append((f"calibration_{corner}", "calibration", path, []))
     listed.append(("calibration_1200_ohm", "calibration_timeout", SYNTHETIC, ["+rref_ohm=1200"]))
