@@ -59,7 +59,19 @@ def check_params(params):
 
 
 def write_params(path, params, corner, sources, comments=()):
-    """Write a parameter file. sources maps each record to where it came from."""
+    """Write a parameter file; sources maps each record to where it came from.
+
+    The file holds one record a line: comments (#), "corner NAME", one "source RECORD TEXT"
+    line for each record, then every numeric record as its name, its count of values and
+    the values. Units are in the names (ohm, v, s, pct). Resistance and offset tables hold
+    one value for each trim code from 0 to 63. Pulse records hold samples_per_ui samples a
+    UI from t = 0, each the far-end differential voltage for one UI high against a low
+    background, less that background: leg_pulse_v for one leg of pulse_legs on main at the
+    codes pulse_trim_p and pulse_trim_n, with t = 0 at the bit boundary at the pad, and
+    fext1_v and fext2_v for the aggressor pairs, with t = 0 at the aggressor's bit boundary
+    at the channel input. duty_error_pct is the ck8 duty-cycle error in percent of its
+    period, positive when the UIs that start at even bit indices are longer.
+    """
     check_params(params)
     undocumented = [name for name in SCALARS + TABLES + PULSES if not sources.get(name)]
     if undocumented:

@@ -34,7 +34,8 @@ package link_calc;
   function automatic void prepare();
     if (step_size != 0) return;
     step_size = leg_pulse_v.size();
-    assert (step_size <= MAX_STEP) else $fatal(1, "link_calc: pulse records longer than %0d", MAX_STEP);
+    assert (step_size <= MAX_STEP)
+      else $fatal(1, "link_calc: pulse records longer than %0d", MAX_STEP);
     for (int j = 0; j < step_size; j++) begin
       leg_step[j] = leg_pulse_v[j] + (j >= samples_per_ui ? leg_step[j - samples_per_ui] : 0.0);
       fext1_step[j] = fext1_v[j] + (j >= samples_per_ui ? fext1_step[j - samples_per_ui] : 0.0);
@@ -199,7 +200,8 @@ package link_calc;
       distortion = 0.0;
       index = int'($floor(phase)) - launch;
       index = ((index % samples_per_ui) + samples_per_ui) % samples_per_ui;
-      for (int j = index; j < pulse.size(); j += samples_per_ui) distortion += 0.5 * (pulse[j] < 0.0 ? -pulse[j] : pulse[j]);
+      for (int j = index; j < pulse.size(); j += samples_per_ui)
+        distortion += 0.5 * (pulse[j] < 0.0 ? -pulse[j] : pulse[j]);
       if (distortion > largest) begin
         largest = distortion;
         worst = launch;
@@ -236,7 +238,8 @@ package link_calc;
         any_zero = 1;
       end
     end
-    assert (any_one && any_zero) else $fatal(1, "link_calc: compared bits hold no ones or no zeros");
+    assert (any_one && any_zero)
+      else $fatal(1, "link_calc: compared bits hold no ones or no zeros");
     return lowest_one - highest_zero;
   endfunction
 

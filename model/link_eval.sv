@@ -17,7 +17,8 @@ module link_eval;
     bits = new[count];
     foreach (bits[n]) begin
       status = $fscanf(fd, "%d", value);
-      assert (status == 1 && value inside {0, 1}) else $fatal(1, "link_eval: %s bit %0d garbled", name, n);
+      assert (status == 1 && value inside {0, 1})
+        else $fatal(1, "link_eval: %s bit %0d garbled", name, n);
       bits[n] = value[0];
     end
   endfunction
@@ -46,7 +47,8 @@ module link_eval;
         end
         "compare_from": begin
           status = $fscanf(fd, "%d", first);
-          assert (status == 1 && count == 1 && first >= 0) else $fatal(1, "link_eval: bad compare_from");
+          assert (status == 1 && count == 1 && first >= 0)
+            else $fatal(1, "link_eval: bad compare_from");
         end
         default: $fatal(1, "link_eval: unknown record %s in %s", name, path);
       endcase
@@ -60,7 +62,8 @@ module link_eval;
   function automatic int plusarg_code(string name, int largest);
     int value;
     assert ($value$plusargs({name, "=%d"}, value) != 0) else $fatal(1, "link_eval: no +%s", name);
-    assert (value >= 0 && value <= largest) else $fatal(1, "link_eval: %s %0d out of range", name, value);
+    assert (value >= 0 && value <= largest)
+      else $fatal(1, "link_eval: %s %0d out of range", name, value);
     return value;
   endfunction
 

@@ -51,7 +51,8 @@ module link_model (
     main = $countones(sel_main);
     pre = $countones(sel_pre);
     post = $countones(sel_post);
-    assert (pre <= MAX_PRE && post <= MAX_POST) else $fatal(1, "link_model: pre %0d post %0d", pre, post);
+    assert (pre <= MAX_PRE && post <= MAX_POST)
+      else $fatal(1, "link_model: pre %0d post %0d", pre, post);
     if (main + pre + post == 0) begin
       bit_margins = new[COUNTED_BITS];
       foreach (bit_margins[i]) bit_margins[i] = 0.0;
@@ -62,9 +63,10 @@ module link_model (
     set_victim(victim_bits, main, pre, post, weight);
     phase = settle_phase(victim_bits, first_bit, last_bit, cursor_index(main, pre, post), 0);
     margins(victim_bits, first_bit, last_bit, phase, bit_margins);
-    $display("link_model: main %0d pre %0d post %0d trim %0d %0d weight %.6f phase_s %.4e launches_s %.4e %.4e eye_v %.6f",
+    $display("link_model: main %0d pre %0d post %0d trim %0d %0d weight %.6f phase_s %.4e %s",
              main, pre, post, trim_p, trim_n, weight, phase * ui_s / samples_per_ui,
-             launch1 * ui_s / samples_per_ui, launch2 * ui_s / samples_per_ui, smallest(bit_margins));
+             $sformatf("launches_s %.4e %.4e eye_v %.6f", launch1 * ui_s / samples_per_ui,
+                       launch2 * ui_s / samples_per_ui, smallest(bit_margins)));
   endfunction
 
   function automatic int count_above(real threshold);

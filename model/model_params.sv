@@ -40,7 +40,8 @@ package model_params;
     int status;
     assert (count == 1) else $fatal(1, "model_params: %s needs one value, not %0d", name, count);
     status = $fscanf(fd, "%f", value);
-    assert (status == 1 && finite(value)) else $fatal(1, "model_params: %s has no finite value", name);
+    assert (status == 1 && finite(value))
+      else $fatal(1, "model_params: %s has no finite value", name);
     return value;
   endfunction
 
@@ -56,7 +57,8 @@ package model_params;
 
   function automatic void read_table(int fd, string name, int count, ref real codes[CODES]);
     real values[];
-    assert (count == CODES) else $fatal(1, "model_params: %s needs %0d values, not %0d", name, CODES, count);
+    assert (count == CODES)
+      else $fatal(1, "model_params: %s needs %0d values, not %0d", name, CODES, count);
     read_values(fd, name, count, values);
     foreach (codes[code]) codes[code] = values[code];
   endfunction
@@ -71,7 +73,8 @@ package model_params;
                            "pulse_legs", "pulse_trim_p", "pulse_trim_n", "leg_pulse_v",
                            "fext1_v", "fext2_v", "duty_error_pct"};
     if (loaded) begin
-      assert (path == loaded_path) else $fatal(1, "model_params: %s read after %s", path, loaded_path);
+      assert (path == loaded_path)
+        else $fatal(1, "model_params: %s read after %s", path, loaded_path);
       return;
     end
     fd = $fopen(path, "r");
@@ -113,11 +116,14 @@ package model_params;
 
     // Check what the models rely on
     foreach (required[i]) begin
-      assert (seen.exists(required[i])) else $fatal(1, "model_params: %s lacks %s", path, required[i]);
+      assert (seen.exists(required[i]))
+        else $fatal(1, "model_params: %s lacks %s", path, required[i]);
     end
-    assert (vdd > 0.0 && vref > 0.0 && vref < vdd) else $fatal(1, "model_params: vdd %g vref %g", vdd, vref);
+    assert (vdd > 0.0 && vref > 0.0 && vref < vdd)
+      else $fatal(1, "model_params: vdd %g vref %g", vdd, vref);
     assert (ui_s > 0.0 && samples_per_ui >= 4) else $fatal(1, "model_params: bad UI sampling");
-    assert (pulse_legs > 0 && pulse_trim_p inside {[0:CODES-1]} && pulse_trim_n inside {[0:CODES-1]})
+    assert (pulse_legs > 0 && pulse_trim_p inside {[0:CODES-1]}
+            && pulse_trim_n inside {[0:CODES-1]})
       else $fatal(1, "model_params: bad pulse codes");
     assert (leg_pulse_v.size() % samples_per_ui == 0 && fext1_v.size() == leg_pulse_v.size()
             && fext2_v.size() == leg_pulse_v.size())
