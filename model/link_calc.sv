@@ -135,25 +135,64 @@ package link_calc;
     foreach (second[n]) aggressor2[n] = second[n] ? 1.0 : -1.0;
   endfunction
 
-  // Sum the transitions of one pattern that can still reach time now (samples)
-  function automatic real pattern_at(int which, int size, real now, real launch, bit duty);
-    int span, last, first;
-    real total, boundary, level, previous, settled;
-    span = step_size / samples_per_ui + 2;
-    settled = step_at(which, real'(step_size));
-    last = int'($floor((now - launch) / samples_per_ui)) + 1;
+  // Step responses at one phase, indexed by the age of a transition in UIs plus age_offset.
+  // Sampling them once for a phase saves the interpolation in every bit of a pass.
+  localparam int MAX_AGES = 1024;
+  real age_even[MAX_AGES], age_odd[MAX_AGES], age_first[MAX_AGES], age_second[MAX_AGES];
+  real settled_victim, settled_first, settled_second;
+  int age_offset, oldest;
+  bit ages_ready;
+  real ages_phase, ages_launch1, ages_launch2;
+
+  function automatic void sample_ages(real phase);
+    real reach, age;
+    if (ages_ready && phase == ages_phase && launch1 == ages_launch1 && launch2 == ages_launch2)
+      return;
+    assert (phase >= 0.0) else $fatal(1, "link_calc: negative sampling phase %g", phase);
+    reach = phase + (duty_shift < 0.0 ? -duty_shift : 0.0);
+    if (launch1 < 0.0) reach -= launch1;
+    if (launch2 < 0.0) reach -= launch2;
+    oldest = step_size / samples_per_ui + 2;
+    age_offset = int'($ceil(reach / samples_per_ui)) + 1;
+    assert (age_offset + oldest < MAX_AGES) else $fatal(1, "link_calc: phase %g too late", phase);
+    for (int index = 0; index <= age_offset + oldest; index++) begin
+      age = real'((index - age_offset) * samples_per_ui) + phase;
+      age_even[index] = step_at(0, age);
+      age_odd[index] = step_at(0, age - duty_shift);
+      age_first[index] = step_at(1, age - launch1);
+      age_second[index] = step_at(2, age - launch2);
+    end
+    settled_victim = step_at(0, real'(step_size));
+    settled_first = step_at(1, real'(step_size));
+    settled_second = step_at(2, real'(step_size));
+    ages_ready = 1;
+    ages_phase = phase;
+    ages_launch1 = launch1;
+    ages_launch2 = launch2;
+  endfunction
+
+  function automatic real age_value(int which, int k, int index);
+    case (which)
+      0: return k % 2 == 1 ? age_odd[index] : age_even[index];
+      1: return age_first[index];
+      default: return age_second[index];
+    endcase
+  endfunction
+
+  // Sum the transitions of one pattern that can reach bit n's sample; older ones have settled
+  function automatic real pattern_at(int which, int size, int n, real settled);
+    int last, first;
+    real total, level, previous;
+    last = n + age_offset;
     if (last > size - 1) last = size - 1;
     if (last < 1) return 0.5 * level_at(which, 0) * settled;
-    first = last - span;
+    first = n - oldest;
     if (first < 1) first = 1;
     previous = level_at(which, first - 1);
     total = 0.5 * previous * settled;
     for (int k = first; k <= last; k++) begin
       level = level_at(which, k);
-      if (level != previous) begin
-        boundary = real'(k * samples_per_ui) + launch + (duty && k % 2 == 1 ? duty_shift : 0.0);
-        total += 0.5 * (level - previous) * step_at(which, now - boundary);
-      end
+      if (level != previous) total += 0.5 * (level - previous) * age_value(which, k, n - k + age_offset);
       previous = level;
     end
     return total;
@@ -161,12 +200,12 @@ package link_calc;
 
   // Far-end differential voltage at bit n, sampled phase samples after its boundary
   function automatic real far_end(int n, real phase);
-    real now, total;
-    now = real'(n * samples_per_ui) + phase;
-    total = pattern_at(0, victim_size, now, 0.0, 1);
+    real total;
+    sample_ages(phase);
+    total = pattern_at(0, victim_size, n, settled_victim);
     if (aggressors_on) begin
-      total += pattern_at(1, aggressor1_size, now, launch1, 0);
-      total += pattern_at(2, aggressor2_size, now, launch2, 0);
+      total += pattern_at(1, aggressor1_size, n, settled_first);
+      total += pattern_at(2, aggressor2_size, n, settled_second);
     end
     check_finite(total, "far-end voltage");
     return total;
