@@ -2,13 +2,25 @@
 """Model parameters, calibration and training on the model"""
 
 import math
+import os
 import pathlib
+import resource
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
+import skrf.media
+from skrf.network import connect
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+
+import channel  # noqa: E402
+import group  # noqa: E402
+import leg  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
 
 CODES = 64
 SCALARS = ("vdd", "vref", "ui_s", "samples_per_ui", "pulse_legs", "pulse_trim_p", "pulse_trim_n",
@@ -147,7 +159,6 @@ PAD_F = 150e-15
 
 
 def corner_env():
-    import spice
     try:
         return spice.corner()
     except spice.SpiceError as exc:
@@ -155,8 +166,6 @@ def corner_env():
 
 
 def leg_tables(env, folder):
-    import leg
-    import spice
     spice.spiceinit(folder)
     try:
         figures = leg.find_codes(str(env["header"]), str(env["netlist"]), str(folder))
@@ -166,14 +175,13 @@ def leg_tables(env, folder):
 
 
 def pulse_deck(env, code_p, code_n, stop):
-    import group
     vdd = env["vdd"]
     lines = ["* Driver step into the channel", f".include {env['header']}",
              f".include {env['netlist']}", f".include {ROOT / 'channel' / 'channel.sp'}", ""]
     lines.append(group.grouped_leg("sst_leg_group"))
     lines.append(group.grouped_driver(0, 0, name="driver_step", leg_name="sst_leg_group"))
     ports = ["pre", "preb", "main", "mainb", "post", "postb"]
-    ports += [f"{kind}{leg}" for kind in ("sm", "sa", "sb") for leg in range(LEGS)]
+    ports += [f"{kind}{index}" for kind in ("sm", "sa", "sb") for index in range(LEGS)]
     ports += [f"tp{bit}" for bit in range(6)] + [f"tn{bit}" for bit in range(6)]
     lines.append(group.wrap(ports + ["txp", "txn", "vddip", "0", "driver_step"], "Xdriver"))
 
@@ -191,9 +199,9 @@ def pulse_deck(env, code_p, code_n, stop):
 
     # Every leg on main, trims at the codes nearest 1200 ohm
     for kind in ("sm", "sa", "sb"):
-        for leg in range(LEGS):
+        for index in range(LEGS):
             level = "vbench" if kind == "sm" else "0"
-            lines.append(f"R{kind}{leg} {kind}{leg} {level} {SELECT_OHM}")
+            lines.append(f"R{kind}{index} {kind}{index} {level} {SELECT_OHM}")
     for bit in range(6):
         lines.append(f"Rtp{bit} tp{bit} {'vbench' if code_p >> bit & 1 else '0'} {SELECT_OHM}")
         lines.append(f"Rtn{bit} tn{bit} {'vbench' if code_n >> bit & 1 else '0'} {SELECT_OHM}")
@@ -221,7 +229,6 @@ def step_pulse(instants, far, near, legs=LEGS, ui_s=UI_S, samples_per_ui=SAMPLES
 
     The pulse is the step less the step one UI later, over legs legs.
     """
-    import measure
     instants = np.asarray(instants, dtype=float)
     far = np.asarray(far, dtype=float)
     near = np.asarray(near, dtype=float)
@@ -243,8 +250,7 @@ def step_pulse(instants, far, near, legs=LEGS, ui_s=UI_S, samples_per_ui=SAMPLES
 
 def victim_pulse(env, folder, code_p, code_n):
     stop = STEP_AT_S + (PULSE_UIS + 8) * UI_S
-    import spice
-    output, cpu = spice.run(folder, "step", pulse_deck(env, code_p, code_n, stop))
+    _, cpu = spice.run(folder, "step", pulse_deck(env, code_p, code_n, stop))
     instants, columns = spice.waves(folder, "step", ["vfar", "vnear"], stop)
     pulse, crossing = step_pulse(instants, columns["vfar"], columns["vnear"])
     return pulse, crossing, cpu
@@ -252,8 +258,6 @@ def victim_pulse(env, folder, code_p, code_n):
 
 def shunt_loaded(network, ports, capacitance):
     """The network with a shunt capacitor on each of ports, port order kept."""
-    import skrf.media
-    from skrf.network import connect
     media = skrf.media.DefinedGammaZ0(network.frequency, z0=network.z0[0, 0])
     loaded = network
     for port in ports:
@@ -269,7 +273,6 @@ def crosstalk_pulses(env, folder, samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS):
     Each aggressor line swings 0 to vdd through 50 ohm, so a pulse launches vdd
     differentially, and t = 0 is the middle of the aggressor's first edge.
     """
-    import channel
     try:
         network = channel.simulate(folder, ROOT / "channel" / "channel.sp")
         loaded = shunt_loaded(network, [channel.PORTS.index("fvp"), channel.PORTS.index("fvn")],
@@ -298,7 +301,6 @@ def characterise(env, folder):
                "ui_s": "16 Gb/s", "samples_per_ui": "model sampling",
                "pulse_legs": "every leg on main in the step run"}
     missing = []
-    cpu = {}
 
     # Leg resistance against trim code
     log(f"{corner}: leg trim sweep (benches/leg.py)")
@@ -314,21 +316,16 @@ def characterise(env, folder):
     log(f"{corner}: leg codes nearest 1200 ohm p {code_p} n {code_n}")
 
     # Driver step through pads and channel
+    log(f"{corner}: driver step into the channel, 24 grouped legs on main")
     try:
-        import group  # noqa: F401
-    except ImportError:
-        missing.append("benches/group.py is not in the tree, so the driver step cannot be run")
-    else:
-        log(f"{corner}: driver step into the channel, 24 grouped legs on main")
-        try:
-            pulse, crossing, cpu["step"] = victim_pulse(env, folder / "step", code_p, code_n)
-        except Exception as exc:
-            raise ModelError(f"driver step: {exc}") from exc
-        params["leg_pulse_v"] = pulse
-        sources["leg_pulse_v"] = (f"transient of the grouped driver, pads and channel/channel.sp "
-                                  f"at {corner}, step less the step one UI later over 24 legs")
-        log(f"{corner}: near end crosses {crossing * 1e12:.1f} ps, peak per leg "
-            f"{1e3 * pulse.max():.3f} mV, {cpu['step']:.0f} CPU s")
+        pulse, crossing, cpu = victim_pulse(env, folder / "step", code_p, code_n)
+    except (spice.SpiceError, group.GroupError, measure.MeasureError) as exc:
+        raise ModelError(f"driver step: {exc}") from exc
+    params["leg_pulse_v"] = pulse
+    sources["leg_pulse_v"] = (f"transient of the grouped driver, pads and channel/channel.sp "
+                              f"at {corner}, step less the step one UI later over 24 legs")
+    log(f"{corner}: near end crosses {crossing * 1e12:.1f} ps, peak per leg "
+        f"{1e3 * pulse.max():.3f} mV, {cpu:.0f} CPU s")
 
     # Aggressor crosstalk with the far-end pads
     log(f"{corner}: channel crosstalk (benches/channel.py) with the far-end pads")
@@ -365,7 +362,8 @@ def characterise(env, folder):
         log(f"{corner}: ck8 duty cycle (benches/ckrx.py)")
         settled = ckrx.settle(env, folder / "ckrx")
         params["duty_error_pct"] = float(settled["duty_error_pct"])
-        sources["duty_error_pct"] = f"benches/ckrx.py settle at {corner}"
+        sources["duty_error_pct"] = (f"benches/ckrx.py settle at {corner}, the magnitude, which "
+                                     "the model takes as longer even UIs")
 
     if missing:
         raise ModelError("characterisation incomplete: " + "; ".join(missing))
@@ -384,8 +382,6 @@ AGGRESSOR_SEEDS = (0x4A3D, 0x1B77)
 
 def run_command(command, folder, name):
     """Run a command in folder with its output kept in name.log; return the output."""
-    import resource
-    import subprocess
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -484,7 +480,6 @@ def model_eye(params_path, codes, bits, launches, aggressor_bits=None, compare_f
     the lane's PRBS15 patterns, launched launches seconds after the victim's bit boundary.
     Bits before compare_from (by default the channel's tail) only build the history.
     """
-    import tempfile
     params = read_params(params_path)
     tail = len(params["leg_pulse_v"]) // int(params["samples_per_ui"]) + 4
     if compare_from is None:
@@ -607,8 +602,6 @@ def write_case(env, folder, target):
 
 def bench(_lane_env=None):
     """The model bench at the corner that signoff set up; return the exit status."""
-    import os
-    import resource
     sys.path.insert(0, str(ROOT / "budget"))
     import link_budget
     env = corner_env()

@@ -192,7 +192,8 @@ package link_calc;
     total = 0.5 * previous * settled;
     for (int k = first; k <= last; k++) begin
       level = level_at(which, k);
-      if (level != previous) total += 0.5 * (level - previous) * age_value(which, k, n - k + age_offset);
+      if (level != previous)
+        total += 0.5 * (level - previous) * age_value(which, k, n - k + age_offset);
       previous = level;
     end
     return total;
