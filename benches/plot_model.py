@@ -62,10 +62,9 @@ def plot_bathtub(run_dir, corner, output):
     axes.axhline(-12, color="tab:red", linewidth=0.8)
     axes.set_ylim(-40, 0)
     axes.set_xlabel("sampling phase from the main cursor (ps)")
-    axes.set_ylabel("log10 BER (estimate)")
-    axes.set_title(f"Bathtub estimate on the model at the trained codes, {corner}\n"
-                   "1.5 ps rms random jitter, 2 mV rms noise, values under -40 drawn at -40",
-                   fontsize=8)
+    axes.set_ylabel("log10 BER, estimate (floor at -40)")
+    axes.set_title(f"BER estimate on the model at the trained codes, {corner}\n"
+                   "1.5 ps rms random jitter, 2 mV rms input noise", fontsize=8)
     save(figure, output)
 
 
