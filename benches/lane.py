@@ -1,21 +1,22 @@
 #!/usr/bin/env python3
 """Texra transistor lane"""
 
+import importlib
 import math
 import os
 import pathlib
-import re
-import resource
-import subprocess
 import sys
-import time
 
 import numpy as np
 
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT / "benches"))
 
+import clocking  # noqa: E402
+import group  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
+import spice  # noqa: E402
 
 UI = 62.5e-12
 BYTE = 8 * UI
@@ -29,44 +30,35 @@ TIME_STEP = 1e-12
 SETTLE = 3.0e-9
 LATENCIES = range(0, 64)
 PULSE_STEP = 0.5e-12
-HEARTBEAT_S = 300
 
-DATA_EDGE = 15e-12
 AGGRESSOR_EDGE = 20e-12
-DATA_SOURCE_OHM = 100
-CLOCK_SOURCE_OHM = 50
 SELECT_OHM = 1000
 IREF = 20e-6
 IREF_SHUNT_OHM = 1e6
-CLOCK_COMMON = 0.45
-CLOCK_PEAK = 0.15
 
-# Clock phases at the block pins, rising 50% crossings after the byte edge. The byte
-# changes at the ck2 fall, ck4 rises 85 ps before ck2 and ck8 90 ps before ck4.
-GRID_START = 100e-12
-CK2_PIN = 250e-12
-CK4_PIN = CK2_PIN - 85e-12
-CK8_PIN = CK4_PIN - 90e-12
-PERIODS = {"ck2": BYTE, "ck4": BYTE / 2, "ck8": 2 * UI}
-
-# The characterisation run puts the first ck2 rise at 100 ps so that the static bytes
-# reach the pad early. Main leaves the ffe_mux about 700 ps after that capture.
-PHASE_GRID = -150e-12
+# Near-end phase run, a 1010 stream whose crossings place the aggressors
 PHASE_STOP = 1.3e-9
 PHASE_FROM = 1.0e-9
-CLOCK_FROM = 0.3e-9
+
+# Short run of both drivers, compared on the far end from the first PRBS bits on
+COMPARE_STOP = 2.2e-9
+COMPARE_FROM = 1.2e-9
+COMPARE_LIMIT_PCT = 1.0
 
 # Aggressor patterns differ from the victim's PRBS7
 AGGRESSOR_SEEDS = (0x4A3D, 0x1B77)
 
 PARENTS = ["circuits/serializer.sp", "circuits/ffe_mux.sp", "circuits/driver.sp",
            "circuits/tx_lane.sp", "channel/channel.sp"]
-WAVES = ["vfar", "ivdd", "vnear"]
-CLOCK_WAVES = ["vck2", "vck4", "vck8"]
+WAVES = ["vfar", "ivdd", "vnear", "vck8"]
 INNER_WAVES = ["vev", "vod", "vpre", "vmain", "vpost"]
-PROBLEMS = ("error", "timestep too small", "singular matrix", "aborted", "unknown subckt",
-            "could not find", "no such")
+NETS = {"vck8": "xlane.ck8", "vev": "xlane.ev", "vod": "xlane.od", "vpre": "xlane.pre",
+        "vmain": "xlane.main", "vpost": "xlane.post"}
+RECEIVER = "xlane.xckrx"
 
+# Clock receiver start guesses, used until its settling search is in the tree
+RECEIVER_GUESSES = {"in_bias": "0.65*vdd", "gate_p": "0.65*vdd", "gate_n": "0.65*vdd",
+                    "avg_ck": "vdd/2", "avg_ckb": "vdd/2", "slicer_bias": "0.6*vdd"}
 
 # Element letters that are not transistors, passives or subcircuits
 BEHAVIOURAL = set("ABEFGHIOPSTUVWY")
@@ -123,77 +115,27 @@ def clock(period, rise_at, edge, vdd):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE", "SIGNOFF_WIRE_SCALE"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneFailure("missing corner variables: " + " ".join(missing))
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise LaneFailure(f"missing file {path}")
+    # signoff sets SIGNOFF_SEED empty where a bench has no samples, which spice.corner
+    # cannot read, and the lane draws no mismatch
+    if not os.environ.get("SIGNOFF_SEED", "").strip():
+        os.environ["SIGNOFF_SEED"] = "1"
+    try:
+        env = spice.corner()
+    except spice.SpiceError as exc:
+        raise LaneFailure(str(exc)) from exc
     parents = [ROOT / name for name in PARENTS]
     absent = [str(path) for path in parents if not path.is_file()]
     if absent:
         raise LaneFailure("missing netlists: " + " ".join(absent))
-    run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as exc:
-        raise LaneFailure(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from exc
-    if not 0.5 < vdd < 1.0:
-        raise LaneFailure(f"SIGNOFF_VDD {vdd} V is outside the kit's range")
-    return {"header": header, "netlist": netlist, "parents": parents, "run_dir": run_dir,
-            "vdd": vdd, "corner": os.environ["SIGNOFF_CORNER"]}
+    env["parents"] = parents
+    return env
 
 
-def prepare_spiceinit(run_dir):
-    # Outside signoff ngspice needs its own start-up file for the OSDI model
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        return
-    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    (run_dir / ".spiceinit").write_text(
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-
-
-def run_ngspice(run_dir, name, deck, stop, waves):
-    deck_path = run_dir / f"{name}.sp"
-    deck_path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output_path = run_dir / f"{name}.out"
-
-    # Run ngspice and report every few minutes while it works
-    with open(output_path, "w") as output_file:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir,
-                                   stdout=output_file, stderr=subprocess.STDOUT)
-        started = time.monotonic()
-        while True:
-            try:
-                returncode = process.wait(timeout=HEARTBEAT_S)
-                break
-            except subprocess.TimeoutExpired:
-                log(f"ngspice {name} running, {(time.monotonic() - started) / 60:.0f} min")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    output = output_path.read_text(errors="replace")
-
-    # Check that the analysis ran to its end
-    problems = [line.strip() for line in output.splitlines()
-                if any(word in line.lower() for word in PROBLEMS)]
-    if returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit code {returncode}"
-        detail = re.sub(r"(?i)timestep too small", "time step too small", detail)
-        raise LaneFailure(f"ngspice {name} failed ({detail}), see {run_dir / (name + '.out')}")
-    try:
-        instants, columns = measure.read_columns(run_dir / f"{name}.txt", waves)
-    except measure.MeasureError as exc:
-        raise LaneFailure(f"ngspice {name}: {exc}") from exc
-    if instants[-1] < stop * (1 - 1e-6):
-        raise LaneFailure(f"ngspice {name} stopped at {instants[-1] * 1e9:.3f} ns "
-                          f"of {stop * 1e9:.3f} ns")
-    return instants, columns, cpu
+def optional_module(name):
+    """A bench module of another part, or None while it is not in the tree."""
+    if not (ROOT / "benches" / f"{name}.py").is_file():
+        return None
+    return importlib.import_module(name)
 
 
 def behavioural_elements(paths):
@@ -247,16 +189,29 @@ def wrap(words, first):
     return "\n".join(lines)
 
 
-def deck(env, name, stop, statics, bytes_bits, sources, aggressors, probes):
+def driver_file(env, setup, driver):
+    """The driver netlist of the deck, the 48-leg driver or one multiplied leg a group."""
+    if driver == "full":
+        return ROOT / "circuits" / "driver.sp"
+    path = env["run_dir"] / f"driver_grouped_{setup['pre']}_{setup['post']}.sp"
+    path.write_text(group.grouped_leg("sst_leg_group") + "\n"
+                    + group.grouped_driver(setup["pre"], setup["post"]))
+    return path
+
+
+def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     """Lane deck text.
 
-    bytes_bits[bit] lists the level of byte input bit for each byte period, and sources
-    the rising crossing of each bench clock. aggressors is None for quiet aggressors, else
-    (first_edge, bits) for each pair. probes names the inner nets written with the far end.
+    bytes_bits[bit] lists the level of byte input bit for each byte period. aggressors is
+    None for quiet aggressors, else (first_edge, bits) for each pair. probes names the
+    inner nets written with the far end.
     """
     vdd = env["vdd"]
+    sources = setup["sources"]
+    parents = [driver_file(env, setup, driver) if path.name == "driver.sp" else path
+               for path in env["parents"]]
     lines = ["* Texra transistor lane", f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {path}" for path in env["parents"]]
+    lines += [f".include {path}" for path in parents]
 
     # Lane and channel
     lines.append("")
@@ -276,32 +231,34 @@ def deck(env, name, stop, statics, bytes_bits, sources, aggressors, probes):
     lines.append("Ctermmid fvmid 0 10p")
 
     # Byte inputs at 2 GHz
+    edge = clocking.CMOS_EDGE
     for bit in range(8):
-        source = pwl(bytes_bits[bit], GRID_START, BYTE, DATA_EDGE, 0.0, vdd)
+        source = pwl(bytes_bits[bit], sources["byte"], BYTE, edge, 0.0, vdd)
         lines.append(f"Vb{bit} b{bit}s 0 {source}")
-        lines.append(f"Rb{bit} b{bit}s b{bit} {DATA_SOURCE_OHM}")
+        lines.append(f"Rb{bit} b{bit}s b{bit} {clocking.CMOS_SOURCE_OHM}")
 
     # Byte and quarter-rate clocks
-    lines.append(f"Vck2 ck2s 0 {clock(BYTE, sources['ck2'], DATA_EDGE, vdd)}")
-    lines.append(f"Rck2 ck2s ck2g {DATA_SOURCE_OHM}")
-    lines.append(f"Vck4 ck4s 0 {clock(BYTE / 2, sources['ck4'], DATA_EDGE, vdd)}")
-    lines.append(f"Rck4 ck4s ck4g {DATA_SOURCE_OHM}")
+    lines.append(f"Vck2 ck2s 0 {clock(clocking.CK2_PERIOD, sources['ck2'], edge, vdd)}")
+    lines.append(f"Rck2 ck2s ck2g {clocking.CMOS_SOURCE_OHM}")
+    lines.append(f"Vck4 ck4s 0 {clock(clocking.CK4_PERIOD, sources['ck4'], edge, vdd)}")
+    lines.append(f"Rck4 ck4s ck4g {clocking.CMOS_SOURCE_OHM}")
 
     # Half-rate differential clock, rising differential crossing at the ck8 phase
-    frequency = 1 / (2 * UI)
+    frequency = 1 / clocking.CK8_PERIOD
     phase = (-360.0 * frequency * sources["ck8"]) % 360.0
-    lines.append(f"Vckp ckps 0 SIN({CLOCK_COMMON} {CLOCK_PEAK} {frequency:.6g} 0 0 {phase:.4f})")
-    lines.append(f"Vckn ckns 0 SIN({CLOCK_COMMON} {CLOCK_PEAK} {frequency:.6g} 0 0 "
+    common, peak = clocking.CK8_COMMON, clocking.CK8_AMPLITUDE
+    lines.append(f"Vckp ckps 0 SIN({common} {peak} {frequency:.6g} 0 0 {phase:.4f})")
+    lines.append(f"Vckn ckns 0 SIN({common} {peak} {frequency:.6g} 0 0 "
                  f"{(phase + 180) % 360:.4f})")
-    lines.append(f"Rckp ckps ckp {CLOCK_SOURCE_OHM}")
-    lines.append(f"Rckn ckns ckn {CLOCK_SOURCE_OHM}")
+    lines.append(f"Rckp ckps ckp {clocking.CK8_SOURCE_OHM}")
+    lines.append(f"Rckn ckns ckn {clocking.CK8_SOURCE_OHM}")
 
     # Reference current with a finite output resistance
     lines.append(f"Iref 0 iref {IREF:g}")
     lines.append(f"Rref iref 0 {IREF_SHUNT_OHM:g}")
 
     # Static selects and trims
-    for pin, level in statics.items():
+    for pin, level in setup["statics"].items():
         lines.append(f"R{pin} {pin} {'vbench' if level else '0'} {SELECT_OHM}")
 
     # Aggressor pairs, 50 ohm sources and terminations
@@ -324,20 +281,15 @@ def deck(env, name, stop, statics, bytes_bits, sources, aggressors, probes):
 
     # Saved nets
     lines.append("")
-    nets = {"vck2": "xlane.ck2", "vck4": "xlane.ck4", "vck8": "xlane.ck8", "vev": "xlane.ev",
-            "vod": "xlane.od", "vpre": "xlane.pre", "vmain": "xlane.main", "vpost": "xlane.post"}
-    saved = " ".join(f"v({nets[probe]})" for probe in probes)
-    lines.append(f".save v(fvp) v(fvn) v(txp) v(txn) i(vip) {saved}".rstrip())
+    columns = ["vck8"] + list(probes)
+    saved = " ".join(f"v({NETS[probe]})" for probe in columns)
+    lines.append(f".save v(fvp) v(fvn) v(txp) v(txn) i(vip) {saved}")
 
-    # Start the clock receiver biased. Its input bias divider and the duty loop's averaging
-    # filters settle in about 9 ns and 95 ns, far longer than the run, so they begin at their
-    # resting points: the divider at 0.65 vdd, the averages at half supply and the loop
-    # output near its trip point.
-    receiver = "xlane.xckrx"
-    lines.append(f".ic v({receiver}.in_bias)={{0.65*vdd}} v({receiver}.gate_p)={{0.65*vdd}} "
-                 f"v({receiver}.gate_n)={{0.65*vdd}}")
-    lines.append(f".ic v({receiver}.avg_ck)={{vdd/2}} v({receiver}.avg_ckb)={{vdd/2}} "
-                 f"v({receiver}.slicer_bias)={{0.6*vdd}}")
+    # Start the clock receiver in its settled state. Its loop settles over tens of
+    # nanoseconds, far longer than the run.
+    starts = [f"v({RECEIVER}.{node})={value}" for node, value in setup["receiver_ic"].items()]
+    for index in range(0, len(starts), 4):
+        lines.append(".ic " + " ".join(starts[index:index + 4]))
 
     # Transient from zero with at most 1 ps steps. uic skips the operating point, whose
     # search for the latches and legs falls back to a long pseudo-transient.
@@ -348,12 +300,21 @@ def deck(env, name, stop, statics, bytes_bits, sources, aggressors, probes):
     lines.append("let vfar = v(fvp) - v(fvn)")
     lines.append("let ivdd = -i(vip)")
     lines.append("let vnear = v(txp) - v(txn)")
-    for probe in probes:
-        lines.append(f"let {probe} = v({nets[probe]})")
-    lines.append(f"wrdata {name}.txt vfar ivdd vnear {' '.join(probes)}".rstrip())
+    for probe in columns:
+        lines.append(f"let {probe} = v({NETS[probe]})")
+    lines.append(f"wrdata {name}.txt vfar ivdd vnear {' '.join(columns)}")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def simulate(env, name, text, stop, columns):
+    try:
+        _, cpu = spice.run(env["run_dir"], name, text, log=log)
+        instants, values = spice.waves(env["run_dir"], name, columns, stop)
+    except spice.SpiceError as exc:
+        raise LaneFailure(str(exc)) from exc
+    return instants, values, cpu
 
 
 def trim_codes(env):
@@ -364,8 +325,7 @@ def trim_codes(env):
     log("stand-in: trim codes come from a DC search on one leg (leg.find_codes), "
         "not from impedance calibration in the logic")
     folder = env["run_dir"] / "leg"
-    folder.mkdir(exist_ok=True)
-    prepare_spiceinit(folder)
+    spice.spiceinit(folder)
     try:
         codes = leg.find_codes(str(env["header"]), str(env["netlist"]), str(folder))
     except Exception as exc:
@@ -395,59 +355,45 @@ def channel_pulses(env):
     return PULSE_STEP, samples_per_ui, responses
 
 
-def rising_delay(times, wave, level, source, period, start):
-    """Median delay from each rising source crossing to the next rising crossing of wave."""
-    above = wave > level
-    edges = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = times[edges], times[edges + 1]
-    v0, v1 = wave[edges] - level, wave[edges + 1] - level
-    rises = t0 + (t1 - t0) * v0 / (v0 - v1)
-    rises = rises[rises > start]
-    if len(rises) == 0:
-        raise LaneFailure("a clock pin did not toggle in the characterisation run")
-    return float(np.median((rises - source) % period))
+def clock_sources():
+    """Rising crossings of the bench clocks at the nominal phase relation, and the byte grid.
+
+    The byte grid starts one byte before the first byte change, so byte 0 is held from time
+    zero.
+    """
+    edges = clocking.rising_edges(0.0)
+    if sorted(edges) != ["byte", "ck2", "ck4", "ck8"]:
+        raise LaneFailure(f"clocking.rising_edges gave {sorted(edges)}")
+    return {"ck8": edges["ck8"], "ck4": edges["ck4"], "ck2": edges["ck2"],
+            "byte": edges["byte"] - BYTE}
 
 
-def characterise(env, statics):
-    """Clock-path delays and the near-end phase, from a short run with a 1010 stream."""
-    sources = {"ck2": PHASE_GRID + CK2_PIN, "ck4": PHASE_GRID + CK4_PIN,
-               "ck8": PHASE_GRID + CK8_PIN}
-    count = math.ceil(PHASE_STOP / BYTE) + 2
-    static_bytes = [[1 - bit % 2] * count for bit in range(8)]
-    text = deck(env, "phase", PHASE_STOP, statics, static_bytes, sources, None, CLOCK_WAVES)
-    instants, columns, cpu = run_ngspice(env["run_dir"], "phase", text, PHASE_STOP,
-                                     WAVES + CLOCK_WAVES)
-
-    # Delay of each clock path from its bench source to the block pins
-    delays = {}
-    for clock_name, wave in zip(("ck2", "ck4", "ck8"), CLOCK_WAVES):
-        delays[clock_name] = rising_delay(instants, columns[wave], env["vdd"] / 2,
-                                          sources[clock_name], PERIODS[clock_name], CLOCK_FROM)
-
-    # Near-end crossings of the 1010 stream
-    found = measure.crossings(instants, columns["vnear"], PHASE_FROM, PHASE_STOP)
-    if len(found) < 4:
-        raise LaneFailure(f"near end toggled {len(found)} times in the characterisation run")
-    angles = 2 * np.pi * ((found - sources["ck8"]) % UI) / UI
-    mean = math.atan2(np.sin(angles).mean(), np.cos(angles).mean())
-    near_delay = (mean / (2 * np.pi) * UI) % UI
-    return delays, near_delay, cpu
+def receiver_start(env):
+    """Clock receiver start voltages, from its settling search at this corner."""
+    ckrx = optional_module("ckrx")
+    if ckrx is None or not hasattr(ckrx, "settle"):
+        log("stand-in: the clock receiver starts from fixed guesses (input bias 0.65 vdd, "
+            "averages vdd/2, slicer bias 0.6 vdd), because its settling search is not in "
+            "the tree")
+        return {node: f"{{{value}}}" for node, value in RECEIVER_GUESSES.items()}
+    log("settling the clock receiver (ckrx.settle)")
+    try:
+        settled = ckrx.settle(env, env["run_dir"] / "ckrx")
+    except Exception as exc:
+        raise LaneFailure(f"clock receiver settling failed: {exc}") from exc
+    start = settled.get("ic") or {}
+    if not start:
+        raise LaneFailure("clock receiver settling returned no start voltages")
+    for node, volts in start.items():
+        if not (isinstance(volts, (int, float)) and math.isfinite(volts)):
+            raise LaneFailure(f"clock receiver start of {node} is not a number: {volts!r}")
+    log(f"clock receiver settled in {settled.get('runs', '?')} runs, duty error "
+        f"{settled.get('duty_error_pct', float('nan')):.2f}%")
+    return {node: f"{volts:.6g}" for node, volts in start.items()}
 
 
-def run_lane(env):
-    vdd = env["vdd"]
-    log(f"corner {env['corner']}, vdd {vdd} V, run folder {env['run_dir']}")
-    prepare_spiceinit(env["run_dir"])
-
-    # Every IP block must be transistors and passives
-    ip_files = [env["netlist"]] + [path for path in env["parents"] if path.parent.name == "circuits"]
-    stand_ins = behavioural_elements(ip_files)
-    for line in stand_ins[:10]:
-        log(f"behavioural element in the IP: {line}")
-    source = "transistors" if not stand_ins else "behavioural stand-ins"
-    log(f"lane blocks: {source}")
-
-    # Trim codes
+def lane_setup(env):
+    """Codes, static pins, clock sources and receiver start of a lane at this corner."""
     log("finding trim codes")
     code_p, code_n = trim_codes(env)
     log(f"trim codes p {code_p} n {code_n}")
@@ -462,44 +408,77 @@ def run_lane(env):
     log(f"FFE pre {pre} post {post}, estimated eye {best['opening']:.4f} of the pulse, "
         f"aggressor launches {launches[0] * 1e12:.1f} ps and {launches[1] * 1e12:.1f} ps "
         "after the victim")
-    statics = {**leg_selects(pre, post), **trim_levels(code_p, code_n)}
 
-    # Clock-path delays and near-end phase
-    log("short characterisation run for the clock paths and the near-end phase")
-    delays, near_delay, phase_cpu = characterise(env, statics)
-    log("clock paths from source to pin: " + ", ".join(
-        f"{name} {delay * 1e12:.1f} ps" for name, delay in delays.items())
-        + f"; near end {near_delay * 1e12:.1f} ps after ck8 (mod UI); {phase_cpu:.0f} CPU s")
+    sources = clock_sources()
+    log("bench clocks, rising crossings: " + ", ".join(
+        f"{name} {instant * 1e12:.1f} ps" for name, instant in sources.items()))
+    return {"code_p": code_p, "code_n": code_n, "pre": pre, "post": post,
+            "launches": launches, "sources": sources,
+            "statics": {**leg_selects(pre, post), **trim_levels(code_p, code_n)},
+            "receiver_ic": receiver_start(env)}
 
-    # Bench clocks placed so that the pins see the data path's phases
-    targets = {"ck2": CK2_PIN, "ck4": CK4_PIN, "ck8": CK8_PIN}
-    sources = {name: GRID_START + (targets[name] - delays[name]) % PERIODS[name]
-               for name in targets}
-    near_phase = (sources["ck8"] + near_delay) % UI
 
-    # PRBS7 bytes, bit 0 first, and the aggressor patterns
-    stop = RUN_BITS * UI
-    byte_count = math.ceil((stop - GRID_START) / BYTE) + 1
+def near_end_phase(env, setup, driver):
+    """Phase of the near-end crossings against the ck8 source, from a short 1010 run."""
+    count = math.ceil(PHASE_STOP / BYTE) + 2
+    static_bytes = [[1 - bit % 2] * count for bit in range(8)]
+    text = deck(env, setup, driver, "phase", PHASE_STOP, static_bytes, None, [])
+    instants, columns, cpu = simulate(env, "phase", text, PHASE_STOP, WAVES)
+    found = measure.crossings(instants, columns["vnear"], PHASE_FROM, PHASE_STOP)
+    if len(found) < 4:
+        raise LaneFailure(f"near end toggled {len(found)} times in the phase run")
+    angles = 2 * np.pi * ((found - setup["sources"]["ck8"]) % UI) / UI
+    mean = math.atan2(np.sin(angles).mean(), np.cos(angles).mean())
+    return (setup["sources"]["ck8"] + (mean / (2 * np.pi) * UI) % UI) % UI, cpu
+
+
+def stimulus(setup, near_phase, stop):
+    """PRBS7 bytes, bit 0 first, and the aggressor patterns at their launches."""
+    byte_count = math.ceil((stop - setup["sources"]["byte"]) / BYTE) + 1
     sent = prbs(7, 0x7F, 8 * byte_count)
     bytes_bits = [[sent[8 * byte + bit] for byte in range(byte_count)] for bit in range(8)]
-    aggressor_bits = RUN_BITS + 4
     aggressors = []
-    for launch, seed in zip(launches, AGGRESSOR_SEEDS):
-        first_edge = near_phase + launch - UI
-        aggressors.append((first_edge, prbs(15, seed, aggressor_bits)))
+    for launch, seed in zip(setup["launches"], AGGRESSOR_SEEDS):
+        aggressors.append((near_phase + launch - UI, prbs(15, seed, round(stop / UI) + 4)))
+    return sent, bytes_bits, aggressors
+
+
+def lane_blocks(env):
+    ip_files = [env["netlist"]] + [path for path in env["parents"] if path.parent.name == "circuits"]
+    stand_ins = behavioural_elements(ip_files)
+    for line in stand_ins[:10]:
+        log(f"behavioural element in the IP: {line}")
+    return stand_ins
+
+
+def run_lane(env, driver="grouped"):
+    vdd = env["vdd"]
+    log(f"corner {env['corner']}, vdd {vdd} V, {driver} driver, run folder {env['run_dir']}")
+    stand_ins = lane_blocks(env)
+    source = "transistors" if not stand_ins else "behavioural stand-ins"
+    log(f"lane blocks: {source}")
+    setup = lane_setup(env)
+
+    log("short run for the near-end phase")
+    near_phase, phase_cpu = near_end_phase(env, setup, driver)
+    log(f"near end crosses {near_phase * 1e12:.1f} ps (mod UI), {phase_cpu:.0f} CPU s")
 
     # Whole lane
+    stop = RUN_BITS * UI
+    sent, bytes_bits, aggressors = stimulus(setup, near_phase, stop)
     log(f"lane run: {RUN_BITS} bits, PRBS7, both aggressors switching")
-    text = deck(env, "lane", stop, statics, bytes_bits, sources, aggressors, INNER_WAVES)
-    instants, columns, cpu = run_ngspice(env["run_dir"], "lane", text, stop, WAVES + INNER_WAVES)
+    text = deck(env, setup, driver, "lane", stop, bytes_bits, aggressors, INNER_WAVES)
+    instants, columns, cpu = simulate(env, "lane", text, stop, WAVES + INNER_WAVES)
     log(f"lane run done in {cpu:.0f} CPU s")
 
     # Bits are counted from the first grid byte, so the latency includes the grid start
+    origin = setup["sources"]["byte"]
     try:
-        result = measure.eye(instants - GRID_START, columns["vfar"], sent, UI,
-                             SETTLE, stop - GRID_START, LATENCIES)
-        start, end = (edge + GRID_START for edge in result["window"])
+        result = measure.eye(instants - origin, columns["vfar"], sent, UI,
+                             SETTLE, stop - origin, LATENCIES)
+        start, end = (edge + origin for edge in result["window"])
         energy = measure.energy_per_bit(instants, columns["ivdd"], vdd, start, end, result["bits"])
+        duty = measure.duty_cycle(instants, columns["vck8"], vdd / 2, start, end)
     except measure.MeasureError as exc:
         raise LaneFailure(f"measurement found nothing: {exc}") from exc
     if result["bits"] < MIN_BITS:
@@ -507,13 +486,13 @@ def run_lane(env):
     np.savetxt(env["run_dir"] / "lane_compare.txt",
                np.column_stack((result["indices"], result["expected"], result["samples"])),
                header=f"latency {result['latency']} phase_s {result['phase']:.6e} "
-                      f"grid_start_s {GRID_START:.6e} ui_s {UI:.6e}")
+                      f"grid_start_s {origin:.6e} ui_s {UI:.6e}")
     log(f"latency {result['latency']} UI, sampling phase {result['phase'] * 1e12:.1f} ps")
 
     # Run summary for the eye plot
     (env["run_dir"] / "lane_info.txt").write_text(
         f"corner {env['corner']}\nsource {source}\nerrors {result['errors']}\n"
-        f"bits {result['bits']}\nffe_pre {pre}\nffe_post {post}\n"
+        f"bits {result['bits']}\nffe_pre {setup['pre']}\nffe_post {setup['post']}\n"
         f"waves {' '.join(WAVES + INNER_WAVES)}\n")
 
     # Figures
@@ -522,12 +501,13 @@ def run_lane(env):
     print(f"eye_height_mv = {result['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {result['width']:.3f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"code_p = {code_p}")
-    print(f"code_n = {code_n}")
-    print(f"ffe_pre = {pre}")
-    print(f"ffe_post = {post}")
-    print(f"aggressor1_launch_ps = {launches[0] * 1e12:.1f}")
-    print(f"aggressor2_launch_ps = {launches[1] * 1e12:.1f}")
+    print(f"ck8_duty_error_pct = {abs(duty - 0.5) * 100:.3f}")
+    print(f"code_p = {setup['code_p']}")
+    print(f"code_n = {setup['code_n']}")
+    print(f"ffe_pre = {setup['pre']}")
+    print(f"ffe_post = {setup['post']}")
+    print(f"aggressor1_launch_ps = {setup['launches'][0] * 1e12:.1f}")
+    print(f"aggressor2_launch_ps = {setup['launches'][1] * 1e12:.1f}")
     print(f"cpu_s_per_bit = {cpu / RUN_BITS:.3f}")
     status = 0
     if result["errors"]:
@@ -538,14 +518,75 @@ def run_lane(env):
     return status
 
 
+def run_full(env):
+    return run_lane(env, driver="full")
+
+
+def run_compare(env):
+    """Far-end eye of the grouped and the 48-leg driver over the same short run."""
+    log(f"corner {env['corner']}, grouped against 48-leg driver over "
+        f"{COMPARE_STOP * 1e9:.1f} ns, run folder {env['run_dir']}")
+    setup = lane_setup(env)
+    near_phase, _ = near_end_phase(env, setup, "grouped")
+    sent, bytes_bits, aggressors = stimulus(setup, near_phase, COMPARE_STOP)
+    origin = setup["sources"]["byte"]
+    results, far = {}, {}
+    for driver in ("grouped", "full"):
+        log(f"{driver} driver run")
+        text = deck(env, setup, driver, f"compare_{driver}", COMPARE_STOP, bytes_bits,
+                    aggressors, [])
+        instants, columns, cpu = simulate(env, f"compare_{driver}", text, COMPARE_STOP, WAVES)
+        try:
+            results[driver] = measure.eye(instants - origin, columns["vfar"], sent, UI,
+                                          COMPARE_FROM - origin, COMPARE_STOP - origin, LATENCIES)
+        except measure.MeasureError as exc:
+            raise LaneFailure(f"{driver} driver: measurement found nothing: {exc}") from exc
+        far[driver] = (instants, columns["vfar"])
+        bits = COMPARE_STOP / UI
+        log(f"{driver} driver: eye {results[driver]['height'] * 1e3:.2f} mV over "
+            f"{results[driver]['bits']} bits, latency {results[driver]['latency']} UI, "
+            f"{cpu:.0f} CPU s ({cpu / bits:.2f} s a bit)")
+
+    # Same latency, eye height and waveform
+    grouped, full = results["grouped"], results["full"]
+    if grouped["latency"] != full["latency"]:
+        raise LaneFailure(f"the decks found latencies {grouped['latency']} and {full['latency']} UI")
+    difference = abs(grouped["height"] - full["height"]) / abs(full["height"]) * 100
+    instants = far["full"][0]
+    instants = instants[(instants >= COMPARE_FROM) & (instants <= COMPARE_STOP)]
+    waveform = np.abs(np.interp(instants, *far["grouped"]) - np.interp(instants, *far["full"]))
+    print(f"compare_bits = {grouped['bits']}")
+    print(f"grouped_eye_height_mv = {grouped['height'] * 1e3:.2f}")
+    print(f"full_eye_height_mv = {full['height'] * 1e3:.2f}")
+    print(f"eye_height_difference_pct = {difference:.3f}")
+    print(f"far_end_difference_mv = {waveform.max() * 1e3:.3f}")
+    if difference > COMPARE_LIMIT_PCT:
+        print(f"FAIL the grouped driver's eye is {difference:.2f}% from the 48-leg driver's")
+        return 1
+    return 0
+
+
 def main(argv):
-    modes = {"lane": run_lane}
+    modes = {
+        "lane": run_lane,
+        "full": run_full,
+        "compare": run_compare,
+        "model": model.main,
+    }
     if len(argv) != 2 or argv[1] not in modes:
         print(f"FAIL usage: lane.py MODE, with MODE one of {', '.join(modes)}")
         return 2
+
+    # Make targets reach the other modes through the lane bench, whose command is fixed
+    mode = argv[1]
+    if mode == "lane" and os.environ.get("TEXRA_LANE_MODE"):
+        mode = os.environ["TEXRA_LANE_MODE"]
+        if mode not in modes:
+            print(f"FAIL TEXRA_LANE_MODE {mode} is not one of {', '.join(modes)}")
+            return 2
     try:
-        return modes[argv[1]](environment())
-    except (LaneFailure, measure.MeasureError) as exc:
+        return modes[mode](environment())
+    except (LaneFailure, measure.MeasureError, group.GroupError) as exc:
         print(f"FAIL {exc}")
         return 1
 

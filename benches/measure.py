@@ -95,7 +95,9 @@ def compare_bits(time, voltage, sent, ui, start, stop, latencies, phase_steps=12
 
     Bit n is sampled at (n + latency) * ui + phase. The latency is the one whose
     decisions agree best with the sent bits, and the phase the one with the
-    largest eye height at that latency.
+    largest eye height at that latency. Where two latencies agree equally, the one
+    with the larger eye wins, because the eye centre can lie just past the end of
+    one latency's phase range and at the start of the next one's.
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
@@ -108,7 +110,7 @@ def compare_bits(time, voltage, sent, ui, start, stop, latencies, phase_steps=12
     phases = np.arange(phase_steps) * ui / phase_steps
     grid = np.array([_samples(time, voltage, indices * ui + phase) for phase in phases])
 
-    # Find the latency by correlation over the bounded range
+    # Find the latency by correlation over the bounded range, then by eye height
     best = None
     for latency in latencies:
         positions = indices - latency
@@ -116,15 +118,18 @@ def compare_bits(time, voltage, sent, ui, start, stop, latencies, phase_steps=12
             continue
         expected = sent[positions]
         agree = ((grid > 0) == (expected == 1)).sum(axis=1).max()
-        if best is None or agree > best[0]:
-            best = (agree, latency)
+        if best is not None and agree < best[0]:
+            continue
+        heights = [eye_height(row, expected) for row in grid]
+        height = max(heights)
+        if best is None or agree > best[0] or height > best[1]:
+            best = (agree, height, latency, heights)
     if best is None:
         raise MeasureError("no latency in range keeps the compare window inside the sent bits")
-    latency = best[1]
+    latency, heights = best[2], best[3]
     expected = sent[indices - latency]
 
     # Sample at the phase of the largest eye height
-    heights = [eye_height(row, expected) for row in grid]
     step = int(np.argmax(heights))
     decisions = (grid[step] > 0).astype(int)
     return {

@@ -271,3 +271,14 @@ def test_duty_cycle_silent_or_irregular_clock_fails():
         measure.duty_cycle(time, voltage, 0.35, 0.1e-9, 1.9e-9)
     with pytest.raises(measure.MeasureError):
         measure.duty_cycle(time, voltage, 0.35, 0.1e-9, 2.5e-9)
+
+
+def test_eye_centre_past_the_phase_range():
+    print("measure: slow edges with the eye centre a quarter UI into the next latency")
+    bits = prbs7(200)
+    time, voltage = nrz(bits, 7.75 * UI, 60e-12, 0.2, -0.2, 200 * UI)
+    result = measure.compare_bits(time, voltage, bits, UI, 20 * UI, 180 * UI, range(0, 12))
+    assert result["errors"] == 0
+    assert result["latency"] == 8
+    assert result["phase"] == pytest.approx(0.25 * UI, abs=1.5e-12)
+    assert result["height"] == pytest.approx(0.4, abs=0.01)
