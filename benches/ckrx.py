@@ -223,13 +223,17 @@ def node_means(time, columns, first, last):
 def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_GUESS):
     """Settled start voltages of the receiver's nodes, found by a secant search.
 
-    Each run solves the operating point with the slow nodes held, the averaging nodes at a
+    Without cells of its own the search runs on the grouped copy. Each run solves the
+    operating point with the slow nodes held, the averaging nodes at a
     sensed difference x, and measures the difference m(x) that the outputs then give. The
     loop rests where m(x) = x. The start voltages returned are the averages of every bias
     node over the last run, for a lane that starts with uic.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if cells is None:
+        cells = folder / "cells_grouped.spice"
+        grouped_cells(env["netlist"], cells)
     vdd = env["vdd"]
     ic = slow_nodes(vdd, start)
     points = []
@@ -262,6 +266,33 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
         # Hold the averages at the secant's difference and their measured common level
         ic = slow_nodes(vdd, secant_step(points, slope), figures["common"])
     raise ReceiverError(f"duty error still moving after {SETTLE_RUNS} runs")
+
+
+def grouped_cells(netlist, path):
+    """Copy of the cells with the receiver's identical parallel devices merged by m.
+
+    Devices of ckrx that differ only in their names (the amplifier's unit pairs) become one
+    device line with m set to their count. This is exact while no mismatch is drawn, and it
+    takes about 150 of the receiver's 220 devices out of every run.
+    """
+    lines, inside, groups = [], None, {}
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() if len(words) > 1 else None
+        elif words and words[0].lower().startswith(".ends") and inside == "ckrx":
+            for (stem, rest), count in groups.items():
+                lines.append(f"{stem} {rest} m={count}" if count > 1 else f"{stem} {rest}")
+            groups, inside = {}, None
+        elif inside == "ckrx" and words and words[0][0] in "Nn":
+            device = line.partition(";")[0].split()
+            stem = re.sub(r"\d+$", "", device[0])
+            key = (stem if stem != device[0] else device[0], " ".join(device[1:]))
+            if stem != device[0]:
+                groups[key] = groups.get(key, 0) + 1
+                continue
+        lines.append(line)
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def mismatch_cells(netlist, seed, path):
@@ -318,7 +349,12 @@ def startup_time(time, voltage, level, period, limit_pct, window):
 def startup(env, folder):
     """Time from a supply ramp to a clock within the duty limit at the hr_mux load."""
     name = "startup"
-    output, cpu = spice.run(folder, name, deck(env, name, STARTUP_STOP, startup=True), log=log)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells_grouped.spice"
+    grouped_cells(env["netlist"], cells)
+    output, cpu = spice.run(folder, name, deck(env, name, STARTUP_STOP, cells=cells, startup=True),
+                            log=log)
     time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, STARTUP_STOP)
     try:
         settled = startup_time(time, columns["ck"], env["vdd"] / 2, clocking.CK8_PERIOD,

@@ -8,7 +8,7 @@ Nmnc n ck in vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_ar
 Nmnd in d vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 
 * Drive q
-Nmpo q n vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: an hr_mux input of 20 fins and the next latch
+Nmpo q n vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: an hr_mux input of 25 fins and the next latch
 Nmno q n vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 
 * Hold while ck is low

@@ -152,7 +152,7 @@ def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(spice, "waves", fake_waves)
-    result = ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path)
+    result = ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path, cells="c")
     assert result["runs"] <= ckrx.SETTLE_RUNS
     assert set(result["ic"]) == set(ckrx.BIAS_NODES)
 
@@ -181,7 +181,7 @@ def test_settle_fails_when_the_loop_does_not_rest(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(spice, "waves", fake_waves)
     with pytest.raises(ckrx.ReceiverError):
-        ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path)
+        ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path, cells="c")
     assert len(count) == ckrx.SETTLE_RUNS
 
 
@@ -229,9 +229,203 @@ def test_mismatch_copy_draws_every_receiver_device(tmp_path):
     assert "delvtrand" not in hr_mux
 
 
+def test_grouped_copy_merges_the_unit_pairs(tmp_path):
+    print("ckrx: the grouped copy merges the amplifier's unit pairs and keeps the other devices")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits" / "ckrx.sp").read_text()
+                       + (ROOT / "circuits" / "ckbuf.sp").read_text())
+    grouped = tmp_path / "grouped.spice"
+    ckrx.grouped_cells(netlist, grouped)
+    text = grouped.read_text()
+    receiver = text.split(".ends")[0]
+    counts = {line.split()[0]: int(line.split("m=")[1]) for line in receiver.splitlines() if " m=" in line}
+    assert counts == {"Namp1_a": 64, "Namp1_b": 64, "Namp2_a": 16, "Namp2_b": 16}
+    original = (ROOT / "circuits" / "ckrx.sp").read_text()
+    devices = [line for line in original.splitlines() if line.startswith("N")]
+    kept = [line for line in receiver.splitlines() if line.startswith("N")]
+    assert len(kept) == len(devices) - 160 + 4
+    assert text.count(".subckt ckbuf") == 1 and "m=" not in text.split(".subckt ckbuf")[1]
+
+
 def test_mismatch_copy_fails_without_the_receiver(tmp_path):
     print("ckrx: a netlist without ckrx or ckbuf fails")
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "circuits" / "hr_mux.sp").read_text())
     with pytest.raises(ckrx.ReceiverError):
         ckrx.mismatch_cells(netlist, 1, tmp_path / "copy.spice")
+
+
+# Clock interface and rank-boundary checks
+
+import clocking  # noqa: E402
+
+RANK_STEP = 1e-12
+
+
+def clock_wave(time, period, rise_at):
+    """Square clock with sharp 50% crossings, rising at rise_at (mod period)."""
+    return np.where(((time - rise_at) % period) < period / 2, VDD, 0.0)
+
+
+def held(time, clock, source, on_rise=True, on_fall=True, delay=20e-12):
+    """Wave that takes the value of source at the chosen clock crossings, delay later."""
+    rising = np.nonzero((clock[1:] > VDD / 2) & (clock[:-1] <= VDD / 2))[0] + 1
+    falling = np.nonzero((clock[1:] <= VDD / 2) & (clock[:-1] > VDD / 2))[0] + 1
+    marks = np.sort(np.concatenate(([rising] if on_rise else []) + ([falling] if on_fall else [])))
+    out = np.zeros_like(time)
+    shift = int(round(delay / RANK_STEP))
+    for start, stop in zip(marks, list(marks[1:]) + [len(time)]):
+        out[min(start + shift, len(time)):min(stop + shift, len(time))] = source[start]
+    return out
+
+
+def rank_model(shifts=(0.0, 0.0, 0.0), host_shift=0.0):
+    """Ideal serializer and latches driven as in the rank bench, for a known answer.
+
+    The pins see ck4 88 ps after a ck8 rise, so ev changes 45.5 ps after a ck8 fall and
+    80 ps before the next one.
+    """
+    shift_byte, shift_ck2, shift_ck4 = shifts
+    ck8_at = clocking.CK4G_OFFSET + 18e-12 - 88e-12
+    time = np.arange(0.0, clocking.RANK_STOP, RANK_STEP)
+    data = clocking.prbs7_bytes(clocking.RANK_BYTES)
+    pin = 18e-12
+    ck8 = clock_wave(time, clocking.CK8_PERIOD, ck8_at)
+    ck4 = clock_wave(time, clocking.CK4_PERIOD, clocking.CK4G_OFFSET + host_shift + shift_ck4 + pin)
+    ck2 = clock_wave(time, clocking.CK2_PERIOD,
+                     clocking.CK2G_OFFSET + host_shift + shift_ck4 + shift_ck2 + pin)
+    changes = clocking.byte_changes(host_shift + shift_ck4 + shift_ck2 + shift_byte, len(data))
+    index = np.searchsorted(changes, time, side="right").clip(0, len(data) - 1)
+    pins = [np.array([data[n][bit] for n in index]) * VDD for bit in range(8)]
+
+    # Each ser2 takes d0 and d1 at a rise, sends d0 after the fall and d1 after the next rise
+    def ser2(clock, first, second):
+        taken_first = held(time, clock, first, on_fall=False, delay=0.0)
+        taken_second = held(time, clock, second, on_fall=False, delay=0.0)
+        kept_second = held(time, clock, taken_second, on_rise=False, delay=0.0)
+        output = np.where(clock > VDD / 2, kept_second, taken_first)
+        lag = int(round(20e-12 / RANK_STEP))
+        return np.concatenate((np.zeros(lag), output[:-lag]))
+
+    columns = {"ck2": ck2, "ck4": ck4, "ck8": ck8}
+    for net, (first, second) in clocking.FIRST_RANK.items():
+        columns[net] = ser2(ck2, pins[first], pins[second])
+    for net, (first, second) in clocking.SECOND_RANK.items():
+        columns[net] = ser2(ck4, columns[first], columns[second])
+    for stream, (first, second) in clocking.LATCHES.items():
+        columns[first] = held(time, ck8, columns[stream], on_rise=False)
+        columns[second] = held(time, ck8, columns[first], on_fall=False)
+    return time, columns, data
+
+
+def test_pulse_rises_at_its_offset():
+    print("clocking: a host pulse crosses 50% at its offset, also for a negative one")
+    for rise_at in (100e-12, -20e-12, 370e-12):
+        words = clocking.pulse(clocking.CK4_PERIOD, rise_at, VDD).strip("PULSE()").split()
+        delay = float(words[2].rstrip("p")) * 1e-12
+        assert 0 <= delay < clocking.CK4_PERIOD
+        assert (delay + clocking.CMOS_EDGE / 2 - rise_at) % clocking.CK4_PERIOD == pytest.approx(0, abs=1e-15)
+
+
+def test_end_margins_move_only_the_8g_boundary():
+    print("clocking: the tolerance takes 8% of the 8 GHz period from one side at each end")
+    margins = clocking.end_margins([0.30, 0.40, 0.35], [0.50, 0.45, 0.30])
+    assert margins[("8g", "late")] == pytest.approx((0.35 - 0.08, 0.30 + 0.08))
+    assert margins[("8g", "early")] == pytest.approx((0.35 + 0.08, 0.30 - 0.08))
+    assert margins[("8g", "nominal")] == pytest.approx((0.35, 0.30))
+    for end in ("early", "nominal", "late"):
+        assert margins[("2g", end)] == pytest.approx((0.30, 0.50))
+        assert margins[("4g", end)] == pytest.approx((0.40, 0.45))
+
+
+def test_rank_model_passes_every_check():
+    print("clocking: an ideal serializer gives no errors at the nominal phase")
+    time, columns, data = rank_model()
+    errors, checked = clocking.rank_errors(time, columns, VDD, data, 0.0, [0.0, 0.0, 0.0])
+    assert errors == [0, 0, 0]
+    assert min(checked) >= 16
+
+
+def test_rank_errors_find_a_wrong_bit_at_its_boundary():
+    print("clocking: a flipped first-rank slot fails the 2 GHz boundary only")
+    time, columns, data = rank_model()
+    window = (time > 1.0e-9) & (time < 1.2e-9)
+    columns["r1a"] = columns["r1a"].copy()
+    columns["r1a"][window] = VDD - columns["r1a"][window]
+    errors, checked = clocking.rank_errors(time, columns, VDD, data, 0.0, [0.0, 0.0, 0.0])
+    assert errors[0] > 0
+
+
+def test_rank_errors_catch_a_capture_in_the_wrong_slot():
+    print("clocking: a latch stream one slot late fails the 8 GHz boundary")
+    time, columns, data = rank_model()
+    late = int(round(clocking.CK4_PERIOD / 2 / RANK_STEP))
+    columns["e1"] = np.concatenate((np.zeros(late), columns["e1"][:-late]))
+    errors, checked = clocking.rank_errors(time, columns, VDD, data, 0.0, [0.0, 0.0, 0.0])
+    assert errors[2] > 0
+
+
+def test_rank_errors_fail_on_a_stopped_clock():
+    print("clocking: a ck8 that stops fails the run")
+    time, columns, data = rank_model()
+    columns["ck8"] = np.where(time > 1.5e-9, VDD, columns["ck8"])
+    with pytest.raises(clocking.RankError):
+        clocking.rank_errors(time, columns, VDD, data, 0.0, [0.0, 0.0, 0.0])
+
+
+def stream_model(sent, latency, flip=None):
+    time = np.arange(0.0, clocking.SERIALIZER_STOP, RANK_STEP)
+    ck8 = clock_wave(time, clocking.CK8_PERIOD, 10e-12)
+    slot = np.floor((time - 10e-12 - 15e-12) / (clocking.CK8_PERIOD / 2)).astype(int)
+    columns = {"ck8": ck8}
+    for stream, lead in clocking.STREAMS.items():
+        index = slot - latency + lead
+        bits = np.array([sent[n] if 0 <= n < len(sent) else 0 for n in index], dtype=float)
+        if flip is not None and stream == "main":
+            bits[(index == flip)] = 1 - bits[(index == flip)]
+        columns[stream] = bits * VDD
+        columns[stream + "b"] = (1 - bits) * VDD
+    return time, columns
+
+
+def test_stream_errors_known_latency():
+    print("clocking: streams at a 15 UI latency read clean, a flipped main bit reads one error")
+    sent = [bit for byte in clocking.prbs7_bytes(clocking.SERIALIZER_BYTES) for bit in byte]
+    time, columns = stream_model(sent, 15)
+    latency, errors, checked = clocking.stream_errors(time, columns, VDD, sent)
+    assert latency == 15 and errors == {"main": 0, "pre": 0, "post": 0}
+    assert checked >= clocking.MIN_STREAM_BITS
+    time, columns = stream_model(sent, 15, flip=30)
+    latency, errors, checked = clocking.stream_errors(time, columns, VDD, sent)
+    assert latency == 15 and errors["main"] == 2 and errors["pre"] == errors["post"] == 0
+
+
+def test_stream_errors_catch_swapped_taps():
+    print("clocking: pre and post swapped read as errors")
+    sent = [bit for byte in clocking.prbs7_bytes(clocking.SERIALIZER_BYTES) for bit in byte]
+    time, columns = stream_model(sent, 15)
+    columns["pre"], columns["post"] = columns["post"], columns["pre"]
+    latency, errors, checked = clocking.stream_errors(time, columns, VDD, sent)
+    assert errors["pre"] > 10 and errors["post"] > 10
+
+
+def test_stream_errors_fail_on_a_short_run():
+    print("clocking: a run too short for 62 bits fails")
+    sent = [bit for byte in clocking.prbs7_bytes(clocking.SERIALIZER_BYTES) for bit in byte]
+    time, columns = stream_model(sent, 15)
+    keep = time < 2e-9
+    with pytest.raises(clocking.RankError):
+        clocking.stream_errors(time[keep], {name: wave[keep] for name, wave in columns.items()},
+                               VDD, sent)
+
+
+@pytest.mark.parametrize("shift, fails", [(60e-12, False), (85e-12, True), (-40e-12, False),
+                                          (-60e-12, True)])
+def test_rank_errors_follow_a_shifted_ck4(shift, fails):
+    print(f"clocking: ck4 moved {shift * 1e12:+.0f} ps against ck8 "
+          f"{'fails' if fails else 'passes'} the 8 GHz boundary only")
+    shifts = [0.0, 0.0, shift]
+    time, columns, data = rank_model(shifts=shifts)
+    errors, checked = clocking.rank_errors(time, columns, VDD, data, 0.0, shifts)
+    assert errors[:2] == [0, 0]
+    assert (errors[2] > 0) == fails
