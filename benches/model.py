@@ -216,8 +216,9 @@ def pulse_deck(env, code_p, code_n, stop):
                   f"Rf{index}p fa{index}p fa{index}mid 50", f"Rf{index}n fa{index}n fa{index}mid 50",
                   f"Cf{index}mid fa{index}mid 0 10p"]
 
-    # Operating point, then the step with 1 ps at most
-    lines += [".options klu rshunt=1e9", f".tran 1p {stop * 1e12:.1f}p 0 1p", ".control", "run",
+    # Operating point, then the step with 1 ps at most. The default solver is kept because KLU
+    # reports a singular matrix on the internal nodes of the off trim inverters at -40 C.
+    lines += [".options rshunt=1e9", f".tran 1p {stop * 1e12:.1f}p 0 1p", ".control", "run",
               "let vfar = v(fvp) - v(fvn)", "let vnear = v(txp) - v(txn)",
               "wrdata step.txt vfar vnear", ".endc", ".end", ""]
     return "\n".join(lines)
