@@ -662,6 +662,7 @@ def bench(_lane_env=None):
                ("trim_p", result["trim_p"]), ("trim_n", result["trim_n"]),
                ("trim_margin_codes", min(min(result[name], CODES - 1 - result[name])
                                          for name in ("trim_p", "trim_n"))),
+               ("cmp_trim_margin_codes", min(result["cmp_trim"], CODES - 1 - result["cmp_trim"])),
                ("pre", result["pre"]), ("post", result["post"]),
                ("margin_mv", result["margin_mv"]),
                ("model_eye_height_mv", f"{1e3 * long_run['eye_height_v']:.2f}"),
