@@ -238,3 +238,20 @@ def test_zcal_model_decisions(tmp_path, zcal_bench, rref_ohm):
         assert decisions["up"][0] == 0 and decisions["up"][63] == 1
     else:
         assert len(set(decisions["up"])) == 1
+
+
+def test_shunt_pads_known_answer():
+    say("a 150 fF shunt on a matched through gives S21 = 2 / (2 + j w C Z0), port order kept")
+    import skrf
+    frequency = np.array([0.0, 4e9, 8e9])
+    s = np.zeros((3, 12, 12), complex)
+    for near, far in ((2, 8), (3, 9), (0, 6)):
+        s[:, far, near] = s[:, near, far] = 1.0
+    network = skrf.Network(frequency=frequency, s=s, z0=50, f_unit="Hz")
+    network.port_names = [f"p{i}" for i in range(12)]
+    loaded = model.shunt_loaded(network, [8, 9], 150e-15)
+    expected = 2 / (2 + 2j * np.pi * frequency * 150e-15 * 50)
+    assert np.allclose(loaded.s[:, 8, 2], expected)
+    assert np.allclose(loaded.s[:, 9, 3], expected)
+    assert np.allclose(loaded.s[:, 6, 0], 1.0)
+    assert loaded.port_names == network.port_names
