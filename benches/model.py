@@ -159,6 +159,9 @@ PAD_F = 150e-15
 
 
 def corner_env():
+    # signoff leaves SIGNOFF_SEED empty for a bench without samples, and the model draws none
+    if not os.environ.get("SIGNOFF_SEED", "").strip():
+        os.environ["SIGNOFF_SEED"] = "1"
     try:
         return spice.corner()
     except spice.SpiceError as exc:
