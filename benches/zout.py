@@ -358,6 +358,21 @@ def module_file(name):
     return (ROOT / "benches" / f"{name}.py").is_file()
 
 
+def replica_trims(env, folder, mismatch=None):
+    """Trims from the calibration sequence stepped on the transistor replicas and comparator."""
+    import zcal
+    folder = pathlib.Path(folder)
+    tables = zcal.replica_tables(env, folder / "replicas", mismatch=mismatch)
+    offsets = zcal.comparator_offsets(env, folder / "comparator", mismatch=mismatch)
+    result = zcal.calibrate(tables, offsets, env["vdd"], REFERENCE_OHM)
+    if result.get("timeout"):
+        raise ZoutError(f"calibration timed out in its {result.get('timeout_step')} step")
+    trims = {key: result.get(key) for key in ("cmp_trim", "trim_p", "trim_n")}
+    if not all(isinstance(value, int) and 0 <= value < 64 for value in trims.values()):
+        raise ZoutError(f"zcal.calibrate returned no usable codes: {trims}")
+    return trims
+
+
 def trained_codes(env, folder, log=log):
     """Trim and FFE codes, each with the source it came from."""
     folder = pathlib.Path(folder)
@@ -372,19 +387,14 @@ def trained_codes(env, folder, log=log):
             if not all(isinstance(value, int) for value in codes.values()):
                 raise ZoutError(f"calibrate_and_train returned no usable codes: {result}")
             if not result.get("converged"):
-                log("training on the model did not converge, so the codes are its fallback")
+                log("calibration or training on the model did not converge, "
+                    "so these are the codes it fell back to")
             source = "calibration and training of the logic on the model"
             return {**codes, "trim_source": source, "pair_source": source}
 
     # Calibration on the transistor replicas and comparator
     if module_file("zcal"):
-        import zcal
-        tables = zcal.replica_tables(env, folder / "replicas")
-        offsets = zcal.comparator_offsets(env, folder / "comparator")
-        result = zcal.calibrate(tables, offsets, env["vdd"], REFERENCE_OHM)
-        trims = {key: result.get(key) for key in ("trim_p", "trim_n")}
-        if not all(isinstance(value, int) for value in trims.values()):
-            raise ZoutError(f"zcal.calibrate returned no usable trims: {result}")
+        trims = replica_trims(env, folder)
         trim_source = "calibration sequence stepped on the transistor replicas (zcal.calibrate)"
     else:
         import leg
@@ -394,8 +404,7 @@ def trained_codes(env, folder, log=log):
         trim_source = "stand-in, DC search on one leg for 1200 ohm (leg.find_codes)"
     pre, post = STAND_IN_PAIR
     return {**trims, "pre": pre, "post": post, "trim_source": trim_source,
-            "pair_source": "stand-in pair, because training on the model needs the replica "
-                           "tables of benches/zcal.py, which is not in the tree yet"}
+            "pair_source": "stand-in pair, because training on the model is not in the tree yet"}
 
 
 # Benches
@@ -428,7 +437,7 @@ def run_zout(env):
     # Trained pair and largest pair side by side
     log("grouped legs, terminated point and 5 mV held steps in four states")
     pairs = {"trained": (codes["pre"], codes["post"]), "largest": LARGEST_PAIR}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {key: pool.submit(driver_measure, env, folder / key, key, pre, post,
                                  codes["trim_p"], codes["trim_n"])
                 for key, (pre, post) in pairs.items()}
@@ -451,45 +460,71 @@ def run_zout(env):
     return 0
 
 
-def seed_measure(env, folder, seed, pre, post, code_p, code_n, log=log):
+def seed_measure(env, folder, seed, pre, post, trims, log=log):
+    """Calibrate on the seed's own replicas and comparator where they exist, then measure."""
+    folder = pathlib.Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if module_file("zcal"):
+        trims = replica_trims(env, folder, mismatch=seed)
+        log(f"seed {seed}: cmp_trim {trims['cmp_trim']} trim_p {trims['trim_p']} "
+            f"trim_n {trims['trim_n']} from the calibration sequence on the seed's replicas "
+            "and comparator (zcal.calibrate)")
     driver_text = (ROOT / "circuits" / "driver.sp").read_text()
     netlist_text = pathlib.Path(env["netlist"]).read_text()
     name = f"driver_seed{seed}"
     text, devices = mismatched_driver(netlist_text, driver_text, seed, name)
-    log(f"seed {seed}: {devices} FinFETs with their own threshold offsets")
+    log(f"seed {seed}: {devices} FinFETs of the driver with their own threshold offsets")
     preamble = [f"* Driver output impedance with mismatch, seed {seed}",
                 f".include {env['header']}", f".include {env['netlist']}", text]
-    dut = driver_dut(env["vdd"], name, pre, post, code_p, code_n)
-    return measure(folder, f"seed{seed}", preamble, dut, len(STATES), log)
+    dut = driver_dut(env["vdd"], name, pre, post, trims["trim_p"], trims["trim_n"])
+    results, _ = measure(folder, f"seed{seed}", preamble, dut, len(STATES), log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return results, trims, cpu
 
 
 def run_zout_mc(env):
     log(f"corner {env['corner']}, vdd {env['vdd']} V, {len(SEEDS)} seeds, "
-        f"delvtrand sigma {SIGMA_V * 1e3:g} mV on every FinFET of the driver")
+        f"delvtrand sigma {SIGMA_V * 1e3:g} mV on every FinFET")
     folder = env["run_dir"]
-    codes = trained_codes(env, folder / "codes")
-    log(f"pre {codes['pre']} post {codes['post']} from {codes['pair_source']}")
+    if module_file("model") and module_file("zcal"):
+        codes = trained_codes(env, folder / "codes")
+        log(f"pre {codes['pre']} post {codes['post']} from {codes['pair_source']}")
+    else:
+        pre, post = STAND_IN_PAIR
+        codes = {"pre": pre, "post": post, "trim_p": None, "trim_n": None}
+        log(f"pre {pre} post {post}, a stand-in pair, because training on the model is not "
+            "in the tree yet")
     if not module_file("zcal"):
-        log("stand-in: trims fixed for every seed at "
-            f"trim_p {codes['trim_p']} trim_n {codes['trim_n']} from {codes['trim_source']}, "
-            "because calibration on mismatched replicas is not in the tree yet")
+        import leg
+        spice.spiceinit(folder / "leg")
+        figures = leg.find_codes(str(env["header"]), str(env["netlist"]), str(folder / "leg"))
+        codes["trim_p"], codes["trim_n"] = int(figures["code_p"]), int(figures["code_n"])
+        log(f"stand-in: trim_p {codes['trim_p']} trim_n {codes['trim_n']} for every seed, from a "
+            "DC search on one leg without mismatch (leg.find_codes), because calibration on the "
+            "replicas is not in the tree yet")
+    trims = {"trim_p": codes["trim_p"], "trim_n": codes["trim_n"]}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    # Two seeds at a time, each in its own process and folder
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {seed: pool.submit(seed_measure, env, folder / f"seed{seed}", seed,
-                                  codes["pre"], codes["post"], codes["trim_p"], codes["trim_n"])
+                                  codes["pre"], codes["post"], trims)
                 for seed in SEEDS}
         outcomes = {seed: job.result() for seed, job in jobs.items()}
 
     values = {}
     for seed in SEEDS:
-        results, cpu = outcomes[seed]
-        log(f"seed {seed}: {cpu:.0f} CPU s")
+        results, seed_trims, cpu = outcomes[seed]
+        log(f"seed {seed}: trim_p {seed_trims['trim_p']} trim_n {seed_trims['trim_n']}, "
+            f"{cpu:.0f} CPU s")
         report(results, f"seed {seed} ", "zout_ohm", values)
     label, value = worst(values)
     log(f"worst over the seeds: {label}, {value:.2f} ohm")
     print(f"zout_worst_ohm = {value:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_seed = {cpu / len(SEEDS):.1f}")
     return 0
 
 
