@@ -1,0 +1,648 @@
+"""Calibration replicas, comparator offsets and the calibration sequence"""
+
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import group  # noqa: E402
+import spice  # noqa: E402
+
+CODES = 64
+MID_CODE = 32
+DECISIONS = 64
+LEGS = 4
+SIGMA_V = 0.015
+STATIC_OHM = 1000
+
+# Replica sweep, one code every HOLD_S as in the leg bench, sampled at the end of each
+# code and again SETTLE_S earlier
+HOLD_S = 200e-12
+EDGE_S = 5e-12
+SETTLE_S = 40e-12
+SETTLE_LIMIT = 1e-3
+
+# Comparator clock at 250 MHz, first rising edge at FIRST_EDGE_S
+PERIOD_S = 4e-9
+FIRST_EDGE_S = 1e-9
+CLOCK_EDGE_S = 20e-12
+CLOCK_SOURCE_OHM = 100
+INPUT_SOURCE_OHM = 2000
+
+# Trip search. After each decision a bench integrator moves inp by a step that halves
+# every cycle, in the reset half of the period so the next decision sees a settled input.
+SEARCH_DECISIONS = 10
+OFFSET_DECISIONS = 8
+SEARCH_STEP_V = 24e-3
+WINDOW_START_S = 2.2e-9
+WINDOW_S = 1e-9
+WINDOW_EDGE_S = 10e-12
+ACCUMULATOR_F = 1e-12
+SAMPLE_AFTER_S = 1.99e-9
+DITHER_AT_S = 2.5e-9
+RAIL_SHARE = 0.1
+
+# DAC sweep with the clock held low
+DAC_HOLD_S = 2.5e-9
+DAC_SETTLE_S = 0.5e-9
+DAC_SETTLE_V = 20e-6
+
+OFFSET_CODES = (16, 47)
+GAIN_RANGE = (0.7, 1.3)
+
+
+class ZcalError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"zcal: {message}", flush=True)
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ZcalError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ZcalError(f"{what} is not finite: {value!r}")
+    return float(value)
+
+
+def number(token, what):
+    try:
+        value = float(token)
+    except (TypeError, ValueError) as exc:
+        raise ZcalError(f"garbled {what}: {token!r}") from exc
+    return finite(value, what)
+
+
+# Cell copies
+
+def subcircuits(text):
+    """Lines of every subcircuit in a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip():
+            joined.append(line)
+    found, name = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = [line]
+        elif words[0].lower() == ".ends":
+            if name is None:
+                raise ZcalError(".ends without .subckt in the netlist")
+            found[name].append(line)
+            name = None
+        elif name is not None:
+            found[name].append(line)
+    return found
+
+
+def device_count(lines):
+    return sum(1 for line in lines if line.split() and line.split()[0][0].upper() == "N")
+
+
+def draw(mismatch, copy, stream, count):
+    """delvtrand values of one cell copy, from a seed or from a dict of lists by copy name."""
+    if mismatch is None:
+        return None
+    if isinstance(mismatch, bool):
+        raise ZcalError(f"mismatch must be a seed or a dict, not {mismatch!r}")
+    if isinstance(mismatch, int):
+        generator = np.random.default_rng([mismatch, stream])
+        return [float(value) for value in generator.normal(0.0, SIGMA_V, count)]
+    if isinstance(mismatch, dict):
+        if copy not in mismatch:
+            raise ZcalError(f"no delvtrand values for {copy}")
+        values = [finite(value, f"delvtrand of {copy}") for value in mismatch[copy]]
+        if len(values) != count:
+            raise ZcalError(f"{copy} needs {count} delvtrand values, got {len(values)}")
+        if max(abs(value) for value in values) > 0.2:
+            raise ZcalError(f"delvtrand of {copy} beyond 200 mV, which is not a threshold offset")
+        return values
+    raise ZcalError(f"mismatch must be a seed or a dict, not {mismatch!r}")
+
+
+def mismatched_copy(lines, name, values):
+    """Copy of a subcircuit named name with the given delvtrand on its FinFETs in order."""
+    if len(values) != device_count(lines):
+        raise ZcalError(f"{len(values)} delvtrand values for {device_count(lines)} devices")
+    out, index = [], 0
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            out.append(" ".join([".subckt", name] + words[2:]))
+        elif words[0].lower() == ".ends":
+            out.append(f".ends {name}")
+        elif words[0][0].upper() == "N":
+            body, mark, comment = line.partition(";")
+            if re.search(r"(?i)\bdelvtrand\s*=", body):
+                raise ZcalError(f"{words[0]} already sets delvtrand")
+            out.append(f"{body.rstrip()} delvtrand={values[index]:.6f}"
+                       + (f" ;{comment}" if mark else ""))
+            index += 1
+        else:
+            out.append(line)
+    return out
+
+
+def cell_lines(env, name):
+    cells = subcircuits(pathlib.Path(env["netlist"]).read_text())
+    if name not in cells:
+        raise ZcalError(f"the netlist holds no subcircuit {name}")
+    return cells[name]
+
+
+def preamble(env, title):
+    return [title, f".include {env['header']}", f".include {env['netlist']}"]
+
+
+FINISH = ["let last_time = time[length(time) - 1]", "echo finish $&last_time"]
+
+
+def end_reached(output, stop):
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["finish"]:
+            if len(words) != 2:
+                raise ZcalError(f"garbled finish line: {line!r}")
+            if number(words[1], "last time point") < stop * (1 - 1e-6):
+                raise ZcalError(f"transient stopped at {float(words[1]) * 1e9:.3f} ns "
+                                f"of {stop * 1e9:.3f} ns")
+            return
+    raise ZcalError("no finish line, so the transient did not end")
+
+
+# Replica tables
+
+def code_levels(code, vdd):
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(6)]
+
+
+def code_wave(bit, vdd, hold):
+    """PWL for one trim bit stepping through every code, one code every hold."""
+    points = [(0.0, code_levels(0, vdd)[bit])]
+    for code in range(1, CODES):
+        before = code_levels(code - 1, vdd)[bit]
+        after = code_levels(code, vdd)[bit]
+        if before != after:
+            points += [(code * hold, before), (code * hold + EDGE_S, after)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+REPLICAS = (("up", "high"), ("down", "0"))
+MISMATCH_REPLICAS = (("up", "high"), ("up_internal", "high"), ("down", "0"))
+
+
+def replica_deck(env, mismatch=None):
+    """Whole replicas held at vref while their trims step through every code."""
+    vdd = env["vdd"]
+    lines = preamble(env, "* Replica resistance against trim code")
+    replicas = REPLICAS if mismatch is None else MISMATCH_REPLICAS
+    instances = []
+    if mismatch is None:
+        lines.append(group.grouped_leg("sst_leg_replica"))
+        for name, data in replicas:
+            instances.append((name, data, "sst_leg_replica legs=4"))
+    else:
+        leg = cell_lines(env, "sst_leg")
+        for index, (name, data) in enumerate(replicas):
+            for unit in range(LEGS):
+                copy = f"sst_leg_{name}{unit}"
+                values = draw(mismatch, copy, 1 + LEGS * index + unit, device_count(leg))
+                lines += mismatched_copy(leg, copy, values)
+                instances.append((name, data, copy))
+
+    # Supplies and stepped trims
+    lines += ["vsupply rail 0 {vdd}", "vhigh high 0 {vdd}"]
+    pins = " ".join(f"tp{bit}" for bit in range(6)) + " " + " ".join(f"tn{bit}" for bit in range(6))
+    for bit in range(6):
+        wave = code_wave(bit, vdd, HOLD_S)
+        lines.append(f"vtrim{bit} trim{bit} 0 {wave}")
+        lines.append(f"rtp{bit} trim{bit} tp{bit} {STATIC_OHM}")
+        lines.append(f"rtn{bit} trim{bit} tn{bit} {STATIC_OHM}")
+
+    # Legs from the rails to each replica node, held at vref
+    for index, (name, data, cell) in enumerate(instances):
+        lines.append(f"x{name}{index} {data} 0 0 high 0 0 {pins} node_{name} rail 0 {cell}")
+    for name, _ in replicas:
+        lines.append(f"vnode_{name} node_{name} 0 {{vdd/2}}")
+
+    # Shunt every node, so the operating point converges at -40 C, and integrate by gear,
+    # because trapezoidal ringing moves the sampled currents
+    stop = CODES * HOLD_S
+    lines += [".options noopiter rshunt=1e10 method=gear", ".control",
+              f"tran 1p {stop:.6g} 0 20p"]
+    lines += FINISH
+    for code in range(CODES):
+        end = (code + 1) * HOLD_S - 1e-12
+        for name, data in replicas:
+            sign = "" if data == "high" else "-"
+            for label, time in (("late", end), ("early", end - SETTLE_S)):
+                lines += [f"let {label} = 0",
+                          f"meas tran {label} find i(vnode_{name}) at={time:.6g}",
+                          f"let {label} = {sign}{label}"]
+            lines.append(f"echo row {code} {name} $&late $&early")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), stop, [name for name, _ in replicas]
+
+
+def parse_replicas(output, vdd, names, stop):
+    """Replica resistance in ohm against code, from the echoed rows."""
+    end_reached(output, stop)
+    tables = {name: [None] * CODES for name in names}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] != ["row"]:
+            continue
+        if len(words) != 5 or words[2] not in tables:
+            raise ZcalError(f"garbled replica row: {line!r}")
+        code = int(number(words[1], "code"))
+        if not 0 <= code < CODES:
+            raise ZcalError(f"code out of range: {line!r}")
+        late = number(words[3], "current")
+        early = number(words[4], "current")
+        if late <= 0:
+            raise ZcalError(f"replica {words[2]} does not conduct at code {code}: {line!r}")
+        if abs(early - late) > SETTLE_LIMIT * late:
+            raise ZcalError(f"replica {words[2]} current not settled at code {code}: {line!r}")
+        tables[words[2]][code] = 0.5 * vdd / late
+    for name, table in tables.items():
+        missing = [code for code, value in enumerate(table) if value is None]
+        if missing:
+            raise ZcalError(f"no {name} result for codes {missing[:8]}")
+    return tables
+
+
+def replica_tables(env, folder, mismatch=None, log=log):
+    """Resistance of a whole replica (four legs) against code, pull-up and pull-down.
+
+    mismatch is None, a seed, or a dict of delvtrand lists keyed sst_leg_up0..3,
+    sst_leg_up_internal0..3 and sst_leg_down0..3. With mismatch the three replicas are
+    drawn apart and up_internal is replica 1, the pull-up facing the pull-down.
+    """
+    folder = pathlib.Path(folder)
+    deck, stop, names = replica_deck(env, mismatch)
+    output, cpu = spice.run(folder, "replicas", deck)
+    tables = parse_replicas(output, env["vdd"], names, stop)
+    if "up_internal" not in tables:
+        tables["up_internal"] = list(tables["up"])
+    log(f"replica tables at {env['corner']}: {cpu:.0f} CPU s")
+    return tables
+
+
+# Comparator
+
+def comparator_cell(env, mismatch, copy="zcal_cmp_copy"):
+    """Cell name and extra netlist lines for the comparator under test."""
+    if mismatch is None:
+        return "zcal_cmp", []
+    lines = cell_lines(env, "zcal_cmp")
+    return copy, mismatched_copy(lines, copy, draw(mismatch, copy, 0, device_count(lines)))
+
+
+def edge_time(decision):
+    return FIRST_EDGE_S + decision * PERIOD_S
+
+
+def static_trims(name, code):
+    levels = ["high" if code >> bit & 1 else "low" for bit in range(6)]
+    return [f"rtrim_{name}{bit} {level} trim_{name}{bit} {STATIC_OHM}"
+            for bit, level in enumerate(levels)]
+
+
+def load_lines(name):
+    """Next-stage load on q, a logic input of one fin a side."""
+    pins = "asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}"
+    return [f"Nload_{name}_n qload_{name} q_{name} 0 0 nmos_rvt l=20n nfin=1 {pins}",
+            f"Nload_{name}_p qload_{name} q_{name} rail rail pmos_rvt l=20n nfin=1 {pins}"]
+
+
+def dac_deck(env, mismatch=None):
+    """Comparator held in reset while its trim steps through every code."""
+    vdd = env["vdd"]
+    cell, copy = comparator_cell(env, mismatch)
+    lines = preamble(env, "* Comparator trim DAC against code") + copy
+    lines += ["vsupply rail 0 {vdd}", "vclock clock_source 0 0",
+              f"rclock clock_source clk {CLOCK_SOURCE_OHM}", "vmid mid 0 {vdd/2}",
+              f"rinp mid inp {INPUT_SOURCE_OHM}", f"rinn mid inn {INPUT_SOURCE_OHM}"]
+    for bit in range(6):
+        lines.append(f"vtrim{bit} trim_source{bit} 0 {code_wave(bit, vdd, DAC_HOLD_S)}")
+        lines.append(f"rtrim{bit} trim_source{bit} trim{bit} {STATIC_OHM}")
+    trims = " ".join(f"trim{bit}" for bit in range(6))
+    lines.append(f"xcmp inp inn clk {trims} q_dut rail 0 {cell}")
+    lines += load_lines("dut")
+    stop = CODES * DAC_HOLD_S
+    lines += [".options rshunt=1e9 method=gear", ".control", f"tran 1p {stop:.6g} 0 20p",
+              "let trim_level = v(xcmp.dac) - v(xcmp.tref)"]
+    lines += FINISH
+    for code in range(CODES):
+        end = (code + 1) * DAC_HOLD_S - 1e-12
+        for label, time in (("late", end), ("early", end - DAC_SETTLE_S)):
+            lines += [f"let {label} = -1",
+                      f"meas tran {label} find trim_level at={time:.6g}"]
+        lines.append(f"echo dac {code} $&late $&early")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def parse_dac(output, stop):
+    """dac minus tref in volts against code."""
+    end_reached(output, stop)
+    levels = [None] * CODES
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] != ["dac"]:
+            continue
+        if len(words) != 4:
+            raise ZcalError(f"garbled DAC row: {line!r}")
+        code = int(number(words[1], "code"))
+        if not 0 <= code < CODES:
+            raise ZcalError(f"code out of range: {line!r}")
+        late, early = number(words[2], "DAC level"), number(words[3], "DAC level")
+        if abs(late) > 0.2:
+            raise ZcalError(f"DAC level {late} V at code {code} is beyond the trim range")
+        if abs(early - late) > DAC_SETTLE_V:
+            raise ZcalError(f"DAC not settled at code {code}: {line!r}")
+        levels[code] = late
+    missing = [code for code, value in enumerate(levels) if value is None]
+    if missing:
+        raise ZcalError(f"no DAC level for codes {missing[:8]}")
+    return levels
+
+
+def dac_levels(env, folder, mismatch=None):
+    deck, stop = dac_deck(env, mismatch)
+    output, cpu = spice.run(folder, "dac", deck)
+    return parse_dac(output, stop), cpu
+
+
+def gain_wave(count):
+    """Integrator current for each search step, zero outside the windows."""
+    points = [(0.0, 0.0)]
+    for decision in range(count):
+        start = edge_time(decision) + WINDOW_START_S
+        amplitude = ACCUMULATOR_F * SEARCH_STEP_V / 2 ** decision / (WINDOW_S - WINDOW_EDGE_S)
+        points += [(start, 0.0), (start + WINDOW_EDGE_S, amplitude),
+                   (start + WINDOW_S - WINDOW_EDGE_S, amplitude), (start + WINDOW_S, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+def dither_wave(count, overdrives):
+    """Input offsets of alternating sign after the search, one a decision."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, overdrive in enumerate(overdrives):
+        change = edge_time(count + index - 1) + DITHER_AT_S
+        new = overdrive if index % 2 == 0 else -overdrive
+        points += [(change, level), (change + WINDOW_EDGE_S, new)]
+        level = new
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+def search_deck(env, searches, mismatch=None, overdrives=(), count=SEARCH_DECISIONS):
+    """Trip searches of count decisions on comparators at fixed codes, each (name, code, start).
+
+    The first search is followed by one decision for each overdrive, alternating in sign
+    about the trip point it found.
+    """
+    cell, copy = comparator_cell(env, mismatch)
+    lines = preamble(env, "* Comparator trip search") + copy
+    decisions = count + len(overdrives)
+    settled = WINDOW_START_S + WINDOW_S + 0.1e-9
+    stop = edge_time(decisions - 1) + settled + 0.1e-9
+    high_time = PERIOD_S / 2 - CLOCK_EDGE_S
+    lines += ["vsupply rail 0 {vdd}", "vhigh high 0 {vdd}", "vlow low 0 0",
+              f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE_S:.6g} {CLOCK_EDGE_S:.6g} "
+              f"{CLOCK_EDGE_S:.6g} {high_time:.6g} {PERIOD_S:.6g})",
+              f"rclock clock_source clk {CLOCK_SOURCE_OHM}",
+              "vmid mid 0 {vdd/2}", f"vgain gain 0 {gain_wave(count)}",
+              f"vdither dither 0 {dither_wave(count, overdrives)}"]
+    for index, (name, code, start) in enumerate(searches):
+        dither = " + v(dither)" if index == 0 and overdrives else ""
+        trims = " ".join(f"trim_{name}{bit}" for bit in range(6))
+        lines += static_trims(name, code)
+        lines += [f"rinn_{name} mid inn_{name} {INPUT_SOURCE_OHM}",
+                  f"cacc_{name} acc_{name} 0 {ACCUMULATOR_F:.6g}",
+                  f"bacc_{name} 0 acc_{name} i = v(gain) * ((v(q_{name}) > {{vdd/2}}) ? -1 : 1)",
+                  f"einp_{name} inp_source_{name} 0 vol = 'vdd/2 + {start:.6e} + v(acc_{name}){dither}'",
+                  f"rinp_{name} inp_source_{name} inp_{name} {INPUT_SOURCE_OHM}",
+                  f"x{name} inp_{name} inn_{name} clk {trims} q_{name} rail 0 {cell}"]
+        lines += load_lines(name)
+    lines += [".options rshunt=1e9", ".control", f"tran 1p {stop:.6g} 0 1p"]
+    lines += FINISH
+    for name, _, start in searches:
+        for decision in range(decisions):
+            lines += ["let level = -1",
+                      f"meas tran level find v(q_{name}) at={edge_time(decision) + SAMPLE_AFTER_S:.6g}",
+                      f"echo decision {name} {decision} $&level"]
+        lines += ["let found = 1",
+                  f"meas tran found find v(acc_{name}) at={edge_time(count - 1) + settled:.6g}",
+                  f"echo trip {name} {start:.6e} $&found"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def parse_search(output, vdd, searches, overdrives, stop, count=SEARCH_DECISIONS):
+    """Trip point of each search and the decisions after it, checked for sense and level."""
+    end_reached(output, stop)
+    decisions = count + len(overdrives)
+    names = [name for name, _, _ in searches]
+    levels = {name: [None] * decisions for name in names}
+    trips = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["decision"]:
+            if len(words) != 4 or words[1] not in levels:
+                raise ZcalError(f"garbled decision line: {line!r}")
+            index = int(number(words[2], "decision"))
+            if not 0 <= index < decisions:
+                raise ZcalError(f"decision out of range: {line!r}")
+            levels[words[1]][index] = number(words[3], "q level")
+        elif words[:1] == ["trip"]:
+            if len(words) != 4 or words[1] not in levels:
+                raise ZcalError(f"garbled trip line: {line!r}")
+            trips[words[1]] = number(words[2], "start") + number(words[3], "integrator")
+    results = {}
+    for name in names:
+        if name not in trips or None in levels[name]:
+            raise ZcalError(f"search {name} is missing results")
+        bits = []
+        for index, level in enumerate(levels[name]):
+            # A check decision that leaves q between the rails counts as wrong
+            if RAIL_SHARE * vdd < level < (1 - RAIL_SHARE) * vdd:
+                if index < count:
+                    raise ZcalError(f"search {name}: q at {level:.3f} V half a period after "
+                                    f"decision {index}, not at a rail")
+                bits.append(None)
+            else:
+                bits.append(1 if level > vdd / 2 else 0)
+        searched = bits[:count]
+        if len(set(searched)) < 2:
+            raise ZcalError(f"search {name} never toggled, so the trip point is out of reach")
+        results[name] = {"trip_v": trips[name], "bits": bits}
+    return results
+
+
+def resolved_overdrive(bits, overdrives, count=SEARCH_DECISIONS):
+    """Smallest overdrive from which every decision follows the sign of its input."""
+    checks = bits[count:]
+    if len(checks) != len(overdrives):
+        raise ZcalError(f"{len(checks)} decisions for {len(overdrives)} overdrives")
+    right = {}
+    for index, (overdrive, bit) in enumerate(zip(overdrives, checks)):
+        expected = 1 if index % 2 == 0 else 0
+        right[overdrive] = right.get(overdrive, True) and bit == expected
+    for overdrive in sorted(right):
+        if all(right[larger] for larger in right if larger >= overdrive):
+            return overdrive
+    return None
+
+
+def search_resolution(count):
+    """Largest distance of a search result from the trip point, the last step."""
+    return SEARCH_STEP_V / 2 ** (count - 1)
+
+
+def searches(env, folder, name, plan, mismatch=None, overdrives=(), count=SEARCH_DECISIONS):
+    deck, stop = search_deck(env, plan, mismatch, overdrives, count)
+    output, cpu = spice.run(folder, name, deck)
+    return parse_search(output, env["vdd"], plan, overdrives, stop, count), cpu
+
+
+def offsets_from(levels, trips):
+    """Offset against code from the DAC levels and two or more measured trip points.
+
+    The trip point is linear in the DAC level, with the gain and intercept fitted to the
+    measured codes. The offset is the trip point negated, so v - vref + offset > 0 gives q = 1.
+    """
+    if len(levels) != CODES:
+        raise ZcalError(f"{len(levels)} DAC levels, not {CODES}")
+    for code, level in enumerate(levels):
+        finite(level, f"DAC level at code {code}")
+    if len(trips) < 2:
+        raise ZcalError("need the trip point at two codes at least")
+    codes = sorted(trips)
+    x = np.array([levels[code] for code in codes])
+    y = np.array([finite(trips[code], f"trip point at code {code}") for code in codes])
+    if np.ptp(x) < 1e-3:
+        raise ZcalError("the measured codes are too close to fit a gain")
+    gain, intercept = np.polyfit(x, y, 1)
+    if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
+        raise ZcalError(f"trip point moves {gain:.3f} V a volt of DAC, outside {GAIN_RANGE}")
+    offsets = [float(-(intercept + gain * level)) for level in levels]
+    return offsets, float(gain)
+
+
+def comparator_offsets(env, folder, mismatch=None, log=log):
+    """Input-referred offset in volts against cmp_trim code (v - vref + offset > 0 gives 1).
+
+    The DAC level at every code comes from a sweep with the clock held low, and the trip
+    point at codes 16 and 47 from a short clocked transient at 250 MHz, and the two give
+    a straight line in the DAC level. mismatch is None, a seed, or a dict holding a
+    delvtrand list under zcal_cmp_copy.
+    """
+    folder = pathlib.Path(folder)
+    levels, dac_cpu = dac_levels(env, folder, mismatch)
+    plan = [(f"code{code}", code, levels[code]) for code in OFFSET_CODES]
+    found, search_cpu = searches(env, folder, "search", plan, mismatch, (), OFFSET_DECISIONS)
+    trips = {code: found[f"code{code}"]["trip_v"] for code in OFFSET_CODES}
+    offsets, gain = offsets_from(levels, trips)
+    log(f"comparator offsets at {env['corner']}: gain {gain:.4f}, offset at code {MID_CODE} "
+        f"{offsets[MID_CODE] * 1e3:.3f} mV, {dac_cpu + search_cpu:.0f} CPU s")
+    return offsets
+
+
+# Calibration sequence
+
+def check_table(table, what, low, high):
+    if not isinstance(table, (list, tuple)) or len(table) != CODES:
+        raise ZcalError(f"{what} must hold {CODES} values")
+    values = [finite(value, f"{what} at code {code}") for code, value in enumerate(table)]
+    for code, value in enumerate(values):
+        if not low < value < high:
+            raise ZcalError(f"{what} at code {code} is {value!r}, outside {low} to {high}")
+    return values
+
+
+def search_step(decide, lower_when):
+    """Tracking search from mid-code as zcal_fsm runs it.
+
+    decide(code) gives the comparator output. The code moves down when the output equals
+    lower_when and up otherwise. The step settles on the second toggle, keeping the code it
+    was decided at, and times out when the next code reaches 0 or 63 or the decisions run out.
+    """
+    code, last, toggles = MID_CODE, None, 0
+    for decision in range(1, DECISIONS + 1):
+        output = decide(code)
+        if last is not None and output != last:
+            toggles += 1
+            if toggles == 2:
+                return {"code": code, "decisions": decision, "timeout": 0}
+        last = output
+        code = code - 1 if output == lower_when else code + 1
+        if code in (0, CODES - 1) or decision >= DECISIONS:
+            return {"code": code, "decisions": decision, "timeout": 1}
+    raise AssertionError("unreachable")
+
+
+def calibrate(tables, offsets, vdd, rref_ohm):
+    """Codes and flags of the three calibration steps, stepped against the tables.
+
+    tables holds "up" and "down" (and "up_internal" for replica 1 where it differs), each the
+    resistance of a whole replica in ohm against code; offsets is the comparator offset in
+    volts against cmp_trim code. Returns cmp_trim, trim_p, trim_n, timeout, the step that
+    timed out (or None), the decisions and each step's details.
+    """
+    vdd = finite(vdd, "vdd")
+    rref_ohm = finite(rref_ohm, "reference resistance")
+    if not 0.5 < vdd < 1.0 or rref_ohm <= 0:
+        raise ZcalError(f"vdd {vdd} V or reference {rref_ohm} ohm out of range")
+    if not isinstance(tables, dict):
+        raise ZcalError("tables must be a dict")
+    for key in ("up", "down"):
+        if key not in tables:
+            raise ZcalError(f"tables hold no {key} table")
+    up = check_table(tables["up"], "pull-up table", 1.0, 1e6)
+    internal = check_table(tables.get("up_internal", up), "internal pull-up table", 1.0, 1e6)
+    down = check_table(tables["down"], "pull-down table", 1.0, 1e6)
+    offset = check_table(offsets, "comparator offsets", -0.35, 0.35)
+    vref = vdd / 2
+
+    codes = {"cmp_trim": MID_CODE, "trim_p": MID_CODE, "trim_n": MID_CODE}
+    result = {"timeout": 0, "timeout_step": None, "decisions": 0, "steps": {}}
+
+    def offset_decision(code):
+        return offset[code] > 0
+
+    def pullup_decision(code):
+        zq = vdd * rref_ohm / (rref_ohm + up[code])
+        return zq - vref + offset[codes["cmp_trim"]] > 0
+
+    def pulldown_decision(code):
+        node = vdd * down[code] / (internal[codes["trim_p"]] + down[code])
+        return node - vref + offset[codes["cmp_trim"]] > 0
+
+    # Step offset, pull-up and pull-down in turn, stopping at a time-out
+    steps = [("offset", "cmp_trim", 1, offset_decision), ("pullup", "trim_p", 1, pullup_decision),
+             ("pulldown", "trim_n", 0, pulldown_decision)]
+    for name, key, lower_when, decide in steps:
+        step = search_step(lambda code: int(decide(code)), lower_when)
+        codes[key] = step["code"]
+        result["steps"][name] = step
+        result["decisions"] += step["decisions"]
+        if step["timeout"]:
+            result["timeout"] = 1
+            result["timeout_step"] = name
+            break
+    result.update(codes)
+    result["converged"] = 1 - result["timeout"]
+    return result

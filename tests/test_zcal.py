@@ -1,0 +1,283 @@
+"""Calibration measurement and sequence tests"""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import zcal  # noqa: E402
+import zcal_cmp  # noqa: E402
+
+VDD = 0.7
+
+
+def replica(base, step):
+    """Resistance for each code of a replica whose conductance is (base + step * code) / 300 ohm."""
+    return [300.0 / (base + step * code) for code in range(64)]
+
+
+def linear_offsets(step_v, intrinsic_v):
+    return [(code - 31.5) * step_v + intrinsic_v for code in range(64)]
+
+
+def dac_levels(step_v=1.9e-3, big_step=None):
+    """DAC minus tref against code, falling one step a code, with one larger step if asked."""
+    levels, level = [], 31.5 * step_v
+    for code in range(64):
+        levels.append(level)
+        level -= big_step[1] if big_step and code == big_step[0] else step_v
+    return levels
+
+
+# Calibration sequence
+
+def test_known_codes():
+    print("stepping the three calibration steps on linear tables with a 5 mV comparator offset")
+    tables = {"up": replica(0.7, 0.01), "down": replica(0.6, 0.0125)}
+    result = zcal.calibrate(tables, linear_offsets(2e-3, 5e-3), VDD, 300.0)
+    assert (result["cmp_trim"], result["trim_p"], result["trim_n"]) == (30, 29, 32)
+    assert result["timeout"] == 0 and result["converged"] == 1
+    assert [result["steps"][name]["decisions"] for name in ("offset", "pullup", "pulldown")] == [5, 6, 3]
+    assert result["decisions"] == 14
+
+
+def test_reference_scales_the_pullup_code():
+    print("checking that a 250 ohm reference asks for more pull-up conductance than 300 ohm")
+    tables = {"up": replica(0.7, 0.01), "down": replica(0.6, 0.0125)}
+    offsets = linear_offsets(2e-3, 0.0)
+    nominal = zcal.calibrate(tables, offsets, VDD, 300.0)
+    stronger = zcal.calibrate(tables, offsets, VDD, 250.0)
+    assert nominal["trim_p"] in (29, 30)
+    assert stronger["trim_p"] in (49, 50)
+    assert stronger["trim_n"] > nominal["trim_n"]
+
+
+def test_pulldown_faces_replica_one():
+    print("checking that the pull-down step uses replica 1, not replica 0")
+    tables = {"up": replica(0.7, 0.01), "down": replica(0.6, 0.0125)}
+    offsets = linear_offsets(2e-3, 0.0)
+    weak = dict(tables, up_internal=replica(0.5, 0.01))
+    assert zcal.calibrate(weak, offsets, VDD, 300.0)["trim_n"] < zcal.calibrate(tables, offsets, VDD, 300.0)["trim_n"]
+
+
+@pytest.mark.parametrize("rref_ohm, direction", [(1200.0, 1), (75.0, 63)])
+def test_out_of_range_reference_times_out(rref_ohm, direction):
+    print(f"checking that a {rref_ohm:g} ohm reference times out in the pull-up step")
+    tables = {"up": replica(0.68, 0.0108), "down": replica(0.68, 0.0108)}
+    result = zcal.calibrate(tables, linear_offsets(1.9e-3, 0.0), VDD, rref_ohm)
+    assert result["timeout"] == 1 and result["converged"] == 0
+    assert result["timeout_step"] == "pullup"
+    assert result["trim_p"] == (0 if direction == 1 else 63)
+
+
+def test_offset_out_of_trim_range_times_out():
+    print("checking that an offset beyond the trim range times out in the offset step")
+    tables = {"up": replica(0.7, 0.01), "down": replica(0.6, 0.0125)}
+    result = zcal.calibrate(tables, linear_offsets(1.9e-3, 80e-3), VDD, 300.0)
+    assert result["timeout_step"] == "offset" and result["cmp_trim"] == 0
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "negative", "missing"])
+def test_bad_tables_fail(change):
+    print(f"checking that a {change} table is refused")
+    tables = {"up": replica(0.7, 0.01), "down": replica(0.6, 0.0125)}
+    if change == "short":
+        tables["up"] = tables["up"][:63]
+    elif change == "nan":
+        tables["down"][5] = math.nan
+    elif change == "negative":
+        tables["up"][40] = -300.0
+    else:
+        del tables["down"]
+    with pytest.raises(zcal.ZcalError):
+        zcal.calibrate(tables, linear_offsets(2e-3, 0.0), VDD, 300.0)
+
+
+def test_bad_offsets_fail():
+    print("checking that garbled offsets are refused")
+    tables = {"up": replica(0.7, 0.01), "down": replica(0.6, 0.0125)}
+    for offsets in (linear_offsets(2e-3, 0.0)[:10], ["x"] * 64, [None] * 64):
+        with pytest.raises(zcal.ZcalError):
+            zcal.calibrate(tables, offsets, VDD, 300.0)
+
+
+# Replica and DAC parsing
+
+def replica_text(up, down, vdd=VDD, stop=12.8e-9):
+    lines = ["Circuit: replica resistance", f"finish {stop:.6e}"]
+    for code in range(64):
+        for name, table in (("up", up), ("down", down)):
+            current = 0.5 * vdd / table[code]
+            lines.append(f"row {code} {name} {current:.9e} {current:.9e}")
+    return "\n".join(lines)
+
+
+def test_replica_rows_known_answer():
+    print("reading replica rows back to resistance, VDD/2 over the current")
+    up, down = replica(0.7, 0.01), replica(0.6, 0.0125)
+    tables = zcal.parse_replicas(replica_text(up, down), VDD, ["up", "down"], 12.8e-9)
+    assert tables["up"][30] == pytest.approx(300.0, rel=1e-6)
+    assert tables["down"][32] == pytest.approx(300.0, rel=1e-6)
+    assert tables["up"][0] == pytest.approx(300.0 / 0.7, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing_row", "garbled", "unsettled", "no_finish", "short_run"])
+def test_replica_rows_damaged_fail(damage):
+    print(f"checking that replica output with {damage} is refused")
+    text = replica_text(replica(0.7, 0.01), replica(0.6, 0.0125))
+    if damage == "missing_row":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("row 17 down"))
+    elif damage == "garbled":
+        text = text.replace("row 5 up ", "row 5 up 1.0e-3x ", 1)
+    elif damage == "unsettled":
+        lines = text.splitlines()
+        words = lines[10].split()
+        words[4] = f"{float(words[3]) * 1.01:.9e}"
+        lines[10] = " ".join(words)
+        text = "\n".join(lines)
+    elif damage == "no_finish":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("finish"))
+    else:
+        text = text.replace("finish 1.280000e-08", "finish 6.0e-09")
+    with pytest.raises(zcal.ZcalError):
+        zcal.parse_replicas(text, VDD, ["up", "down"], 12.8e-9)
+
+
+def dac_text(levels, stop=160e-9, unsettled=None):
+    lines = [f"finish {stop:.6e}"]
+    for code, level in enumerate(levels):
+        early = level + 1e-4 if code == unsettled else level
+        lines.append(f"dac {code} {level:.9e} {early:.9e}")
+    return "\n".join(lines)
+
+
+def test_dac_rows_known_answer_and_damage():
+    print("reading DAC rows, then refusing a missing and an unsettled code")
+    levels = dac_levels()
+    assert zcal.parse_dac(dac_text(levels), 160e-9)[63] == pytest.approx(-31.5 * 1.9e-3)
+    with pytest.raises(zcal.ZcalError):
+        zcal.parse_dac(dac_text(levels).replace("dac 40 ", "skip 40 "), 160e-9)
+    with pytest.raises(zcal.ZcalError):
+        zcal.parse_dac(dac_text(levels, unsettled=3), 160e-9)
+
+
+# Trip search parsing
+
+def search_text(bits, start, found, levels=None, stop=50e-9, name="code16"):
+    lines = [f"finish {stop:.6e}"]
+    for index, bit in enumerate(bits):
+        level = levels[index] if levels else (VDD if bit else 0.0)
+        lines.append(f"decision {name} {index} {level:.6e}")
+    lines.append(f"trip {name} {start:.6e} {found:.6e}")
+    return "\n".join(lines)
+
+
+def test_search_known_answer():
+    print("reading a trip search whose integrator ended 1.5 mV under a 30 mV start")
+    plan = [("code16", 16, 0.030)]
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0]
+    result = zcal.parse_search(search_text(bits, 0.030, -1.5e-3), VDD, plan, (), 50e-9)
+    assert result["code16"]["trip_v"] == pytest.approx(0.0285, abs=1e-9)
+    assert result["code16"]["bits"] == bits
+
+
+@pytest.mark.parametrize("damage", ["never_toggles", "mid_rail", "missing", "no_finish"])
+def test_search_damaged_fails(damage):
+    print(f"checking that a trip search with {damage} is refused")
+    plan = [("code16", 16, 0.030)]
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0]
+    text = search_text(bits, 0.030, -1.5e-3)
+    if damage == "never_toggles":
+        text = search_text([1] * 10, 0.030, -40e-3)
+    elif damage == "mid_rail":
+        text = search_text(bits, 0.030, -1.5e-3, levels=[VDD] * 5 + [0.35] + [0.0] * 4)
+    elif damage == "missing":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("trip"))
+    else:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("finish"))
+    with pytest.raises(zcal.ZcalError):
+        zcal.parse_search(text, VDD, plan, (), 50e-9)
+
+
+def test_resolved_overdrive():
+    print("finding the smallest overdrive from which every check decision is right")
+    overdrives = (0.5e-3,) * 4 + (1e-3,) * 2 + (2e-3,) * 2
+    search = [1, 0] * 5
+    assert zcal.resolved_overdrive(search + [1, 0, 1, 0, 1, 0, 1, 0], overdrives) == 0.5e-3
+    assert zcal.resolved_overdrive(search + [1, 0, 0, 0, 1, 0, 1, 0], overdrives) == 1e-3
+    assert zcal.resolved_overdrive(search + [1, 0, 1, 0, 1, None, 1, 0], overdrives) == 2e-3
+    assert zcal.resolved_overdrive(search + [1, 0, 1, 0, 1, 0, 0, 1], overdrives) is None
+
+
+# Offset table
+
+def test_offsets_from_known_line():
+    print("fitting the offset table through two trip points on a DAC of 1.9 mV a code")
+    levels = dac_levels()
+    trips = {16: 1.02 * levels[16] + 3e-3, 47: 1.02 * levels[47] + 3e-3}
+    offsets, gain = zcal.offsets_from(levels, trips)
+    assert gain == pytest.approx(1.02, rel=1e-9)
+    assert offsets[32] == pytest.approx(-(1.02 * levels[32] + 3e-3), abs=1e-12)
+    assert offsets[63] > offsets[0]
+
+
+def test_offsets_from_refuses_bad_input():
+    print("refusing a gain far from one, one trip point and a garbled DAC level")
+    levels = dac_levels()
+    with pytest.raises(zcal.ZcalError):
+        zcal.offsets_from(levels, {16: 2 * levels[16], 47: 2 * levels[47]})
+    with pytest.raises(zcal.ZcalError):
+        zcal.offsets_from(levels, {16: levels[16]})
+    with pytest.raises(zcal.ZcalError):
+        zcal.offsets_from(levels[:-1] + [math.inf], {16: levels[16], 47: levels[47]})
+
+
+# Bench figures
+
+def test_trim_range_takes_the_smaller_direction_in_both_orders():
+    print("checking that the trim range is the smaller of the two directions")
+    levels = dac_levels()
+    for low, high in ((-0.058, 0.061), (-0.061, 0.058)):
+        trips = {0: -low, 63: -high, 31: 0.95e-3, 32: -0.95e-3}
+        figures = zcal_cmp.trim_figures(levels, trips)
+        assert figures["range_mv"] == pytest.approx(58.0, abs=1e-9)
+    assert figures["range_up_mv"] == pytest.approx(58.0) and figures["range_down_mv"] == pytest.approx(61.0)
+
+
+def test_largest_step_in_either_half():
+    print("checking that the largest step is found below and above mid-code")
+    for code in (10, 50):
+        levels = dac_levels(1.9e-3, (code, 2.5e-3))
+        trips = {0: levels[0], 63: levels[63], 31: levels[31], 32: levels[32]}
+        figures = zcal_cmp.trim_figures(levels, trips)
+        assert figures["step_max_mv"] == pytest.approx(2.5, abs=1e-6)
+        assert figures["monotonic"] == 1
+
+
+def test_trim_figures_need_every_code():
+    print("refusing trip points without code 32")
+    levels = dac_levels()
+    with pytest.raises(zcal.ZcalError):
+        zcal_cmp.trim_figures(levels, {0: levels[0], 63: levels[63], 31: levels[31]})
+
+
+# Mismatch copies
+
+def test_mismatched_copy_and_seed():
+    print("copying a cell with one delvtrand a FinFET, drawn the same for the same seed")
+    lines = [".subckt cell a b vdd vss", "N1 a b vss vss nmos_rvt l=20n nfin=2 ; unit",
+             "R1 a b {1k*res_scale}", "N2 b a vdd vdd pmos_rvt l=20n nfin=1", ".ends cell"]
+    values = zcal.draw(7, "cell_copy", 3, zcal.device_count(lines))
+    assert values == zcal.draw(7, "cell_copy", 3, 2)
+    assert values != zcal.draw(8, "cell_copy", 3, 2)
+    copy = zcal.mismatched_copy(lines, "cell_copy", values)
+    assert copy[0].startswith(".subckt cell_copy ") and copy[-1] == ".ends cell_copy"
+    assert copy[1].endswith(f"delvtrand={values[0]:.6f} ; unit")
+    assert "delvtrand" not in copy[2]
+    assert copy[3].endswith(f"delvtrand={values[1]:.6f}")
+    with pytest.raises(zcal.ZcalError):
+        zcal.draw({"cell_copy": [0.01]}, "cell_copy", 3, 2)
+    with pytest.raises(zcal.ZcalError):
+        zcal.draw({"other": [0.01, 0.02]}, "cell_copy", 3, 2)
