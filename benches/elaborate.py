@@ -9,8 +9,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LEAVES = ["ckrx", "ckbuf", "ser2", "hr_latch", "hr_mux", "tap_buf", "sst_leg", "pad"]
-PARENTS = ["serializer", "ffe_mux", "driver", "tx_lane"]
+LEAVES = ["ckrx", "ckbuf", "ser2", "hr_latch", "hr_mux", "tap_buf", "sst_leg", "pad", "zcal_cmp"]
+PARENTS = ["serializer", "ffe_mux", "driver", "tx_lane", "zcal"]
 PROBLEM = re.compile(r"error|unknown subckt|could not find|no such", re.IGNORECASE)
 
 
@@ -34,6 +34,10 @@ def deck_text():
     lines.append("Vsupply vddip 0 0.7")
     lines.append("Xlane " + " ".join(lane_ports()) + " tx_lane")
     lines.append("Xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel")
+    calibration = (["zq", "cmp_clk"] + [f"cmp_trim{bit}" for bit in range(6)]
+                   + ["cmp_sel0", "cmp_sel1", "rep_on0", "rep_on1", "rep_on2"]
+                   + [f"rep_trim_{side}{bit}" for side in "pn" for bit in range(6)] + ["cmp_out"])
+    lines.append("Xzcal " + " ".join(f"zcal_{pin}" for pin in calibration) + " vddip 0 zcal")
     lines += [".tran 1f 2f uic", ".control", "run", "echo elaborated", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
