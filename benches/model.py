@@ -271,26 +271,24 @@ def shunt_loaded(network, ports, capacitance):
     return loaded
 
 
-def crosstalk_pulses(env, folder, samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS):
+def crosstalk_pulses(network, vdd, pad_f, samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS):
     """Far-end victim responses to one-UI pulses of each aggressor pair's bench sources.
 
-    Each aggressor line swings 0 to vdd through 50 ohm, so a pulse launches vdd
-    differentially, and t = 0 is the middle of the aggressor's first edge.
+    pad_f is the pad capacitance on each far-end victim line. Each aggressor line swings
+    0 to vdd through 50 ohm, so a pulse launches vdd differentially, and t = 0 is the
+    middle of the aggressor's first edge.
     """
     try:
-        network = channel.simulate(folder, ROOT / "channel" / "channel.sp")
         loaded = shunt_loaded(network, [channel.PORTS.index("fvp"), channel.PORTS.index("fvn")],
-                              PAD_F * env["cap_scale"])
-        fine = 0.5e-12
-        pulses = channel.pulse_responses(loaded, UI_S, rise_s=AGGRESSOR_EDGE_S, dt_s=fine,
+                              pad_f)
+        pulses = channel.pulse_responses(loaded, UI_S, rise_s=AGGRESSOR_EDGE_S, dt_s=0.5e-12,
                                           span_s=(uis + 2) * UI_S)
     except channel.ChannelError as exc:
         raise ModelError(f"channel crosstalk: {exc}") from exc
     grid = AGGRESSOR_EDGE_S / 2 + np.arange(samples_per_ui * uis) * UI_S / samples_per_ui
     if grid[-1] > pulses.time_s[-1]:
         raise ModelError("the crosstalk record is shorter than the pulse record")
-    return [env["vdd"] * np.interp(grid, pulses.time_s, wave)
-            for wave in (pulses.fext_a1, pulses.fext_a2)]
+    return [vdd * np.interp(grid, pulses.time_s, wave) for wave in (pulses.fext_a1, pulses.fext_a2)]
 
 
 def characterise(env, folder):
@@ -333,7 +331,11 @@ def characterise(env, folder):
 
     # Aggressor crosstalk with the far-end pads
     log(f"{corner}: channel crosstalk (benches/channel.py) with the far-end pads")
-    fext1, fext2 = crosstalk_pulses(env, folder / "channel")
+    try:
+        network = channel.simulate(folder / "channel", ROOT / "channel" / "channel.sp")
+    except channel.ChannelError as exc:
+        raise ModelError(f"channel: {exc}") from exc
+    fext1, fext2 = crosstalk_pulses(network, env["vdd"], PAD_F * env["cap_scale"])
     params["fext1_v"], params["fext2_v"] = fext1, fext2
     for name in ("fext1_v", "fext2_v"):
         sources[name] = ("inverse FFT of the channel's S-parameters from benches/channel.py with "

@@ -255,3 +255,22 @@ def test_shunt_pads_known_answer():
     assert np.allclose(loaded.s[:, 9, 3], expected)
     assert np.allclose(loaded.s[:, 6, 0], 1.0)
     assert loaded.port_names == network.port_names
+
+
+def test_crosstalk_scale_and_origin():
+    say("crosstalk record: vdd launched, t = 0 at the aggressor's edge centre, both pairs kept apart")
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_channel import synthetic
+    delay = 200e-12
+    network = synthetic([("fvp", "a1p", 0.05, delay), ("fvn", "a1n", 0.05, delay),
+                         ("fvp", "a2p", 0.02, delay), ("fvn", "a2n", 0.02, delay)])
+    network.port_names = [name for name in model.channel.PORTS]
+    first, second = model.crosstalk_pulses(network, 0.7, 0.0)
+    dt = model.UI_S / model.SAMPLES_PER_UI
+    middle = int(round((delay + model.UI_S / 2) / dt))
+    assert first[middle] == pytest.approx(0.7 * 0.05, rel=0.03)
+    assert second[middle] == pytest.approx(0.7 * 0.02, rel=0.03)
+    assert abs(first[int(round((delay - 15e-12) / dt))]) < 0.05 * 0.7 * 0.05
+    half = first.max() / 2
+    rising = np.nonzero(first > half)[0][0] * dt
+    assert rising == pytest.approx(delay, abs=dt)
