@@ -113,7 +113,7 @@ def pwl(points):
 
 
 def ramp_points(segments, edge_s):
-    """Points of a level that takes each (start, value) in turn, ramping over edge_s from the start."""
+    """Points of a level taking each (start, value) in turn, ramping over edge_s from start."""
     # Key on whole femtoseconds, so a step that ends with its window merges with the next start
     merged = {}
     for start, value in segments:
@@ -180,7 +180,7 @@ def held_impedances(folder, name, preamble, dut, points, log=log):
     _, cpu = spice.run(folder, name, "\n".join(lines) + "\n", log=log)
     instants, columns = spice.waves(folder, name, ["itxp", "itxn"], stop)
 
-    # Base current before the first step, stepped current at the end of each pad's own step
+    # Take the base current before the first step and the stepped one at the end of each pad's step
     limit = CURRENT_SETTLED * STEP_V / TARGET_OHM
     results = []
     for k in range(count):
@@ -198,7 +198,7 @@ def held_impedances(folder, name, preamble, dut, points, log=log):
 
 
 def measure(folder, name, preamble, dut, count, log=log):
-    """Terminated point, then the held step, for count windows of a network with pads txp and txn."""
+    """Terminated point, then the held step, in count windows of a network with txp and txn."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     points, cpu_terminated = terminated_points(folder, f"{name}_terminated", preamble, dut,
@@ -253,16 +253,16 @@ def driver_dut(vdd, driver_name, pre, post, code_p, code_n, states=STATES):
     statics = static_levels(pre, post, code_p, code_n)
 
     def lines(window_s):
-        # Supply node kept apart from the vdd parameter
+        # Name the supply apart from the vdd parameter
         out = ["Vsupply supply 0 {vdd}"]
 
-        # Streams through their source resistance
+        # Drive the streams through their source resistance
         for stream in STREAMS:
             levels = [vdd * stream_levels(main, agree)[stream] for _, main, agree in states]
             out.append(f"V{stream} {stream}_source 0 " + pwl(window_levels(levels, window_s)))
             out.append(f"R{stream} {stream}_source {stream} {STREAM_SOURCE_OHM}")
 
-        # Static selects and trims
+        # Tie the selects and trims to the rails
         for pin, level in statics.items():
             out.append(f"R{pin} {pin} {'supply' if level else '0'} {STATIC_OHM}")
 
@@ -377,8 +377,8 @@ def trained_codes(env, folder, log=log):
     """Trim and FFE codes, each with the source it came from."""
     folder = pathlib.Path(folder)
 
-    # Calibration and training in the logic on the model, which takes its replica tables
-    # from benches/zcal.py
+    # Calibrate and train the logic on the model, which takes its replica tables from
+    # benches/zcal.py
     if module_file("model") and module_file("zcal"):
         import model
         if hasattr(model, "calibrate_and_train"):
@@ -392,7 +392,7 @@ def trained_codes(env, folder, log=log):
             source = "calibration and training of the logic on the model"
             return {**codes, "trim_source": source, "pair_source": source}
 
-    # Calibration on the transistor replicas and comparator
+    # Else calibrate on the transistor replicas, or fall back to the leg search
     if module_file("zcal"):
         trims = replica_trims(env, folder)
         trim_source = "calibration sequence stepped on the transistor replicas (zcal.calibrate)"
@@ -434,7 +434,7 @@ def run_zout(env):
     log(f"pre {codes['pre']} post {codes['post']} from {codes['pair_source']}")
     log(f"pre {LARGEST_PAIR[0]} post {LARGEST_PAIR[1]}, the largest legal pair, for the datasheet")
 
-    # Trained pair and largest pair side by side
+    # Measure the trained pair and the largest pair side by side
     log("grouped legs, terminated point and 5 mV held steps in four states")
     pairs = {"trained": (codes["pre"], codes["post"]), "largest": LARGEST_PAIR}
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
@@ -505,7 +505,7 @@ def run_zout_mc(env):
             "replicas is not in the tree yet")
     trims = {"trim_p": codes["trim_p"], "trim_n": codes["trim_n"]}
 
-    # Two seeds at a time, each in its own process and folder
+    # Run two seeds at a time, each in its own process and folder
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {seed: pool.submit(seed_measure, env, folder / f"seed{seed}", seed,
                                   codes["pre"], codes["post"], trims)

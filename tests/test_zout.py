@@ -22,7 +22,8 @@ def network(source_p, source_n, windows=2):
         out = []
         for pad, resistance, polarity in (("txp", source_p, 1), ("txn", source_n, 0)):
             wanted = levels if polarity else [VDD - level for level in levels]
-            out.append(f"Vopen_{pad} open_{pad} 0 " + zout.pwl(zout.window_levels(wanted, window_s)))
+            wave = zout.pwl(zout.window_levels(wanted, window_s))
+            out.append(f"Vopen_{pad} open_{pad} 0 {wave}")
             out.append(f"Rsource_{pad} open_{pad} {pad} {resistance}")
             out.append(f"Cpad_{pad} {pad} 0 150f")
         return out
@@ -43,7 +44,7 @@ def test_matched_source_reads_50_not_37_5(tmp_path):
         for pad in zout.PADS:
             assert result[pad]["ohm"] == pytest.approx(50.0, rel=2e-3)
 
-    # Terminated point of a perfect driver lies a quarter of the supply in from each rail
+    # Check that a perfect driver's terminated point lies a quarter of the supply from each rail
     assert results[0]["txp"]["volts"] == pytest.approx(0.75 * VDD, abs=1e-4)
     assert results[0]["txn"]["volts"] == pytest.approx(0.25 * VDD, abs=1e-4)
     assert results[1]["txp"]["volts"] == pytest.approx(0.25 * VDD, abs=1e-4)
