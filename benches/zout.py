@@ -386,6 +386,8 @@ def trained_codes(env, folder, log=log):
             codes = {key: result.get(key) for key in ("trim_p", "trim_n", "pre", "post")}
             if not all(isinstance(value, int) for value in codes.values()):
                 raise ZoutError(f"calibrate_and_train returned no usable codes: {result}")
+            log(f"model: cmp_trim {result.get('cmp_trim')}, margin {result.get('margin_mv')} mV, "
+                f"converged {result.get('converged')}")
             if not result.get("converged"):
                 log("calibration or training on the model did not converge, "
                     "so these are the codes it fell back to")
