@@ -2,6 +2,7 @@
 """Comparator trim and resolution"""
 
 import concurrent.futures
+import os
 import pathlib
 import resource
 import sys
@@ -47,6 +48,9 @@ def trim_figures(levels, trips):
 
 
 def main():
+    # signoff leaves SIGNOFF_SEED empty for a bench without samples, and this one draws none
+    if not os.environ.get("SIGNOFF_SEED", "").strip():
+        os.environ["SIGNOFF_SEED"] = "1"
     try:
         env = spice.corner()
     except spice.SpiceError as failure:
