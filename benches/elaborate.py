@@ -8,6 +8,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import group  # noqa: E402
+
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LEAVES = ["ckrx", "ckbuf", "ser2", "hr_latch", "hr_mux", "tap_buf", "sst_leg", "pad", "zcal_cmp"]
 PARENTS = ["serializer", "ffe_mux", "driver", "tx_lane", "zcal"]
@@ -21,7 +25,7 @@ def lane_ports():
             + selects + trims + ["txp", "txn", "vddip", "0"])
 
 
-def deck_text():
+def deck_text(grouped):
     lines = ["* Texra elaboration",
              f".include {PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm",
              ".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0",
@@ -29,11 +33,18 @@ def deck_text():
     for name in LEAVES + PARENTS:
         lines.append(f".include {ROOT}/circuits/{name}.sp")
     lines.append(f".include {ROOT}/channel/channel.sp")
+    lines.append(f".include {grouped}")
 
     # Instantiate the top parents once
     lines.append("Vsupply vddip 0 0.7")
     lines.append("Xlane " + " ".join(lane_ports()) + " tx_lane")
     lines.append("Xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel")
+
+    # The lane's grouped driver at the largest pair, six legs
+    lines.append("Xgrouped gpre gpreb gmain gmainb gpost gpostb " + " ".join(
+        f"g{kind}{leg}" for kind in ("sm", "sa", "sb") for leg in range(24)) + " "
+        + " ".join(f"g{kind}{bit}" for kind in ("tp", "tn") for bit in range(6))
+        + " gtxp gtxn vddip 0 driver_grouped")
     calibration = (["zq", "cmp_clk"] + [f"cmp_trim{bit}" for bit in range(6)]
                    + ["cmp_sel0", "cmp_sel1", "rep_on0", "rep_on1", "rep_on2"]
                    + [f"rep_trim_{side}{bit}" for side in "pn" for bit in range(6)] + ["cmp_out"])
@@ -55,9 +66,12 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(
         f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-    (work / "elaborate.sp").write_text(deck_text())
+    grouped = work / "driver_grouped.sp"
+    grouped.write_text(group.grouped_leg("sst_leg_group") + "\n"
+                       + group.grouped_driver(4, 7, name="driver_grouped"))
+    (work / "elaborate.sp").write_text(deck_text(grouped))
 
-    print("elaborate: parsing every leaf, parent and the channel in ngspice")
+    print("elaborate: parsing every leaf, parent, the grouped driver and the channel in ngspice")
     result = subprocess.run(["ngspice", "-b", "elaborate.sp"], cwd=work,
                             capture_output=True, text=True, timeout=300)
     output = result.stdout + result.stderr
