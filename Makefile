@@ -58,10 +58,18 @@ logic:
 reset:
 	signoff sim $(CONFIG) reset
 
-# Corner parameter files of the model for the logic bench, from block simulations
+# Corner parameter files of the model for the logic bench, from block simulations. signoff
+# judges no row in this mode, so a corner counts as done when its file is written.
 model-params: venv
-	@for corner in $(CORNERS); do TEXRA_MODEL_PARAMS=$(CURDIR)/tests/cases signoff sim $(CONFIG) \
-		model --corner $$corner --out build/signoff/model-params || exit 1; done
+	@mkdir -p build/model-params; failed=""; for corner in $(CORNERS); do \
+		rm -f build/model-params/model_$$corner.txt; \
+		TEXRA_MODEL_PARAMS=$(CURDIR)/build/model-params signoff sim $(CONFIG) model \
+			--corner $$corner --out build/signoff/model-params-$$corner; \
+		if [ -s build/model-params/model_$$corner.txt ]; then \
+			cp build/model-params/model_$$corner.txt tests/cases/; \
+			echo "make: wrote tests/cases/model_$$corner.txt"; \
+		else failed="$$failed $$corner"; fi; done; \
+	if [ -n "$$failed" ]; then echo "make: FAIL no model parameters at$$failed"; exit 1; fi
 
 # Plots from the latest typical runs
 figures: venv
