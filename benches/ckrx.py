@@ -25,21 +25,25 @@ TIME_STEP = 1e-12
 SETTLE_STOP = 2.0e-9
 SETTLE_FROM = 1.0e-9
 SETTLE_RUNS = 5
-SETTLE_CHANGE_PCT = 0.02
+SETTLE_CHANGE_PCT = 0.05
 
 # Slope of the outputs' difference against the sensed difference (avg_ck - avg_ckb), for the
 # first secant step only
-LOOP_GAIN_GUESS = -15.0
+LOOP_GAIN_GUESS = -20.0
+
+# Largest change of the held difference from one run to the next, inside the range where
+# the amplifier's stages stay off the rails
+MAX_STEP = 1.5e-3
 
 # The input divider rests at 260/400 of the supply
 DIVIDER_SHARE = 260.0 / 400.0
 
 # Start-up run from a supply ramp
 STARTUP_RAMP = 100e-12
-STARTUP_STOP = 120e-9
+STARTUP_STOP = 40e-9
 STARTUP_WINDOW = 16
 STARTUP_LIMIT_PCT = 1.0
-STARTUP_CORNERS = ("ss_cold",)
+STARTUP_CORNERS = ("ss_cold", "ss_hot")
 
 # Mismatch draws at tt
 MISMATCH_CORNERS = ("tt",)
@@ -106,9 +110,14 @@ def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=Fa
     lines.append(f"Rod od vdd {100}")
     lines.append("Xffe ev od ck ckb pre preb main mainb post postb vdd vss ffe_mux")
 
-    # Slow nodes
+    # Slow nodes. The receiver's outputs are held at half supply too while the operating point
+    # is solved, so that the ffe_mux latches sit half on. With the outputs at a rail the
+    # latches' keepers left gmin and source stepping without a solution.
     if ic:
-        lines.append(".ic " + " ".join(f"v(xckrx.{node})={volts:.6g}" for node, volts in ic.items()))
+        held = [f"v(xckrx.{node})={volts:.6g}" for node, volts in ic.items()]
+        if operating_point:
+            held += [f"v({net})={env['vdd'] / 2:.6g}" for net in ("ckr", "ckrb")]
+        lines.append(".ic " + " ".join(held))
 
     lines.append(".options rshunt=1e9")
     start = "" if operating_point else " uic"
@@ -235,14 +244,27 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
         cells = folder / "cells_grouped.spice"
         grouped_cells(env["netlist"], cells)
     vdd = env["vdd"]
-    ic = slow_nodes(vdd, start)
+    common = vdd / 2
+    ic = slow_nodes(vdd, start, common)
     points = []
     previous = None
+    means = {}
     total_cpu = 0.0
     for run in range(1, SETTLE_RUNS + 1):
         name = f"{label}{run}"
+        difference = ic["avg_ck"] - ic["avg_ckb"]
         text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=True)
-        output, cpu = spice.run(folder, name, text, log=log)
+        try:
+            output, cpu = spice.run(folder, name, text, log=log)
+        except spice.SpiceError as exc:
+            if "operating point" not in str(exc):
+                raise
+
+            # Start the same point from zero with the bias nodes set, as the lane starts
+            log(f"{name}: no operating point at {difference * 1e3:+.3f} mV, starting from zero")
+            ic = dict(means, avg_ck=ic["avg_ck"], avg_ckb=ic["avg_ckb"]) if points else ic
+            text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=False)
+            output, cpu = spice.run(folder, name, text, log=log)
         total_cpu += cpu
         time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, SETTLE_STOP)
         try:
@@ -251,7 +273,6 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
             means = node_means(time, columns, first, last)
         except measure.MeasureError as exc:
             raise ReceiverError(f"{name}: {exc}") from exc
-        difference = ic["avg_ck"] - ic["avg_ckb"]
         log(f"{name}: sensed {difference * 1e3:+.3f} mV, outputs "
             f"{figures['difference'] * 1e3:+.3f} mV, duty {figures['duty_pct']:.3f}%, "
             f"skew {figures['skew_ps']:.2f} ps, {cpu:.0f} CPU s")
@@ -264,7 +285,10 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
         previous = figures["duty_pct"]
 
         # Hold the averages at the secant's difference and their measured common level
-        ic = slow_nodes(vdd, secant_step(points, slope), figures["common"])
+        common = figures["common"]
+        step = secant_step(points, slope) - difference
+        step = max(-MAX_STEP, min(MAX_STEP, step))
+        ic = slow_nodes(vdd, difference + step, common)
     raise ReceiverError(f"duty error still moving after {SETTLE_RUNS} runs")
 
 

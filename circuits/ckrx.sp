@@ -63,10 +63,14 @@ Nalign6_n ckb ck vss vss nmos_slvt l=20n nfin=5 asej={junction_area(5)} adej={ju
 Nalign6_p ckb ck vdd vdd pmos_slvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)}
 
 * Duty sense
+* Most of the averaging capacitance sits between the two averages, so their difference keeps
+* its 100 ns pole while their common level charges in 6 ns. With 350 fF to ground on each
+* side the amplifier stayed off for over 100 ns after power-up at ss_cold.
 Ravg_ck ck avg_ck {270k*res_scale}
-Cavg_ck avg_ck vss {350f*cap_scale}
 Ravg_ckb ckb avg_ckb {270k*res_scale}
-Cavg_ckb avg_ckb vss {350f*cap_scale}
+Cavg_diff avg_ck avg_ckb {175f*cap_scale}
+Cavg_ck avg_ck vss {20f*cap_scale}
+Cavg_ckb avg_ckb vss {20f*cap_scale}
 
 * Error amplifier, first stage of 64 unit pairs
 * Every unit is a separate device so that the threshold mismatch of the pair averages; one 2 mV offset here
