@@ -221,14 +221,12 @@ def replica_deck(env, mismatch=None):
                 lines += mismatched_copy(leg, copy, values)
                 instances.append((name, data, copy))
 
-    # Supplies and stepped trims
+    # Supplies and stepped trims, driven straight from their sources because a series
+    # resistor on each trim pin lost the operating point at -40 C
     lines += ["vsupply rail 0 {vdd}", "vhigh high 0 {vdd}"]
-    pins = " ".join(f"tp{bit}" for bit in range(6)) + " " + " ".join(f"tn{bit}" for bit in range(6))
+    pins = " ".join(f"trim{bit}" for _ in ("p", "n") for bit in range(6))
     for bit in range(6):
-        wave = code_wave(bit, vdd, HOLD_S)
-        lines.append(f"vtrim{bit} trim{bit} 0 {wave}")
-        lines.append(f"rtp{bit} trim{bit} tp{bit} {STATIC_OHM}")
-        lines.append(f"rtn{bit} trim{bit} tn{bit} {STATIC_OHM}")
+        lines.append(f"vtrim{bit} trim{bit} 0 {code_wave(bit, vdd, HOLD_S)}")
 
     # Legs from the rails to each replica node, held at vref
     for index, (name, data, cell) in enumerate(instances):
@@ -236,10 +234,11 @@ def replica_deck(env, mismatch=None):
     for name, _ in replicas:
         lines.append(f"vnode_{name} node_{name} 0 {{vdd/2}}")
 
-    # Shunt every node, so the operating point converges at -40 C, and integrate by gear,
-    # because trapezoidal ringing moves the sampled currents
+    # Shunt every node, so the operating point converges at -40 C (1e10 ohm, as in the leg
+    # bench, lost it at ff_cold with four legs grouped), and integrate by gear, because
+    # trapezoidal ringing moves the sampled currents
     stop = CODES * HOLD_S
-    lines += [".options noopiter rshunt=1e10 method=gear", ".control",
+    lines += [".options noopiter rshunt=1e9 method=gear", ".control",
               f"tran 1p {stop:.6g} 0 20p"]
     lines += FINISH
     for code in range(CODES):
