@@ -556,7 +556,7 @@ def link_run(binary, params_path, rref_ohm=RREF_OHM, calibrate_only=False):
         result = logic.run_link(binary, params_path, rref_ohm, extra)
     except logic.LogicError as exc:
         raise ModelError(f"link run with {rref_ohm:g} ohm: {exc}") from exc
-    if not calibrate_only:
+    if not calibrate_only and not result["train_timeout"]:
         log_path = (pathlib.Path(binary).parent.parent
                     / f"link_run_{pathlib.Path(params_path).stem}_{rref_ohm:g}.log")
         result["launches_s"] = model_launches(log_path.read_text(), result["pre"], result["post"],
@@ -626,8 +626,8 @@ def bench(_lane_env=None):
     result = calibrate_and_train(env, folder, params_path)
     log(f"{corner}: cmp_trim {result['cmp_trim']} trim_p {result['trim_p']} "
         f"trim_n {result['trim_n']} pre {result['pre']} post {result['post']} "
-        f"margin {result['margin_mv']} mV, aggressor launches "
-        + " ".join(f"{1e12 * value:.1f} ps" for value in result["launches_s"]))
+        f"margin {result['margin_mv']} mV, zcal_timeout {result['zcal_timeout']}, "
+        f"train_timeout {result['train_timeout']}")
     write_trace(folder / "training_trace.txt", result["trace"], corner)
 
     # Out-of-range references must time out
@@ -655,7 +655,7 @@ def bench(_lane_env=None):
     log(f"{corner}: the BER is an estimate from the model's pulse and crosstalk at the trained "
         f"codes, with {link_budget.RJ_RMS_S * 1e12:g} ps rms random jitter and "
         f"{link_budget.NOISE_RMS_V * 1e3:g} mV rms input noise")
-    log10_ber, phases, ber = link_budget.estimate(params, codes, result["launches_s"])
+    log10_ber, phases, ber = link_budget.estimate(params, codes, long_run["launches_s"])
     link_budget.write_bathtub(folder / "bathtub.txt", phases, ber,
                               f"{corner}, model, codes {codes}, estimate with 1.5 ps rms random "
                               "jitter and 2 mV rms noise")
@@ -675,8 +675,8 @@ def bench(_lane_env=None):
                ("fext1_8g_db", f"{channel_figures['fext1_8g_db']:.3f}"),
                ("fext2_8g_db", f"{channel_figures['fext2_8g_db']:.3f}"),
                ("pulse_check_pct", f"{check_pct:.2f}"),
-               ("aggressor1_launch_ps", f"{1e12 * result['launches_s'][0]:.1f}"),
-               ("aggressor2_launch_ps", f"{1e12 * result['launches_s'][1]:.1f}")]
+               ("aggressor1_launch_ps", f"{1e12 * long_run['launches_s'][0]:.1f}"),
+               ("aggressor2_launch_ps", f"{1e12 * long_run['launches_s'][1]:.1f}")]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
