@@ -8,6 +8,8 @@ import re
 import resource
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -22,6 +24,15 @@ TERMINATION_OHM = 100.0
 STREAM_SOURCE_OHM = 100
 STATIC_OHM = 1000
 STREAMS = ("pre", "preb", "main", "mainb", "post", "postb")
+
+# Each state holds for WINDOW_S. Its level is read SAMPLE_BACK_S before the window ends and
+# must agree within SETTLED_V with a second sample CHECK_S earlier.
+WINDOW_S = 500e-12
+EDGE_S = 15e-12
+SAMPLE_BACK_S = 2e-12
+CHECK_S = 40e-12
+SETTLED_V = 10e-6
+MAX_STEP_S = 5e-12
 
 # Stream levels (main, pre, post) of the three levels, main driving high. The pre legs
 # carry the next bit inverted and the post legs the previous bit inverted, so a tap that
@@ -93,42 +104,26 @@ def figures(levels):
             "monotonic": int(rising)}
 
 
-def parse_levels(output, pre, post):
-    """(steady, transition, peak) of one pair from the deck's level and vdiff lines."""
-    found, plots, name = {}, [], None
-    for line in output.splitlines():
-        words = line.split()
-        if not words:
-            continue
-
-        # Level label, then the value on the next line
-        if words[0] == "level":
-            if name is not None or len(words) != 4:
-                raise FfeError(f"garbled level line: {line!r}")
-            name, plot = words[1], words[3]
-            if words[2] != f"{pre}_{post}" or name not in {state for state, *_ in STATES}:
-                raise FfeError(f"level line of another case: {line!r}")
-            if name in found:
-                raise FfeError(f"level {name} printed twice for pre {pre} post {post}")
-            plots.append(plot)
-        elif name is not None:
-            if len(words) != 3 or words[:2] != ["vdiff", "="]:
-                raise FfeError(f"no value after the {name} level: {line!r}")
-            try:
-                found[name] = spice.number(words[2], f"{name} level")
-            except spice.SpiceError as exc:
-                raise FfeError(str(exc)) from exc
-            name = None
-    if name is not None:
-        raise FfeError(f"no value after the {name} level")
-    missing = [state for state, *_ in STATES if state not in found]
-    if missing:
-        raise FfeError(f"no {' '.join(missing)} level for pre {pre} post {post}")
-
-    # A failed operating point leaves the previous plot current
-    if len(set(plots)) != len(plots):
-        raise FfeError(f"operating points share a plot ({' '.join(plots)}), so one did not run")
-    return tuple(found[state] for state, *_ in STATES)
+def levels_from_wave(instants, vdiff, window_s=WINDOW_S):
+    """(steady, transition, peak) from the differential pad voltage, one window a state."""
+    instants = np.asarray(instants, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if instants.ndim != 1 or instants.shape != vdiff.shape or instants.size < 2:
+        raise FfeError("the pad waveform and its time axis differ in shape")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(vdiff))):
+        raise FfeError("the pad waveform holds a value that is not finite")
+    levels = []
+    for index, (state, *_) in enumerate(STATES):
+        at = (index + 1) * window_s - SAMPLE_BACK_S
+        if at - CHECK_S < instants[0] or at > instants[-1]:
+            raise FfeError(f"the {state} sample at {at * 1e12:.1f} ps lies outside the run")
+        late = float(np.interp(at, instants, vdiff))
+        early = float(np.interp(at - CHECK_S, instants, vdiff))
+        if abs(late - early) > SETTLED_V:
+            raise FfeError(f"the {state} level moved by {1e6 * abs(late - early):.1f} uV in the "
+                           f"last {CHECK_S * 1e12:.0f} ps of its window")
+        levels.append(late)
+    return tuple(levels)
 
 
 # Deck
@@ -145,16 +140,31 @@ def static_levels(pre, post, code_p, code_n):
     return levels
 
 
+def stream_levels(main, tap_pre, tap_post):
+    return {"main": main, "mainb": 1 - main, "pre": tap_pre, "preb": 1 - tap_pre,
+            "post": tap_post, "postb": 1 - tap_post}
+
+
+def pwl(levels):
+    """PWL holding levels[k] through window k, with EDGE_S ramps between them."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = index * WINDOW_S
+            points += [(start, levels[index - 1]), (start + EDGE_S, levels[index])]
+    return "pwl(" + " ".join(f"{instant * 1e12:.1f}p {level:.6g}" for instant, level in points) + ")"
+
+
 def driver_ports():
     selects = [f"{kind}{leg}" for kind in ("sm", "sa", "sb") for leg in range(LEGS)]
     trims = [f"{kind}{bit}" for kind in ("tp", "tn") for bit in range(6)]
     return list(STREAMS) + selects + trims + ["txp", "txn", "supply", "0"]
 
 
-def deck(env, pre, post, code_p, code_n):
+def deck(env, name, pre, post, code_p, code_n):
     import group
     vdd = env["vdd"]
-    lines = [f"* FFE levels, pre {pre} post {post}", f".include {env['header']}",
+    lines = [f"* FFE tap levels, pre {pre} post {post}", f".include {env['header']}",
              f".include {env['netlist']}", group.grouped_leg("sst_leg_group"),
              group.grouped_driver(pre, post, "driver_grouped", "sst_leg_group")]
 
@@ -165,28 +175,26 @@ def deck(env, pre, post, code_p, code_n):
     lines += ["Xpad_txp txp supply 0 pad", "Xpad_txn txn supply 0 pad",
               f"Rterm txp txn {TERMINATION_OHM:g}"]
 
-    # Streams through their source resistance
+    # Streams through their source resistance, one window a state
     for stream in STREAMS:
-        lines.append(f"V{stream} {stream}_source 0 dc 0")
+        levels = [vdd * stream_levels(*state[1:])[stream] for state in STATES]
+        lines.append(f"V{stream} {stream}_source 0 {pwl(levels)}")
         lines.append(f"R{stream} {stream}_source {stream} {STREAM_SOURCE_OHM}")
 
     # Static selects and trims
     for pin, level in static_levels(pre, post, code_p, code_n).items():
         lines.append(f"R{pin} {pin} {'supply' if level else '0'} {STATIC_OHM}")
 
-    # One operating point a level. Direct Newton iteration from zero fails on these FinFET
-    # chains, so gmin stepping starts at once. The default solver is kept because KLU meets
-    # singular matrices on the devices' internal nodes while stepping.
-    lines += [".options noopiter rshunt=1e9", ".control", "set numdgt=12"]
-    for state, main, tap_pre, tap_post in STATES:
-        stream_levels = {"main": main, "mainb": 1 - main, "pre": tap_pre, "preb": 1 - tap_pre,
-                         "post": tap_post, "postb": 1 - tap_post}
-        lines += [f"alter v{stream} dc = {vdd * level:.6g}"
-                  for stream, level in stream_levels.items()]
-        lines += ["op", "let vdiff = v(txp) - v(txn)",
-                  f"echo level {state} {pre}_{post} $curplot", "print vdiff"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    # Settle each state from zero. ngspice's operating-point search does not converge on
+    # every pair at ff_cold, so the levels are read at the end of a transient that starts
+    # without one (uic). The step may grow to 5 ps, because only the settled level of each
+    # window is read.
+    stop = len(STATES) * WINDOW_S
+    lines += [".options method=gear rshunt=1e9",
+              f".tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP_S * 1e12:g}p uic",
+              ".control", "set numdgt=12", "run", "let vdiff = v(txp) - v(txn)",
+              f"wrdata {name}.txt vdiff", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
 
 
 # Trims
@@ -240,15 +248,16 @@ def run(env):
     (code_p, code_n), source = trim_codes(env, folder / "trims")
     log(f"trim_p {code_p} trim_n {code_n} from {source}")
 
-    # Three operating points for every pair, grouped legs
+    # Three settled levels for every pair, grouped legs
     levels, cpu = {}, 0.0
     pairs = codes()
     for number, (pre, post) in enumerate(pairs, start=1):
         name = f"levels_{pre}_{post}"
-        output, seconds = spice.run(folder / "levels", name, deck(env, pre, post, code_p, code_n),
-                                    log=log)
+        text, stop = deck(env, name, pre, post, code_p, code_n)
+        _, seconds = spice.run(folder / "levels", name, text, log=log)
         cpu += seconds
-        levels[(pre, post)] = parse_levels(output, pre, post)
+        instants, columns = spice.waves(folder / "levels", name, ["vdiff"], stop)
+        levels[(pre, post)] = levels_from_wave(instants, columns["vdiff"])
         w_pre, w_main, w_post = weights(*levels[(pre, post)])
         steady, transition, peak = (1e3 * value for value in levels[(pre, post)])
         log(f"pair {number} of {len(pairs)}, pre {pre} post {post}: steady {steady:.2f} mV, "

@@ -4,10 +4,12 @@ import math
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import ffe  # noqa: E402
+import spice  # noqa: E402
 
 LEGS = 24
 UNIT_V = 0.35 / LEGS
@@ -25,11 +27,11 @@ def ideal_levels(pre_sign=1, post_sign=1):
     return levels
 
 
-def op_output(pre, post, values, plots=("op1", "op2", "op3")):
-    lines = ["Note: Starting dynamic gmin stepping", "No. of Data Rows : 1"]
-    for (state, *_), value, plot in zip(ffe.STATES, values, plots):
-        lines += [f"level {state} {pre}_{post} {plot}", f"vdiff = {value}"]
-    return "\n".join(lines) + "\n"
+def settled_wave(values, window_s=ffe.WINDOW_S, tail_s=0.0):
+    """Pad voltage holding values[k] through window k, sampled every picosecond."""
+    instants = np.arange(0.0, len(values) * window_s + tail_s, 1e-12)
+    index = np.minimum((instants // window_s).astype(int), len(values) - 1)
+    return instants, np.asarray(values)[index]
 
 
 # Known answers
@@ -110,46 +112,62 @@ def test_missing_pair_fails():
         ffe.figures(levels)
 
 
-# Operating point output
+# Pad waveform
 
-def test_levels_parse_in_state_order():
-    print("ffe: three operating points of pair (4, 7)")
-    text = op_output(4, 7, ["2.9169e-02", "2.330984e-01", "3.49157e-01"])
-    assert ffe.parse_levels(text, 4, 7) == pytest.approx((0.029169, 0.2330984, 0.349157))
-
-
-def test_missing_level_fails():
-    print("ffe: no peak level")
-    text = op_output(4, 7, ["0.03", "0.23", "0.35"]).replace("level peak 4_7 op3\nvdiff = 0.35\n", "")
-    with pytest.raises(ffe.FfeError, match="no peak"):
-        ffe.parse_levels(text, 4, 7)
+def test_levels_read_in_state_order():
+    print("ffe: three windows of pair (4, 7)")
+    instants, vdiff = settled_wave([0.029169, 0.2330984, 0.349157])
+    assert ffe.levels_from_wave(instants, vdiff) == pytest.approx((0.029169, 0.2330984, 0.349157))
 
 
-@pytest.mark.parametrize("value", ["nan", "0.2x3", "inf"])
-def test_garbled_level_fails(value):
-    print(f"ffe: level value {value!r}")
-    with pytest.raises(ffe.FfeError):
-        ffe.parse_levels(op_output(4, 7, ["0.03", value, "0.35"]), 4, 7)
+def test_unsettled_level_fails():
+    print("ffe: transition level still rising at the end of its window")
+    instants, vdiff = settled_wave([0.03, 0.23, 0.35])
+    window = (instants >= ffe.WINDOW_S) & (instants < 2 * ffe.WINDOW_S)
+    vdiff[window] += 1e-3 * (instants[window] - ffe.WINDOW_S) / ffe.WINDOW_S
+    with pytest.raises(ffe.FfeError, match="transition level moved"):
+        ffe.levels_from_wave(instants, vdiff)
 
 
-def test_level_without_value_fails():
-    print("ffe: label with no value line")
-    text = op_output(4, 7, ["0.03", "0.23", "0.35"]).replace("vdiff = 0.23\n", "")
-    with pytest.raises(ffe.FfeError):
-        ffe.parse_levels(text, 4, 7)
+def test_short_run_fails():
+    print("ffe: run stopped inside the peak window")
+    instants, vdiff = settled_wave([0.03, 0.23, 0.35])
+    keep = instants < 2.5 * ffe.WINDOW_S
+    with pytest.raises(ffe.FfeError, match="peak sample"):
+        ffe.levels_from_wave(instants[keep], vdiff[keep])
 
 
-def test_repeated_plot_fails():
-    print("ffe: a failed operating point leaves the plot of the one before")
-    text = op_output(4, 7, ["0.03", "0.23", "0.35"], plots=("op1", "op1", "op2"))
-    with pytest.raises(ffe.FfeError, match="share a plot"):
-        ffe.parse_levels(text, 4, 7)
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_garbled_wave_fails(value):
+    print(f"ffe: pad waveform holding {value}")
+    instants, vdiff = settled_wave([0.03, 0.23, 0.35])
+    vdiff[100] = value
+    with pytest.raises(ffe.FfeError, match="not finite"):
+        ffe.levels_from_wave(instants, vdiff)
 
 
-def test_other_pair_fails():
-    print("ffe: levels of pair (4, 6) read for (4, 7)")
-    with pytest.raises(ffe.FfeError, match="another case"):
-        ffe.parse_levels(op_output(4, 6, ["0.03", "0.23", "0.35"]), 4, 7)
+def test_missing_wave_file_fails(tmp_path):
+    print("ffe: no waveform file from ngspice")
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "levels_4_7", ["vdiff"], 3 * ffe.WINDOW_S)
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    print("ffe: waveform file with a word in place of a number")
+    (tmp_path / "levels_4_7.txt").write_text("0 0.03\n1e-12 abc\n")
+    with pytest.raises(spice.SpiceError):
+        spice.waves(tmp_path, "levels_4_7", ["vdiff"], 3 * ffe.WINDOW_S)
+
+
+def test_stream_sources_follow_the_states():
+    print("ffe: stream levels of the three windows")
+    levels = [ffe.stream_levels(*state[1:]) for state in ffe.STATES]
+    assert [level["main"] for level in levels] == [1, 1, 1]
+    assert [level["post"] for level in levels] == [1, 0, 0]
+    assert [level["pre"] for level in levels] == [1, 1, 0]
+    assert all(level[name] + level[name + "b"] == 1 for level in levels
+               for name in ("main", "pre", "post"))
+    assert ffe.pwl([0.0, 0.7, 0.7]) == "pwl(0.0p 0 500.0p 0 515.0p 0.7)"
 
 
 # Leg map
