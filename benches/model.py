@@ -156,6 +156,7 @@ SELECT_OHM = 1000
 AGGRESSOR_EDGE_S = 20e-12
 STEP_AT_S = 100e-12
 PAD_F = 150e-15
+CHANNEL = {}
 
 
 def corner_env():
@@ -291,6 +292,17 @@ def crosstalk_pulses(network, vdd, pad_f, samples_per_ui=SAMPLES_PER_UI, uis=PUL
     return [vdd * np.interp(grid, pulses.time_s, wave) for wave in (pulses.fext_a1, pulses.fext_a2)]
 
 
+def channel_network(folder):
+    """The channel's network, simulated once in a process because it keeps its values at
+    every corner."""
+    if "network" not in CHANNEL:
+        try:
+            CHANNEL["network"] = channel.simulate(folder, ROOT / "channel" / "channel.sp")
+        except channel.ChannelError as exc:
+            raise ModelError(f"channel: {exc}") from exc
+    return CHANNEL["network"]
+
+
 def characterise(env, folder):
     """Simulate the blocks at the corner and write the parameter file; return its path."""
     folder = pathlib.Path(folder)
@@ -331,10 +343,7 @@ def characterise(env, folder):
 
     # Aggressor crosstalk with the far-end pads
     log(f"{corner}: channel crosstalk (benches/channel.py) with the far-end pads")
-    try:
-        network = channel.simulate(folder / "channel", ROOT / "channel" / "channel.sp")
-    except channel.ChannelError as exc:
-        raise ModelError(f"channel: {exc}") from exc
+    network = channel_network(folder / "channel")
     fext1, fext2 = crosstalk_pulses(network, env["vdd"], PAD_F * env["cap_scale"])
     params["fext1_v"], params["fext2_v"] = fext1, fext2
     for name in ("fext1_v", "fext2_v"):
@@ -646,7 +655,8 @@ def bench(_lane_env=None):
     # Link budget from the model's pulse and crosstalk
     params = read_params(params_path)
     log(f"{corner}: channel S-parameters and the pulse check against the inverse FFT of S21")
-    network, channel_figures = link_budget.channel_figures(folder / "budget")
+    network = channel_network(folder / "channel")
+    channel_figures = link_budget.channel_figures(network)
     check_pct = link_budget.pulse_check(network, folder / "budget" / "check")
     weight = link_budget.leg_weight(params, LEGS, codes["trim_p"], codes["trim_n"])
     if abs(weight - long_run["weight"]) > 1e-6 * weight:

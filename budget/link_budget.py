@@ -209,15 +209,21 @@ def pulse_check(network, folder, stop=CHECK_STOP_S):
     return float(100 * np.abs(transient - reference.victim[keep]).max() / peak)
 
 
-def channel_figures(folder):
-    folder = pathlib.Path(folder)
+def simulate_channel(folder):
     try:
-        network = channel.simulate(folder / "ac", ROOT / "channel" / "channel.sp")
+        return channel.simulate(pathlib.Path(folder), ROOT / "channel" / "channel.sp")
+    except channel.ChannelError as exc:
+        raise BudgetError(f"channel: {exc}") from exc
+
+
+def channel_figures(network):
+    """Differential loss and far-end crosstalk of each aggressor pair at 8 GHz, in dB."""
+    try:
         loss = channel.loss_db(network)
         fext = channel.fext_db(network)
     except channel.ChannelError as exc:
         raise BudgetError(f"channel: {exc}") from exc
-    return network, {"loss_8g_db": loss, "fext1_8g_db": fext[0], "fext2_8g_db": fext[1]}
+    return {"loss_8g_db": loss, "fext1_8g_db": fext[0], "fext2_8g_db": fext[1]}
 
 
 def write_bathtub(path, phases, ber, label):
@@ -244,7 +250,8 @@ def main(argv=None):
         codes = {"trim_p": options.trim_p, "trim_n": options.trim_n, "pre": options.pre,
                  "post": options.post}
         if options.channel:
-            network, figures = channel_figures(folder)
+            network = simulate_channel(folder / "ac")
+            figures = channel_figures(network)
             for name, value in figures.items():
                 print(f"{name} = {value:.3f}")
             print(f"pulse_check_pct = {pulse_check(network, folder / 'check'):.2f}")
