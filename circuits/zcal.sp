@@ -52,7 +52,7 @@ Non_vref_inv_n on_vref_b on_vref vss vss nmos_rvt l=20n nfin=1 asej={junction_ar
 Non_vref_inv_p on_vref_b on_vref vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Select the comparator input
-Npass_zq_n cmp_inp on_zq zq vss nmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 8 fins: about 10 kohm at mid-rail at ss_cold
+Npass_zq_n cmp_inp on_zq zq vss nmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 8 fins: 5.5 kohm at mid-rail at ss_cold, under the 10.7 kohm input resistor of the comparator
 Npass_zq_p cmp_inp on_zq_b zq vdd pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 Npass_int_n cmp_inp on_int zint vss nmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 Npass_int_p cmp_inp on_int_b zint vdd pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
