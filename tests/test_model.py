@@ -274,3 +274,50 @@ def test_crosstalk_scale_and_origin():
     half = first.max() / 2
     rising = np.nonzero(first > half)[0][0] * dt
     assert rising == pytest.approx(delay, abs=dt)
+
+
+def ramp_eye(bits, level, duty_pct, first):
+    """Eye height of a one-UI ramp step on 24 legs, odd boundaries moved by the duty error."""
+    shift = 2 * SAMPLES * duty_pct / 100
+    amplitude = np.array([1.0 if bit else -1.0 for bit in bits])
+
+    def step(age):
+        return 24 * level * np.clip((age - 3 * SAMPLES) / SAMPLES, 0, 1)
+
+    best = None
+    for phase in range(4 * SAMPLES - SAMPLES // 2, 4 * SAMPLES + SAMPLES // 2):
+        values = []
+        for n in range(first, len(bits) - 1):
+            now = n * SAMPLES + phase
+            oldest = max(1, n - 6)
+            total = 0.5 * amplitude[oldest - 1] * step(1e9)
+            for k in range(oldest, n + 2):
+                if amplitude[k] != amplitude[k - 1]:
+                    boundary = k * SAMPLES + (shift if k % 2 else 0.0)
+                    total += 0.5 * (amplitude[k] - amplitude[k - 1]) * step(now - boundary)
+            values.append(total)
+        values = np.array(values)
+        sent = np.array(bits[first:len(bits) - 1])
+        height = values[sent == 1].min() - values[sent == 0].max()
+        best = height if best is None else max(best, height)
+    return best
+
+
+@pytest.mark.parametrize("duty_pct", [0.0, 10.0, -10.0])
+def test_duty_cycle_moves_odd_boundaries(tmp_path, evaluator, duty_pct):
+    say(f"ramp step with a {duty_pct:g}% duty-cycle error against a direct superposition")
+    level = 0.01
+    ramp = np.clip((np.arange(SAMPLES * UIS) - 3 * SAMPLES) / SAMPLES, 0, 1) * level
+    params = rectangular(level, duty_pct=duty_pct)
+    params["leg_pulse_v"] = ramp - np.concatenate((np.zeros(SAMPLES), ramp[:-SAMPLES]))
+    path = write(tmp_path, params)
+    bits = model.prbs(7, 0x7F, 300)
+    codes = {"trim_p": 32, "trim_n": 32, "pre": 0, "post": 0}
+    height = model.model_eye(path, codes, bits, [0.0, 0.0], compare_from=40,
+                             folder=tmp_path / "eye", binary=evaluator)
+    expected = ramp_eye(bits, level, duty_pct, 40)
+    assert height == pytest.approx(expected, rel=1e-6)
+
+    # A 10% error moves the odd boundaries by 6.4 of the 32 samples a UI
+    if duty_pct:
+        assert expected < ramp_eye(bits, level, 0.0, 40) - 0.1 * 24 * level
