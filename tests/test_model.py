@@ -259,12 +259,17 @@ def test_shunt_pads_known_answer():
 
 def test_crosstalk_scale_and_origin():
     say("crosstalk record: vdd launched, t = 0 at the aggressor's edge centre, both pairs kept apart")
-    sys.path.insert(0, str(ROOT / "tests"))
-    from test_channel import synthetic
+    import skrf
     delay = 200e-12
-    network = synthetic([("fvp", "a1p", 0.05, delay), ("fvn", "a1n", 0.05, delay),
-                         ("fvp", "a2p", 0.02, delay), ("fvn", "a2n", 0.02, delay)])
-    network.port_names = [name for name in model.channel.PORTS]
+    frequency = np.arange(0, 50e9 + 50e6, 100e6)
+    s = np.zeros((len(frequency), 12, 12), complex)
+    index = {name: i for i, name in enumerate(model.channel.PORTS)}
+    for far, near, gain in (("fvp", "a1p", 0.05), ("fvn", "a1n", 0.05), ("fvp", "a2p", 0.02),
+                            ("fvn", "a2n", 0.02)):
+        s[:, index[far], index[near]] = gain * np.exp(-2j * np.pi * frequency * delay)
+        s[:, index[near], index[far]] = s[:, index[far], index[near]]
+    network = skrf.Network(frequency=frequency, s=s, z0=50, f_unit="Hz")
+    network.port_names = list(model.channel.PORTS)
     first, second = model.crosstalk_pulses(network, 0.7, 0.0)
     dt = model.UI_S / model.SAMPLES_PER_UI
     middle = int(round((delay + model.UI_S / 2) / dt))
