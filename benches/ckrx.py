@@ -75,7 +75,8 @@ def slow_nodes(vdd, difference, common=None):
             "avg_ck": common + difference / 2, "avg_ckb": common - difference / 2}
 
 
-def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=False):
+def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=False,
+         hold_outputs=False):
     """Receiver, ck8 buffer and the ffe_mux it clocks, from the host's differential clock."""
     vdd = env["vdd"]
     lines = [f"* {name}", f".include {env['header']}", f".include {cells or env['netlist']}",
@@ -110,12 +111,11 @@ def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=Fa
     lines.append(f"Rod od vdd {100}")
     lines.append("Xffe ev od ck ckb pre preb main mainb post postb vdd vss ffe_mux")
 
-    # Slow nodes. The receiver's outputs are held at half supply too while the operating point
-    # is solved, so that the ffe_mux latches sit half on. With the outputs at a rail the
-    # latches' keepers left gmin and source stepping without a solution.
+    # Slow nodes, and on request the receiver's outputs at half supply so that the ffe_mux
+    # latches sit half on while the operating point is solved
     if ic:
         held = [f"v(xckrx.{node})={volts:.6g}" for node, volts in ic.items()]
-        if operating_point:
+        if hold_outputs:
             held += [f"v({net})={env['vdd'] / 2:.6g}" for net in ("ckr", "ckrb")]
         lines.append(".ic " + " ".join(held))
 
@@ -229,6 +229,26 @@ def node_means(time, columns, first, last):
     return {node: mean_over(time, columns[node], first, last) for node in BIAS_NODES}
 
 
+def start_run(env, folder, name, ic, cells):
+    """One settling run from an operating point with the slow nodes held.
+
+    The operating point of the receiver with the ffe_mux fails in gmin and source stepping
+    at some corners and held differences: at ss_hot beyond 0.6 mV unless the receiver's
+    outputs are held at half supply too, and at ss_cold when they are. Each is tried in turn.
+    """
+    for hold_outputs in (False, True):
+        text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=True,
+                    hold_outputs=hold_outputs)
+        try:
+            return spice.run(folder, name, text, log=log)
+        except spice.SpiceError as exc:
+            if "operating point" not in str(exc):
+                raise
+            log(f"{name}: no operating point with the outputs {'held' if hold_outputs else 'free'}")
+    raise ReceiverError(f"{name}: no operating point at "
+                        f"{(ic['avg_ck'] - ic['avg_ckb']) * 1e3:+.3f} mV")
+
+
 def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_GUESS):
     """Settled start voltages of the receiver's nodes, found by a secant search.
 
@@ -248,23 +268,11 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
     ic = slow_nodes(vdd, start, common)
     points = []
     previous = None
-    means = {}
     total_cpu = 0.0
     for run in range(1, SETTLE_RUNS + 1):
         name = f"{label}{run}"
         difference = ic["avg_ck"] - ic["avg_ckb"]
-        text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=True)
-        try:
-            output, cpu = spice.run(folder, name, text, log=log)
-        except spice.SpiceError as exc:
-            if "operating point" not in str(exc):
-                raise
-
-            # Start the same point from zero with the bias nodes set, as the lane starts
-            log(f"{name}: no operating point at {difference * 1e3:+.3f} mV, starting from zero")
-            ic = dict(means, avg_ck=ic["avg_ck"], avg_ckb=ic["avg_ckb"]) if points else ic
-            text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=False)
-            output, cpu = spice.run(folder, name, text, log=log)
+        output, cpu = start_run(env, folder, name, ic, cells)
         total_cpu += cpu
         time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, SETTLE_STOP)
         try:

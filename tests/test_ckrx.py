@@ -127,7 +127,7 @@ def test_secant_step_solves_a_line():
 
 def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
     print("ckrx: settle finds the rest point of a model loop within five runs, "
-          "starting from zero where an operating point fails")
+          "holding the outputs where an operating point fails")
     rest, slope, offset = -0.1e-3, -60.0, 0.01
     runs = []
 
@@ -138,7 +138,7 @@ def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
                 node, _, volts = word.partition("=")
                 held[node[len("v(xckrx."):-1]] = float(volts)
         runs.append((name, held))
-        if abs(held["avg_ck"] - held["avg_ckb"]) > 0.25e-3 and " uic" not in deck:
+        if abs(held["avg_ck"] - held["avg_ckb"]) > 0.25e-3 and "v(ckr)=" not in deck:
             raise spice.SpiceError(f"ngspice {name} failed (Error: The operating point could "
                                    "not be simulated successfully.)")
         return "", 1.0
@@ -159,6 +159,7 @@ def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
     result = ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path, cells="c")
     assert result["runs"] <= ckrx.SETTLE_RUNS
     assert any(abs(held["avg_ck"] - held["avg_ckb"]) > 0.25e-3 for name, held in runs)
+    assert len(runs) > result["runs"]
     assert set(result["ic"]) == set(ckrx.BIAS_NODES)
 
     # The outputs' difference is VDD (2 duty - 1), so the loop rests where x = m(x)
