@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Clock receiver settling and bench"""
 
-import math
 import pathlib
 import random
 import re
@@ -20,8 +19,8 @@ IREF = 20e-6
 IREF_SHUNT_OHM = 1e6
 TIME_STEP = 1e-12
 
-# Settling runs: the fast nodes settle in the first nanosecond, the duty cycle is read over
-# the next eight ck8 periods
+# Each settling run gives the fast nodes a nanosecond and reads the duty cycle over the next
+# eight ck8 periods
 SETTLE_STOP = 2.0e-9
 SETTLE_FROM = 1.0e-9
 SETTLE_RUNS = 5
@@ -107,8 +106,8 @@ def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=Fa
         lines.append(f"Cw_{net} {net} vss {{0.15f*wire_scale}}")
 
     # The ffe_mux as the clock load, its streams held static
-    lines.append(f"Rev ev vss {100}")
-    lines.append(f"Rod od vdd {100}")
+    lines.append("Rev ev vss 100")
+    lines.append("Rod od vdd 100")
     lines.append("Xffe ev od ck ckb pre preb main mainb post postb vdd vss ffe_mux")
 
     # Slow nodes, and on request the receiver's outputs at half supply so that the ffe_mux

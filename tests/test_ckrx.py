@@ -435,3 +435,18 @@ def test_rank_errors_follow_a_shifted_ck4(shift, fails):
     errors, checked = clocking.rank_errors(time, columns, VDD, data, 0.0, shifts)
     assert errors[:2] == [0, 0]
     assert (errors[2] > 0) == fails
+
+
+def test_settle_fails_without_an_operating_point(tmp_path, monkeypatch):
+    print("ckrx: a run with no operating point either way fails, after trying both starts")
+    tried = []
+
+    def fake_run(folder, name, deck, log=print):
+        tried.append("v(ckr)=" in deck)
+        raise spice.SpiceError(f"ngspice {name} failed (Error: The operating point could not "
+                               "be simulated successfully.)")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(ckrx.ReceiverError):
+        ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path, cells="c")
+    assert tried == [False, True]
