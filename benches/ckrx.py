@@ -407,10 +407,10 @@ def startup(env, folder):
 
 def run_bench():
     env = corner()
-    corner = env["corner"]
+    name = env["corner"]
     folder = env["run_dir"]
     spice.spiceinit(folder)
-    log(f"corner {corner}, vdd {env['vdd']} V, run folder {folder}")
+    log(f"corner {name}, vdd {env['vdd']} V, run folder {folder}")
 
     # Settled receiver at the corner
     nominal = settle(env, folder / "nominal")
@@ -421,7 +421,7 @@ def run_bench():
     print(f"skew_ps = {nominal['skew_ps']:.3f}")
 
     # Mismatch seeds at tt, each search started from the nominal resting point
-    if corner in MISMATCH_CORNERS:
+    if name in MISMATCH_CORNERS:
         worst_duty, worst_skew = 0.0, 0.0
         for seed in MISMATCH_SEEDS:
             cells = folder / f"cells_seed{seed}.spice"
@@ -438,13 +438,13 @@ def run_bench():
         print(f"mismatch_seeds = {len(MISMATCH_SEEDS)}")
 
     # One long run from power-up
-    if corner in STARTUP_CORNERS:
+    if name in STARTUP_CORNERS:
         settled, startup_cpu = startup(env, folder / "startup")
         cpu += startup_cpu
         log(f"start-up run {STARTUP_STOP * 1e9:.0f} ns in {startup_cpu:.0f} CPU s")
         print(f"startup_ns = {settled * 1e9:.2f}")
     else:
-        log(f"start-up run skipped at {corner}, it runs at {', '.join(STARTUP_CORNERS)}")
+        log(f"start-up run skipped at {name}, it runs at {', '.join(STARTUP_CORNERS)}")
     log(f"{cpu:.0f} CPU s in all")
     return 0
 
