@@ -281,3 +281,58 @@ def test_mismatched_copy_and_seed():
         zcal.draw({"cell_copy": [0.01]}, "cell_copy", 3, 2)
     with pytest.raises(zcal.ZcalError):
         zcal.draw({"other": [0.01, 0.02]}, "cell_copy", 3, 2)
+
+
+# Decks
+
+def pwl_points(wave):
+    values = [float(token) for token in wave[wave.index("(") + 1:wave.index(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_search_steps_halve():
+    print("integrating the search current over each window, which must give 24 mV, 12 mV, ...")
+    points = pwl_points(zcal.gain_wave(4))
+    charges = []
+    for (t0, i0), (t1, i1) in zip(points, points[1:]):
+        if i0 or i1:
+            charges.append((t1 - t0) * (i0 + i1) / 2)
+    windows = [sum(charges[index:index + 3]) for index in range(0, len(charges), 3)]
+    steps = [charge / zcal.ACCUMULATOR_F for charge in windows]
+    assert steps == pytest.approx([24e-3, 12e-3, 6e-3, 3e-3], rel=1e-5)
+    starts = [t0 for (t0, i0), (t1, i1) in zip(points, points[1:]) if i0 == 0 and i1 > 0]
+    for decision, start in enumerate(starts):
+        assert zcal.edge_time(decision) + 2e-9 < start < zcal.edge_time(decision + 1) - 0.5e-9
+
+
+def corner_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    root = pathlib.Path(__file__).resolve().parent.parent
+    netlist.write_text((root / "circuits" / "sst_leg.sp").read_text()
+                       + (root / "circuits" / "zcal_cmp.sp").read_text())
+    return {"header": header, "netlist": netlist, "vdd": VDD, "corner": "tt"}
+
+
+def test_replica_deck_pins(tmp_path):
+    print("checking that each replica leg takes the stepped code on tp and on tn")
+    deck, stop, names = zcal.replica_deck(corner_files(tmp_path))
+    assert names == ["up", "down"] and stop == pytest.approx(12.8e-9)
+    legs = [line.split() for line in deck.splitlines() if line.startswith("xup") or line.startswith("xdown")]
+    assert len(legs) == 2
+    trims = [f"trim{bit}" for bit in range(6)]
+    for words in legs:
+        assert words[7:19] == trims + trims
+        assert words[-2:] == ["sst_leg_replica", "legs=4"]
+    assert legs[0][1] == "high" and legs[1][1] == "0"
+
+
+def test_replica_deck_with_mismatch(tmp_path):
+    print("checking that a seed gives twelve legs, each its own copy with offsets")
+    deck, _, names = zcal.replica_deck(corner_files(tmp_path), mismatch=3)
+    assert names == ["up", "up_internal", "down"]
+    legs = [line for line in deck.splitlines() if line.startswith("x")]
+    assert len(legs) == 12 and len({line.split()[-1] for line in legs}) == 12
+    devices = [line for line in deck.splitlines() if line.startswith("N")]
+    assert devices and all("delvtrand=" in line for line in devices)
