@@ -39,7 +39,8 @@ module link_model (
     prbs(15, AGGRESSOR1_SEED, total, first_aggressor);
     prbs(15, AGGRESSOR2_SEED, total, second_aggressor);
     set_aggressors(first_aggressor, second_aggressor);
-    $display("link_model: %0d bits of PRBS7 a request%s", COUNTED_BITS, mute ? ", muted" : "");
+    if (mute) $display("link_model: muted, no request is answered");
+    else $display("link_model: %0d bits of PRBS7 a request", COUNTED_BITS);
   end
 
   // Margins of every counted bit for the present selects and trims
