@@ -281,7 +281,16 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
     for run in range(1, SETTLE_RUNS + 1):
         name = f"{label}{run}"
         difference = ic["avg_ck"] - ic["avg_ckb"]
-        output, cpu = start_run(env, folder, name, ic, cells)
+        try:
+            output, cpu = start_run(env, folder, name, ic, cells)
+        except ReceiverError:
+            if not points:
+                raise
+
+            # Come back halfway towards the last run that had an operating point
+            good = points[-1][0]
+            ic = slow_nodes(vdd, (good + difference) / 2, common)
+            continue
         total_cpu += cpu
         time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, SETTLE_STOP)
         try:

@@ -138,7 +138,8 @@ def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
                 node, _, volts = word.partition("=")
                 held[node[len("v(xckrx."):-1]] = float(volts)
         runs.append((name, held))
-        if abs(held["avg_ck"] - held["avg_ckb"]) > 0.25e-3 and "v(ckr)=" not in deck:
+        gap = abs(held["avg_ck"] - held["avg_ckb"])
+        if gap > 0.6e-3 or (gap > 0.25e-3 and "v(ckr)=" not in deck):
             raise spice.SpiceError(f"ngspice {name} failed (Error: The operating point could "
                                    "not be simulated successfully.)")
         return "", 1.0
