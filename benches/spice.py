@@ -52,7 +52,7 @@ def corner():
             "res_scale": number(os.environ["SIGNOFF_RES_SCALE"], "SIGNOFF_RES_SCALE"),
             "cap_scale": number(os.environ["SIGNOFF_CAP_SCALE"], "SIGNOFF_CAP_SCALE"),
             "wire_scale": number(os.environ["SIGNOFF_WIRE_SCALE"], "SIGNOFF_WIRE_SCALE"),
-            "seed": int(os.environ.get("SIGNOFF_SEED", "1"))}
+            "seed": int(os.environ.get("SIGNOFF_SEED") or "1")}
 
 
 def spiceinit(folder):
