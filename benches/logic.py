@@ -134,8 +134,9 @@ def cases():
     listed.append(("calibration_skewed", "calibration", SKEWED, []))
     for corner, path in corner_files().items():
         listed.append((f"calibration_{corner}", "calibration", path, []))
-    listed.append(("calibration_1200_ohm", "calibration_timeout", SYNTHETIC, ["+rref_ohm=1200"]))
-    listed.append(("calibration_75_ohm", "calibration_timeout", SYNTHETIC, ["+rref_ohm=75"]))
+    for corner, path in [("synthetic", SYNTHETIC)] + list(corner_files().items()):
+        listed.append((f"calibration_1200_ohm_{corner}", "calibration_timeout", path, ["+rref_ohm=1200"]))
+        listed.append((f"calibration_75_ohm_{corner}", "calibration_timeout", path, ["+rref_ohm=75"]))
     listed.append(("training_synthetic", "training", SYNTHETIC, []))
     for corner, path in corner_files().items():
         listed.append((f"training_{corner}", "training", path, []))
