@@ -401,7 +401,7 @@ def stream_errors(time, columns, vdd, sent):
     carries the next bit and post the previous one.
     """
     level = vdd / 2
-    instants, rising = clock_crossings(time, columns["ck8"], level, 0.0)
+    instants, rising = clock_crossings(time, columns["ck8"], level, RANK_FROM)
     check_clock("ck8", instants, rising, CK8_PERIOD, time[-1])
     reads = instants[instants + STREAM_SAMPLE <= time[-1]] + STREAM_SAMPLE
     samples = {name: np.interp(reads, time, columns[name]) > level
@@ -452,7 +452,7 @@ def run_serializer():
     output, cpu = spice.run(folder, name, text, log=log)
     time, columns = spice.waves(folder, name, SERIALIZER_WAVES, SERIALIZER_STOP)
     latency, errors, checked = stream_errors(time, columns, env["vdd"], sent)
-    log(f"{checked} bits a stream at a latency of {latency} UI from the first ck8 crossing, "
+    log(f"{checked} bits a stream at a latency of {latency} UI from the first ck8 crossing read, "
         f"{cpu + settled['cpu_s']:.0f} CPU s in all")
 
     # Energy of each block with its clock buffers over whole bytes

@@ -400,11 +400,13 @@ def test_stream_errors_known_latency():
     sent = [bit for byte in clocking.prbs7_bytes(clocking.SERIALIZER_BYTES) for bit in byte]
     time, columns = stream_model(sent, 15)
     latency, errors, checked = clocking.stream_errors(time, columns, VDD, sent)
-    assert latency == 15 and errors == {"main": 0, "pre": 0, "post": 0}
+
+    # Reads start at the first ck8 crossing after RANK_FROM, the sixth one (322.5 ps)
+    assert latency == 15 - 5 and errors == {"main": 0, "pre": 0, "post": 0}
     assert checked >= clocking.MIN_STREAM_BITS
     time, columns = stream_model(sent, 15, flip=30)
     latency, errors, checked = clocking.stream_errors(time, columns, VDD, sent)
-    assert latency == 15 and errors["main"] == 2 and errors["pre"] == errors["post"] == 0
+    assert latency == 10 and errors["main"] == 2 and errors["pre"] == errors["post"] == 0
 
 
 def test_stream_errors_catch_swapped_taps():
