@@ -25,10 +25,10 @@ package tx_pkg;
     localparam int POST_MAX = 7;
     localparam int CODE_MID = 32;
 
-    // Training
-    localparam logic [15:0] MARGIN_BITS      = 16'd1016;
-    localparam logic [6:0]  CONVERGED_CODE   = 7'd25;
-    localparam int          ANSWER_CYCLES    = 4096;
+    // Calibration and training limits
     localparam int          CALIBRATION_DECISIONS = 64;
+    localparam logic [15:0] MARGIN_BITS           = 16'd1016;
+    localparam logic [6:0]  CONVERGED_CODE        = 7'd25;
+    localparam int          ANSWER_CYCLES         = 4096;
 
 endpackage
