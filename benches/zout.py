@@ -512,22 +512,31 @@ def run_zout_mc(env):
         jobs = {seed: pool.submit(seed_measure, env, folder / f"seed{seed}", seed,
                                   codes["pre"], codes["post"], trims)
                 for seed in SEEDS}
-        outcomes = {seed: job.result() for seed, job in jobs.items()}
+        outcomes, failures = {}, {}
+        for seed, job in jobs.items():
+            try:
+                outcomes[seed] = job.result()
+            except Exception as exc:
+                failures[seed] = f"{type(exc).__name__}: {exc}"
 
+    # Report every seed that ran, then each one that failed
     values = {}
-    for seed in SEEDS:
-        results, seed_trims, cpu = outcomes[seed]
+    for seed, (results, seed_trims, cpu) in outcomes.items():
         log(f"seed {seed}: trim_p {seed_trims['trim_p']} trim_n {seed_trims['trim_n']}, "
             f"{cpu:.0f} CPU s")
         report(results, f"seed {seed} ", "zout_ohm", values)
-    label, value = worst(values)
-    log(f"worst over the seeds: {label}, {value:.2f} ohm")
-    print(f"zout_worst_ohm = {value:.3f}")
+    if values:
+        label, value = worst(values)
+        log(f"worst over {len(outcomes)} seeds: {label}, {value:.2f} ohm")
+        print(f"zout_worst_ohm = {value:.3f}")
+    for seed, failure in failures.items():
+        print(f"FAIL seed {seed}: {failure}")
+    print(f"seeds_failed = {len(failures)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_seed = {cpu / len(SEEDS):.1f}")
-    return 0
+    return 1 if failures else 0
 
 
 def main(argv):
