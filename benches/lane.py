@@ -29,7 +29,6 @@ TIME_STEP = 1e-12
 # and the channel's tail of about 1 ns
 SETTLE = 3.0e-9
 LATENCIES = range(0, 64)
-PULSE_STEP = 0.5e-12
 
 AGGRESSOR_EDGE = 20e-12
 SELECT_OHM = 1000
@@ -317,42 +316,30 @@ def simulate(env, name, text, stop, columns):
     return instants, values, cpu
 
 
-def trim_codes(env):
+def trained_codes(env):
+    """Trim and FFE codes and aggressor launches from calibration and training on the model."""
     try:
-        import leg
+        import model
     except ImportError as exc:
-        raise LaneFailure(f"benches/leg.py cannot be imported: {exc}") from exc
-    log("stand-in: trim codes come from a DC search on one leg (leg.find_codes), "
-        "not from impedance calibration in the logic")
-    folder = env["run_dir"] / "leg"
-    spice.spiceinit(folder)
+        raise LaneFailure(f"benches/model.py cannot be imported: {exc}") from exc
+    log("calibration and training of the logic on the model (model.calibrate_and_train)")
     try:
-        codes = leg.find_codes(str(env["header"]), str(env["netlist"]), str(folder))
+        result = model.calibrate_and_train(env, env["run_dir"] / "model")
     except Exception as exc:
-        raise LaneFailure(f"trim search failed: {exc}") from exc
-    for key in ("code_p", "code_n"):
-        if key not in codes or not 0 <= int(codes[key]) <= 63:
-            raise LaneFailure(f"trim search returned no valid {key}: {codes}")
-    return int(codes["code_p"]), int(codes["code_n"])
-
-
-def channel_pulses(env):
-    try:
-        import channel
-    except ImportError as exc:
-        raise LaneFailure(f"benches/channel.py cannot be imported: {exc}") from exc
-    folder = env["run_dir"] / "channel"
-    try:
-        network = channel.simulate(folder, ROOT / "channel" / "channel.sp")
-        pulses = channel.pulse_responses(network, UI, rise_s=AGGRESSOR_EDGE, dt_s=PULSE_STEP)
-    except channel.ChannelError as exc:
-        raise LaneFailure(f"channel pulse responses: {exc}") from exc
-    samples_per_ui = round(UI / PULSE_STEP)
-    responses = [np.asarray(wave, dtype=float)
-                 for wave in (pulses.victim, pulses.fext_a1, pulses.fext_a2)]
-    for response in responses:
-        measure.check_waveform(np.arange(response.size), response)
-    return PULSE_STEP, samples_per_ui, responses
+        raise LaneFailure(f"calibration and training failed: {exc}") from exc
+    limits = {"trim_p": 63, "trim_n": 63, "pre": 4, "post": 7}
+    for name, top in limits.items():
+        value = result.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+            raise LaneFailure(f"training returned no valid {name}: {value!r}")
+    launches = result.get("launches_s")
+    if not (isinstance(launches, list) and len(launches) == 2
+            and all(isinstance(value, float) and math.isfinite(value) for value in launches)):
+        raise LaneFailure(f"training returned no valid aggressor launches: {launches!r}")
+    log(f"trained codes: trim_p {result['trim_p']} trim_n {result['trim_n']} pre "
+        f"{result['pre']} post {result['post']}, margin {result.get('margin_mv')} mV, converged "
+        f"{result.get('converged')}")
+    return model, result
 
 
 def clock_sources():
@@ -394,26 +381,18 @@ def receiver_start(env):
 
 def lane_setup(env):
     """Codes, static pins, clock sources and receiver start of a lane at this corner."""
-    log("finding trim codes")
-    code_p, code_n = trim_codes(env)
-    log(f"trim codes p {code_p} n {code_n}")
-
-    # FFE codes and the worst aggressor launch from the channel
-    log("stand-in: FFE codes and aggressor launch come from the channel's pulse responses "
-        "(peak distortion), not from training on the model")
-    step, samples_per_ui, (victim, fext1, fext2) = channel_pulses(env)
-    best = measure.choose_taps(victim, [fext1, fext2], samples_per_ui)
-    pre, post = best["pre"], best["post"]
-    launches = [launch * step for launch in best["launches"]]
-    log(f"FFE pre {pre} post {post}, estimated eye {best['opening']:.4f} of the pulse, "
-        f"aggressor launches {launches[0] * 1e12:.1f} ps and {launches[1] * 1e12:.1f} ps "
-        "after the victim")
+    model, trained = trained_codes(env)
+    code_p, code_n = trained["trim_p"], trained["trim_n"]
+    pre, post = trained["pre"], trained["post"]
+    launches = list(trained["launches_s"])
+    log(f"aggressor launches {launches[0] * 1e12:.1f} ps and {launches[1] * 1e12:.1f} ps "
+        "after the victim's bit boundary")
 
     sources = clock_sources()
     log("bench clocks, rising crossings: " + ", ".join(
         f"{name} {instant * 1e12:.1f} ps" for name, instant in sources.items()))
     return {"code_p": code_p, "code_n": code_n, "pre": pre, "post": post,
-            "launches": launches, "sources": sources,
+            "launches": launches, "sources": sources, "model": model, "trained": trained,
             "statics": {**leg_selects(pre, post), **trim_levels(code_p, code_n)},
             "receiver_ic": receiver_start(env)}
 
@@ -483,6 +462,23 @@ def run_lane(env, driver="grouped"):
         raise LaneFailure(f"measurement found nothing: {exc}") from exc
     if result["bits"] < MIN_BITS:
         raise LaneFailure(f"only {result['bits']} bits compared, fewer than {MIN_BITS}")
+    if result["height"] <= 0:
+        raise LaneFailure(f"the far-end eye is closed ({result['height'] * 1e3:.1f} mV)")
+
+    # Model eye on the same bits, codes and launches
+    codes = {"trim_p": setup["code_p"], "trim_n": setup["code_n"], "pre": setup["pre"],
+             "post": setup["post"]}
+    try:
+        model_height = setup["model"].model_eye(setup["trained"]["params_path"], codes, sent,
+                                                setup["launches"],
+                                                folder=env["run_dir"] / "model_eye")
+    except Exception as exc:
+        raise LaneFailure(f"model eye failed: {exc}") from exc
+    if not math.isfinite(model_height):
+        raise LaneFailure(f"model eye is not a number: {model_height!r}")
+    model_error = abs(model_height - result["height"]) / result["height"] * 100
+    log(f"model eye {model_height * 1e3:.2f} mV against {result['height'] * 1e3:.2f} mV "
+        "on transistors")
     np.savetxt(env["run_dir"] / "lane_compare.txt",
                np.column_stack((result["indices"], result["expected"], result["samples"])),
                header=f"latency {result['latency']} phase_s {result['phase']:.6e} "
@@ -500,6 +496,7 @@ def run_lane(env, driver="grouped"):
     print(f"bits = {result['bits']}")
     print(f"eye_height_mv = {result['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {result['width']:.3f}")
+    print(f"model_eye_error_pct = {model_error:.2f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"ck8_duty_error_pct = {abs(duty - 0.5) * 100:.3f}")
     print(f"code_p = {setup['code_p']}")

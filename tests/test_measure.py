@@ -117,52 +117,6 @@ def test_energy_sign_fails():
         measure.energy_per_bit(time, np.full_like(time, -1e-3), 0.7, 1e-9, 10e-9, 100)
 
 
-def test_pulse_eye_and_worst_launch_both_orders():
-    print("measure: worst aggressor launch picked from unequal distortions in both orders")
-    samples = 10
-    pulse = np.zeros(60)
-    pulse[20] = 1.0
-    pulse[30] = 0.2
-    opening, index = measure.pulse_eye(pulse, samples)
-    assert index == 20
-    assert opening == pytest.approx(0.8)
-
-    # Launch 3 puts the larger crosstalk sample on the victim's sample
-    xtalk = np.zeros(60)
-    xtalk[17] = 0.05
-    xtalk[24] = 0.02
-    launch, distortion = measure.worst_launch(xtalk, samples, 20)
-    assert launch == 3
-    assert distortion == pytest.approx(0.05)
-
-    swapped = np.zeros(60)
-    swapped[17] = 0.02
-    swapped[24] = 0.05
-    launch, distortion = measure.worst_launch(swapped, samples, 20)
-    assert launch == 6
-    assert distortion == pytest.approx(0.05)
-
-
-def test_choose_taps_picks_post_cursor():
-    print("measure: a pulse with a long post-cursor tail wants 7 post legs and no pre legs")
-    samples = 10
-    pulse = np.zeros(80)
-    for k, cursor in enumerate([1.0, 0.6, 0.3]):
-        pulse[20 + samples * k:30 + samples * k] = cursor
-    best = measure.choose_taps(pulse, [], samples)
-    assert (best["pre"], best["post"]) == (0, 7)
-    # Cursors 17/24, 3.2/24, 0.9/24 and -2.1/24
-    assert best["opening"] == pytest.approx(0.45)
-
-    # The mirror image wants pre legs instead
-    mirror = np.zeros(80)
-    for k, cursor in enumerate([0.3, 0.6, 1.0]):
-        mirror[20 + samples * k:30 + samples * k] = cursor
-    best = measure.choose_taps(mirror, [], samples)
-    assert (best["pre"], best["post"]) == (4, 0)
-    assert best["opening"] == pytest.approx(0.30)
-
-
 def test_missing_file_fails(tmp_path):
     print("measure: a missing waveform file must fail")
     with pytest.raises(measure.MeasureError):
