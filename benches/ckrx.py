@@ -51,6 +51,9 @@ MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
 MISMATCH_SIGMA = 0.015
 MISMATCH_CELLS = ("ckrx", "ckbuf")
 
+# A seed's search starts at the nominal resting point, so its steps stay small
+SEED_STEP = 0.5e-3
+
 WAVES = ["ckr", "ckrb", "ck", "ckb"]
 
 # Receiver nodes that a run starts from and the lane sets by .ic
@@ -238,12 +241,13 @@ def node_means(time, columns, first, last):
     return {node: mean_over(time, columns[node], first, last) for node in BIAS_NODES}
 
 
-def start_run(env, folder, name, ic, cells):
+def start_run(env, folder, name, ic, cells, means=None):
     """One settling run from an operating point with the slow nodes held.
 
     The operating point of the receiver with the ffe_mux fails in gmin and source stepping
     at some corners and held differences: at ss_hot beyond 0.6 mV unless the receiver's
-    outputs are held at half supply too, and at ss_cold when they are. Each is tried in turn.
+    outputs are held at half supply too, and at ss_cold when they are. Each is tried in turn,
+    and last a start from zero with every bias node at the averages of the run before.
     """
     for hold_outputs in (False, True):
         text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=True,
@@ -254,11 +258,17 @@ def start_run(env, folder, name, ic, cells):
             if "operating point" not in str(exc):
                 raise
             log(f"{name}: no operating point with the outputs {'held' if hold_outputs else 'free'}")
+    if means:
+        log(f"{name}: starting from zero")
+        text = deck(env, name, SETTLE_STOP, dict(means, avg_ck=ic["avg_ck"], avg_ckb=ic["avg_ckb"]),
+                    cells)
+        return spice.run(folder, name, text, log=log)
     raise ReceiverError(f"{name}: no operating point at "
                         f"{(ic['avg_ck'] - ic['avg_ckb']) * 1e3:+.3f} mV")
 
 
-def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_GUESS):
+def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_GUESS,
+           max_step=MAX_STEP):
     """Settled start voltages of the receiver's nodes, found by a secant search.
 
     Without cells of its own the search runs on the grouped copy. Each run solves the
@@ -277,12 +287,13 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
     ic = slow_nodes(vdd, start, common)
     points = []
     previous = None
+    means = None
     total_cpu = 0.0
     for run in range(1, SETTLE_RUNS + 1):
         name = f"{label}{run}"
         difference = ic["avg_ck"] - ic["avg_ckb"]
         try:
-            output, cpu = start_run(env, folder, name, ic, cells)
+            output, cpu = start_run(env, folder, name, ic, cells, means)
         except ReceiverError:
             if not points:
                 raise
@@ -313,7 +324,7 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
         # Hold the averages at the secant's difference and their measured common level
         common = figures["common"]
         step = secant_step(points, slope) - difference
-        step = max(-MAX_STEP, min(MAX_STEP, step))
+        step = max(-max_step, min(max_step, step))
         ic = slow_nodes(vdd, difference + step, common)
     raise ReceiverError(f"duty error still moving after {SETTLE_RUNS} runs")
 
@@ -436,7 +447,7 @@ def run_bench():
             cells = folder / f"cells_seed{seed}.spice"
             drawn = mismatch_cells(env["netlist"], seed, cells)
             result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["difference"],
-                            slope=nominal["slope"])
+                            slope=nominal["slope"], max_step=SEED_STEP)
             cpu += result["cpu_s"]
             log(f"seed {seed}: {drawn} devices drawn, settled in {result['runs']} runs, "
                 f"duty {result['duty_pct']:.3f}%, skew {result['skew_ps']:.2f} ps")
