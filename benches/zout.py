@@ -2,7 +2,6 @@
 """Driver output impedance"""
 
 import concurrent.futures
-import os
 import pathlib
 import re
 import resource
@@ -544,9 +543,6 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in modes:
         print(f"FAIL usage: zout.py MODE, with MODE one of {', '.join(modes)}")
         return 2
-    # Drop an empty seed variable, which the corner reader would take for a number
-    if not os.environ.get("SIGNOFF_SEED", "x").strip():
-        del os.environ["SIGNOFF_SEED"]
     try:
         env = spice.corner()
         return modes[argv[1]](env)
