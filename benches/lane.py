@@ -318,10 +318,6 @@ def simulate(env, name, text, stop, columns):
 
 def trained_codes(env):
     """Trim and FFE codes and aggressor launches from calibration and training on the model."""
-    try:
-        import model
-    except ImportError as exc:
-        raise LaneFailure(f"benches/model.py cannot be imported: {exc}") from exc
     log("calibration and training of the logic on the model (model.calibrate_and_train)")
     try:
         result = model.calibrate_and_train(env, env["run_dir"] / "model")
