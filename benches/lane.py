@@ -114,10 +114,6 @@ def clock(period, rise_at, edge, vdd):
 
 
 def environment():
-    # signoff sets SIGNOFF_SEED empty where a bench has no samples, which spice.corner
-    # cannot read, and the lane draws no mismatch
-    if not os.environ.get("SIGNOFF_SEED", "").strip():
-        os.environ["SIGNOFF_SEED"] = "1"
     try:
         env = spice.corner()
     except spice.SpiceError as exc:
