@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Clock receiver settling and bench"""
 
-import os
 import pathlib
 import random
 import re
@@ -68,15 +67,6 @@ class ReceiverError(RuntimeError):
 
 def log(message):
     print(f"ckrx: {message}", flush=True)
-
-
-def corner():
-    """The corner environment of a command bench."""
-    # signoff leaves SIGNOFF_SEED empty in a run without mismatch samples, which
-    # spice.corner cannot read. These benches draw their own fixed seeds.
-    if not os.environ.get("SIGNOFF_SEED"):
-        os.environ["SIGNOFF_SEED"] = "1"
-    return spice.corner()
 
 
 def slow_nodes(vdd, difference, common=None):
@@ -426,7 +416,7 @@ def startup(env, folder):
 
 
 def run_bench():
-    env = corner()
+    env = spice.corner()
     name = env["corner"]
     folder = env["run_dir"]
     spice.spiceinit(folder)

@@ -313,7 +313,7 @@ def run_ser2():
     import ckrx
     import spice
 
-    env = ckrx.corner()
+    env = spice.corner()
     folder = env["run_dir"]
     spice.spiceinit(folder)
     log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {folder}")
@@ -429,7 +429,7 @@ def run_serializer():
     import ckrx
     import spice
 
-    env = ckrx.corner()
+    env = spice.corner()
     folder = env["run_dir"]
     spice.spiceinit(folder)
     log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {folder}")
