@@ -278,6 +278,7 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
     points = []
     previous = None
     means = None
+    figures = None
     total_cpu = 0.0
     for run in range(1, SETTLE_RUNS + 1):
         name = f"{label}{run}"
@@ -316,7 +317,9 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
         step = secant_step(points, slope) - difference
         step = max(-max_step, min(max_step, step))
         ic = slow_nodes(vdd, difference + step, common)
-    raise ReceiverError(f"duty error still moving after {SETTLE_RUNS} runs")
+    error = ReceiverError(f"duty error still moving after {SETTLE_RUNS} runs")
+    error.last = figures
+    raise error
 
 
 def grouped_cells(netlist, path):
@@ -432,20 +435,30 @@ def run_bench():
 
     # Mismatch seeds at tt, each search started from the nominal resting point
     if name in MISMATCH_CORNERS:
-        worst_duty, worst_skew = 0.0, 0.0
+        worst_duty, worst_skew, unsettled = 0.0, 0.0, 0
         for seed in MISMATCH_SEEDS:
             cells = folder / f"cells_seed{seed}.spice"
             drawn = mismatch_cells(env["netlist"], seed, cells)
-            result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["difference"],
-                            slope=nominal["slope"], max_step=SEED_STEP)
+            try:
+                result = settle(env, folder / f"seed{seed}", cells=cells,
+                                start=nominal["difference"], slope=nominal["slope"],
+                                max_step=SEED_STEP)
+            except ReceiverError as exc:
+                # Count an unsettled seed at its last run, so the worst figure still covers it
+                if getattr(exc, "last", None) is None:
+                    raise
+                print(f"FAIL seed {seed}: {exc}, its last run counts")
+                unsettled += 1
+                result = dict(exc.last, runs=SETTLE_RUNS, cpu_s=0.0)
             cpu += result["cpu_s"]
-            log(f"seed {seed}: {drawn} devices drawn, settled in {result['runs']} runs, "
+            log(f"seed {seed}: {drawn} devices drawn, {result['runs']} runs, "
                 f"duty {result['duty_pct']:.3f}%, skew {result['skew_ps']:.2f} ps")
             worst_duty = max(worst_duty, result["duty_error_pct"])
             worst_skew = max(worst_skew, result["skew_ps"])
         print(f"duty_error_mismatch_pct = {worst_duty:.4f}")
         print(f"skew_mismatch_ps = {worst_skew:.3f}")
         print(f"mismatch_seeds = {len(MISMATCH_SEEDS)}")
+        print(f"mismatch_seeds_unsettled = {unsettled}")
 
     # One long run from power-up
     if name in STARTUP_CORNERS:

@@ -453,3 +453,32 @@ def test_settle_fails_without_an_operating_point(tmp_path, monkeypatch):
     with pytest.raises(ckrx.ReceiverError):
         ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path, cells="c")
     assert tried == [False, True]
+
+
+def test_unsettled_seed_counts_at_its_last_run(tmp_path, monkeypatch, capsys):
+    print("ckrx: a mismatch seed that does not settle counts with its last run and a FAIL line")
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "circuits" / "ckrx.sp").read_text() + (ROOT / "circuits" / "ckbuf.sp").read_text())
+    for name, value in (("HEADER", str(cells)), ("NETLIST", str(cells)), ("DIR", str(tmp_path / "run")),
+                        ("CORNER", "tt"), ("VDD", "0.7"), ("TEMP", "25"), ("RES_SCALE", "1"),
+                        ("CAP_SCALE", "1"), ("WIRE_SCALE", "1"), ("SEED", "")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    calls = []
+
+    def fake_settle(env, folder, cells=None, **options):
+        calls.append(folder.name)
+        if folder.name == "seed13":
+            error = ckrx.ReceiverError("duty error still moving after 5 runs")
+            error.last = {"duty_error_pct": 1.7, "duty_pct": 48.3, "skew_ps": 0.9}
+            raise error
+        return {"ic": {}, "duty_error_pct": 0.6, "duty_pct": 49.4, "skew_ps": 1.1, "runs": 3,
+                "cpu_s": 1.0, "difference": 0.0, "slope": -10.0}
+
+    monkeypatch.setattr(ckrx, "settle", fake_settle)
+    monkeypatch.setattr(ckrx, "MISMATCH_SEEDS", (12, 13))
+    monkeypatch.setattr(ckrx, "STARTUP_CORNERS", ())
+    assert ckrx.run_bench() == 0
+    output = capsys.readouterr().out
+    assert "FAIL seed 13" in output
+    assert "duty_error_mismatch_pct = 1.7000" in output and "mismatch_seeds_unsettled = 1" in output
+    assert calls == ["nominal", "seed12", "seed13"]
