@@ -37,7 +37,6 @@ INPUT_SOURCE_OHM = 2000
 # Trip search. After each decision a bench integrator moves inp by a step that halves
 # every cycle, in the reset half of the period so the next decision sees a settled input.
 SEARCH_DECISIONS = 10
-OFFSET_DECISIONS = 8
 SEARCH_STEP_V = 24e-3
 WINDOW_START_S = 2.2e-9
 WINDOW_S = 1e-9
@@ -52,11 +51,18 @@ DAC_HOLD_S = 2.5e-9
 DAC_SETTLE_S = 0.5e-9
 DAC_SETTLE_V = 20e-6
 
+# Offset searches start at the DAC level and reach 96 mV of offset either way, beyond the 59 mV
+# that the trim can cancel, and end within 0.19 mV
 OFFSET_CODES = (16, 47)
-GAIN_RANGE = (0.7, 1.3)
+OFFSET_DECISIONS = 9
+OFFSET_STEP_V = 48e-3
 
 
 class ZcalError(RuntimeError):
+    pass
+
+
+class OutOfReach(ZcalError):
     pass
 
 
@@ -384,12 +390,12 @@ def dac_levels(env, folder, mismatch=None):
     return parse_dac(output, stop), cpu
 
 
-def gain_wave(count):
+def gain_wave(count, step=SEARCH_STEP_V):
     """Integrator current for each search step, zero outside the windows."""
     points = [(0.0, 0.0)]
     for decision in range(count):
         start = edge_time(decision) + WINDOW_START_S
-        amplitude = ACCUMULATOR_F * SEARCH_STEP_V / 2 ** decision / (WINDOW_S - WINDOW_EDGE_S)
+        amplitude = ACCUMULATOR_F * step / 2 ** decision / (WINDOW_S - WINDOW_EDGE_S)
         points += [(start, 0.0), (start + WINDOW_EDGE_S, amplitude),
                    (start + WINDOW_S - WINDOW_EDGE_S, amplitude), (start + WINDOW_S, 0.0)]
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
@@ -407,7 +413,8 @@ def dither_wave(count, overdrives):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
-def search_deck(env, searches, mismatch=None, overdrives=(), count=SEARCH_DECISIONS):
+def search_deck(env, searches, mismatch=None, overdrives=(), count=SEARCH_DECISIONS,
+                step=SEARCH_STEP_V):
     """Trip searches of count decisions on comparators at fixed codes, each (name, code, start).
 
     The first search is followed by one decision for each overdrive, alternating in sign
@@ -423,7 +430,7 @@ def search_deck(env, searches, mismatch=None, overdrives=(), count=SEARCH_DECISI
               f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE_S:.6g} {CLOCK_EDGE_S:.6g} "
               f"{CLOCK_EDGE_S:.6g} {high_time:.6g} {PERIOD_S:.6g})",
               f"rclock clock_source clk {CLOCK_SOURCE_OHM}",
-              "vmid mid 0 {vdd/2}", f"vgain gain 0 {gain_wave(count)}",
+              "vmid mid 0 {vdd/2}", f"vgain gain 0 {gain_wave(count, step)}",
               f"vdither dither 0 {dither_wave(count, overdrives)}"]
     for index, (name, code, start) in enumerate(searches):
         dither = " + v(dither)" if index == 0 and overdrives else ""
@@ -486,7 +493,7 @@ def parse_search(output, vdd, searches, overdrives, stop, count=SEARCH_DECISIONS
                 bits.append(1 if level > vdd / 2 else 0)
         searched = bits[:count]
         if len(set(searched)) < 2:
-            raise ZcalError(f"search {name} never toggled, so the trip point is out of reach")
+            raise OutOfReach(f"search {name} never toggled, so the trip point is out of reach")
         results[name] = {"trip_v": trips[name], "bits": bits}
     return results
 
@@ -506,13 +513,19 @@ def resolved_overdrive(bits, overdrives, count=SEARCH_DECISIONS):
     return None
 
 
-def search_resolution(count):
+def search_resolution(count, step=SEARCH_STEP_V):
     """Largest distance of a search result from the trip point, the last step."""
-    return SEARCH_STEP_V / 2 ** (count - 1)
+    return step / 2 ** (count - 1)
 
 
-def searches(env, folder, name, plan, mismatch=None, overdrives=(), count=SEARCH_DECISIONS):
-    deck, stop = search_deck(env, plan, mismatch, overdrives, count)
+def search_reach(count, step=SEARCH_STEP_V):
+    """Furthest trip point from the start that a search can find."""
+    return step * (2 - 2 ** (1 - count))
+
+
+def searches(env, folder, name, plan, mismatch=None, overdrives=(), count=SEARCH_DECISIONS,
+             step=SEARCH_STEP_V):
+    deck, stop = search_deck(env, plan, mismatch, overdrives, count, step)
     output, cpu = spice.run(folder, name, deck)
     return parse_search(output, env["vdd"], plan, overdrives, stop, count), cpu
 
@@ -535,10 +548,19 @@ def offsets_from(levels, trips):
     if np.ptp(x) < 1e-3:
         raise ZcalError("the measured codes are too close to fit a gain")
     gain, intercept = np.polyfit(x, y, 1)
-    if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
-        raise ZcalError(f"trip point moves {gain:.3f} V a volt of DAC, outside {GAIN_RANGE}")
+    if gain <= 0:
+        raise ZcalError(f"trip point moves {gain:.3f} V a volt of DAC, so the trim works "
+                        "the wrong way")
     offsets = [float(-(intercept + gain * level)) for level in levels]
     return offsets, float(gain)
+
+
+def check_span(offsets):
+    """Fail unless the offset changes sign between the end codes, where calibration times out."""
+    low, high = offsets[0], offsets[-1]
+    if not low < 0 < high:
+        raise ZcalError(f"the trim spans {1e3 * low:+.1f} to {1e3 * high:+.1f} mV of offset, "
+                        "so it cannot cancel the comparator's own offset")
 
 
 def comparator_offsets(env, folder, mismatch=None, log=log):
@@ -551,10 +573,19 @@ def comparator_offsets(env, folder, mismatch=None, log=log):
     """
     folder = pathlib.Path(folder)
     levels, dac_cpu = dac_levels(env, folder, mismatch)
+
+    # Search wide, so a trip point moved by mismatch stays in reach
     plan = [(f"code{code}", code, levels[code]) for code in OFFSET_CODES]
-    found, search_cpu = searches(env, folder, "search", plan, mismatch, (), OFFSET_DECISIONS)
+    try:
+        found, search_cpu = searches(env, folder, "search", plan, mismatch, (), OFFSET_DECISIONS,
+                                     OFFSET_STEP_V)
+    except OutOfReach as failure:
+        reach = search_reach(OFFSET_DECISIONS, OFFSET_STEP_V)
+        raise ZcalError(f"{failure}, {1e3 * reach:.0f} mV of offset or more, beyond what the "
+                        "trim can cancel") from failure
     trips = {code: found[f"code{code}"]["trip_v"] for code in OFFSET_CODES}
     offsets, gain = offsets_from(levels, trips)
+    check_span(offsets)
     log(f"comparator offsets at {env['corner']}: gain {gain:.4f}, offset at code {MID_CODE} "
         f"{offsets[MID_CODE] * 1e3:.3f} mV, {dac_cpu + search_cpu:.0f} CPU s")
     return offsets

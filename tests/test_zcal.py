@@ -197,8 +197,13 @@ def test_search_damaged_fails(damage):
         text = "\n".join(line for line in text.splitlines() if not line.startswith("trip"))
     else:
         text = "\n".join(line for line in text.splitlines() if not line.startswith("finish"))
-    with pytest.raises(zcal.ZcalError):
+    expected = zcal.OutOfReach if damage == "never_toggles" else zcal.ZcalError
+    with pytest.raises(expected):
         zcal.parse_search(text, VDD, plan, (), 50e-9)
+    if damage != "never_toggles":
+        with pytest.raises(zcal.ZcalError) as caught:
+            zcal.parse_search(text, VDD, plan, (), 50e-9)
+        assert not isinstance(caught.value, zcal.OutOfReach)
 
 
 def test_resolved_overdrive():
@@ -223,15 +228,41 @@ def test_offsets_from_known_line():
     assert offsets[63] > offsets[0]
 
 
+def test_offsets_from_takes_a_large_gain():
+    print("fitting a trip point that moves twice the DAC, as mismatch can make it")
+    levels = dac_levels()
+    offsets, gain = zcal.offsets_from(levels, {16: 2 * levels[16], 47: 2 * levels[47]})
+    assert gain == pytest.approx(2.0, rel=1e-9)
+    assert offsets[0] == pytest.approx(-2 * levels[0], abs=1e-12)
+
+
 def test_offsets_from_refuses_bad_input():
-    print("refusing a gain far from one, one trip point and a garbled DAC level")
+    print("refusing a trim that works the wrong way, one trip point and a garbled DAC level")
     levels = dac_levels()
     with pytest.raises(zcal.ZcalError):
-        zcal.offsets_from(levels, {16: 2 * levels[16], 47: 2 * levels[47]})
+        zcal.offsets_from(levels, {16: -levels[16], 47: -levels[47]})
     with pytest.raises(zcal.ZcalError):
         zcal.offsets_from(levels, {16: levels[16]})
     with pytest.raises(zcal.ZcalError):
         zcal.offsets_from(levels[:-1] + [math.inf], {16: levels[16], 47: levels[47]})
+
+
+def test_span_must_include_zero():
+    print("accepting a trim that crosses zero and refusing one that stays on either side")
+    zcal.check_span(linear_offsets(1.9e-3, 30e-3))
+    zcal.check_span(linear_offsets(1.9e-3, -30e-3))
+    for intrinsic in (70e-3, -70e-3):
+        with pytest.raises(zcal.ZcalError, match="cannot cancel"):
+            zcal.check_span(linear_offsets(1.9e-3, intrinsic))
+
+
+def test_offset_search_reaches_past_the_trim():
+    print("checking that the offset search reaches beyond the trim range plus a cancellable offset")
+    reach = zcal.search_reach(zcal.OFFSET_DECISIONS, zcal.OFFSET_STEP_V)
+    assert reach == pytest.approx(95.8125e-3, rel=1e-9)
+    assert reach > 1.5 * 59e-3
+    assert zcal.search_resolution(zcal.OFFSET_DECISIONS, zcal.OFFSET_STEP_V) == pytest.approx(0.1875e-3)
+    assert zcal.search_reach(3) == pytest.approx(42e-3, rel=1e-9)
 
 
 # Bench figures
@@ -300,6 +331,9 @@ def test_search_steps_halve():
     windows = [sum(charges[index:index + 3]) for index in range(0, len(charges), 3)]
     steps = [charge / zcal.ACCUMULATOR_F for charge in windows]
     assert steps == pytest.approx([24e-3, 12e-3, 6e-3, 3e-3], rel=1e-5)
+    wide = pwl_points(zcal.gain_wave(2, 64e-3))
+    assert max(level for _, level in wide) == pytest.approx(
+        64e-3 / 24e-3 * max(level for _, level in points), rel=1e-5)
     starts = [t0 for (t0, i0), (t1, i1) in zip(points, points[1:]) if i0 == 0 and i1 > 0]
     for decision, start in enumerate(starts):
         assert zcal.edge_time(decision) + 2e-9 < start < zcal.edge_time(decision + 1) - 0.5e-9
