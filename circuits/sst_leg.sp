@@ -20,30 +20,33 @@ Nactive_n3 active_stack2 sb_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(
 * Select the stream
 * Three equal tristate inverters share data_b. An AOI222 would put the three inputs at
 * different depths of its pmos stack and delay the post tap 6 ps behind main at ss_cold.
-Nmux_m_p1 mux_m_pstack m vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}       ; 4 fins: 0.4 fF a leg input
-Nmux_m_p2 data_b sm_b mux_m_pstack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_m_n2 data_b sm mux_m_nstack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_m_n1 mux_m_nstack m vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_a_p1 mux_a_pstack a vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_a_p2 data_b sa_b mux_a_pstack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_a_n2 data_b sa mux_a_nstack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_a_n1 mux_a_nstack a vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_b_p1 mux_b_pstack b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_b_p2 data_b sb_b mux_b_pstack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_b_n2 data_b sb mux_b_nstack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nmux_b_n1 mux_b_nstack b vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+* Each tristate has 6 fins and the two restoring stages below are sized up with it, because
+* the six drain junctions on data_b made a 4-fin mux leave data_b and down_b unsettled after
+* a single bit at ss_hot and closed the far-end eye.
+Nmux_m_p1 mux_m_pstack m vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}       ; 6 fins, the largest the tap_buf drives in 20 ps
+Nmux_m_p2 data_b sm_b mux_m_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_m_n2 data_b sm mux_m_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_m_n1 mux_m_nstack m vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_a_p1 mux_a_pstack a vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_a_p2 data_b sa_b mux_a_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_a_n2 data_b sa mux_a_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_a_n1 mux_a_nstack a vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_b_p1 mux_b_pstack b vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_b_p2 data_b sb_b mux_b_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_b_n2 data_b sb mux_b_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
+Nmux_b_n1 mux_b_nstack b vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)}
 
 * Hold data_b high when idle
 Nidle data_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Restore the selected data for the pull-up drivers
-Ndata_n data data_b vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}            ; fall faster than rise, so pull-ups turn off first
-Ndata_p data data_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ndata_n data data_b vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)}            ; fall faster than rise, so pull-ups turn off first
+Ndata_p data data_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 
 * Gate the pull-down drivers with active, so an idle leg drives neither way
-Ndown_n1 down_b data_b down_stack vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}  ; rise faster than fall, so pull-downs turn off first
-Ndown_n2 down_stack active vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
-Ndown_p1 down_b data_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Ndown_n1 down_b data_b down_stack vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)}  ; rise faster than fall, so pull-downs turn off first
+Ndown_n2 down_stack active vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)}
+Ndown_p1 down_b data_b vdd vdd pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 Ndown_p2 down_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Invert the pull-down trims
@@ -63,8 +66,8 @@ Ntrim_n5_inv_p tn5_b tn5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} a
 * Drive the pull-up switches
 * Each driver turns its switch on through a weaker side than it turns it off, so the
 * pull-up and pull-down of a leg break before they make and the crowbar current stays low.
-Ngate_p_base_n gate_p_base data vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; turn-on, fan-out 11
-Ngate_p_base_p gate_p_base data vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; turn-off
+Ngate_p_base_n gate_p_base data vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; turn-on, fan-out 9
+Ngate_p_base_p gate_p_base data vdd vdd pmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; turn-off
 Ngate_p0_n1 gate_p0 data gate_p0_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_p0_n2 gate_p0_stack tp0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_p0_p1 gate_p0 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
@@ -81,18 +84,18 @@ Ngate_p3_n1 gate_p3 data gate_p3_stack vss nmos_rvt l=20n nfin=1 asej={junction_
 Ngate_p3_n2 gate_p3_stack tp3 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_p3_p1 gate_p3 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_p3_p2 gate_p3 tp3 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
-Ngate_p4_n1 gate_p4 data gate_p4_stack vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
-Ngate_p4_n2 gate_p4_stack tp4 vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_p4_n1 gate_p4 data gate_p4_stack vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_p4_n2 gate_p4_stack tp4 vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Ngate_p4_p1 gate_p4 data vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Ngate_p4_p2 gate_p4 tp4 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
-Ngate_p5_n1 gate_p5 data gate_p5_stack vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
-Ngate_p5_n2 gate_p5_stack tp5 vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_p5_n1 gate_p5 data gate_p5_stack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Ngate_p5_n2 gate_p5_stack tp5 vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 Ngate_p5_p1 gate_p5 data vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Ngate_p5_p2 gate_p5 tp5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Drive the pull-down switches
-Ngate_n_base_n gate_n_base down_b vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; turn-off
-Ngate_n_base_p gate_n_base down_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; turn-on, fan-out 8
+Ngate_n_base_n gate_n_base down_b vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; turn-off
+Ngate_n_base_p gate_n_base down_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; turn-on, fan-out 6
 Ngate_n0_p1 gate_n0_stack tn0_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_n0_p2 gate_n0 down_b gate_n0_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_n0_n1 gate_n0 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
@@ -109,12 +112,12 @@ Ngate_n3_p1 gate_n3_stack tn3_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_are
 Ngate_n3_p2 gate_n3 down_b gate_n3_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_n3_n1 gate_n3 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 Ngate_n3_n2 gate_n3 tn3_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
-Ngate_n4_p1 gate_n4_stack tn4_b vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
-Ngate_n4_p2 gate_n4 down_b gate_n4_stack vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Ngate_n4_p1 gate_n4_stack tn4_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_n4_p2 gate_n4 down_b gate_n4_stack vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Ngate_n4_n1 gate_n4 down_b vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Ngate_n4_n2 gate_n4 tn4_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
-Ngate_n5_p1 gate_n5_stack tn5_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
-Ngate_n5_p2 gate_n5 down_b gate_n5_stack vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
+Ngate_n5_p1 gate_n5_stack tn5_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Ngate_n5_p2 gate_n5 down_b gate_n5_stack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 Ngate_n5_n1 gate_n5 down_b vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Ngate_n5_n2 gate_n5 tn5_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
