@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Clock receiver settling and bench"""
 
+import concurrent.futures
+import multiprocessing
 import pathlib
 import random
 import re
@@ -52,6 +54,9 @@ MISMATCH_CELLS = ("ckrx", "ckbuf")
 
 # A seed's search starts at the nominal resting point, so its steps stay small
 SEED_STEP = 0.5e-3
+
+# Seeds settle side by side, one run folder and one ngspice process a worker
+SEED_WORKERS = 4
 
 WAVES = ["ckr", "ckrb", "ck", "ckb"]
 
@@ -418,6 +423,21 @@ def startup(env, folder):
     return settled, cpu
 
 
+def settle_seed(env, folder, seed, nominal):
+    """Settle one mismatch seed from the nominal resting point."""
+    cells = folder / f"cells_seed{seed}.spice"
+    drawn = mismatch_cells(env["netlist"], seed, cells)
+    try:
+        result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["difference"],
+                        slope=nominal["slope"], max_step=SEED_STEP)
+    except ReceiverError as exc:
+        # Count an unsettled seed at its last run, so the worst figure still covers it
+        if getattr(exc, "last", None) is None:
+            raise
+        return seed, drawn, dict(exc.last, runs=SETTLE_RUNS, cpu_s=0.0), str(exc)
+    return seed, drawn, result, None
+
+
 def run_bench():
     env = spice.corner()
     name = env["corner"]
@@ -436,25 +456,19 @@ def run_bench():
     # Mismatch seeds at tt, each search started from the nominal resting point
     if name in MISMATCH_CORNERS:
         worst_duty, worst_skew, unsettled = 0.0, 0.0, 0
-        for seed in MISMATCH_SEEDS:
-            cells = folder / f"cells_seed{seed}.spice"
-            drawn = mismatch_cells(env["netlist"], seed, cells)
-            try:
-                result = settle(env, folder / f"seed{seed}", cells=cells,
-                                start=nominal["difference"], slope=nominal["slope"],
-                                max_step=SEED_STEP)
-            except ReceiverError as exc:
-                # Count an unsettled seed at its last run, so the worst figure still covers it
-                if getattr(exc, "last", None) is None:
-                    raise
-                print(f"FAIL seed {seed}: {exc}, its last run counts")
-                unsettled += 1
-                result = dict(exc.last, runs=SETTLE_RUNS, cpu_s=0.0)
-            cpu += result["cpu_s"]
-            log(f"seed {seed}: {drawn} devices drawn, {result['runs']} runs, "
-                f"duty {result['duty_pct']:.3f}%, skew {result['skew_ps']:.2f} ps")
-            worst_duty = max(worst_duty, result["duty_error_pct"])
-            worst_skew = max(worst_skew, result["skew_ps"])
+        context = multiprocessing.get_context("fork")
+        with concurrent.futures.ProcessPoolExecutor(SEED_WORKERS, mp_context=context) as pool:
+            jobs = [pool.submit(settle_seed, env, folder, seed, nominal) for seed in MISMATCH_SEEDS]
+            for job in jobs:
+                seed, drawn, result, failure = job.result()
+                if failure:
+                    print(f"FAIL seed {seed}: {failure}, its last run counts")
+                    unsettled += 1
+                cpu += result["cpu_s"]
+                log(f"seed {seed}: {drawn} devices drawn, {result['runs']} runs, "
+                    f"duty {result['duty_pct']:.3f}%, skew {result['skew_ps']:.2f} ps")
+                worst_duty = max(worst_duty, result["duty_error_pct"])
+                worst_skew = max(worst_skew, result["skew_ps"])
         print(f"duty_error_mismatch_pct = {worst_duty:.4f}")
         print(f"skew_mismatch_ps = {worst_skew:.3f}")
         print(f"mismatch_seeds = {len(MISMATCH_SEEDS)}")

@@ -481,4 +481,6 @@ def test_unsettled_seed_counts_at_its_last_run(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert "FAIL seed 13" in output
     assert "duty_error_mismatch_pct = 1.7000" in output and "mismatch_seeds_unsettled = 1" in output
-    assert calls == ["nominal", "seed12", "seed13"]
+    # Seeds settle in worker processes, so only the nominal search is seen here
+    assert calls == ["nominal"]
+    assert "seed 12: " in output and "seed 13: " in output
