@@ -32,32 +32,35 @@ First review of the plan
        by 5 to 11%.
      - high
      - Switches at most 20% of their branch. Each replica leg sees VDD/4, as a main leg does.
-     - ``leg`` bench (switch share); zout rows pending until the zout bench is built
+     - ``leg`` bench (switch share), and the ``zout`` bench at the trained codes at every corner
    * - 3
      - Full trim steps, an inherited pull-down step and a 4 mV offset step add up to about 9.4% at
        ff_cold before mismatch.
      - medium
      - 1.5% trim step, a 2 mV offset-trim step, a comparator that resolves 0.5 mV, and zq and the
        internal node on one comparator input.
-     - pending: ``zout``, ``zout_mismatch``, ``zcal_cmp``
+     - ``zout`` row at every corner, ``zcal_cmp`` bench (rows ``cmp_trim_step`` and ``cmp_resolve``;
+       ``cmp_trim_range`` pending), ``zout_mismatch`` (pending)
    * - 4
      - The largest FFE pairs leave twelve main legs, so the steady level is zero and the joint
        de-emphasis divides by zero.
      - high
      - Pre 0 to 4 and post 0 to 7, so main keeps at least 13 legs.
-     - the lane's code pick is bounded to that range; ffe rows pending until the ffe bench is built
+     - ``ffe`` bench rows ``joint_post`` and ``joint_pre`` at (4, 7), and the logic bench's refused
+       out-of-range codes
    * - 5
      - Margin counts saturate, ties go to the smaller codes, and training keeps (0, 0).
      - medium
      - Each pair's margin is the largest sampler threshold at which every bit passes.
-     - pending: ``training``, ``logic``
+     - ``model`` bench row ``training``, the logic bench's training and tie cases, and the training
+       trace in ``doc/figures/training_tt.png``
    * - 6
      - A current step into an unloaded pad measures nothing, and with the termination attached a perfect
        driver reads 37.5 ohm.
      - high
      - Solve the terminated point, hold the pad there, step it by 5 mV and divide by the change in
        current.
-     - pending: ``bench-zout``
+     - ``zout`` bench, and ``tests/test_zout.py`` (a 50 ohm source reads 50 ohm)
    * - 7
      - The energy budget left out the current of borrowed legs and the pad charge.
      - medium
@@ -69,8 +72,8 @@ First review of the plan
      - Crosstalk budgeted at 14 ps, duty cycle at 1% and stream skew at 1.5 ps. The aggressors launch at
        the phase found worst for the victim.
      - the lane picks the worst aggressor phase from the channel's pulse responses; ``tap_buf``
-       bench (rows ``tap_buf_skew`` and ``tap_buf_edge``); the ckrx duty-cycle benches are pending
-       (``ckrx-corners``)
+       bench (rows ``tap_buf_skew`` and ``tap_buf_edge``); ``ckrx`` bench (rows ``ckrx_duty`` and
+       ``ckrx_skew``)
    * - 9
      - The CPU budget counted half the transistor lanes.
      - medium
@@ -96,32 +99,128 @@ Second reading of the plan
      - high
      - Each replica's four legs run in parallel from the rail to the node, against a 300 ohm reference,
        and the model takes its calibration resistance from the simulated replicas.
-     - not built yet: pending ``zcal`` and ``model``
+     - ``circuits/zcal.sp`` with four parallel legs a replica, and the model's replica tables from
+       ``benches/zcal.py`` at every corner
    * - 2
      - With pull-up and pull-down legs mixed, the zout bench reads within 45 to 55 ohm while a bit
        between opposite neighbours, with all 24 legs pulling one way, is at 44 or 56 ohm.
      - high
      - zout and zout_mc also measure the states where pre and post oppose main.
-     - not built yet: pending ``bench-zout``
+     - ``zout`` and ``zout_mc`` benches, four states each
    * - 3
      - If the model takes the margin codes while leg_map takes the registers, training converges on the
        model while the driver never sends the trial codes.
      - high
      - ffe_train drives leg_map with the trial pair before each request, and the model counts legs only
        from the select outputs.
-     - not built yet: pending ``logic`` and ``model``
+     - ``rtl/ffe_train.sv`` drives ``leg_map`` with the trial pair, ``model/link_model.sv`` counts legs
+       from the selects, and the logic bench's training cases
    * - 4
      - A 15 mV threshold sigma per device gives the ckrx input pair about 21 mV of offset, which moves
        the ck8 high time by 2.8 ps per sigma against a 1.25 ps budget.
      - high
      - ckrx carries duty-cycle correction, and the ck8 duty cycle is measured over fixed mismatch seeds.
      - fixed in the circuit: ckrx carries a duty loop whose error amplifier stages are arrays of
-       unit pairs, so their offsets average. The bench over eight mismatch seeds is not yet a row:
-       pending ``ckrx-corners``
+       unit pairs, so their offsets average. The ``ckrx`` bench over eight mismatch seeds holds it
+       (rows ``ckrx_duty_mismatch`` and ``ckrx_skew_mismatch``, pending)
    * - 5
      - One cmp_sel bit cannot name three comparator connections, so logic and circuit can disagree and
        the offset step runs to its end.
      - high
      - cmp_sel is two bits with listed codes for vref, zq and the internal node, and cmp_out is 1 when
        the selected node is above vref.
-     - not built yet: pending ``logic`` and ``zcal_cmp``
+     - ``rtl/zcal_fsm.sv``, ``circuits/zcal.sp`` and ``model/zcal_model.sv`` share the table, and the
+       logic bench's calibration cases
+
+Review of the first lane
+------------------------
+
+The first transistor lane was run whole on a clean clone, and its netlists, characterisation waveforms
+and run logs were read. These faults were found in the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - From the lane's start state, ck8 at the ffe_mux had no regular edge before about 1.0 ns at
+       ss_cold and none in 1.3 ns at ss_hot and ss_cold with doubled wire loads, so those corners gave
+       no figures. The duty cycle in a 12 ns lane was set by guessed initial conditions, not by the
+       duty loop, which settles over tens of nanoseconds.
+     - high
+     - The lane starts the clock receiver from its settled state at the corner, found by a short secant
+       search on the loop's slow nodes, and measures the ck8 duty cycle over its compared bits.
+     - ``ckrx`` bench at every corner (rows ``ckrx_duty`` and ``ckrx_skew``) and over eight seeds at
+       tt (``ckrx_duty_mismatch`` and ``ckrx_skew_mismatch``, pending), the lane's ``ck8_duty_error_pct``,
+       and ``prbs_errors`` at every corner
+   * - 11
+     - The lane measured each clock path's delay at the corner and moved its sources so that the block
+       pins saw fixed phases. The ck8 path moved about 30 ps between ff_cold and ss_hot while the ck2
+       and ck4 paths moved 6 ps, so the 4 GHz to 8 GHz boundary never saw that spread.
+     - high
+     - One phase relation at the IP's clock pins for every corner, with a tolerance of 10 ps either
+       way. The rank-boundary benches run at both ends of the tolerance.
+     - ``ser2`` bench, every rank boundary at the nominal offset and both ends of the tolerance at every
+       corner (rows ``ser2_setup_*`` and ``ser2_hold_*``), and the ``serializer`` bench from the host pins
+   * - 12
+     - 5,256 of the lane's 5,900 FinFETs were in the driver, so the lane cost 14 to 16 CPU seconds a
+       bit and the sign-off about 66 minutes on 8 cores.
+     - high
+     - Legs with the same selects are simulated as one leg with the multiplier on every element line,
+       which is exact without mismatch. The full 48-leg deck stays as a make target at typical.
+     - the lane's ``cpu_s_per_bit`` (2.7 to 3.6 s), ``make lane-compare`` (grouped and full far-end eye
+       within 0.3% at tt), and CI's duration
+   * - 13
+     - No FinFET carried junction areas, so every drain and source node missed its junction
+       capacitance.
+     - medium
+     - Every FinFET carries estimated junction areas and perimeters from its fin count, by one rule
+       in ``circuits/junction.inc``.
+     - ``circuits/junction.inc`` and every block bench at the four corners
+   * - 17
+     - On a fresh clone, ``make test`` stopped with "No module named pytest" and ``make lane`` with
+       "No module named 'skrf'", and ``make lane`` ran a second lane with doubled wire loads.
+     - medium
+     - Both targets set up the Python environment on first use, and ``make lane`` runs one lane.
+     - ``make test`` and ``make lane-compare`` on a fresh clone, and ``.ci/run``, which calls
+       ``make venv``
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - With the replicas at 300 ohm, a 600 ohm reference needs each leg at half the target
+       conductance, which a trim meeting every leg rule can reach at the slow corners near code 6.
+       Calibration then succeeds with a 100 ohm driver and reports no time-out.
+     - high
+     - The out-of-range references are 1200 ohm and 75 ohm, four times and a quarter of the target.
+     - ``model`` bench, ``zcal_timeout`` row (1200 ohm and 75 ohm both time out at every corner), and
+       the logic bench's time-out cases
+   * - 15
+     - Integrating five time constants of the duty loop costs 1 to 14 CPU minutes for each
+       characterisation, which would push CI past 40 minutes.
+     - medium
+     - A secant search of at most five runs of a few nanoseconds finds the settled state.
+     - ``ckrx.settle`` (at most five runs), used by the ckrx bench, the model bench and the lane
+   * - 16
+     - zout_mc was budgeted at 5 CPU minutes, but each seed needs about 30 comparator decisions on
+       three mismatched replicas and the four-state zout on the ungrouped 48-leg driver.
+     - medium
+     - The replica voltage against code comes from one DC sweep and the comparator's trimmed offset
+       from one short transient for each seed, and zout_mc is budgeted at 30 CPU minutes.
+     - ``zout_mc`` bench, 333 to 391 CPU s a seed at tt, two seeds at a time (row ``zout_mismatch``,
+       pending)

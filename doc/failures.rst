@@ -118,11 +118,12 @@ With the clock receiver in place, the lane's characterisation run saw the near e
 so its CML pair stayed off. The lane now starts the divider node and both input gates at 0.65 VDD,
 beside the duty loop's averages, which it already started at their resting points.
 
-Lane silent at ss_cold (open)
------------------------------
-At ss_cold, and at ss_hot with doubled wire loads, the near end still toggles at most twice in the
-characterisation run, so the lane gives no figures there. The cause is not found yet. The rows of
-those corners stay in the pending list.
+Lane silent at ss_cold
+----------------------
+At ss_cold, and at ss_hot with doubled wire loads, the near end toggled at most twice in the
+characterisation run, so the lane gave no figures there. The clock receiver started from guessed
+initial conditions and needed about a nanosecond to give regular edges. The lane now starts the
+receiver from the settled state that a short search finds at the corner, and ss_cold carries data.
 
 Lane supply node renamed by ngspice
 -----------------------------------
@@ -135,3 +136,138 @@ Lane operating point
 The operating point of the whole lane failed in gmin and source stepping and then in a ten-minute
 pseudo-transient, because of the latches and the legs. The lane starts from zero with ``uic``, with its
 slow clock-receiver nodes set by ``.ic``.
+
+Comparator decisions remembered the last result
+-----------------------------------------------
+A NAND latch driven straight from the StrongARM outputs loaded them differently by its state, so
+decisions on small inputs were erratic. Equal inverters now buffer both outputs into a NOR latch.
+
+Comparator offset from kickback
+-------------------------------
+With inp fed from 150 ohm and inn from a 10 kohm divider, kickback left about 15 mV of offset. zcal
+now passes inn through an always-on transmission gate of the same size as the select gates, and the
+benches feed both inputs through 2 kohm.
+
+Comparator trim gain and bow
+----------------------------
+The trim DAC and the reference gate had an RC filter that the main inputs lacked, which gave a trim
+gain of 1.034 at ff_cold (a 2.04 mV step) and a 0.9 mV bow at the ends. The same RC on the main inputs
+brought the gain to about 1.002 and the bow under 0.14 mV.
+
+Comparator trim range short of 60 mV (open)
+-------------------------------------------
+The trim DAC is a fraction of the supply (VDD/373 a code), so its step follows the supply. A 2 mV step
+at 0.735 V leaves 1.78 mV at 0.665 V, and 31.5 codes then span 55.7 mV, not 60 mV. The step row was
+kept because it sets the calibration error. The range row stays open.
+
+Comparator and replica operating points at the cold corners
+-----------------------------------------------------------
+The trim DAC's DC sweep failed at ff_cold because the comparator's tail node floats during reset, and
+the replica sweep failed at -40 C with resistors in series with the trim pins. The DAC is stepped in a
+transient with the clock held low, and the replica trims are driven straight from their sources with a
+1 Gohm shunt.
+
+Driver operating point at ff_cold
+---------------------------------
+Newton's method did not converge on the BSIM-CMG devices even for two inverters, so every operating
+point fell back to gmin stepping (about 22 s a point on the full driver), and at ff_cold the search
+failed for the pair (1, 0). The ffe bench reads its levels from settled windows of a transient from
+zero instead, which agrees with the operating point within 1e-7 V. The model's driver step runs on
+ngspice's default solver, because KLU reported a singular matrix on the switched-off trim inverters.
+
+Reserved word on the byte port
+------------------------------
+``byte`` is a SystemVerilog keyword, so the byte output of tx_ctrl would not parse. The port is an
+escaped identifier, ``\byte``, and appears as ``byte`` in a netlist.
+
+Stray word after a mode change
+------------------------------
+On a change to a PRBS mode, one word of the old generator state left ahead of the seed word. The source
+mux now follows the mode one cycle late.
+
+Glitch on the comparator trim after calibration
+-----------------------------------------------
+cmp_trim fell back to the old register value for one pclk cycle before the register took the new
+code. The output now holds the calibrated code while the load is asserted.
+
+Bench never saw the sampler's answer
+------------------------------------
+In Verilator with ``--timing``, a task that polled the one-cycle margin_valid pulse never saw it. An
+always block now latches the answer and the task waits on the latch.
+
+Model slow on long runs
+-----------------------
+Verilator copies arrays passed by ``ref``, so the model took minutes for 100,000 bits. Fixed arrays
+and step responses sampled once for each phase bring it to about 4.5 s.
+
+Model comment lines left unread
+-------------------------------
+File reads placed inside assertions, and an unused ``$fgets`` result, left comment lines of the
+parameter file unread. The reads now stand outside the assertions.
+
+BER estimate stuck at 1e-300
+----------------------------
+The estimate underflowed, so every deep tail read the same. It is now computed in log10.
+
+hr_mux too slow with junction capacitance
+-----------------------------------------
+With junction areas on every FinFET, the hr_mux took 28.1 ps from clock to output at ss_hot, because
+the inverter after the select node added about 10 ps. The clocked stacks now drive q and qb directly,
+which gives 17.5 ps.
+
+Clock receiver stopped at ss_cold
+---------------------------------
+The slicer in regular-threshold devices missed whole periods of its 0.27 V swing at ss_cold, and the
+duty loop rang in a 1.5 ns limit cycle. The slicer, the split stage, the first true stage, the pass
+gate, the aligners and the trip replica are now low-threshold (slvt) devices.
+
+Clock receiver slow to start
+----------------------------
+The common level of the two duty averages charged with a time constant near 100 ns, so the error
+amplifier stayed off for over 100 ns after power-up. 175 fF now sits between the two averages, with
+20 fF from each to ground, so the difference keeps its slow pole while the common level settles in
+about 6 ns. The receiver starts in about 11 ns.
+
+Settling runs without an operating point
+----------------------------------------
+The operating point of a short clock-receiver run failed in gmin and source stepping for some held
+loop states, in opposite ways at ss_hot and ss_cold. Each run now tries the outputs free, then held at
+half supply, and then a start from zero.
+
+Setup margin at the 8 GHz boundary
+----------------------------------
+With the first clock offsets the 8 GHz setup margin was 11.7% at tt. ck4g and ck2g moved 36 ps
+earlier in all, to 64 ps and 147 ps after the rising crossing of ckp - ckn.
+
+Clock duty cycle over mismatch (open)
+-------------------------------------
+Over eight mismatch seeds at tt the worst settled ck8 duty error is 1.72% and the worst skew
+2.23 ps, against 1% and 1.5 ps, and four seeds do not settle in five search runs. The clock buffer
+after the receiver adds its own rise and fall imbalance and mismatch, which the duty loop cannot see
+because it senses at the receiver's outputs. Resizing the buffer moved the duty cycle in steps of
+more than 1% a fin.
+
+Eye measured at the wrong latency
+---------------------------------
+Two latencies matched the sent bits equally, and the eye measurement took the first, whose centre
+fell past the end of its phase range. tt read 59.75 mV instead of 278 mV. Ties now go to the latency
+with the larger eye.
+
+Far-end eye closed at ss_hot
+----------------------------
+With junction capacitance the grouped lane gave a far-end eye of 59.2 mV at ss_hot, against 254 mV
+before, with 10 ps of data-dependent crossing spread at the near end. The spread starts at the leg's
+mux output node and grows through the pull-down pre-driver, whose nodes no longer settle within a
+bit at ss_hot. Stronger turn-on pre-drivers alone gave 3 ps faster edges and left the spread.
+
+Leg switch share at a crossed corner
+------------------------------------
+At ss_hot with resistors and capacitors at 0.85 of nominal, a crossing outside the locked corners,
+the leg's pull-up switches carry 24.3% of their branch against 20%. Switches 1.35 times wider bring it
+to 18.7%, but raise the pad-side capacitance from 4.39 to 5.29 fF a leg, so they were not taken.
+
+Output impedance states not settled
+-----------------------------------
+The zout bench's 300 ps state windows were too short at ss_hot, where the driver needs about 250 ps
+to settle within 50 uV. The windows are now 500 ps. The full driver's operating point also took 30 s
+and raised singular-matrix warnings, so both steps of the measurement run as transients from zero.
