@@ -1,115 +1,159 @@
 # Texra
 
 Texra is a 16 Gb/s NRZ transmitter slice for links between chiplets on an organic package, from the
-parallel word to the pad, designed on the ASAP7 predictive FinFET kit at 0.7 V. A CMOS 2:1 serializer
-tree turns the 2 GHz byte into two 8 Gb/s streams, three half-rate muxes make the pre-cursor, main and
-post-cursor streams at 16 Gb/s, and a source-series-terminated driver of 24 unit legs per side sends
-them to the pad. Every leg picks one of the three streams through its own selection mux, so the FFE
-taps borrow main legs and the driver needs no separate tap drivers. Each leg's pull-up and pull-down is
-a base resistor branch and six binary-weighted branches, trimmed to 1200 ohm so that 24 legs give
-50 ohm. The circuits are hand-written SPICE subcircuits simulated in ngspice.
+parallel word to the pad, designed on the ASAP7 predictive FinFET kit at 0.7 V. An RTL gearbox turns
+the 32-bit word at 500 MHz into bytes at 2 GHz, a CMOS 2:1 serializer tree turns the byte into two
+8 Gb/s streams, three half-rate muxes make the pre-cursor, main and post-cursor streams at 16 Gb/s,
+and a source-series-terminated driver of 24 unit legs per side sends them to the pad. Every leg picks
+one of the three streams through its own selection mux, so the FFE taps borrow main legs and the
+driver needs no separate tap drivers. Each leg's pull-up and pull-down is a base resistor branch and
+six binary-weighted branches, trimmed to 1200 ohm so that 24 legs give 50 ohm. Replica legs, a
+reference resistor and a StrongARM comparator calibrate the trims, and the control logic trains the
+FFE codes against the far-end sampler of a real-number model. The circuits are hand-written SPICE
+subcircuits simulated in ngspice, and the logic is synthesizable SystemVerilog.
 
 ## Block diagram
 
 ```
- byte[7:0]  +---------+ 4 x 4G +---------+ 2 x 8G +---------+ 6 x 16G +---------+     +-----------------+ txp,txn +--------+
- ---------> | ser2 x4 | -----> | ser2 x2 | -----> | ffe_mux | ------>  | tap_buf | --> | 24 + 24 sst_leg | ------> | pad x2 | --> channel
-  2 GHz     +---------+        +---------+        | 3 hr_mux|  pre,    |  x6     |     | selection mux   |         | 150 fF |
-                ^ ck2g             ^ ck4g         +---------+  main,   +---------+     | in every leg    |         +--------+
-                | ckbuf            | ckbuf            ^        post                    +-----------------+
-                                                      | ck8, ck8b                          ^ sel, trim (static)
- ckp, ckn (8 GHz) --> ckrx (iref) --> ckbuf ----------+
+ word[31:0] +---------+ byte[7:0] +---------+ 4 x 4G +---------+ 2 x 8G +---------+ 6 x 16G +---------+   +-----------------+ txp,txn +--------+
+ ---------> | gearbox | --------> | ser2 x4 | -----> | ser2 x2 | -----> | ffe_mux | ------> | tap_buf |-->| 24 + 24 sst_leg |-------->| pad x2 |--> channel
+  500 MHz   |  (RTL)  |  2 GHz    +---------+        +---------+        | 3 hr_mux|  pre,   |  x6     |   | selection mux   |         | 150 fF |
+            +---------+               ^ ck2g             ^ ck4g         +---------+  main,  +---------+   | in every leg    |         +--------+
+                                      | ckbuf            | ckbuf            ^ ck8      post                 +-----------------+
+ ckp, ckn (8 GHz) --> ckrx (duty loop, iref) --> ckbuf -------------------+                                  ^ selects, trims (static)
+                                                                                                          |
+ tx_ctrl (RTL): APB registers, PRBS, zcal_fsm, ffe_train, leg_map ----------------------------------------+
+ zq <-- zcal: 3 replicas of 4 sst_leg, vref divider, zcal_cmp (StrongARM, 6-bit offset trim) --> cmp_out --> tx_ctrl
 ```
 
-Bit 0 of each byte leaves the pad first. The gearbox from the 32-bit word, the control logic and the
-calibration are not built yet (see Open items).
+Bit 0 of each word, and of each byte, leaves the pad first.
+
+## Clock interface
+
+The host delivers ckp and ckn (8 GHz, 50 ohm source per side, 0.45 V common mode, 0.15 V amplitude on
+each side) and the CMOS clocks ck4g and ck2g (100 ohm source, 15 ps edges) from one divider. Every time
+below is taken from a rising crossing of ckp - ckn and holds at every corner, because the delays of
+ckrx, ckbuf and their wires are absorbed inside the IP.
+
+| Pin | Nominal offset | Tolerance |
+|---|---|---|
+| ck4g rising | 64 ps | plus or minus 10 ps, ck4g, ck2g and the bytes together |
+| ck2g rising | 147 ps | as above |
+| byte[7:0] change | 265 ps after each rising ck2g | as above |
+
+The rank-boundary bench (`ser2`) drives these pins at the nominal offset and at both ends of the
+tolerance at every corner.
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematics in ngspice, in the
-sign-off run of `.ci/run` on a clean clone (`signoff run signoff/texra.toml`), unless the run column
-says otherwise. No layout is extracted. The lane figures come from 190 simulated bits, of which the
-last 140 are compared. Such a short run shows that the lane carries data; it proves no error rate.
+Every figure below comes from the whole sign-off, `signoff run signoff/texra.toml`, as `.ci/run` ran
+it on a clean clone of commit 207d9a3. Its source column says whether it comes from ngspice on the
+schematics (transistors, no layout extracted), from the real-number model in Verilator, or from the
+RTL. The transistor lane simulates 190 bits with grouped legs and both aggressors switching, and
+compares 143 of them. Such a short run shows that the lane carries data, and it proves no error rate.
+The BER is an estimate from the model's pulse and crosstalk responses with 1.5 ps rms random jitter
+and 2 mV rms input noise. Rows marked open stand in `signoff/pending`. The whole sign-off took
+51 minutes on 8 cores (44 for the rows and 7 for the two faults), over the 30 minutes that
+the specification aims at.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, both aggressors switching | 0 | 0 of 140 | 0 of 140 | no run (see below) | 0 of 140 | transistors, `lane` bench |
-| Far-end eye height | at least 80 mV (slow corners) | 278.9 mV | 254.1 mV | no run | 304.3 mV | transistors, `lane` bench |
-| Far-end eye width | at least 0.50 UI (slow corners) | 0.945 UI | 0.938 UI | no run | 0.944 UI | transistors, `lane` bench |
-| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit (stretch 0.45) | 0.294 pJ/bit | | | | transistors, `lane` bench |
-| CPU time of the lane | (plan: 3 s a bit) | 14.6 s a bit | 14.0 s a bit | | 16.0 s a bit | `lane` bench |
-| Channel loss at 8 GHz, pads excluded | 5.75 to 6.25 dB | 6.00 dB | | | | channel model, `channel` bench |
-| Channel far-end crosstalk at 8 GHz, each aggressor pair | -27 to -25 dB | -26.0 dB | | | | channel model, `channel` bench |
-| Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 29 | 50 / 48 | 44 / 44 | 13 / 14 | transistors, `leg` bench |
-| Leg code margin from either end | at least 3 | 29 | 13 | 19 | 13 | transistors, `leg` bench |
-| Largest trim step | at most 1.5% | 1.06% | 0.90% | 0.92% | 1.31% | transistors, `leg` bench |
-| Largest switch share of a branch | at most 20% | 14.8% | 19.0% | 14.7% | 13.0% | transistors, `leg` bench |
-| ser2 and hr_mux setup and hold margin, worst rank | at least 15% | 39.1% | 35.2% | 39.1% | 35.2% | transistors, `ser2` bench |
-| hr_mux clock to output | at most 20 ps | 14.2 ps | 18.5 ps | 16.7 ps | 11.3 ps | transistors, `hr_mux` bench |
-| Byte to tap streams, bit errors (62 bits a stream) | 0 | 0 | 0 | 0 | 0 | transistors, `serializer` bench |
-| Tap stream skew at the legs | at most 1.5 ps | 0.05 ps | 0.06 ps | 0.13 ps | 0.08 ps | transistors, `tap_buf` bench |
-| Tap stream edge, 10 to 90% | at most 20 ps | 10.9 ps | 15.9 ps | 11.8 ps | 8.1 ps | transistors, `tap_buf` bench |
+| PRBS7 bit errors, both aggressors switching | 0 | 0 of 143 | 0 of 143 | 0 of 143 | 0 of 143 | transistors, `lane` |
+| Far-end eye height, trained codes | at least 80 mV (slow corners) | 271.2 mV | 176.3 mV | 236.8 mV | 284.2 mV | transistors, `lane` |
+| Far-end eye width | at least 0.50 UI (slow corners) | 0.918 UI | 0.902 UI | 0.910 UI | 0.951 UI | transistors, `lane` |
+| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.349 pJ/bit | 0.304 | 0.309 | 0.403 | transistors, `lane` |
+| ck8 duty-cycle error over the compared bits | (plan: 1%) | 0.63% | 0.90% | 0.79% | 0.40% | transistors, `lane` |
+| Model eye height against the transistor eye | at most 20% | 9.5% | 38.4% (open) | 5.3% | 10.2% | model and transistors, `lane` |
+| CPU time of the lane | (plan: 4 s a bit) | 2.9 s a bit | 3.1 s a bit | 2.9 s a bit | 3.1 s a bit | `lane` |
+| Output impedance, four states, both pads | 45 to 55 ohm | 49.36 to 49.98 | 50.29 to 50.79 | 50.49 to 50.88 | 49.19 to 50.00 | transistors, `zout` |
+| Output impedance at the largest pair (4, 7) | (datasheet) | 49.36 to 50.10 | 50.29 to 51.17 | 50.49 to 51.12 | 49.19 to 49.97 | transistors, `zout` |
+| Post-cursor de-emphasis at post 7 | at least 6 dB | 7.59 dB | 7.57 dB | 7.58 dB | 7.59 dB | transistors, `ffe` |
+| Pre-cursor preshoot at pre 4 | at least 3 dB | 3.51 dB | 3.50 dB | 3.51 dB | 3.52 dB | transistors, `ffe` |
+| Joint de-emphasis and preshoot at (4, 7) | at least 6 dB and 3 dB | 18.05 / 3.51 dB | 18.04 / 3.50 dB | 18.05 / 3.51 dB | 18.06 / 3.52 dB | transistors, `ffe` |
+| Taps at code 0, both taps monotonic | at most 0.1 dB, monotonic | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | transistors, `ffe` |
+| Calibration and training converge | converged | yes | yes | yes | yes | model and RTL, `model` |
+| Time-out with 1200 ohm and with 75 ohm | both reported | yes | yes | yes | yes | model and RTL, `model` |
+| Estimated log10 BER at the trained codes | at most -12 | -79.2 | -78.7 | -80.0 | -85.4 | model, `model` (estimate) |
+| PRBS31 errors at the trained codes | 0 of at least 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | model, `model` |
+| Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 31 | | | | RTL on the model, `logic` |
+| Outputs unknown after reset, bits checked | 0, at least 100 | 0 of 158 | | | | RTL in Icarus, `reset` |
+| Channel loss at 8 GHz, pads excluded | 5.75 to 6.25 dB | 6.00 dB | | | | channel model, `channel` |
+| Channel far-end crosstalk at 8 GHz, each aggressor | -27 to -25 dB | -26.0 dB | | | | channel model, `channel` |
+| Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 29 | 50 / 48 | 44 / 44 | 13 / 14 | transistors, `leg` |
+| Largest trim step, switch share of a branch | at most 1.5%, at most 20% | 1.05%, 14.8% | 0.90%, 19.0% | 0.92%, 14.7% | 1.31%, 13.0% | transistors, `leg` |
+| Leg pad-side capacitance | (plan: 90 fF for 24 legs) | 4.39 fF | 4.29 fF | 4.15 fF | 4.82 fF | transistors, `leg` |
+| Rank-boundary setup / hold margin, worst of three ends, 2 GHz | at least 15% | 43.0 / 46.9% | 43.0 / 46.9% | 43.0 / 46.9% | 43.0 / 58.6% | transistors, `ser2` |
+| Rank-boundary setup / hold margin, 4 GHz | at least 15% | 43.0 / 46.9% | 31.3 / 54.7% | 35.2 / 50.8% | 46.9 / 43.0% | transistors, `ser2` |
+| Rank-boundary setup / hold margin, 8 GHz | at least 15% | 31.1 / 31.1% | 23.3 / 15.4% | 23.3 / 35.0% | 35.0 / 35.0% | transistors, `ser2` |
+| Byte to tap streams from the host pins, bit errors | 0 | 0 of 65 | 0 of 64 | 0 of 65 | 0 of 65 | transistors, `serializer` |
+| hr_mux clock to output | at most 20 ps | 13.4 ps | 17.5 ps | 15.9 ps | 10.5 ps | transistors, `hr_mux` |
+| Tap stream skew and edge at the legs | at most 1.5 ps, at most 20 ps | 0.49, 12.5 ps | 0.89, 18.2 ps | 0.36, 13.5 ps | 0.28, 9.2 ps | transistors, `tap_buf` |
+| ckrx duty-cycle error and ck to ckb skew | at most 1%, at most 1.5 ps | 0.57%, 0.82 ps | 0.92%, 0.59 ps | 0.75%, 1.12 ps | 0.51%, 0.65 ps | transistors, `ckrx` |
+| Comparator trim range, largest step | at least 60 mV, at most 2 mV | 58.8 mV (open), 1.88 mV | 55.7 mV (open), 1.78 mV | 55.8 mV (open), 1.78 mV | 61.8 mV, 1.97 mV | transistors, `zcal_cmp` |
+| ckrx over eight mismatch seeds at tt, duty error and skew | at most 1%, at most 1.5 ps | 13.4% and 2.23 ps (open, four seeds unsettled) | | | | transistors, `ckrx` |
+| Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 49.33 to 50.02 ohm over six seeds, two stopped (open) | | | | transistors, `zout_mc` |
 
-The trim codes of the lane come from a DC search on one leg at the corner, and the FFE codes
-(pre-cursor 0, post-cursor 3) and the aggressors' launch phase from the channel's pulse responses.
-Both stand in for calibration and training, which are not built yet.
+Calibration and training on the model, with the real logic in Verilator, find these codes. The
+lane, zout and ffe benches take their codes from the same run at their corner.
 
-At ss_cold, and at ss_hot with doubled wire loads, the lane stops in its short characterisation run
-because the near end has not toggled by its end, so those corners give no lane figures. The cause,
-most likely the start-up of the clock receiver from zero, is not found yet. The clock receiver's own
-duty-cycle and skew benches over corners and mismatch seeds are not in the tree yet, so no figure of
-theirs is listed here.
+| Corner | cmp_trim | trim_p (margin) | trim_n (margin) | pre, post | Winning margin |
+|---|---|---|---|---|---|
+| tt | 32 | 30 (30) | 31 (31) | 0, 2 | 118 mV |
+| ss_hot | 32 | 50 (13) | 48 (15) | 0, 4 | 100 mV |
+| ss_cold | 32 | 43 (20) | 43 (20) | 0, 4 | 104 mV |
+| ff_cold | 32 | 13 (13) | 15 (15) | 0, 3 | 132 mV |
 
 ![Far-end eye at typical](doc/figures/eye_tt.png)
 
-The eye above is the far-end differential voltage of the typical lane run, folded over its 140
-compared bits (transistors, `signoff sim signoff/texra.toml lane --corner tt`, drawn by
-`benches/plot_eye.py`). `doc/figures/channel.png` shows the channel's differential loss and its
-far-end crosstalk from each aggressor pair against frequency (channel model, `channel` bench at
-typical, drawn by `benches/plot_channel.py`).
+`doc/figures/eye_tt.png` is the far-end differential voltage of the sign-off's typical lane, folded
+over its compared bits (drawn by `benches/plot_eye.py` from that run's folder; its title names the
+equivalent `signoff sim` command). `doc/figures/channel.png` shows the channel's loss and
+far-end crosstalk (`benches/plot_channel.py`), and `doc/figures/training_tt.png` and
+`doc/figures/bathtub_tt.png` the training trace and the bathtub of the model bench at typical
+(`benches/plot_model.py`).
 
 ## Use
 
-You need the tools of the ASAP7 flow on PATH: ngspice 45 with the BSIM-CMG OSDI model of the kit under
-`$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, OpenROAD, and the `signoff` command. `signoff` is the
-project's sign-off tool and judges every figure against the specification's limits. Only a run whose
-last line reads SIGNOFF PASS is signed off. Python 3 needs numpy, scikit-rf, matplotlib and pytest.
+You need ngspice 45 with the BSIM-CMG OSDI model of the kit under `$PDK_ROOT`, Verilator, Icarus
+Verilog, Yosys, OpenROAD and the `signoff` command. `signoff` is the project's sign-off tool and judges
+every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is
+signed off. The Python packages (numpy, scikit-rf, matplotlib, pytest) are installed into `build/venv`
+by make on first use.
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the transistor lane at typical and prints errors, eye and energy |
-| `make test` | runs the tests (pytest) |
 | `make all` | elaborates every circuit and the channel in ngspice |
+| `make test` | runs the tests (pytest) |
+| `make lane` | runs the grouped transistor lane at typical |
+| `make lane-full` | runs the lane with the full 48-leg driver at typical |
+| `make lane-compare` | runs both drivers over a short run and compares their far-end eyes |
 | `make blocks` | runs the block benches at typical |
-| `make leg-corners` | runs the leg's trim sweep at the four corners |
-| `make figures` | redraws the plots from the latest typical runs |
+| `make logic`, `make reset` | runs the logic bench on the model in Verilator, and the reset test in Icarus |
+| `make model-params` | writes the model parameter files of the four corners into `tests/cases/` |
+| `make figures` | redraws the eye and channel plots from the latest typical runs |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/texra.toml` |
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make all`, `make test` and the whole
-sign-off.
+`.ci/run` sets up the Python packages, runs `make all`, `make test` and the whole sign-off.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: leaves ckrx, ckbuf, ser2, hr_latch, hr_mux, tap_buf, sst_leg, pad, and parents serializer, ffe_mux, driver, tx_lane |
+| `circuits/` | one subcircuit a file: leaves ckrx, ckbuf, ser2, hr_latch, hr_mux, tap_buf, sst_leg, pad, zcal_cmp, parents serializer, ffe_mux, driver, zcal, tx_lane, and `junction.inc`, the one rule for every FinFET's junction areas |
 | `channel/` | the 20 mm three-pair stripline model |
-| `benches/` | block decks, the lane and channel scripts, the measurement code and the plot scripts |
+| `rtl/` | tx_ctrl and its modules |
+| `model/` | the real-number model of the calibration replicas, the comparator and the link |
+| `verif/` | the logic bench, the calibration and training run, and the reset test |
+| `budget/` | the link budget (BER estimate and bathtub) |
+| `benches/` | command benches, decks, measurement code and plot scripts |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
-| `tests/` | pytest tests of the measurements and of the channel |
+| `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | the design review, the failure notes and the figures |
 
 ## Open items
 
 Every row of the specification that is not met yet, and every part that is not built yet, stands in
 `signoff/pending` with its reason, and `.ci/run` prints that list before the sign-off. The main open
-parts are the control logic (gearbox, PRBS generator, registers, impedance calibration, FFE training
-and leg map) with its Verilator and Icarus benches and its OpenROAD flow, the calibration replicas and
-the StrongARM comparator, the real-number model and the link budget, and the zout, zout_mc, rl, ffe,
-xtalk and model benches. Until calibration and training land, the lane finds its own trim and FFE codes
-as described under Results. The devices carry no junction areas yet.
-
-The transistor lane costs about 15 CPU seconds a bit, five times the plan's budget, because
-the driver holds 5256 FinFETs. The sign-off runs the corners in parallel. `doc/failures.rst` keeps the
-design failures met so far with their causes and fixes, and `doc/design_review.rst` the findings of
-the plan's review with the run that covers each.
+parts are the return-loss and crosstalk benches, the wire-load study, the logic's OpenROAD flow and the
+datasheet. `doc/failures.rst` keeps the design failures met so far with their causes and fixes, and
+`doc/design_review.rst` the findings of the reviews with the run that covers each.
