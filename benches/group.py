@@ -3,6 +3,8 @@
 import pathlib
 import re
 
+from spice import wrap
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEG_FILE = ROOT / "circuits" / "sst_leg.sp"
 LEGS = 24
@@ -107,14 +109,3 @@ def grouped_driver(pre, post, name="driver", leg_name="sst_leg_group"):
         first += legs
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
-
-
-def wrap(words, first):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) > 98:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)

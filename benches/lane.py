@@ -94,15 +94,7 @@ def pwl(bits, first_edge, period, edge, low, high):
         centre = first_edge + n * period
         points.append((centre - edge / 2, high if bits[n - 1] else low))
         points.append((centre + edge / 2, high if bits[n] else low))
-    words = [f"{instant * 1e12:.4f}p {value:.4g}" for instant, value in points]
-    lines, line = [], "PWL("
-    for word in words:
-        if len(line) + len(word) > 96:
-            lines.append(line)
-            line = "+ "
-        line += word + " "
-    lines.append(line.rstrip() + ")")
-    return "\n".join(lines)
+    return spice.pwl(points)
 
 
 def clock(period, rise_at, edge, vdd):
@@ -173,17 +165,6 @@ def lane_ports():
             + selects + trims + ["txp", "txn", "vddip", "0"])
 
 
-def wrap(words, first):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) > 98:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
-
-
 def driver_file(env, setup, driver):
     """The driver netlist of the deck, the 48-leg driver or one multiplied leg a group."""
     if driver == "full":
@@ -210,7 +191,7 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
 
     # Lane and channel
     lines.append("")
-    lines.append(wrap(lane_ports() + ["tx_lane"], "Xlane"))
+    lines.append(spice.wrap(lane_ports() + ["tx_lane"], "Xlane"))
     lines.append("Xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel")
 
     # IP supply, kept apart from the bench sources for energy. The node is not named vdd

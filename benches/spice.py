@@ -110,3 +110,28 @@ def waves(folder, name, columns, stop):
         raise SpiceError(f"ngspice {name} stopped at {instants[-1] * 1e9:.3f} ns "
                          f"of {stop * 1e9:.3f} ns")
     return instants, values
+
+
+def wrap(words, first):
+    """Words after first, continued on + lines of at most about 100 characters."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) > 98:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def pwl(points):
+    """PWL source text from (time, value) pairs, wrapped for ngspice."""
+    words = [f"{instant * 1e12:.4f}p {value:.6g}" for instant, value in points]
+    lines, line = [], "PWL("
+    for word in words:
+        if len(line) + len(word) > 96:
+            lines.append(line)
+            line = "+ "
+        line += word + " "
+    lines.append(line.rstrip() + ")")
+    return "\n".join(lines)

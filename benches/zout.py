@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
+from spice import pwl, wrap  # noqa: E402
 
 LEGS = 24
 TARGET_OHM = 50.0
@@ -96,19 +97,6 @@ def settled(instants, values, at, limit, what):
         raise ZoutError(f"{what} moved by {abs(end - early):.3g} in the last "
                         f"{CHECK_S * 1e12:.0f} ps before {at * 1e12:.1f} ps")
     return end
-
-
-def pwl(points):
-    """PWL text from (time, value) pairs, wrapped for ngspice."""
-    words = [f"{instant * 1e12:.4f}p {value:.6g}" for instant, value in points]
-    lines, line = [], "PWL("
-    for word in words:
-        if len(line) + len(word) > 96:
-            lines.append(line)
-            line = "+ "
-        line += word + " "
-    lines.append(line.rstrip() + ")")
-    return "\n".join(lines)
 
 
 def ramp_points(segments, edge_s):
@@ -234,17 +222,6 @@ def driver_ports():
     selects = [f"{kind}{leg}" for kind in ("sm", "sa", "sb") for leg in range(LEGS)]
     trims = [f"{kind}{bit}" for kind in ("tp", "tn") for bit in range(6)]
     return list(STREAMS) + selects + trims + ["txp", "txn", "supply", "0"]
-
-
-def wrap(words, first):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) > 98:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def driver_dut(vdd, driver_name, pre, post, code_p, code_n, states=STATES):
