@@ -3,6 +3,7 @@
 import math
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
@@ -50,6 +51,12 @@ RAIL_SHARE = 0.1
 DAC_HOLD_S = 2.5e-9
 DAC_SETTLE_S = 0.5e-9
 DAC_SETTLE_V = 20e-6
+
+# Largest time step of each try of the DAC sweep, and the operating-point start of each try
+# of the replica sweep, in order
+DAC_MAX_STEPS_S = (20e-12, 5e-12)
+REPLICA_STARTS = ("source stepping", "gmin stepping")
+REPLICA_OPTIONS = {"source stepping": "noopiter gminsteps=0", "gmin stepping": "noopiter"}
 
 # Offset searches start at the DAC level and reach 96 mV of offset either way, beyond the 59 mV
 # that the trim can cancel, and end within 0.19 mV
@@ -187,6 +194,28 @@ def end_reached(output, stop):
     raise ZcalError("no finish line, so the transient did not end")
 
 
+def run_tries(folder, name, tries, log=log):
+    """Run the decks of tries, (label, deck) pairs, in order until one runs clean.
+
+    A try that fails is logged and the next one runs. Every try simulates the same circuit,
+    so a later try changes only how the simulator gets there. The last failure is raised.
+    """
+    cpu_total = 0.0
+    for index, (label, deck) in enumerate(tries):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            output, cpu = spice.run(folder, name, deck)
+            return output, cpu_total + cpu, label
+        except spice.SpiceError as failure:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu_total += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            if index == len(tries) - 1:
+                raise
+            log(f"{name} with {label} did not run clean ({failure}), "
+                f"running it again with {tries[index + 1][0]}")
+    raise ZcalError(f"no deck to run for {name}")
+
+
 # Replica tables
 
 def code_levels(code, vdd):
@@ -208,8 +237,10 @@ REPLICAS = (("up", "high"), ("down", "0"))
 MISMATCH_REPLICAS = (("up", "high"), ("up_internal", "high"), ("down", "0"))
 
 
-def replica_deck(env, mismatch=None):
+def replica_deck(env, mismatch=None, start=REPLICA_STARTS[0]):
     """Whole replicas held at vref while their trims step through every code."""
+    if start not in REPLICA_OPTIONS:
+        raise ZcalError(f"no operating-point start named {start!r}")
     vdd = env["vdd"]
     lines = preamble(env, "* Replica resistance against trim code")
     replicas = REPLICAS if mismatch is None else MISMATCH_REPLICAS
@@ -242,9 +273,10 @@ def replica_deck(env, mismatch=None):
 
     # Shunt every node, so the operating point converges at -40 C (1e10 ohm, as in the leg
     # bench, lost it at ff_cold with four legs grouped), and integrate by gear, because
-    # trapezoidal ringing moves the sampled currents
+    # trapezoidal ringing moves the sampled currents. Source stepping comes first, because
+    # gmin stepping raised a singular-matrix warning on a switch's internal node for one seed.
     stop = CODES * HOLD_S
-    lines += [".options noopiter rshunt=1e9 method=gear", ".control",
+    lines += [f".options {REPLICA_OPTIONS[start]} rshunt=1e9 method=gear", ".control",
               f"tran 1p {stop:.6g} 0 20p"]
     lines += FINISH
     for code in range(CODES):
@@ -295,12 +327,15 @@ def replica_tables(env, folder, mismatch=None, log=log):
     drawn apart and up_internal is replica 1, the pull-up facing the pull-down.
     """
     folder = pathlib.Path(folder)
-    deck, stop, names = replica_deck(env, mismatch)
-    output, cpu = spice.run(folder, "replicas", deck)
+    tries = []
+    for start in REPLICA_STARTS:
+        deck, stop, names = replica_deck(env, mismatch, start)
+        tries.append((start, deck))
+    output, cpu, start = run_tries(folder, "replicas", tries, log)
     tables = parse_replicas(output, env["vdd"], names, stop)
     if "up_internal" not in tables:
         tables["up_internal"] = list(tables["up"])
-    log(f"replica tables at {env['corner']}: {cpu:.0f} CPU s")
+    log(f"replica tables at {env['corner']}: operating point by {start}, {cpu:.0f} CPU s")
     return tables
 
 
@@ -331,22 +366,25 @@ def load_lines(name):
             f"Nload_{name}_p qload_{name} q_{name} rail rail pmos_rvt l=20n nfin=1 {pins}"]
 
 
-def dac_deck(env, mismatch=None):
+def dac_deck(env, mismatch=None, max_step=DAC_MAX_STEPS_S[0]):
     """Comparator held in reset while its trim steps through every code."""
     vdd = env["vdd"]
     cell, copy = comparator_cell(env, mismatch)
     lines = preamble(env, "* Comparator trim DAC against code") + copy
-    lines += ["vsupply rail 0 {vdd}", "vclock clock_source 0 0",
-              f"rclock clock_source clk {CLOCK_SOURCE_OHM}", "vmid mid 0 {vdd/2}",
+
+    # Hold clk and the trims straight from their sources. Through a resistor a low pin rested
+    # a few hundred picovolts from ground, numerical noise carried it across zero, and the
+    # gate current changing sign there stopped the transient on a time step of 1e-23 s.
+    lines += ["vsupply rail 0 {vdd}", "vclock clk 0 0", "vmid mid 0 {vdd/2}",
               f"rinp mid inp {INPUT_SOURCE_OHM}", f"rinn mid inn {INPUT_SOURCE_OHM}"]
     for bit in range(6):
-        lines.append(f"vtrim{bit} trim_source{bit} 0 {code_wave(bit, vdd, DAC_HOLD_S)}")
-        lines.append(f"rtrim{bit} trim_source{bit} trim{bit} {STATIC_OHM}")
+        lines.append(f"vtrim{bit} trim{bit} 0 {code_wave(bit, vdd, DAC_HOLD_S)}")
     trims = " ".join(f"trim{bit}" for bit in range(6))
     lines.append(f"xcmp inp inn clk {trims} q_dut rail 0 {cell}")
     lines += load_lines("dut")
     stop = CODES * DAC_HOLD_S
-    lines += [".options rshunt=1e9 method=gear", ".control", f"tran 1p {stop:.6g} 0 20p",
+    lines += [".options rshunt=1e9 method=gear", ".control",
+              f"tran 1p {stop:.6g} 0 {max_step * 1e12:g}p",
               "let trim_level = v(xcmp.dac) - v(xcmp.tref)"]
     lines += FINISH
     for code in range(CODES):
@@ -384,9 +422,13 @@ def parse_dac(output, stop):
     return levels
 
 
-def dac_levels(env, folder, mismatch=None):
-    deck, stop = dac_deck(env, mismatch)
-    output, cpu = spice.run(folder, "dac", deck)
+def dac_levels(env, folder, mismatch=None, log=log):
+    """DAC level against code, rerun with a finer time step if a coarser one stops early."""
+    tries = []
+    for max_step in DAC_MAX_STEPS_S:
+        deck, stop = dac_deck(env, mismatch, max_step)
+        tries.append((f"a {max_step * 1e12:g} ps maximum step", deck))
+    output, cpu, _ = run_tries(folder, "dac", tries, log)
     return parse_dac(output, stop), cpu
 
 
@@ -572,7 +614,7 @@ def comparator_offsets(env, folder, mismatch=None, log=log):
     delvtrand list under zcal_cmp_copy.
     """
     folder = pathlib.Path(folder)
-    levels, dac_cpu = dac_levels(env, folder, mismatch)
+    levels, dac_cpu = dac_levels(env, folder, mismatch, log)
 
     # Search wide, so a trip point moved by mismatch stays in reach
     plan = [(f"code{code}", code, levels[code]) for code in OFFSET_CODES]

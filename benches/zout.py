@@ -461,9 +461,26 @@ def seed_measure(env, folder, seed, pre, post, trims, log=log):
     return results, trims, cpu
 
 
-def run_zout_mc(env):
-    log(f"corner {env['corner']}, vdd {env['vdd']} V, {len(SEEDS)} seeds, "
+def seed_list(words):
+    """Seeds named after --seeds as a comma list, or every seed when there is no option."""
+    if not words:
+        return SEEDS
+    if len(words) != 2 or words[0] != "--seeds":
+        raise ZoutError(f"unknown options {' '.join(words)!r}, expected --seeds N,N,...")
+    try:
+        chosen = tuple(int(word) for word in words[1].split(","))
+    except ValueError as exc:
+        raise ZoutError(f"garbled seed list {words[1]!r}") from exc
+    if not chosen or len(set(chosen)) != len(chosen) or not set(chosen) <= set(SEEDS):
+        raise ZoutError(f"seed list {words[1]!r} must name distinct seeds of {SEEDS}")
+    return chosen
+
+
+def run_zout_mc(env, seeds=SEEDS):
+    log(f"corner {env['corner']}, vdd {env['vdd']} V, {len(seeds)} seeds, "
         f"delvtrand sigma {SIGMA_V * 1e3:g} mV on every FinFET")
+    if tuple(seeds) != SEEDS:
+        log(f"only seeds {', '.join(map(str, seeds))} of {len(SEEDS)}, as the command line asks")
     folder = env["run_dir"]
     if module_file("model") and module_file("zcal"):
         codes = trained_codes(env, folder / "codes")
@@ -487,7 +504,7 @@ def run_zout_mc(env):
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {seed: pool.submit(seed_measure, env, folder / f"seed{seed}", seed,
                                   codes["pre"], codes["post"], trims)
-                for seed in SEEDS}
+                for seed in seeds}
         outcomes, failures = {}, {}
         for seed, job in jobs.items():
             try:
@@ -511,18 +528,20 @@ def run_zout_mc(env):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_s_per_seed = {cpu / len(SEEDS):.1f}")
+    print(f"cpu_s_per_seed = {cpu / len(seeds):.1f}")
     return 1 if failures else 0
 
 
 def main(argv):
     modes = {"zout": run_zout, "zout_mc": run_zout_mc}
-    if len(argv) != 2 or argv[1] not in modes:
-        print(f"FAIL usage: zout.py MODE, with MODE one of {', '.join(modes)}")
+    if len(argv) < 2 or argv[1] not in modes or (argv[1] == "zout" and len(argv) != 2):
+        print("FAIL usage: zout.py zout, or zout.py zout_mc [--seeds N,N,...]")
         return 2
     try:
         env = spice.corner()
-        return modes[argv[1]](env)
+        if argv[1] == "zout_mc":
+            return run_zout_mc(env, seed_list(argv[2:]))
+        return run_zout(env)
     except Exception as exc:
         print(f"FAIL {type(exc).__name__}: {exc}")
         return 1

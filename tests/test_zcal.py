@@ -370,3 +370,47 @@ def test_replica_deck_with_mismatch(tmp_path):
     assert len(legs) == 12 and len({line.split()[-1] for line in legs}) == 12
     devices = [line for line in deck.splitlines() if line.startswith("N")]
     assert devices and all("delvtrand=" in line for line in devices)
+
+
+def test_dac_deck_holds_pins_from_sources(tmp_path):
+    print("checking that the DAC sweep holds clk and the trims straight from their sources")
+    deck, stop = zcal.dac_deck(corner_files(tmp_path))
+    lines = deck.splitlines()
+    assert "vclock clk 0 0" in lines
+    assert not any(line.startswith("rclock") or line.startswith("rtrim") for line in lines)
+    assert [line.split()[1] for line in lines if line.startswith("vtrim")] == [f"trim{bit}" for bit in range(6)]
+    assert f"tran 1p {stop:.6g} 0 20p" in lines
+    fine, _ = zcal.dac_deck(corner_files(tmp_path), max_step=5e-12)
+    assert f"tran 1p {stop:.6g} 0 5p" in fine.splitlines()
+
+
+def test_replica_deck_starts(tmp_path):
+    print("checking that the replica sweep starts by source stepping, then by gmin stepping")
+    first, _, _ = zcal.replica_deck(corner_files(tmp_path))
+    second, _, _ = zcal.replica_deck(corner_files(tmp_path), start="gmin stepping")
+    assert ".options noopiter gminsteps=0 rshunt=1e9 method=gear" in first.splitlines()
+    assert ".options noopiter rshunt=1e9 method=gear" in second.splitlines()
+    with pytest.raises(zcal.ZcalError):
+        zcal.replica_deck(corner_files(tmp_path), start="pseudo-transient")
+
+
+def test_run_tries_in_order(tmp_path, monkeypatch):
+    print("running a failing first try, then a clean second one, then three failing tries")
+    calls, messages = [], []
+
+    def fake_run(folder, name, deck):
+        calls.append(deck)
+        if deck.startswith("bad"):
+            raise zcal.spice.SpiceError(f"ngspice {name} failed (time step too small)")
+        return f"finish of {deck}", 2.0
+
+    monkeypatch.setattr(zcal.spice, "run", fake_run)
+    output, cpu, label = zcal.run_tries(tmp_path, "dac", [("coarse", "bad 1"), ("fine", "good 2")],
+                                        messages.append)
+    assert (output, label, calls) == ("finish of good 2", "fine", ["bad 1", "good 2"])
+    assert cpu >= 2.0
+    assert len(messages) == 1 and "coarse" in messages[0] and "fine" in messages[0]
+    with pytest.raises(zcal.spice.SpiceError):
+        zcal.run_tries(tmp_path, "dac", [("a", "bad a"), ("b", "bad b"), ("c", "bad c")],
+                       messages.append)
+    assert calls[-3:] == ["bad a", "bad b", "bad c"]

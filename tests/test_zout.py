@@ -136,3 +136,14 @@ def test_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         zout.measure(tmp_path, "broken", PREAMBLE, broken, 1, log=print)
 
+
+
+def test_seed_list():
+    print("reading the seed option: every seed by default, a chosen list, and refusing bad lists")
+    assert zout.seed_list([]) == zout.SEEDS
+    assert zout.seed_list(["--seeds", "6,8"]) == (6, 8)
+    assert zout.seed_list(["--seeds", "8,6"]) == (8, 6)
+    for words in (["--seeds"], ["--seeds", "6,x"], ["--seeds", "6,6"], ["--seeds", "9"],
+                  ["--seed", "6"], ["--seeds", ""]):
+        with pytest.raises(zout.ZoutError):
+            zout.seed_list(words)
