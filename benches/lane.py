@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Texra transistor lane"""
 
+import concurrent.futures
 import importlib
 import math
 import os
@@ -46,6 +47,7 @@ COMPARE_LIMIT_PCT = 1.0
 
 # Aggressor patterns differ from the victim's PRBS7
 AGGRESSOR_SEEDS = (0x4A3D, 0x1B77)
+XTALK_RUNS = ("switching", "quiet")
 
 PARENTS = ["circuits/serializer.sp", "circuits/ffe_mux.sp", "circuits/driver.sp",
            "circuits/tx_lane.sp", "channel/channel.sp"]
@@ -241,6 +243,7 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     for index, (near_p, near_n, far_p, far_n) in enumerate(
             [("a1p", "a1n", "fa1p", "fa1n"), ("a2p", "a2n", "fa2p", "fa2n")], start=1):
         if aggressors is None:
+            # Quiet pair, p line held at 0 V and n line at VDD
             lines.append(f"Va{index}p a{index}ps 0 0")
             lines.append(f"Va{index}n a{index}ns 0 {vdd:.4g}")
         else:
@@ -284,10 +287,10 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, name, text, stop, columns):
+def simulate(folder, name, text, stop, columns):
     try:
-        _, cpu = spice.run(env["run_dir"], name, text, log=log)
-        instants, values = spice.waves(env["run_dir"], name, columns, stop)
+        _, cpu = spice.run(folder, name, text, log=log)
+        instants, values = spice.waves(folder, name, columns, stop)
     except spice.SpiceError as exc:
         raise LaneFailure(str(exc)) from exc
     return instants, values, cpu
@@ -375,7 +378,7 @@ def near_end_phase(env, setup, driver):
     count = math.ceil(PHASE_STOP / BYTE) + 2
     static_bytes = [[1 - bit % 2] * count for bit in range(8)]
     text = deck(env, setup, driver, "phase", PHASE_STOP, static_bytes, None, [])
-    instants, columns, cpu = simulate(env, "phase", text, PHASE_STOP, WAVES)
+    instants, columns, cpu = simulate(env["run_dir"], "phase", text, PHASE_STOP, WAVES)
     found = measure.crossings(instants, columns["vnear"], PHASE_FROM, PHASE_STOP)
     if len(found) < 4:
         raise LaneFailure(f"near end toggled {len(found)} times in the phase run")
@@ -403,9 +406,10 @@ def lane_blocks(env):
     return stand_ins
 
 
-def run_lane(env, driver="grouped"):
-    vdd = env["vdd"]
-    log(f"corner {env['corner']}, vdd {vdd} V, {driver} driver, run folder {env['run_dir']}")
+def lane_start(env, driver):
+    """Blocks, codes, clocks, receiver start and near-end phase, shared by a mode's lane runs."""
+    log(f"corner {env['corner']}, vdd {env['vdd']} V, {driver} driver, "
+        f"run folder {env['run_dir']}")
     stand_ins = lane_blocks(env)
     source = "transistors" if not stand_ins else "behavioural stand-ins"
     log(f"lane blocks: {source}")
@@ -414,14 +418,23 @@ def run_lane(env, driver="grouped"):
     log("short run for the near-end phase")
     near_phase, phase_cpu = near_end_phase(env, setup, driver)
     log(f"near end crosses {near_phase * 1e12:.1f} ps (mod UI), {phase_cpu:.0f} CPU s")
+    setup.update({"stand_ins": stand_ins, "source": source, "near_phase": near_phase,
+                  "phase_cpu": phase_cpu})
+    return setup
 
-    # Whole lane
+
+def lane_deck(env, setup, driver, name, switching, probes):
+    """Deck of the whole lane with PRBS7, and the bits sent."""
+    sent, bytes_bits, aggressors = stimulus(setup, setup["near_phase"], RUN_BITS * UI)
+    text = deck(env, setup, driver, name, RUN_BITS * UI, bytes_bits,
+                aggressors if switching else None, probes)
+    return text, sent
+
+
+def lane_figures(env, setup, instants, columns, sent):
+    """Eye, energy and ck8 duty cycle over the compared bits of a whole-lane run."""
+    vdd = env["vdd"]
     stop = RUN_BITS * UI
-    sent, bytes_bits, aggressors = stimulus(setup, near_phase, stop)
-    log(f"lane run: {RUN_BITS} bits, PRBS7, both aggressors switching")
-    text = deck(env, setup, driver, "lane", stop, bytes_bits, aggressors, INNER_WAVES)
-    instants, columns, cpu = simulate(env, "lane", text, stop, WAVES + INNER_WAVES)
-    log(f"lane run done in {cpu:.0f} CPU s")
 
     # Bits are counted from the first grid byte, so the latency includes the grid start
     origin = setup["sources"]["byte"]
@@ -429,14 +442,31 @@ def run_lane(env, driver="grouped"):
         result = measure.eye(instants - origin, columns["vfar"], sent, UI,
                              SETTLE, stop - origin, LATENCIES)
         start, end = (edge + origin for edge in result["window"])
-        energy = measure.energy_per_bit(instants, columns["ivdd"], vdd, start, end, result["bits"])
-        duty = measure.duty_cycle(instants, columns["vck8"], vdd / 2, start, end)
+        result["energy"] = measure.energy_per_bit(instants, columns["ivdd"], vdd, start, end,
+                                                  result["bits"])
+        result["duty"] = measure.duty_cycle(instants, columns["vck8"], vdd / 2, start, end)
     except measure.MeasureError as exc:
         raise LaneFailure(f"measurement found nothing: {exc}") from exc
     if result["bits"] < MIN_BITS:
         raise LaneFailure(f"only {result['bits']} bits compared, fewer than {MIN_BITS}")
     if result["height"] <= 0:
         raise LaneFailure(f"the far-end eye is closed ({result['height'] * 1e3:.1f} mV)")
+    return result
+
+
+def run_lane(env, driver="grouped"):
+    setup = lane_start(env, driver)
+    stand_ins, source = setup["stand_ins"], setup["source"]
+
+    # Whole lane
+    stop = RUN_BITS * UI
+    log(f"lane run: {RUN_BITS} bits, PRBS7, both aggressors switching")
+    text, sent = lane_deck(env, setup, driver, "lane", True, INNER_WAVES)
+    instants, columns, cpu = simulate(env["run_dir"], "lane", text, stop, WAVES + INNER_WAVES)
+    log(f"lane run done in {cpu:.0f} CPU s")
+    result = lane_figures(env, setup, instants, columns, sent)
+    energy, duty = result["energy"], result["duty"]
+    origin = setup["sources"]["byte"]
 
     # Model eye on the same bits, codes and launches
     codes = {"trim_p": setup["code_p"], "trim_n": setup["code_n"], "pre": setup["pre"],
@@ -488,6 +518,72 @@ def run_lane(env, driver="grouped"):
     return status
 
 
+def crosstalk(switching, quiet):
+    """Eye height with the aggressors switching over the quiet one, and the height lost."""
+    for label, height in (("switching", switching), ("quiet", quiet)):
+        if isinstance(height, bool) or not isinstance(height, (int, float)) \
+                or not math.isfinite(height):
+            raise LaneFailure(f"the {label} eye height is not a number: {height!r}")
+    if quiet <= 0:
+        raise LaneFailure(f"the quiet eye is closed ({quiet * 1e3:.1f} mV)")
+    return switching / quiet, quiet - switching
+
+
+def run_xtalk(env):
+    """Lane twice at once from one setup, with the aggressors switching and quiet."""
+    setup = lane_start(env, "grouped")
+    stop = RUN_BITS * UI
+
+    # Build both decks on the same codes, bits and near-end phase
+    decks, sent = {}, None
+    for label in XTALK_RUNS:
+        text, sent = lane_deck(env, setup, "grouped", label, label == "switching", [])
+        decks[label] = text
+    log("quiet aggressors keep their 50 ohm sources and terminations and hold each p line at "
+        "0 V and each n line at VDD")
+
+    # Run both lanes as two ngspice processes, each in its own folder
+    log(f"lane runs at once: {RUN_BITS} bits, PRBS7, aggressors {' and '.join(XTALK_RUNS)}")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(XTALK_RUNS)) as pool:
+        jobs = {label: pool.submit(simulate, env["run_dir"] / label, label, text, stop, WAVES)
+                for label, text in decks.items()}
+        waves = {label: job.result() for label, job in jobs.items()}
+
+    # Measure both runs on the same compare window
+    results = {}
+    for label, (instants, columns, cpu) in waves.items():
+        results[label] = lane_figures(env, setup, instants, columns, sent)
+        results[label]["cpu"] = cpu
+        log(f"aggressors {label}: eye {results[label]['height'] * 1e3:.2f} mV, "
+            f"{results[label]['errors']} errors in {results[label]['bits']} bits, "
+            f"{cpu:.0f} CPU s")
+    ratio, penalty = crosstalk(results["switching"]["height"], results["quiet"]["height"])
+
+    # Figures
+    for label, result in results.items():
+        print(f"{label}_errors = {result['errors']}")
+        print(f"{label}_bits = {result['bits']}")
+        print(f"{label}_eye_height_mv = {result['height'] * 1e3:.2f}")
+        print(f"{label}_eye_width_ui = {result['width']:.3f}")
+        print(f"{label}_cpu_s = {result['cpu']:.0f}")
+    print(f"ratio = {ratio:.4f}")
+    print(f"penalty_mv = {penalty * 1e3:.2f}")
+    print(f"ffe_pre = {setup['pre']}")
+    print(f"ffe_post = {setup['post']}")
+    print(f"aggressor1_launch_ps = {setup['launches'][0] * 1e12:.1f}")
+    print(f"aggressor2_launch_ps = {setup['launches'][1] * 1e12:.1f}")
+    print(f"phase_cpu_s = {setup['phase_cpu']:.0f}")
+    status = 0
+    for label, result in results.items():
+        if result["errors"]:
+            print(f"FAIL {result['errors']} bit errors in {result['bits']} compared bits with "
+                  f"the aggressors {label}")
+    if setup["stand_ins"]:
+        print(f"FAIL {len(setup['stand_ins'])} behavioural elements stand in the IP's blocks")
+        status = 1
+    return status
+
+
 def run_full(env):
     return run_lane(env, driver="full")
 
@@ -505,7 +601,8 @@ def run_compare(env):
         log(f"{driver} driver run")
         text = deck(env, setup, driver, f"compare_{driver}", COMPARE_STOP, bytes_bits,
                     aggressors, [])
-        instants, columns, cpu = simulate(env, f"compare_{driver}", text, COMPARE_STOP, WAVES)
+        instants, columns, cpu = simulate(env["run_dir"], f"compare_{driver}", text, COMPARE_STOP,
+                                           WAVES)
         try:
             results[driver] = measure.eye(instants - origin, columns["vfar"], sent, UI,
                                           COMPARE_FROM - origin, COMPARE_STOP - origin, LATENCIES)
@@ -541,6 +638,7 @@ def main(argv):
         "lane": run_lane,
         "full": run_full,
         "compare": run_compare,
+        "xtalk": run_xtalk,
         "model": model.main,
     }
     if len(argv) != 2 or argv[1] not in modes:
