@@ -74,3 +74,59 @@ def test_unknown_mode_fails(capsys):
     print("lane: an unknown mode must fail")
     assert lane.main(["lane.py", "nomode"]) == 2
     assert "\nFAIL usage" in capsys.readouterr().out
+
+
+def test_crosstalk_known_answer():
+    print("xtalk: 200 mV switching against 250 mV quiet gives 0.8 and 50 mV")
+    ratio, penalty = lane.crosstalk(0.200, 0.250)
+    assert ratio == pytest.approx(0.8, abs=1e-9)
+    assert penalty == pytest.approx(0.050, abs=1e-12)
+
+
+def test_crosstalk_keeps_its_sign():
+    print("xtalk: a switching eye above the quiet one gives a ratio over 1 and a negative penalty")
+    ratio, penalty = lane.crosstalk(0.250, 0.200)
+    assert ratio == pytest.approx(1.25, abs=1e-9)
+    assert penalty == pytest.approx(-0.050, abs=1e-12)
+
+
+@pytest.mark.parametrize("quiet", [None, "0.25", float("nan"), float("inf"), 0.0, -0.01, True])
+def test_crosstalk_without_a_quiet_eye_fails(quiet):
+    print(f"xtalk: a quiet eye of {quiet!r} must fail")
+    with pytest.raises(lane.LaneFailure):
+        lane.crosstalk(0.2, quiet)
+
+
+@pytest.mark.parametrize("switching", [None, float("nan"), float("-inf")])
+def test_crosstalk_without_a_switching_eye_fails(switching):
+    print(f"xtalk: a switching eye of {switching!r} must fail")
+    with pytest.raises(lane.LaneFailure):
+        lane.crosstalk(switching, 0.25)
+
+
+def test_quiet_deck_differs_only_in_its_aggressors(tmp_path):
+    print("xtalk: the quiet deck holds its aggressors at DC and keeps every other line")
+    env = environment(tmp_path)
+    start = {**setup(), "near_phase": 20e-12}
+    switching, sent = lane.lane_deck(env, start, "grouped", "run", True, [])
+    quiet, quiet_sent = lane.lane_deck(env, start, "grouped", "run", False, [])
+    assert sent == quiet_sent
+    switching_lines = switching.splitlines()
+    quiet_lines = quiet.splitlines()
+    kept = [line for line in switching_lines if line in quiet_lines]
+    assert len(kept) > 100
+    changed = [line.split()[0] for line in quiet_lines if line not in switching_lines]
+    assert sorted(changed) == ["Va1n", "Va1p", "Va2n", "Va2p"]
+    for index in (1, 2):
+        assert f"Va{index}p a{index}ps 0 0" in quiet_lines
+        assert f"Va{index}n a{index}ns 0 0.7" in quiet_lines
+        assert f"Ra{index}p a{index}ps a{index}p 50" in quiet_lines
+        assert f"Rf{index}n fa{index}n fa{index}mid 50" in quiet_lines
+    assert any(line.startswith("Va1p a1ps 0 PWL(") for line in switching_lines)
+
+
+def test_xtalk_without_a_corner_fails(monkeypatch, capsys):
+    print("xtalk: the mode without the corner variables must fail")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert lane.main(["lane.py", "xtalk"]) == 1
+    assert "\nFAIL missing corner variables" in "\n" + capsys.readouterr().out
