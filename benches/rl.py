@@ -30,8 +30,8 @@ CURVE_FILE = "return_loss.txt"
 PADS = zout.PADS
 STATES = zout.STATES
 
-# A driving pair must stand near VDD/2 apart at the terminated point
-SWING_SHARE = (0.35, 0.65)
+LEGS = zout.LEGS
+SWING_TOLERANCE = 0.15
 
 
 class ReturnLossError(RuntimeError):
@@ -171,28 +171,32 @@ def ac_deck(preamble, dut_lines, name):
     return "\n".join(lines) + "\n"
 
 
-def operating_point(output, vdd):
-    """Pad voltages printed after the op, checked for a pair that drives."""
+def expected_swing(vdd, pre, post, agree):
+    """Pad difference of an ideal driver holding a state across the termination."""
+    pulling = LEGS - 2 * (pre + post) if agree else LEGS
+    return vdd / 2 * pulling / LEGS
+
+
+def operating_point(output, main, swing_v):
+    """Pad voltages printed after the op, checked against the state's direction and swing."""
     volts = {}
     for pad in PADS:
         found = re.findall(rf"^v\({pad}\)\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
         if len(found) != 1:
             raise ReturnLossError(f"operating point of {pad} printed {len(found)} times")
         volts[pad] = spice.number(found[0], f"v({pad})")
-    swing = abs(volts["txp"] - volts["txn"])
-    if not SWING_SHARE[0] * vdd <= swing <= SWING_SHARE[1] * vdd:
-        raise ReturnLossError(f"pads {swing * 1e3:.1f} mV apart at the terminated point, so the "
+    swing = volts["txp"] - volts["txn"] if main else volts["txn"] - volts["txp"]
+    if abs(swing - swing_v) > SWING_TOLERANCE * swing_v:
+        raise ReturnLossError(f"pads {swing * 1e3:.1f} mV apart in the driven direction at the "
+                              f"terminated point, where {swing_v * 1e3:.1f} mV belongs, so the "
                               "driver is not holding its state")
     return volts
 
 
-def sweep(folder, label, preamble, dut_lines, vdd, main):
+def sweep(folder, label, preamble, dut_lines, main, swing_v):
     """Return loss and pin capacitances of a network on txp and txn that drives main."""
     output, cpu = spice.run(folder, label, ac_deck(preamble, dut_lines, label), log=log)
-    volts = operating_point(output, vdd)
-    if (volts["txp"] > volts["txn"]) != bool(main):
-        raise ReturnLossError(f"{label}: txp at {volts['txp']:.4f} V and txn at "
-                              f"{volts['txn']:.4f} V drive the wrong way")
+    volts = operating_point(output, main, swing_v)
 
     # Build the die's admittance from both sweeps
     frequency, p_txp, n_txp = read_sweep(pathlib.Path(folder) / f"{label}_txp.txt")
@@ -207,14 +211,15 @@ def sweep(folder, label, preamble, dut_lines, vdd, main):
 
 def state_sweep(env, folder, state, codes):
     """Sweep the grouped driver and pads holding one data state at the trained codes."""
-    label, main, _ = state
+    label, main, agree = state
     preamble = zout.grouped_preamble(env, f"Driver return loss, {label}", codes["pre"],
                                      codes["post"])
     dut = zout.driver_dut(env["vdd"], "driver_grouped", codes["pre"], codes["post"],
                           codes["trim_p"], codes["trim_n"], states=(state,))
 
     # One state, so the window length only sets where the single PWL point sits
-    return sweep(folder, label, preamble, dut(1e-9), env["vdd"], main)
+    swing = expected_swing(env["vdd"], codes["pre"], codes["post"], agree)
+    return sweep(folder, label, preamble, dut(1e-9), main, swing)
 
 
 def write_curve(path, frequency, curves, corner, wire_scale):

@@ -83,7 +83,7 @@ def test_pin_capacitance_from_slope():
 
 def test_known_network_through_ngspice(tmp_path):
     print("rl: 50 ohm and 250 fF pins through the AC deck in ngspice")
-    result = rl.sweep(tmp_path, "known", ["* Known pin network"], rc_network(), VDD, main=1)
+    result = rl.sweep(tmp_path, "known", ["* Known pin network"], rc_network(), 1, VDD / 2)
     assert result["volts"]["txp"] == pytest.approx(0.75 * VDD, abs=1e-4)
     assert result["volts"]["txn"] == pytest.approx(0.25 * VDD, abs=1e-4)
     low, _ = rl.band_worst(result["frequency"], result["loss_db"], rl.LOW_BAND)
@@ -94,10 +94,18 @@ def test_known_network_through_ngspice(tmp_path):
         assert value == pytest.approx(PIN_F, rel=1e-3)
 
 
-def test_wrong_way_fails(tmp_path):
-    print("rl: a network driving low fails when the state says high")
+@pytest.mark.parametrize("main, swing_v", [(0, VDD / 2), (1, VDD / 4)])
+def test_wrong_operating_point_fails(tmp_path, main, swing_v):
+    print(f"rl: a network driving high {VDD / 2:g} V apart, expected main {main} and {swing_v:g} V")
     with pytest.raises(rl.ReturnLossError):
-        rl.sweep(tmp_path, "reversed", ["* Reversed pins"], rc_network(), VDD, main=0)
+        rl.sweep(tmp_path, "wrong", ["* Pin network"], rc_network(), main, swing_v)
+
+
+def test_expected_swing_of_a_state():
+    print("rl: ideal swing at pre 0 post 4, steady and transition")
+    assert rl.expected_swing(0.7, 0, 4, agree=True) == pytest.approx(0.35 * 16 / 24)
+    assert rl.expected_swing(0.7, 0, 4, agree=False) == pytest.approx(0.35)
+    assert rl.expected_swing(0.7, 4, 7, agree=True) == pytest.approx(0.35 * 2 / 24)
 
 
 # Worst of unequal values
