@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners logic reset model-params figures signoff clean
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean
 
 all: netlists
 
@@ -50,6 +50,19 @@ blocks: venv
 
 leg-corners:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) leg --corner $$corner || exit 1; done
+
+# Return loss at every corner, and with doubled wire loads at the slow corners, one run at
+# a time, then the figure from every run that finished
+RL_RUNS := tt:1 ss_hot:1 ss_cold:1 ff_cold:1 ss_hot:2 ss_cold:2
+
+rl: venv
+	@failed=""; for run in $(RL_RUNS); do corner=$${run%:*}; wire=$${run#*:}; \
+		rm -rf build/signoff/rl-$$corner-w$$wire; \
+		signoff sim $(CONFIG) rl --corner $$corner --at wire_scale=$$wire \
+			--out build/signoff/rl-$$corner-w$$wire || failed="$$failed $$corner:$$wire"; done; \
+	folders=$$(ls build/signoff/rl-*-w*/spec/rl/*/return_loss.txt 2>/dev/null | xargs -r -n1 dirname); \
+	if [ -n "$$folders" ]; then $(PYTHON) benches/plot_rl.py $$folders || exit 1; fi; \
+	if [ -n "$$failed" ]; then echo "make: FAIL rl at$$failed"; exit 1; fi
 
 # Logic bench on the models, and the reset test in Icarus
 logic:

@@ -241,6 +241,7 @@ def bench(env):
     codes = zout.trained_codes(env, folder / "codes", log=log)
     log(f"trim_p {codes['trim_p']} trim_n {codes['trim_n']} from {codes['trim_source']}")
     log(f"pre {codes['pre']} post {codes['post']} from {codes['pair_source']}")
+    print("\n".join(f"{key} = {codes[key]}" for key in ("trim_p", "trim_n", "pre", "post")))
 
     # Sweep each data state in turn
     log(f"grouped legs and both pads, {sweep_points()} points from {START_HZ / 1e9:g} to "
@@ -286,9 +287,6 @@ def bench(env):
     curves["worst"] = np.min(np.vstack(list(curves.values())), axis=0)
     write_curve(folder / CURVE_FILE, frequency, curves, env["corner"], env["wire_scale"])
     log(f"wrote {folder / CURVE_FILE}")
-
-    for key in ("trim_p", "trim_n", "pre", "post"):
-        print(f"{key} = {codes[key]}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
