@@ -49,6 +49,8 @@ def read_sweep(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise ReturnLossError(f"no sweep file {path}")
+    if not path.read_text(errors="replace").strip():
+        raise ReturnLossError(f"sweep file {path} is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as exc:
