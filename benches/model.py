@@ -154,8 +154,15 @@ STREAM_EDGE_S = 15e-12
 STREAM_SOURCE_OHM = 100
 SELECT_OHM = 1000
 AGGRESSOR_EDGE_S = 20e-12
-STEP_AT_S = 100e-12
 PAD_F = 150e-15
+CK8_PERIOD_S = 2 * UI_S
+CK8_FIRST_S = 50e-12
+STREAM_CHANGE_S = 100e-12
+PRBS_SETTLE_S = 0.4e-9
+
+# Fit one whole PRBS7 period, 127 bits, after the settling time and a full pulse record of
+# history
+PRBS_UIS = 164
 CHANNEL = {}
 
 
@@ -178,28 +185,51 @@ def leg_tables(env, folder):
     return figures
 
 
-def pulse_deck(env, code_p, code_n, stop):
+def stream_source(bits, changes, vdd):
+    """PWL of a stream holding bits[0] until changes[0] and bits[n] after changes[n - 1]."""
+    points = [(0.0, bits[0])]
+    for index, change in enumerate(changes[:len(bits) - 1]):
+        if bits[index + 1] != bits[index]:
+            points += [(change - STREAM_EDGE_S / 2, bits[index]),
+                       (change + STREAM_EDGE_S / 2, bits[index + 1])]
+    words = [f"{instant * 1e12:.4f}p {vdd * level:.4g}" for instant, level in points]
+    return "PWL(" + " ".join(words) + ")"
+
+
+def prbs_deck(env, code_p, code_n, bits, stop):
+    """Half-rate streams of bits through the real ffe_mux, tap buffers, legs, pads and channel."""
     vdd = env["vdd"]
-    lines = ["* Driver step into the channel", f".include {env['header']}",
-             f".include {env['netlist']}", f".include {ROOT / 'channel' / 'channel.sp'}", ""]
+    lines = ["* PRBS through the tap muxes, driver and channel", f".include {env['header']}",
+             f".include {env['netlist']}", f".include {ROOT / 'circuits' / 'ffe_mux.sp'}",
+             f".include {ROOT / 'channel' / 'channel.sp'}", ""]
     lines.append(group.grouped_leg("sst_leg_group"))
-    lines.append(group.grouped_driver(0, 0, name="driver_step", leg_name="sst_leg_group"))
-    ports = ["pre", "preb", "main", "mainb", "post", "postb"]
-    ports += [f"{kind}{index}" for kind in ("sm", "sa", "sb") for index in range(LEGS)]
+    lines.append(group.grouped_driver(0, 0, name="driver_prbs", leg_name="sst_leg_group"))
+    streams = ["pre", "preb", "main", "mainb", "post", "postb"]
+    ports = streams + [f"{kind}{index}" for kind in ("sm", "sa", "sb") for index in range(LEGS)]
     ports += [f"tp{bit}" for bit in range(6)] + [f"tn{bit}" for bit in range(6)]
-    lines.append(group.wrap(ports + ["txp", "txn", "vddip", "0", "driver_step"], "Xdriver"))
+    lines.append(group.wrap(ports + ["txp", "txn", "vddip", "0", "driver_prbs"], "Xdriver"))
 
     # Supplies, named apart from the vdd parameter
     lines += ["Vip vddip 0 {vdd}", "Vbench vbench 0 {vdd}"]
 
-    # Main steps up at STEP_AT_S, the unused taps rest low
-    rise = f"PWL(0 0 {STEP_AT_S - STREAM_EDGE_S / 2:.6g} 0 {STEP_AT_S + STREAM_EDGE_S / 2:.6g} {vdd:.6g})"
-    fall = f"PWL(0 {vdd:.6g} {STEP_AT_S - STREAM_EDGE_S / 2:.6g} {vdd:.6g} " \
-           f"{STEP_AT_S + STREAM_EDGE_S / 2:.6g} 0)"
-    for stream, source in (("main", rise), ("mainb", fall), ("pre", "0"), ("preb", f"{vdd:.6g}"),
-                           ("post", "0"), ("postb", f"{vdd:.6g}")):
-        lines.append(f"V{stream} {stream}_source 0 {source}")
-        lines.append(f"R{stream} {stream}_source {stream} {STREAM_SOURCE_OHM}")
+    # Half-rate clock through its buffer, as the lane's ffe_mux sees it
+    delay = (CK8_FIRST_S - STREAM_EDGE_S / 2) % CK8_PERIOD_S
+    width = CK8_PERIOD_S / 2 - STREAM_EDGE_S
+    lines += [f"Vck8 ck8s 0 PULSE(0 {vdd:.6g} {delay * 1e12:.4f}p {STREAM_EDGE_S * 1e12:g}p "
+              f"{STREAM_EDGE_S * 1e12:g}p {width * 1e12:.4f}p {CK8_PERIOD_S * 1e12:.4f}p)",
+              f"Rck8 ck8s ck8g {STREAM_SOURCE_OHM}",
+              "Xck8buf ck8g ck8 ck8b vddip 0 ckbuf"]
+
+    # Even and odd bits change about 85 ps after ck8 rises at the latches, as the serializer
+    # delivers them in the lane, so the first retiming latches hold
+    changes = [CK8_FIRST_S + STREAM_CHANGE_S + index * CK8_PERIOD_S
+               for index in range(len(bits) // 2)]
+    for name, half in (("ev", bits[0::2]), ("od", bits[1::2])):
+        lines.append(f"V{name} {name}s 0 {stream_source(half, changes, vdd)}")
+        lines.append(f"R{name} {name}s {name} {STREAM_SOURCE_OHM}")
+    lines.append("Xffe ev od ck8 ck8b " + " ".join(streams) + " vddip 0 ffe_mux")
+    for net in ["ck8", "ck8b", "ev", "od"] + streams:
+        lines.append(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}")
 
     # Every leg on main, trims at the codes nearest 1200 ohm
     for kind in ("sm", "sa", "sb"):
@@ -220,45 +250,75 @@ def pulse_deck(env, code_p, code_n, stop):
                   f"Rf{index}p fa{index}p fa{index}mid 50", f"Rf{index}n fa{index}n fa{index}mid 50",
                   f"Cf{index}mid fa{index}mid 0 10p"]
 
-    # Operating point, then the step with 1 ps at most. The default solver is kept because KLU
+    # Operating point, then the run with 1 ps at most. The default solver is kept because KLU
     # reports a singular matrix on the internal nodes of the off trim inverters at -40 C.
     lines += [".options rshunt=1e9", f".tran 1p {stop * 1e12:.1f}p 0 1p", ".control", "run",
               "let vfar = v(fvp) - v(fvn)", "let vnear = v(txp) - v(txn)",
-              "wrdata step.txt vfar vnear", ".endc", ".end", ""]
+              "wrdata prbs.txt vfar vnear", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def step_pulse(instants, far, near, legs=LEGS, ui_s=UI_S, samples_per_ui=SAMPLES_PER_UI,
-               uis=PULSE_UIS):
-    """Per-leg far-end pulse from one step, t = 0 at the near end's mid crossing.
+def fit_pulse(instants, far, near, start, legs=LEGS, ui_s=UI_S, samples_per_ui=SAMPLES_PER_UI,
+              uis=PULSE_UIS):
+    """Per-leg far-end pulse by a least-squares fit of the far end against the sent bits.
 
-    The pulse is the step less the step one UI later, over legs legs.
+    The bits are read from the near end's sign in the middle of each UI, and t = 0 is the
+    mean phase of the near end's zero crossings after start. For each sample of the UI, the
+    far end at that sample of every bit is fitted by a constant plus one weight for each of
+    the uis bits up to it, and twice a weight over legs is the pulse at that age.
+    Returns the pulse, the boundary phase, the fit's rms residual and the count of fitted bits.
     """
     instants = np.asarray(instants, dtype=float)
     far = np.asarray(far, dtype=float)
     near = np.asarray(near, dtype=float)
-    measure.check_waveform(instants, far, near)
-    low, high = near[0], near[-1]
-    if not high - low > 0.05:
-        raise ModelError(f"near end moved {1e3 * (high - low):.1f} mV, not a step up")
-    found = measure.crossings(instants, near, instants[0], instants[-1], level=0.5 * (low + high))
-    if len(found) != 1:
-        raise ModelError(f"near end crosses its mid level {len(found)} times, not once")
-    dt = ui_s / samples_per_ui
-    grid = found[0] + np.arange(samples_per_ui * uis) * dt
-    if grid[-1] > instants[-1]:
-        raise ModelError("the step run ends before the pulse record")
-    step = np.interp(grid, instants, far - far[0])
-    before = np.interp(grid - ui_s, instants, far - far[0], left=0.0)
-    return (step - before) / legs, float(found[0])
+    try:
+        measure.check_waveform(instants, far, near)
+    except measure.MeasureError as exc:
+        raise ModelError(f"PRBS run: {exc}") from exc
+    found = measure.crossings(instants, near, start, instants[-1])
+    if len(found) < 2 * uis:
+        raise ModelError(f"near end crosses zero {len(found)} times, too few for the fit")
+    angles = 2 * np.pi * (found % ui_s) / ui_s
+    phase = (math.atan2(np.sin(angles).mean(), np.cos(angles).mean()) / (2 * np.pi) * ui_s) % ui_s
+    spread = (found - phase + ui_s / 2) % ui_s - ui_s / 2
+    if np.abs(spread).max() > ui_s / 4:
+        raise ModelError(f"near-end crossings spread {1e12 * np.abs(spread).max():.1f} ps from "
+                         "their mean phase")
+
+    # Bits at the near end, one a UI from the first whole UI after start
+    first = math.ceil((start - phase) / ui_s)
+    last = math.floor((instants[-1] - phase) / ui_s) - 1
+    boundaries = phase + np.arange(first, last + 1) * ui_s
+    middle = np.interp(boundaries + ui_s / 2, instants, near)
+    if np.abs(middle).min() < 0.25 * np.abs(middle).max():
+        raise ModelError("the near end is not settled in the middle of every UI")
+    bits = np.where(middle > 0, 1.0, -1.0)
+
+    # One fit a sample of the UI over the bits with a whole history
+    rows = np.arange(uis - 1, len(bits))
+    if len(rows) < 3 * uis:
+        raise ModelError(f"{len(rows)} bits with a whole history, fewer than {3 * uis}")
+    design = np.column_stack([bits[rows - age] for age in range(uis)] + [np.ones(len(rows))])
+    pulse = np.zeros(samples_per_ui * uis)
+    residual = []
+    for sample in range(samples_per_ui):
+        values = np.interp(boundaries[rows] + sample * ui_s / samples_per_ui, instants, far)
+        weights, _, rank, _ = np.linalg.lstsq(design, values, rcond=None)
+        if rank < design.shape[1]:
+            raise ModelError("the bits do not determine every weight of the fit")
+        pulse[sample::samples_per_ui] = 2 * weights[:uis] / legs
+        residual.append(values - design @ weights)
+    return pulse, float(phase), float(np.sqrt(np.mean(np.square(residual)))), len(rows)
 
 
-def victim_pulse(env, folder, code_p, code_n):
-    stop = STEP_AT_S + (PULSE_UIS + 8) * UI_S
-    _, cpu = spice.run(folder, "step", pulse_deck(env, code_p, code_n, stop))
-    instants, columns = spice.waves(folder, "step", ["vfar", "vnear"], stop)
-    pulse, crossing = step_pulse(instants, columns["vfar"], columns["vnear"])
-    return pulse, crossing, cpu
+def prbs_pulse(env, folder, code_p, code_n):
+    bits = prbs(7, 0x7F, PRBS_UIS)
+    stop = CK8_FIRST_S + STREAM_CHANGE_S + len(bits) * UI_S
+    _, cpu = spice.run(folder, "prbs", prbs_deck(env, code_p, code_n, bits, stop))
+    instants, columns = spice.waves(folder, "prbs", ["vfar", "vnear"], stop)
+    pulse, phase, residual, count = fit_pulse(instants, columns["vfar"], columns["vnear"],
+                                              PRBS_SETTLE_S)
+    return pulse, phase, residual, count, cpu
 
 
 def shunt_loaded(network, ports, capacitance):
@@ -313,7 +373,7 @@ def characterise(env, folder):
     sources = {"vdd": f"corner supply at {corner}",
                "vref": "divider of two equal resistors, vdd/2",
                "ui_s": "16 Gb/s", "samples_per_ui": "model sampling",
-               "pulse_legs": "every leg on main in the step run"}
+               "pulse_legs": "every leg on main in the PRBS run"}
     missing = []
 
     # Leg resistance against trim code
@@ -329,17 +389,19 @@ def characterise(env, folder):
         sources[name] = "leg codes nearest 1200 ohm from benches/leg.py"
     log(f"{corner}: leg codes nearest 1200 ohm p {code_p} n {code_n}")
 
-    # Driver step through pads and channel
-    log(f"{corner}: driver step into the channel, 24 grouped legs on main")
+    # PRBS through the tap muxes, driver, pads and channel
+    log(f"{corner}: PRBS7 through ffe_mux, tap buffers and 24 grouped legs on main into the channel")
     try:
-        pulse, crossing, cpu = victim_pulse(env, folder / "step", code_p, code_n)
+        pulse, phase, residual, count, cpu = prbs_pulse(env, folder / "prbs", code_p, code_n)
     except (spice.SpiceError, group.GroupError, measure.MeasureError) as exc:
-        raise ModelError(f"driver step: {exc}") from exc
+        raise ModelError(f"driver PRBS run: {exc}") from exc
     params["leg_pulse_v"] = pulse
-    sources["leg_pulse_v"] = (f"transient of the grouped driver, pads and channel/channel.sp "
-                              f"at {corner}, step less the step one UI later over 24 legs")
-    log(f"{corner}: near end crosses {crossing * 1e12:.1f} ps, peak per leg "
-        f"{1e3 * pulse.max():.3f} mV, {cpu:.0f} CPU s")
+    sources["leg_pulse_v"] = (f"least-squares fit of the far end against the near-end bits, PRBS7 "
+                              f"through ffe_mux, tap_buf, the grouped driver, pads and "
+                              f"channel/channel.sp at {corner}, over 24 legs")
+    log(f"{corner}: near end crosses {phase * 1e12:.1f} ps (mod UI), peak per leg "
+        f"{1e3 * pulse.max():.3f} mV, fit residual {1e3 * residual:.2f} mV rms over {count} bits, "
+        f"{cpu:.0f} CPU s")
 
     # Aggressor crosstalk with the far-end pads
     log(f"{corner}: channel crosstalk (benches/channel.py) with the far-end pads")

@@ -88,28 +88,57 @@ def test_writer_needs_sources(tmp_path):
         model.write_params(tmp_path / "p.txt", rectangular(0.01), "test", {"vdd": "x"})
 
 
-def test_step_pulse_known_answer():
-    say("pulse from a step: origin at the near-end crossing, step less the step one UI later")
+def link_waves(symbol, phase_s=20e-12, bits_count=176, sign=1.0):
+    """Near and far ends of a linear link that sends PRBS7 with boundaries at phase_s."""
     ui = model.UI_S
-    instants = np.arange(0, 3e-9, 0.25e-12)
-    near = np.where(instants < 200e-12, -0.3, 0.3)
-    far = np.where(instants < 400e-12, -0.2, -0.2 + 0.48 * (1 - np.exp(-(instants - 400e-12) / 50e-12)))
-    pulse, crossing = model.step_pulse(instants, far, near, legs=24)
-    assert crossing == pytest.approx(200e-12, abs=0.3e-12)
-    grid = crossing + np.arange(len(pulse)) * ui / model.SAMPLES_PER_UI
-    step = np.where(grid < 400e-12, 0, 0.48 * (1 - np.exp(-(grid - 400e-12) / 50e-12)))
-    late = np.where(grid - ui < 400e-12, 0, 0.48 * (1 - np.exp(-(grid - ui - 400e-12) / 50e-12)))
-    assert np.allclose(pulse, (step - late) / 24, atol=2e-4)
-    assert pulse.max() == pytest.approx(0.48 * (1 - math.exp(-ui / 50e-12)) / 24, rel=0.02)
+    instants = np.arange(0, (bits_count + 1) * ui, 0.25e-12)
+    bits = 2 * np.array(model.prbs(7, 0x7F, bits_count)) - 1.0
+    near = np.zeros_like(instants)
+    far = np.zeros_like(instants)
+    for index, bit in enumerate(bits):
+        boundary = phase_s + index * ui
+        ages = instants - boundary
+        within = (ages >= 0) & (ages < ui)
+        near[within] = 0.3 * bit * np.sin(np.pi * ages[within] / ui) ** 0.25
+        far += sign * bit * symbol(ages)
+    return instants, far, near
 
 
-def test_step_pulse_needs_a_step():
-    say("a waveform without a rising near end fails")
-    instants = np.arange(0, 3e-9, 1e-12)
+def bump(ages):
+    return 0.1 * np.exp(-0.5 * ((ages - 150e-12) / 20e-12) ** 2)
+
+
+def test_fit_pulse_known_answer():
+    say("PRBS fit: per-leg pulse is twice the symbol response over the legs, from the near end")
+    instants, far, near = link_waves(bump)
+    pulse, phase, residual, count = model.fit_pulse(instants, far, near, 0.2e-9, legs=24)
+    assert phase == pytest.approx(20e-12, abs=0.5e-12)
+    ages = np.arange(len(pulse)) * model.UI_S / model.SAMPLES_PER_UI
+    assert np.allclose(pulse, 2 * bump(ages) / 24, atol=2e-5)
+    assert pulse.max() == pytest.approx(0.2 / 24, rel=0.01)
+    assert residual < 1e-4
+    assert count > 100
+
+
+def test_fit_pulse_sign_and_delay():
+    say("PRBS fit: an inverted far end gives a negative pulse, and the peak follows the delay")
+    instants, far, near = link_waves(lambda ages: bump(ages - 62.5e-12), sign=-1.0)
+    pulse, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, legs=24)
+    assert pulse.min() == pytest.approx(-0.2 / 24, rel=0.01)
+    peak = int(np.argmin(pulse)) * model.UI_S / model.SAMPLES_PER_UI
+    assert peak == pytest.approx(212.5e-12, abs=2.5e-12)
+
+
+def test_fit_pulse_needs_a_toggling_near_end():
+    say("PRBS fit: a silent near end or a run too short for the fit fails")
+    instants, far, near = link_waves(bump)
     with pytest.raises(model.ModelError):
-        model.step_pulse(instants, np.zeros_like(instants), np.zeros_like(instants))
+        model.fit_pulse(instants, far, np.full_like(near, 0.3), 0.2e-9)
+    short = instants < 60 * model.UI_S
     with pytest.raises(model.ModelError):
-        model.step_pulse(instants, np.zeros_like(instants), np.where(instants < 1e-10, 0.3, -0.3))
+        model.fit_pulse(instants[short], far[short], near[short], 0.2e-9)
+    with pytest.raises(model.ModelError):
+        model.fit_pulse(instants, far[:-1], near, 0.2e-9)
 
 
 def test_prbs_matches_lane():
