@@ -36,9 +36,12 @@ SELECT_OHM = 1000
 IREF = 20e-6
 IREF_SHUNT_OHM = 1e6
 
-# Near-end phase run, a 1010 stream whose crossings place the aggressors
-PHASE_STOP = 1.3e-9
-PHASE_FROM = 1.0e-9
+# Near-end phase run, a 1010 stream whose crossings place the aggressors. Its crossings are
+# read from 1.5 ns on, because ck8 starts the lane near 44% duty at the slow corners (40%
+# with doubled wire loads) and the ffe_mux latches can miss a capture on those narrow
+# pulses, so the stream may first toggle only after 1.2 ns.
+PHASE_STOP = 2.0e-9
+PHASE_FROM = 1.5e-9
 
 # Short run of both drivers, compared on the far end from the first PRBS bits on
 COMPARE_STOP = 2.2e-9
