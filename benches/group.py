@@ -11,6 +11,14 @@ LEGS = 24
 ELEMENTS = set("NRC")
 
 
+# Wire loads of the driver and the final muxes. In tx_lane only the loads on the nets from
+# the hr_mux outputs to the pads belong to them.
+DRIVER_WIRES = {"hr_mux": None, "tap_buf": None, "sst_leg": None, "sst_leg_group": None,
+                "driver": None,
+                "tx_lane": ("pre", "preb", "main", "mainb", "post", "postb", "txp", "txn")}
+WIRE_SCALE = re.compile(r"\bwire_scale\b")
+
+
 class GroupError(ValueError):
     pass
 
@@ -109,3 +117,28 @@ def grouped_driver(pre, post, name="driver", leg_name="sst_leg_group"):
         first += legs
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def doubled_wires(text, chosen=DRIVER_WIRES):
+    """Copy of netlist text whose chosen wire loads scale with twice wire_scale.
+
+    chosen maps a subcircuit to the nets whose loads are doubled, or to None for all of
+    them. Returns the copy and the set of subcircuits that it changed.
+    """
+    lines, inside, changed = [], None, set()
+    for line in text.splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1:
+            inside = words[1].lower()
+        elif first == ".ends":
+            inside = None
+        elif inside in chosen and first.startswith("c") and WIRE_SCALE.search(line):
+            nets = chosen[inside]
+            if len(words) < 4:
+                raise GroupError(f"{inside}: wire load without two nodes: {line.strip()}")
+            if nets is None or words[1].lower() in nets:
+                line = WIRE_SCALE.sub("2*wire_scale", line)
+                changed.add(inside)
+        lines.append(line)
+    return "\n".join(lines) + "\n", changed

@@ -64,6 +64,10 @@ RECEIVER = "xlane.xckrx"
 RECEIVER_GUESSES = {"in_bias": "0.65*vdd", "gate_p": "0.65*vdd", "gate_n": "0.65*vdd",
                     "avg_ck": "vdd/2", "avg_ckb": "vdd/2", "slicer_bias": "0.6*vdd"}
 
+# Bench option that doubles the driver, tap buffer and hr_mux wire loads against the
+# corner's wire_scale and leaves every other load as the corner sets it
+DOUBLE_VARIABLE = "TEXRA_DOUBLE_DRIVER_WIRES"
+
 # Element letters that are not transistors, passives or subcircuits
 BEHAVIOURAL = set("ABEFGHIOPSTUVWY")
 
@@ -180,6 +184,35 @@ def driver_file(env, setup, driver):
     return path
 
 
+def double_driver_wires():
+    value = os.environ.get(DOUBLE_VARIABLE, "0")
+    if value not in ("0", "1"):
+        raise LaneFailure(f"{DOUBLE_VARIABLE} is {value!r}, not 0 or 1")
+    return value == "1"
+
+
+def doubled_netlists(env, paths, driver):
+    """Copies of the deck's netlists with the driver and final mux wire loads doubled."""
+    folder = env["run_dir"] / "doubled_wires"
+    folder.mkdir(exist_ok=True)
+    copies, changed = [], set()
+    for path in paths:
+        text, names = group.doubled_wires(pathlib.Path(path).read_text())
+        if not names:
+            copies.append(path)
+            continue
+        copy = folder / pathlib.Path(path).name
+        copy.write_text(text)
+        copies.append(copy)
+        changed |= names
+    leg = "sst_leg_group" if driver == "grouped" else "sst_leg"
+    absent = {"hr_mux", "tap_buf", leg, "driver", "tx_lane"} - changed
+    if absent:
+        raise LaneFailure("no wire load doubled in " + " ".join(sorted(absent)))
+    log(f"wire loads at twice wire_scale in {', '.join(sorted(changed))}")
+    return copies
+
+
 def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     """Lane deck text.
 
@@ -189,10 +222,12 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     """
     vdd = env["vdd"]
     sources = setup["sources"]
-    parents = [driver_file(env, setup, driver) if path.name == "driver.sp" else path
-               for path in env["parents"]]
-    lines = ["* Texra transistor lane", f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {path}" for path in parents]
+    netlists = [env["netlist"]] + [driver_file(env, setup, driver) if path.name == "driver.sp"
+                                   else path for path in env["parents"]]
+    if double_driver_wires():
+        netlists = doubled_netlists(env, netlists, driver)
+    lines = ["* Texra transistor lane", f".include {env['header']}"]
+    lines += [f".include {path}" for path in netlists]
 
     # Lane and channel
     lines.append("")

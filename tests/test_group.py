@@ -85,3 +85,43 @@ def test_bad_name_fails():
     print("group: a name with a space must fail")
     with pytest.raises(group.GroupError):
         group.grouped_leg("leg group")
+
+
+def test_doubled_wires_take_the_driver_and_final_mux_loads():
+    print("group: doubled wires in hr_mux and on the tx_lane stream nets, none elsewhere")
+    circuits = ROOT / "circuits"
+    cells = (circuits / "hr_mux.sp").read_text() + (circuits / "ffe_mux.sp").read_text()
+    copy, changed = group.doubled_wires(cells)
+    assert changed == {"hr_mux"}
+    assert copy.count("{0.15f*2*wire_scale}") == 12
+    assert "Cwe1 e1 vss {0.15f*wire_scale}" in copy
+
+    lane, changed = group.doubled_wires((ROOT / "circuits" / "tx_lane.sp").read_text())
+    assert changed == {"tx_lane"}
+    doubled = [line.split()[1] for line in lane.splitlines() if "2*wire_scale" in line]
+    assert sorted(doubled) == ["main", "mainb", "post", "postb", "pre", "preb", "txn", "txp"]
+    assert "Cw_ck8 ck8 vss {0.15f*wire_scale}" in lane and "Cw_ev ev vss {0.15f*wire_scale}" in lane
+
+
+def test_doubled_wires_scale_the_distributed_load():
+    print("group: the grouped driver's 24-leg stream wire becomes 24*0.15f*2*wire_scale")
+    copy, changed = group.doubled_wires(group.grouped_driver(0, 4))
+    assert changed == {"driver"}
+    assert "Cw_leg_main leg_main vss {24*0.15f*2*wire_scale}" in copy
+    assert "Cw_txp txp vss {0.15f*2*wire_scale}" in copy
+
+
+def test_doubled_wires_leave_other_capacitors():
+    print("group: a capacitor without wire_scale and an unchosen subcircuit stay as they are")
+    text = (".subckt tap_buf a y vdd vss\nCc a y {2f*cap_scale}\nCw y vss {0.15f*wire_scale}\n"
+            ".ends tap_buf\n.subckt ckbuf a y\nCw y vss {0.15f*wire_scale}\n.ends ckbuf\n")
+    copy, changed = group.doubled_wires(text)
+    assert changed == {"tap_buf"}
+    assert "Cc a y {2f*cap_scale}" in copy and "Cw y vss {0.15f*2*wire_scale}" in copy
+    assert copy.endswith("Cw y vss {0.15f*wire_scale}\n.ends ckbuf\n")
+
+
+def test_doubled_wires_fail_on_a_garbled_load():
+    print("group: a wire load with one node must fail")
+    with pytest.raises(group.GroupError):
+        group.doubled_wires(".subckt hr_mux a b\nCw {0.15f*wire_scale}\n.ends hr_mux\n")

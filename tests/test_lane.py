@@ -130,3 +130,36 @@ def test_xtalk_without_a_corner_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert lane.main(["lane.py", "xtalk"]) == 1
     assert "\nFAIL missing corner variables" in "\n" + capsys.readouterr().out
+
+
+def test_doubled_driver_wires_in_the_deck(tmp_path, monkeypatch):
+    print("lane: the bench option includes copies with the driver and final mux wires doubled")
+    env = environment(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "circuits" / "hr_mux.sp").read_text()
+                     + (ROOT / "circuits" / "tap_buf.sp").read_text()
+                     + (ROOT / "circuits" / "ckbuf.sp").read_text())
+    monkeypatch.setenv(lane.DOUBLE_VARIABLE, "1")
+    text = lane.deck(env, setup(), "grouped", "lane", 1e-9, [[0, 1]] * 8, None, [])
+    copies = tmp_path / "doubled_wires"
+    for name in ("cells.spice", "driver_grouped_1_5.sp", "tx_lane.sp"):
+        assert f".include {copies / name}" in text
+    assert f".include {ROOT / 'circuits' / 'ffe_mux.sp'}" in text
+    doubled = (copies / "cells.spice").read_text()
+    assert doubled.count("2*wire_scale") == 14 and doubled.count("{0.15f*wire_scale}") == 4
+
+
+def test_doubled_driver_wires_fail_without_the_cells(tmp_path, monkeypatch):
+    print("lane: the bench option fails when a cell to double is missing")
+    env = environment(tmp_path)
+    monkeypatch.setenv(lane.DOUBLE_VARIABLE, "1")
+    with pytest.raises(lane.LaneFailure):
+        lane.deck(env, setup(), "grouped", "lane", 1e-9, [[0, 1]] * 8, None, [])
+
+
+def test_doubled_driver_wires_refuse_an_unknown_value(tmp_path, monkeypatch):
+    print("lane: the bench option takes only 0 or 1")
+    monkeypatch.setenv(lane.DOUBLE_VARIABLE, "2")
+    with pytest.raises(lane.LaneFailure):
+        lane.deck(environment(tmp_path), setup(), "grouped", "lane", 1e-9, [[0, 1]] * 8,
+                  None, [])
