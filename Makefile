@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean wire-sweep
 
 all: netlists
 
@@ -91,6 +91,43 @@ figures: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# Wire-load sweep at ss_hot, outside the sign-off. Two lanes run at a time and the zout
+# runs one at a time, because zout runs two ngspice workers of its own. A run that fails
+# keeps its log, and the table records it as failed.
+WIRE_SCALES := 1 1.5 2 3
+WIRE_SWEEP  := build/signoff/wire-sweep
+WIRE_LANES  := $(foreach scale,$(WIRE_SCALES),$(WIRE_SWEEP)/lane_$(scale).log) $(WIRE_SWEEP)/lane_driver.log
+WIRE_ZOUTS  := $(foreach scale,$(WIRE_SCALES),$(WIRE_SWEEP)/zout_$(scale).log)
+
+wire-sweep: venv
+	$(MAKE) -j2 $(WIRE_LANES)
+	$(MAKE) -j1 $(WIRE_ZOUTS)
+	$(PYTHON) benches/plot_wire.py $(WIRE_SWEEP) $(WIRE_SCALES)
+
+$(WIRE_SWEEP)/lane_driver.log:
+	@mkdir -p $(WIRE_SWEEP)
+	@echo "make: lane at ss_hot, wire_scale 1, driver, tap_buf and hr_mux wire loads doubled"
+	@echo "commit $$(git describe --always --dirty) $$(git log -1 --format=%s)" > $@.part
+	-TEXRA_DOUBLE_DRIVER_WIRES=1 signoff sim $(CONFIG) lane --corner ss_hot --at wire_scale=1 \
+		--out $(WIRE_SWEEP)/lane_driver >> $@.part 2>&1
+	@mv $@.part $@
+
+$(WIRE_SWEEP)/lane_%.log:
+	@mkdir -p $(WIRE_SWEEP)
+	@echo "make: lane at ss_hot, wire_scale $*"
+	@echo "commit $$(git describe --always --dirty) $$(git log -1 --format=%s)" > $@.part
+	-signoff sim $(CONFIG) lane --corner ss_hot --at wire_scale=$* \
+		--out $(WIRE_SWEEP)/lane_$* >> $@.part 2>&1
+	@mv $@.part $@
+
+$(WIRE_SWEEP)/zout_%.log:
+	@mkdir -p $(WIRE_SWEEP)
+	@echo "make: zout at ss_hot, wire_scale $*"
+	@echo "commit $$(git describe --always --dirty) $$(git log -1 --format=%s)" > $@.part
+	-signoff sim $(CONFIG) zout --corner ss_hot --at wire_scale=$* \
+		--out $(WIRE_SWEEP)/zout_$* >> $@.part 2>&1
+	@mv $@.part $@
 
 clean:
 	rm -rf build
