@@ -53,7 +53,7 @@ def read_point(sweep, bench, point):
     """Commit, figures and FAIL lines of one sweep run, from its make log and bench log."""
     make_log = sweep / f"{bench}_{point}.log"
     if not make_log.is_file():
-        raise SweepError(f"no run log {make_log}, so the sweep did not run this point")
+        return "-", {}, ["FAIL not run"]
     lines = make_log.read_text(errors="replace").splitlines()
     if not lines or not re.match(r"commit \S+", lines[0].strip()):
         raise SweepError(f"{make_log} does not start with its commit")
@@ -222,7 +222,11 @@ def main(argv):
     draw(points, bounds, FIGURE)
     log(f"wrote {FIGURE.relative_to(ROOT)}")
     failed = sum(1 for entry in points if entry["failures"])
+    absent = sum(1 for entry in points if entry["failures"] == ["FAIL not run"])
     log(f"{len(points) - failed} runs passed, {failed} failed, both recorded")
+    if absent:
+        print(f"FAIL {absent} sweep points were not run")
+        return 1
     return 0
 
 

@@ -92,10 +92,9 @@ def test_run_that_never_started_is_a_failed_point(tmp_path):
     assert figures == {} and failures == ["FAIL the bench did not start: SIGNOFF ERROR: bad option"]
 
 
-def test_missing_run_log_fails(tmp_path):
-    print("plot_wire: a point that was never run must fail")
-    with pytest.raises(plot_wire.SweepError):
-        plot_wire.read_point(tmp_path, "lane", "2")
+def test_missing_run_log_is_a_failed_point(tmp_path):
+    print("plot_wire: a point that was never run is recorded as not run")
+    assert plot_wire.read_point(tmp_path, "lane", "2") == ("-", {}, ["FAIL not run"])
 
 
 def test_run_log_without_commit_fails(tmp_path):
