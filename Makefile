@@ -105,28 +105,18 @@ wire-sweep: venv
 	$(MAKE) -j1 $(WIRE_ZOUTS)
 	$(PYTHON) benches/plot_wire.py $(WIRE_SWEEP) $(WIRE_SCALES)
 
-$(WIRE_SWEEP)/lane_driver.log:
-	@mkdir -p $(WIRE_SWEEP)
-	@echo "make: lane at ss_hot, wire_scale 1, driver, tap_buf and hr_mux wire loads doubled"
-	@echo "commit $$(git describe --always --dirty) $$(git log -1 --format=%s)" > $@.part
-	-TEXRA_DOUBLE_DRIVER_WIRES=1 signoff sim $(CONFIG) lane --corner ss_hot --at wire_scale=1 \
-		--out $(WIRE_SWEEP)/lane_driver >> $@.part 2>&1
-	@mv $@.part $@
+# One sweep run, named BENCH_SCALE. The driver lane doubles only the driver, tap buffer and
+# hr_mux wire loads, at wire_scale 1.
+wire_bench = $(word 1,$(subst _, ,$*))
+wire_scale = $(if $(filter driver,$(word 2,$(subst _, ,$*))),1,$(word 2,$(subst _, ,$*)))
+wire_option = $(if $(filter driver,$(word 2,$(subst _, ,$*))),TEXRA_DOUBLE_DRIVER_WIRES=1)
 
-$(WIRE_SWEEP)/lane_%.log:
+$(WIRE_SWEEP)/%.log:
 	@mkdir -p $(WIRE_SWEEP)
-	@echo "make: lane at ss_hot, wire_scale $*"
+	@echo "make: $(wire_bench) at ss_hot, wire_scale $(wire_scale) $(wire_option)"
 	@echo "commit $$(git describe --always --dirty) $$(git log -1 --format=%s)" > $@.part
-	-signoff sim $(CONFIG) lane --corner ss_hot --at wire_scale=$* \
-		--out $(WIRE_SWEEP)/lane_$* >> $@.part 2>&1
-	@mv $@.part $@
-
-$(WIRE_SWEEP)/zout_%.log:
-	@mkdir -p $(WIRE_SWEEP)
-	@echo "make: zout at ss_hot, wire_scale $*"
-	@echo "commit $$(git describe --always --dirty) $$(git log -1 --format=%s)" > $@.part
-	-signoff sim $(CONFIG) zout --corner ss_hot --at wire_scale=$* \
-		--out $(WIRE_SWEEP)/zout_$* >> $@.part 2>&1
+	-$(wire_option) signoff sim $(CONFIG) $(wire_bench) --corner ss_hot --at wire_scale=$(wire_scale) \
+		--out $(WIRE_SWEEP)/$* >> $@.part 2>&1
 	@mv $@.part $@
 
 clean:

@@ -19,6 +19,18 @@ def place(sweep, bench, point, text, commit="abc1234"):
     (folder / "command.log").write_text(text)
 
 
+def failed_sweep(sweep):
+    """Lanes at 1, 3 (failed) and with the driver doubled, and zout at 1 and 3."""
+    lane = (CASES / "wire_lane_command.txt").read_text()
+    zout = (CASES / "wire_zout_command.txt").read_text()
+    place(sweep, "lane", "1", lane)
+    place(sweep, "lane", "3", "FAIL near end toggled 0 times in the phase run\n")
+    place(sweep, "lane", "driver", lane.replace("176.26", "150.00"))
+    place(sweep, "zout", "1", zout)
+    place(sweep, "zout", "3", zout)
+    return plot_wire.collect(sweep, ["1", "3"], 50.0)
+
+
 def test_lane_figures_are_read():
     print("plot_wire: a passing lane log gives its eye, bits and duty error")
     figures, failures = plot_wire.parse_log((CASES / "wire_lane_command.txt").read_text())
@@ -70,14 +82,7 @@ def test_garbled_figure_fails():
 
 def test_sweep_points_are_collected(tmp_path):
     print("plot_wire: a sweep folder with one failed lane is read whole")
-    lane = (CASES / "wire_lane_command.txt").read_text()
-    zout = (CASES / "wire_zout_command.txt").read_text()
-    place(tmp_path, "lane", "1", lane)
-    place(tmp_path, "lane", "3", "FAIL near end toggled 0 times in the phase run\n")
-    place(tmp_path, "lane", "driver", lane.replace("176.26", "150.00"))
-    place(tmp_path, "zout", "1", zout)
-    place(tmp_path, "zout", "3", zout)
-    points = plot_wire.collect(tmp_path, ["1", "3"], 50.0)
+    points = failed_sweep(tmp_path)
     assert [(entry["bench"], entry["point"]) for entry in points] == [
         ("lane", "1"), ("lane", "3"), ("lane", "driver"), ("zout", "1"), ("zout", "3")]
     assert points[0]["failures"] == [] and points[0]["commit"] == "abc1234"
@@ -106,14 +111,7 @@ def test_run_log_without_commit_fails(tmp_path):
 
 def test_table_and_plot_record_the_failed_point(tmp_path):
     print("plot_wire: the table names its make target and prints the failed lane as failed")
-    lane = (CASES / "wire_lane_command.txt").read_text()
-    zout = (CASES / "wire_zout_command.txt").read_text()
-    place(tmp_path, "lane", "1", lane)
-    place(tmp_path, "lane", "3", "FAIL near end toggled 0 times in the phase run\n")
-    place(tmp_path, "lane", "driver", lane)
-    place(tmp_path, "zout", "1", zout)
-    place(tmp_path, "zout", "3", zout)
-    points = plot_wire.collect(tmp_path, ["1", "3"], 50.0)
+    points = failed_sweep(tmp_path)
     table = tmp_path / "table.txt"
     plot_wire.write_table(points, table)
     lines = table.read_text().splitlines()
