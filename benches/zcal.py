@@ -58,7 +58,7 @@ DAC_MAX_STEPS_S = (20e-12, 5e-12)
 REPLICA_STARTS = ("source stepping", "gmin stepping")
 REPLICA_OPTIONS = {"source stepping": "noopiter gminsteps=0", "gmin stepping": "noopiter"}
 
-# Offset searches start at the DAC level and reach 96 mV of offset either way, beyond the 59 mV
+# Offset searches start at the DAC level and reach 96 mV of offset either way, beyond the 63 mV
 # that the trim can cancel, and end within 0.19 mV
 OFFSET_CODES = (16, 47)
 OFFSET_DECISIONS = 9

@@ -95,16 +95,17 @@ Ntrim4_inv_p trim4_b trim4 vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)}
 Ntrim5_inv_n trim5_b trim5 vss vss nmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; fins follow the bit weight from bit 2 up, so every bit loses the same share to its inverter
 Ntrim5_inv_p trim5_b trim5 vdd vdd pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 
-* Trim DAC, dac = VDD * (218 - code) / 373
-* One code is VDD/373, 1.88 mV at 0.7 V, so the step stays under 2 mV at 0.735 V.
-Rdac0 trim0_b dac {4000k*res_scale}
-Rdac1 trim1_b dac {2000k*res_scale}
-Rdac2 trim2_b dac {1000k*res_scale}
-Rdac3 trim3_b dac {500k*res_scale}
-Rdac4 trim4_b dac {250k*res_scale}
-Rdac5 trim5_b dac {125k*res_scale}
-Rdac_hi vdd dac {25.8k*res_scale}
-Rdac_lo dac vss {25.8k*res_scale}
+* Trim DAC, dac = VDD * (216 - code) / 369
+* One code is VDD/369, 1.99 mV at 0.735 V, the largest step that stays under 2 mV at ff_cold.
+* The step follows the supply, so 31.5 codes span only 56 mV at 0.665 V.
+Rdac0 trim0_b dac {3955.68k*res_scale}
+Rdac1 trim1_b dac {1977.84k*res_scale}
+Rdac2 trim2_b dac {988.92k*res_scale}
+Rdac3 trim3_b dac {494.46k*res_scale}
+Rdac4 trim4_b dac {247.23k*res_scale}
+Rdac5 trim5_b dac {123.615k*res_scale}
+Rdac_hi vdd dac {25.854k*res_scale} ; with Rdac_lo centres the DAC on VDD/2 at 10.72 kohm
+Rdac_lo dac vss {25.854k*res_scale}
 Cdac dac vss {20f*cap_scale} ; takes the kickback, 0.2 ns with the DAC's 10.7 kohm
 
 * Trim pair reference, VDD/2 with the DAC's source resistance

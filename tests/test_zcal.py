@@ -260,7 +260,7 @@ def test_offset_search_reaches_past_the_trim():
     print("checking that the offset search reaches beyond the trim range plus a cancellable offset")
     reach = zcal.search_reach(zcal.OFFSET_DECISIONS, zcal.OFFSET_STEP_V)
     assert reach == pytest.approx(95.8125e-3, rel=1e-9)
-    assert reach > 1.5 * 59e-3
+    assert reach > 1.5 * 63e-3
     assert zcal.search_resolution(zcal.OFFSET_DECISIONS, zcal.OFFSET_STEP_V) == pytest.approx(0.1875e-3)
     assert zcal.search_reach(3) == pytest.approx(42e-3, rel=1e-9)
 
