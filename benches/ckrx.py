@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import multiprocessing
+import os
 import pathlib
 import random
 import re
@@ -21,20 +22,18 @@ IREF = 20e-6
 IREF_SHUNT_OHM = 1e6
 TIME_STEP = 1e-12
 
-# Each settling run gives the fast nodes a nanosecond and reads the duty cycle over the next
-# eight ck8 periods
-SETTLE_STOP = 2.0e-9
-SETTLE_FROM = 1.0e-9
-SETTLE_RUNS = 5
+# Each settling run lets the loop itself run for three nanoseconds and reads the duty cycle
+# over the last eight ck8 periods. The sensed difference is averaged over three windows of four
+# periods at the end of the run, for the extrapolation.
+SETTLE_STOP = 3.0e-9
+SETTLE_FROM = 2.0e-9
+SETTLE_WINDOW = 0.5e-9
+SETTLE_RUNS = 8
 SETTLE_CHANGE_PCT = 0.05
 
-# Slope of the outputs' difference against the sensed difference (avg_ck - avg_ckb), for the
-# first secant step only
-LOOP_GAIN_GUESS = -20.0
-
-# Largest change of the held difference from one run to the next, inside the range where
-# the amplifier's stages stay off the rails
-MAX_STEP = 1.5e-3
+# Largest ratio of two successive window changes that is taken as a decay. A ratio near one
+# would multiply the window noise, and a negative one is ringing, so neither is extrapolated.
+DECAY_LIMIT = 0.9
 
 # The input divider rests at 260/400 of the supply
 DIVIDER_SHARE = 260.0 / 400.0
@@ -50,15 +49,13 @@ STARTUP_CORNERS = ("ss_cold", "ss_hot")
 MISMATCH_CORNERS = ("tt",)
 MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
 MISMATCH_SIGMA = 0.015
-MISMATCH_CELLS = ("ckrx", "ckbuf")
+MISMATCH_CELLS = ("ckrx",)
 
-# A seed's search starts at the nominal resting point, so its steps stay small
-SEED_STEP = 0.5e-3
-
-# Seeds settle side by side, one run folder and one ngspice process a worker
+# Seeds settle side by side, one run folder and one ngspice process a worker. CKRX_WORKERS
+# lowers the count on a shared machine.
 SEED_WORKERS = 4
 
-WAVES = ["ckr", "ckrb", "ck", "ckb"]
+WAVES = ["ck", "ckb"]
 
 # Receiver nodes that a run starts from and the lane sets by .ic
 BIAS_NODES = ["in_bias", "gate_p", "gate_n", "cml_tail", "cml_p", "cml_n", "slicer_in",
@@ -84,7 +81,7 @@ def slow_nodes(vdd, difference, common=None):
 
 def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=False,
          hold_outputs=False):
-    """Receiver, ck8 buffer and the ffe_mux it clocks, from the host's differential clock."""
+    """Receiver and the ffe_mux it clocks, from the host's differential clock."""
     vdd = env["vdd"]
     lines = [f"* {name}", f".include {env['header']}", f".include {cells or env['netlist']}",
              f".include {ROOT / 'circuits' / 'ffe_mux.sp'}", ""]
@@ -107,10 +104,9 @@ def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=Fa
     lines.append(f"Iref 0 iref {IREF:g}")
     lines.append(f"Rref iref 0 {IREF_SHUNT_OHM:g}")
 
-    # Receiver and buffer as in the lane
-    lines.append("Xckrx ckp ckn iref ckr ckrb vdd vss ckrx")
-    lines.append("Xck8buf ckr ck ckb vdd vss ckbuf")
-    for net in ("ckr", "ckrb", "ck", "ckb"):
+    # Receiver as in the lane
+    lines.append("Xckrx ckp ckn iref ck ckb vdd vss ckrx")
+    for net in ("ck", "ckb"):
         lines.append(f"Cw_{net} {net} vss {{0.15f*wire_scale}}")
 
     # The ffe_mux as the clock load, its streams held static
@@ -123,8 +119,14 @@ def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=Fa
     if ic:
         held = [f"v(xckrx.{node})={volts:.6g}" for node, volts in ic.items()]
         if hold_outputs:
-            held += [f"v({net})={env['vdd'] / 2:.6g}" for net in ("ckr", "ckrb")]
+            held += [f"v({net})={env['vdd'] / 2:.6g}" for net in ("ck", "ckb")]
         lines.append(".ic " + " ".join(held))
+
+    # Start the clock pins at their sources' first value. From zero, a start without an
+    # operating point steps both coupling capacitors by the common level, which lifts the input
+    # bias by about 75 mV for the next ten nanoseconds.
+    if ic and not operating_point:
+        lines.append(f".ic v(ckp)={clocking.CK8_COMMON:g} v(ckn)={clocking.CK8_COMMON:g}")
 
     lines.append(".options rshunt=1e9")
     start = "" if operating_point else " uic"
@@ -198,37 +200,39 @@ def skew(time, true, complement, level, start, stop):
 
 
 def clock_figures(time, columns, vdd, start, stop):
-    """Duty cycle error and skew at the hr_mux load, and the sensed difference at the receiver."""
+    """Duty cycle error, skew and the outputs' mean difference at the hr_mux load."""
     level = vdd / 2
     duty = measure.duty_cycle(time, columns["ck"], level, start, stop)
-    first, last = whole_periods(time, columns["ckr"], level, start, stop)
-    true_mean = mean_over(time, columns["ckr"], first, last)
-    complement_mean = mean_over(time, columns["ckrb"], first, last)
+    first, last = whole_periods(time, columns["ck"], level, start, stop)
+    true_mean = mean_over(time, columns["ck"], first, last)
+    complement_mean = mean_over(time, columns["ckb"], first, last)
     return {"duty_error_pct": abs(duty - 0.5) * 100, "duty_pct": duty * 100,
             "skew_ps": skew(time, columns["ck"], columns["ckb"], level, start, stop) * 1e12,
             "difference": true_mean - complement_mean,
             "common": (true_mean + complement_mean) / 2}
 
 
-def secant_step(points, slope=LOOP_GAIN_GUESS):
-    """Next sensed difference from the last two (difference, residual) pairs, or a first step."""
-    if not points:
-        raise ReceiverError("secant step needs at least one run")
-    if len(points) == 1:
-        x0, r0 = points[0]
-        return x0 + r0 / (1 - slope)
-    (x0, r0), (x1, r1) = points[-2], points[-1]
-    if r1 == r0:
-        raise ReceiverError("secant step has a flat residual")
-    return x1 - r1 * (x1 - x0) / (r1 - r0)
+def extrapolate(values, limit=DECAY_LIMIT):
+    """Rest value of a decaying sequence of three window averages (Aitken's delta squared).
+
+    Where the two changes do not shrink in the same direction, the last value stands.
+    """
+    if len(values) != 3:
+        raise ReceiverError(f"extrapolation needs three window averages, got {len(values)}")
+    first, second, third = (float(value) for value in values)
+    earlier, later = second - first, third - second
+    if earlier == 0.0:
+        return third
+    ratio = later / earlier
+    if not 0.0 < ratio <= limit:
+        return third
+    return third + later * ratio / (1 - ratio)
 
 
-def loop_slope(points):
-    """Slope of the outputs' difference against the sensed one over the first two runs."""
-    (x0, r0), (x1, r1) = points[0], points[1]
-    if x1 == x0:
-        return LOOP_GAIN_GUESS
-    return (r1 - r0) / (x1 - x0) + 1
+def window_means(time, difference, stop, window=SETTLE_WINDOW, count=3):
+    """Averages of a waveform over count equal windows that end at stop."""
+    bounds = [stop - window * (count - index) for index in range(count + 1)]
+    return [mean_over(time, difference, low, high) for low, high in zip(bounds[:-1], bounds[1:])]
 
 
 def node_means(time, columns, first, last):
@@ -236,13 +240,12 @@ def node_means(time, columns, first, last):
     return {node: mean_over(time, columns[node], first, last) for node in BIAS_NODES}
 
 
-def start_run(env, folder, name, ic, cells, means=None):
-    """One settling run from an operating point with the slow nodes held.
+def start_run(env, folder, name, ic, cells):
+    """First settling run, from an operating point with the slow nodes held.
 
     The operating point of the receiver with the ffe_mux fails in gmin and source stepping
-    at some corners and held differences: at ss_hot beyond 0.6 mV unless the receiver's
-    outputs are held at half supply too, and at ss_cold when they are. Each is tried in turn,
-    and last a start from zero with every bias node at the averages of the run before.
+    at some corners: at ss_hot unless the receiver's outputs are held at half supply too, and
+    at ss_cold when they are. Both are tried in turn.
     """
     for hold_outputs in (False, True):
         text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=True,
@@ -253,24 +256,18 @@ def start_run(env, folder, name, ic, cells, means=None):
             if "operating point" not in str(exc):
                 raise
             log(f"{name}: no operating point with the outputs {'held' if hold_outputs else 'free'}")
-    if means:
-        log(f"{name}: starting from zero")
-        text = deck(env, name, SETTLE_STOP, dict(means, avg_ck=ic["avg_ck"], avg_ckb=ic["avg_ckb"]),
-                    cells)
-        return spice.run(folder, name, text, log=log)
-    raise ReceiverError(f"{name}: no operating point at "
-                        f"{(ic['avg_ck'] - ic['avg_ckb']) * 1e3:+.3f} mV")
+    raise ReceiverError(f"{name}: no operating point with the slow nodes held")
 
 
-def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_GUESS,
-           max_step=MAX_STEP):
-    """Settled start voltages of the receiver's nodes, found by a secant search.
+def settle(env, folder, cells=None, label="settle", start=None):
+    """Settled start voltages of the receiver's nodes, found by chained runs of the loop.
 
-    Without cells of its own the search runs on the grouped copy. Each run solves the
-    operating point with the slow nodes held, the averaging nodes at a
-    sensed difference x, and measures the difference m(x) that the outputs then give. The
-    loop rests where m(x) = x. The start voltages returned are the averages of every bias
-    node over the last run, for a lane that starts with uic.
+    Without cells of its own the search runs on the grouped copy. The first run starts from an
+    operating point with the slow nodes guessed, unless start gives every bias node. Each run
+    lets the loop run, and the next one starts from the node averages over its last window,
+    with the sensed difference (avg_ck - avg_ckb) moved on to the rest value that its last three
+    windows point to. The search ends when the duty cycle stops changing from one run to the
+    next. The start voltages returned are those averages, for a lane that starts with uic.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -278,51 +275,44 @@ def settle(env, folder, cells=None, label="settle", start=0.0, slope=LOOP_GAIN_G
         cells = folder / "cells_grouped.spice"
         grouped_cells(env["netlist"], cells)
     vdd = env["vdd"]
-    common = vdd / 2
-    ic = slow_nodes(vdd, start, common)
-    points = []
+    ic = dict(start) if start else None
     previous = None
-    means = None
     figures = None
     total_cpu = 0.0
     for run in range(1, SETTLE_RUNS + 1):
         name = f"{label}{run}"
-        difference = ic["avg_ck"] - ic["avg_ckb"]
-        try:
-            output, cpu = start_run(env, folder, name, ic, cells, means)
-        except ReceiverError:
-            if not points:
-                raise
 
-            # Come back halfway towards the last run that had an operating point
-            good = points[-1][0]
-            ic = slow_nodes(vdd, (good + difference) / 2, common)
-            continue
+        # Run the loop from the last averages, or from an operating point at first
+        if ic is None:
+            output, cpu = start_run(env, folder, name, slow_nodes(vdd, 0.0), cells)
+        else:
+            output, cpu = spice.run(folder, name, deck(env, name, SETTLE_STOP, ic, cells), log=log)
         total_cpu += cpu
+
+        # Measure the clock and the sensed difference over the end of the run
         time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, SETTLE_STOP)
         try:
             figures = clock_figures(time, columns, vdd, SETTLE_FROM, SETTLE_STOP)
-            first, last = whole_periods(time, columns["ckr"], vdd / 2, SETTLE_FROM, SETTLE_STOP)
+            first, last = whole_periods(time, columns["ck"], vdd / 2, SETTLE_FROM, SETTLE_STOP)
             means = node_means(time, columns, first, last)
+            sensed = window_means(time, columns["avg_ck"] - columns["avg_ckb"], SETTLE_STOP)
         except measure.MeasureError as exc:
             raise ReceiverError(f"{name}: {exc}") from exc
-        log(f"{name}: sensed {difference * 1e3:+.3f} mV, outputs "
-            f"{figures['difference'] * 1e3:+.3f} mV, duty {figures['duty_pct']:.3f}%, "
+        rest = extrapolate(sensed)
+        log(f"{name}: sensed {sensed[0] * 1e3:+.3f} {sensed[1] * 1e3:+.3f} {sensed[2] * 1e3:+.3f} mV, "
+            f"rest {rest * 1e3:+.3f} mV, duty {figures['duty_pct']:.3f}%, "
             f"skew {figures['skew_ps']:.2f} ps, {cpu:.0f} CPU s")
-        points.append((difference, figures["difference"] - difference))
         if previous is not None and abs(figures["duty_pct"] - previous) < SETTLE_CHANGE_PCT:
             return {"ic": means, "duty_error_pct": figures["duty_error_pct"],
                     "skew_ps": figures["skew_ps"], "duty_pct": figures["duty_pct"],
-                    "runs": run, "cpu_s": total_cpu, "difference": difference,
-                    "slope": loop_slope(points)}
+                    "runs": run, "cpu_s": total_cpu, "difference": sensed[-1]}
         previous = figures["duty_pct"]
 
-        # Hold the averages at the secant's difference and their measured common level
-        common = figures["common"]
-        step = secant_step(points, slope) - difference
-        step = max(-max_step, min(max_step, step))
-        ic = slow_nodes(vdd, difference + step, common)
-    error = ReceiverError(f"duty error still moving after {SETTLE_RUNS} runs")
+        # Start the next run at the rest value, around the outputs' common level
+        ic = dict(means)
+        ic["avg_ck"] = figures["common"] + rest / 2
+        ic["avg_ckb"] = figures["common"] - rest / 2
+    error = ReceiverError(f"duty cycle still moving after {SETTLE_RUNS} runs")
     error.last = figures
     raise error
 
@@ -355,7 +345,7 @@ def grouped_cells(netlist, path):
 
 
 def mismatch_cells(netlist, seed, path):
-    """Copy of the cells with a threshold offset drawn for every device of ckrx and ckbuf."""
+    """Copy of the cells with a threshold offset drawn for every device of the receiver."""
     generator = random.Random(seed)
     lines, inside, drawn = [], None, 0
     for line in pathlib.Path(netlist).read_text().splitlines():
@@ -373,7 +363,7 @@ def mismatch_cells(netlist, seed, path):
             drawn += 1
         lines.append(line)
     if drawn == 0:
-        raise ReceiverError(f"no ckrx or ckbuf device found in {netlist}")
+        raise ReceiverError(f"no ckrx device found in {netlist}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return drawn
 
@@ -428,14 +418,26 @@ def settle_seed(env, folder, seed, nominal):
     cells = folder / f"cells_seed{seed}.spice"
     drawn = mismatch_cells(env["netlist"], seed, cells)
     try:
-        result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["difference"],
-                        slope=nominal["slope"], max_step=SEED_STEP)
+        result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["ic"])
     except ReceiverError as exc:
         # Count an unsettled seed at its last run, so the worst figure still covers it
         if getattr(exc, "last", None) is None:
             raise
         return seed, drawn, dict(exc.last, runs=SETTLE_RUNS, cpu_s=0.0), str(exc)
     return seed, drawn, result, None
+
+
+def seed_workers(text):
+    """Worker count for the mismatch seeds, SEED_WORKERS unless text gives a smaller one."""
+    if text is None or text == "":
+        return SEED_WORKERS
+    try:
+        count = int(text)
+    except ValueError as exc:
+        raise ReceiverError(f"CKRX_WORKERS is not a whole number: {text!r}") from exc
+    if not 1 <= count <= SEED_WORKERS:
+        raise ReceiverError(f"CKRX_WORKERS {count} lies outside 1 to {SEED_WORKERS}")
+    return count
 
 
 def run_bench():
@@ -457,7 +459,9 @@ def run_bench():
     if name in MISMATCH_CORNERS:
         worst_duty, worst_skew, unsettled = 0.0, 0.0, 0
         context = multiprocessing.get_context("fork")
-        with concurrent.futures.ProcessPoolExecutor(SEED_WORKERS, mp_context=context) as pool:
+        workers = seed_workers(os.environ.get("CKRX_WORKERS"))
+        log(f"{len(MISMATCH_SEEDS)} mismatch seeds on {workers} workers")
+        with concurrent.futures.ProcessPoolExecutor(workers, mp_context=context) as pool:
             jobs = [pool.submit(settle_seed, env, folder, seed, nominal) for seed in MISMATCH_SEEDS]
             for job in jobs:
                 seed, drawn, result, failure = job.result()

@@ -108,8 +108,9 @@ def rank_deck(env, name, receiver_ic, host_shift, shifts, data, stop=RANK_STOP,
               waves=RANK_WAVES, split_supplies=False):
     """Serializer and ffe_mux clocked through ckbuf and ckrx from the host pins.
 
-    With split supplies the serializer and its clock buffers run from vser, the ffe_mux and
-    the ck8 buffer from vffe and the receiver from vrx, so that energy can be split.
+    With split supplies the serializer and its clock buffers run from vser, the ffe_mux from
+    vffe and the receiver, which drives the ffe_mux clock pins, from vrx, so that energy can be
+    split.
     """
     shift_byte, shift_ck2, shift_ck4 = shifts
     vdd = env["vdd"]
@@ -146,19 +147,19 @@ def rank_deck(env, name, receiver_ic, host_shift, shifts, data, stop=RANK_STOP,
     # Clock paths and data path as in the lane, the tap buffers as the ffe_mux load
     lines += [f"Xck2buf ck2g ck2 ck2b {supply['ser']} vss ckbuf",
               f"Xck4buf ck4g ck4 ck4b {supply['ser']} vss ckbuf",
-              f"Xckrx ckp ckn iref ck8r ck8rb {supply['rx']} vss ckrx",
-              f"Xck8buf ck8r ck8 ck8b {supply['ffe']} vss ckbuf",
+              f"Xckrx ckp ckn iref ck8 ck8b {supply['rx']} vss ckrx",
               f"Xser b0 b1 b2 b3 b4 b5 b6 b7 ck2 ck2b ck4 ck4b ev od {supply['ser']} vss serializer",
               f"Xffe ev od ck8 ck8b pre preb main mainb post postb {supply['ffe']} vss ffe_mux"]
     for stream in ("pre", "preb", "main", "mainb", "post", "postb"):
         lines.append(f"Xtap_{stream} {stream} leg_{stream} vdd vss tap_buf")
-    for net in ("ck2", "ck2b", "ck4", "ck4b", "ck8r", "ck8rb", "ck8", "ck8b", "ev", "od",
+    for net in ("ck2", "ck2b", "ck4", "ck4b", "ck8", "ck8b", "ev", "od",
                 "pre", "preb", "main", "mainb", "post", "postb"):
         lines.append(f"Cw_{net} {net} vss {{0.15f*wire_scale}}")
 
     # Start from zero with the receiver at its settled voltages, as the lane does, because the
     # operating point of the latches with the receiver held fails in gmin and source stepping
     lines.append(".ic " + " ".join(f"v(xckrx.{node})={volts:.6g}" for node, volts in receiver_ic.items()))
+    lines.append(f".ic v(ckp)={CK8_COMMON:g} v(ckn)={CK8_COMMON:g}")
     lines.append(".options rshunt=1e9")
     lines.append(f".tran 1p {stop * 1e12:.1f}p 0 1p uic")
     lines.append(".control")
@@ -309,7 +310,8 @@ def end_margins(low_setup, low_hold):
     return margins
 
 
-def run_ser2():
+def settled_corner():
+    """Corner environment on the grouped cells, and the clock receiver settled there."""
     import ckrx
     import spice
 
@@ -325,8 +327,13 @@ def run_ser2():
 
     # Settled clock receiver at this corner
     settled = ckrx.settle(env, folder / "ckrx")
-    cpu = settled["cpu_s"]
     log(f"clock receiver settled in {settled['runs']} runs, duty {settled['duty_pct']:.2f}%")
+    return env, folder, settled
+
+
+def run_ser2():
+    env, folder, settled = settled_corner()
+    cpu = settled["cpu_s"]
     data = prbs7_bytes(RANK_BYTES)
 
     # Nominal phase and both ends of the tolerance, every bit checked
@@ -426,22 +433,9 @@ def stream_errors(time, columns, vdd, sent):
 
 
 def run_serializer():
-    import ckrx
     import spice
 
-    env = spice.corner()
-    folder = env["run_dir"]
-    spice.spiceinit(folder)
-    log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {folder}")
-
-    # Receiver's unit pairs merged, exact without mismatch
-    grouped = folder / "cells_grouped.spice"
-    ckrx.grouped_cells(env["netlist"], grouped)
-    env = dict(env, netlist=grouped)
-
-    # Settled clock receiver at this corner
-    settled = ckrx.settle(env, folder / "ckrx")
-    log(f"clock receiver settled in {settled['runs']} runs, duty {settled['duty_pct']:.2f}%")
+    env, folder, settled = settled_corner()
 
     # PRBS7 bytes through the serializer and ffe_mux
     data = prbs7_bytes(SERIALIZER_BYTES)

@@ -308,6 +308,12 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     for index in range(0, len(starts), 4):
         lines.append(".ic " + " ".join(starts[index:index + 4]))
 
+    # Start the clock pins at their sources' first value, so the coupling capacitors do not
+    # kick the receiver's input bias off its settled level
+    first_p = common + peak * math.sin(math.radians(phase))
+    first_n = common + peak * math.sin(math.radians(phase + 180))
+    lines.append(f".ic v(ckp)={first_p:.6g} v(ckn)={first_n:.6g}")
+
     # Transient from zero with at most 1 ps steps. uic skips the operating point, whose
     # search for the latches and legs falls back to a long pseudo-transient.
     lines.append(".options klu")

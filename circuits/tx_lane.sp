@@ -9,9 +9,8 @@
 Xck2buf ck2g ck2 ck2b vdd vss ckbuf
 Xck4buf ck4g ck4 ck4b vdd vss ckbuf
 
-* half-rate clock and its fan-out
-Xckrx ckp ckn iref ck8r ck8rb vdd vss ckrx
-Xck8buf ck8r ck8 ck8b vdd vss ckbuf
+* half-rate clock, straight to the ffe_mux clock pins
+Xckrx ckp ckn iref ck8 ck8b vdd vss ckrx
 
 * serializer ranks
 Xser b0 b1 b2 b3 b4 b5 b6 b7 ck2 ck2b ck4 ck4b ev od vdd vss serializer
@@ -33,8 +32,6 @@ Cw_ck2 ck2 vss {0.15f*wire_scale}
 Cw_ck2b ck2b vss {0.15f*wire_scale}
 Cw_ck4 ck4 vss {0.15f*wire_scale}
 Cw_ck4b ck4b vss {0.15f*wire_scale}
-Cw_ck8r ck8r vss {0.15f*wire_scale}
-Cw_ck8rb ck8rb vss {0.15f*wire_scale}
 Cw_ck8 ck8 vss {0.15f*wire_scale}
 Cw_ck8b ck8b vss {0.15f*wire_scale}
 Cw_ev ev vss {0.15f*wire_scale}

@@ -47,7 +47,7 @@ def test_square_helper_has_the_asked_duty():
 def test_clock_figures_known_duty_and_skew():
     print("ckrx: duty error and skew of a 45% clock with a 2 ps late complement")
     time, true, complement = pair(2e-9, 0.45, skew_rise=2e-12, skew_fall=2e-12)
-    columns = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+    columns = {"ck": true, "ckb": complement}
     figures = ckrx.clock_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
     assert figures["duty_error_pct"] == pytest.approx(5.0, abs=0.05)
     assert figures["duty_pct"] == pytest.approx(45.0, abs=0.05)
@@ -62,7 +62,7 @@ def test_duty_error_is_absolute():
     print("ckrx: 55% and 45% give the same duty error")
     for duty in (0.55, 0.45):
         time, true, complement = pair(2e-9, duty)
-        columns = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+        columns = {"ck": true, "ckb": complement}
         figures = ckrx.clock_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
         assert figures["duty_error_pct"] == pytest.approx(5.0, abs=0.05)
         assert figures["skew_ps"] == pytest.approx(0.0, abs=0.05)
@@ -85,7 +85,7 @@ def test_flat_clock_fails():
     print("ckrx: a clock that never toggles fails")
     time = np.arange(0.0, 2e-9, STEP)
     flat = np.full_like(time, VDD)
-    columns = {"ck": flat, "ckb": flat * 0, "ckr": flat, "ckrb": flat * 0}
+    columns = {"ck": flat, "ckb": flat * 0}
     with pytest.raises(measure.MeasureError):
         ckrx.clock_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
 
@@ -103,70 +103,109 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
 def test_short_waveform_fails(tmp_path):
     print("ckrx: a run that stopped early fails")
     time, true, complement = pair(1e-9, 0.5)
-    rows = np.column_stack([np.column_stack((time, wave)) for wave in (true, complement, true, complement)])
+    rows = np.column_stack([np.column_stack((time, wave)) for wave in (true, complement)])
     np.savetxt(tmp_path / "short.txt", rows)
     with pytest.raises(spice.SpiceError):
         spice.waves(tmp_path, "short", ckrx.WAVES, 2e-9)
 
 
-def test_secant_step_solves_a_line():
-    print("ckrx: the secant step lands on the rest point of a linear loop")
-    rest = 0.4e-3
-    slope = -12.0
+def test_extrapolate_finds_the_rest_of_a_decay():
+    print("ckrx: three windows of a decay point to its rest value, rising or falling")
+    for rest, first, ratio in ((0.4e-3, -2e-3, 0.5), (-6.8e-3, 0.2e-3, 0.8)):
+        values = [rest + (first - rest) * ratio ** index for index in range(3)]
+        assert ckrx.extrapolate(values) == pytest.approx(rest, rel=1e-9)
 
-    def residual(x):
-        return slope * (x - rest) + rest - x
 
-    first = ckrx.secant_step([(0.0, residual(0.0))], slope=-5.0)
-    second = ckrx.secant_step([(0.0, residual(0.0)), (first, residual(first))])
-    assert second == pytest.approx(rest, rel=1e-9)
-    assert ckrx.loop_slope([(0.0, residual(0.0)), (first, residual(first))]) == pytest.approx(slope)
+def test_extrapolate_keeps_the_last_value_when_not_decaying():
+    print("ckrx: ringing, growth or a flat start leave the last window's value")
+    assert ckrx.extrapolate([1e-3, -0.5e-3, 0.25e-3]) == 0.25e-3
+    assert ckrx.extrapolate([1e-3, 2e-3, 4e-3]) == 4e-3
+    assert ckrx.extrapolate([1e-3, 1e-3, 1.1e-3]) == 1.1e-3
+    assert ckrx.extrapolate([0.0, 1e-3, 1.95e-3]) == 1.95e-3
     with pytest.raises(ckrx.ReceiverError):
-        ckrx.secant_step([])
+        ckrx.extrapolate([1e-3, 2e-3])
 
 
-def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
-    print("ckrx: settle finds the rest point of a model loop within five runs, "
-          "holding the outputs where an operating point fails")
-    rest, slope, offset = -0.1e-3, -60.0, 0.01
-    runs = []
+def test_window_means_of_a_ramp():
+    print("ckrx: the three windows before the stop average a ramp at their centres")
+    time = np.linspace(0.0, 3e-9, 3001)
+    means = ckrx.window_means(time, time * 1e6, 3e-9, window=0.5e-9)
+    assert means == pytest.approx([1.75e-3, 2.25e-3, 2.75e-3], rel=1e-6)
+
+
+def test_seed_workers_option():
+    print("ckrx: CKRX_WORKERS lowers the seed workers, and a bad value fails")
+    assert ckrx.seed_workers(None) == ckrx.SEED_WORKERS
+    assert ckrx.seed_workers("") == ckrx.SEED_WORKERS
+    assert ckrx.seed_workers("2") == 2
+    for text in ("two", "0", str(ckrx.SEED_WORKERS + 1)):
+        with pytest.raises(ckrx.ReceiverError):
+            ckrx.seed_workers(text)
+
+
+def model_loop(rest, tau, offset, runs, fail_free=False):
+    """Fake ngspice run and waves of a one-pole loop whose sensed difference decays to rest."""
+    def held(deck):
+        values = {}
+        for word in deck.split():
+            if word.startswith("v(xckrx.") and "=" in word:
+                node, _, volts = word.partition("=")
+                values[node[len("v(xckrx."):-1]] = float(volts)
+        return values
 
     def fake_run(folder, name, deck, log=print):
-        held = {}
-        for word in deck.split():
-            if word.startswith("v(xckrx.avg_ck") and "=" in word:
-                node, _, volts = word.partition("=")
-                held[node[len("v(xckrx."):-1]] = float(volts)
-        runs.append((name, held))
-        gap = abs(held["avg_ck"] - held["avg_ckb"])
-        if gap > 0.6e-3 or (gap > 0.25e-3 and "v(ckr)=" not in deck):
+        if fail_free and " uic" not in deck and "v(ck)=" not in deck:
             raise spice.SpiceError(f"ngspice {name} failed (Error: The operating point could "
                                    "not be simulated successfully.)")
+        runs.append((name, held(deck)))
         return "", 1.0
 
     def fake_waves(folder, name, columns, stop):
-        held = runs[-1][1]
-        difference = held["avg_ck"] - held["avg_ckb"]
-        measured = rest + slope * (difference - rest)
-        duty = 0.5 + measured / (2 * VDD) + offset
-        time, true, complement = pair(stop, min(max(duty, 0.3), 0.7))
-        waves = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+        start = runs[-1][1]
+        begin = start["avg_ck"] - start["avg_ckb"]
+        duty = 0.5 + offset + (begin - rest) * np.exp(-stop / tau) / (2 * VDD)
+        time, true, complement = pair(stop + STEP, min(max(duty, 0.3), 0.7))
+        sensed = rest + (begin - rest) * np.exp(-time / tau)
+        waves = {"ck": true, "ckb": complement}
         for node in ckrx.BIAS_NODES:
             waves[node] = np.full_like(time, 0.3)
+        waves["avg_ck"] = VDD / 2 + sensed / 2
+        waves["avg_ckb"] = VDD / 2 - sensed / 2
         return time, {column: waves[column] for column in columns}
 
+    return fake_run, fake_waves
+
+
+def test_settle_converges_on_a_model_loop(tmp_path, monkeypatch):
+    print("ckrx: settle reaches the rest of a slow model loop, holding the outputs where the "
+          "first operating point fails")
+    rest, offset, runs = -6.8e-3, 0.004, []
+    fake_run, fake_waves = model_loop(rest, 2e-9, offset, runs, fail_free=True)
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(spice, "waves", fake_waves)
     result = ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path, cells="c")
-    assert result["runs"] <= ckrx.SETTLE_RUNS
-    assert any(abs(held["avg_ck"] - held["avg_ckb"]) > 0.25e-3 for name, held in runs)
-    assert len(runs) > result["runs"]
+    assert 2 <= result["runs"] <= 4
+    assert result["difference"] == pytest.approx(rest, abs=0.05e-3)
+    assert result["duty_error_pct"] == pytest.approx(100 * offset, abs=0.05)
     assert set(result["ic"]) == set(ckrx.BIAS_NODES)
 
-    # The outputs' difference is VDD (2 duty - 1), so the loop rests where x = m(x)
-    fixed = rest + 2 * VDD * offset / (1 - slope)
-    assert result["difference"] == pytest.approx(fixed, abs=1e-5)
-    assert result["duty_error_pct"] == pytest.approx(100 * fixed / (2 * VDD), abs=0.01)
+    # The second run starts near the rest value, not where the first one ended
+    second = runs[1][1]
+    assert second["avg_ck"] - second["avg_ckb"] == pytest.approx(rest, abs=0.1e-3)
+
+
+def test_settle_starts_a_seed_from_the_given_voltages(tmp_path, monkeypatch):
+    print("ckrx: a seed's search starts from the voltages it is given, with no operating point")
+    runs = []
+    fake_run, fake_waves = model_loop(0.5e-3, 0.5e-9, 0.0, runs)
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "waves", fake_waves)
+    start = {node: 0.3 for node in ckrx.BIAS_NODES}
+    start["avg_ck"], start["avg_ckb"] = VDD / 2 + 1e-3, VDD / 2 - 1e-3
+    result = ckrx.settle({"vdd": VDD, "header": "h", "netlist": "n"}, tmp_path, cells="c",
+                         start=start)
+    assert runs[0][1]["avg_ck"] == pytest.approx(VDD / 2 + 1e-3)
+    assert result["difference"] == pytest.approx(0.5e-3, abs=0.02e-3)
 
 
 def test_settle_fails_when_the_loop_does_not_rest(tmp_path, monkeypatch):
@@ -179,8 +218,8 @@ def test_settle_fails_when_the_loop_does_not_rest(tmp_path, monkeypatch):
 
     def fake_waves(folder, name, columns, stop):
         duty = 0.4 if len(count) % 2 else 0.6
-        time, true, complement = pair(stop, duty)
-        waves = {"ck": true, "ckb": complement, "ckr": true, "ckrb": complement}
+        time, true, complement = pair(stop + STEP, duty)
+        waves = {"ck": true, "ckb": complement}
         for node in ckrx.BIAS_NODES:
             waves[node] = np.full_like(time, 0.3)
         return time, {column: waves[column] for column in columns}
@@ -211,11 +250,11 @@ def test_startup_fails_when_the_clock_stops():
 
 
 def test_mismatch_copy_draws_every_receiver_device(tmp_path):
-    print("ckrx: the mismatch copy draws every ckrx and ckbuf device, repeatably by seed")
+    print("ckrx: the mismatch copy draws every ckrx device, repeatably by seed")
     netlist = tmp_path / "cells.spice"
     cells = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in ("ckrx", "ckbuf", "hr_mux")]
     netlist.write_text("\n".join(cells))
-    devices = sum(1 for text in cells[:2] for line in text.splitlines() if line.startswith("N"))
+    devices = sum(1 for line in cells[0].splitlines() if line.startswith("N"))
     first = tmp_path / "first.spice"
     again = tmp_path / "again.spice"
     other = tmp_path / "other.spice"
@@ -224,7 +263,7 @@ def test_mismatch_copy_draws_every_receiver_device(tmp_path):
     ckrx.mismatch_cells(netlist, 4, other)
     assert first.read_text() == again.read_text() != other.read_text()
 
-    # Offsets sit before any comment and only in the receiver and buffer
+    # Offsets sit before any comment and only in the receiver
     offsets = []
     for line in first.read_text().splitlines():
         if "delvtrand=" in line:
@@ -232,8 +271,8 @@ def test_mismatch_copy_draws_every_receiver_device(tmp_path):
             offsets.append(float(device.split("delvtrand=")[1]))
     assert len(offsets) == devices
     assert 0.010 < np.std(offsets) < 0.020
-    hr_mux = first.read_text().split(".subckt hr_mux")[1]
-    assert "delvtrand" not in hr_mux
+    for other in ("ckbuf", "hr_mux"):
+        assert "delvtrand" not in first.read_text().split(f".subckt {other}")[1]
 
 
 def test_grouped_copy_merges_the_unit_pairs(tmp_path):
@@ -255,7 +294,7 @@ def test_grouped_copy_merges_the_unit_pairs(tmp_path):
 
 
 def test_mismatch_copy_fails_without_the_receiver(tmp_path):
-    print("ckrx: a netlist without ckrx or ckbuf fails")
+    print("ckrx: a netlist without ckrx fails")
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "circuits" / "hr_mux.sp").read_text())
     with pytest.raises(ckrx.ReceiverError):
@@ -445,7 +484,7 @@ def test_settle_fails_without_an_operating_point(tmp_path, monkeypatch):
     tried = []
 
     def fake_run(folder, name, deck, log=print):
-        tried.append("v(ckr)=" in deck)
+        tried.append("v(ck)=" in deck)
         raise spice.SpiceError(f"ngspice {name} failed (Error: The operating point could not "
                                "be simulated successfully.)")
 
