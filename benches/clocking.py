@@ -20,8 +20,8 @@ CMOS_EDGE = 15e-12
 # at their offsets (50% crossings at the pins) and the byte pins change at BYTE_OFFSET after
 # each rising ck2g crossing. The delays of ckrx, ckbuf and their wires are inside the IP,
 # so these values hold at every corner.
-CK4G_OFFSET = 64e-12
-CK2G_OFFSET = 147e-12
+CK4G_OFFSET = 49e-12
+CK2G_OFFSET = 132e-12
 BYTE_OFFSET = 265e-12
 
 # ck4g, ck2g and the bytes come from one divider, so they move together against ckp - ckn
