@@ -37,16 +37,16 @@ Ntrue1_n true1 split vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej
 Ntrue1_p true1 split vdd vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Ntrue2_n true2 true1 vss vss nmos_slvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; slvt: more overdrive, less delay shift per mV of mismatch
 Ntrue2_p true2 true1 vdd vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Ndrive_ck_n ck true2 vss vss nmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; drives the ffe_mux clock pins, 10 to 8 centres rise and fall
-Ndrive_ck_p ck true2 vdd vdd pmos_slvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Ndrive_ck_n ck true2 vss vss nmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; drives the ffe_mux clock pins, 12 to 9 centres rise and fall
+Ndrive_ck_p ck true2 vdd vdd pmos_slvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
 
 * Complement path to ckb
 Npass_n split vdd comp1 vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; pass gate stands in for one inverter delay
 Npass_p split vss comp1 vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Ncomp2_n comp2 comp1 vss vss nmos_slvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Ncomp2_p comp2 comp1 vdd vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Ndrive_ckb_n ckb comp2 vss vss nmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
-Ndrive_ckb_p ckb comp2 vdd vdd pmos_slvt l=20n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)}
+Ndrive_ckb_n ckb comp2 vss vss nmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)}
+Ndrive_ckb_p ckb comp2 vdd vdd pmos_slvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
 
 * Cross-coupled aligners
 Nalign1_n comp1 true1 vss vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; half the forward drive, so no hysteresis
