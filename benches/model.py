@@ -212,7 +212,7 @@ def prbs_deck(env, code_p, code_n, bits, stop):
     # Supplies, named apart from the vdd parameter
     lines += ["Vip vddip 0 {vdd}", "Vbench vbench 0 {vdd}"]
 
-    # Half-rate clock through its buffer, as the lane's ffe_mux sees it
+    # Half-rate clock through a CMOS buffer, so the ffe_mux clock pins see real edges
     delay = (CK8_FIRST_S - STREAM_EDGE_S / 2) % CK8_PERIOD_S
     width = CK8_PERIOD_S / 2 - STREAM_EDGE_S
     lines += [f"Vck8 ck8s 0 PULSE(0 {vdd:.6g} {delay * 1e12:.4f}p {STREAM_EDGE_S * 1e12:g}p "
