@@ -239,13 +239,14 @@ Setup margin at the 8 GHz boundary
 With the first clock offsets the 8 GHz setup margin was 11.7% at tt. ck4g and ck2g moved 36 ps
 earlier in all, to 64 ps and 147 ps after the rising crossing of ckp - ckn.
 
-Clock duty cycle over mismatch (open)
--------------------------------------
-Over eight mismatch seeds at tt the worst settled ck8 duty error is 1.72% and the worst skew
-2.23 ps, against 1% and 1.5 ps, and four seeds do not settle in five search runs. The clock buffer
-after the receiver adds its own rise and fall imbalance and mismatch, which the duty loop cannot see
-because it senses at the receiver's outputs. Resizing the buffer moved the duty cycle in steps of
-more than 1% a fin.
+Clock duty cycle over mismatch
+------------------------------
+Over eight mismatch seeds at tt the worst settled ck8 duty error was 1.72% and the worst skew
+2.23 ps, against 1% and 1.5 ps, and four seeds did not settle in five search runs. The clock buffer
+after the receiver added its own rise and fall imbalance and mismatch (-1.8% on one seed), which the
+duty loop could not see because it sensed at the receiver's outputs. Resizing the buffer moved the
+duty cycle in steps of more than 1% a fin. ckrx now drives the ffe_mux clock pins itself, so the loop
+senses at the hr_mux load, and ckbuf serves only ck2g and ck4g.
 
 Eye measured at the wrong latency
 ---------------------------------
@@ -271,3 +272,59 @@ Output impedance states not settled
 The zout bench's 300 ps state windows were too short at ss_hot, where the driver needs about 250 ps
 to settle within 50 uV. The windows are now 500 ps. The full driver's operating point also took 30 s
 and raised singular-matrix warnings, so both steps of the measurement run as transients from zero.
+
+Settling search short of the rest point
+---------------------------------------
+Three mismatch seeds needed 3.7 to 6.8 mV on the loop's sensed difference, but the search moved at
+most 0.5 mV a run over five runs. The search now chains 3 ns runs of the loop itself, each restarted
+from the node averages of the last, with an Aitken step on the sensed difference, at most eight runs.
+
+Clock input bias kicked at the start of a run
+---------------------------------------------
+With ``uic`` the clock pins started at 0 V, and the coupling capacitors lifted the input bias by tens
+of millivolts, further with each chained run. The ckrx, rank and lane decks now give ckp and ckn an
+``.ic`` at their source's first value.
+
+Duty loop blind to a shared shrink
+----------------------------------
+The loop compares the averages of ck and ckb, so it cannot see both clocks shrink together when the
+falling edges lead. With 10/8-fin output drivers every duty reading sat low by 0.4 to 0.9 ps. The
+drivers are now 12/9 fins, which centres the crossings at the load.
+
+Setup margin at 8 GHz after the clock buffer left the ck8 path
+--------------------------------------------------------------
+Without the clock buffer ck8 arrived earlier, and the 8 GHz setup margin at tt fell to 19.3%. ck4g
+and ck2g moved 15 ps earlier, to 49 ps and 132 ps after the rising crossing of ckp - ckn, the same
+at every corner.
+
+Comparator DAC sweep stopped on the clock node
+----------------------------------------------
+On one mismatch seed the DAC sweep aborted on its time step. The clock, held low through 100 ohm,
+rested about 0.3 nV from ground, and numerical noise carried it across zero, where the gate current
+changes sign. The sweep now drives the clock and trims straight from their sources, and a failed run
+is retried once with a 5 ps step, which is logged.
+
+Replica sweep warning in gmin stepping
+--------------------------------------
+On another seed the replica sweep's operating point raised a singular-matrix warning on a switch's
+internal node during dynamic gmin stepping. The sweep now starts by source stepping, with a logged
+gmin-stepping retry.
+
+Comparator trim gain through the common mode
+--------------------------------------------
+To flatten the trim step over the corners, the trim pair was moved to a raised common mode (0.56 to
+0.66 VDD) with a complementary DAC. Off VDD/2 the trip point no longer equals the DAC difference and
+the device current is strongly convex, so at tt code 0 tripped at +60.6 mV and code 63 lay beyond
+-163 mV. Not taken.
+
+Return-loss operating point check
+---------------------------------
+The rl bench first required the pads to sit VDD/2 apart in a steady state, which failed at ss_hot
+with post 4, where the borrowed legs pull the pads to 222 mV apart. The check now expects the
+state's own swing, VDD/2 times (24 - 2(pre + post))/24, within 15%.
+
+Pad node over its budget
+------------------------
+The die side adds 108 to 119 fF to each pad beyond the pad cell's 150 fF times cap_scale, against
+the plan's 90 fF, and 144 to 160 fF with doubled wire loads. Return loss still meets both rows with at
+least 1.5 dB to spare at 8 GHz, so the leg was not changed.
