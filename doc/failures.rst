@@ -172,8 +172,8 @@ Driver operating point at ff_cold
 Newton's method did not converge on the BSIM-CMG devices even for two inverters, so every operating
 point fell back to gmin stepping (about 22 s a point on the full driver), and at ff_cold the search
 failed for the pair (1, 0). The ffe bench reads its levels from settled windows of a transient from
-zero instead, which agrees with the operating point within 1e-7 V. The model's driver step runs on
-ngspice's default solver, because KLU reported a singular matrix on the switched-off trim inverters.
+zero instead, which agrees with the operating point within 1e-7 V. The model's PRBS run through the driver
+runs on ngspice's default solver, because KLU reported a singular matrix on the switched-off trim inverters.
 
 Reserved word on the byte port
 ------------------------------
@@ -328,3 +328,18 @@ Pad node over its budget
 The die side adds 108 to 119 fF to each pad beyond the pad cell's 150 fF times cap_scale, against
 the plan's 90 fF, and 144 to 160 fF with doubled wire loads. Return loss still meets both rows with at
 least 1.5 dB to spare at 8 GHz, so the leg was not changed.
+
+Model eye high at ss_hot
+------------------------
+The model's eye was 38% above the transistor eye at ss_hot (244 mV against 176 mV) and within 11% at
+the other corners. Its pulse came from an ideal 15 ps ramp at the tap_buf inputs, while the real
+hr_mux gives 19 ps edges (20 to 80%) at ss_hot and tap_buf adds about 7 ps between its rising and
+falling edges, so the model's pulse was too sharp. The pulse is now fitted by least squares to a
+PRBS7 run through the real ffe_mux, tap_buf and grouped legs, one fit for each sample of the UI.
+
+Far end not linear in the bits at ss_hot (open)
+-----------------------------------------------
+At ss_hot the best linear fit of the far end against the bits leaves 8.4 mV rms, against 1.8 mV or
+less at the other corners. Isolated bits and long runs come out 9 to 13 mV smaller than a linear
+model predicts, a compression at the driver that the model's superposition cannot hold. It costs
+about 5 to 15% of the eye agreement at ss_hot, inside the row's 20%.
