@@ -1,0 +1,551 @@
+Wire-load study
+===============
+
+No analog block of Texra is drawn, so no extraction gives its wire capacitance. Every local net of
+the IP carries an estimated wire load of 0.15 fF times the corner parameter ``wire_scale``
+instead, and this study shows how the far-end eye, the output impedance and the return loss move
+when those loads grow. It also names the blocks that move most, and it records the repair that the
+doubled loads called for at ss_hot.
+
+Every figure here comes from ngspice on the schematics (transistors, no layout extracted). Each
+one names its corner and the run that made it. A run named "sign-off 207d9a3" is the whole
+sign-off that ``.ci/run`` made on a clean clone of that commit. The other runs were made for this
+study with ``signoff sim`` or the make targets below, at the commits named.
+
+Which loads each run scales
+---------------------------
+
+The pads (150 fF a pin, scaled by ``cap_scale``) and the channel are not wire loads, so no run
+changes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Run
+     - Wire loads scaled
+     - How it is set
+   * - ``wire_scale`` 1.5, 2 or 3 (the locked wire2x rows use 2)
+     - Every ``{0.15f*wire_scale}`` load of the IP, in ckrx, ckbuf, ser2, serializer, hr_latch,
+       ffe_mux, hr_mux, tap_buf, sst_leg, driver (with its six stream wires of 24 times 0.15 fF),
+       tx_lane, zcal and zcal_cmp
+     - ``--at wire_scale=N`` on ``signoff sim``
+   * - Driver and final muxes doubled, ``wire_scale`` 1
+     - Every load of hr_mux, tap_buf, the grouped sst_leg and the driver, and in tx_lane the loads
+       on pre, preb, main, mainb, post, postb, txp and txn. The loads of ckrx, ckbuf, ser2,
+       serializer, hr_latch and the ffe_mux's own nets (e1 to o4) stay at 1x.
+     - ``TEXRA_DOUBLE_DRIVER_WIRES=1`` on the lane bench
+       (``make build/signoff/wire-sweep/lane_driver.log``)
+
+The second case is the one that the specification's use case 3 describes. The locked wire2x rows
+scale every wire load of the IP, which is the stricter case. With ``TEXRA_DOUBLE_DRIVER_WIRES=1``
+the lane bench writes copies of the cells, the grouped driver and tx_lane into its run folder, with
+those loads at ``2*wire_scale``, and includes the copies in its phase and lane decks. The option
+acts only on the lane's decks, so the trim and FFE codes and the aggressor launches still come from
+calibration and training on the model characterised with 1x loads.
+
+Margins at 1x and 2x
+--------------------
+
+The table holds each margin with every wire load at 1x and at 2x (``wire_scale`` 2). zout is
+given for both pads (txp / txn) in its four states, driving high or low with the taps agreeing with
+main (borrowed legs pull against it) or opposing it (all 24 legs pull one way).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 17 17 14 13 12
+
+   * - Margin
+     - Corner
+     - 1x
+     - 2x
+     - Change
+     - Block that moved most
+     - Run
+   * - Eye height
+     - ss_hot
+     - 176.26 mV
+     - 92.79 mV
+     - -83.47 mV (-47%)
+     - driver and final muxes
+     - lane, sign-off 207d9a3 and commit 65f82d1
+   * - Eye width
+     - ss_hot
+     - 0.902 UI
+     - 0.633 UI
+     - -0.269 UI
+     - driver and final muxes
+     - lane, sign-off 207d9a3 and commit 65f82d1
+   * - Eye height
+     - ss_cold
+     - 236.77 mV
+     - 202.25 mV
+     - -34.52 mV (-15%)
+     - not separated at ss_cold
+     - lane, sign-off 207d9a3
+   * - Eye width
+     - ss_cold
+     - 0.910 UI
+     - 0.919 UI
+     - +0.009 UI
+     - not separated at ss_cold
+     - lane, sign-off 207d9a3
+   * - zout, high, taps agree
+     - tt
+     - 49.97 / 49.54 ohm
+     - 49.99 / 49.60 ohm
+     - +0.06 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, high, taps oppose
+     - tt
+     - 49.86 / 49.36 ohm
+     - 49.84 / 49.34 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps agree
+     - tt
+     - 49.54 / 49.97 ohm
+     - 49.60 / 49.99 ohm
+     - +0.06 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps oppose
+     - tt
+     - 49.36 / 49.86 ohm
+     - 49.34 / 49.84 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, high, taps agree
+     - ss_hot
+     - 50.79 / 50.78 ohm
+     - 50.85 / 50.83 ohm
+     - +0.06 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, high, taps oppose
+     - ss_hot
+     - 50.29 / 50.30 ohm
+     - 50.25 / 50.26 ohm
+     - -0.04 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps agree
+     - ss_hot
+     - 50.78 / 50.79 ohm
+     - 50.83 / 50.85 ohm
+     - +0.06 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps oppose
+     - ss_hot
+     - 50.30 / 50.29 ohm
+     - 50.26 / 50.25 ohm
+     - -0.04 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, high, taps agree
+     - ss_cold
+     - 50.88 / 50.82 ohm
+     - 50.86 / 50.81 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, high, taps oppose
+     - ss_cold
+     - 50.54 / 50.49 ohm
+     - 50.52 / 50.47 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps agree
+     - ss_cold
+     - 50.82 / 50.88 ohm
+     - 50.80 / 50.87 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps oppose
+     - ss_cold
+     - 50.49 / 50.54 ohm
+     - 50.47 / 50.52 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, high, taps agree
+     - ff_cold
+     - 50.00 / 49.39 ohm
+     - 49.99 / 49.39 ohm
+     - -0.01 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, high, taps oppose
+     - ff_cold
+     - 49.97 / 49.19 ohm
+     - 49.96 / 49.18 ohm
+     - -0.01 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps agree
+     - ff_cold
+     - 49.39 / 50.00 ohm
+     - 49.39 / 49.99 ohm
+     - -0.01 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - zout, low, taps oppose
+     - ff_cold
+     - 49.19 / 49.97 ohm
+     - 49.18 / 49.96 ohm
+     - -0.01 ohm
+     - none (DC figure)
+     - zout, sign-off 207d9a3
+   * - Return loss 4 to 8 GHz
+     - ss_hot
+     - 10.03 dB
+     - no figure, stops in the model's characterisation
+     - -
+     - sst_leg pad-side capacitance
+     - rl, commit 36236d7
+   * - Return loss 4 to 8 GHz
+     - ss_cold
+     - not measured
+     - not measured
+     - -
+     - sst_leg pad-side capacitance
+     - not run
+
+At ss_hot the 1x eye comes from sign-off 207d9a3 and the 2x eye from the lane of ``make
+build/signoff/wire-sweep/lane_2.log`` made with the repaired hr_latch as local commit 65f82d1,
+before it was rebased onto main. Both used the model of 207d9a3 for their codes, (0, 4) at 1x and
+(1, 4) at 2x. At the head of main (36236d7), whose model fits the leg pulse to a PRBS7 run through
+the ffe_mux, the same lane stops in that characterisation at 2x with "near-end crossings spread
+21.4 ps from their mean phase" (its check allows a quarter of a UI, 15.6 ps), so no lane, zout or
+return-loss figure exists there at 2x. At ss_cold both eyes come from sign-off 207d9a3,
+made before the repair and before the phase window moved.
+
+zout is a DC figure, so the wire loads move it only through the trained codes. At tt the post code
+went from 2 to 3 and at ss_hot the pre code from 0 to 1, and no state moved by more than 0.07 ohm.
+The rl bench landed while this study ran (commit a79c8cd). It was run at ss_hot only, with
+``signoff sim signoff/texra.toml rl --corner ss_hot --at wire_scale=N``. At 1x it gave 10.03 dB
+from 4 to 8 GHz (15.32 dB from 0.1 to 4 GHz), and at 2x it stopped in the model's
+characterisation for the reason above. It was not run at ss_cold, so return loss there is not yet
+measured. Its largest input from the wire loads is the leg's pad-side capacitance, which grows by
+0.96 fF a leg (see below).
+
+The eye is the margin that moves, and the lane with only the driver and final mux loads doubled
+(see the sweep) shows where it goes. With the codes and model of the sweep's 1x lane it lost 92 mV of
+the 170 mV eye at ss_hot, about as much as the 83 mV that the lane with every load doubled lost
+against sign-off 207d9a3, so the eye loss belongs to the driver and the final muxes.
+
+Blocks at ss_hot
+----------------
+
+The block benches were run at ss_hot with every wire load doubled and compared with the same
+benches at 1x. The 1x figures come from sign-off 207d9a3. The 2x figures come from ``signoff sim
+signoff/texra.toml BENCH --corner ss_hot --at wire_scale=2`` at commit 3962fd1, whose circuits and
+block benches are those of 207d9a3. The hr_mux bench is a deck that does not name
+``wire_scale``, so ``signoff sim`` refuses ``--at`` for it. Its deck from sign-off 207d9a3 was
+run by hand in ngspice with ``.param wire_scale`` set to 1 and to 2. All of these ran before the
+hr_latch repair described below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 15 23 14 14
+
+   * - Figure at ss_hot
+     - 1x
+     - 2x
+     - Change
+     - Bench
+   * - hr_mux clock to output, worst of q and qb
+     - 17.48 ps
+     - 18.98 ps
+     - +1.50 ps (+9%)
+     - hr_mux
+   * - hr_mux q to qb skew
+     - 1.07 ps
+     - 2.99 ps
+     - +1.92 ps (2.8 times)
+     - hr_mux
+   * - tap_buf 10 to 90% edge at the leg inputs
+     - 18.24 ps
+     - 20.62 ps (limit 20 ps)
+     - +2.38 ps (+13%)
+     - tap_buf
+   * - tap_buf skew among the six streams
+     - 0.89 ps
+     - 0.62 ps
+     - -0.27 ps
+     - tap_buf
+   * - sst_leg pad-side capacitance, one leg
+     - 4.29 fF
+     - 5.25 fF
+     - +0.96 fF (+22%)
+     - leg
+   * - ckrx duty-cycle error of ck8
+     - 0.92%
+     - 1.06% (limit 1%)
+     - +0.14 points
+     - ckrx
+   * - ckrx ck8 to ck8b skew
+     - 0.59 ps
+     - 0.63 ps
+     - +0.03 ps
+     - ckrx
+   * - ckrx start-up to within 1% duty
+     - 10.66 ns
+     - not reached in 40 ns
+     - fails
+     - ckrx
+   * - Serializer bit errors, main, pre and post, of 64
+     - 0, 0, 0
+     - bench stops on an irregular ck8, and gives 14, 0, 35 with checks from 0.5 ns
+     - fails
+     - serializer
+   * - 8 GHz boundary into the hr_latch, setup and hold margin, worst end of the tolerance
+     - 23.25%, 15.44%
+     - bench stops on an irregular ck8, and gives -0.19%, -8.00% with checks from 0.5 ns
+     - fails
+     - ser2
+
+Among the delays, the hr_mux's q to qb skew moved most (2.8 times). The hr_mux drives q from its
+inverted data nodes d0b and d1b, which carry wire loads of their own, and qb straight from the
+data. Among the capacitances, the leg's pad-side capacitance moved most (+22%, about 23 fF a pad
+over 24 legs), which is what return loss sees. The block that stopped is the ffe_mux's chain of
+retiming latches (hr_latch), whose 8 GHz margins fell below zero, and the clock receiver
+(ckrx), which missed its duty limit and its start-up check. The figures "with checks from 0.5 ns"
+come from a copy of ``benches/clocking.py`` whose checks start after the receiver's first short
+pulse at 0.38 ns. That copy was not committed.
+
+With the repaired hr_latch (4 and 5 fins, commit f34f87b) the hr_mux, serializer and ser2 benches
+gave these figures with 1x loads, each from ``signoff sim signoff/texra.toml BENCH --corner
+CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, 1x loads
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - hr_mux clock to output (limit 20 ps)
+     - 13.37 ps
+     - 17.48 ps
+     - 15.89 ps
+     - 10.50 ps
+   * - Serializer bit errors on main, pre and post
+     - 0, 0, 0 of 65
+     - 0, 0, 0 of 64
+     - 0, 0, 0 of 65
+     - 0, 0, 0 of 65
+   * - ffe_mux energy with its clock (sign-off 207d9a3 in brackets)
+     - 11.03 fJ/bit (10.48)
+     - 9.05 fJ/bit (8.56)
+     - 8.75 fJ/bit (8.25)
+     - 13.56 fJ/bit (12.92)
+   * - 8 GHz setup and hold margin into the hr_latch, worst end (limit 15%)
+     - not rerun
+     - 31.06%, 31.06% (23.25%, 15.44% in sign-off 207d9a3)
+     - not rerun
+     - not rerun
+
+The hr_mux figures match sign-off 207d9a3 within 0.02 ps, and the 2 GHz and 4 GHz margins of the
+ser2 bench at ss_hot are unchanged. The ser2 bench was not rerun at tt, ss_cold and ff_cold for
+lack of time, so the 8 GHz margins there are known only from sign-off 207d9a3, with the old
+latch.
+
+Sweep at ss_hot
+---------------
+
+``make wire-sweep`` runs the lane at ss_hot with every wire load at 1, 1.5, 2 and 3 times its
+estimate, the lane with only the driver and final mux loads doubled, and zout at the same four
+scales. It writes the table ``doc/wire_sweep.txt`` and the plot below. Each lane compares 143
+bits of PRBS7 with both aggressors switching, at the codes that calibration and training on the
+model found at that scale, so such a run shows that the lane carries data and proves no error
+rate. The table names the commit of each run.
+
+.. list-table:: Lane at ss_hot
+   :header-rows: 1
+   :widths: 10 14 10 11 10 9 10 26
+
+   * - wire_scale
+     - Loads scaled
+     - Errors
+     - Eye height
+     - Eye width
+     - Codes (pre, post)
+     - Commit
+     - Result
+   * - 1
+     - all
+     - 0 of 143
+     - 169.63 mV
+     - 0.875 UI
+     - 1, 5
+     - eb8e1aa
+     - passed
+   * - 1.5
+     - all
+     - 0 of 143
+     - 136.55 mV
+     - 0.897 UI
+     - 0, 5
+     - 36236d7
+     - passed
+   * - 2
+     - all
+     - none
+     - none
+     - none
+     - none
+     - 36236d7
+     - stopped in the model's characterisation, near-end crossings spread 21.4 ps
+   * - 3
+     - all
+     - none
+     - none
+     - none
+     - none
+     - 36236d7
+     - stopped in the leg trim sweep, path current not settled at code 2
+   * - 1
+     - driver, tap_buf and hr_mux at 2x
+     - 0 of 143
+     - 77.60 mV
+     - 0.803 UI
+     - 1, 5
+     - 36236d7
+     - passed, eye under 80 mV
+
+.. list-table:: zout at ss_hot, both pads in four states
+   :header-rows: 1
+   :widths: 12 16 16 16 40
+
+   * - wire_scale
+     - Least
+     - Most
+     - Commit
+     - Result
+   * - 1
+     - 50.29 ohm
+     - 50.96 ohm
+     - 36236d7
+     - passed, codes (1, 5)
+   * - 1.5
+     - 50.27 ohm
+     - 50.87 ohm
+     - 36236d7
+     - passed, codes (0, 5)
+   * - 2
+     - none
+     - none
+     - 36236d7
+     - stopped in the model's characterisation, near-end crossings spread 21.4 ps
+   * - 3
+     - none
+     - none
+     - 36236d7
+     - stopped in the leg trim sweep, path current not settled at code 2
+
+.. figure:: figures/wire_scan.png
+
+   Eye height, eye width and zout at ss_hot against ``wire_scale`` (``make wire-sweep``). The
+   square is the lane with only the driver and final mux loads doubled.
+
+With every load scaled, the eye at ss_hot shrank from 169.63 mV at 1x to 136.55 mV at 1.5x, and
+its width stayed near 0.9 UI. zout stayed within 50.27 to 50.96 ohm. At 2x and at 3x neither the
+lane nor zout gave figures at the head of main, because the model's characterisation, which
+finds their codes, stopped before training. At 2x it found the near-end
+crossings of its PRBS7 run spread 21.4 ps from their mean phase, against its limit of a quarter of
+a UI. At 3x the leg's trim sweep found the path current at code 2 still moving at the end of its
+200 ps step. Both are results of the sweep, and the 2x lane made before the model's change is in
+the table of margins above.
+
+With only the driver, tap buffer and hr_mux loads doubled, the lane kept every bit and its width
+(0.803 UI), but its eye fell to 77.60 mV, under the 80 mV that the eye row asks of the slow
+corners. Its codes (1, 5) and aggressor launches are those of the 1x lane, because the option acts
+only on the lane's decks, so the two runs differ only in those loads. This is the case of the
+specification's use case 3, and at ss_hot it is the one that misses a limit. The block benches above, run with every load doubled,
+show the hr_mux's q to qb skew nearly tripling and the tap buffer's edge at the legs passing 20 ps,
+and both come from loads that this case doubles.
+
+Lane repair at ss_hot with doubled loads
+----------------------------------------
+
+In sign-off 207d9a3 the lane at ss_hot with ``wire_scale`` 2 stopped with "near end toggled 0
+times in the phase run". Two faults lay behind it, one in the bench and one in the ffe_mux's
+retiming latch (hr_latch). The table lists each step in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - What it gave
+   * - Phase deck of that run rerun with the inner nets saved (ngspice, ss_hot, ``wire_scale`` 2)
+     - ck8 ran from 0.55 ns, but its first pulses were about 49 ps high (40% duty) and rose to
+       their settled width only after about 2 ns. The latches o1 and o3 each missed one capture
+       on those narrow pulses (o1 swung to 0.45 V and back), so main first toggled at 1.26 ns and
+       the phase window of 1.0 to 1.3 ns held two crossings. In sign-off 207d9a3 at ss_hot with
+       1x loads the first toggle came at 1.09 ns, so the window was already at its edge there.
+   * - Bench: the near-end phase read from 1.5 to 2.0 ns (commit "Read the lane's near-end phase
+       from 1.5 ns on")
+     - The phase run passed (crossings at 58.2 ps modulo a UI), but the far-end eye was closed
+       (-209.5 mV), so the lane carried wrong bits.
+   * - Serializer and ser2 benches at ss_hot with ``wire_scale`` 2 (``signoff sim``)
+     - Both stopped with "ck8 is irregular at its pin". The clock receiver gives one 18 ps pulse
+       at 0.38 ns before it runs regularly. In a copy of the benches that starts its checks at
+       0.5 ns (not committed), the serializer put 14 errors on main, none on pre and 35 on post
+       in 64 bits, and the 8 GHz boundary into the latches had 7.8% setup and 0% hold margin at
+       the nominal phase.
+   * - Probes of the ffe_mux in that serializer run
+     - The latches e2 and o4 were left half written when their windows closed (e2's inner node
+       reached 0.48 V). The 2-fin stacks of hr_latch could not move their node within half a UI
+       at ss_hot once every wire load was doubled. Pre, which uses only the first latches, was
+       right.
+   * - hr_latch at 4 fins in the input stack and 6 in the output
+     - No errors in that serializer run, and the lane at ss_hot with ``wire_scale`` 2 gave no
+       errors in 143 bits, 93.61 mV and 0.628 UI. With 1x loads at ss_hot, though, the clock
+       receiver's settling search lost its operating point in its second run and did not settle
+       in five runs, so the ser2 bench failed there. This sizing was dropped.
+   * - Other sizings (input and output fins) in the same serializer run and in the settling search
+       at ss_hot with 1x loads
+     - 3 and 5 gave one error on post, 3 and 6 gave two. 4 and 5 gave no errors and settled in
+       five runs at 49.08% duty, as before the change.
+   * - hr_latch at 4 fins in the input stack and 5 in the output (commit "Widen the hr_latch
+       input stack to 4 fins and its output to 5")
+     - The lane at ss_hot with ``wire_scale`` 2 gave no errors in 143 bits, 92.79 mV and 0.633 UI
+       (``make build/signoff/wire-sweep/lane_2.log``, made with this change as local commit 65f82d1
+       before it was rebased onto main). With 1x loads the settling search settled as before, and
+       the block benches below pass.
+
+The clock receiver also moves with doubled loads at ss_hot. Its settling search ends at 1.06%
+duty error against the 1% limit, its start-up run does not reach 1% duty within 40 ns, and its
+first pulses in the lane are short. These belong to the clock receiver and are not changed here.
+Its settling search is also sensitive to the ffe_mux it drives, because each of its runs solves an
+operating point with the latches half on, which is how the 4-and-6 sizing failed.
+
+Running the study
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - What it does
+   * - ``make wire-sweep``
+     - runs the lane at ss_hot at ``wire_scale`` 1, 1.5, 2 and 3 and with the driver and final mux
+       loads doubled (two lanes at a time), then zout at ss_hot at the same four scales, and writes
+       ``doc/wire_sweep.txt`` and ``doc/figures/wire_scan.png`` through ``benches/plot_wire.py``
+   * - ``signoff sim signoff/texra.toml lane --corner ss_cold --at wire_scale=2``
+     - one lane of the locked wire2x rows at one corner
+
+The sweep keeps each run's log in ``build/signoff/wire-sweep``, and a point whose log is there is
+not run again, so you must remove that folder after you change a circuit or a bench. The sweep is
+not part of the sign-off. A lane takes about 20 CPU minutes and a zout run about 9.
