@@ -460,9 +460,8 @@ rate. The table names the commit of each run.
 With every load scaled, the eye at ss_hot shrank from 169.63 mV at 1x to 136.55 mV at 1.5x, and
 its width stayed near 0.9 UI. zout stayed within 50.27 to 50.96 ohm. At 2x and at 3x neither the
 lane nor zout gave figures at the head of main, because the model's characterisation, which
-finds their codes, stopped before training. At 2x it found the near-end
-crossings of its PRBS7 run spread 21.4 ps from their mean phase, against its limit of a quarter of
-a UI. At 3x the leg's trim sweep found the path current at code 2 still moving at the end of its
+finds their codes, stopped before training. At 2x it found the near-end crossings of its PRBS7 run
+spread 21.4 ps from their mean phase, against its limit of a quarter of a UI. At 3x the leg's trim sweep found the path current at code 2 still moving at the end of its
 200 ps step. Both are results of the sweep, and the 2x lane made before the model's change is in
 the table of margins above.
 
@@ -470,9 +469,9 @@ With only the driver, tap buffer and hr_mux loads doubled, the lane kept every b
 (0.803 UI), but its eye fell to 77.60 mV, under the 80 mV that the eye row asks of the slow
 corners. Its codes (1, 5) and aggressor launches are those of the 1x lane, because the option acts
 only on the lane's decks, so the two runs differ only in those loads. This is the case of the
-specification's use case 3, and at ss_hot it is the one that misses a limit. The block benches above, run with every load doubled,
-show the hr_mux's q to qb skew nearly tripling and the tap buffer's edge at the legs passing 20 ps,
-and both come from loads that this case doubles.
+specification's use case 3, and at ss_hot it is the one that misses a limit. The block benches
+above, run with every load doubled, show the hr_mux's q to qb skew nearly tripling and the tap
+buffer's edge at the legs passing 20 ps, and both come from loads that this case doubles.
 
 Lane repair at ss_hot with doubled loads
 ----------------------------------------
@@ -522,7 +521,7 @@ retiming latch (hr_latch). The table lists each step in order.
      - The lane at ss_hot with ``wire_scale`` 2 gave no errors in 143 bits, 92.79 mV and 0.633 UI
        (``make build/signoff/wire-sweep/lane_2.log``, made with this change as local commit 65f82d1
        before it was rebased onto main). With 1x loads the settling search settled as before, and
-       the block benches below pass.
+       the block benches in the section above pass.
 
 The clock receiver also moves with doubled loads at ss_hot. Its settling search ends at 1.06%
 duty error against the 1% limit, its start-up run does not reach 1% duty within 40 ns, and its
