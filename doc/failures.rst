@@ -343,3 +343,19 @@ At ss_hot the best linear fit of the far end against the bits leaves 8.4 mV rms,
 less at the other corners. Isolated bits and long runs come out 9 to 13 mV smaller than a linear
 model predicts, a compression at the driver that the model's superposition cannot hold. It costs
 about 5 to 15% of the eye agreement at ss_hot, inside the row's 20%.
+
+Retiming latches half written with doubled wire loads
+-----------------------------------------------------
+With every wire load doubled at ss_hot, the near end did not toggle in the lane's phase run. ck8
+started with 40% pulses and settled only after about 2 ns, and the ffe_mux latches e2 and o4 were
+left half written when their windows closed, so the serializer bench at 2x had 14 errors on main and
+35 on post in 64 bits. The hr_latch input stack went from 3 to 4 fins and its output from 4 to 5. A
+4/6 sizing also passed at 2x, but it cost the clock receiver's settling search its operating point
+at ss_hot, so it was not taken. The lane's phase run now reads the near end from 1.5 to 2.0 ns,
+after the receiver has settled.
+
+Model characterisation stops with doubled wire loads (open)
+-----------------------------------------------------------
+At ss_hot with every wire load doubled, the near-end crossings of the model's PRBS7 run spread
+21.4 ps from their mean phase, and the fit's quarter-UI check stops the characterisation. Every
+bench that takes trained codes (lane, zout, rl) then prints no figure at that corner.

@@ -20,7 +20,7 @@ subcircuits simulated in ngspice, and the logic is synthesizable SystemVerilog.
   500 MHz   |  (RTL)  |  2 GHz    +---------+        +---------+        | 3 hr_mux|  pre,   |  x6     |   | selection mux   |         | 150 fF |
             +---------+               ^ ck2g             ^ ck4g         +---------+  main,  +---------+   | in every leg    |         +--------+
                                       | ckbuf            | ckbuf            ^ ck8      post                 +-----------------+
- ckp, ckn (8 GHz) --> ckrx (duty loop, iref) --> ckbuf -------------------+                                  ^ selects, trims (static)
+ ckp, ckn (8 GHz) --> ckrx (duty loop sensing at the ffe_mux clock pins, iref) ---+                        ^ selects, trims (static)
                                                                                                           |
  tx_ctrl (RTL): APB registers, PRBS, zcal_fsm, ffe_train, leg_map ----------------------------------------+
  zq <-- zcal: 3 replicas of 4 sst_leg, vref divider, zcal_cmp (StrongARM, 6-bit offset trim) --> cmp_out --> tx_ctrl
@@ -33,12 +33,13 @@ Bit 0 of each word, and of each byte, leaves the pad first.
 The host delivers ckp and ckn (8 GHz, 50 ohm source per side, 0.45 V common mode, 0.15 V amplitude on
 each side) and the CMOS clocks ck4g and ck2g (100 ohm source, 15 ps edges) from one divider. Every time
 below is taken from a rising crossing of ckp - ckn and holds at every corner, because the delays of
-ckrx, ckbuf and their wires are absorbed inside the IP.
+ckrx, ckbuf and their wires are absorbed inside the IP. ckrx drives the ffe_mux clock pins itself,
+and ckbuf buffers only ck2g and ck4g.
 
 | Pin | Nominal offset | Tolerance |
 |---|---|---|
-| ck4g rising | 64 ps | plus or minus 10 ps, ck4g, ck2g and the bytes together |
-| ck2g rising | 147 ps | as above |
+| ck4g rising | 49 ps | plus or minus 10 ps, ck4g, ck2g and the bytes together |
+| ck2g rising | 132 ps | as above |
 | byte[7:0] change | 265 ps after each rising ck2g | as above |
 
 The rank-boundary bench (`ser2`) drives these pins at the nominal offset and at both ends of the
