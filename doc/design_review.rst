@@ -214,13 +214,49 @@ Review of the revised plan
      - Integrating five time constants of the duty loop costs 1 to 14 CPU minutes for each
        characterisation, which would push CI past 40 minutes.
      - medium
-     - A secant search of at most five runs of a few nanoseconds finds the settled state.
-     - ``ckrx.settle`` (at most five runs), used by the ckrx bench, the model bench and the lane
+     - A short search finds the settled state. It first took secant steps over at most five runs,
+       and now chains 3 ns runs of the loop itself, each restarted from the node averages of the
+       last, with an extrapolation of the sensed difference, at most eight runs.
+     - ``ckrx.settle``, used by the ckrx bench, the model bench and the lane
    * - 16
      - zout_mc was budgeted at 5 CPU minutes, but each seed needs about 30 comparator decisions on
        three mismatched replicas and the four-state zout on the ungrouped 48-leg driver.
      - medium
      - The replica voltage against code comes from one DC sweep and the comparator's trimmed offset
        from one short transient for each seed, and zout_mc is budgeted at 30 CPU minutes.
-     - ``zout_mc`` bench, 333 to 391 CPU s a seed at tt, two seeds at a time (row ``zout_mismatch``,
-       pending)
+     - ``zout_mc`` bench, 250 to 300 CPU s a seed at tt, two seeds at a time (row ``zout_mismatch``)
+
+Review of the clock receiver change
+-----------------------------------
+
+The mismatch run of the clock receiver showed that the clock buffer after it lay outside its duty
+loop, so the wiring of ck8 changed. The change was then reviewed the same way, by a reviewer who had
+no part in it and got the requirements, the plan and the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Over eight mismatch seeds at tt the ck8 duty error reached 1.72% and the skew 2.23 ps, because
+       the clock buffer's imbalance and mismatch (-1.8% on one seed) came after the loop's sense point.
+     - high
+     - ckrx drives the ffe_mux clock pins itself, so the loop senses at the hr_mux load, and ckbuf
+       serves only ck2g and ck4g. ck4g and ck2g moved 15 ps earlier, to 49 ps and 132 ps.
+     - ``ckrx`` bench, rows ``ckrx_duty_mismatch`` and ``ckrx_skew_mismatch`` (0.604% and 0.692 ps
+       over eight seeds), and ``ser2`` at every corner
+   * - 19
+     - The hr_mux clock devices lie after the new sense point and are not drawn in the mismatch run.
+       Three hr_mux with their own 15 mV draws (eight draws, not the project's seeds), clocked with
+       edges matched to ckrx's, gave up to 1.70% UI-width error and 2.54 ps q to qb skew at tt, and
+       2.34% and 3.68 ps at ss_hot, which would take about 3.9 ps of the eye-width margin at ss_hot.
+     - medium
+     - Draw hr_mux and hr_latch in the mismatch run and read duty and skew at the stream outputs,
+       then split the hr_mux clock and data devices into one-fin units, as the receiver's amplifier
+       is built, to cut their mismatch.
+     - not built yet, listed as ``review-hr-mux-mismatch`` in ``signoff/pending``
