@@ -48,33 +48,36 @@ tolerance at every corner.
 ## Results
 
 Every figure below comes from the whole sign-off, `signoff run signoff/texra.toml`, as `.ci/run` ran
-it on a clean clone of commit 207d9a3. Its source column says whether it comes from ngspice on the
-schematics (transistors, no layout extracted), from the real-number model in Verilator, or from the
-RTL. The transistor lane simulates 190 bits with grouped legs and both aggressors switching, and
-compares 143 of them. Such a short run shows that the lane carries data, and it proves no error rate.
-The BER is an estimate from the model's pulse and crosstalk responses with 1.5 ps rms random jitter
-and 2 mV rms input noise. Rows marked open stand in `signoff/pending`. The whole sign-off took
-51 minutes on 8 cores (44 for the rows and 7 for the two faults), over the 30 minutes that
-the specification aims at.
+it on a clean clone of commit d471a73, unless its row says otherwise. Its source column says whether it
+comes from ngspice on the schematics (transistors, no layout extracted), from the real-number model in
+Verilator, or from the RTL. The transistor lane simulates 190 bits with grouped legs and both
+aggressors switching, and compares 143 of them. Such a short run shows that the lane carries data,
+and it proves no error rate. The BER is an estimate from the model's pulse and crosstalk responses
+with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand in `signoff/pending`.
+The rows of that run took 63 minutes on 8 cores, over the 30 minutes that the specification aims at.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both aggressors switching | 0 | 0 of 143 | 0 of 143 | 0 of 143 | 0 of 143 | transistors, `lane` |
-| Far-end eye height, trained codes | at least 80 mV (slow corners) | 271.2 mV | 176.3 mV | 236.8 mV | 284.2 mV | transistors, `lane` |
-| Far-end eye width | at least 0.50 UI (slow corners) | 0.918 UI | 0.902 UI | 0.910 UI | 0.951 UI | transistors, `lane` |
-| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.349 pJ/bit | 0.304 | 0.309 | 0.403 | transistors, `lane` |
-| ck8 duty-cycle error over the compared bits | (plan: 1%) | 0.63% | 0.90% | 0.79% | 0.40% | transistors, `lane` |
-| Model eye height against the transistor eye | at most 20% | 9.5% | 38.4% (open) | 5.3% | 10.2% | model and transistors, `lane` |
-| CPU time of the lane | (plan: 4 s a bit) | 2.9 s a bit | 3.1 s a bit | 2.9 s a bit | 3.1 s a bit | `lane` |
-| Output impedance, four states, both pads | 45 to 55 ohm | 49.36 to 49.98 | 50.29 to 50.79 | 50.49 to 50.88 | 49.19 to 50.00 | transistors, `zout` |
+| Far-end eye height, trained codes | at least 80 mV (slow corners) | 250.8 mV | 169.2 mV | 236.8 mV | 291.9 mV | transistors, `lane` |
+| Far-end eye width | at least 0.50 UI (slow corners) | 0.890 UI | 0.897 UI | 0.932 UI | 0.946 UI | transistors, `lane` |
+| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.381 pJ/bit | 0.319 | 0.308 | 0.403 | transistors, `lane` |
+| ck8 duty-cycle error over the compared bits | (plan: 1%) | 0.08% | 0.04% | 0.11% | 0.21% | transistors, `lane` |
+| Model eye height against the transistor eye | at most 20% | 1.7% | 11.1% | 4.7% | 8.1% | model and transistors, `lane` |
+| CPU time of the lane | (plan: 4 s a bit) | 3.1 s a bit | 2.9 s a bit | 2.5 s a bit | 2.7 s a bit | `lane` |
+| Eye height with aggressors switching over quiet, and the penalty | stretch: at least 0.85 | 0.898, 28.6 mV (279.4 mV quiet) | | | | transistors, `xtalk` |
+| Output impedance, four states, both pads | 45 to 55 ohm | 49.36 to 50.10 | 50.29 to 50.96 | 50.49 to 50.88 | 49.19 to 50.00 | transistors, `zout` |
 | Output impedance at the largest pair (4, 7) | (datasheet) | 49.36 to 50.10 | 50.29 to 51.17 | 50.49 to 51.12 | 49.19 to 49.97 | transistors, `zout` |
+| Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 48.83 to 50.65 | | | | transistors, `zout_mc` |
+| Return loss, 0.1 to 4 GHz and 4 to 8 GHz | at least 10 dB and 8 dB (slow corners) | 16.16 / 10.71 dB (a) | 15.32 / 10.03 dB | 15.46 / 10.07 dB | 16.51 / 11.00 dB (a) | transistors, `rl` |
+| Pad node, pad cell and die side | (plan: 150 fF times cap_scale plus 90 fF) | 257.9 fF (a) | 289.5 fF | 280.4 fF | 246.1 fF (a) | transistors, `rl` |
 | Post-cursor de-emphasis at post 7 | at least 6 dB | 7.59 dB | 7.57 dB | 7.58 dB | 7.59 dB | transistors, `ffe` |
 | Pre-cursor preshoot at pre 4 | at least 3 dB | 3.51 dB | 3.50 dB | 3.51 dB | 3.52 dB | transistors, `ffe` |
 | Joint de-emphasis and preshoot at (4, 7) | at least 6 dB and 3 dB | 18.05 / 3.51 dB | 18.04 / 3.50 dB | 18.05 / 3.51 dB | 18.06 / 3.52 dB | transistors, `ffe` |
 | Taps at code 0, both taps monotonic | at most 0.1 dB, monotonic | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | transistors, `ffe` |
 | Calibration and training converge | converged | yes | yes | yes | yes | model and RTL, `model` |
 | Time-out with 1200 ohm and with 75 ohm | both reported | yes | yes | yes | yes | model and RTL, `model` |
-| Estimated log10 BER at the trained codes | at most -12 | -79.2 | -78.7 | -80.0 | -85.4 | model, `model` (estimate) |
+| Estimated log10 BER at the trained codes | at most -12 | -74.1 | -74.0 | -81.9 | -85.1 | model, `model` (estimate) |
 | PRBS31 errors at the trained codes | 0 of at least 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | model, `model` |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 31 | | | | RTL on the model, `logic` |
 | Outputs unknown after reset, bits checked | 0, at least 100 | 0 of 158 | | | | RTL in Icarus, `reset` |
@@ -83,26 +86,35 @@ the specification aims at.
 | Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 29 | 50 / 48 | 44 / 44 | 13 / 14 | transistors, `leg` |
 | Largest trim step, switch share of a branch | at most 1.5%, at most 20% | 1.05%, 14.8% | 0.90%, 19.0% | 0.92%, 14.7% | 1.31%, 13.0% | transistors, `leg` |
 | Leg pad-side capacitance | (plan: 90 fF for 24 legs) | 4.39 fF | 4.29 fF | 4.15 fF | 4.82 fF | transistors, `leg` |
-| Rank-boundary setup / hold margin, worst of three ends, 2 GHz | at least 15% | 43.0 / 46.9% | 43.0 / 46.9% | 43.0 / 46.9% | 43.0 / 58.6% | transistors, `ser2` |
+| Rank-boundary setup / hold margin, worst of three ends, 2 GHz | at least 15% | 43.0 / 43.0% | 43.0 / 35.2% | 43.0 / 35.2% | 43.0 / 43.0% | transistors, `ser2` |
 | Rank-boundary setup / hold margin, 4 GHz | at least 15% | 43.0 / 46.9% | 31.3 / 54.7% | 35.2 / 50.8% | 46.9 / 43.0% | transistors, `ser2` |
-| Rank-boundary setup / hold margin, 8 GHz | at least 15% | 31.1 / 31.1% | 23.3 / 15.4% | 23.3 / 35.0% | 35.0 / 35.0% | transistors, `ser2` |
-| Byte to tap streams from the host pins, bit errors | 0 | 0 of 65 | 0 of 64 | 0 of 65 | 0 of 65 | transistors, `serializer` |
+| Rank-boundary setup / hold margin, 8 GHz | at least 15% | 35.0 / 31.1% | 27.2 / 38.9% | 31.1 / 38.9% | 42.8 / 31.1% | transistors, `ser2` |
+| Byte to tap streams from the host pins, bit errors | 0 | 0 of 65 | 0 of 65 | 0 of 65 | 0 of 65 | transistors, `serializer` |
 | hr_mux clock to output | at most 20 ps | 13.4 ps | 17.5 ps | 15.9 ps | 10.5 ps | transistors, `hr_mux` |
 | Tap stream skew and edge at the legs | at most 1.5 ps, at most 20 ps | 0.49, 12.5 ps | 0.89, 18.2 ps | 0.36, 13.5 ps | 0.28, 9.2 ps | transistors, `tap_buf` |
-| ckrx duty-cycle error and ck to ckb skew | at most 1%, at most 1.5 ps | 0.57%, 0.82 ps | 0.92%, 0.59 ps | 0.75%, 1.12 ps | 0.51%, 0.65 ps | transistors, `ckrx` |
-| Comparator trim range, largest step | at least 60 mV, at most 2 mV | 58.8 mV (open), 1.88 mV | 55.7 mV (open), 1.78 mV | 55.8 mV (open), 1.78 mV | 61.8 mV, 1.97 mV | transistors, `zcal_cmp` |
-| ckrx over eight mismatch seeds at tt, duty error and skew | at most 1%, at most 1.5 ps | 13.4% and 2.23 ps (open, four seeds unsettled) | | | | transistors, `ckrx` |
-| Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 49.33 to 50.02 ohm over six seeds, two stopped (open) | | | | transistors, `zout_mc` |
+| ckrx duty-cycle error and ck to ckb skew | at most 1%, at most 1.5 ps | 0.18%, 0.17 ps | 0.25%, 0.34 ps | 0.21%, 0.23 ps | 0.21%, 0.35 ps | transistors, `ckrx` |
+| ckrx over eight mismatch seeds at tt, duty error and skew | at most 1%, at most 1.5 ps | 0.60%, 0.69 ps, every seed settled | | | | transistors, `ckrx` |
+| Comparator trim range, largest step | at least 60 mV, at most 2 mV | 59.4 mV (open), 1.90 mV | 56.3 mV (open), 1.80 mV | 56.4 mV (open), 1.80 mV | 62.5 mV, 1.99 mV | transistors, `zcal_cmp` |
+| Wire loads doubled: eye height and width | stretch: 80 mV, 0.50 UI | | no figure (open) | 212.9 mV, 0.913 UI | | transistors, `lane` |
+| Wire loads doubled: output impedance | stretch: 45 to 55 ohm | 49.34 to 50.03 | no figure (open) | 50.47 to 50.93 | 49.18 to 49.98 | transistors, `zout` |
+| Wire loads doubled: return loss 4 to 8 GHz | stretch: at least 8 dB | | no figure (open) | 9.50 dB | | transistors, `rl` |
+
+(a) The rl bench runs in the sign-off at the slow corners only, where its rows are. The tt and ff_cold
+figures come from `make rl` (`signoff sim` of the rl bench at each corner) at commit 7f79057.
+
+At ss_hot with every wire load doubled, the model's characterisation stops (listed in
+`signoff/pending`), so the lane, zout and rl benches that take trained codes print no figure there.
+`doc/wire_load_study.rst` gives the wire-load study with its sweep at ss_hot.
 
 Calibration and training on the model, with the real logic in Verilator, find these codes. The
-lane, zout and ffe benches take their codes from the same run at their corner.
+lane, zout, ffe, rl and xtalk benches take their codes from the same run at their corner.
 
 | Corner | cmp_trim | trim_p (margin) | trim_n (margin) | pre, post | Winning margin |
 |---|---|---|---|---|---|
-| tt | 32 | 30 (30) | 31 (31) | 0, 2 | 118 mV |
-| ss_hot | 32 | 50 (13) | 48 (15) | 0, 4 | 100 mV |
-| ss_cold | 32 | 43 (20) | 43 (20) | 0, 4 | 104 mV |
-| ff_cold | 32 | 13 (13) | 15 (15) | 0, 3 | 132 mV |
+| tt | 32 | 30 (30) | 31 (31) | 1, 5 | 118 mV |
+| ss_hot | 32 | 50 (13) | 48 (15) | 1, 5 | 78 mV |
+| ss_cold | 32 | 43 (20) | 43 (20) | 0, 4 | 100 mV |
+| ff_cold | 32 | 13 (13) | 15 (15) | 0, 3 | 136 mV |
 
 ![Far-end eye at typical](doc/figures/eye_tt.png)
 
@@ -111,7 +123,9 @@ over its compared bits (drawn by `benches/plot_eye.py` from that run's folder; i
 equivalent `signoff sim` command). `doc/figures/channel.png` shows the channel's loss and
 far-end crosstalk (`benches/plot_channel.py`), and `doc/figures/training_tt.png` and
 `doc/figures/bathtub_tt.png` the training trace and the bathtub of the model bench at typical
-(`benches/plot_model.py`).
+(`benches/plot_model.py`). `doc/figures/return_loss.png` shows the return loss at the four corners and at
+the slow corners with doubled wire loads (`benches/plot_rl.py`, from the `make rl` runs), and
+`doc/figures/wire_scan.png` the margin scan of the wire-load sweep (`benches/plot_wire.py`).
 
 ## Use
 
@@ -129,6 +143,8 @@ by make on first use.
 | `make lane-full` | runs the lane with the full 48-leg driver at typical |
 | `make lane-compare` | runs both drivers over a short run and compares their far-end eyes |
 | `make blocks` | runs the block benches at typical |
+| `make rl` | runs the return-loss bench at the four corners |
+| `make wire-sweep` | runs the wire-load sweep at ss_hot (not in CI) and writes its table and plot |
 | `make logic`, `make reset` | runs the logic bench on the model in Verilator, and the reset test in Icarus |
 | `make model-params` | writes the model parameter files of the four corners into `tests/cases/` |
 | `make figures` | redraws the eye and channel plots from the latest typical runs |
@@ -155,6 +171,9 @@ by make on first use.
 
 Every row of the specification that is not met yet, and every part that is not built yet, stands in
 `signoff/pending` with its reason, and `.ci/run` prints that list before the sign-off. The main open
-parts are the return-loss and crosstalk benches, the wire-load study, the logic's OpenROAD flow and the
-datasheet. `doc/failures.rst` keeps the design failures met so far with their causes and fixes, and
-`doc/design_review.rst` the findings of the reviews with the run that covers each.
+parts are the logic's OpenROAD flow, the layout fault and the datasheet. The comparator's trim range
+is out of reach within its ports after three attempts, and stays printed as unmet with its best
+figure. The doubled-wire case at ss_hot, a crossed-corner leg case and a review finding on the hr_mux
+clock devices under mismatch are also listed there. `doc/failures.rst` keeps the design failures met
+so far with their causes and fixes, and `doc/design_review.rst` the findings of the reviews with the
+run that covers each.
