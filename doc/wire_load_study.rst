@@ -211,11 +211,11 @@ main (borrowed legs pull against it) or opposing it (all 24 legs pull one way).
      - rl, commit 36236d7
    * - Return loss 4 to 8 GHz
      - ss_cold
-     - not measured
-     - not measured
-     - -
+     - 10.07 dB
+     - 9.50 dB
+     - -0.57 dB
      - sst_leg pad-side capacitance
-     - not run
+     - rl, sign-off d471a73
 
 At ss_hot the 1x eye comes from sign-off 207d9a3 and the 2x eye from the lane of ``make
 build/signoff/wire-sweep/lane_2.log`` made with the repaired hr_latch as local commit 65f82d1,
@@ -231,8 +231,8 @@ went from 2 to 3 and at ss_hot the pre code from 0 to 1, and no state moved by m
 The rl bench landed while this study ran (commit a79c8cd). It was run at ss_hot only, with
 ``signoff sim signoff/texra.toml rl --corner ss_hot --at wire_scale=N``. At 1x it gave 10.03 dB
 from 4 to 8 GHz (15.32 dB from 0.1 to 4 GHz), and at 2x it stopped in the model's
-characterisation for the reason above. It was not run at ss_cold, so return loss there is not yet
-measured. Its largest input from the wire loads is the leg's pad-side capacitance, which grows by
+characterisation for the reason above. At ss_cold the sign-off of commit d471a73 measured it at both
+scales. Its largest input from the wire loads is the leg's pad-side capacitance, which grows by
 0.96 fF a leg (see below).
 
 The eye is the margin that moves, and the lane with only the driver and final mux loads doubled
@@ -528,6 +528,19 @@ duty error against the 1% limit, its start-up run does not reach 1% duty within 
 first pulses in the lane are short. These belong to the clock receiver and are not changed here.
 Its settling search is also sensitive to the ffe_mux it drives, because each of its runs solves an
 operating point with the latches half on, which is how the 4-and-6 sizing failed.
+
+In the sign-off of commit d471a73
+---------------------------------
+
+The whole sign-off of commit d471a73 ran the wire2x rows after the clock receiver change, in which
+ckrx drives the ffe_mux clock pins itself and ckbuf serves only ck2g and ck4g. At ss_cold with every
+wire load doubled, the lane gave 0 errors in 143 bits, 212.9 mV and 0.913 UI (236.8 mV and
+0.932 UI at 1x in the same run), the return loss from 4 to 8 GHz was 9.50 dB (10.07 dB at 1x),
+and zout stayed within 50.47 to 50.93 ohm. zout with doubled loads was 49.34 to 50.03 ohm at tt and
+49.18 to 49.98 ohm at ff_cold. At ss_hot with doubled loads, the lane, zout and rl benches stopped in
+the model's characterisation on the 21.4 ps spread described above, so the four wire2x rows print
+no figure there. The block benches of the table above were not rerun at 2x after the clock
+receiver change.
 
 Running the study
 -----------------
