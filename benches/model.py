@@ -258,11 +258,51 @@ def prbs_deck(env, code_p, code_n, bits, stop):
     return "\n".join(lines)
 
 
-def fit_pulse(instants, far, near, start, legs=LEGS, ui_s=UI_S, samples_per_ui=SAMPLES_PER_UI,
-              uis=PULSE_UIS):
+def match_sent_bits(near_bits, first, sent):
+    """Latency in UIs at which every near-end bit equals the bit the deck sent.
+
+    near_bits[n] is the near end's bit (0 or 1) in UI first + n counted from t = 0, and sent
+    holds the deck's bits in the order sent, so at latency L the near end's bit in UI k is
+    sent[k - L]. Every latency that keeps the near-end bits inside the sent record is tried,
+    because the pipeline delay through the ffe_mux moves by about a UI over the corners.
+    Raises ModelError unless exactly one latency matches every bit.
+    """
+    for name, values in (("sent", sent), ("near-end", near_bits)):
+        try:
+            values = np.asarray(values, dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise ModelError(f"{name} bits are not a list of 0 and 1: {exc}") from exc
+        if values.ndim != 1 or values.size == 0 or np.any((values != 0) & (values != 1)):
+            raise ModelError(f"{name} bits must be a list of 0 and 1")
+    sent = np.asarray(sent, dtype=int)
+    near_bits = np.asarray(near_bits, dtype=int)
+
+    # Count mismatches at every latency that fits the record
+    def mismatches(latency):
+        return near_bits != sent[first - latency + np.arange(near_bits.size)]
+
+    counts = {latency: int(mismatches(latency).sum())
+              for latency in range(first + near_bits.size - sent.size, first + 1)}
+    if not counts:
+        raise ModelError(f"{near_bits.size} near-end bits outnumber the {sent.size} sent bits")
+    matching = [latency for latency, count in counts.items() if count == 0]
+    if len(matching) > 1:
+        raise ModelError(f"the near-end bits match the sent bits at {len(matching)} latencies")
+    if not matching:
+        latency = min(counts, key=counts.get)
+        wrong = first + np.nonzero(mismatches(latency))[0]
+        raise ModelError(f"near-end bits differ from the sent bits in {counts[latency]} of "
+                         f"{near_bits.size} UIs at the closest latency {latency} UI "
+                         f"(first in UI {wrong[0]})")
+    return matching[0]
+
+
+def fit_pulse(instants, far, near, start, sent, legs=LEGS, ui_s=UI_S,
+              samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS):
     """Per-leg far-end pulse by a least-squares fit of the far end against the sent bits.
 
-    The bits are read from the near end's sign in the middle of each UI, and t = 0 is the
+    The bits are read from the near end's sign in the middle of each UI and must equal the
+    bits sent (0 and 1, in the order sent) at one latency over every fitted UI. t = 0 is the
     mean phase of the near end's zero crossings after start. For each sample of the UI, the
     far end at that sample of every bit is fitted by a constant plus one weight for each of
     the uis bits up to it, and twice a weight over legs is the pulse at that age.
@@ -281,18 +321,21 @@ def fit_pulse(instants, far, near, start, legs=LEGS, ui_s=UI_S, samples_per_ui=S
     angles = 2 * np.pi * (found % ui_s) / ui_s
     phase = (math.atan2(np.sin(angles).mean(), np.cos(angles).mean()) / (2 * np.pi) * ui_s) % ui_s
     spread = (found - phase + ui_s / 2) % ui_s - ui_s / 2
-    if np.abs(spread).max() > ui_s / 4:
-        raise ModelError(f"near-end crossings spread {1e12 * np.abs(spread).max():.1f} ps from "
-                         "their mean phase")
 
     # Bits at the near end, one a UI from the first whole UI after start
     first = math.ceil((start - phase) / ui_s)
     last = math.floor((instants[-1] - phase) / ui_s) - 1
     boundaries = phase + np.arange(first, last + 1) * ui_s
     middle = np.interp(boundaries + ui_s / 2, instants, near)
-    if np.abs(middle).min() < 0.25 * np.abs(middle).max():
-        raise ModelError("the near end is not settled in the middle of every UI")
     bits = np.where(middle > 0, 1.0, -1.0)
+
+    # Check the bits against the sent bits. Right bits at every mid-UI sample already hold each
+    # transition within half a UI of the mean phase, so the crossing spread and the mid-UI level
+    # get no bound of their own.
+    latency = match_sent_bits((bits > 0).astype(int), first, sent)
+    log(f"near end carries the sent bits over {len(bits)} UIs at latency {latency} UI, "
+        f"crossings within {1e12 * np.abs(spread).max():.1f} ps of their mean phase, "
+        f"smallest mid-UI level {1e3 * np.abs(middle).min():.1f} mV")
 
     # One fit a sample of the UI over the bits with a whole history
     rows = np.arange(uis - 1, len(bits))
@@ -317,7 +360,7 @@ def prbs_pulse(env, folder, code_p, code_n):
     _, cpu = spice.run(folder, "prbs", prbs_deck(env, code_p, code_n, bits, stop))
     instants, columns = spice.waves(folder, "prbs", ["vfar", "vnear"], stop)
     pulse, phase, residual, count = fit_pulse(instants, columns["vfar"], columns["vnear"],
-                                              PRBS_SETTLE_S)
+                                              PRBS_SETTLE_S, bits)
     return pulse, phase, residual, count, cpu
 
 

@@ -88,19 +88,38 @@ def test_writer_needs_sources(tmp_path):
         model.write_params(tmp_path / "p.txt", rectangular(0.01), "test", {"vdd": "x"})
 
 
-def link_waves(symbol, phase_s=20e-12, bits_count=176, sign=1.0):
-    """Near and far ends of a linear link that sends PRBS7 with boundaries at phase_s."""
+SENT = model.prbs(7, 0x7F, 176)
+
+
+def link_waves(symbol, phase_s=20e-12, bits_count=176, sign=1.0, near_bits=None, tau_s=None):
+    """Near and far ends of a linear link that sends PRBS7 with boundaries at phase_s.
+
+    The near end carries near_bits (by default the bits sent), either as shaped UIs or, with
+    tau_s, through a one-pole low-pass whose crossings move with the bits before them.
+    """
     ui = model.UI_S
     instants = np.arange(0, (bits_count + 1) * ui, 0.25e-12)
     bits = 2 * np.array(model.prbs(7, 0x7F, bits_count)) - 1.0
+    carried = bits if near_bits is None else 2 * np.array(near_bits) - 1.0
     near = np.zeros_like(instants)
     far = np.zeros_like(instants)
-    for index, bit in enumerate(bits):
+    for index, (bit, level) in enumerate(zip(bits, carried)):
         boundary = phase_s + index * ui
         ages = instants - boundary
         within = (ages >= 0) & (ages < ui)
-        near[within] = 0.3 * bit * np.sin(np.pi * ages[within] / ui) ** 0.25
+        if tau_s is None:
+            near[within] = 0.3 * level * np.sin(np.pi * ages[within] / ui) ** 0.25
+        else:
+            near[within] = level
         far += sign * bit * symbol(ages)
+    if tau_s is not None:
+        step = instants[1] - instants[0]
+        decay = np.exp(-step / tau_s)
+        filtered = np.empty_like(near)
+        filtered[0] = near[0]
+        for index in range(1, near.size):
+            filtered[index] = decay * filtered[index - 1] + (1 - decay) * near[index]
+        near = 0.3 * filtered
     return instants, far, near
 
 
@@ -111,7 +130,7 @@ def bump(ages):
 def test_fit_pulse_known_answer():
     say("PRBS fit: per-leg pulse is twice the symbol response over the legs, from the near end")
     instants, far, near = link_waves(bump)
-    pulse, phase, residual, count = model.fit_pulse(instants, far, near, 0.2e-9, legs=24)
+    pulse, phase, residual, count = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
     assert phase == pytest.approx(20e-12, abs=0.5e-12)
     ages = np.arange(len(pulse)) * model.UI_S / model.SAMPLES_PER_UI
     assert np.allclose(pulse, 2 * bump(ages) / 24, atol=2e-5)
@@ -123,7 +142,7 @@ def test_fit_pulse_known_answer():
 def test_fit_pulse_sign_and_delay():
     say("PRBS fit: an inverted far end gives a negative pulse, and the peak follows the delay")
     instants, far, near = link_waves(lambda ages: bump(ages - 62.5e-12), sign=-1.0)
-    pulse, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, legs=24)
+    pulse, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
     assert pulse.min() == pytest.approx(-0.2 / 24, rel=0.01)
     peak = int(np.argmin(pulse)) * model.UI_S / model.SAMPLES_PER_UI
     assert peak == pytest.approx(212.5e-12, abs=2.5e-12)
@@ -133,12 +152,72 @@ def test_fit_pulse_needs_a_toggling_near_end():
     say("PRBS fit: a silent near end or a run too short for the fit fails")
     instants, far, near = link_waves(bump)
     with pytest.raises(model.ModelError):
-        model.fit_pulse(instants, far, np.full_like(near, 0.3), 0.2e-9)
+        model.fit_pulse(instants, far, np.full_like(near, 0.3), 0.2e-9, SENT)
     short = instants < 60 * model.UI_S
     with pytest.raises(model.ModelError):
-        model.fit_pulse(instants[short], far[short], near[short], 0.2e-9)
+        model.fit_pulse(instants[short], far[short], near[short], 0.2e-9, SENT)
     with pytest.raises(model.ModelError):
-        model.fit_pulse(instants, far[:-1], near, 0.2e-9)
+        model.fit_pulse(instants, far[:-1], near, 0.2e-9, SENT)
+
+
+def test_fit_pulse_catches_a_wrong_bit():
+    say("PRBS fit: one near-end bit unlike the bit sent in UI 100 fails and names that UI")
+    wrong = list(SENT)
+    wrong[100] = 1 - wrong[100]
+    instants, far, near = link_waves(bump, near_bits=wrong)
+    with pytest.raises(model.ModelError, match=r"in 1 of \d+ UIs .* latency 0 UI .*UI 100\)"):
+        model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
+
+
+def test_fit_pulse_passes_a_jittery_near_end():
+    say("PRBS fit: a slow near end with large data-dependent jitter but the right bits passes")
+    instants, far, near = link_waves(bump, tau_s=1.15 * model.UI_S)
+    pulse, phase, residual, count = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
+
+    # Check that crossings stray past a quarter UI and some UIs stay small in the middle
+    found = model.measure.crossings(instants, near, 0.2e-9, instants[-1])
+    spread = (found - phase + model.UI_S / 2) % model.UI_S - model.UI_S / 2
+    assert np.abs(spread).max() > 0.3 * model.UI_S
+    middle = np.interp(phase + (np.arange(4, 170) + 0.5) * model.UI_S, instants, near)
+    assert np.abs(middle).min() < 0.25 * np.abs(middle).max()
+
+    assert phase > 20e-12 + 0.2 * model.UI_S
+    peak = int(np.argmax(pulse)) * model.UI_S / model.SAMPLES_PER_UI + phase
+    assert peak == pytest.approx(170e-12, abs=2.5e-12)
+    assert pulse.max() == pytest.approx(0.2 / 24, rel=0.01)
+    assert residual < 1e-4 and count > 100
+
+
+def test_fit_pulse_sent_bits_shifted_by_one():
+    say("PRBS fit: sent bits shifted by one whole bit match one UI later, a slip partway fails")
+    instants, far, near = link_waves(bump)
+    reference, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
+    later = model.prbs(7, 0x7F, 177)[1:]
+    shifted, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, later, legs=24)
+    assert np.array_equal(shifted, reference)
+    first = 3
+    near_bits = (np.interp(20e-12 + (np.arange(first, 175) + 0.5) * model.UI_S, instants, near)
+                 > 0).astype(int)
+    assert model.match_sent_bits(near_bits, first, SENT) == 0
+    assert model.match_sent_bits(near_bits, first, later) == 1
+    assert model.match_sent_bits(near_bits, first, [0] + SENT) == -1
+    with pytest.raises(model.ModelError, match="at 2 latencies"):
+        model.match_sent_bits([0, 1] * 70, 2, [0, 1] * 71)
+
+    # Repeat bit 89, so the near end runs one bit behind from UI 90 on
+    slipped = SENT[:90] + SENT[89:-1]
+    instants, far, near = link_waves(bump, near_bits=slipped)
+    with pytest.raises(model.ModelError, match="differ from the sent bits"):
+        model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
+
+
+@pytest.mark.parametrize("sent", [None, [], "0110", [0, 1, 2] * 60, [0.5] * 176, SENT[:100],
+                                  [0, 1] * 88])
+def test_fit_pulse_refuses_missing_or_garbled_sent_bits(sent):
+    say(f"PRBS fit: sent bits {str(sent)[:24]} are refused")
+    instants, far, near = link_waves(bump)
+    with pytest.raises(model.ModelError):
+        model.fit_pulse(instants, far, near, 0.2e-9, sent, legs=24)
 
 
 def test_prbs_matches_lane():
