@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean wire-sweep
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean wire-sweep area corner-figures
 
 all: netlists
 
@@ -89,8 +89,23 @@ figures: venv
 	$(PYTHON) benches/plot_channel.py build/signoff/texra.sim.channel/spec/channel/tt
 	$(PYTHON) benches/plot_eye.py build/signoff/texra.sim.lane/spec/lane/tt_wire_scale_1.0
 
+# Eyes at every corner and the tap weights at typical, from the folders of a whole sign-off.
+# SIGNOFF_RUN names that run in the tap plot's title.
+SIGNOFF_SPEC ?= build/signoff/texra/spec
+SIGNOFF_RUN  ?= signoff run signoff/texra.toml
+
+corner-figures: venv
+	@for corner in $(CORNERS); do \
+		$(PYTHON) benches/plot_eye.py $(SIGNOFF_SPEC)/lane/$$corner doc/figures/eye_$$corner.png \
+			|| exit 1; done
+	$(PYTHON) benches/plot_taps.py $(SIGNOFF_SPEC)/ffe/tt --run "$(SIGNOFF_RUN)"
+
 signoff: venv
 	signoff run $(CONFIG)
+
+# Area estimate of the analog blocks from the circuits
+area:
+	python3 benches/area.py doc/area.txt
 
 # Wire-load sweep at ss_hot, outside the sign-off. Two lanes run at a time and the zout
 # runs one at a time, because zout runs two ngspice workers of its own. A run that fails
