@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean wire-sweep area corner-figures
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean wire-sweep power area corner-figures
 
 all: netlists
 
@@ -102,6 +102,15 @@ corner-figures: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# Power by block at typical, outside the sign-off. benches/power.toml adds the power bench
+# to the sign-off configuration, so signoff/ holds no configuration that CI would run.
+POWER_RUN := build/signoff/power
+
+power: venv
+	signoff sim benches/power.toml power --corner tt --out $(POWER_RUN)
+	cp $(POWER_RUN)/spec/power/tt/power.txt doc/power.txt
+	@echo "make: wrote doc/power.txt"
 
 # Area estimate of the analog blocks from the circuits
 area:
