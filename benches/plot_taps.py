@@ -9,11 +9,11 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ffe  # noqa: E402
 import measure  # noqa: E402
+import plot_model  # noqa: E402
 
 
 def sweep_weights(run_dir):
@@ -64,13 +64,7 @@ def main():
     panels[0].set_ylabel("tap weight at the pads (mV)")
     figure.suptitle(f"Texra FFE tap weights, {corner}, transistors, DC into 100 ohm\n{run}",
                     fontsize=8)
-    figure.tight_layout()
-
-    # Keep the figure small with a 64-colour palette
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    Image.open(output).convert("RGB").quantize(colors=64).save(output, optimize=True)
-    print(f"plot_taps: wrote {output}")
+    plot_model.save(figure, output)
     return 0
 
 
