@@ -316,7 +316,8 @@ def main():
         env = spice.corner()
         folder = env["run_dir"]
         spice.spiceinit(folder)
-        log(f"corner {env['corner']}, vdd {env['vdd']} V, run folder {folder}")
+        revision = commit()
+        log(f"corner {env['corner']}, vdd {env['vdd']} V, commit {revision}, run folder {folder}")
         codes = trained_codes(env)
 
         # Clock receiver settled at the corner, on the grouped cells
@@ -338,7 +339,7 @@ def main():
     print(f"data_path_uw = {path_watts * 1e6:.2f}")
     print(f"data_path_pj_per_bit = {path_watts / BIT_RATE * 1e12:.4f}")
     print(f"cpu_s = {cpu:.0f}")
-    text = table(env, codes, powers, commit())
+    text = table(env, codes, powers, revision)
     (folder / TABLE_NAME).write_text(text)
     log(f"wrote {folder / TABLE_NAME}")
     return 0
