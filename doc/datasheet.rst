@@ -390,8 +390,9 @@ Results at every corner
 
 Every figure in this table comes from the whole sign-off (``signoff run signoff/texra.toml``)
 on a clean clone of commit d471a73, unless its row says otherwise. The corners are tt (0.7 V,
-25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C) and ff_cold (0.735 V, -40 C), with
-resistors and capacitors spread 15% and every wire load at 0.15 fF times ``wire_scale``. The
+25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C) and ff_cold (0.735 V, -40 C). Resistors
+and capacitors are at 1.15 times nominal at the slow corners and 0.85 at ff_cold, and every wire
+load is 0.15 fF times ``wire_scale`` (1 unless a row doubles it). The
 transistor lane simulates 190 bits of PRBS7 through the pads and the channel with both
 aggressors switching, and compares 143 of them. Such a short run shows that the lane carries
 data and proves no error rate. The bit error rate is an estimate from the model's pulse and
