@@ -312,6 +312,7 @@ def end_margins(low_setup, low_hold):
 
 def settled_corner():
     """Corner environment on the grouped cells, and the clock receiver settled there."""
+    import cache
     import ckrx
     import spice
 
@@ -326,7 +327,7 @@ def settled_corner():
     env = dict(env, netlist=grouped)
 
     # Settled clock receiver at this corner
-    settled = ckrx.settle(env, folder / "ckrx")
+    settled = cache.settled_receiver(env, folder / "ckrx")
     log(f"clock receiver settled in {settled['runs']} runs, duty {settled['duty_pct']:.2f}%")
     return env, folder, settled
 

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cache  # noqa: E402
 import clocking  # noqa: E402
 import group  # noqa: E402
 import measure  # noqa: E402
@@ -385,7 +386,7 @@ def receiver_start(env):
         return {node: f"{{{value}}}" for node, value in RECEIVER_GUESSES.items()}
     log("settling the clock receiver (ckrx.settle)")
     try:
-        settled = ckrx.settle(env, env["run_dir"] / "ckrx")
+        settled = cache.settled_receiver(env, env["run_dir"] / "ckrx")
     except Exception as exc:
         raise LaneFailure(f"clock receiver settling failed: {exc}") from exc
     start = settled.get("ic") or {}

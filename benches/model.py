@@ -16,6 +16,7 @@ from skrf.network import connect
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cache  # noqa: E402
 import channel  # noqa: E402
 import group  # noqa: E402
 import leg  # noqa: E402
@@ -406,7 +407,7 @@ def channel_network(folder):
     return CHANNEL["network"]
 
 
-def characterise(env, folder):
+def simulate_blocks(env, folder):
     """Simulate the blocks at the corner and write the parameter file; return its path."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -480,7 +481,7 @@ def characterise(env, folder):
                        "simulated")
     else:
         log(f"{corner}: ck8 duty cycle (benches/ckrx.py)")
-        settled = ckrx.settle(env, folder / "ckrx")
+        settled = cache.settled_receiver(env, folder / "ckrx")
         params["duty_error_pct"] = float(settled["duty_error_pct"])
         sources["duty_error_pct"] = (f"benches/ckrx.py settle at {corner}, the magnitude, which "
                                      "the model takes as longer even UIs")
@@ -492,6 +493,22 @@ def characterise(env, folder):
                  [f"Texra model parameters at {corner}, from block simulations"])
     log(f"{corner}: wrote {path}")
     return path
+
+
+def characterise(env, folder):
+    """Parameter file at the corner, simulated once for each set of inputs and then reused."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = env["corner"]
+    target = folder / f"model_{corner}.txt"
+    try:
+        return cache.shared_file("characterise", cache.corner_inputs(env),
+                                 lambda: simulate_blocks(env, folder), target,
+                                 f"model parameters at {corner}", folder, check=read_params)
+    except cache.SharedFailure as exc:
+        raise ModelError(str(exc)) from exc
+    except cache.CacheError as exc:
+        raise ModelError(f"result cache: {exc}") from exc
 
 
 # Model runs in Verilator
@@ -518,6 +535,16 @@ def run_command(command, folder, name):
 
 
 def build_eval(folder):
+    """The evaluation top's binary in folder, compiled once for each text of its sources."""
+    folder = pathlib.Path(folder)
+    target = folder / "obj_eval" / "link_eval"
+    try:
+        return cache.shared_build("link_eval", lambda: compile_eval(folder), target, folder)
+    except cache.CacheError as exc:
+        raise ModelError(f"link_eval build: {exc}") from exc
+
+
+def compile_eval(folder):
     """Compile the evaluation top; return the path of the binary."""
     folder = pathlib.Path(folder)
     sources = [str(ROOT / name) for name in MODEL_SOURCES + [EVAL_TOP]]
@@ -685,9 +712,11 @@ def calibrate_and_train(env, folder, params_path=None):
     if params_path is None:
         params_path = characterise(env, folder)
     logic = logic_module()
+    builds = folder / "verilator"
     try:
-        binary = logic.build_link_run(folder / "verilator")
-    except logic.LogicError as exc:
+        binary = cache.shared_build("link_run", lambda: logic.build_link_run(builds),
+                                    builds / "obj_link_run" / "link_run", builds)
+    except (logic.LogicError, cache.CacheError) as exc:
         raise ModelError(str(exc)) from exc
     result = link_run(binary, params_path)
     result["converged"] = int(result["converged"] == 1 and result["zcal_timeout"] == 0
