@@ -60,8 +60,8 @@ def source_digests(folders=SOURCE_FOLDERS, root=ROOT):
     return digests
 
 
-def netlist_text(path):
-    """Netlist text without its whole-line comments, which name the bench that asked for it."""
+def spice_text(path):
+    """Included SPICE text without its whole-line comments, which name the bench or the run."""
     lines = pathlib.Path(path).read_text().splitlines()
     return "\n".join(line for line in lines if not line.startswith("*"))
 
@@ -97,9 +97,9 @@ def tool_versions():
 
 def corner_inputs(env, folders=SOURCE_FOLDERS, root=ROOT, tools=None):
     """Everything a corner's block simulations depend on, for a key."""
-    header = pathlib.Path(env["header"]).read_text()
+    header = spice_text(env["header"])
     return {"corner": env["corner"], "header": header, "includes": include_digests(header),
-            "netlist": netlist_text(env["netlist"]),
+            "netlist": spice_text(env["netlist"]),
             **{name: float(env[name]) for name in ("vdd", "temp", "res_scale", "cap_scale",
                                                    "wire_scale")},
             "seed": int(env.get("seed", 1)),
@@ -200,7 +200,7 @@ def shared_file(kind, inputs, produce, target, label, origin, check=None, root=N
     """
     folder = pathlib.Path(root or os.environ.get("TEXRA_CACHE") or FOLDER) / kind
     folder.mkdir(parents=True, exist_ok=True)
-    key = key_of(inputs)
+    key = key_of(dict(inputs, kind=kind))
     short = key[:KEY_DIGITS]
     what = f"{kind} {label} (key {short})"
     with open(folder / f"{key}.lock", "a") as handle:

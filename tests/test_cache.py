@@ -43,13 +43,15 @@ def key(root, env):
     return cache.key_of(cache.corner_inputs(env, root=root, tools=TOOLS))
 
 
-def test_key_is_stable_and_ignores_the_bench_comment(tmp_path):
-    say("same inputs twice, and the netlist's bench comment changed")
+def test_key_is_stable_and_ignores_comment_lines(tmp_path):
+    say("same inputs twice, then the bench and run comments changed")
     root, env = project(tmp_path)
     first = key(root, env)
     assert key(root, env) == first
     netlist = env["netlist"]
     netlist.write_text(netlist.read_text().replace("bench lane", "bench zout"))
+    header = env["header"]
+    header.write_text(header.read_text().replace("* tt\n", "* tt wire_scale=1.0\n"))
     assert key(root, env) == first
 
 
@@ -151,7 +153,7 @@ def test_damaged_entry_is_not_reused(tmp_path, damage):
     inputs = {"a": 1}
     cache.shared_file("kind", inputs, producer(tmp_path, "result 1", calls),
                       tmp_path / "one.txt", "test", "one", check_text, store)
-    entry = store / "kind" / cache.key_of(inputs)
+    entry = store / "kind" / cache.key_of(dict(inputs, kind="kind"))
     data, meta = entry.with_suffix(".data"), entry.with_suffix(".json")
     if damage == "truncated":
         data.write_text("resu")
@@ -172,7 +174,7 @@ def test_damaged_entry_is_not_reused(tmp_path, damage):
     result = cache.shared_file("kind", inputs, producer(tmp_path, "result 2", calls),
                                tmp_path / "two.txt", "test", "two", check_text, store)
     assert len(calls) == 2 and result.read_text() == "result 2"
-    assert cache.load_entry(store / "kind", cache.key_of(inputs), check_text)[0] is not None
+    assert cache.load_entry(store / "kind", entry.name, check_text)[0] is not None
 
 
 def slow_caller(store, folder, name, text, hold_s, fail, results):
@@ -237,7 +239,7 @@ def test_failure_passes_only_to_a_waiting_caller(tmp_path, monkeypatch):
     later = cache.shared_file("kind", {"a": 1}, producer(tmp_path, "result later", calls),
                               tmp_path / "later.txt", "test", "later", check_text, store)
     assert len(calls) == 1 and later.read_text() == "result later"
-    assert not (store / "kind" / f"{cache.key_of({'a': 1})}.failed").exists()
+    assert not (store / "kind" / f"{cache.key_of({'a': 1, 'kind': 'kind'})}.failed").exists()
 
 
 def test_characterise_reuses_the_parameter_file(tmp_path, monkeypatch):
