@@ -77,6 +77,20 @@ main (borrowed legs pull against it) or opposing it (all 24 legs pull one way).
      - driver and final muxes
      - lane, sign-off 207d9a3 and commit 65f82d1
    * - Eye height
+     - ss_hot
+     - 169.16 mV
+     - 104.12 mV
+     - -65.04 mV (-38%)
+     - driver and final muxes
+     - lane, sign-off d471a73 and commit 57eb457
+   * - Eye width
+     - ss_hot
+     - 0.897 UI
+     - 0.885 UI
+     - -0.012 UI
+     - driver and final muxes
+     - lane, sign-off d471a73 and commit 57eb457
+   * - Eye height
      - ss_cold
      - 236.77 mV
      - 202.25 mV
@@ -205,10 +219,10 @@ main (borrowed legs pull against it) or opposing it (all 24 legs pull one way).
    * - Return loss 4 to 8 GHz
      - ss_hot
      - 10.03 dB
-     - no figure, stops in the model's characterisation
-     - -
+     - 9.50 dB
+     - -0.53 dB
      - sst_leg pad-side capacitance
-     - rl, commit 36236d7
+     - rl, sign-off d471a73 and commit 57eb457
    * - Return loss 4 to 8 GHz
      - ss_cold
      - 10.07 dB
@@ -217,28 +231,33 @@ main (borrowed legs pull against it) or opposing it (all 24 legs pull one way).
      - sst_leg pad-side capacitance
      - rl, sign-off d471a73
 
-At ss_hot the 1x eye comes from sign-off 207d9a3 and the 2x eye from the lane of ``make
-build/signoff/wire-sweep/lane_2.log`` made with the repaired hr_latch as local commit 65f82d1,
-before it was rebased onto main. Both used the model of 207d9a3 for their codes, (0, 4) at 1x and
-(1, 4) at 2x. At the head of main (36236d7), whose model fits the leg pulse to a PRBS7 run through
-the ffe_mux, the same lane stops in that characterisation at 2x with "near-end crossings spread
-21.4 ps from their mean phase" (its check allows a quarter of a UI, 15.6 ps), so no lane, zout or
-return-loss figure exists there at 2x. At ss_cold both eyes come from sign-off 207d9a3,
-made before the repair and before the phase window moved.
+The table holds two pairs of eyes at ss_hot. In the first pair the 1x eye comes from sign-off
+207d9a3 and the 2x eye from the lane of ``make build/signoff/wire-sweep/lane_2.log`` made with the
+repaired hr_latch as local commit 65f82d1, before it was rebased onto main. Both used the model of
+207d9a3 for their codes, (0, 4) at 1x and (1, 4) at 2x. At commit 36236d7, whose model fits the
+leg pulse to a PRBS7 run through the ffe_mux, the same lane stopped in that characterisation at 2x
+with "near-end crossings spread 21.4 ps from their mean phase" (its check allowed a quarter of a
+UI, 15.6 ps), so no lane, zout or return-loss figure existed there at 2x. The second pair comes
+after the clock receiver change and the repair of that check (see Near-end bit check below). Its
+1x eye is from sign-off d471a73 with codes (1, 5), and its 2x eye from ``signoff sim
+signoff/texra.toml lane --corner ss_hot --at wire_scale=2`` at commit 57eb457 with codes (0, 5).
+The circuits of the two runs are the same. At ss_cold both eyes come from sign-off 207d9a3, made
+before the repair and before the phase window moved.
 
 zout is a DC figure, so the wire loads move it only through the trained codes. At tt the post code
 went from 2 to 3 and at ss_hot the pre code from 0 to 1, and no state moved by more than 0.07 ohm.
-The rl bench landed while this study ran (commit a79c8cd). It was run at ss_hot only, with
-``signoff sim signoff/texra.toml rl --corner ss_hot --at wire_scale=N``. At 1x it gave 10.03 dB
-from 4 to 8 GHz (15.32 dB from 0.1 to 4 GHz), and at 2x it stopped in the model's
-characterisation for the reason above. At ss_cold the sign-off of commit d471a73 measured it at both
-scales. Its largest input from the wire loads is the leg's pad-side capacitance, which grows by
-0.96 fF a leg (see below).
+The rl bench landed while this study ran (commit a79c8cd). It was run at ss_hot only, with ``signoff
+sim signoff/texra.toml rl --corner ss_hot --at wire_scale=N``. At 1x it gave 10.03 dB from 4 to 8
+GHz (15.32 dB from 0.1 to 4 GHz), and at 2x it stopped in the model's characterisation for the
+reason above. After the repair it gave 9.50 dB from 4 to 8 GHz and 14.50 dB from 0.1 to 4 GHz at 2x
+(commit 57eb457). At ss_cold the sign-off of commit d471a73 measured it at both scales. Its largest
+input from the wire loads is the leg's pad-side capacitance, which grows by 0.96 fF a leg (see
+below).
 
-The eye is the margin that moves, and the lane with only the driver and final mux loads doubled
-(see the sweep) shows where it goes. With the codes and model of the sweep's 1x lane it lost 92 mV of
-the 170 mV eye at ss_hot, about as much as the 83 mV that the lane with every load doubled lost
-against sign-off 207d9a3, so the eye loss belongs to the driver and the final muxes.
+The eye is the margin that moves, and the lane with only the driver and final mux loads doubled (see
+the sweep) shows where it goes. With the codes and model of the sweep's 1x lane it lost 92 mV of the
+170 mV eye at ss_hot, about as much as the 83 mV that the lane with every load doubled lost against
+sign-off 207d9a3, so the eye loss belongs to the driver and the final muxes.
 
 Blocks at ss_hot
 ----------------
@@ -457,13 +476,15 @@ rate. The table names the commit of each run.
    Eye height, eye width and zout at ss_hot against ``wire_scale`` (``make wire-sweep``). The
    square is the lane with only the driver and final mux loads doubled.
 
-With every load scaled, the eye at ss_hot shrank from 169.63 mV at 1x to 136.55 mV at 1.5x, and
-its width stayed near 0.9 UI. zout stayed within 50.27 to 50.96 ohm. At 2x and at 3x neither the
-lane nor zout gave figures at the head of main, because the model's characterisation, which
-finds their codes, stopped before training. At 2x it found the near-end crossings of its PRBS7 run
-spread 21.4 ps from their mean phase, against its limit of a quarter of a UI. At 3x the leg's trim sweep found the path current at code 2 still moving at the end of its
-200 ps step. Both are results of the sweep, and the 2x lane made before the model's change is in
-the table of margins above.
+With every load scaled, the eye at ss_hot shrank from 169.63 mV at 1x to 136.55 mV at 1.5x, and its
+width stayed near 0.9 UI. zout stayed within 50.27 to 50.96 ohm. At 2x and at 3x neither the lane
+nor zout gave figures at commit 36236d7, because the model's characterisation, which finds their
+codes, stopped before training. At 2x it found the near-end crossings of its PRBS7 run spread 21.4
+ps from their mean phase, against its limit of a quarter of a UI. At 3x the leg's trim sweep found
+the path current at code 2 still moving at the end of its 200 ps step. Both are results of the
+sweep, and the 2x lane made before the model's change is in the table of margins above. The 2x point
+has figures since the near-end bit check replaced the spread limit (see Near-end bit check below).
+The sweep was not run again.
 
 With only the driver, tap buffer and hr_mux loads doubled, the lane kept every bit and its width
 (0.803 UI), but its eye fell to 77.60 mV, under the 80 mV that the eye row asks of the slow
@@ -534,13 +555,180 @@ In the sign-off of commit d471a73
 
 The whole sign-off of commit d471a73 ran the wire2x rows after the clock receiver change, in which
 ckrx drives the ffe_mux clock pins itself and ckbuf serves only ck2g and ck4g. At ss_cold with every
-wire load doubled, the lane gave 0 errors in 143 bits, 212.9 mV and 0.913 UI (236.8 mV and
-0.932 UI at 1x in the same run), the return loss from 4 to 8 GHz was 9.50 dB (10.07 dB at 1x),
-and zout stayed within 50.47 to 50.93 ohm. zout with doubled loads was 49.34 to 50.03 ohm at tt and
-49.18 to 49.98 ohm at ff_cold. At ss_hot with doubled loads, the lane, zout and rl benches stopped in
-the model's characterisation on the 21.4 ps spread described above, so the four wire2x rows print
-no figure there. The block benches of the table above were not rerun at 2x after the clock
-receiver change.
+wire load doubled, the lane gave 0 errors in 143 bits, 212.9 mV and 0.913 UI (236.8 mV and 0.932 UI
+at 1x in the same run), the return loss from 4 to 8 GHz was 9.50 dB (10.07 dB at 1x), and zout
+stayed within 50.47 to 50.93 ohm. zout with doubled loads was 49.34 to 50.03 ohm at tt and 49.18 to
+49.98 ohm at ff_cold. At ss_hot with doubled loads, the lane, zout and rl benches stopped in the
+model's characterisation on the 21.4 ps spread described above, so the four wire2x rows printed no
+figure there. The sections below give them since the repair. The block benches of the table above
+were not rerun at 2x after the clock receiver change.
+
+Near-end bit check
+------------------
+
+The model's characterisation fits the per-leg pulse to a PRBS7 run through the ffe_mux, the tap
+buffers, the grouped driver, the pads and the channel, and it reads the bits of the fit from the
+sign of the near end in the middle of each UI. Before commit 57eb457 it trusted those bits through
+two indirect bounds. Every near-end crossing had to lie within a quarter of a UI (15.6 ps) of their
+mean phase, and every mid-UI level had to reach a quarter of the largest. With every wire load
+doubled at ss_hot the crossings strayed up to 21.4 ps and the smallest mid-UI level was 45.7 mV
+against 385.8 mV, so the characterisation stopped, although each of the 159 near-end bits equalled
+the bit sent.
+
+Since commit 57eb457 the fit compares the near-end bits with the PRBS7 bits that its deck sent, and
+it stops on any bit that differs and names its UI. It tries every latency that keeps the near-end
+bits inside the sent record, because the delay from the deck's sources to the near end moves by
+about 80 ps (1.3 UI) over the corners and loads of the table below, and it needs exactly one latency
+at which every bit matches. Right bits at every mid-UI sample already hold each transition within
+half a UI of the mean phase, so neither bound was kept. The fit itself did not change. Run before
+and after the change on the PRBS waveforms that sign-off d471a73 left at the four corners with 1x
+loads, it gave bit-identical pulses, phases and residuals.
+
+The table gives what the check reads on those waveforms, from the fit of commit 57eb457 run in
+Python on the ``model/prbs/prbs.txt`` file of each lane run folder of sign-off d471a73. The ss_hot
+row at 2x matches what the three benches of the next section printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 22 20 20
+
+   * - Corner
+     - wire_scale
+     - Latency
+     - Largest crossing offset
+     - Smallest mid-UI level
+     - Fit residual (rms)
+   * - tt
+     - 1
+     - 4 UI
+     - 2.1 ps
+     - 295.7 mV
+     - 1.70 mV
+   * - ss_hot
+     - 1
+     - 5 UI
+     - 7.6 ps
+     - 182.2 mV
+     - 9.23 mV
+   * - ss_cold
+     - 1
+     - 5 UI
+     - 3.5 ps
+     - 276.5 mV
+     - 2.81 mV
+   * - ff_cold
+     - 1
+     - 4 UI
+     - 1.4 ps
+     - 315.2 mV
+     - 0.86 mV
+   * - ss_cold
+     - 2
+     - 5 UI
+     - 4.1 ps
+     - 260.1 mV
+     - 3.60 mV
+   * - ss_hot
+     - 2
+     - 5 UI
+     - 21.4 ps
+     - 45.7 mV
+     - 19.00 mV
+
+At ss_hot with doubled loads the fit's residual is twice that at 1x and the fitted pulse peaks at
+14.56 mV a leg against 16.04 mV, so a linear pulse explains less of the far end there.
+
+Figures at ss_hot with doubled loads
+------------------------------------
+
+Each figure below comes from ``signoff sim signoff/texra.toml BENCH --corner ss_hot --at
+wire_scale=2`` at commit 57eb457, with every wire load of the IP doubled (the first case in the
+table of loads above). The lane compares 143 bits of PRBS7 with both aggressors switching, so it
+shows that the lane carries data and proves no error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 26 16 12
+
+   * - Figure at ss_hot, ``wire_scale`` 2
+     - Value
+     - Source
+     - Bench
+   * - PRBS7 bit errors, both aggressors switching
+     - 0 of 143
+     - transistors
+     - lane
+   * - Far-end eye height (stretch limit 80 mV)
+     - 104.12 mV
+     - transistors
+     - lane
+   * - Far-end eye width (stretch limit 0.50 UI)
+     - 0.885 UI
+     - transistors
+     - lane
+   * - Model eye height on the lane's bits, and its error
+     - 97.85 mV, 6.02%
+     - model and transistors
+     - lane
+   * - Energy, byte pins to pad
+     - 0.3148 pJ/bit
+     - transistors
+     - lane
+   * - ck8 duty-cycle error over the compared bits
+     - 0.098%
+     - transistors
+     - lane
+   * - zout, high, taps agree (txp / txn)
+     - 50.85 / 50.83 ohm
+     - transistors
+     - zout
+   * - zout, high, taps oppose
+     - 50.25 / 50.26 ohm
+     - transistors
+     - zout
+   * - zout, low, taps agree
+     - 50.83 / 50.85 ohm
+     - transistors
+     - zout
+   * - zout, low, taps oppose
+     - 50.26 / 50.25 ohm
+     - transistors
+     - zout
+   * - zout at the largest pair (4, 7), eight values
+     - 50.25 to 51.13 ohm
+     - transistors
+     - zout
+   * - Return loss, 0.1 to 4 GHz
+     - 14.50 dB
+     - transistors
+     - rl
+   * - Return loss, 4 to 8 GHz (stretch limit 8 dB)
+     - 9.50 dB
+     - transistors
+     - rl
+   * - Largest pad node, pad cell and die side
+     - 332.3 fF
+     - transistors
+     - rl
+   * - Trim codes, FFE pair and winning margin from training
+     - 50 / 48, (0, 5), 32 mV, not converged
+     - model and RTL
+     - each of the three
+
+The four wire2x rows are met at ss_hot. The eye is wider than the 0.633 UI of the lane of commit
+65f82d1, which ran before the clock receiver change with codes (1, 4), and 65 mV lower than the
+1x eye of sign-off d471a73. The return loss from 4 to 8 GHz fell 0.53 dB from 1x, and the pad node
+grew from 289.5 fF to 332.3 fF. zout matched the 2x figures of sign-off 207d9a3 to within
+0.01 ohm. The lane bench took 1,136 CPU seconds in all (2.91 s a bit in its lane run), zout 502 s
+and rl 464 s, each with its own characterisation and training.
+
+Calibration and training on the model did not converge at ss_hot with doubled loads. The largest
+margin, at (0, 5), was 32 mV, under the 50 mV at which training converges, so the three benches
+took that pair as the logic left it. No row of the specification holds training with doubled
+loads. On the lane's own bits the model eye was within 6.02% of the transistor eye. The transistor
+eye leaves about 52 mV on either side of the threshold, and the training margin is taken over
+1016 bits with the aggressors at their worst launch, so a margin near 32 mV is plausible, but the
+two were not compared on the same bits. No circuit was changed for this.
 
 Running the study
 -----------------
