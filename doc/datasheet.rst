@@ -695,6 +695,10 @@ not met yet and are listed under Limitations.
 ff_cold figures come from ``make rl`` (``signoff sim`` of the rl bench at each corner) at commit
 7f79057.
 
+The three ss_hot cells with doubled wire loads that read "no figure" were filled later by
+``signoff sim`` at commit 57eb457, with the same circuits. They are given under Wire-load
+sensitivity.
+
 Eyes and taps
 -------------
 
@@ -1005,10 +1009,15 @@ and the return loss move little.
      - 169.63 mV
      - 77.60 mV (under 80 mV)
      - wire sweep, commits eb8e1aa (1x) and 36236d7
-   * - Eye height, every load doubled
+   * - Eye height and width, every load doubled
+     - ss_hot
+     - 169.2 mV, 0.897 UI
+     - 104.1 mV, 0.885 UI
+     - sign-off of commit d471a73 (1x), commit 57eb457 (2x)
+   * - Eye height and width, every load doubled
      - ss_cold
-     - 236.8 mV
-     - 212.9 mV
+     - 236.8 mV, 0.932 UI
+     - 212.9 mV, 0.913 UI
      - sign-off of commit d471a73
    * - Eye height, every load at 1.5x
      - ss_hot
@@ -1021,19 +1030,25 @@ and the return loss move little.
      - 49.18 to 50.93 ohm
      - sign-off of commit d471a73
    * - Return loss, 4 to 8 GHz
+     - ss_hot
+     - 10.03 dB
+     - 9.50 dB
+     - commit 36236d7 (1x), commit 57eb457 (2x)
+   * - Return loss, 4 to 8 GHz
      - ss_cold
      - 10.07 dB
      - 9.50 dB
      - sign-off of commit d471a73
 
 The eye loss belongs to the driver and the final muxes. With only their loads doubled at
-ss_hot, the lane kept every bit and 0.803 UI of width, but its eye fell under the 80 mV that
-the slow corners need. In the block benches the hr_mux's q to qb skew nearly tripled and the tap
-buffer's edge at the legs passed 20 ps. With every load doubled at ss_hot the model's
-characterisation stops (its near-end crossings spread 21.4 ps), so no lane, impedance or return
-loss figure exists there. The output impedance is a DC figure and moved by less than 0.07 ohm.
-If your layout adds more than the estimated wire load to the driver, the tap buffers or the
-``hr_mux`` outputs, expect the slow-corner eye to shrink first.
+ss_hot (commit 36236d7, before the clock receiver change of commit d471a73), the lane kept every
+bit and 0.803 UI of width, but its eye fell under the 80 mV that the slow corners need. In the
+block benches the hr_mux's q to qb skew nearly tripled and the tap buffer's edge at the legs
+passed 20 ps. With every load doubled at ss_hot the lane kept every bit, but calibration and
+training on the model did not converge there (winning margin 32 mV at (0, 5), against 50 mV),
+and the benches ran at the pair that training left. The output impedance is a DC figure and
+moved by less than 0.07 ohm. If your layout adds more than the estimated wire load to the
+driver, the tap buffers or the ``hr_mux`` outputs, expect the slow-corner eye to shrink first.
 
 Channel model
 -------------
@@ -1093,9 +1108,10 @@ These parts were not checked or are not met. Treat them as open when you integra
 - The comparator's offset trim spans 56.3 mV at ss_hot against the 60 mV asked (59.4 mV at tt,
   56.4 mV at ss_cold), with every step at most 2 mV. This is out of reach within the
   comparator's ports after three attempts and stays unmet.
-- With every wire load doubled at ss_hot, the model's characterisation stops, so the lane,
-  impedance and return loss give no figure there. With only the driver and final mux loads
-  doubled, the eye at ss_hot is 77.6 mV, under 80 mV.
+- With every wire load doubled at ss_hot, training on the model does not converge (32 mV
+  against 50 mV), although the lane carries its bits with a 104.1 mV eye. With only the driver
+  and final mux loads doubled, the eye at ss_hot was 77.6 mV, under 80 mV, before the clock
+  receiver change of commit d471a73, and that case was not run again.
 - At ss_hot with resistors and capacitors at 0.85 of nominal, a crossing outside the four
   corners, the leg's pull-up switches carry 24.3% of their branch against 20%.
 - The mismatch run of the clock receiver draws only ``ckrx``. A separate run of three mismatched
