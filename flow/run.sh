@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# tx_ctrl through the stock OpenROAD flow
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
+
+log() { echo "flow: $*"; }
+
+# Check the tools
+for tool in yosys openroad klayout make; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "flow: FAIL the tool '$tool' is not on PATH"
+        exit 1
+    fi
+done
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ] || [ ! -d "$FLOW_HOME/platforms/asap7" ]; then
+    echo "flow: FAIL FLOW_HOME holds no OpenROAD flow with the asap7 platform (${FLOW_HOME:-unset})"
+    exit 1
+fi
+
+# Start from an empty work folder
+rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work/timing"
+mkdir -p "$work/timing"
+
+# Run the flow
+# Yosys's abc hangs when TMPDIR is long. The flow's make lvs fails as installed, so it is not run.
+export TMPDIR=/tmp
+flow_make() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
+}
+for stage in synth floorplan place cts route finish; do
+    log "stage $stage"
+    if ! flow_make "$stage" > "$work/$stage.out" 2>&1; then
+        tail -n 20 "$work/$stage.out" | sed 's/^/flow:   /'
+        echo "flow: FAIL stage $stage, see $work/$stage.out"
+        exit 1
+    fi
+done
+
+# Time the routed block one corner at a time
+results="$work/results/asap7/tx_ctrl/base"
+for corner in slow fast; do
+    log "final timing at the $corner corner"
+    libraries=$(flow_make --no-print-directory "print-${corner^^}_LIB_FILES" | tail -n 1)
+    libraries=${libraries#*: }
+    if ! TEXRA_CORNER=$corner TEXRA_LIBERTY="$libraries" TEXRA_RESULTS="$results" \
+            TEXRA_SDC="$root/flow/constraint.sdc" TEXRA_REPORT="$work/timing/$corner.rpt" \
+            openroad -no_init -no_splash -exit -threads 2 "$root/flow/timing.tcl" \
+            > "$work/timing/$corner.rpt" 2>&1; then
+        echo "flow: FAIL final timing at the $corner corner, see $work/timing/$corner.rpt"
+        exit 1
+    fi
+done
+log "done in $work"
