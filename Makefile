@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset model-params figures signoff clean wire-sweep power area corner-figures
+.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners rl logic reset flow model-params figures signoff clean wire-sweep power area corner-figures
 
 all: netlists
 
@@ -70,6 +70,13 @@ logic:
 
 reset:
 	signoff sim $(CONFIG) reset
+
+# Logic through the stock OpenROAD flow, and the picture of the routed block. The picture
+# needs KLayout's Python module, which the Python named by PYTHON_EXE has.
+flow:
+	@test -n "$(PYTHON_EXE)" || { echo "make: FAIL PYTHON_EXE names no Python with the klayout module"; exit 1; }
+	flow/run.sh build/flow
+	$(PYTHON_EXE) benches/plot_flow.py build/flow
 
 # Corner parameter files of the model for the logic bench, from block simulations. signoff
 # judges no row in this mode, so a corner counts as done when its file is written.
