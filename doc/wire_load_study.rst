@@ -725,10 +725,31 @@ and rl 464 s, each with its own characterisation and training.
 Calibration and training on the model did not converge at ss_hot with doubled loads. The largest
 margin, at (0, 5), was 32 mV, under the 50 mV at which training converges, so the three benches
 took that pair as the logic left it. No row of the specification holds training with doubled
-loads. On the lane's own bits the model eye was within 6.02% of the transistor eye. The transistor
-eye leaves about 52 mV on either side of the threshold, and the training margin is taken over
-1016 bits with the aggressors at their worst launch, so a margin near 32 mV is plausible, but the
-two were not compared on the same bits. No circuit was changed for this.
+loads, but ``signoff sim`` judges the training row at the point it is given, so the model bench
+there (``signoff sim signoff/texra.toml model --corner ss_hot --at wire_scale=2`` at commit
+e57aa45, 445 CPU seconds) reports it missed. That run gave these figures from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Model bench at ss_hot, ``wire_scale`` 2
+     - Value
+   * - Calibration and training converged
+     - no (margin 32 mV at (0, 5))
+   * - Time-out with 1200 ohm and with 75 ohm
+     - both reported
+   * - PRBS31 errors at the trained codes, both aggressors switching
+     - 0 of 100,000
+   * - Model eye height over that PRBS31 run
+     - 56.50 mV
+   * - Estimated log10 BER, 1.5 ps rms random jitter and 2 mV rms noise
+     - -36.61
+
+On the lane's own bits the model eye was within 6.02% of the transistor eye. The transistor eye
+leaves about 52 mV on either side of the threshold, while the training margin and the PRBS31 eye
+are taken over far more bits with the aggressors at their worst launch. The two were not compared
+on the same bits. No circuit was changed for this.
 
 Running the study
 -----------------
