@@ -354,8 +354,18 @@ left half written when their windows closed, so the serializer bench at 2x had 1
 at ss_hot, so it was not taken. The lane's phase run now reads the near end from 1.5 to 2.0 ns,
 after the receiver has settled.
 
-Model characterisation stops with doubled wire loads (open)
------------------------------------------------------------
+Model characterisation stops with doubled wire loads
+----------------------------------------------------
 At ss_hot with every wire load doubled, the near-end crossings of the model's PRBS7 run spread
-21.4 ps from their mean phase, and the fit's quarter-UI check stops the characterisation. Every
-bench that takes trained codes (lane, zout, rl) then prints no figure at that corner.
+21.4 ps from their mean phase, and the fit's quarter-UI check stopped the characterisation, so the
+lane, zout and rl benches printed no figure there. Every one of the 159 near-end bits was right.
+The crossing-spread bound and the mid-UI level bound only stood in for correct bits, so the fit now
+compares the near-end bits with the sent PRBS7 bits at one latency and fails on any mismatch. At
+wire_scale 1 the fitted pulses of the four corners are unchanged to the bit.
+
+Training short of convergence with doubled wire loads (open)
+------------------------------------------------------------
+At ss_hot with every wire load doubled, training on the model wins with a margin of 32 mV at pre 0,
+post 5, under the 50 mV that it needs to converge, while the transistor lane at those codes gives
+0 errors in 143 bits and a 104.1 mV eye. No locked row holds training at doubled loads, and no
+circuit was resized for it.
