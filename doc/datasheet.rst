@@ -963,7 +963,7 @@ Wire loads are not counted, and the pads are bumps with ESD, outside the estimat
      -
      -
      - 1841.80
-   * - ``tx_ctrl`` (logic)
+   * - ``tx_ctrl`` (logic, standard cells from the flow)
      -
      -
      -
@@ -971,7 +971,7 @@ Wire loads are not counted, and the pads are bumps with ESD, outside the estimat
      -
      -
      -
-     - from the flow, not yet run
+     - 337
 
 Resistors set the analog area. Each leg carries about 410 kohm in its 14 branches, so the 48
 driver legs and the 12 replica legs hold 985 um2 of the 1842 um2, and the binary-weighted
@@ -979,13 +979,48 @@ resistor DAC of the comparator's offset trim (7.9 Mohm) holds another 316 um2. T
 receiver's 379 fF of capacitors add 190 um2. A denser resistor shrinks the estimate in
 proportion.
 
-The logic, ``tx_ctrl``, goes through the kit's stock OpenROAD flow at the slow and fast corners
-with a 5% derate. Its area comes from the flow, not yet run, so the table above holds the analog
-macros alone.
+Logic timing and area
+---------------------
+
+The logic, ``tx_ctrl``, goes through the kit's stock OpenROAD flow with the slow corner for
+synthesis, and it is timed after routing at the kit's slow and fast libraries with a 5% derate.
+The figures below come from ``signoff sim signoff/texra.toml flow`` at commit b9b6503 (RTL through
+the flow, routed and extracted by the flow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack, pclk and word_clk at 500 MHz, byte_clk at 2 GHz
+     - 34.9 ps
+     - 155.1 ps
+   * - Worst hold slack
+     - 32.4 ps
+     - 22.8 ps
+   * - Routing violations
+     - 0
+     -
+   * - Standard-cell area
+     - 337 um2
+     -
+   * - Core and die
+     - 936 um2 core, die 34.8 um by 34.8 um
+     -
+   * - Power with the timer's default switching activity
+     - 0.816 mW
+     -
+
+The cells fill 36% of the core, which the flow sized for 30% before placement. The power figure
+is the timer's own estimate and is not part of the data path's energy above, which starts at the
+byte pins.
 
 .. figure:: figures/tx_ctrl_routed.png
 
-   Routed ``tx_ctrl`` from the kit's OpenROAD flow (RTL, the flow bench).
+   Routed ``tx_ctrl`` from the kit's stock OpenROAD flow, drawn from the flow's final DEF by
+   ``make flow`` (RTL through the flow, commit 5e7949a).
 
 Wire-load sensitivity
 ---------------------
@@ -1103,8 +1138,6 @@ These parts were not checked or are not met. Treat them as open when you integra
 
 - No block is drawn, so every transistor figure comes from schematics with estimated junction
   areas and wire loads. No DRC, LVS or extraction was run on the analog macros.
-- The logic's OpenROAD flow has not run, so its routing, its slack at the slow and fast
-  corners with a 5% derate, and its area are not known.
 - The comparator's offset trim spans 56.3 mV at ss_hot against the 60 mV asked (59.4 mV at tt,
   56.4 mV at ss_cold), with every step at most 2 mV. This is out of reach within the
   comparator's ports after three attempts and stays unmet.
@@ -1130,6 +1163,6 @@ These parts were not checked or are not met. Treat them as open when you integra
   estimate.
 - The whole sign-off took 63 minutes on 8 cores, over the 30 minutes that the specification
   aims at.
-- A layout fault is not planted, because the logic's flow is the only layout.
+- A layout fault is not planted in the logic's flow, which is the only layout.
 - The far-end margin counter that training needs was exercised only as the model's sampler. The
   receiver slice is later work.
