@@ -383,7 +383,7 @@ of commit d471a73).
 .. figure:: figures/training_tt.png
 
    Margin of every (pre, post) pair in training at tt, with the winner marked (model and RTL,
-   ``model`` bench, sign-off of commit d471a73).
+   ``model`` bench, sign-off run of commit 3ed01a9, whose circuits are those of commit d471a73).
 
 Results at every corner
 -----------------------
@@ -392,9 +392,9 @@ Every figure in this table comes from the whole sign-off (``signoff run signoff/
 on a clean clone of commit d471a73, unless its row says otherwise. The corners are tt (0.7 V,
 25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C) and ff_cold (0.735 V, -40 C). Resistors
 and capacitors are at 1.15 times nominal at the slow corners and 0.85 at ff_cold, and every wire
-load is 0.15 fF times ``wire_scale`` (1 unless a row doubles it). The
-transistor lane simulates 190 bits of PRBS7 through the pads and the channel with both
-aggressors switching, and compares 143 of them. Such a short run shows that the lane carries
+load is 0.15 fF times ``wire_scale`` (1 unless a row doubles it). The transistor lane simulates
+190 bits of PRBS7 through the pads and the channel with both aggressors switching, and compares
+143 of them. Such a short run shows that the lane carries
 data and proves no error rate. The bit error rate is an estimate from the model's pulse and
 crosstalk responses with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open are
 not met yet and are listed under Limitations.
@@ -750,7 +750,7 @@ the peak w_main + w_pre + w_post.
    Differential return loss at the pads at the trained codes, at the four corners and at the slow
    corners with doubled wire loads (transistors, ``make rl`` at commit 7f79057, before the clock
    receiver change of commit d471a73). In the sign-off of commit d471a73 the ss_hot case with
-   doubled wire loads gives no figure.
+   doubled wire loads gave no figure, and at commit 57eb457 it gave 9.50 dB from 4 to 8 GHz.
 
 Crosstalk penalty
 -----------------
@@ -1115,8 +1115,8 @@ ladder of 30 RLGC sections. The line constants are per-length values, not a draw
      - 150 fF a pin at each end, times ``cap_scale`` (the channel itself keeps its values at every
        corner)
 
-Between 100 ohm differential ports without pads, the victim loses 1.59 dB at DC, where the
-40 ohm of the two lines meets the ports, and 6.00 dB at 8 GHz. About 1.6 dB of the loss at
+Between 100 ohm differential ports without pads, the victim loses 1.59 dB at 0.1 GHz, nearly
+all of it the 40 ohm DC resistance of its two lines against the ports, and 6.00 dB at 8 GHz. About 1.6 dB of the loss at
 8 GHz is dielectric and the rest is conductor loss. Each aggressor pair gives -26.0 dB of far-end
 crosstalk at 8 GHz (channel model, ``channel`` bench at tt). The loss tangent is a fitted value,
 not a material's figure. It was chosen, with the DC resistance, to give the 6 dB at 8 GHz while
