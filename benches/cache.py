@@ -269,33 +269,59 @@ def shared_build(name, build, target, origin, folders=("benches", "model", "rtl"
     return shared_file("build", inputs, build, target, name, origin, check=check_binary)
 
 
-def check_settled(path):
-    settled = json.loads(pathlib.Path(path).read_text())
-    ic = settled.get("ic")
-    if not isinstance(ic, dict) or not ic or "duty_error_pct" not in settled:
-        raise CacheError(f"{path} holds no settled receiver")
+def check_json(path):
+    if not json.loads(pathlib.Path(path).read_text()):
+        raise CacheError(f"{path} holds an empty result")
+
+
+def plain(value):
+    return value.tolist() if hasattr(value, "tolist") else float(value)
+
+
+def shared_json(kind, env, compute, folder, label):
+    """A result of compute() at the corner, made once for each set of inputs and kept as JSON.
+
+    Returns the result read back from its JSON text, in the bench that computed it too, so
+    every bench takes exactly the same numbers, and whether this bench computed it.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{kind}.json"
+    computed = []
+
+    def produce():
+        write_atomically(target, json.dumps(compute(), default=plain, indent=1).encode())
+        computed.append(True)
+        return target
+
+    shared_file(kind, corner_inputs(env), produce, target, label, folder, check=check_json)
+    return json.loads(target.read_text()), bool(computed)
+
+
+def busy(kind, inputs, root=None):
+    """Whether another bench holds the lock of an entry at this moment."""
+    folder = pathlib.Path(root or os.environ.get("TEXRA_CACHE") or FOLDER) / kind
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{key_of(dict(inputs, kind=kind))}.lock", "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError as exc:
+            if exc.errno not in (errno.EAGAIN, errno.EACCES):
+                raise
+            return True
+        fcntl.flock(handle, fcntl.LOCK_UN)
+    return False
 
 
 def settled_receiver(env, folder):
     """ckrx.settle at the corner on its grouped copy, searched once for each set of inputs."""
     import ckrx
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "settled.json"
-
-    searched = []
-
-    def search():
-        settled = ckrx.settle(env, folder)
-        write_atomically(target, json.dumps(settled, default=float, indent=1).encode())
-        searched.append(True)
-        return target
-
-    shared_file("settle", corner_inputs(env), search, target,
-                f"receiver settling at {env['corner']}", folder, check=check_settled)
-    settled = json.loads(target.read_text())
+    settled, computed = shared_json("settle", env, lambda: ckrx.settle(env, folder), folder,
+                                    f"receiver settling at {env['corner']}")
+    if not isinstance(settled.get("ic"), dict) or not settled["ic"]:
+        raise CacheError(f"the receiver settling at {env['corner']} holds no start voltages")
 
     # Charge a reused search no CPU time, since this bench ran none of it
-    if not searched:
+    if not computed:
         settled["cpu_s"] = 0.0
     return settled

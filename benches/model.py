@@ -465,10 +465,10 @@ def simulate_blocks(env, folder):
                        "offsets cannot be simulated")
     else:
         log(f"{corner}: replica tables and comparator offsets (benches/zcal.py)")
-        tables = zcal.replica_tables(env, folder / "zcal")
+        tables, offsets = replica_results(env, folder)
         params["replica_up_ohm"] = tables["up"]
         params["replica_down_ohm"] = tables["down"]
-        params["cmp_offset_v"] = zcal.comparator_offsets(env, folder / "zcal_cmp")
+        params["cmp_offset_v"] = offsets
         for name in ("replica_up_ohm", "replica_down_ohm"):
             sources[name] = f"benches/zcal.py replica_tables at {corner}"
         sources["cmp_offset_v"] = f"benches/zcal.py comparator_offsets at {corner}"
@@ -495,6 +495,20 @@ def simulate_blocks(env, folder):
     return path
 
 
+def replica_results(env, folder):
+    """Replica tables and comparator offsets at the corner, each simulated once for each set
+    of inputs."""
+    import zcal
+    corner = env["corner"]
+    tables, _ = cache.shared_json("replicas", env,
+                                  lambda: zcal.replica_tables(env, folder / "zcal"),
+                                  folder / "zcal", f"replica tables at {corner}")
+    offsets, _ = cache.shared_json("offsets", env,
+                                   lambda: zcal.comparator_offsets(env, folder / "zcal_cmp"),
+                                   folder / "zcal_cmp", f"comparator offsets at {corner}")
+    return tables, offsets
+
+
 def characterise(env, folder):
     """Parameter file at the corner, simulated once for each set of inputs and then reused."""
     folder = pathlib.Path(folder)
@@ -502,9 +516,19 @@ def characterise(env, folder):
     corner = env["corner"]
     target = folder / f"model_{corner}.txt"
     try:
-        return cache.shared_file("characterise", cache.corner_inputs(env),
-                                 lambda: simulate_blocks(env, folder), target,
-                                 f"model parameters at {corner}", folder, check=read_params)
+        inputs = cache.corner_inputs(env)
+
+        # Take the blocks that need no leg codes while another bench runs the leg sweep and
+        # the PRBS run, so the corner's parameters are ready sooner than one bench makes them
+        if cache.busy("characterise", inputs):
+            log(f"{corner}: another bench is simulating these parameters, so this one takes "
+                "the replicas, comparator and clock receiver meanwhile")
+            replica_results(env, folder)
+            cache.settled_receiver(env, folder / "ckrx")
+
+        return cache.shared_file("characterise", inputs, lambda: simulate_blocks(env, folder),
+                                 target, f"model parameters at {corner}", folder,
+                                 check=read_params)
     except cache.SharedFailure as exc:
         raise ModelError(str(exc)) from exc
     except cache.CacheError as exc:

@@ -6,6 +6,7 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -306,3 +307,120 @@ def test_settled_receiver_reused_without_cpu(tmp_path, monkeypatch):
     assert len(calls) == 1
     assert first["ic"] == second["ic"] == {"avg_ck": 0.3512345678901234, "avg_ckb": 0.35}
     assert first["cpu_s"] == 52.0 and second["cpu_s"] == 0.0
+
+
+def test_json_result_reads_back_exactly(tmp_path, monkeypatch):
+    say("a JSON result with numpy values reads back with the same numbers in both benches")
+    monkeypatch.setenv("TEXRA_CACHE", str(tmp_path / "cache"))
+    _, env = project(tmp_path)
+    table = np.array([299.87654321098765, 1e-3 / 3, 2.0 ** -40])
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"up": table, "gain": np.float64(1.0064), "codes": 64}
+
+    first, computed = cache.shared_json("tables", env, compute, tmp_path / "one", "test tables")
+    second, again = cache.shared_json("tables", env, compute, tmp_path / "two", "test tables")
+    assert computed and not again and len(calls) == 1
+    assert first == second
+    assert first["up"] == table.tolist() and first["gain"] == 1.0064 and first["codes"] == 64
+
+
+def hold_lock(path, ready, release):
+    import fcntl
+    with open(path, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        ready.set()
+        release.wait(20)
+
+
+def test_busy_sees_a_held_lock(tmp_path):
+    say("busy is true only while another process holds the entry's lock")
+    store = tmp_path / "cache"
+    inputs = {"a": 1}
+    assert not cache.busy("kind", inputs, store)
+    path = store / "kind" / f"{cache.key_of(dict(inputs, kind='kind'))}.lock"
+    context = multiprocessing.get_context("fork")
+    ready, release = context.Event(), context.Event()
+    holder = context.Process(target=hold_lock, args=(path, ready, release))
+    holder.start()
+    assert ready.wait(20)
+    assert cache.busy("kind", inputs, store)
+    assert not cache.busy("kind", {"a": 2}, store)
+    release.set()
+    holder.join(20)
+    assert not cache.busy("kind", inputs, store)
+
+
+def fake_blocks(record):
+    """Replica, comparator and receiver stand-ins that note which bench ran them."""
+    def note(what, folder):
+        with open(record, "a") as handle:
+            handle.write(f"{what} {Path(folder).parts[-3]}\n")
+        time.sleep(0.2)
+
+    class Zcal:
+        @staticmethod
+        def replica_tables(env, folder):
+            note("replicas", folder)
+            return {"up": [300.0 + code for code in range(64)],
+                    "down": [301.0 + code for code in range(64)]}
+
+        @staticmethod
+        def comparator_offsets(env, folder):
+            note("offsets", folder)
+            return [1e-3 * (code - 32) for code in range(64)]
+
+    class Receiver:
+        @staticmethod
+        def settle(env, folder):
+            note("settle", folder)
+            return {"ic": {"avg_ck": 0.35}, "duty_error_pct": 0.18, "runs": 3, "cpu_s": 50.0}
+
+    return Zcal, Receiver
+
+
+def bench_characterise(env, folder, record, results):
+    def simulate(env, folder):
+        with open(record, "a") as handle:
+            handle.write(f"prbs {Path(folder).parts[-2]}\n")
+        time.sleep(1.5)
+        tables, offsets = model.replica_results(env, folder)
+        settled = cache.settled_receiver(env, Path(folder) / "ckrx")
+        path = Path(folder) / "model_tt.txt"
+        text = SYNTHETIC.read_text()
+        path.write_text(text + f"# {tables['up'][1]} {offsets[40]} {settled['ic']['avg_ck']}\n")
+        return path
+
+    model.simulate_blocks = simulate
+    path = model.characterise(env, folder)
+    text = path.read_text()
+    results.put((Path(folder).name, cache.file_digest(path), text[-40:]))
+
+
+def test_waiting_bench_takes_the_replicas_meanwhile(tmp_path, monkeypatch):
+    say("a second bench at a busy corner simulates the replicas, comparator and receiver")
+    monkeypatch.setenv("TEXRA_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setattr(cache, "POLL_S", 0.1)
+    _, env = project(tmp_path)
+    record = tmp_path / "record.txt"
+    zcal, receiver = fake_blocks(record)
+    monkeypatch.setitem(sys.modules, "zcal", zcal)
+    monkeypatch.setitem(sys.modules, "ckrx", receiver)
+    context = multiprocessing.get_context("fork")
+    results = context.Queue()
+    first = context.Process(target=bench_characterise,
+                            args=(env, tmp_path / "lane" / "model", record, results))
+    first.start()
+    time.sleep(0.4)
+    second = context.Process(target=bench_characterise,
+                             args=(env, tmp_path / "zout" / "model", record, results))
+    second.start()
+    first.join(30)
+    second.join(30)
+    assert first.exitcode == 0 and second.exitcode == 0
+    runs = record.read_text().split("\n")[:-1]
+    assert runs == ["prbs lane", "replicas zout", "offsets zout", "settle zout"]
+    found = [results.get(timeout=5) for _ in range(2)]
+    assert found[0][1] == found[1][1] and found[0][2].endswith("# 301.0 0.008 0.35\n")
