@@ -80,15 +80,19 @@ def include_digests(text):
     return digests
 
 
+def version_text(tool):
+    try:
+        result = subprocess.run([tool, "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise CacheError(f"{tool} --version did not answer: {exc}") from exc
+    return result.stdout.strip()
+
+
 def tool_versions():
     """Versions of the simulator and the Python stack that shape a result."""
     import numpy
-    try:
-        result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True,
-                                timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as exc:
-        raise CacheError(f"ngspice --version did not answer: {exc}") from exc
-    ngspice = [line.strip() for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    ngspice = [line.strip() for line in version_text("ngspice").splitlines()
+               if "ngspice" in line.lower()]
     osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     return {"ngspice": ngspice[:2], "python": platform.python_version(),
             "numpy": numpy.__version__,
@@ -245,15 +249,6 @@ def shared_file(kind, inputs, produce, target, label, origin, check=None, root=N
 
 # Shared results of the benches
 
-def verilator_version():
-    try:
-        result = subprocess.run(["verilator", "--version"], capture_output=True, text=True,
-                                timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as exc:
-        raise CacheError(f"verilator --version did not answer: {exc}") from exc
-    return result.stdout.strip()
-
-
 def check_binary(path):
     if pathlib.Path(path).stat().st_size == 0:
         raise CacheError(f"{path} is empty")
@@ -265,7 +260,7 @@ def shared_build(name, build, target, origin, folders=("benches", "model", "rtl"
     The binary depends on no corner, so every bench of a sign-off takes the same one.
     """
     inputs = {"root": str(ROOT), "sources": source_digests(folders),
-              "verilator": verilator_version(), "binary": name}
+              "verilator": version_text("verilator"), "binary": name}
     return shared_file("build", inputs, build, target, name, origin, check=check_binary)
 
 
