@@ -206,7 +206,7 @@ def shared_file(kind, inputs, produce, target, label, origin, check=None, root=N
     folder.mkdir(parents=True, exist_ok=True)
     key = key_of(dict(inputs, kind=kind))
     short = key[:KEY_DIGITS]
-    what = f"{kind} {label} (key {short})"
+    what = f"{label} ({kind} key {short})"
     with open(folder / f"{key}.lock", "a") as handle:
         waited_from = acquire(handle, what)
         try:

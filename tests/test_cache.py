@@ -130,7 +130,7 @@ def test_second_call_reuses(tmp_path, capsys):
     assert len(calls) == 1
     assert first.read_text() == second.read_text() == "result 1"
     output = capsys.readouterr().out
-    assert "computing kind test" in output and "reused kind test" in output
+    assert "computing test (kind " in output and "reused test (kind " in output
     assert "computed in bench one" in output
 
 
