@@ -132,7 +132,7 @@ def write_atomically(path, data, mode=0o644):
 
 
 def load_entry(folder, key, check):
-    """Path of the stored file for key, or None with the reason when there is no sound entry."""
+    """Metadata of the sound entry for key, or None with the reason that there is none."""
     data = folder / f"{key}.data"
     meta_path = folder / f"{key}.json"
     if not meta_path.exists():
