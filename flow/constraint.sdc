@@ -31,8 +31,8 @@ set_output_delay -clock pclk -min 0 $pclk_outputs
 
 # Comparator output
 # q changes after the rising cmp_clk and is sampled on the pclk edge at which cmp_clk falls,
-# so the comparator has half a cmp_clk period. It is given 1 ns of the 2 ns, and it cannot
-# change sooner than the divider, the pin and its own decision, 200 ps after the edge.
+# so the comparator has half a cmp_clk period. The delays count from cmp_clk at the port: the
+# comparator is given 1 ns of the 2 ns, and its decision takes at least 200 ps.
 set_input_delay -clock cmp_clk -max 1000 [get_ports cmp_out]
 set_input_delay -clock cmp_clk -min 200 [get_ports cmp_out]
 
