@@ -130,7 +130,7 @@ the slow corners with doubled wire loads (`benches/plot_rl.py`, from the `make r
 ## Use
 
 You need ngspice 45 with the BSIM-CMG OSDI model of the kit under `$PDK_ROOT`, Verilator, Icarus
-Verilog, Yosys, OpenROAD and the `signoff` command. `signoff` is the project's sign-off tool and judges
+Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, KLayout and the `signoff` command. `signoff` is the project's sign-off tool and judges
 every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is
 signed off. The Python packages (numpy, scikit-rf, matplotlib, pytest) are installed into `build/venv`
 by make on first use.
@@ -146,11 +146,28 @@ by make on first use.
 | `make rl` | runs the return-loss bench at the four corners |
 | `make wire-sweep` | runs the wire-load sweep at ss_hot (not in CI) and writes its table and plot |
 | `make logic`, `make reset` | runs the logic bench on the model in Verilator, and the reset test in Icarus |
+| `make flow` | takes tx_ctrl through the stock OpenROAD flow (about 13 minutes on 2 threads) and redraws `doc/figures/tx_ctrl_routed.png` |
+| `make power` | runs each block on its own supply at typical (not in CI) and writes `doc/power.txt` |
+| `make area` | writes the analog area estimate to `doc/area.txt` |
+| `make corner-figures SIGNOFF_SPEC=... SIGNOFF_RUN=...` | draws the eyes at every corner and the tap plot from a sign-off's folders |
 | `make model-params` | writes the model parameter files of the four corners into `tests/cases/` |
 | `make figures` | redraws the eye and channel plots from the latest typical runs |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/texra.toml` |
 
 `.ci/run` sets up the Python packages, runs `make all`, `make test` and the whole sign-off.
+
+The flow's `make lvs` fails as installed, so `flow/run.sh` runs the stock flow through `finish`
+without it, and the logic's layout gets no LVS. The logic's power is the flow's vectorless estimate
+at the slow corner.
+
+The benches share the block simulations that several of them need (the model's parameters at a
+corner, the clock receiver's settling and the Verilator builds) through a locked cache in
+`build/cache`, keyed on every source they read. `doc/result_cache.rst` describes it.
+
+`doc/datasheet.rst` is the user guide for integrators. It gives the pins, the clock interface, the
+modes, the register map, calibration and training with their time-outs, the results at every
+corner, power and area by block, the crosstalk penalty, the wire-load summary, the channel model
+and what was not checked.
 
 ## Layout of the project
 
@@ -159,13 +176,14 @@ by make on first use.
 | `circuits/` | one subcircuit a file: leaves ckrx, ckbuf, ser2, hr_latch, hr_mux, tap_buf, sst_leg, pad, zcal_cmp, parents serializer, ffe_mux, driver, zcal, tx_lane, and `junction.inc`, the one rule for every FinFET's junction areas |
 | `channel/` | the 20 mm three-pair stripline model |
 | `rtl/` | tx_ctrl and its modules |
+| `flow/` | the script, configuration and constraints that take tx_ctrl through the stock OpenROAD flow |
 | `model/` | the real-number model of the calibration replicas, the comparator and the link |
 | `verif/` | the logic bench, the calibration and training run, and the reset test |
 | `budget/` | the link budget (BER estimate and bathtub) |
 | `benches/` | command benches, decks, measurement code and plot scripts |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review, the failure notes and the figures |
+| `doc/` | the datasheet, the design review, the failure notes, the wire-load study, the power and area records and the figures |
 
 ## Open items
 
