@@ -49,13 +49,23 @@ STARTUP_CORNERS = ("ss_cold", "ss_hot")
 MISMATCH_CORNERS = ("tt",)
 MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
 MISMATCH_SIGMA = 0.015
-MISMATCH_CELLS = ("ckrx",)
+MISMATCH_CELLS = ("ckrx", "hr_mux", "hr_latch")
 
 # Seeds settle side by side, one run folder and one ngspice process a worker. CKRX_WORKERS
 # lowers the count on a shared machine.
 SEED_WORKERS = 4
 
-WAVES = ["ck", "ckb"]
+# Output pairs of the ffe_mux, whose crossings set the UI boundaries that the data sees
+STREAMS = (("pre", "preb"), ("main", "mainb"), ("post", "postb"))
+WAVES = ["ck", "ckb"] + [net for stream in STREAMS for net in stream]
+
+# First inverter of a tap buffer, the load of each ffe_mux output
+LOAD_FINS = 10
+
+FFE_MUX = ROOT / "circuits" / "ffe_mux.sp"
+
+# Cells placed more than once in the ffe_mux, which get one drawn copy an instance
+INSTANCE_CELLS = ("hr_mux", "hr_latch")
 
 # Receiver nodes that a run starts from and the lane sets by .ic
 BIAS_NODES = ["in_bias", "gate_p", "gate_n", "cml_tail", "cml_p", "cml_n", "slicer_in",
@@ -80,11 +90,11 @@ def slow_nodes(vdd, difference, common=None):
 
 
 def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=False,
-         hold_outputs=False):
+         hold_outputs=False, parent=None):
     """Receiver and the ffe_mux it clocks, from the host's differential clock."""
     vdd = env["vdd"]
     lines = [f"* {name}", f".include {env['header']}", f".include {cells or env['netlist']}",
-             f".include {ROOT / 'circuits' / 'ffe_mux.sp'}", ""]
+             f".include {parent or FFE_MUX}", ""]
 
     # Supply, ramped for the start-up run
     if startup:
@@ -109,10 +119,19 @@ def deck(env, name, stop, ic=None, cells=None, startup=False, operating_point=Fa
     for net in ("ck", "ckb"):
         lines.append(f"Cw_{net} {net} vss {{0.15f*wire_scale}}")
 
-    # The ffe_mux as the clock load, its streams held static
+    # The ffe_mux as the clock load. Its inputs are held apart, so every output toggles each UI.
     lines.append("Rev ev vss 100")
     lines.append("Rod od vdd 100")
     lines.append("Xffe ev od ck ckb pre preb main mainb post postb vdd vss ffe_mux")
+
+    # Tap buffer inputs on the ffe_mux outputs
+    junction = (f"asej={{junction_area({LOAD_FINS})}} adej={{junction_area({LOAD_FINS})}} "
+                f"psej={{junction_perimeter({LOAD_FINS})}} pdej={{junction_perimeter({LOAD_FINS})}}")
+    for net in WAVES[2:]:
+        for kind, rail in (("n", "vss"), ("p", "vdd")):
+            lines.append(f"Nload_{net}_{kind} load_{net} {net} {rail} {rail} {kind}mos_rvt l=20n "
+                         f"nfin={LOAD_FINS} {junction}")
+        lines.append(f"Cw_load_{net} load_{net} vss {{0.15f*wire_scale}}")
 
     # Slow nodes, and on request the receiver's outputs at half supply so that the ffe_mux
     # latches sit half on while the operating point is solved
@@ -212,6 +231,33 @@ def clock_figures(time, columns, vdd, start, stop):
             "common": (true_mean + complement_mean) / 2}
 
 
+def stream_figures(time, columns, vdd, start, stop):
+    """UI-width error and q to qb skew of each ffe_mux output pair, and the worst of them.
+
+    The outputs toggle every UI, so the high share of q - qb over a clock period gives the
+    UI widths that the differential data sees, in percent of the period as for ck.
+    """
+    level = vdd / 2
+    figures = {}
+    for true, complement in STREAMS:
+        if true not in columns or complement not in columns:
+            raise measure.MeasureError(f"no waveform of the {true} stream pair")
+        difference = np.asarray(columns[true], dtype=float) - np.asarray(columns[complement], dtype=float)
+        duty = measure.duty_cycle(time, difference, 0.0, start, stop)
+        figures[true] = {"ui_error_pct": abs(duty - 0.5) * 100,
+                         "skew_ps": skew(time, columns[true], columns[complement], level,
+                                         start, stop) * 1e12}
+    return {"streams": figures,
+            "stream_duty_error_pct": max(pair["ui_error_pct"] for pair in figures.values()),
+            "stream_skew_ps": max(pair["skew_ps"] for pair in figures.values())}
+
+
+def worst_figures(clock, streams):
+    """Worst duty error and skew over the receiver's outputs and the ffe_mux streams."""
+    return {"worst_duty_error_pct": max(clock["duty_error_pct"], streams["stream_duty_error_pct"]),
+            "worst_skew_ps": max(clock["skew_ps"], streams["stream_skew_ps"])}
+
+
 def extrapolate(values, limit=DECAY_LIMIT):
     """Rest value of a decaying sequence of three window averages (Aitken's delta squared).
 
@@ -240,7 +286,7 @@ def node_means(time, columns, first, last):
     return {node: mean_over(time, columns[node], first, last) for node in BIAS_NODES}
 
 
-def start_run(env, folder, name, ic, cells):
+def start_run(env, folder, name, ic, cells, parent=None):
     """First settling run, from an operating point with the slow nodes held.
 
     The operating point of the receiver with the ffe_mux fails in gmin and source stepping
@@ -249,7 +295,7 @@ def start_run(env, folder, name, ic, cells):
     """
     for hold_outputs in (False, True):
         text = deck(env, name, SETTLE_STOP, ic, cells, operating_point=True,
-                    hold_outputs=hold_outputs)
+                    hold_outputs=hold_outputs, parent=parent)
         try:
             return spice.run(folder, name, text, log=log)
         except spice.SpiceError as exc:
@@ -259,7 +305,7 @@ def start_run(env, folder, name, ic, cells):
     raise ReceiverError(f"{name}: no operating point with the slow nodes held")
 
 
-def settle(env, folder, cells=None, label="settle", start=None):
+def settle(env, folder, cells=None, label="settle", start=None, parent=None):
     """Settled start voltages of the receiver's nodes, found by chained runs of the loop.
 
     Without cells of its own the search runs on the grouped copy. The first run starts from an
@@ -284,15 +330,18 @@ def settle(env, folder, cells=None, label="settle", start=None):
 
         # Run the loop from the last averages, or from an operating point at first
         if ic is None:
-            output, cpu = start_run(env, folder, name, slow_nodes(vdd, 0.0), cells)
+            output, cpu = start_run(env, folder, name, slow_nodes(vdd, 0.0), cells, parent)
         else:
-            output, cpu = spice.run(folder, name, deck(env, name, SETTLE_STOP, ic, cells), log=log)
+            text = deck(env, name, SETTLE_STOP, ic, cells, parent=parent)
+            output, cpu = spice.run(folder, name, text, log=log)
         total_cpu += cpu
 
         # Measure the clock and the sensed difference over the end of the run
         time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, SETTLE_STOP)
         try:
             figures = clock_figures(time, columns, vdd, SETTLE_FROM, SETTLE_STOP)
+            figures.update(stream_figures(time, columns, vdd, SETTLE_FROM, SETTLE_STOP))
+            figures.update(worst_figures(figures, figures))
             first, last = whole_periods(time, columns["ck"], vdd / 2, SETTLE_FROM, SETTLE_STOP)
             means = node_means(time, columns, first, last)
             sensed = window_means(time, columns["avg_ck"] - columns["avg_ckb"], SETTLE_STOP)
@@ -301,11 +350,12 @@ def settle(env, folder, cells=None, label="settle", start=None):
         rest = extrapolate(sensed)
         log(f"{name}: sensed {sensed[0] * 1e3:+.3f} {sensed[1] * 1e3:+.3f} {sensed[2] * 1e3:+.3f} mV, "
             f"rest {rest * 1e3:+.3f} mV, duty {figures['duty_pct']:.3f}%, "
-            f"skew {figures['skew_ps']:.2f} ps, {cpu:.0f} CPU s")
+            f"skew {figures['skew_ps']:.2f} ps, streams {figures['stream_duty_error_pct']:.3f}% "
+            f"{figures['stream_skew_ps']:.2f} ps, {cpu:.0f} CPU s")
         if previous is not None and abs(figures["duty_pct"] - previous) < SETTLE_CHANGE_PCT:
-            return {"ic": means, "duty_error_pct": figures["duty_error_pct"],
-                    "skew_ps": figures["skew_ps"], "duty_pct": figures["duty_pct"],
-                    "runs": run, "cpu_s": total_cpu, "difference": sensed[-1]}
+            result = {key: value for key, value in figures.items() if key not in ("difference", "common")}
+            result.update({"ic": means, "runs": run, "cpu_s": total_cpu, "difference": sensed[-1]})
+            return result
         previous = figures["duty_pct"]
 
         # Start the next run at the rest value, around the outputs' common level
@@ -344,28 +394,112 @@ def grouped_cells(netlist, path):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def mismatch_cells(netlist, seed, path):
-    """Copy of the cells with a threshold offset drawn for every device of the receiver."""
+def units(line):
+    """A device line with m=K written out as K device lines, one for each parallel unit."""
+    device, semicolon, note = line.partition(";")
+    words = device.split()
+    multipliers = [word for word in words if word.lower().startswith("m=")]
+    if not multipliers:
+        return [line]
+    try:
+        count = int(multipliers[0][2:])
+    except ValueError:
+        count = 0
+    if len(multipliers) > 1 or count < 1:
+        raise ReceiverError(f"unit count is not one whole number: {device.strip()}")
+    rest = [word for word in words[1:] if word is not multipliers[0]]
+    lines = [" ".join([f"{words[0]}_{unit}"] + rest) for unit in range(count)]
+    if semicolon:
+        lines[0] += f" ;{note}"
+    return lines
+
+
+def drawn_device(line, generator):
+    """Device line with a threshold offset drawn, placed before any comment."""
+    device, semicolon, note = line.partition(";")
+    line = f"{device.rstrip()} delvtrand={generator.gauss(0.0, MISMATCH_SIGMA):.6f}"
+    return line + f" ;{note}" if semicolon else line
+
+
+def subcircuits(lines):
+    """Body lines of every subcircuit in a netlist, by lower-case name."""
+    bodies, inside = {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower()
+            bodies[inside] = []
+        elif words and words[0].lower().startswith(".ends"):
+            inside = None
+        elif inside:
+            bodies[inside].append(line)
+    return bodies
+
+
+def mismatch_cells(netlist, seed, path, parent_path=None, parent=FFE_MUX):
+    """Copy of the cells with a threshold offset drawn for every device of the receiver and
+    of the ffe_mux that it clocks.
+
+    A subcircuit line takes one draw for every instance, so each hr_mux and hr_latch instance
+    of the ffe_mux gets a copy of its cell with draws of its own, and parent_path receives a
+    copy of the ffe_mux that places those copies. A device built of m parallel units is written
+    out unit by unit, each with its own draw. Returns the count of devices drawn.
+    """
     generator = random.Random(seed)
-    lines, inside, drawn = [], None, 0
-    for line in pathlib.Path(netlist).read_text().splitlines():
+    source = pathlib.Path(netlist).read_text().splitlines()
+    drawn = {cell: 0 for cell in MISMATCH_CELLS}
+
+    # Receiver and any other single cell, drawn in place
+    lines, inside = [], None
+    for line in source:
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = words[1].lower() if len(words) > 1 else None
         elif words and words[0].lower().startswith(".ends"):
             inside = None
-        elif inside in MISMATCH_CELLS and words and words[0][0] in "Nn":
-            device, semicolon, note = line.partition(";")
-            offset = generator.gauss(0.0, MISMATCH_SIGMA)
-            line = f"{device.rstrip()} delvtrand={offset:.6f}"
-            if semicolon:
-                line += f" ;{note}"
-            drawn += 1
+        elif (inside in MISMATCH_CELLS and inside not in INSTANCE_CELLS and words
+              and words[0][0] in "Nn"):
+            for unit in units(line):
+                lines.append(drawn_device(unit, generator))
+                drawn[inside] += 1
+            continue
         lines.append(line)
-    if drawn == 0:
-        raise ReceiverError(f"no ckrx device found in {netlist}")
+
+    # One drawn copy of a cell for each of its instances in the ffe_mux
+    if parent_path is not None:
+        bodies = subcircuits(source)
+        header = {}
+        for line in source:
+            words = line.split()
+            if words and words[0].lower() == ".subckt" and len(words) > 1:
+                header[words[1].lower()] = words[2:]
+        placed = []
+        for line in pathlib.Path(parent).read_text().splitlines():
+            words = line.split(";")[0].split()
+            cell = words[-1].lower() if words and words[0][0] in "Xx" else None
+            if cell in INSTANCE_CELLS and cell in MISMATCH_CELLS:
+                if cell not in bodies:
+                    raise ReceiverError(f"{parent} places {cell}, which {netlist} lacks")
+                copy = f"{cell}_{words[0].lower()}"
+                lines.append(f".subckt {copy} {' '.join(header[cell])}")
+                for body in bodies[cell]:
+                    device = body.split()
+                    if not device or device[0][0] not in "Nn":
+                        lines.append(body)
+                        continue
+                    for unit in units(body):
+                        lines.append(drawn_device(unit, generator))
+                        drawn[cell] += 1
+                lines.append(f".ends {copy}")
+                line = " ".join(words[:-1] + [copy])
+            placed.append(line)
+        pathlib.Path(parent_path).write_text("\n".join(placed) + "\n")
+
+    missing = [cell for cell, count in drawn.items() if count == 0]
+    if missing:
+        raise ReceiverError(f"no device of {', '.join(missing)} drawn from {netlist}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
-    return drawn
+    return sum(drawn.values())
 
 
 def period_duties(time, voltage, level):
@@ -416,9 +550,11 @@ def startup(env, folder):
 def settle_seed(env, folder, seed, nominal):
     """Settle one mismatch seed from the nominal resting point."""
     cells = folder / f"cells_seed{seed}.spice"
-    drawn = mismatch_cells(env["netlist"], seed, cells)
+    parent = folder / f"ffe_mux_seed{seed}.spice"
+    drawn = mismatch_cells(env["netlist"], seed, cells, parent_path=parent)
     try:
-        result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["ic"])
+        result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["ic"],
+                        parent=parent)
     except ReceiverError as exc:
         # Count an unsettled seed at its last run, so the worst figure still covers it
         if getattr(exc, "last", None) is None:
@@ -454,13 +590,18 @@ def run_bench():
         f"skew {nominal['skew_ps']:.2f} ps")
     print(f"duty_error_pct = {nominal['duty_error_pct']:.4f}")
     print(f"skew_ps = {nominal['skew_ps']:.3f}")
+    print(f"stream_duty_error_pct = {nominal['stream_duty_error_pct']:.4f}")
+    print(f"stream_skew_ps = {nominal['stream_skew_ps']:.3f}")
 
     # Mismatch seeds at tt, each search started from the nominal resting point
     if name in MISMATCH_CORNERS:
-        worst_duty, worst_skew, unsettled = 0.0, 0.0, 0
+        worst = {key: 0.0 for key in ("duty_error_pct", "skew_ps", "stream_duty_error_pct",
+                                      "stream_skew_ps", "worst_duty_error_pct", "worst_skew_ps")}
+        unsettled = 0
         context = multiprocessing.get_context("fork")
         workers = seed_workers(os.environ.get("CKRX_WORKERS"))
-        log(f"{len(MISMATCH_SEEDS)} mismatch seeds on {workers} workers")
+        log(f"{len(MISMATCH_SEEDS)} mismatch seeds on {workers} workers, drawn in "
+            f"{', '.join(MISMATCH_CELLS)}")
         with concurrent.futures.ProcessPoolExecutor(workers, mp_context=context) as pool:
             jobs = [pool.submit(settle_seed, env, folder, seed, nominal) for seed in MISMATCH_SEEDS]
             for job in jobs:
@@ -469,12 +610,20 @@ def run_bench():
                     print(f"FAIL seed {seed}: {failure}, its last run counts")
                     unsettled += 1
                 cpu += result["cpu_s"]
+                streams = " ".join(f"{stream} {pair['ui_error_pct']:.3f}% {pair['skew_ps']:.2f} ps"
+                                   for stream, pair in result["streams"].items())
                 log(f"seed {seed}: {drawn} devices drawn, {result['runs']} runs, "
-                    f"duty {result['duty_pct']:.3f}%, skew {result['skew_ps']:.2f} ps")
-                worst_duty = max(worst_duty, result["duty_error_pct"])
-                worst_skew = max(worst_skew, result["skew_ps"])
-        print(f"duty_error_mismatch_pct = {worst_duty:.4f}")
-        print(f"skew_mismatch_ps = {worst_skew:.3f}")
+                    f"ck duty {result['duty_pct']:.3f}%, skew {result['skew_ps']:.2f} ps, {streams}")
+                for key in worst:
+                    worst[key] = max(worst[key], result[key])
+
+        # The rows take the worst of the clock pins and the streams
+        print(f"duty_error_mismatch_pct = {worst['worst_duty_error_pct']:.4f}")
+        print(f"skew_mismatch_ps = {worst['worst_skew_ps']:.3f}")
+        print(f"clock_duty_error_mismatch_pct = {worst['duty_error_pct']:.4f}")
+        print(f"clock_skew_mismatch_ps = {worst['skew_ps']:.3f}")
+        print(f"stream_duty_error_mismatch_pct = {worst['stream_duty_error_pct']:.4f}")
+        print(f"stream_skew_mismatch_ps = {worst['stream_skew_ps']:.3f}")
         print(f"mismatch_seeds = {len(MISMATCH_SEEDS)}")
         print(f"mismatch_seeds_unsettled = {unsettled}")
 

@@ -38,6 +38,13 @@ def pair(stop, duty, skew_rise=0.0, skew_fall=0.0):
     return time, true, complement
 
 
+def with_streams(waves, true, complement):
+    """Waves with every ffe_mux output pair toggling like the given clock pair."""
+    for stream, inverse in ckrx.STREAMS:
+        waves[stream], waves[inverse] = true, complement
+    return waves
+
+
 def test_square_helper_has_the_asked_duty():
     print("ckrx: the test clock has its duty cycle")
     time, clock = square(2e-9, 0.45)
@@ -90,6 +97,71 @@ def test_flat_clock_fails():
         ckrx.clock_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
 
 
+def stream_columns(bad, good_duty=0.5):
+    """Stream waves with one pair bad and the others clean, and the clock pins clean."""
+    time, true, complement = pair(2e-9, good_duty)
+    columns = with_streams({"ck": true, "ckb": complement}, true, complement)
+    for stream, (duty, rise_lag, fall_lag) in bad.items():
+        inverse = dict(ckrx.STREAMS)[stream]
+        _, columns[stream], columns[inverse] = pair(2e-9, duty, skew_rise=rise_lag, skew_fall=fall_lag)
+    return time, columns
+
+
+def test_stream_figures_known_answer():
+    print("ckrx: a 48% main stream whose complement falls 2 ps late has 2.8% UI error and 2 ps skew")
+    time, columns = stream_columns({"main": (0.48, 2e-12, 0.0)})
+    figures = ckrx.stream_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
+
+    # The differential crossing sits halfway between q and qb, so the high UI loses 1 ps of 125
+    assert figures["streams"]["main"]["ui_error_pct"] == pytest.approx(2.8, abs=0.05)
+    assert figures["streams"]["main"]["skew_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["streams"]["pre"]["ui_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["stream_duty_error_pct"] == pytest.approx(2.8, abs=0.05)
+    assert figures["stream_skew_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_stream_skew_sign_and_late_fall():
+    print("ckrx: a complement that rises 1.5 ps early on a 51% stream gives 0.4% and 1.5 ps")
+    time, columns = stream_columns({"post": (0.51, 0.0, -1.5e-12)})
+    figures = ckrx.stream_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
+    assert figures["streams"]["post"]["ui_error_pct"] == pytest.approx(0.4, abs=0.05)
+    assert figures["stream_skew_ps"] == pytest.approx(1.5, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [("pre", "post"), ("post", "pre")])
+def test_stream_figures_take_the_worst_pair(first, second):
+    print(f"ckrx: the worst UI error comes from {first} and the worst skew from {second}")
+    time, columns = stream_columns({first: (0.47, 0.0, 0.0), second: (0.5, 1e-12, 1e-12)})
+    figures = ckrx.stream_figures(time, columns, VDD, 0.5e-9, 1.9e-9)
+    assert figures["stream_duty_error_pct"] == pytest.approx(3.0, abs=0.05)
+    assert figures["stream_skew_ps"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("clock, streams, duty, skew", [
+    ((0.6, 0.2), (0.3, 1.1), 0.6, 1.1),
+    ((0.3, 1.1), (0.6, 0.2), 0.6, 1.1)])
+def test_worst_figures_in_both_orders(clock, streams, duty, skew):
+    print(f"ckrx: worst of pins {clock} and streams {streams}")
+    worst = ckrx.worst_figures({"duty_error_pct": clock[0], "skew_ps": clock[1]},
+                               {"stream_duty_error_pct": streams[0], "stream_skew_ps": streams[1]})
+    assert worst == {"worst_duty_error_pct": duty, "worst_skew_ps": skew}
+
+
+def test_stream_figures_fail_on_a_missing_or_garbled_stream():
+    print("ckrx: a missing, stopped or garbled stream fails")
+    time, columns = stream_columns({})
+    missing = dict(columns)
+    del missing["postb"]
+    with pytest.raises(measure.MeasureError):
+        ckrx.stream_figures(time, missing, VDD, 0.5e-9, 1.9e-9)
+    stopped = dict(columns, main=np.full_like(time, VDD), mainb=np.zeros_like(time))
+    with pytest.raises(measure.MeasureError):
+        ckrx.stream_figures(time, stopped, VDD, 0.5e-9, 1.9e-9)
+    garbled = dict(columns, pre=np.where(time > 1e-9, np.nan, columns["pre"]))
+    with pytest.raises(measure.MeasureError):
+        ckrx.stream_figures(time, garbled, VDD, 0.5e-9, 1.9e-9)
+
+
 def test_missing_and_garbled_waveforms_fail(tmp_path):
     print("ckrx: a missing or garbled wrdata file fails")
     with pytest.raises(spice.SpiceError):
@@ -103,7 +175,8 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
 def test_short_waveform_fails(tmp_path):
     print("ckrx: a run that stopped early fails")
     time, true, complement = pair(1e-9, 0.5)
-    rows = np.column_stack([np.column_stack((time, wave)) for wave in (true, complement)])
+    waves = with_streams({"ck": true, "ckb": complement}, true, complement)
+    rows = np.column_stack([np.column_stack((time, waves[net])) for net in ckrx.WAVES])
     np.savetxt(tmp_path / "short.txt", rows)
     with pytest.raises(spice.SpiceError):
         spice.waves(tmp_path, "short", ckrx.WAVES, 2e-9)
@@ -166,7 +239,7 @@ def model_loop(rest, tau, offset, runs, fail_free=False):
         duty = 0.5 + offset + (begin - rest) * np.exp(-stop / tau) / (2 * VDD)
         time, true, complement = pair(stop + STEP, min(max(duty, 0.3), 0.7))
         sensed = rest + (begin - rest) * np.exp(-time / tau)
-        waves = {"ck": true, "ckb": complement}
+        waves = with_streams({"ck": true, "ckb": complement}, true, complement)
         for node in ckrx.BIAS_NODES:
             waves[node] = np.full_like(time, 0.3)
         waves["avg_ck"] = VDD / 2 + sensed / 2
@@ -219,7 +292,7 @@ def test_settle_fails_when_the_loop_does_not_rest(tmp_path, monkeypatch):
     def fake_waves(folder, name, columns, stop):
         duty = 0.4 if len(count) % 2 else 0.6
         time, true, complement = pair(stop + STEP, duty)
-        waves = {"ck": true, "ckb": complement}
+        waves = with_streams({"ck": true, "ckb": complement}, true, complement)
         for node in ckrx.BIAS_NODES:
             waves[node] = np.full_like(time, 0.3)
         return time, {column: waves[column] for column in columns}
@@ -249,30 +322,75 @@ def test_startup_fails_when_the_clock_stops():
         ckrx.startup_time(time, clock, VDD / 2, PERIOD, 1.0, 16)
 
 
-def test_mismatch_copy_draws_every_receiver_device(tmp_path):
-    print("ckrx: the mismatch copy draws every ckrx device, repeatably by seed")
+def mismatch_netlist(tmp_path, names=("ckrx", "ckbuf", "hr_latch", "hr_mux")):
     netlist = tmp_path / "cells.spice"
-    cells = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in ("ckrx", "ckbuf", "hr_mux")]
-    netlist.write_text("\n".join(cells))
-    devices = sum(1 for line in cells[0].splitlines() if line.startswith("N"))
-    first = tmp_path / "first.spice"
-    again = tmp_path / "again.spice"
-    other = tmp_path / "other.spice"
-    assert ckrx.mismatch_cells(netlist, 3, first) == devices
-    ckrx.mismatch_cells(netlist, 3, again)
-    ckrx.mismatch_cells(netlist, 4, other)
-    assert first.read_text() == again.read_text() != other.read_text()
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in names))
+    return netlist
 
-    # Offsets sit before any comment and only in the receiver
+
+def cell_devices(name):
+    """Devices of a cell, counting each parallel unit of a line with m=K."""
+    count = 0
+    for line in (ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
+        if line.startswith("N"):
+            words = line.partition(";")[0].split()
+            count += next((int(word[2:]) for word in words if word.startswith("m=")), 1)
+    return count
+
+
+def test_units_write_out_each_parallel_device():
+    print("ckrx: a line of 3 one-fin units becomes 3 lines, its comment kept on the first")
+    line = "Nmpac ap ckb vdd vdd pmos_rvt l=20n nfin=1 m=3 asej={junction_area(1)} ; three units"
+    assert ckrx.units(line) == [
+        "Nmpac_0 ap ckb vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} ; three units",
+        "Nmpac_1 ap ckb vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)}",
+        "Nmpac_2 ap ckb vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)}"]
+    plain = "Nmn0 d0b d0 vss vss nmos_rvt l=20n nfin=4"
+    assert ckrx.units(plain) == [plain]
+
+
+@pytest.mark.parametrize("multiplier", ["m=0", "m=two", "m=2.5", "m=2 m=3"])
+def test_units_fail_on_a_garbled_multiplier(multiplier):
+    print(f"ckrx: a device with {multiplier} fails")
+    with pytest.raises(ckrx.ReceiverError):
+        ckrx.units(f"Nx a b c c nmos_rvt l=20n nfin=1 {multiplier}")
+
+
+def offsets_in(text):
     offsets = []
-    for line in first.read_text().splitlines():
+    for line in text.splitlines():
         if "delvtrand=" in line:
-            device = line.partition(";")[0]
-            offsets.append(float(device.split("delvtrand=")[1]))
+            offsets.append(float(line.partition(";")[0].split("delvtrand=")[1]))
+    return offsets
+
+
+def test_mismatch_copy_draws_every_receiver_device(tmp_path):
+    print("ckrx: the mismatch copy draws ckrx and every hr_mux and hr_latch instance, by seed")
+    netlist = mismatch_netlist(tmp_path)
+    devices = cell_devices("ckrx") + 3 * cell_devices("hr_mux") + 7 * cell_devices("hr_latch")
+    first, again, other = (tmp_path / f"{name}.spice" for name in ("first", "again", "other"))
+    parents = [tmp_path / f"ffe_{name}.spice" for name in ("first", "again", "other")]
+    assert ckrx.mismatch_cells(netlist, 3, first, parent_path=parents[0]) == devices
+    ckrx.mismatch_cells(netlist, 3, again, parent_path=parents[1])
+    ckrx.mismatch_cells(netlist, 4, other, parent_path=parents[2])
+    assert first.read_text() == again.read_text() != other.read_text()
+    assert parents[0].read_text() == parents[1].read_text()
+
+    # Offsets sit before any comment, one set for every instance, none in ckbuf
+    text = first.read_text()
+    offsets = offsets_in(text)
     assert len(offsets) == devices
     assert 0.010 < np.std(offsets) < 0.020
-    for other in ("ckbuf", "hr_mux"):
-        assert "delvtrand" not in first.read_text().split(f".subckt {other}")[1]
+    assert "delvtrand" not in text.split(".subckt ckbuf")[1].split(".ends")[0]
+    main = offsets_in(text.split(".subckt hr_mux_xmain")[1].split(".ends")[0])
+    pre = offsets_in(text.split(".subckt hr_mux_xpre")[1].split(".ends")[0])
+    assert len(main) == len(pre) == cell_devices("hr_mux") and main != pre
+
+    # The ffe_mux copy places each drawn instance in its own place
+    placed = parents[0].read_text()
+    assert "Xmain e2 o3 ck ckb main mainb vdd vss hr_mux_xmain" in placed
+    assert "Xo4 o3 ckb ck o4 vdd vss hr_latch_xo4" in placed
+    assert placed.count(".subckt ffe_mux") == 1
 
 
 def test_grouped_copy_merges_the_unit_pairs(tmp_path):
@@ -284,7 +402,8 @@ def test_grouped_copy_merges_the_unit_pairs(tmp_path):
     ckrx.grouped_cells(netlist, grouped)
     text = grouped.read_text()
     receiver = text.split(".ends")[0]
-    counts = {line.split()[0]: int(line.split("m=")[1]) for line in receiver.splitlines() if " m=" in line}
+    counts = {line.split()[0]: int(line.split("m=")[1].split()[0]) for line in receiver.splitlines()
+              if line.startswith("Namp") and " m=" in line}
     assert counts == {"Namp1_a": 64, "Namp1_b": 64, "Namp2_a": 16, "Namp2_b": 16}
     original = (ROOT / "circuits" / "ckrx.sp").read_text()
     devices = [line for line in original.splitlines() if line.startswith("N")]
@@ -293,12 +412,18 @@ def test_grouped_copy_merges_the_unit_pairs(tmp_path):
     assert text.count(".subckt ckbuf") == 1 and "m=" not in text.split(".subckt ckbuf")[1]
 
 
-def test_mismatch_copy_fails_without_the_receiver(tmp_path):
-    print("ckrx: a netlist without ckrx fails")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((ROOT / "circuits" / "hr_mux.sp").read_text())
+@pytest.mark.parametrize("names", [("hr_mux", "hr_latch"), ("ckrx", "hr_latch"), ("ckrx", "hr_mux")])
+def test_mismatch_copy_fails_without_a_drawn_cell(tmp_path, names):
+    print(f"ckrx: a netlist with only {' and '.join(names)} fails")
+    netlist = mismatch_netlist(tmp_path, names)
     with pytest.raises(ckrx.ReceiverError):
-        ckrx.mismatch_cells(netlist, 1, tmp_path / "copy.spice")
+        ckrx.mismatch_cells(netlist, 1, tmp_path / "copy.spice", parent_path=tmp_path / "ffe.spice")
+
+
+def test_mismatch_copy_fails_without_the_ffe_mux_copy(tmp_path):
+    print("ckrx: a mismatch copy with no ffe_mux copy leaves hr_mux undrawn and fails")
+    with pytest.raises(ckrx.ReceiverError):
+        ckrx.mismatch_cells(mismatch_netlist(tmp_path), 1, tmp_path / "copy.spice")
 
 
 # Clock interface and rank-boundary checks
@@ -496,8 +621,7 @@ def test_settle_fails_without_an_operating_point(tmp_path, monkeypatch):
 
 def test_unsettled_seed_counts_at_its_last_run(tmp_path, monkeypatch, capsys):
     print("ckrx: a mismatch seed that does not settle counts with its last run and a FAIL line")
-    cells = tmp_path / "cells.spice"
-    cells.write_text((ROOT / "circuits" / "ckrx.sp").read_text() + (ROOT / "circuits" / "ckbuf.sp").read_text())
+    cells = mismatch_netlist(tmp_path)
     for name, value in (("HEADER", str(cells)), ("NETLIST", str(cells)), ("DIR", str(tmp_path / "run")),
                         ("CORNER", "tt"), ("VDD", "0.7"), ("TEMP", "25"), ("RES_SCALE", "1"),
                         ("CAP_SCALE", "1"), ("WIRE_SCALE", "1"), ("SEED", "")):
@@ -508,10 +632,17 @@ def test_unsettled_seed_counts_at_its_last_run(tmp_path, monkeypatch, capsys):
         calls.append(folder.name)
         if folder.name == "seed13":
             error = ckrx.ReceiverError("duty error still moving after 5 runs")
-            error.last = {"duty_error_pct": 1.7, "duty_pct": 48.3, "skew_ps": 0.9}
+            error.last = figures(1.7, 0.9, 0.8, 1.3)
             raise error
-        return {"ic": {}, "duty_error_pct": 0.6, "duty_pct": 49.4, "skew_ps": 1.1, "runs": 3,
-                "cpu_s": 1.0, "difference": 0.0, "slope": -10.0}
+        return dict(figures(0.6, 1.1, 1.2, 0.4), ic={}, runs=3, cpu_s=1.0, difference=0.0)
+
+    def figures(duty, skew, stream_duty, stream_skew):
+        streams = {stream: {"ui_error_pct": stream_duty, "skew_ps": stream_skew}
+                   for stream, _ in ckrx.STREAMS}
+        return {"duty_error_pct": duty, "duty_pct": 50 - duty, "skew_ps": skew,
+                "stream_duty_error_pct": stream_duty, "stream_skew_ps": stream_skew,
+                "streams": streams, "worst_duty_error_pct": max(duty, stream_duty),
+                "worst_skew_ps": max(skew, stream_skew)}
 
     monkeypatch.setattr(ckrx, "settle", fake_settle)
     monkeypatch.setattr(ckrx, "MISMATCH_SEEDS", (12, 13))
@@ -520,6 +651,8 @@ def test_unsettled_seed_counts_at_its_last_run(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert "FAIL seed 13" in output
     assert "duty_error_mismatch_pct = 1.7000" in output and "mismatch_seeds_unsettled = 1" in output
+    assert "skew_mismatch_ps = 1.300" in output and "stream_duty_error_mismatch_pct = 1.2000" in output
+    assert "clock_skew_mismatch_ps = 1.100" in output
     # Seeds settle in worker processes, so only the nominal search is seen here
     assert calls == ["nominal"]
     assert "seed 12: " in output and "seed 13: " in output
