@@ -37,16 +37,16 @@ Ntrue1_n true1 split vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej
 Ntrue1_p true1 split vdd vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Ntrue2_n true2 true1 vss vss nmos_slvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; slvt: more overdrive, less delay shift per mV of mismatch
 Ntrue2_p true2 true1 vdd vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Ndrive_ck_n ck true2 vss vss nmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; drives the ffe_mux clock pins, 12 to 9 centres rise and fall
-Ndrive_ck_p ck true2 vdd vdd pmos_slvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
+Ndrive_ck_n ck true2 vss vss nmos_slvt l=20n nfin=1 m=9 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the ffe_mux clock pins, 12 to 9 centres rise and fall, in one-fin units because a whole driver's offset set most of the ck to ckb skew under mismatch
+Ndrive_ck_p ck true2 vdd vdd pmos_slvt l=20n nfin=1 m=12 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Complement path to ckb
 Npass_n split vdd comp1 vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; pass gate stands in for one inverter delay
 Npass_p split vss comp1 vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Ncomp2_n comp2 comp1 vss vss nmos_slvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
 Ncomp2_p comp2 comp1 vdd vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Ndrive_ckb_n ckb comp2 vss vss nmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)}
-Ndrive_ckb_p ckb comp2 vdd vdd pmos_slvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)}
+Ndrive_ckb_n ckb comp2 vss vss nmos_slvt l=20n nfin=1 m=9 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ndrive_ckb_p ckb comp2 vdd vdd pmos_slvt l=20n nfin=1 m=12 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Cross-coupled aligners
 Nalign1_n comp1 true1 vss vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; half the forward drive, so no hysteresis
@@ -57,10 +57,10 @@ Nalign3_n comp2 true2 vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} ade
 Nalign3_p comp2 true2 vdd vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Nalign4_n true2 comp2 vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Nalign4_p true2 comp2 vdd vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
-Nalign5_n ck ckb vss vss nmos_slvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; output latch at about 0.6 of the drivers pulls the crossings together
-Nalign5_p ck ckb vdd vdd pmos_slvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)}
-Nalign6_n ckb ck vss vss nmos_slvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)}
-Nalign6_p ckb ck vdd vdd pmos_slvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)}
+Nalign5_n ck ckb vss vss nmos_slvt l=20n nfin=1 m=5 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; output latch at about 0.6 of the drivers pulls the crossings together, in one-fin units as the drivers
+Nalign5_p ck ckb vdd vdd pmos_slvt l=20n nfin=1 m=5 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nalign6_n ckb ck vss vss nmos_slvt l=20n nfin=1 m=5 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Nalign6_p ckb ck vdd vdd pmos_slvt l=20n nfin=1 m=5 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * Duty sense
 * Most of the averaging capacitance sits between the two averages, so their difference keeps
