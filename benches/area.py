@@ -99,12 +99,19 @@ def parse_cells(text, source="netlist"):
         # Count devices, passives and instances
         if first[0] == "n":
             fins = [word for word in words if word.lower().startswith("nfin=")]
-            if len(fins) != 1 or any(word.lower().startswith("m=") for word in words):
-                raise AreaError(f"{where}: FinFET without one nfin or with m: {words[0]}")
+            units = [word for word in words if word.lower().startswith("m=")]
+            if len(fins) != 1 or len(units) > 1:
+                raise AreaError(f"{where}: FinFET without one nfin or with more than one m: {words[0]}")
+
+            # A row of parallel units counts the fins of every unit
             try:
-                current["fins"] += int(fins[0].split("=", 1)[1])
+                count = int(fins[0].split("=", 1)[1])
+                count *= int(units[0].split("=", 1)[1]) if units else 1
             except ValueError as exc:
-                raise AreaError(f"{where}: fin count is not an integer: {fins[0]}") from exc
+                raise AreaError(f"{where}: fin or unit count is not an integer: {words[0]}") from exc
+            if count < 1:
+                raise AreaError(f"{where}: FinFET with no fin: {words[0]}")
+            current["fins"] += count
         elif first[0] == "r":
             current["ohm"].append(scaled_value(words[3], "res_scale"))
         elif first[0] == "c":

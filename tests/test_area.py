@@ -56,9 +56,20 @@ def test_reference_cell_area_per_fin():
     assert fin_area == pytest.approx(0.00729)
 
 
+def test_units_count_every_fin():
+    print("area: a row of 3 two-fin units and a whole 4-fin device give 10 fins")
+    cells = area.parse_cells(".subckt row a y vdd vss\n"
+                             "Nn y a vss vss nmos_rvt l=20n nfin=2 m=3\n"
+                             "Np y a vdd vdd pmos_rvt l=20n nfin=4\n"
+                             ".ends row\n")
+    assert cells["row"]["fins"] == 10
+
+
 @pytest.mark.parametrize("line", [
     "Nn y a vss vss nmos_rvt l=20n",
-    "Nn y a vss vss nmos_rvt l=20n nfin=2 m=3",
+    "Nn y a vss vss nmos_rvt l=20n nfin=2 m=three",
+    "Nn y a vss vss nmos_rvt l=20n nfin=2 m=0",
+    "Nn y a vss vss nmos_rvt l=20n nfin=2 m=2 m=3",
     "Rtop vdd y 10k",
     "Cload y vss {20f*res_scale}",
     "Bsource y 0 v=1",
