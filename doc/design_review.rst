@@ -256,7 +256,12 @@ no part in it and got the requirements, the plan and the change.
        edges matched to ckrx's, gave up to 1.70% UI-width error and 2.54 ps q to qb skew at tt, and
        2.34% and 3.68 ps at ss_hot, which would take about 3.9 ps of the eye-width margin at ss_hot.
      - medium
-     - Draw hr_mux and hr_latch in the mismatch run and read duty and skew at the stream outputs,
-       then split the hr_mux clock and data devices into one-fin units, as the receiver's amplifier
-       is built, to cut their mismatch.
-     - not built yet, listed as ``review-hr-mux-mismatch`` in ``signoff/pending``
+     - The mismatch run now draws every hr_mux and hr_latch instance on its own, as well as ckrx,
+       and reads the UI-width error and q to qb skew at the ffe_mux outputs. The hr_mux clock rows
+       are 16 pmos and 14 nmos one-fin units and its pmos data switches two-fin units, and the
+       receiver's output drivers and output latch are one-fin units, because their skew passes
+       straight into q to qb skew. One-fin nmos data switches were not taken: their junctions took
+       clock to q to 23.5 ps at ss_hot.
+     - ``ckrx`` bench, rows ``ckrx_duty_mismatch`` and ``ckrx_skew_mismatch``, worst of the clock
+       pins and the streams (0.743% and 1.388 ps over eight seeds at tt, in a ``signoff sim`` run
+       of commit 07e8fe6), and ``hr_mux`` at every corner (19.64 ps clock to q at ss_hot)

@@ -369,3 +369,23 @@ At ss_hot with every wire load doubled, training on the model wins with a margin
 post 5, under the 50 mV that it needs to converge, while the transistor lane at those codes gives
 0 errors in 143 bits and a 104.1 mV eye. No locked row holds training at doubled loads, and no
 circuit was resized for it.
+
+One-fin data switches slow the hr_mux
+-------------------------------------
+With every hr_mux device split into one-fin units for the mismatch run, the junction perimeter of
+each unit on q took clock to q to 23.5 ps at ss_hot, against 20 ps. The nmos data switches stay
+whole at 7 fins and the pmos data switches are two-fin units, and the clock rows grew to 16 pmos and
+14 nmos units. Clock to q at ss_hot is now 19.64 ps.
+
+q against qb unbalanced by the split
+------------------------------------
+After the split the nominal q to qb skew of the hr_mux rose from 0.50 to 0.89 ps at tt. The nmos
+clock row went from 12 to 14 units, which brought it back to 0.54 ps.
+
+Receiver skew passes into q to qb skew
+--------------------------------------
+The hr_mux pmos stacks switch on ckb and the nmos stacks on ck, so the receiver's ck to ckb skew
+reaches the streams unchanged. On one seed, 0.81 ps at the clock pins gave 2.13 ps on the post
+stream. Each of the receiver's four output drivers moved the crossing by about 0.23 ps per 15 mV.
+The output drivers and the output latch are now one-fin units, which cut the worst pin skew over
+the eight seeds from 0.81 to 0.50 ps.
