@@ -124,9 +124,10 @@ Ngate_n5_n2 gate_n5 tn5_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} 
 * Pull-up branches, resistors on the pad side to keep the switch drains off the pad node
 * Each resistor is its branch's share of 1200 ohm less the switch at tt, so the branches
 * are binary at tt and the base carries 69% of the path conductance.
-* The switches of both paths are slvt. An rvt switch loses more drive from tt to ss_hot and
-* carried 24% of its branch there with resistors at 0.85 of nominal. Widening rvt to match
-* put 0.9 fF more on the pad, where slvt at the same fins puts slightly less.
+* The pull-up switches are slvt and the pull-down switches lvt. An rvt switch loses more
+* drive from tt to ss_hot and carried 24% of its branch there with resistors at 0.85 of
+* nominal. Widening rvt to match put 0.9 fF more on the pad, where these flavours at nearly
+* the same fins put slightly less.
 Nsw_p_base mid_p_base gate_p_base vdd vdd pmos_slvt l=20n nfin=34 asej={junction_area(34)} adej={junction_area(34)} psej={junction_perimeter(34)} pdej={junction_perimeter(34)} ; slvt for drive at ss_hot, 14% of the branch there and 19% with resistors at 0.85
 Rp_base mid_p_base pad {1544*res_scale}
 Nsw_p0 mid_p0 gate_p0 vdd vdd pmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; slvt as the other switches, 8% at ss_hot
@@ -143,20 +144,22 @@ Nsw_p5 mid_p5 gate_p5 vdd vdd pmos_slvt l=20n nfin=16 asej={junction_area(16)} a
 Rp5 mid_p5 pad {3157*res_scale}
 
 * Pull-down branches, resistors on the pad side
-Nsw_n_base mid_n_base gate_n_base vss vss nmos_slvt l=20n nfin=23 asej={junction_area(23)} adej={junction_area(23)} psej={junction_perimeter(23)} pdej={junction_perimeter(23)} ; slvt for drive at ss_hot, 15% of the branch there and 19% with resistors at 0.85
-Rn_base mid_n_base pad {1522*res_scale}
-Nsw_n0 mid_n0 gate_n0 vss vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; slvt as the other switches, 5% at ss_hot
-Rn0 mid_n0 pad {109255*res_scale}
-Nsw_n1 mid_n1 gate_n1 vss vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; slvt, 10% at ss_hot
-Rn1 mid_n1 pad {52132*res_scale}
-Nsw_n2 mid_n2 gate_n2 vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; slvt, 10% at ss_hot
-Rn2 mid_n2 pad {26066*res_scale}
-Nsw_n3 mid_n3 gate_n3 vss vss nmos_slvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; slvt, 14% at ss_hot and 18% with resistors at 0.85
-Rn3 mid_n3 pad {12621*res_scale}
-Nsw_n4 mid_n4 gate_n4 vss vss nmos_slvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; slvt, 14% at ss_hot and 18% with resistors at 0.85
-Rn4 mid_n4 pad {6311*res_scale}
-Nsw_n5 mid_n5 gate_n5 vss vss nmos_slvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} ; slvt, 14% at ss_hot and 18% with resistors at 0.85
-Rn5 mid_n5 pad {3155*res_scale}
+* Keep these lvt, not slvt. With slvt on both sides the driver's operating point at ff_cold
+* found no solution in the grouped driver deck, while either side alone converged.
+Nsw_n_base mid_n_base gate_n_base vss vss nmos_lvt l=20n nfin=26 asej={junction_area(26)} adej={junction_area(26)} psej={junction_perimeter(26)} pdej={junction_perimeter(26)} ; lvt and 26 fins for drive at ss_hot, 14% of the branch there and 18% with resistors at 0.85
+Rn_base mid_n_base pad {1534*res_scale}
+Nsw_n0 mid_n0 gate_n0 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; lvt as the other pull-down switches, 6% at ss_hot
+Rn0 mid_n0 pad {108930*res_scale}
+Nsw_n1 mid_n1 gate_n1 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; lvt, 11% at ss_hot
+Rn1 mid_n1 pad {51801*res_scale}
+Nsw_n2 mid_n2 gate_n2 vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; lvt, 11% at ss_hot
+Rn2 mid_n2 pad {25900*res_scale}
+Nsw_n3 mid_n3 gate_n3 vss vss nmos_lvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; lvt, 15% at ss_hot and 19% with resistors at 0.85
+Rn3 mid_n3 pad {12508*res_scale}
+Nsw_n4 mid_n4 gate_n4 vss vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; lvt, 15% at ss_hot and 19% with resistors at 0.85
+Rn4 mid_n4 pad {6255*res_scale}
+Nsw_n5 mid_n5 gate_n5 vss vss nmos_lvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} ; lvt, 15% at ss_hot and 19% with resistors at 0.85
+Rn5 mid_n5 pad {3127*res_scale}
 
 * Wire loads
 Cw_sm_b sm_b vss {0.15f*wire_scale}
