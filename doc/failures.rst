@@ -264,8 +264,18 @@ bit at ss_hot. Stronger turn-on pre-drivers alone gave 3 ps faster edges and lef
 Leg switch share at a crossed corner
 ------------------------------------
 At ss_hot with resistors and capacitors at 0.85 of nominal, a crossing outside the locked corners,
-the leg's pull-up switches carry 24.3% of their branch against 20%. Switches 1.35 times wider bring it
-to 18.7%, but raise the pad-side capacitance from 4.39 to 5.29 fF a leg, so they were not taken.
+the leg's pull-up switches carried 24.3% of their branch against 20%. Switches 1.35 times wider gave
+18.7%, but raised the pad-side capacitance from 4.39 to 5.29 fF a leg. The pull-up switches are now
+pmos_slvt and the pull-down switches nmos_lvt with a 26-fin base, and every branch resistor is
+reset so that resistor and switch keep the old total at tt. The share at that crossing is 19.09%,
+and the pad-side capacitance fell at three of the four corners.
+
+No operating point with slvt switches on both sides
+---------------------------------------------------
+With pmos_slvt and nmos_slvt switches together, gmin stepping, source stepping and the transient
+start all failed at ff_cold, and the zout bench stopped there. Either flavour alone converged. The
+pull-down switches are nmos_lvt instead, with the base widened from 23 to 26 fins to keep the share
+under 20%.
 
 Output impedance states not settled
 -----------------------------------
