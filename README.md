@@ -187,11 +187,11 @@ and what was not checked.
 
 ## Open items
 
-Every row of the specification that is not met yet, and every part that is not built yet, stands in
-`signoff/pending` with its reason, and `.ci/run` prints that list before the sign-off. The main open
-parts are the logic's OpenROAD flow, the layout fault and the datasheet. The comparator's trim range
-is out of reach within its ports after three attempts, and stays printed as unmet with its best
-figure. The doubled-wire case at ss_hot, a crossed-corner leg case and a review finding on the hr_mux
-clock devices under mismatch are also listed there. `doc/failures.rst` keeps the design failures met
-so far with their causes and fixes, and `doc/design_review.rst` the findings of the reviews with the
-run that covers each.
+Every row of the specification that is not met stands in `signoff/pending` with its reason, and
+`.ci/run` prints that list before the sign-off. One row is left. The comparator's trim range is out of
+reach within its ports after three recorded attempts, and stays printed as unmet with its best
+figure: the trim pair copies the input pair, so each step is a fixed fraction of the supply, and a
+step of at most 2 mV gives at most 57 mV over 31.5 codes at 0.665 V against 60 mV.
+`doc/failures.rst` keeps the design failures met so far with their causes and fixes, among them
+training at ss_hot with doubled wire loads, which wins with 32 mV of margin and does not converge.
+`doc/design_review.rst` keeps the findings of the reviews with the run that covers each.
