@@ -399,3 +399,12 @@ reaches the streams unchanged. On one seed, 0.81 ps at the clock pins gave 2.13 
 stream. Each of the receiver's four output drivers moved the crossing by about 0.23 ps per 15 mV.
 The output drivers and the output latch are now one-fin units, which cut the worst pin skew over
 the eight seeds from 0.81 to 0.50 ps.
+
+Crosstalk ratio under its stretch goal at the new codes (open)
+--------------------------------------------------------------
+After the leg and hr_mux changes, training at tt picks pre 0, post 3 instead of pre 1, post 5. In the
+sign-off of commit 6d6714c the switching eye at tt is 279.36 mV, against 250.75 mV at the old codes,
+but the quiet eye grew more, to 342.14 mV, so the ratio fell from 0.898 to 0.816 against the stretch
+goal of 0.85 and the penalty rose from 28.6 to 62.8 mV. Training maximises the margin with both
+aggressors switching at the phase the model finds worst, which is the eye that the link sees, so the
+codes were left as training finds them. No circuit was changed for the ratio.
