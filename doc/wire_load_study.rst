@@ -8,9 +8,11 @@ when those loads grow. It also names the blocks that move most, and it records t
 doubled loads called for at ss_hot.
 
 Every figure here comes from ngspice on the schematics (transistors, no layout extracted). Each
-one names its corner and the run that made it. A run named "sign-off 207d9a3" is the whole
-sign-off that ``.ci/run`` made on a clean clone of that commit. The other runs were made for this
-study with ``signoff sim`` or the make targets below, at the commits named.
+one names its corner and the run that made it. A run named "sign-off" with a commit, such as
+"sign-off 6d6714c", is the whole sign-off that ``.ci/run`` made on a clean clone of that commit.
+The other runs were made for this study with ``signoff sim`` or the make targets below, at the
+commits named. Sign-off 6d6714c is the latest, with the leg's slvt and lvt switches, the ``hr_mux``
+and clock receiver built from one-fin units, and the model's near-end bit check.
 
 Which loads each run scales
 ---------------------------
@@ -64,200 +66,225 @@ main (borrowed legs pull against it) or opposing it (all 24 legs pull one way).
      - Run
    * - Eye height
      - ss_hot
-     - 176.26 mV
-     - 92.79 mV
-     - -83.47 mV (-47%)
+     - 176.76 mV
+     - 120.39 mV
+     - -56.37 mV (-32%)
      - driver and final muxes
-     - lane, sign-off 207d9a3 and commit 65f82d1
+     - lane, sign-off 6d6714c
    * - Eye width
      - ss_hot
-     - 0.902 UI
-     - 0.633 UI
-     - -0.269 UI
+     - 0.917 UI
+     - 0.906 UI
+     - -0.011 UI
      - driver and final muxes
-     - lane, sign-off 207d9a3 and commit 65f82d1
-   * - Eye height
-     - ss_hot
-     - 169.16 mV
-     - 104.12 mV
-     - -65.04 mV (-38%)
-     - driver and final muxes
-     - lane, sign-off d471a73 and commit 57eb457
-   * - Eye width
-     - ss_hot
-     - 0.897 UI
-     - 0.885 UI
-     - -0.012 UI
-     - driver and final muxes
-     - lane, sign-off d471a73 and commit 57eb457
+     - lane, sign-off 6d6714c
    * - Eye height
      - ss_cold
-     - 236.77 mV
-     - 202.25 mV
-     - -34.52 mV (-15%)
+     - 243.90 mV
+     - 222.36 mV
+     - -21.54 mV (-9%)
      - not separated at ss_cold
-     - lane, sign-off 207d9a3
+     - lane, sign-off 6d6714c
    * - Eye width
      - ss_cold
-     - 0.910 UI
-     - 0.919 UI
-     - +0.009 UI
+     - 0.933 UI
+     - 0.926 UI
+     - -0.007 UI
      - not separated at ss_cold
-     - lane, sign-off 207d9a3
+     - lane, sign-off 6d6714c
    * - zout, high, taps agree
      - tt
-     - 49.97 / 49.54 ohm
-     - 49.99 / 49.60 ohm
-     - +0.06 ohm
+     - 49.81 / 49.42 ohm
+     - 49.79 / 49.45 ohm
+     - +0.03 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, high, taps oppose
      - tt
-     - 49.86 / 49.36 ohm
-     - 49.84 / 49.34 ohm
-     - -0.02 ohm
+     - 49.77 / 49.27 ohm
+     - 49.75 / 49.25 ohm
+     - -0.03 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, low, taps agree
      - tt
-     - 49.54 / 49.97 ohm
-     - 49.60 / 49.99 ohm
-     - +0.06 ohm
+     - 49.42 / 49.81 ohm
+     - 49.45 / 49.79 ohm
+     - +0.03 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, low, taps oppose
      - tt
-     - 49.36 / 49.86 ohm
-     - 49.34 / 49.84 ohm
-     - -0.02 ohm
+     - 49.27 / 49.77 ohm
+     - 49.25 / 49.75 ohm
+     - -0.03 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, high, taps agree
      - ss_hot
-     - 50.79 / 50.78 ohm
-     - 50.85 / 50.83 ohm
-     - +0.06 ohm
+     - 50.58 / 50.24 ohm
+     - 50.56 / 50.22 ohm
+     - -0.02 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, high, taps oppose
      - ss_hot
-     - 50.29 / 50.30 ohm
-     - 50.25 / 50.26 ohm
+     - 50.44 / 49.88 ohm
+     - 50.42 / 49.86 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 6d6714c
+   * - zout, low, taps agree
+     - ss_hot
+     - 50.24 / 50.58 ohm
+     - 50.22 / 50.56 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 6d6714c
+   * - zout, low, taps oppose
+     - ss_hot
+     - 49.88 / 50.44 ohm
+     - 49.86 / 50.42 ohm
+     - -0.02 ohm
+     - none (DC figure)
+     - zout, sign-off 6d6714c
+   * - zout, high, taps agree
+     - ss_cold
+     - 50.84 / 50.85 ohm
+     - 50.81 / 50.81 ohm
      - -0.04 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
-   * - zout, low, taps agree
-     - ss_hot
-     - 50.78 / 50.79 ohm
-     - 50.83 / 50.85 ohm
-     - +0.06 ohm
-     - none (DC figure)
-     - zout, sign-off 207d9a3
-   * - zout, low, taps oppose
-     - ss_hot
-     - 50.30 / 50.29 ohm
-     - 50.26 / 50.25 ohm
+     - zout, sign-off 6d6714c
+   * - zout, high, taps oppose
+     - ss_cold
+     - 50.69 / 50.71 ohm
+     - 50.65 / 50.67 ohm
      - -0.04 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
-   * - zout, high, taps agree
-     - ss_cold
-     - 50.88 / 50.82 ohm
-     - 50.86 / 50.81 ohm
-     - -0.02 ohm
-     - none (DC figure)
-     - zout, sign-off 207d9a3
-   * - zout, high, taps oppose
-     - ss_cold
-     - 50.54 / 50.49 ohm
-     - 50.52 / 50.47 ohm
-     - -0.02 ohm
-     - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, low, taps agree
      - ss_cold
-     - 50.82 / 50.88 ohm
-     - 50.80 / 50.87 ohm
-     - -0.02 ohm
+     - 50.85 / 50.84 ohm
+     - 50.81 / 50.81 ohm
+     - -0.04 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, low, taps oppose
      - ss_cold
-     - 50.49 / 50.54 ohm
-     - 50.47 / 50.52 ohm
-     - -0.02 ohm
+     - 50.71 / 50.69 ohm
+     - 50.67 / 50.65 ohm
+     - -0.04 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, high, taps agree
      - ff_cold
-     - 50.00 / 49.39 ohm
-     - 49.99 / 49.39 ohm
-     - -0.01 ohm
+     - 49.91 / 49.61 ohm
+     - 49.89 / 49.60 ohm
+     - -0.02 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, high, taps oppose
      - ff_cold
-     - 49.97 / 49.19 ohm
-     - 49.96 / 49.18 ohm
-     - -0.01 ohm
+     - 49.90 / 49.51 ohm
+     - 49.88 / 49.50 ohm
+     - -0.02 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, low, taps agree
      - ff_cold
-     - 49.39 / 50.00 ohm
-     - 49.39 / 49.99 ohm
-     - -0.01 ohm
+     - 49.61 / 49.91 ohm
+     - 49.60 / 49.89 ohm
+     - -0.02 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - zout, low, taps oppose
      - ff_cold
-     - 49.19 / 49.97 ohm
-     - 49.18 / 49.96 ohm
-     - -0.01 ohm
+     - 49.51 / 49.90 ohm
+     - 49.50 / 49.88 ohm
+     - -0.02 ohm
      - none (DC figure)
-     - zout, sign-off 207d9a3
+     - zout, sign-off 6d6714c
    * - Return loss 4 to 8 GHz
      - ss_hot
+     - 10.20 dB
+     - 9.66 dB
+     - -0.54 dB
+     - sst_leg pad-side capacitance
+     - rl, sign-off 6d6714c
+   * - Return loss 4 to 8 GHz
+     - ss_cold
      - 10.03 dB
      - 9.50 dB
-     - -0.53 dB
+     - -0.54 dB
      - sst_leg pad-side capacitance
-     - rl, sign-off d471a73 and commit 57eb457
-   * - Return loss 4 to 8 GHz
-     - ss_cold
-     - 10.07 dB
-     - 9.50 dB
-     - -0.57 dB
-     - sst_leg pad-side capacitance
-     - rl, sign-off d471a73
+     - rl, sign-off 6d6714c
 
-The table holds two pairs of eyes at ss_hot. In the first pair the 1x eye comes from sign-off
-207d9a3 and the 2x eye from the lane of ``make build/signoff/wire-sweep/lane_2.log`` made with the
-repaired hr_latch as local commit 65f82d1, before it was rebased onto main. Both used the model of
-207d9a3 for their codes, (0, 4) at 1x and (1, 4) at 2x. At commit 36236d7, whose model fits the
-leg pulse to a PRBS7 run through the ffe_mux, the same lane stopped in that characterisation at 2x
-with "near-end crossings spread 21.4 ps from their mean phase" (its check allowed a quarter of a
-UI, 15.6 ps), so no lane, zout or return-loss figure existed there at 2x. The second pair comes
-after the clock receiver change and the repair of that check (see Near-end bit check below). Its
-1x eye is from sign-off d471a73 with codes (1, 5), and its 2x eye from ``signoff sim
-signoff/texra.toml lane --corner ss_hot --at wire_scale=2`` at commit 57eb457 with codes (0, 5).
-The circuits of the two runs are the same. At ss_cold both eyes come from sign-off 207d9a3, made
-before the repair and before the phase window moved.
+Every figure in this table comes from sign-off 6d6714c, which ran the lane, zout and rl benches
+at 1x and at 2x in one run with the same circuits. At 2x each bench found its own codes by
+calibration and training on a model characterised with the doubled loads. The codes were the same
+as at 1x, (0, 5) at ss_hot, (0, 4) at ss_cold and (0, 3) at ff_cold, except at tt, where training
+picked (0, 4) at 2x against (0, 3) at 1x. At ss_hot with doubled loads training did not converge
+(winning margin 48 mV, against 50 mV), and the benches ran at the pair that it left.
 
-zout is a DC figure, so the wire loads move it only through the trained codes. At tt the post code
-went from 2 to 3 and at ss_hot the pre code from 0 to 1, and no state moved by more than 0.07 ohm.
-The rl bench landed while this study ran (commit a79c8cd). It was run at ss_hot only, with ``signoff
-sim signoff/texra.toml rl --corner ss_hot --at wire_scale=N``. At 1x it gave 10.03 dB from 4 to 8
-GHz (15.32 dB from 0.1 to 4 GHz), and at 2x it stopped in the model's characterisation for the
-reason above. After the repair it gave 9.50 dB from 4 to 8 GHz and 14.50 dB from 0.1 to 4 GHz at 2x
-(commit 57eb457). At ss_cold the sign-off of commit d471a73 measured it at both scales. Its largest
-input from the wire loads is the leg's pad-side capacitance, which grows by 0.96 fF a leg (see
-below).
+The eye is the margin that moves. At ss_hot it lost 56.37 mV (32%) and kept its width, and at
+ss_cold it lost 21.54 mV (9%). Every bit was right at both corners, and every one of the four
+wire2x stretch rows is met at every point. zout is a DC figure, so the wire loads move it only
+through the trained codes, and no state moved by more than 0.04 ohm. The return loss from 4 to 8
+GHz fell by 0.54 dB at both slow corners, while the pad node grew from 274.95 fF to 307.30 fF at
+ss_hot and from 285.35 fF to 324.44 fF at ss_cold. Its largest input from the wire loads is the
+leg's pad-side capacitance, which grew by 0.96 fF a leg in the block benches below, run on the
+earlier leg.
 
-The eye is the margin that moves, and the lane with only the driver and final mux loads doubled (see
-the sweep) shows where it goes. With the codes and model of the sweep's 1x lane it lost 92 mV of the
+At ss_hot with doubled loads the model's eye on the lane's own bits was 146.12 mV against the
+transistor eye of 120.39 mV, 21.37% apart, against 18.49% at 1x (209.45 mV against 176.76 mV).
+The model row asks 20% at the four corners and holds nothing at doubled loads. The far end at
+ss_hot is not linear in the bits, which the model's superposition cannot hold, and the doubled
+loads make it worse (the fit residual of the characterisation was 13.48 mV rms at 2x).
+
+Earlier pairs of eyes
+---------------------
+
+These pairs ran before the leg and ``hr_mux`` changes and are kept for the history of the study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - Corner
+     - 1x
+     - 2x
+     - Runs and codes
+   * - ss_hot
+     - 176.26 mV, 0.902 UI
+     - 92.79 mV, 0.633 UI
+     - sign-off 207d9a3 (0, 4) and commit 65f82d1 (1, 4)
+   * - ss_hot
+     - 169.16 mV, 0.897 UI
+     - 104.12 mV, 0.885 UI
+     - sign-off d471a73 (1, 5) and commit 57eb457 (0, 5)
+   * - ss_cold
+     - 236.77 mV, 0.910 UI
+     - 202.25 mV, 0.919 UI
+     - sign-off 207d9a3
+   * - ss_cold
+     - 236.8 mV, 0.932 UI
+     - 212.9 mV, 0.913 UI
+     - sign-off d471a73
+
+In the first pair the 2x eye comes from the lane of ``make build/signoff/wire-sweep/lane_2.log``
+made with the repaired hr_latch as local commit 65f82d1, before it was rebased onto main, with the
+model of 207d9a3. At commit 36236d7, whose model fits the leg pulse to a PRBS7 run through the
+ffe_mux, the same lane stopped in that characterisation at 2x with "near-end crossings spread 21.4
+ps from their mean phase" (its check allowed a quarter of a UI, 15.6 ps), so no lane, zout or
+return-loss figure existed there at 2x. The second pair comes after the clock receiver change and
+the repair of that check (see Near-end bit check below). The circuits of its two runs are the same.
+In those runs zout moved by at most 0.07 ohm, and the return loss from 4 to 8 GHz fell from 10.03
+dB to 9.50 dB at ss_hot and from 10.07 dB to 9.50 dB at ss_cold.
+
+The eye loss belongs to the driver and the final muxes. With the codes and model of the sweep's 1x
+lane, the lane with only the driver and final mux loads doubled (see the sweep) lost 92 mV of the
 170 mV eye at ss_hot, about as much as the 83 mV that the lane with every load doubled lost against
-sign-off 207d9a3, so the eye loss belongs to the driver and the final muxes.
+sign-off 207d9a3.
 
 Blocks at ss_hot
 ----------------
@@ -268,7 +295,8 @@ signoff/texra.toml BENCH --corner ss_hot --at wire_scale=2`` at commit 3962fd1, 
 block benches are those of 207d9a3. The hr_mux bench is a deck that does not name
 ``wire_scale``, so ``signoff sim`` refuses ``--at`` for it. Its deck from sign-off 207d9a3 was
 run by hand in ngspice with ``.param wire_scale`` set to 1 and to 2. All of these ran before the
-hr_latch repair described below.
+hr_latch repair described below, and none was run again at 2x after the clock receiver change or
+the leg and ``hr_mux`` changes.
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +512,7 @@ ps from their mean phase, against its limit of a quarter of a UI. At 3x the leg'
 the path current at code 2 still moving at the end of its 200 ps step. Both are results of the
 sweep, and the 2x lane made before the model's change is in the table of margins above. The 2x point
 has figures since the near-end bit check replaced the spread limit (see Near-end bit check below).
-The sweep was not run again.
+The sweep was not run again after the clock receiver change or the leg and ``hr_mux`` changes.
 
 With only the driver, tap buffer and hr_mux loads doubled, the lane kept every bit and its width
 (0.803 UI), but its eye fell to 77.60 mV, under the 80 mV that the eye row asks of the slow
@@ -641,93 +669,98 @@ At ss_hot with doubled loads the fit's residual is twice that at 1x and the fitt
 Figures at ss_hot with doubled loads
 ------------------------------------
 
-Each figure below comes from ``signoff sim signoff/texra.toml BENCH --corner ss_hot --at
-wire_scale=2`` at commit 57eb457, with every wire load of the IP doubled (the first case in the
-table of loads above). The lane compares 143 bits of PRBS7 with both aggressors switching, so it
-shows that the lane carries data and proves no error rate.
+The first column of figures below comes from sign-off 6d6714c, with every wire load of the IP
+doubled (the first case in the table of loads above). The second comes from ``signoff sim
+signoff/texra.toml BENCH --corner ss_hot --at wire_scale=2`` at commit 57eb457, the first run after
+the near-end bit check, made before the leg and ``hr_mux`` changes. The lane compares 143 bits of
+PRBS7 with both aggressors switching, so it shows that the lane carries data and proves no error
+rate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 26 16 12
+   :widths: 40 22 20 18
 
-   * - Figure at ss_hot, ``wire_scale`` 2
-     - Value
-     - Source
+   * - Figure at ss_hot, ``wire_scale`` 2, source and bench
+     - Sign-off 6d6714c
+     - Commit 57eb457
      - Bench
-   * - PRBS7 bit errors, both aggressors switching
+   * - PRBS7 bit errors, both aggressors switching (transistors)
      - 0 of 143
-     - transistors
+     - 0 of 143
      - lane
-   * - Far-end eye height (stretch limit 80 mV)
+   * - Far-end eye height (stretch limit 80 mV, transistors)
+     - 120.39 mV
      - 104.12 mV
-     - transistors
      - lane
-   * - Far-end eye width (stretch limit 0.50 UI)
+   * - Far-end eye width (stretch limit 0.50 UI, transistors)
+     - 0.906 UI
      - 0.885 UI
-     - transistors
      - lane
-   * - Model eye height on the lane's bits, and its error
+   * - Model eye height on the lane's bits, and its error (model and transistors)
+     - 146.12 mV, 21.37%
      - 97.85 mV, 6.02%
-     - model and transistors
      - lane
-   * - Energy, byte pins to pad
+   * - Energy, byte pins to pad (transistors)
+     - 0.3442 pJ/bit
      - 0.3148 pJ/bit
-     - transistors
      - lane
-   * - ck8 duty-cycle error over the compared bits
+   * - ck8 duty-cycle error over the compared bits (transistors)
+     - 0.033%
      - 0.098%
-     - transistors
      - lane
-   * - zout, high, taps agree (txp / txn)
+   * - zout, high, taps agree (txp / txn, transistors)
+     - 50.56 / 50.22 ohm
      - 50.85 / 50.83 ohm
-     - transistors
      - zout
    * - zout, high, taps oppose
+     - 50.42 / 49.86 ohm
      - 50.25 / 50.26 ohm
-     - transistors
      - zout
    * - zout, low, taps agree
+     - 50.22 / 50.56 ohm
      - 50.83 / 50.85 ohm
-     - transistors
      - zout
    * - zout, low, taps oppose
+     - 49.86 / 50.42 ohm
      - 50.26 / 50.25 ohm
-     - transistors
      - zout
    * - zout at the largest pair (4, 7), eight values
+     - 49.86 to 50.54 ohm
      - 50.25 to 51.13 ohm
-     - transistors
      - zout
-   * - Return loss, 0.1 to 4 GHz
+   * - Return loss, 0.1 to 4 GHz (transistors)
+     - 14.86 dB
      - 14.50 dB
-     - transistors
      - rl
-   * - Return loss, 4 to 8 GHz (stretch limit 8 dB)
+   * - Return loss, 4 to 8 GHz (stretch limit 8 dB, transistors)
+     - 9.66 dB
      - 9.50 dB
-     - transistors
      - rl
-   * - Largest pad node, pad cell and die side
+   * - Largest pad node, pad cell and die side (transistors)
+     - 307.3 fF
      - 332.3 fF
-     - transistors
      - rl
-   * - Trim codes, FFE pair and winning margin from training
+   * - Trim codes, FFE pair and winning margin from training (model and RTL)
+     - 47 / 47, (0, 5), 48 mV, not converged
      - 50 / 48, (0, 5), 32 mV, not converged
-     - model and RTL
      - each of the three
 
-The four wire2x rows are met at ss_hot. The eye is wider than the 0.633 UI of the lane of commit
-65f82d1, which ran before the clock receiver change with codes (1, 4), and 65 mV lower than the
-1x eye of sign-off d471a73. The return loss from 4 to 8 GHz fell 0.53 dB from 1x, and the pad node
-grew from 289.5 fF to 332.3 fF. zout matched the 2x figures of sign-off 207d9a3 to within
-0.01 ohm. The lane bench took 1,136 CPU seconds in all (2.91 s a bit in its lane run), zout 502 s
-and rl 464 s, each with its own characterisation and training.
+The four wire2x rows are met at ss_hot in both runs. In sign-off 6d6714c the eye is 56.37 mV lower
+than at 1x in the same run, the return loss from 4 to 8 GHz fell 0.54 dB from 1x, and the pad node
+grew from 274.95 fF to 307.30 fF. Against commit 57eb457, the eye is 16.27 mV higher and the pad
+node 25 fF smaller, with the leg's new switches. The model's eye moved further from the
+transistor eye, from 6.02% to 21.37%. The lane bench took 653 CPU seconds in its lane run
+(3.44 s a bit), and zout and rl took 37.2 s and 45.0 s, because the sign-off's result cache let
+them reuse the model's characterisation that the lane had made.
 
-Calibration and training on the model did not converge at ss_hot with doubled loads. The largest
-margin, at (0, 5), was 32 mV, under the 50 mV at which training converges, so the three benches
-took that pair as the logic left it. No row of the specification holds training with doubled
-loads, but ``signoff sim`` judges the training row at the point it is given, so the model bench
-there (``signoff sim signoff/texra.toml model --corner ss_hot --at wire_scale=2`` at commit
-e57aa45, 445 CPU seconds) reports it missed. That run gave these figures from the model.
+Calibration and training on the model did not converge at ss_hot with doubled loads in either
+run. The largest margin, at (0, 5), was 48 mV in sign-off 6d6714c and 32 mV at commit 57eb457,
+under the 50 mV at which training converges, so the three benches took that pair as the logic
+left it. No row of the specification holds training with doubled loads, and the sign-off runs the
+model bench at 1x only. ``signoff sim`` judges the training row at the point it is given, so the
+model bench there (``signoff sim signoff/texra.toml model --corner ss_hot --at wire_scale=2`` at
+commit e57aa45, before the leg and ``hr_mux`` changes, 445 CPU seconds) reports it missed. That
+run gave these figures from the model, and it was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -746,10 +779,11 @@ e57aa45, 445 CPU seconds) reports it missed. That run gave these figures from th
    * - Estimated log10 BER, 1.5 ps rms random jitter and 2 mV rms noise
      - -36.61
 
-On the lane's own bits the model eye was within 6.02% of the transistor eye. The transistor eye
-leaves about 52 mV on either side of the threshold, while the training margin and the PRBS31 eye
-are taken over far more bits with the aggressors at their worst launch. The two were not compared
-on the same bits. No circuit was changed for this.
+At commit 57eb457 the model eye on the lane's own bits was within 6.02% of the transistor eye,
+and in sign-off 6d6714c 21.37% above it. The transistor eye leaves about 60 mV on either side of
+the threshold in sign-off 6d6714c, while the training margin and the PRBS31 eye are taken over far
+more bits with the aggressors at their worst launch. The two were not compared on the same bits.
+No circuit was changed for this.
 
 Running the study
 -----------------
