@@ -15,7 +15,12 @@ calibration and training sequencers.
 The driver is built from 24 unit legs per pad. Every leg picks the pre-cursor, main or
 post-cursor stream through its own selection mux, so the FFE taps borrow main legs and no
 separate tap driver exists. Each leg's pull-up and pull-down is a base resistor branch and six
-binary-weighted branches, trimmed to 1200 ohm, so 24 legs give 50 ohm per pad.
+binary-weighted branches, trimmed to 1200 ohm, so 24 legs give 50 ohm per pad. Every branch
+has its own data switch. The pull-up switches are low-threshold PMOS (``pmos_slvt``) and the
+pull-down switches are ``nmos_lvt`` with a 26-fin base switch, so that no switch carries more than
+20% of its branch at ss_hot, even with resistors and capacitors at 0.85 of nominal there. Super-low
+threshold devices on both sides left the driver without an operating point at ff_cold, which is why
+the pull-down side is one flavour higher.
 
 Every figure in this datasheet names its corner, its source and the run that made it. The
 source is one of: transistors (ngspice on the schematics, with estimated junction areas and wire
@@ -42,6 +47,12 @@ two 8 Gb/s streams. The ``ffe_mux`` retimes them in a chain of latches (``hr_lat
 half-rate muxes (``hr_mux``) clocked at 8 GHz make the pre-cursor, main and post-cursor streams
 at 16 Gb/s, one UI apart. Six tap buffers (``tap_buf``) carry the three streams and their
 complements to the legs. Bit 0 of each word, and of each byte, leaves the pad first.
+
+The clock devices of each ``hr_mux`` are rows of one-fin units (16 PMOS and 14 NMOS) and its PMOS
+data switches are five two-fin units, so that under mismatch every unit takes its own offset and the
+offsets of a row average. The NMOS data switches stay whole at 7 fins, because one-fin units put
+enough junction capacitance on q to push the clock to output delay past 20 ps at ss_hot. The output
+drivers and the output latch of the clock receiver are one-fin units for the same reason.
 
 Pins
 ----
@@ -181,9 +192,9 @@ The rank-boundary bench drives these pins at the nominal offset and at both ends
 tolerance at every corner. Its setup and hold margins are in the results table below.
 
 The clock receiver holds the 8 GHz duty cycle with a loop that senses at the ``ffe_mux`` clock
-pins. At ss_hot it took 11.4 ns from power-up to a clock within 1% duty cycle (transistors,
-``ckrx`` bench in the sign-off run of commit 3ed01a9). Allow the loop this time before you send
-data.
+pins. It took 11.26 ns at ss_hot and 11.00 ns at ss_cold from power-up to a clock within 1% duty
+cycle (transistors, ``ckrx`` bench in the sign-off of commit 6d6714c). Allow the loop this time
+before you send data.
 
 Operating modes
 ---------------
@@ -342,8 +353,8 @@ the codes at (0, 0). The far end must therefore count margins for the 280 reques
 training. In this release that count came from the far-end sampler of the real-number model.
 
 These codes were found by calibration and training of the RTL on the model, and the lane,
-zout, ffe, rl and xtalk benches take their codes from the same run at their corner (sign-off
-of commit d471a73).
+zout, ffe, rl and xtalk benches take their codes from the same run at their corner (``model``
+bench, sign-off of commit 6d6714c).
 
 .. list-table::
    :header-rows: 1
@@ -359,42 +370,46 @@ of commit d471a73).
      - 32
      - 30
      - 31
-     - 1, 5
-     - 118 mV
+     - 0, 3
+     - 122 mV
    * - ss_hot
      - 32
-     - 50
-     - 48
-     - 1, 5
-     - 78 mV
+     - 47
+     - 47
+     - 0, 5
+     - 82 mV
    * - ss_cold
      - 32
-     - 43
-     - 43
+     - 42
+     - 42
      - 0, 4
-     - 100 mV
+     - 104 mV
    * - ff_cold
      - 32
-     - 13
+     - 14
      - 15
      - 0, 3
      - 136 mV
 
+Since the leg and ``hr_mux`` changes, training picks no pre-cursor leg at any corner. At tt it
+picks (0, 3), where the sign-off of commit d471a73 found (1, 5) with the earlier circuits.
+
 .. figure:: figures/training_tt.png
 
-   Margin of every (pre, post) pair in training at tt, with the winner marked (model and RTL,
-   ``model`` bench, sign-off run of commit 3ed01a9, whose circuits are those of commit d471a73).
+   Margin of every (pre, post) pair in training at tt, with the winner (0, 3) marked (model and
+   RTL, ``model`` bench, sign-off of commit 6d6714c). The title names the equivalent ``signoff
+   sim`` command.
 
 Results at every corner
 -----------------------
 
-Every figure in this table comes from the whole sign-off (``signoff run signoff/texra.toml``)
-on a clean clone of commit d471a73, unless its row says otherwise. The corners are tt (0.7 V,
-25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C) and ff_cold (0.735 V, -40 C). Resistors
-and capacitors are at 1.15 times nominal at the slow corners and 0.85 at ff_cold, and every wire
-load is 0.15 fF times ``wire_scale`` (1 unless a row doubles it). The transistor lane simulates
-190 bits of PRBS7 through the pads and the channel with both aggressors switching, and compares
-143 of them. Such a short run shows that the lane carries
+Every figure in this table comes from the sign-off of commit 6d6714c, the whole sign-off (``signoff
+run signoff/texra.toml``) that ``.ci/run`` made on a clean clone of that commit, unless its row
+says otherwise. The corners are tt (0.7 V, 25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C)
+and ff_cold (0.735 V, -40 C). Resistors and capacitors are at 1.15 times nominal at the slow
+corners and 0.85 at ff_cold, and every wire load is 0.15 fF times ``wire_scale`` (1 unless a row
+doubles it). The transistor lane simulates 190 bits of PRBS7 through the pads and the channel with
+both aggressors switching, and compares 143 of them. Such a short run shows that the lane carries
 data and proves no error rate. The bit error rate is an estimate from the model's pulse and
 crosstalk responses with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open are
 not met yet and are listed under Limitations.
@@ -419,107 +434,107 @@ not met yet and are listed under Limitations.
      - transistors, ``lane``
    * - Far-end eye height, trained codes
      - at least 80 mV (slow corners)
-     - 250.8 mV
-     - 169.2 mV
-     - 236.8 mV
-     - 291.9 mV
+     - 279.36 mV
+     - 176.76 mV
+     - 243.90 mV
+     - 291.22 mV
      - transistors, ``lane``
    * - Far-end eye width
      - at least 0.50 UI (slow corners)
-     - 0.890 UI
-     - 0.897 UI
-     - 0.932 UI
+     - 0.937 UI
+     - 0.917 UI
+     - 0.933 UI
      - 0.946 UI
      - transistors, ``lane``
    * - Energy, byte pins to pad, clock buffers included
      - at most 0.6 pJ/bit at tt (stretch 0.45)
-     - 0.381 pJ/bit
-     - 0.319
-     - 0.308
-     - 0.403
+     - 0.372 pJ/bit
+     - 0.336
+     - 0.316
+     - 0.416
      - transistors, ``lane``
    * - ck8 duty-cycle error over the compared bits
      - (design target: 1%)
-     - 0.08%
+     - 0.26%
      - 0.04%
-     - 0.11%
-     - 0.21%
+     - 0.33%
+     - 0.42%
      - transistors, ``lane``
    * - Model eye height against the transistor eye
      - at most 20%
-     - 1.7%
-     - 11.1%
-     - 4.7%
-     - 8.1%
+     - 4.24%
+     - 18.49%
+     - 0.22%
+     - 7.92%
      - model and transistors, ``lane``
    * - CPU time of the lane
      - (design target: 4 s a bit)
-     - 3.1 s a bit
-     - 2.9 s a bit
-     - 2.5 s a bit
-     - 2.7 s a bit
+     - 3.7 s a bit
+     - 3.6 s a bit
+     - 3.6 s a bit
+     - 4.0 s a bit
      - ``lane``
    * - Eye height with aggressors switching over quiet, and the penalty
      - stretch: at least 0.85
-     - 0.898, 28.6 mV (279.4 mV quiet)
-     - 
-     - 
-     - 
+     - 0.8165 (missed), 62.8 mV (342.14 mV quiet)
+     -
+     -
+     -
      - transistors, ``xtalk``
    * - Output impedance, four states, both pads
      - 45 to 55 ohm
-     - 49.36 to 50.10
-     - 50.29 to 50.96
-     - 50.49 to 50.88
-     - 49.19 to 50.00
+     - 49.27 to 49.81
+     - 49.88 to 50.58
+     - 50.69 to 50.85
+     - 49.51 to 49.91
      - transistors, ``zout``
    * - Output impedance at the largest pair (4, 7)
      - (no limit)
-     - 49.36 to 50.10
-     - 50.29 to 51.17
-     - 50.49 to 51.12
-     - 49.19 to 49.97
+     - 49.27 to 49.77
+     - 49.88 to 50.56
+     - 50.69 to 50.96
+     - 49.51 to 49.90
      - transistors, ``zout``
    * - Output impedance over eight mismatch seeds at tt
      - 45 to 55 ohm
-     - 48.83 to 50.65
-     - 
-     - 
-     - 
+     - 49.25 to 50.35
+     -
+     -
+     -
      - transistors, ``zout_mc``
    * - Return loss, 0.1 to 4 GHz and 4 to 8 GHz
      - at least 10 dB and 8 dB (slow corners)
      - 16.16 / 10.71 dB (a)
-     - 15.32 / 10.03 dB
-     - 15.46 / 10.07 dB
+     - 15.62 / 10.20 dB
+     - 15.35 / 10.03 dB
      - 16.51 / 11.00 dB (a)
      - transistors, ``rl``
    * - Pad node, pad cell and die side
      - (design target: 150 fF times cap_scale plus 90 fF)
      - 257.9 fF (a)
-     - 289.5 fF
-     - 280.4 fF
+     - 274.9 fF
+     - 285.4 fF
      - 246.1 fF (a)
      - transistors, ``rl``
    * - Post-cursor de-emphasis at post 7
      - at least 6 dB
+     - 7.60 dB
      - 7.59 dB
-     - 7.57 dB
-     - 7.58 dB
      - 7.59 dB
+     - 7.60 dB
      - transistors, ``ffe``
    * - Pre-cursor preshoot at pre 4
      - at least 3 dB
+     - 3.52 dB
      - 3.51 dB
-     - 3.50 dB
-     - 3.51 dB
+     - 3.52 dB
      - 3.52 dB
      - transistors, ``ffe``
    * - Joint de-emphasis and preshoot at (4, 7)
      - at least 6 dB and 3 dB
+     - 18.06 / 3.52 dB
      - 18.05 / 3.51 dB
-     - 18.04 / 3.50 dB
-     - 18.05 / 3.51 dB
+     - 18.06 / 3.52 dB
      - 18.06 / 3.52 dB
      - transistors, ``ffe``
    * - Taps at code 0, both taps monotonic
@@ -545,10 +560,10 @@ not met yet and are listed under Limitations.
      - model and RTL, ``model``
    * - Estimated log10 BER at the trained codes
      - at most -12
-     - -74.1
-     - -74.0
-     - -81.9
-     - -85.1
+     - -82.9
+     - -76.1
+     - -80.7
+     - -84.4
      - model, ``model`` (estimate)
    * - PRBS31 errors at the trained codes
      - 0 of at least 100,000
@@ -560,72 +575,72 @@ not met yet and are listed under Limitations.
    * - Logic bench failures and cases
      - 0 failures, at least 6 cases
      - 0 of 31
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - RTL on the model, ``logic``
    * - Outputs unknown after reset, bits checked
      - 0, at least 100
      - 0 of 158
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - RTL in Icarus, ``reset``
    * - Channel loss at 8 GHz, pads excluded
      - 5.75 to 6.25 dB
      - 6.00 dB
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - channel model, ``channel``
    * - Channel far-end crosstalk at 8 GHz, each aggressor
      - -27 to -25 dB
      - -26.0 dB
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - channel model, ``channel``
    * - Leg trim code for 1200 ohm, pull-up / pull-down
      - 3 to 60
-     - 29 / 29
-     - 50 / 48
-     - 44 / 44
-     - 13 / 14
+     - 29 / 30
+     - 48 / 48
+     - 43 / 43
+     - 14 / 14
      - transistors, ``leg``
    * - Largest trim step, switch share of a branch
      - at most 1.5%, at most 20%
-     - 1.05%, 14.8%
-     - 0.90%, 19.0%
-     - 0.92%, 14.7%
-     - 1.31%, 13.0%
+     - 1.053%, 12.38%
+     - 0.904%, 14.78%
+     - 0.925%, 12.05%
+     - 1.292%, 11.15%
      - transistors, ``leg``
    * - Leg pad-side capacitance
      - (design target: 90 fF for 24 legs)
-     - 4.39 fF
-     - 4.29 fF
-     - 4.15 fF
-     - 4.82 fF
+     - 4.290 fF
+     - 4.272 fF
+     - 4.115 fF
+     - 4.807 fF
      - transistors, ``leg``
    * - Rank-boundary setup / hold margin, worst of three ends, 2 GHz
      - at least 15%
-     - 43.0 / 43.0%
-     - 43.0 / 35.2%
-     - 43.0 / 35.2%
-     - 43.0 / 43.0%
+     - 42.97 / 42.97%
+     - 42.97 / 39.06%
+     - 42.97 / 35.16%
+     - 42.97 / 42.97%
      - transistors, ``ser2``
    * - Rank-boundary setup / hold margin, 4 GHz
      - at least 15%
-     - 43.0 / 46.9%
-     - 31.3 / 54.7%
-     - 35.2 / 50.8%
-     - 46.9 / 43.0%
+     - 42.97 / 46.88%
+     - 31.25 / 54.69%
+     - 35.16 / 50.78%
+     - 46.88 / 42.97%
      - transistors, ``ser2``
    * - Rank-boundary setup / hold margin, 8 GHz
      - at least 15%
-     - 35.0 / 31.1%
-     - 27.2 / 38.9%
-     - 31.1 / 38.9%
-     - 42.8 / 31.1%
+     - 38.88 / 31.06%
+     - 31.06 / 27.16%
+     - 31.06 / 38.88%
+     - 42.78 / 31.06%
      - transistors, ``ser2``
    * - Byte to tap streams from the host pins, bit errors
      - 0
@@ -634,12 +649,12 @@ not met yet and are listed under Limitations.
      - 0 of 65
      - 0 of 65
      - transistors, ``serializer``
-   * - hr_mux clock to output
-     - at most 20 ps
-     - 13.4 ps
-     - 17.5 ps
-     - 15.9 ps
-     - 10.5 ps
+   * - hr_mux clock to output, and q to qb skew
+     - at most 20 ps (clock to output)
+     - 14.95 ps, 0.41 ps
+     - 19.64 ps, 0.48 ps
+     - 17.83 ps, 0.66 ps
+     - 11.60 ps, 0.46 ps
      - transistors, ``hr_mux``
    * - Tap stream skew and edge at the legs
      - at most 1.5 ps, at most 20 ps
@@ -648,19 +663,26 @@ not met yet and are listed under Limitations.
      - 0.36, 13.5 ps
      - 0.28, 9.2 ps
      - transistors, ``tap_buf``
-   * - ckrx duty-cycle error and ck to ckb skew
+   * - ckrx duty-cycle error and ck to ckb skew at the clock pins
      - at most 1%, at most 1.5 ps
-     - 0.18%, 0.17 ps
-     - 0.25%, 0.34 ps
-     - 0.21%, 0.23 ps
-     - 0.21%, 0.35 ps
+     - 0.37%, 0.39 ps
+     - 0.32%, 0.24 ps
+     - 0.42%, 0.51 ps
+     - 0.43%, 0.62 ps
      - transistors, ``ckrx``
-   * - ckrx over eight mismatch seeds at tt, duty error and skew
+   * - UI-width error and q to qb skew of the ffe_mux streams
+     - (no limit)
+     - 0.17%, 0.54 ps
+     - 0.46%, 0.60 ps
+     - 0.15%, 0.56 ps
+     - 0.02%, 0.56 ps
+     - transistors, ``ckrx``
+   * - Mismatch over eight seeds at tt, worst at the streams (at the clock pins)
      - at most 1%, at most 1.5 ps
-     - 0.60%, 0.69 ps, every seed settled
-     - 
-     - 
-     - 
+     - 0.74%, 1.39 ps (0.61%, 0.50 ps), every seed settled
+     -
+     -
+     -
      - transistors, ``ckrx``
    * - Comparator trim range, largest step
      - at least 60 mV, at most 2 mV
@@ -671,86 +693,103 @@ not met yet and are listed under Limitations.
      - transistors, ``zcal_cmp``
    * - Wire loads doubled: eye height and width
      - stretch: 80 mV, 0.50 UI
-     - 
-     - no figure (open)
-     - 212.9 mV, 0.913 UI
-     - 
+     -
+     - 120.39 mV, 0.906 UI
+     - 222.36 mV, 0.926 UI
+     -
      - transistors, ``lane``
    * - Wire loads doubled: output impedance
      - stretch: 45 to 55 ohm
-     - 49.34 to 50.03
-     - no figure (open)
-     - 50.47 to 50.93
-     - 49.18 to 49.98
+     - 49.25 to 49.79
+     - 49.86 to 50.56
+     - 50.65 to 50.81
+     - 49.50 to 49.89
      - transistors, ``zout``
    * - Wire loads doubled: return loss 4 to 8 GHz
      - stretch: at least 8 dB
-     - 
-     - no figure (open)
+     -
+     - 9.66 dB
      - 9.50 dB
-     - 
+     -
      - transistors, ``rl``
 
 (a) The rl bench runs in the sign-off at the slow corners only, where its rows are. The tt and
 ff_cold figures come from ``make rl`` (``signoff sim`` of the rl bench at each corner) at commit
-7f79057.
+7f79057, before the clock receiver change of commit d471a73 and before the leg and ``hr_mux``
+changes. They were not run again.
 
-The three ss_hot cells with doubled wire loads that read "no figure" were filled later by
-``signoff sim`` at commit 57eb457, with the same circuits. They are given under Wire-load
-sensitivity.
+Five figures moved across a limit or a stretch goal, or close to one, since the sign-off of commit
+d471a73:
+
+- The crosstalk ratio at tt is 0.8165, under the stretch goal of 0.85 (it was 0.898). Training now
+  picks (0, 3) at tt instead of (1, 5), and the quiet eye grew more than the switching eye. See
+  Crosstalk penalty.
+- The model eye at ss_hot differs from the transistor eye by 18.49%, inside the 20% limit but up
+  from 11.1%.
+- The ``hr_mux`` clock to output at ss_hot is 19.64 ps, inside the 20 ps limit but up from
+  17.5 ps, because its clock devices are now rows of one-fin units.
+- The mismatch run at tt now draws every device of ``ckrx``, ``hr_mux`` and ``hr_latch`` and reads
+  the duty cycle and skew at the clock pins and at the three ``ffe_mux`` outputs. The worst q to qb
+  skew of a stream over the eight seeds is 1.39 ps, inside the 1.5 ps limit. The worst at the
+  clock pins is 0.50 ps, against 0.69 ps in the earlier run that drew ``ckrx`` alone.
+- With every wire load doubled at ss_hot, the lane, zout and rl benches now print figures and meet
+  their stretch goals, but training on the model there does not converge (48 mV against 50 mV, at
+  (0, 5)), and the model eye differs from the transistor eye by 21.37%. No limit holds either
+  figure at doubled loads.
 
 Eyes and taps
 -------------
 
 The eyes below are the far-end differential voltage of the transistor lane, folded over its 143
 compared bits at the trained codes with both aggressors switching. They were drawn by ``make
-corner-figures`` from the lane folders of the sign-off run of commit 3ed01a9, whose circuits are
-those of commit d471a73, so their heights and widths match the results table.
+corner-figures`` from the lane folders of the sign-off of commit 6d6714c, so their heights and
+widths match the results table. Each title names the equivalent ``signoff sim`` command.
 
 .. figure:: figures/eye_tt.png
 
-   Far-end eye at tt, FFE (1, 5), 250.8 mV and 0.890 UI (transistors, ``lane`` bench, sign-off
-   run of commit 3ed01a9).
+   Far-end eye at tt, FFE (0, 3), 279.36 mV and 0.937 UI (transistors, ``lane`` bench, sign-off
+   of commit 6d6714c).
 
 .. figure:: figures/eye_ss_hot.png
 
-   Far-end eye at ss_hot, FFE (1, 5), 169.2 mV and 0.897 UI (transistors, ``lane`` bench,
-   sign-off run of commit 3ed01a9).
+   Far-end eye at ss_hot, FFE (0, 5), 176.76 mV and 0.917 UI (transistors, ``lane`` bench,
+   sign-off of commit 6d6714c).
 
 .. figure:: figures/eye_ss_cold.png
 
-   Far-end eye at ss_cold, FFE (0, 4), 236.8 mV and 0.932 UI (transistors, ``lane`` bench,
-   sign-off run of commit 3ed01a9).
+   Far-end eye at ss_cold, FFE (0, 4), 243.90 mV and 0.933 UI (transistors, ``lane`` bench,
+   sign-off of commit 6d6714c).
 
 .. figure:: figures/eye_ff_cold.png
 
-   Far-end eye at ff_cold, FFE (0, 3), 291.9 mV and 0.946 UI (transistors, ``lane`` bench,
-   sign-off run of commit 3ed01a9).
+   Far-end eye at ff_cold, FFE (0, 3), 291.22 mV and 0.946 UI (transistors, ``lane`` bench,
+   sign-off of commit 6d6714c).
 
 .. figure:: figures/taps_tt.png
 
    DC tap weights at the pads into 100 ohm against the pre-cursor code (post at 0) and the
-   post-cursor code (pre at 0) at tt (transistors, ``ffe`` bench, sign-off run of commit
-   3ed01a9).
+   post-cursor code (pre at 0) at tt (transistors, ``ffe`` bench, sign-off of commit 6d6714c,
+   which the title names).
 
-Each borrowed leg moves about 14.6 mV of weight from main to its tap at tt. Post-cursor
-de-emphasis is 20 log10((w_main + w_post) / (w_main - w_post)) with pre at 0, and pre-cursor
-preshoot is 20 log10((w_main + w_pre) / (w_main - w_pre)) with post at 0. With both taps on, the
-steady level is w_main - w_pre - w_post, the level after a transition w_main + w_post - w_pre and
-the peak w_main + w_pre + w_post.
+Each borrowed leg moves about 14.6 mV of weight from main to its tap at tt, out of 351.9 mV with
+every leg on main. Post-cursor de-emphasis is 20 log10((w_main + w_post) / (w_main - w_post)) with
+pre at 0, and pre-cursor preshoot is 20 log10((w_main + w_pre) / (w_main - w_pre)) with post at 0.
+With both taps on, the steady level is w_main - w_pre - w_post, the level after a transition
+w_main + w_post - w_pre and the peak w_main + w_pre + w_post.
 
 .. figure:: figures/bathtub_tt.png
 
-   Estimated bit error rate against the sampling phase at the trained codes at tt, with 1.5 ps
-   rms random jitter and 2 mV rms input noise (model, ``model`` bench, sign-off run of commit
-   3ed01a9).
+   Estimated bit error rate against the sampling phase at the trained codes (0, 3) at tt, with
+   1.5 ps rms random jitter and 2 mV rms input noise (model, ``model`` bench, sign-off of commit
+   6d6714c).
 
 .. figure:: figures/return_loss.png
 
    Differential return loss at the pads at the trained codes, at the four corners and at the slow
    corners with doubled wire loads (transistors, ``make rl`` at commit 7f79057, before the clock
-   receiver change of commit d471a73). In the sign-off of commit d471a73 the ss_hot case with
-   doubled wire loads gave no figure, and at commit 57eb457 it gave 9.50 dB from 4 to 8 GHz.
+   receiver change of commit d471a73 and before the leg and ``hr_mux`` changes). It was not
+   redrawn. The sign-off of commit 6d6714c measured the slow corners, at 1x and 2x, and its
+   figures are in the results table.
 
 Crosstalk penalty
 -----------------
@@ -770,8 +809,12 @@ terminated as usual.
      - Aggressors quiet
      - Result
    * - Far-end eye height
-     - 250.75 mV
-     - 279.37 mV
+     - 279.36 mV
+     - 342.14 mV
+     -
+   * - Far-end eye width
+     - 0.937 UI
+     - 0.956 UI
      -
    * - Bits compared, errors
      - 143, 0
@@ -780,30 +823,36 @@ terminated as usual.
    * - Ratio, switching over quiet (stretch: at least 0.85)
      -
      -
-     - 0.898
+     - 0.8165, missed
    * - Penalty, quiet less switching
      -
      -
-     - 28.6 mV
+     - 62.78 mV
 
-Source: transistors, ``xtalk`` bench, sign-off of commit d471a73. The ratio meets the
-specification's stretch row. Each aggressor gives -26.0 dB of far-end crosstalk at 8 GHz in the
-channel model.
+Source: transistors, ``xtalk`` bench at the trained codes (0, 3), sign-off of commit 6d6714c.
+Each aggressor gives -26.0 dB of far-end crosstalk at 8 GHz in the channel model.
+
+The ratio misses the specification's stretch goal of 0.85, which gates no release. In the sign-off
+of commit d471a73, at the codes (1, 5) that training found with the earlier leg and ``hr_mux``, the
+ratio was 0.898 (250.75 mV switching against 279.37 mV quiet). With (0, 3) the switching eye grew
+by 28.6 mV and the quiet eye by 62.8 mV, so the penalty more than doubled. Training maximises the
+margin with both aggressors switching at their worst phase, which is the eye that the link sees,
+so the codes were left as training finds them, and no circuit was changed for the ratio.
 
 Power by block
 --------------
 
-``make power`` runs each block at tt with the load and activity of its own block bench, every
-block on a supply of its own, and gives the mean supply power over whole bytes or bits of PRBS7
-at 16 Gb/s. The clock receiver, clock buffers, serializer and ``ffe_mux`` run together from the
-host pins at the nominal clock phase, as in the serializer bench, with six tap buffers as the
-load. The tap buffers and the 48 legs run together at the trained codes, each stream driven like
-an ``hr_mux`` output as in the tap buffer bench, into the pads, the channel with quiet aggressors
-and the far-end 100 ohm termination. ``zcal`` rests as it does after calibration, with the
-replicas off and ``cmp_clk`` low. Each run checks that its data arrived (no errors on the three
-tap streams, and none on the near end against the main stream).
+``make power`` runs each block at tt with the load and activity of its own block bench, every block
+on a supply of its own, and gives the mean supply power over whole bytes or bits of PRBS7 at 16
+Gb/s. The clock receiver, clock buffers, serializer and ``ffe_mux`` run together from the host pins
+at the nominal clock phase, as in the serializer bench, with six tap buffers as the load. The tap
+buffers and the 48 legs run together at the trained codes (0, 3), each stream driven like an
+``hr_mux`` output as in the tap buffer bench, into the pads, the channel with quiet aggressors and
+the far-end 100 ohm termination. ``zcal`` rests as it does after calibration, with the replicas off
+and ``cmp_clk`` low. Each run checks that its data arrived (no errors on the three tap streams, and
+none on the near end against the main stream).
 
-.. list-table:: Power by block at tt (transistors, ``make power`` at commit 41fa7ad)
+.. list-table:: Power by block at tt (transistors, ``make power`` on the circuits of commit 6d6714c)
    :header-rows: 1
    :widths: 30 14 14 42
 
@@ -812,8 +861,8 @@ tap streams, and none on the near end against the main stream).
      - Energy (fJ/bit)
      - Load and activity
    * - ``ckrx``
-     - 329.5
-     - 20.6
+     - 351.8
+     - 22.0
      - Serializer run, drives the ffe_mux clock pins
    * - ``ckbuf`` (2)
      - 23.7
@@ -824,29 +873,29 @@ tap streams, and none on the near end against the main stream).
      - 2.2
      - Serializer run, PRBS7 bytes, ffe_mux inputs as load
    * - ``ffe_mux`` (7 ``hr_latch``, 3 ``hr_mux``)
-     - 95.3
-     - 6.0
+     - 112.8
+     - 7.1
      - Serializer run, six tap_buf inputs as load
    * - ``tap_buf`` (6)
      - 354.1
      - 22.1
      - Driver run, 24 leg inputs each and their wires
    * - ``sst_leg`` in the driver (48)
-     - 5232.3
-     - 327.0
+     - 5031.8
+     - 314.5
      - Driver run, pads, channel and 100 ohm far-end load
    * - Data path, the blocks of ``tx_lane``
-     - 6070.4
-     - 379.4
+     - 5909.7
+     - 369.4
      - Sum of the rows above
    * - ``zcal``
-     - 35.9
-     - 2.2
+     - 36.4
+     - 2.3
      - At rest after calibration, replicas off, cmp_clk low
 
-The blocks of ``tx_lane`` add up to 6.07 mW, or 0.379 pJ/bit at 16 Gb/s. The lane's own energy
-at tt is 0.381 pJ/bit (6.10 mW), measured on one supply over its 143 compared bits with both
-aggressors switching (transistors, ``lane`` bench, sign-off of commit d471a73). The sum is 0.4%
+The blocks of ``tx_lane`` add up to 5.91 mW, or 0.369 pJ/bit at 16 Gb/s. The lane's own energy
+at tt is 0.3725 pJ/bit (5.96 mW), measured on one supply over its 143 compared bits with both
+aggressors switching (transistors, ``lane`` bench, sign-off of commit 6d6714c). The sum is 0.8%
 lower than the lane. The two agree this closely because every block runs with the load that it
 has in the lane. They differ in these ways:
 
@@ -858,13 +907,16 @@ has in the lane. They differ in these ways:
 - In the serializer run the tap buffers that load the ``ffe_mux`` drive no legs, which changes
   their input capacitance a little.
 
-The driver takes 86% of the data path. At DC, 2.9 mA flows from the pull-up of one pad through
-the channel (20 ohm a line) and the far-end termination to the pull-down of the other pad, which
-is 2.0 mW. Whenever a tap disagrees with main, its borrowed legs pull against the main legs of
-the same pad and add to that current. The rest goes into the legs' selection muxes, pre-drivers
-and switches and into the pads. The reference current into ``iref`` (20 uA) comes from the host
-and is in no row. ``zcal`` draws most of its power in the divider of two 20 kohm resistors that
-makes vref (12.3 uW), and it is not part of the lane's energy.
+The driver takes 85% of the data path. At DC, 2.9 mA flows from the pull-up of one pad through the
+channel (20 ohm a line) and the far-end termination to the pull-down of the other pad, which is 2.0
+mW. Whenever a tap disagrees with main, its borrowed legs pull against the main legs of the same
+pad and add to that current. The rest goes into the legs' selection muxes, pre-drivers and switches
+and into the pads. Against the ``make power`` run of commit 41fa7ad, made at (1, 5) before the leg
+and ``hr_mux`` changes, the driver draws 200 uW less, because three borrowed legs pull against main
+instead of six. The ``ffe_mux`` and the clock receiver draw 17.5 uW and 22.3 uW more, with their
+clock devices and output drivers now built from one-fin units. The reference current into ``iref``
+(20 uA) comes from the host and is in no row. ``zcal`` draws most of its power in the divider of
+two 20 kohm resistors that makes vref (12.3 uW), and it is not part of the lane's energy.
 
 Area by block
 -------------
@@ -878,7 +930,7 @@ draws no resistor or capacitor, so resistors are taken as strips of 500 ohm a sq
 wide on a 0.2 um pitch (25 kohm/um2), and capacitors as metal finger capacitors of 2 fF/um2.
 Wire loads are not counted, and the pads are bumps with ESD, outside the estimate.
 
-.. list-table:: Analog area estimate (circuits as last changed in commit caf2518)
+.. list-table:: Analog area estimate (circuits as last changed in commit cdbdd88)
    :header-rows: 1
    :widths: 22 8 9 11 9 10 10 10 11
 
@@ -920,13 +972,13 @@ Wire loads are not counted, and the pads are bumps with ESD, outside the estimat
      - 4.46
    * - ``ffe_mux`` (7 ``hr_latch``, 3 ``hr_mux``)
      - 1
-     - 762
+     - 822
      - 0.0
      - 0.0
-     - 5.55
+     - 5.99
      - 0.00
      - 0.00
-     - 5.55
+     - 5.99
    * - ``tap_buf``
      - 6
      - 822
@@ -938,22 +990,22 @@ Wire loads are not counted, and the pads are bumps with ESD, outside the estimat
      - 5.99
    * - ``sst_leg`` in the driver
      - 48
-     - 15888
-     - 19709.4
+     - 16032
+     - 20019.7
      - 0.0
-     - 115.82
-     - 788.38
+     - 116.87
+     - 800.79
      - 0.00
-     - 904.20
+     - 917.66
    * - ``zcal`` (12 ``sst_leg``, ``zcal_cmp``)
      - 1
-     - 4184
-     - 12871.1
+     - 4220
+     - 12948.7
      - 280.0
-     - 30.50
-     - 514.85
+     - 30.76
+     - 517.95
      - 140.00
-     - 685.35
+     - 688.71
    * - Analog total
      -
      -
@@ -962,7 +1014,7 @@ Wire loads are not counted, and the pads are bumps with ESD, outside the estimat
      -
      -
      -
-     - 1841.80
+     - 1859.06
    * - ``tx_ctrl`` (logic, standard cells from the flow)
      -
      -
@@ -973,19 +1025,21 @@ Wire loads are not counted, and the pads are bumps with ESD, outside the estimat
      -
      - 337
 
-Resistors set the analog area. Each leg carries about 410 kohm in its 14 branches, so the 48
-driver legs and the 12 replica legs hold 985 um2 of the 1842 um2, and the binary-weighted
+Resistors set the analog area. Each leg carries about 417 kohm in its 14 branches, so the 48
+driver legs and the 12 replica legs hold 1001 um2 of the 1859 um2, and the binary-weighted
 resistor DAC of the comparator's offset trim (7.9 Mohm) holds another 316 um2. The clock
 receiver's 379 fF of capacitors add 190 um2. A denser resistor shrinks the estimate in
-proportion.
+proportion. The leg's resistors, reset for the new switch flavours, add 12.4 um2 to the driver
+against the circuits of commit caf2518, and the unit rows of the three ``hr_mux`` add 60 fins to the
+``ffe_mux``.
 
 Logic timing and area
 ---------------------
 
 The logic, ``tx_ctrl``, goes through the kit's stock OpenROAD flow with the slow corner for
 synthesis, and it is timed after routing at the kit's slow and fast libraries with a 5% derate.
-The figures below come from ``signoff sim signoff/texra.toml flow`` at commit b9b6503 (RTL through
-the flow, routed and extracted by the flow).
+The figures below come from the ``flow`` bench in the sign-off of commit 6d6714c (RTL through
+the flow, routed and extracted by the flow), and they equal those of commit b9b6503.
 
 .. list-table::
    :header-rows: 1
@@ -1020,7 +1074,8 @@ byte pins.
 .. figure:: figures/tx_ctrl_routed.png
 
    Routed ``tx_ctrl`` from the kit's stock OpenROAD flow, drawn from the flow's final DEF by
-   ``make flow`` (RTL through the flow, commit 5e7949a).
+   ``make flow`` (RTL through the flow, commit 3d1bc94, since when the logic and the flow are
+   unchanged).
 
 Wire-load sensitivity
 ---------------------
@@ -1039,51 +1094,59 @@ and the return loss move little.
      - 1x
      - 2x
      - Run
+   * - Eye height and width, every load doubled
+     - ss_hot
+     - 176.76 mV, 0.917 UI
+     - 120.39 mV, 0.906 UI
+     - sign-off of commit 6d6714c
+   * - Eye height and width, every load doubled
+     - ss_cold
+     - 243.90 mV, 0.933 UI
+     - 222.36 mV, 0.926 UI
+     - sign-off of commit 6d6714c
+   * - Output impedance, four states, both pads
+     - tt, ss_hot, ss_cold, ff_cold
+     - 49.27 to 50.85 ohm
+     - 49.25 to 50.81 ohm
+     - sign-off of commit 6d6714c
+   * - Return loss, 4 to 8 GHz
+     - ss_hot
+     - 10.20 dB
+     - 9.66 dB
+     - sign-off of commit 6d6714c
+   * - Return loss, 4 to 8 GHz
+     - ss_cold
+     - 10.03 dB
+     - 9.50 dB
+     - sign-off of commit 6d6714c
    * - Eye height, driver, tap buffer and hr_mux loads doubled
      - ss_hot
      - 169.63 mV
      - 77.60 mV (under 80 mV)
      - wire sweep, commits eb8e1aa (1x) and 36236d7
-   * - Eye height and width, every load doubled
-     - ss_hot
-     - 169.2 mV, 0.897 UI
-     - 104.1 mV, 0.885 UI
-     - sign-off of commit d471a73 (1x), commit 57eb457 (2x)
-   * - Eye height and width, every load doubled
-     - ss_cold
-     - 236.8 mV, 0.932 UI
-     - 212.9 mV, 0.913 UI
-     - sign-off of commit d471a73
    * - Eye height, every load at 1.5x
      - ss_hot
      - 169.63 mV
      - 136.55 mV (at 1.5x)
      - wire sweep, commits eb8e1aa (1x) and 36236d7
-   * - Output impedance, four states, both pads
-     - tt, ss_cold, ff_cold
-     - 49.19 to 50.88 ohm
-     - 49.18 to 50.93 ohm
-     - sign-off of commit d471a73
-   * - Return loss, 4 to 8 GHz
-     - ss_hot
-     - 10.03 dB
-     - 9.50 dB
-     - commit 36236d7 (1x), commit 57eb457 (2x)
-   * - Return loss, 4 to 8 GHz
-     - ss_cold
-     - 10.07 dB
-     - 9.50 dB
-     - sign-off of commit d471a73
 
-The eye loss belongs to the driver and the final muxes. With only their loads doubled at
-ss_hot (commit 36236d7, before the clock receiver change of commit d471a73), the lane kept every
-bit and 0.803 UI of width, but its eye fell under the 80 mV that the slow corners need. In the
-block benches the hr_mux's q to qb skew nearly tripled and the tap buffer's edge at the legs
-passed 20 ps. With every load doubled at ss_hot the lane kept every bit, but calibration and
-training on the model did not converge there (winning margin 32 mV at (0, 5), against 50 mV),
-and the benches ran at the pair that training left. The output impedance is a DC figure and
-moved by less than 0.07 ohm. If your layout adds more than the estimated wire load to the
-driver, the tap buffers or the ``hr_mux`` outputs, expect the slow-corner eye to shrink first.
+With every load doubled, the lane kept every bit at both slow corners, and each of the four wire2x
+stretch rows is met at every point, ss_hot included. The eye at ss_hot lost 56.4 mV (32%), and at
+ss_cold 21.5 mV (9%). The output impedance is a DC figure and moved by less than 0.04 ohm at every
+corner, and the return loss from 4 to 8 GHz fell by 0.5 dB at both slow corners. At ss_hot with
+doubled loads, calibration and training on the model did not converge (winning margin 48 mV at
+(0, 5), against 50 mV), and the lane, zout and rl benches ran at the pair that training left. There
+the model's eye differs from the transistor eye by 21.37%, more than the 20% that the model row asks
+at the four corners, although no row holds the model at doubled loads. At tt with doubled loads
+training picked (0, 4) instead of (0, 3).
+
+The last two rows come from the wire sweep at ss_hot, made before the clock receiver change of
+commit d471a73 and before the leg and ``hr_mux`` changes, and they were not run again. With only
+the driver, tap buffer and hr_mux loads doubled, the lane kept every bit and 0.803 UI of width, but
+its eye fell under the 80 mV that the slow corners need. In the block benches of that time the
+hr_mux's q to qb skew nearly tripled and the tap buffer's edge at the legs passed 20 ps. If your
+layout adds more than the estimated wire load to the driver, the tap buffers or the ``hr_mux``
+outputs, expect the slow-corner eye to shrink first.
 
 Channel model
 -------------
@@ -1139,30 +1202,30 @@ These parts were not checked or are not met. Treat them as open when you integra
 - No block is drawn, so every transistor figure comes from schematics with estimated junction
   areas and wire loads. No DRC, LVS or extraction was run on the analog macros.
 - The comparator's offset trim spans 56.3 mV at ss_hot against the 60 mV asked (59.4 mV at tt,
-  56.4 mV at ss_cold), with every step at most 2 mV. This is out of reach within the
-  comparator's ports after three attempts and stays unmet.
-- With every wire load doubled at ss_hot, training on the model does not converge (32 mV
-  against 50 mV), although the lane carries its bits with a 104.1 mV eye. With only the driver
-  and final mux loads doubled, the eye at ss_hot was 77.6 mV, under 80 mV, before the clock
-  receiver change of commit d471a73, and that case was not run again.
-- At ss_hot with resistors and capacitors at 0.85 of nominal, a crossing outside the four
-  corners, the leg's pull-up switches carry 24.3% of their branch against 20%.
-- The mismatch run of the clock receiver draws only ``ckrx``. A separate run of three mismatched
-  ``hr_mux`` gave up to 2.34% duty error and 3.68 ps of q to qb skew at ss_hot, so the clock
-  devices after the receiver's sense point are not yet covered.
-- At ss_hot the far end is not linear in the bits (8.4 mV rms from the best linear fit), which
-  the model's superposition cannot hold. It costs part of the model's agreement there (11.1%,
-  inside 20%).
+  56.4 mV at ss_cold), with every step at most 2 mV. This is out of reach within the comparator's
+  ports after three attempts and stays unmet. It is the one row left open.
+- The crosstalk ratio at tt is 0.8165, under the stretch goal of 0.85, at the codes (0, 3) that
+  training now picks. The stretch goal gates no release.
+- With every wire load doubled at ss_hot, training on the model does not converge (48 mV against
+  50 mV), although the lane carries its bits with a 120.39 mV eye, and the model's eye there
+  differs from the transistor eye by 21.37%. With only the driver and final mux loads doubled,
+  the eye at ss_hot was 77.6 mV, under 80 mV, before the clock receiver change of commit d471a73
+  and the leg and ``hr_mux`` changes, and that case was not run again.
+- Corners outside the four were not run in the sign-off. At ss_hot with resistors and capacitors
+  at 0.85 of nominal, the leg's switches carry at most 19.09% of their branch against 20%, from a
+  leg bench run outside the sign-off while the switches were changed.
+- At ss_hot the far end is not linear in the bits, which the model's superposition cannot hold.
+  It costs part of the model's agreement there (18.49%, inside 20%).
+- The ``hr_mux`` clock to output at ss_hot is 19.64 ps against 20 ps, since its clock devices
+  became one-fin units.
 - The transistor lane compares 143 bits a corner and ngspice's devices are silent, so no error
   rate is proven on transistors. PRBS31 ran only on the model.
 - Mismatch was drawn at tt only (15 mV sigma, eight fixed seeds), for the output impedance and
-  the clock receiver.
+  for the clock path (every device of ``ckrx``, ``hr_mux`` and ``hr_latch``).
 - The return loss at tt and ff_cold comes from runs outside the sign-off, before the clock
-  receiver change of commit d471a73.
+  receiver change of commit d471a73 and the leg and ``hr_mux`` changes, and so does the return
+  loss plot.
 - Power was measured at tt only, with quiet aggressors in the driver run. The area is an
   estimate.
-- The whole sign-off took 63 minutes on 8 cores, over the 30 minutes that the specification
-  aims at.
-- A layout fault is not planted in the logic's flow, which is the only layout.
 - The far-end margin counter that training needs was exercised only as the model's sampler. The
   receiver slice is later work.
