@@ -1227,5 +1227,7 @@ These parts were not checked or are not met. Treat them as open when you integra
   loss plot.
 - Power was measured at tt only, with quiet aggressors in the driver run. The area is an
   estimate.
+- The rows of the sign-off of commit 6d6714c took 59 minutes (3566 s) on 8 cores, over the 30
+  minutes that the specification aims at.
 - The far-end margin counter that training needs was exercised only as the model's sampler. The
   receiver slice is later work.
