@@ -448,10 +448,10 @@ not met yet and are listed under Limitations.
      - transistors, ``lane``
    * - Energy, byte pins to pad, clock buffers included
      - at most 0.6 pJ/bit at tt (stretch 0.45)
-     - 0.372 pJ/bit
-     - 0.336
-     - 0.316
-     - 0.416
+     - 0.3725 pJ/bit
+     - 0.3358
+     - 0.3156
+     - 0.4163
      - transistors, ``lane``
    * - ck8 duty-cycle error over the compared bits
      - (design target: 1%)
@@ -469,10 +469,10 @@ not met yet and are listed under Limitations.
      - model and transistors, ``lane``
    * - CPU time of the lane
      - (design target: 4 s a bit)
-     - 3.7 s a bit
-     - 3.6 s a bit
-     - 3.6 s a bit
-     - 4.0 s a bit
+     - 3.73 s a bit
+     - 3.57 s a bit
+     - 3.65 s a bit
+     - 3.95 s a bit
      - ``lane``
    * - Eye height with aggressors switching over quiet, and the penalty
      - stretch: at least 0.85
@@ -512,8 +512,8 @@ not met yet and are listed under Limitations.
    * - Pad node, pad cell and die side
      - (design target: 150 fF times cap_scale plus 90 fF)
      - 257.9 fF (a)
-     - 274.9 fF
-     - 285.4 fF
+     - 274.95 fF
+     - 285.35 fF
      - 246.1 fF (a)
      - transistors, ``rl``
    * - Post-cursor de-emphasis at post 7
