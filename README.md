@@ -48,84 +48,95 @@ tolerance at every corner.
 ## Results
 
 Every figure below comes from the whole sign-off, `signoff run signoff/texra.toml`, as `.ci/run` ran
-it on a clean clone of commit d471a73, unless its row says otherwise. Its source column says whether it
+it on a clean clone of commit 6d6714c, unless its row says otherwise. Its source column says whether it
 comes from ngspice on the schematics (transistors, no layout extracted), from the real-number model in
-Verilator, or from the RTL. The transistor lane simulates 190 bits with grouped legs and both
-aggressors switching, and compares 143 of them. Such a short run shows that the lane carries data,
-and it proves no error rate. The BER is an estimate from the model's pulse and crosstalk responses
-with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand in `signoff/pending`.
-The rows of that run took 63 minutes on 8 cores, over the 30 minutes that the specification aims at.
+Verilator, from the RTL, or from the routed logic. The transistor lane simulates 190 bits with grouped
+legs and both aggressors switching, and compares 143 of them. Such a short run shows that the lane
+carries data, and it proves no error rate. The BER is an estimate from the model's pulse and
+crosstalk responses with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand in
+`signoff/pending`. The rows of that run took 59 minutes on 8 cores, over the 30 minutes that the
+specification aims at.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both aggressors switching | 0 | 0 of 143 | 0 of 143 | 0 of 143 | 0 of 143 | transistors, `lane` |
-| Far-end eye height, trained codes | at least 80 mV (slow corners) | 250.8 mV | 169.2 mV | 236.8 mV | 291.9 mV | transistors, `lane` |
-| Far-end eye width | at least 0.50 UI (slow corners) | 0.890 UI | 0.897 UI | 0.932 UI | 0.946 UI | transistors, `lane` |
-| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.381 pJ/bit | 0.319 | 0.308 | 0.403 | transistors, `lane` |
-| ck8 duty-cycle error over the compared bits | (plan: 1%) | 0.08% | 0.04% | 0.11% | 0.21% | transistors, `lane` |
-| Model eye height against the transistor eye | at most 20% | 1.7% | 11.1% | 4.7% | 8.1% | model and transistors, `lane` |
-| CPU time of the lane | (plan: 4 s a bit) | 3.1 s a bit | 2.9 s a bit | 2.5 s a bit | 2.7 s a bit | `lane` |
-| Eye height with aggressors switching over quiet, and the penalty | stretch: at least 0.85 | 0.898, 28.6 mV (279.4 mV quiet) | | | | transistors, `xtalk` |
-| Output impedance, four states, both pads | 45 to 55 ohm | 49.36 to 50.10 | 50.29 to 50.96 | 50.49 to 50.88 | 49.19 to 50.00 | transistors, `zout` |
-| Output impedance at the largest pair (4, 7) | (datasheet) | 49.36 to 50.10 | 50.29 to 51.17 | 50.49 to 51.12 | 49.19 to 49.97 | transistors, `zout` |
-| Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 48.83 to 50.65 | | | | transistors, `zout_mc` |
-| Return loss, 0.1 to 4 GHz and 4 to 8 GHz | at least 10 dB and 8 dB (slow corners) | 16.16 / 10.71 dB (a) | 15.32 / 10.03 dB | 15.46 / 10.07 dB | 16.51 / 11.00 dB (a) | transistors, `rl` |
-| Pad node, pad cell and die side | (plan: 150 fF times cap_scale plus 90 fF) | 257.9 fF (a) | 289.5 fF | 280.4 fF | 246.1 fF (a) | transistors, `rl` |
-| Post-cursor de-emphasis at post 7 | at least 6 dB | 7.59 dB | 7.57 dB | 7.58 dB | 7.59 dB | transistors, `ffe` |
-| Pre-cursor preshoot at pre 4 | at least 3 dB | 3.51 dB | 3.50 dB | 3.51 dB | 3.52 dB | transistors, `ffe` |
-| Joint de-emphasis and preshoot at (4, 7) | at least 6 dB and 3 dB | 18.05 / 3.51 dB | 18.04 / 3.50 dB | 18.05 / 3.51 dB | 18.06 / 3.52 dB | transistors, `ffe` |
+| Far-end eye height, trained codes | at least 80 mV (slow corners) | 279.4 mV | 176.8 mV | 243.9 mV | 291.2 mV | transistors, `lane` |
+| Far-end eye width | at least 0.50 UI (slow corners) | 0.937 UI | 0.917 UI | 0.933 UI | 0.946 UI | transistors, `lane` |
+| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.373 pJ/bit | 0.336 | 0.316 | 0.416 | transistors, `lane` |
+| ck8 duty-cycle error over the compared bits | (plan: 1%) | 0.26% | 0.04% | 0.33% | 0.43% | transistors, `lane` |
+| Model eye height against the transistor eye | at most 20% | 4.2% | 18.5% | 0.2% | 7.9% | model and transistors, `lane` |
+| CPU time of the lane | (plan: 4 s a bit) | 3.7 s a bit | 3.6 s a bit | 3.6 s a bit | 4.0 s a bit | `lane` |
+| Eye height with aggressors switching over quiet, and the penalty | stretch: at least 0.85 | 0.816 (stretch missed), 62.8 mV (342.1 mV quiet) | | | | transistors, `xtalk` |
+| Output impedance, four states, both pads | 45 to 55 ohm | 49.27 to 49.81 | 49.88 to 50.58 | 50.69 to 50.85 | 49.51 to 49.91 | transistors, `zout` |
+| Output impedance at the largest pair (4, 7) | (datasheet) | 49.27 to 49.77 | 49.88 to 50.56 | 50.69 to 50.96 | 49.51 to 49.90 | transistors, `zout` |
+| Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 49.25 to 50.35 | | | | transistors, `zout_mc` |
+| Return loss, 0.1 to 4 GHz and 4 to 8 GHz | at least 10 dB and 8 dB (slow corners) | 16.16 / 10.71 dB (a) | 15.63 / 10.20 dB | 15.35 / 10.03 dB | 16.51 / 11.00 dB (a) | transistors, `rl` |
+| Pad node, pad cell and die side | (plan: 150 fF times cap_scale plus 90 fF) | 257.9 fF (a) | 275.0 fF | 285.4 fF | 246.1 fF (a) | transistors, `rl` |
+| Post-cursor de-emphasis at post 7 | at least 6 dB | 7.60 dB | 7.59 dB | 7.59 dB | 7.60 dB | transistors, `ffe` |
+| Pre-cursor preshoot at pre 4 | at least 3 dB | 3.52 dB | 3.51 dB | 3.52 dB | 3.52 dB | transistors, `ffe` |
+| Joint de-emphasis and preshoot at (4, 7) | at least 6 dB and 3 dB | 18.06 / 3.52 dB | 18.05 / 3.51 dB | 18.06 / 3.52 dB | 18.06 / 3.52 dB | transistors, `ffe` |
 | Taps at code 0, both taps monotonic | at most 0.1 dB, monotonic | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | transistors, `ffe` |
 | Calibration and training converge | converged | yes | yes | yes | yes | model and RTL, `model` |
 | Time-out with 1200 ohm and with 75 ohm | both reported | yes | yes | yes | yes | model and RTL, `model` |
-| Estimated log10 BER at the trained codes | at most -12 | -74.1 | -74.0 | -81.9 | -85.1 | model, `model` (estimate) |
+| Estimated log10 BER at the trained codes | at most -12 | -82.9 | -76.1 | -80.7 | -84.4 | model, `model` (estimate) |
 | PRBS31 errors at the trained codes | 0 of at least 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | model, `model` |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 31 | | | | RTL on the model, `logic` |
 | Outputs unknown after reset, bits checked | 0, at least 100 | 0 of 158 | | | | RTL in Icarus, `reset` |
+| Setup / hold slack at the flow's slow corner, 5% derate | at least 0 | 34.9 / 32.4 ps | | | | routed logic, `flow` |
+| Setup / hold slack at the flow's fast corner, 5% derate | at least 0 | 155.1 / 22.8 ps | | | | routed logic, `flow` |
+| Violations after detailed routing, derate, byte clock period | 0, at least 5%, at most 0.5 ns | 0, 5%, 0.5 ns | | | | routed logic, `flow` |
 | Channel loss at 8 GHz, pads excluded | 5.75 to 6.25 dB | 6.00 dB | | | | channel model, `channel` |
 | Channel far-end crosstalk at 8 GHz, each aggressor | -27 to -25 dB | -26.0 dB | | | | channel model, `channel` |
-| Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 29 | 50 / 48 | 44 / 44 | 13 / 14 | transistors, `leg` |
-| Largest trim step, switch share of a branch | at most 1.5%, at most 20% | 1.05%, 14.8% | 0.90%, 19.0% | 0.92%, 14.7% | 1.31%, 13.0% | transistors, `leg` |
-| Leg pad-side capacitance | (plan: 90 fF for 24 legs) | 4.39 fF | 4.29 fF | 4.15 fF | 4.82 fF | transistors, `leg` |
-| Rank-boundary setup / hold margin, worst of three ends, 2 GHz | at least 15% | 43.0 / 43.0% | 43.0 / 35.2% | 43.0 / 35.2% | 43.0 / 43.0% | transistors, `ser2` |
+| Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 30 | 48 / 48 | 43 / 43 | 14 / 14 | transistors, `leg` |
+| Largest trim step, switch share of a branch | at most 1.5%, at most 20% | 1.05%, 12.4% | 0.90%, 14.8% | 0.93%, 12.1% | 1.29%, 11.2% | transistors, `leg` |
+| Leg pad-side capacitance | (plan: 90 fF for 24 legs) | 4.29 fF | 4.27 fF | 4.12 fF | 4.81 fF | transistors, `leg` |
+| Rank-boundary setup / hold margin, worst of three ends, 2 GHz | at least 15% | 43.0 / 43.0% | 43.0 / 39.1% | 43.0 / 35.2% | 43.0 / 43.0% | transistors, `ser2` |
 | Rank-boundary setup / hold margin, 4 GHz | at least 15% | 43.0 / 46.9% | 31.3 / 54.7% | 35.2 / 50.8% | 46.9 / 43.0% | transistors, `ser2` |
-| Rank-boundary setup / hold margin, 8 GHz | at least 15% | 35.0 / 31.1% | 27.2 / 38.9% | 31.1 / 38.9% | 42.8 / 31.1% | transistors, `ser2` |
+| Rank-boundary setup / hold margin, 8 GHz | at least 15% | 38.9 / 31.1% | 31.1 / 27.2% | 31.1 / 38.9% | 42.8 / 31.1% | transistors, `ser2` |
 | Byte to tap streams from the host pins, bit errors | 0 | 0 of 65 | 0 of 65 | 0 of 65 | 0 of 65 | transistors, `serializer` |
-| hr_mux clock to output | at most 20 ps | 13.4 ps | 17.5 ps | 15.9 ps | 10.5 ps | transistors, `hr_mux` |
+| hr_mux clock to output | at most 20 ps | 14.9 ps | 19.6 ps | 17.8 ps | 11.6 ps | transistors, `hr_mux` |
 | Tap stream skew and edge at the legs | at most 1.5 ps, at most 20 ps | 0.49, 12.5 ps | 0.89, 18.2 ps | 0.36, 13.5 ps | 0.28, 9.2 ps | transistors, `tap_buf` |
-| ckrx duty-cycle error and ck to ckb skew | at most 1%, at most 1.5 ps | 0.18%, 0.17 ps | 0.25%, 0.34 ps | 0.21%, 0.23 ps | 0.21%, 0.35 ps | transistors, `ckrx` |
-| ckrx over eight mismatch seeds at tt, duty error and skew | at most 1%, at most 1.5 ps | 0.60%, 0.69 ps, every seed settled | | | | transistors, `ckrx` |
+| ckrx duty-cycle error and ck to ckb skew, at the clock pins | at most 1%, at most 1.5 ps | 0.37%, 0.39 ps | 0.32%, 0.25 ps | 0.42%, 0.51 ps | 0.43%, 0.62 ps | transistors, `ckrx` |
+| UI-width error and q to qb skew at the ffe_mux outputs | (plan: as above) | 0.17%, 0.54 ps | 0.46%, 0.60 ps | 0.15%, 0.56 ps | 0.02%, 0.56 ps | transistors, `ckrx` |
+| ckrx, hr_mux and hr_latch over eight mismatch seeds at tt, worst of pins and streams | at most 1%, at most 1.5 ps | 0.74%, 1.39 ps, every seed settled | | | | transistors, `ckrx` |
 | Comparator trim range, largest step | at least 60 mV, at most 2 mV | 59.4 mV (open), 1.90 mV | 56.3 mV (open), 1.80 mV | 56.4 mV (open), 1.80 mV | 62.5 mV, 1.99 mV | transistors, `zcal_cmp` |
-| Wire loads doubled: eye height and width | stretch: 80 mV, 0.50 UI | | no figure (open) | 212.9 mV, 0.913 UI | | transistors, `lane` |
-| Wire loads doubled: output impedance | stretch: 45 to 55 ohm | 49.34 to 50.03 | no figure (open) | 50.47 to 50.93 | 49.18 to 49.98 | transistors, `zout` |
-| Wire loads doubled: return loss 4 to 8 GHz | stretch: at least 8 dB | | no figure (open) | 9.50 dB | | transistors, `rl` |
+| Wire loads doubled: eye height and width | stretch: 80 mV, 0.50 UI | | 120.4 mV, 0.906 UI | 222.4 mV, 0.926 UI | | transistors, `lane` |
+| Wire loads doubled: output impedance | stretch: 45 to 55 ohm | 49.25 to 49.79 | 49.86 to 50.56 | 50.65 to 50.81 | 49.50 to 49.89 | transistors, `zout` |
+| Wire loads doubled: return loss 4 to 8 GHz | stretch: at least 8 dB | | 9.66 dB | 9.50 dB | | transistors, `rl` |
 
 (a) The rl bench runs in the sign-off at the slow corners only, where its rows are. The tt and ff_cold
-figures come from `make rl` (`signoff sim` of the rl bench at each corner) at commit 7f79057.
+figures come from `make rl` (`signoff sim` of the rl bench at each corner) at commit 7f79057, before
+the clock receiver, leg and hr_mux changes, and were not run again.
 
-At ss_hot with every wire load doubled, the model's characterisation stops (listed in
-`signoff/pending`), so the lane, zout and rl benches that take trained codes print no figure there.
-`doc/wire_load_study.rst` gives the wire-load study with its sweep at ss_hot.
+The crosstalk ratio at tt misses its stretch goal since training moved from pre 1, post 5 to pre 0,
+post 3: the switching eye grew from 250.8 to 279.4 mV, and the quiet eye more, from 279.4 to
+342.1 mV. `doc/failures.rst` keeps the note. With doubled wire loads at ss_hot the lane's model eye
+error is 21.4%, and no row holds it there. `doc/wire_load_study.rst` gives the wire-load study with
+its sweep at ss_hot, which states exactly which wire loads each run doubled.
 
 Calibration and training on the model, with the real logic in Verilator, find these codes. The
 lane, zout, ffe, rl and xtalk benches take their codes from the same run at their corner.
 
 | Corner | cmp_trim | trim_p (margin) | trim_n (margin) | pre, post | Winning margin |
 |---|---|---|---|---|---|
-| tt | 32 | 30 (30) | 31 (31) | 1, 5 | 118 mV |
-| ss_hot | 32 | 50 (13) | 48 (15) | 1, 5 | 78 mV |
-| ss_cold | 32 | 43 (20) | 43 (20) | 0, 4 | 100 mV |
-| ff_cold | 32 | 13 (13) | 15 (15) | 0, 3 | 136 mV |
+| tt | 32 | 30 (30) | 31 (31) | 0, 3 | 122 mV |
+| ss_hot | 32 | 47 (16) | 47 (16) | 0, 5 | 82 mV |
+| ss_cold | 32 | 42 (21) | 42 (21) | 0, 4 | 104 mV |
+| ff_cold | 32 | 14 (14) | 15 (15) | 0, 3 | 136 mV |
 
 ![Far-end eye at typical](doc/figures/eye_tt.png)
 
 `doc/figures/eye_tt.png` is the far-end differential voltage of the sign-off's typical lane, folded
-over its compared bits (drawn by `benches/plot_eye.py` from that run's folder; its title names the
-equivalent `signoff sim` command). `doc/figures/channel.png` shows the channel's loss and
-far-end crosstalk (`benches/plot_channel.py`), and `doc/figures/training_tt.png` and
-`doc/figures/bathtub_tt.png` the training trace and the bathtub of the model bench at typical
-(`benches/plot_model.py`). `doc/figures/return_loss.png` shows the return loss at the four corners and at
-the slow corners with doubled wire loads (`benches/plot_rl.py`, from the `make rl` runs), and
-`doc/figures/wire_scan.png` the margin scan of the wire-load sweep (`benches/plot_wire.py`).
+over its compared bits, and `eye_ss_hot.png`, `eye_ss_cold.png` and `eye_ff_cold.png` are the other
+corners (`benches/plot_eye.py`, through `make corner-figures` from that run's folders; each title
+names the equivalent `signoff sim` command). `doc/figures/taps_tt.png` shows the tap weights against
+code at tt (`benches/plot_taps.py`), and `doc/figures/training_tt.png` and `doc/figures/bathtub_tt.png`
+the training trace and the bathtub of the model bench at typical (`benches/plot_model.py`), all from
+the same run. `doc/figures/channel.png` shows the channel's loss and far-end crosstalk
+(`benches/plot_channel.py`). `doc/figures/return_loss.png` shows the return loss from the `make rl`
+runs at commit 7f79057 (`benches/plot_rl.py`), `doc/figures/wire_scan.png` the margin scan of the
+wire-load sweep (`benches/plot_wire.py`), and `doc/figures/tx_ctrl_routed.png` the routed logic
+(`benches/plot_flow.py`).
 
 ## Use
 
