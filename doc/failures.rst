@@ -376,9 +376,10 @@ wire_scale 1 the fitted pulses of the four corners are unchanged to the bit.
 Training short of convergence with doubled wire loads (open)
 ------------------------------------------------------------
 At ss_hot with every wire load doubled, training on the model wins with a margin of 32 mV at pre 0,
-post 5, under the 50 mV that it needs to converge, while the transistor lane at those codes gives
-0 errors in 143 bits and a 104.1 mV eye. No locked row holds training at doubled loads, and no
-circuit was resized for it.
+post 5 (commit 57eb457), under the 50 mV that it needs to converge, while the transistor lane at
+those codes gives 0 errors in 143 bits and a 104.1 mV eye. After the leg and hr_mux changes, in the
+sign-off of commit 6d6714c, the margin is 48 mV at the same pair and the lane gives 0 errors and a
+120.4 mV eye. No locked row holds training at doubled loads, and no circuit was resized for it.
 
 One-fin data switches slow the hr_mux
 -------------------------------------

@@ -204,5 +204,6 @@ reach within its ports after three recorded attempts, and stays printed as unmet
 figure: the trim pair copies the input pair, so each step is a fixed fraction of the supply, and a
 step of at most 2 mV gives at most 57 mV over 31.5 codes at 0.665 V against 60 mV.
 `doc/failures.rst` keeps the design failures met so far with their causes and fixes, among them
-training at ss_hot with doubled wire loads, which wins with 32 mV of margin and does not converge.
+training at ss_hot with doubled wire loads, which wins with 48 mV of margin in the sign-off of
+6d6714c, under the 50 mV it needs, and does not converge.
 `doc/design_review.rst` keeps the findings of the reviews with the run that covers each.
