@@ -3,13 +3,13 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import time
 
 import measure
 
 HEARTBEAT_S = 300
+POLL_S = 0.05
 PROBLEMS = ("error", "timestep too small", "singular matrix", "aborted", "unknown subckt",
             "could not find", "no such")
 CORNER_VARIABLES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -66,6 +66,34 @@ def spiceinit(folder):
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
 
 
+def wait_child(process, name, log=print, heartbeat_s=HEARTBEAT_S):
+    """Wait for one child; return its exit code and its own CPU seconds.
+
+    wait4 charges the child alone, so runs that threads start side by side each get their own
+    figure, where a difference of RUSAGE_CHILDREN would take in whatever else ended meanwhile.
+    """
+    started = time.monotonic()
+    beat = started + heartbeat_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == process.pid:
+            break
+        if time.monotonic() > beat:
+            log(f"{name} running, {(time.monotonic() - started) / 60:.0f} min")
+            beat += heartbeat_s
+        time.sleep(POLL_S)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_process(command, folder, output_path, name, log=print, env=None):
+    """Run a command in folder with its output in output_path; return exit code and CPU seconds."""
+    with open(output_path, "w") as output_file:
+        process = subprocess.Popen(command, cwd=folder, stdout=output_file,
+                                   stderr=subprocess.STDOUT, env=env)
+        return wait_child(process, name, log)
+
+
 def run(folder, name, deck, log=print):
     """Run one deck in batch mode; return its output and CPU seconds, or raise on any problem."""
     folder = pathlib.Path(folder)
@@ -73,21 +101,8 @@ def run(folder, name, deck, log=print):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     output_path = folder / f"{name}.out"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # Report every few minutes while ngspice works
-    with open(output_path, "w") as output_file:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
-                                   stdout=output_file, stderr=subprocess.STDOUT)
-        started = time.monotonic()
-        while True:
-            try:
-                returncode = process.wait(timeout=HEARTBEAT_S)
-                break
-            except subprocess.TimeoutExpired:
-                log(f"ngspice {name} running, {(time.monotonic() - started) / 60:.0f} min")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    returncode, cpu = run_process(["ngspice", "-b", deck_path.name], folder, output_path,
+                                  f"ngspice {name}", log)
     output = output_path.read_text(errors="replace")
 
     # Any complaint voids the run
