@@ -2,11 +2,13 @@
 """Clock receiver settling and bench"""
 
 import concurrent.futures
-import multiprocessing
 import os
 import pathlib
 import random
+import signal
+import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -64,12 +66,18 @@ DECAY_LIMIT = 0.9
 # The input divider rests at 260/400 of the supply
 DIVIDER_SHARE = 260.0 / 400.0
 
-# Start-up run from a supply ramp
+# Start-up run from a supply ramp, which ends by STARTUP_STOP with at least STARTUP_WINDOW good
+# periods at its end
 STARTUP_RAMP = 100e-12
 STARTUP_STOP = 40e-9
 STARTUP_WINDOW = 16
 STARTUP_LIMIT_PCT = 1.0
 STARTUP_CORNERS = ("ss_cold", "ss_hot")
+
+# Stop the start-up run early once the clock has held the duty limit for this span. In the 40 ns
+# runs the loop rang with a period of about 6 ns, and at ss_cold it passed through the limit at
+# 4.6 ns, held it for 2.1 ns and left it again for 60%. The span is about twice that stretch.
+STARTUP_SPAN = 4e-9
 
 # Mismatch draws at tt
 MISMATCH_CORNERS = ("tt",)
@@ -77,9 +85,10 @@ MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
 MISMATCH_SIGMA = 0.015
 MISMATCH_CELLS = ("ckrx", "hr_mux", "hr_latch")
 
-# Seeds settle side by side, one run folder and one ngspice process a worker. CKRX_WORKERS
-# lowers the count on a shared machine.
-SEED_WORKERS = 4
+# Seeds settle side by side on worker threads, each with its own run folder and ngspice process.
+# TEXRA_WORKERS sets the count on a shared machine.
+WORKERS = 4
+WORKERS_VARIABLE = "TEXRA_WORKERS"
 
 # Output pairs of the ffe_mux, whose crossings set the UI boundaries that the data sees
 STREAMS = (("pre", "preb"), ("main", "mainb"), ("post", "postb"))
@@ -103,8 +112,19 @@ class ReceiverError(RuntimeError):
     pass
 
 
+OUTPUT_LOCK = threading.Lock()
+THREAD = threading.local()
+
+
+def say(line):
+    """Print one whole line, so that the lines of seeds settling side by side stay apart."""
+    with OUTPUT_LOCK:
+        print(line, flush=True)
+
+
 def log(message):
-    print(f"ckrx: {message}", flush=True)
+    seed = getattr(THREAD, "seed", None)
+    say(f"ckrx [seed {seed}]: {message}" if seed is not None else f"ckrx: {message}")
 
 
 def slow_nodes(vdd, difference, common=None):
@@ -598,62 +618,197 @@ def period_duties(time, voltage, level):
     return periods
 
 
+def startup_progress(time, voltage, level, period, limit_pct):
+    """End of the last period that is irregular or outside the duty limit, and the count of
+    good periods after it. A clock that has stopped is outside the limit up to the end."""
+    periods = period_duties(time, voltage, level)
+    settled_from = float(time[0])
+    for start, length, duty in periods:
+        if abs(length - period) > 0.1 * period or abs(duty - 0.5) * 100 > limit_pct:
+            settled_from = start + length
+    good = sum(1 for start, length, duty in periods if start >= settled_from)
+    if time[-1] - settled_from > (good + 1.5) * period:
+        return float(time[-1]), 0
+    return settled_from, good
+
+
 def startup_time(time, voltage, level, period, limit_pct, window):
     """End of the last period that is irregular or outside the duty limit, followed by at
     least window good periods up to the end of the run."""
     periods = period_duties(time, voltage, level)
     if not periods:
         raise measure.MeasureError("the clock never completes a period")
-    settled_from = time[0]
-    for start, length, duty in periods:
-        if abs(length - period) > 0.1 * period or abs(duty - 0.5) * 100 > limit_pct:
-            settled_from = start + length
-    good = [start for start, length, duty in periods if start >= settled_from]
-    if len(good) < window or time[-1] - settled_from > (len(good) + 1.5) * period:
-        raise measure.MeasureError("the clock does not run within the duty limit at the end of the run")
+    settled_from, good = startup_progress(time, voltage, level, period, limit_pct)
+    if good < window:
+        raise measure.MeasureError(
+            f"the clock does not run within the duty limit at the end of the run, outside it "
+            f"until {settled_from * 1e9:.3f} ns with {good} good periods after, last period at "
+            f"{periods[-1][2] * 100:.2f}% duty")
     return settled_from
 
 
+def piped(text):
+    """A deck without its control block, for a run driven through ngspice's pipe."""
+    head, found, tail = text.partition("\n.control\n")
+    body, ended, rest = tail.partition("\n.endc\n")
+    if not found or not ended:
+        raise ReceiverError("the deck has no control block to take out")
+    return head + "\n" + rest
+
+
+class Pipe:
+    """An ngspice process that takes its commands from a pipe, its output copied to a file."""
+
+    def __init__(self, folder, name):
+        self.name = name
+        self.count = 0
+        self.output = open(pathlib.Path(folder) / f"{name}.out", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def send(self, *commands):
+        """Send commands, wait until ngspice has done them and return the lines it printed."""
+        self.count += 1
+        marker = f"pipe_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(commands + (f"echo {marker}",)) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as exc:
+            raise spice.SpiceError(f"ngspice {self.name} ended before "
+                                   f"{'; '.join(commands)}") from exc
+
+        # Copy the output up to the marker's echo
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise spice.SpiceError(f"ngspice {self.name} ended during {'; '.join(commands)}, "
+                                       f"see {self.output.name}")
+            self.output.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.check(lines)
+        return lines
+
+    def check(self, lines):
+        problems = [line.strip() for line in lines
+                    if any(word in line.lower() for word in spice.PROBLEMS)]
+        if problems:
+            detail = "; ".join(problems[:5]).replace("imestep too small", "ime step too small")
+            raise spice.SpiceError(f"ngspice {self.name} failed ({detail}), see {self.output.name}")
+
+    def close(self):
+        """Quit ngspice; return its exit code, its last lines and its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        lines = self.process.stdout.readlines()
+        self.output.writelines(lines)
+        self.output.close()
+        returncode, cpu = spice.wait_child(self.process, f"ngspice {self.name}", log)
+        return returncode, lines, cpu
+
+    def end(self):
+        """End a session that failed, and return its CPU seconds.
+
+        Signal the process by its id, since Popen.kill would reap it through poll and leave
+        wait4 no usage to read. Until wait4 reaps it the id cannot pass to another process.
+        """
+        try:
+            os.kill(self.process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        return self.close()[2]
+
+
 def startup(env, folder):
-    """Time from a supply ramp to a clock within the duty limit at the hr_mux load."""
+    """Time from a supply ramp to a clock within the duty limit at the hr_mux load, the time
+    that the run reached and its CPU seconds.
+
+    ngspice runs the deck from a pipe and pauses at checkpoints, where the clock so far is read.
+    The run ends once the clock has held the limit for STARTUP_SPAN. At STARTUP_STOP, where a
+    whole run would end, STARTUP_WINDOW good periods at the end suffice.
+    """
     name = "startup"
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    output, cpu = spice.run(folder, name, deck(env, name, STARTUP_STOP, startup=True), log=log)
-    time, columns = spice.waves(folder, name, WAVES + BIAS_NODES, STARTUP_STOP)
+    spice.spiceinit(folder)
+    (folder / f"{name}.sp").write_text(piped(deck(env, name, STARTUP_STOP, startup=True)))
+    level = env["vdd"] / 2
+    period = clocking.CK8_PERIOD
+    span = round(STARTUP_SPAN / period)
+    session = Pipe(folder, name)
     try:
-        settled = startup_time(time, columns["ck"], env["vdd"] / 2, clocking.CK8_PERIOD,
-                               STARTUP_LIMIT_PCT, STARTUP_WINDOW)
-    except measure.MeasureError as exc:
+        session.send("set noaskquit")
+        checkpoint, command = min(STARTUP_SPAN, STARTUP_STOP), "run"
+        while True:
+            # Run on to the next checkpoint and read the clock so far
+            pause = [f"stop when time > {checkpoint:.6e}"] if checkpoint < STARTUP_STOP else []
+            session.send("delete all", *pause, command)
+            session.send(f"wrdata {name}.txt v(ck)")
+            time, columns = spice.waves(folder, name, ["ck"], checkpoint)
+            settled, good = startup_progress(time, columns["ck"], level, period,
+                                             STARTUP_LIMIT_PCT)
+            log(f"{name}: {time[-1] * 1e9:.3f} ns, outside the limit until {settled * 1e9:.3f} ns "
+                f"with {good} good periods after")
+            if good >= span or checkpoint >= STARTUP_STOP:
+                break
+
+            # Go on to where the span could be complete
+            checkpoint = min(STARTUP_STOP, max(time[-1] + period, settled + STARTUP_SPAN + period))
+            command = "resume"
+        if good < span:
+            settled = startup_time(time, columns["ck"], level, period, STARTUP_LIMIT_PCT,
+                                   STARTUP_WINDOW)
+    except (spice.SpiceError, measure.MeasureError) as exc:
+        cpu = session.end()
+        raise ReceiverError(f"{name}: {exc}, after {cpu:.0f} CPU s") from exc
+    except BaseException:
+        session.end()
+        raise
+    returncode, lines, cpu = session.close()
+    try:
+        session.check(lines)
+    except spice.SpiceError as exc:
         raise ReceiverError(f"{name}: {exc}") from exc
-    return settled, cpu
+    if returncode != 0:
+        raise ReceiverError(f"{name}: ngspice exit code {returncode}, see {session.output.name}")
+    return settled, float(time[-1]), cpu
 
 
 def settle_seed(env, folder, seed, nominal):
-    """One mismatch seed, its runs started from the nominal settled state."""
-    cells = folder / f"cells_seed{seed}.spice"
-    parent = folder / f"ffe_mux_seed{seed}.spice"
-    drawn = mismatch_cells(env["netlist"], seed, cells, parent_path=parent)
+    """One mismatch seed, its runs started from the nominal settled state, on a worker thread
+    whose log lines carry the seed."""
+    THREAD.seed = seed
     try:
-        result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["ic"],
-                        parent=parent, runs=SEED_RUNS)
-    except ReceiverError as exc:
-        if getattr(exc, "last", None) is None:
-            raise
-        return seed, drawn, exc.last, str(exc)
-    return seed, drawn, result, None
+        cells = folder / f"cells_seed{seed}.spice"
+        parent = folder / f"ffe_mux_seed{seed}.spice"
+        drawn = mismatch_cells(env["netlist"], seed, cells, parent_path=parent)
+        try:
+            result = settle(env, folder / f"seed{seed}", cells=cells, start=nominal["ic"],
+                            parent=parent, runs=SEED_RUNS)
+        except ReceiverError as exc:
+            if getattr(exc, "last", None) is None:
+                raise
+            return seed, drawn, exc.last, str(exc)
+        return seed, drawn, result, None
+    finally:
+        THREAD.seed = None
 
 
-def seed_workers(text):
-    """Worker count for the mismatch seeds, SEED_WORKERS unless text gives a smaller one."""
-    if text is None or text == "":
-        return SEED_WORKERS
+def worker_count(text):
+    """Worker count from the text of WORKERS_VARIABLE, WORKERS when it is unset or empty."""
+    if text is None or text.strip() == "":
+        return WORKERS
     try:
         count = int(text)
     except ValueError as exc:
-        raise ReceiverError(f"CKRX_WORKERS is not a whole number: {text!r}") from exc
-    if not 1 <= count <= SEED_WORKERS:
-        raise ReceiverError(f"CKRX_WORKERS {count} lies outside 1 to {SEED_WORKERS}")
+        raise ReceiverError(f"{WORKERS_VARIABLE} is not a whole number: {text!r}") from exc
+    if count < 1:
+        raise ReceiverError(f"{WORKERS_VARIABLE} {count} is below 1")
     return count
 
 
@@ -685,13 +840,13 @@ def run_bench():
         worst = {key: 0.0 for key in keys}
         measured = {key: 0.0 for key in keys}
         unsettled, seed_runs, seed_cpu, largest_gap = 0, 0, 0.0, 0.0
-        context = multiprocessing.get_context("fork")
-        workers = seed_workers(os.environ.get("CKRX_WORKERS"))
+        workers = worker_count(os.environ.get(WORKERS_VARIABLE))
         log(f"{len(MISMATCH_SEEDS)} mismatch seeds on {workers} workers, drawn in "
             f"{', '.join(MISMATCH_CELLS)}, each from the nominal settled state in at most "
             f"{SEED_RUNS} runs, within {REST_GAP_PCT:g}% of rest")
-        with concurrent.futures.ProcessPoolExecutor(workers, mp_context=context) as pool:
-            jobs = [pool.submit(settle_seed, env, folder, seed, nominal) for seed in MISMATCH_SEEDS]
+        pool = concurrent.futures.ThreadPoolExecutor(workers, thread_name_prefix="seed")
+        jobs = [pool.submit(settle_seed, env, folder, seed, nominal) for seed in MISMATCH_SEEDS]
+        try:
             for job in jobs:
                 seed, drawn, result, failure = job.result()
                 seed_runs += result["runs"]
@@ -708,11 +863,15 @@ def run_bench():
                     f"measured), skew {result['skew_ps']:.2f} ps, streams at rest (measured) "
                     f"{streams}, {result['cpu_s']:.0f} CPU s")
                 if failure:
-                    print(f"FAIL seed {seed}: {failure}, its last run counts in the worst figures")
+                    say(f"FAIL seed {seed}: {failure}, its last run counts in the worst figures")
                     unsettled += 1
                 for key in keys:
                     worst[key] = max(worst[key], result[key])
                     measured[key] = max(measured[key], window[key])
+
+        # Drop the seeds not yet started if one fails, and let the running ones end
+        finally:
+            pool.shutdown(cancel_futures=True)
 
         # The rows take the worst of the clock pins and the streams
         print(f"duty_error_mismatch_pct = {worst['worst_duty_error_pct']:.4f}")
@@ -730,11 +889,14 @@ def run_bench():
         log(f"mismatch run: {seed_runs} runs for {len(MISMATCH_SEEDS)} seeds in {seed_cpu:.0f} CPU s")
         failed = unsettled > 0
 
-    # One long run from power-up
+    # Run from power-up until the clock has held the duty limit for the span
     if name in STARTUP_CORNERS:
-        settled, startup_cpu = startup(env, folder / "startup")
-        log(f"start-up run {STARTUP_STOP * 1e9:.0f} ns in {startup_cpu:.0f} CPU s")
+        settled, reached, startup_cpu = startup(env, folder / "startup")
+        log(f"start-up run stopped at {reached * 1e9:.2f} ns of at most "
+            f"{STARTUP_STOP * 1e9:.0f} ns, in {startup_cpu:.0f} CPU s")
         print(f"startup_ns = {settled * 1e9:.2f}")
+        print(f"startup_run_ns = {reached * 1e9:.2f}")
+        print(f"startup_cpu_s = {startup_cpu:.1f}")
     else:
         log(f"start-up run skipped at {name}, it runs at {', '.join(STARTUP_CORNERS)}")
     cpu = clocking.cpu_seconds()

@@ -206,14 +206,15 @@ def test_window_means_of_a_ramp():
     assert means == pytest.approx([1.75e-3, 2.25e-3, 2.75e-3], rel=1e-6)
 
 
-def test_seed_workers_option():
-    print("ckrx: CKRX_WORKERS lowers the seed workers, and a bad value fails")
-    assert ckrx.seed_workers(None) == ckrx.SEED_WORKERS
-    assert ckrx.seed_workers("") == ckrx.SEED_WORKERS
-    assert ckrx.seed_workers("2") == 2
-    for text in ("two", "0", str(ckrx.SEED_WORKERS + 1)):
+def test_worker_count_option():
+    print("ckrx: TEXRA_WORKERS sets the seed workers, four when unset, and a bad value fails")
+    assert ckrx.WORKERS_VARIABLE == "TEXRA_WORKERS"
+    assert ckrx.worker_count(None) == ckrx.WORKERS == 4
+    assert ckrx.worker_count(" ") == 4
+    assert ckrx.worker_count("2") == 2 and ckrx.worker_count("8") == 8
+    for text in ("two", "0", "-1", "2.5"):
         with pytest.raises(ckrx.ReceiverError):
-            ckrx.seed_workers(text)
+            ckrx.worker_count(text)
 
 
 LOOP_GAIN = 50
@@ -480,6 +481,177 @@ def test_startup_fails_when_the_clock_stops():
     clock[time > 3e-9] = VDD
     with pytest.raises(measure.MeasureError):
         ckrx.startup_time(time, clock, VDD / 2, PERIOD, 1.0, 16)
+
+
+def profiled(stop, profile):
+    """Clock whose duty cycle steps at given times, from (until, duty) pairs."""
+    time, clock = square(stop, profile[-1][1])
+    for until, duty in reversed(profile[:-1]):
+        early = square(stop, duty)[1]
+        clock = np.where(time < until, early, clock)
+    return time, clock
+
+
+def test_startup_progress_known_answer():
+    print("ckrx: a clock at 60% until 3 ns and at 50% to 5 ns has 16 good periods after 3 ns")
+    time, clock = profiled(5e-9 + STEP, [(3e-9, 0.6), (None, 0.5)])
+    settled, good = ckrx.startup_progress(time, clock, VDD / 2, PERIOD, 1.0)
+    assert settled == pytest.approx(3e-9, abs=1e-12)
+    assert good == 16
+
+
+@pytest.mark.parametrize("early, late, last", [(0.6, 0.509, 2e-9), (0.509, 0.6, 5e-9)])
+def test_startup_progress_takes_the_last_bad_period(early, late, last):
+    print(f"ckrx: duty {early} to 2 ns, 50% to 4 ns and {late} to 5 ns is outside the limit "
+          f"until {last * 1e9:g} ns")
+    time, clock = profiled(8e-9 + STEP, [(2e-9, early), (4e-9, 0.5), (5e-9, late), (None, 0.5)])
+    settled, good = ckrx.startup_progress(time, clock, VDD / 2, PERIOD, 1.0)
+    assert settled == pytest.approx(last, abs=1e-12)
+    assert good == round((8e-9 - last) / PERIOD)
+
+
+def test_startup_progress_counts_a_stopped_clock_as_bad():
+    print("ckrx: a clock that stops is outside the limit up to the end of the run")
+    time, clock = square(4e-9, 0.5)
+    clock[time > 3e-9] = VDD
+    settled, good = ckrx.startup_progress(time, clock, VDD / 2, PERIOD, 1.0)
+    assert settled == pytest.approx(time[-1]) and good == 0
+
+
+def test_startup_progress_fails_on_a_garbled_clock():
+    print("ckrx: a clock with a value that is not a number fails the start-up measure")
+    time, clock = square(2e-9, 0.5)
+    clock[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ckrx.startup_progress(time, clock, VDD / 2, PERIOD, 1.0)
+    with pytest.raises(measure.MeasureError):
+        ckrx.startup_progress(time[::-1], clock, VDD / 2, PERIOD, 1.0)
+
+
+def test_piped_deck_drops_only_the_control_block():
+    print("ckrx: the piped start-up deck keeps the circuit and the transient, not the control block")
+    env = {"vdd": VDD, "header": "h", "netlist": "n"}
+    whole = ckrx.deck(env, "startup", ckrx.STARTUP_STOP, startup=True)
+    piped = ckrx.piped(whole)
+    assert ".control" not in piped and "wrdata" not in piped and "\nrun\n" not in piped
+    assert piped.endswith(".options rshunt=1e9\n.tran 1p 40000.0000p 0 1p uic\n.end\n")
+    assert whole.startswith(piped[:-len(".end\n")])
+    with pytest.raises(ckrx.ReceiverError):
+        ckrx.piped(piped)
+
+
+FAKE_NGSPICE = """#!{python}
+import json, os, sys
+import numpy as np
+
+profile = json.loads(os.environ["FAKE_PROFILE"])
+fault = os.environ.get("FAKE_FAULT", "")
+period, edge, high, end = 125e-12, 10e-12, {vdd}, 40e-9
+pause, now, runs = None, 0.0, 0
+with open("commands.log", "w") as record:
+    for line in sys.stdin:
+        record.write(line)
+        record.flush()
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "stop":
+            pause = float(words[-1])
+        elif words[:2] == ["delete", "all"]:
+            pause = None
+        elif words[0] in ("run", "resume"):
+            runs += 1
+            if fault == "exit":
+                sys.exit(3)
+            if fault == "timestep" and runs == 2:
+                print("doAnalyses: TRAN:  Timestep too small; time = 5e-09")
+            now = end if pause is None else pause + 0.1e-12
+        elif words[0] == "wrdata":
+            points = [(0.0, 0.0)]
+            index = 1
+            while index * period < now + period:
+                start = index * period
+                index += 1
+                duty = next(duty for until, duty in profile
+                            if until is None or start < until - 1e-15)
+                for instant, value in ((start - edge / 2, 0.0), (start + edge / 2, high),
+                                       (start + duty * period - edge / 2, high),
+                                       (start + duty * period + edge / 2, 0.0)):
+                    points.append((instant, value))
+            time = np.array([point[0] for point in points])
+            value = np.array([point[1] for point in points])
+            keep = time < now
+            time = np.append(time[keep], now)
+            value = np.append(value[keep], np.interp(now, *zip(*points)))
+            if fault == "nan":
+                value[5] = np.nan
+            np.savetxt(words[1], np.column_stack((time, value)))
+        elif words[0] == "echo":
+            print(" ".join(words[1:]), flush=True)
+        elif words[0] == "quit":
+            print("ngspice-45 done", flush=True)
+            sys.exit(0)
+"""
+
+
+def fake_startup(tmp_path, monkeypatch, profile, fault=""):
+    """Start-up run against a fake ngspice that serves a clock with the given duty profile."""
+    import json
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    fake = binary / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, vdd=VDD))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("FAKE_PROFILE", json.dumps(profile))
+    monkeypatch.setenv("FAKE_FAULT", fault)
+    folder = tmp_path / "startup"
+    env = {"vdd": VDD, "header": "h", "netlist": "n"}
+    return folder, lambda: ckrx.startup(env, folder)
+
+
+def test_startup_stops_once_the_span_is_held(tmp_path, monkeypatch):
+    print("ckrx: a clock that corrects at 3 ns stops the start-up run one span later")
+    folder, run = fake_startup(tmp_path, monkeypatch, [[3e-9, 0.6], [None, 0.5]])
+    settled, reached, cpu = run()
+    assert settled == pytest.approx(3e-9, abs=1e-12)
+    assert reached == pytest.approx(3e-9 + ckrx.STARTUP_SPAN + PERIOD, abs=1e-12)
+    commands = (folder / "commands.log").read_text()
+    assert commands.count("resume") == 1 and "quit" in commands
+    assert cpu >= 0
+
+
+def test_startup_does_not_stop_on_a_short_good_stretch(tmp_path, monkeypatch):
+    print("ckrx: a clock that holds 50% for 2 ns and then leaves the limit again starts later")
+    folder, run = fake_startup(tmp_path, monkeypatch,
+                               [[3e-9, 0.6], [5e-9, 0.5], [9e-9, 0.6], [None, 0.505]])
+    settled, reached, cpu = run()
+    assert settled == pytest.approx(9e-9, abs=1e-12)
+    assert reached == pytest.approx(9e-9 + ckrx.STARTUP_SPAN + PERIOD, abs=1e-12)
+
+
+def test_startup_near_the_end_takes_the_window_of_a_whole_run(tmp_path, monkeypatch):
+    print("ckrx: a clock that corrects at 37 ns runs to 40 ns and starts at 37 ns")
+    folder, run = fake_startup(tmp_path, monkeypatch, [[37e-9, 0.6], [None, 0.5]])
+    settled, reached, cpu = run()
+    assert settled == pytest.approx(37e-9, abs=1e-12)
+    assert reached == pytest.approx(ckrx.STARTUP_STOP)
+
+
+def test_startup_fails_when_the_clock_never_holds_the_limit(tmp_path, monkeypatch):
+    print("ckrx: a clock at 52% through 40 ns fails with the duty it reached")
+    folder, run = fake_startup(tmp_path, monkeypatch, [[None, 0.52]])
+    with pytest.raises(ckrx.ReceiverError, match=r"52\.00% duty"):
+        run()
+
+
+@pytest.mark.parametrize("fault, words", [("exit", "ended during"), ("timestep", "Time step too small"),
+                                          ("nan", "not finite")])
+def test_startup_fails_when_ngspice_fails(tmp_path, monkeypatch, fault, words):
+    print(f"ckrx: a start-up run whose ngspice fails ({fault}) fails the bench")
+    folder, run = fake_startup(tmp_path, monkeypatch, [[3e-9, 0.6], [None, 0.5]], fault)
+    with pytest.raises(ckrx.ReceiverError, match=words):
+        run()
 
 
 def mismatch_netlist(tmp_path, names=("ckrx", "ckbuf", "hr_latch", "hr_mux")):
@@ -797,6 +969,7 @@ def test_unsettled_seed_fails_the_bench_with_its_last_run(tmp_path, monkeypatch,
 
     def fake_settle(env, folder, cells=None, runs=ckrx.SETTLE_RUNS, limit=None, **options):
         calls.append((folder.name, runs, limit))
+        ckrx.log(f"{folder.name} settling")
         if folder.name == "seed13":
             error = ckrx.ReceiverError("seed13: loop not at rest after 2 runs, window duty 48.300%")
             error.last = dict(figures(1.7, 0.9, 0.8, 1.3), window=figures(1.9, 0.9, 1.1, 1.3),
@@ -816,6 +989,7 @@ def test_unsettled_seed_fails_the_bench_with_its_last_run(tmp_path, monkeypatch,
     monkeypatch.setattr(ckrx, "settle", fake_settle)
     monkeypatch.setattr(ckrx, "MISMATCH_SEEDS", (12, 13))
     monkeypatch.setattr(ckrx, "STARTUP_CORNERS", ())
+    monkeypatch.setenv("TEXRA_WORKERS", "2")
     assert ckrx.run_bench() == 1
     output = capsys.readouterr().out
     assert "FAIL seed 13: seed13: loop not at rest after 2 runs, window duty 48.300%" in output
@@ -827,9 +1001,11 @@ def test_unsettled_seed_fails_the_bench_with_its_last_run(tmp_path, monkeypatch,
     assert "mismatch_rest_gap_pct = 0.4000" in output
     assert "settle_runs = 1" in output and "settle_cpu_s = 25.0" in output
     assert "\ncpu_s = " in output
-    # Seeds settle in worker processes, so only the nominal search is seen here
-    assert calls == [("nominal", ckrx.SETTLE_RUNS, None)]
-    assert "seed 12: " in output and "seed 13: " in output
+    assert calls[0] == ("nominal", ckrx.SETTLE_RUNS, None)
+    assert sorted(calls[1:]) == [("seed12", ckrx.SEED_RUNS, None), ("seed13", ckrx.SEED_RUNS, None)]
+    assert "on 2 workers" in output and "ckrx: nominal settling" in output
+    assert "ckrx [seed 12]: seed12 settling" in output and "ckrx [seed 13]: seed13 settling" in output
+    assert "ckrx: seed 12: " in output and "ckrx: seed 13: " in output
 
 
 def corner_environment(monkeypatch, tmp_path):
