@@ -1,5 +1,7 @@
 """Clock receiver measurements and settling search"""
 
+import json
+import os
 import pathlib
 import sys
 
@@ -596,13 +598,12 @@ with open("commands.log", "w") as record:
 
 def fake_startup(tmp_path, monkeypatch, profile, fault=""):
     """Start-up run against a fake ngspice that serves a clock with the given duty profile."""
-    import json
     binary = tmp_path / "bin"
     binary.mkdir()
     fake = binary / "ngspice"
     fake.write_text(FAKE_NGSPICE.format(python=sys.executable, vdd=VDD))
     fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{binary}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
     monkeypatch.setenv("FAKE_PROFILE", json.dumps(profile))
     monkeypatch.setenv("FAKE_FAULT", fault)
     folder = tmp_path / "startup"
