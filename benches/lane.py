@@ -19,6 +19,7 @@ import measure  # noqa: E402
 import model  # noqa: E402
 import rl  # noqa: E402
 import spice  # noqa: E402
+import steps  # noqa: E402
 import zout  # noqa: E402
 
 UI = 62.5e-12
@@ -437,6 +438,16 @@ def with_quiet_lane(env, driver):
 
 
 def run_lane(env, driver="grouped"):
+    # Build the model's evaluation top while the lane runs
+    evaluation = steps.Step("build_eval", env["run_dir"], model.build_eval,
+                            env["run_dir"] / "model_eye")
+    try:
+        return lane_figures_and_model(env, driver, evaluation)
+    finally:
+        evaluation.stop()
+
+
+def lane_figures_and_model(env, driver, evaluation):
     setup = lane_start(env, driver)
     stand_ins, source = setup["stand_ins"], setup["source"]
     stop = RUN_BITS * UI
@@ -468,8 +479,11 @@ def run_lane(env, driver="grouped"):
     codes = {"trim_p": setup["code_p"], "trim_n": setup["code_n"], "pre": setup["pre"],
              "post": setup["post"]}
     try:
+        binary = evaluation.result(log)
+        log(f"link_eval built in {evaluation.cpu:.0f} CPU s")
         model_height = model.model_eye(setup["trained"]["params_path"], codes, sent,
-                                       setup["launches"], folder=env["run_dir"] / "model_eye")
+                                       setup["launches"], folder=env["run_dir"] / "model_eye",
+                                       binary=binary)
     except (model.ModelError, OSError) as exc:
         raise LaneFailure(f"model eye failed: {exc}") from exc
     if not math.isfinite(model_height):
@@ -606,6 +620,22 @@ def run_model(env):
         model.write_case(env, folder, os.environ["TEXRA_MODEL_PARAMS"])
         return 0
 
+    # Build the model's evaluation top beside the characterisation, at the nominal wire loads
+    # where the PRBS31 run is
+    nominal_wires = env["wire_scale"] == 1
+    evaluation = steps.Step("build_eval", folder, model.build_eval, folder / "prbs31") \
+        if nominal_wires else None
+    try:
+        return model_figures(env, folder, evaluation)
+    finally:
+        if evaluation is not None:
+            evaluation.stop()
+
+
+def model_figures(env, folder, evaluation):
+    corner = env["corner"]
+    nominal_wires = evaluation is not None
+
     # Characterisation, calibration and training, and the out-of-range references
     transform, stream_scale = characterisation_wires(env)
     trained = model.train_at_corner(env, folder, transform, stream_scale)
@@ -632,53 +662,70 @@ def run_model(env):
                ("cmp_trim_margin_codes", min(cmp_trim, model.CODES - 1 - cmp_trim)),
                ("pre", codes["pre"]), ("post", codes["post"])]
 
-    # Long PRBS31 run and the link budget on the model, at the nominal wire loads, where their
-    # rows are
-    nominal_wires = env["wire_scale"] == 1
+    # Start the driver's measurements at the codes side by side: output impedance at the
+    # trained and the largest pair, tap weights at the nominal wire loads, and return loss
+    log("output impedance (grouped legs, terminated point and 5 mV held steps in four states), "
+        "tap weights and return loss, side by side")
+    pairs = {"trained": (codes["pre"], codes["post"]), "largest": zout.LARGEST_PAIR}
+    running = {}
+    for key, (pre, post) in pairs.items():
+        running[f"zout_{key}"] = steps.Step(f"zout_{key}", folder, zout.driver_measure, env,
+                                            folder / "zout" / key, key, pre, post,
+                                            codes["trim_p"], codes["trim_n"])
     if nominal_wires:
-        figures += model.link_figures(env, folder, trained["params_path"], codes)
-    for name, value in figures:
-        print(f"{name} = {value}", flush=True)
+        running["taps"] = steps.Step("taps", folder, ffe.measure_taps, env,
+                                     folder / "taps" / "levels", codes["trim_p"], codes["trim_n"])
+    running["rl"] = steps.Step("rl", folder, rl.return_loss, env, folder / "rl", codes)
+    try:
+        # Long PRBS31 run and the link budget on the model, at the nominal wire loads, where
+        # their rows are
+        if nominal_wires:
+            binary = evaluation.result(log)
+            log(f"link_eval built in {evaluation.cpu:.0f} CPU s")
+            figures += model.link_figures(env, folder, trained["params_path"], codes, binary)
+        for name, value in figures:
+            print(f"{name} = {value}", flush=True)
 
-    # Output impedance at the trained pair and at the largest pair
-    log("output impedance: grouped legs, terminated point and 5 mV held steps in four states")
-    values = {}
-    for key, (pre, post) in (("trained", (codes["pre"], codes["post"])),
-                             ("largest", zout.LARGEST_PAIR)):
-        results, cpu = zout.driver_measure(env, folder / "zout" / key, key, pre, post,
-                                           codes["trim_p"], codes["trim_n"], log=log)
-        values[key] = {}
-        label, figure = ("", "zout_ohm") if key == "trained" else \
-            (f"pair {pre}, {post} ", "zout_largest_pair_ohm")
-        zout.report(results, label, figure, values[key])
-        log(f"output impedance at pre {pre} post {post}: {cpu:.0f} CPU s")
-    for key, figure in (("trained", "zout_worst_ohm"), ("largest", "zout_largest_pair_worst_ohm")):
-        label, value = zout.worst(values[key])
-        log(f"worst output impedance, {key} pair: {label}, {value:.2f} ohm")
-        print(f"{figure} = {value:.3f}")
+        # Output impedance at the trained pair and at the largest pair
+        values = {}
+        for key, (pre, post) in pairs.items():
+            step = running[f"zout_{key}"]
+            results, _ = step.result(log)
+            values[key] = {}
+            label, figure = ("", "zout_ohm") if key == "trained" else \
+                (f"pair {pre}, {post} ", "zout_largest_pair_ohm")
+            zout.report(results, label, figure, values[key])
+            log(f"output impedance at pre {pre} post {post}: {step.cpu:.0f} CPU s")
+        for key, figure in (("trained", "zout_worst_ohm"),
+                            ("largest", "zout_largest_pair_worst_ohm")):
+            label, value = zout.worst(values[key])
+            log(f"worst output impedance, {key} pair: {label}, {value:.2f} ohm")
+            print(f"{figure} = {value:.3f}")
 
-    # DC tap weights of every code, at the nominal wire loads
-    if nominal_wires:
-        log("tap weights: three settled levels of every pair, grouped legs into 100 ohm")
-        taps = ffe.measure_taps(env, folder / "taps" / "levels", codes["trim_p"],
-                                codes["trim_n"], log=log)
-        for name in ("post_max_db", "pre_max_db", "joint_post_db", "joint_pre_db",
-                     "post_zero_db", "pre_zero_db"):
-            print(f"{name} = {taps[name]:.4f}")
-        print(f"taps_monotonic = {taps['monotonic']}")
-        print(f"swing_mv = {taps['swing_mv']:.2f}")
-    else:
-        log(f"wire_scale {env['wire_scale']:g}: the wire-load study reads training, output "
-            "impedance and return loss, so the PRBS31 run, the link budget and the tap weights "
-            "are left to the nominal wire loads")
+        # DC tap weights of every code, at the nominal wire loads
+        if nominal_wires:
+            taps = running["taps"].result(log)
+            log(f"tap weights of every pair: {running['taps'].cpu:.0f} CPU s")
+            for name in ("post_max_db", "pre_max_db", "joint_post_db", "joint_pre_db",
+                         "post_zero_db", "pre_zero_db"):
+                print(f"{name} = {taps[name]:.4f}")
+            print(f"taps_monotonic = {taps['monotonic']}")
+            print(f"swing_mv = {taps['swing_mv']:.2f}")
+        else:
+            log(f"wire_scale {env['wire_scale']:g}: the wire-load study reads training, output "
+                "impedance and return loss, so the PRBS31 run, the link budget and the tap "
+                "weights are left to the nominal wire loads")
 
-    # Return loss at the pads
-    log("return loss at the pads in four states")
-    loss = rl.return_loss(env, folder / "rl", codes, log=log)
-    for name, value in loss["states"].items():
-        print(f"{name} = {value:.3f}")
-    for name in ("rl_low_db", "rl_high_db", "pad_node_ff", "pad_node_budget_ff"):
-        print(f"{name} = {loss[name]:.3f}")
+        # Return loss at the pads
+        loss = running["rl"].result(log)
+        log(f"return loss at the pads in four states: {running['rl'].cpu:.0f} CPU s")
+        for name, value in loss["states"].items():
+            print(f"{name} = {value:.3f}")
+        for name in ("rl_low_db", "rl_high_db", "pad_node_ff", "pad_node_budget_ff"):
+            print(f"{name} = {loss[name]:.3f}")
+    finally:
+        for step in running.values():
+            step.stop()
     print(f"cpu_s = {model.cpu_now():.0f}")
     return 0
 

@@ -23,6 +23,7 @@ import logic  # noqa: E402
 import measure  # noqa: E402
 import provenance  # noqa: E402
 import spice  # noqa: E402
+import steps  # noqa: E402
 import zcal  # noqa: E402
 
 CODES = 64
@@ -488,6 +489,32 @@ def cpu_now():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def own_cpu():
+    """CPU seconds of this process alone."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime
+
+
+def crosstalk_step(env, folder):
+    """Channel network and the aggressors' far-end pulses with the corner's pads."""
+    network = channel_network(folder)
+    return network, crosstalk_pulses(network, env["vdd"], PAD_F * env["cap_scale"])
+
+
+def replica_step(env, folder):
+    try:
+        return zcal.replica_tables(env, folder)
+    except zcal.ZcalError as exc:
+        raise ModelError(f"replica tables: {exc}") from exc
+
+
+def offset_step(env, folder):
+    try:
+        return zcal.comparator_offsets(env, folder)
+    except zcal.ZcalError as exc:
+        raise ModelError(f"comparator offsets: {exc}") from exc
+
+
 def characterise(env, folder, transform=None, stream_scale="wire_scale"):
     """Simulate the blocks at the corner and write the parameter file.
 
@@ -504,95 +531,100 @@ def characterise(env, folder, transform=None, stream_scale="wire_scale"):
                "vref": "divider of two equal resistors, vdd/2",
                "ui_s": "16 Gb/s", "samples_per_ui": "model sampling",
                "pulse_legs": "every leg on main in the PRBS run"}
-    steps = {}
-    started = cpu_now()
+    steps_cpu = {}
 
-    # Leg resistance against trim code
-    log(f"{corner}: leg trim sweep (benches/leg.py)")
-    figures = leg_tables(env, folder / "leg")
-    params["leg_up_ohm"] = figures["table"]["up"]
-    params["leg_down_ohm"] = figures["table"]["down"]
-    code_p, code_n = figures["code_p"], figures["code_n"]
-    params["pulse_trim_p"], params["pulse_trim_n"] = code_p, code_n
-    for name in ("leg_up_ohm", "leg_down_ohm"):
-        sources[name] = f"benches/leg.py transient sweep at {corner}, VDD/4 across the path"
-    for name in ("pulse_trim_p", "pulse_trim_n"):
-        sources[name] = "leg codes nearest 1200 ohm from benches/leg.py"
-    steps["leg sweep"] = cpu_now() - started
-    log(f"{corner}: leg codes nearest 1200 ohm p {code_p} n {code_n}, "
-        f"{steps['leg sweep']:.0f} CPU s")
+    # Start every block that the PRBS run does not wait for
+    log(f"{corner}: leg trim sweep (benches/leg.py), clock receiver settling (benches/ckrx.py), "
+        "channel crosstalk (benches/channel.py), replica tables and comparator offsets "
+        "(benches/zcal.py), side by side")
+    running = {"leg sweep": steps.Step("leg", folder, leg_tables, env, folder / "leg"),
+               "receiver settling": steps.Step("ckrx", folder, receiver_state, env,
+                                               folder / "ckrx"),
+               "channel crosstalk": steps.Step("channel", folder, crosstalk_step, env,
+                                               folder / "channel"),
+               "replica tables": steps.Step("zcal", folder, replica_step, env, folder / "zcal"),
+               "comparator offsets": steps.Step("zcal_cmp", folder, offset_step, env,
+                                                folder / "zcal_cmp")}
+    results = {}
 
-    # Clock receiver settled at the corner
-    mark = cpu_now()
-    log(f"{corner}: clock receiver settling (benches/ckrx.py)")
-    receiver = receiver_state(env, folder / "ckrx")
-    params["duty_error_pct"] = float(receiver["duty_error_pct"])
-    sources["duty_error_pct"] = (f"benches/ckrx.py settle at {corner}, the magnitude, which "
-                                 "the model takes as longer even UIs")
-    steps["receiver settling"] = cpu_now() - mark
-    log(f"{corner}: receiver settled in {receiver['runs']} runs, duty error "
-        f"{receiver['duty_error_pct']:.3f}%, ck8 rises {receiver['ck_rise_s'] * 1e12:.1f} ps "
-        f"after ckp - ckn, {steps['receiver settling']:.0f} CPU s")
+    def finish(name):
+        results[name] = running[name].result(log)
+        steps_cpu[name] = running[name].cpu
 
-    # PRBS through the receiver, tap muxes, driver, pads and channel
-    mark = cpu_now()
-    log(f"{corner}: PRBS7 through ckrx, ffe_mux, tap buffers and 24 grouped legs on main into "
-        "the channel")
     try:
-        pulse, phase, residual, count, _ = prbs_pulse(env, folder / "prbs", receiver, code_p,
-                                                      code_n, transform, stream_scale)
-    except (spice.SpiceError, group.GroupError, measure.MeasureError) as exc:
-        raise ModelError(f"driver PRBS run: {exc}") from exc
-    params["leg_pulse_v"] = pulse
-    sources["leg_pulse_v"] = (f"least-squares fit of the far end against the near-end bits, PRBS7 "
-                              f"through ckrx, ffe_mux, tap_buf, the grouped driver, pads and "
-                              f"channel/channel.sp at {corner}, over 24 legs")
-    steps["PRBS run and fit"] = cpu_now() - mark
-    log(f"{corner}: near end crosses {phase * 1e12:.1f} ps (mod UI) after ckp - ckn, peak per "
-        f"leg {1e3 * pulse.max():.3f} mV, fit residual {1e3 * residual:.2f} mV rms over {count} "
-        f"bits, {steps['PRBS run and fit']:.0f} CPU s")
+        # Leg resistance against trim code
+        finish("leg sweep")
+        figures = results["leg sweep"]
+        params["leg_up_ohm"] = figures["table"]["up"]
+        params["leg_down_ohm"] = figures["table"]["down"]
+        code_p, code_n = figures["code_p"], figures["code_n"]
+        params["pulse_trim_p"], params["pulse_trim_n"] = code_p, code_n
+        for name in ("leg_up_ohm", "leg_down_ohm"):
+            sources[name] = f"benches/leg.py transient sweep at {corner}, VDD/4 across the path"
+        for name in ("pulse_trim_p", "pulse_trim_n"):
+            sources[name] = "leg codes nearest 1200 ohm from benches/leg.py"
+        log(f"{corner}: leg codes nearest 1200 ohm p {code_p} n {code_n}, "
+            f"{steps_cpu['leg sweep']:.0f} CPU s")
 
-    # Aggressor crosstalk with the far-end pads
-    mark = cpu_now()
-    log(f"{corner}: channel crosstalk (benches/channel.py) with the far-end pads")
-    network = channel_network(folder / "channel")
-    fext1, fext2 = crosstalk_pulses(network, env["vdd"], PAD_F * env["cap_scale"])
-    params["fext1_v"], params["fext2_v"] = fext1, fext2
-    for name in ("fext1_v", "fext2_v"):
-        sources[name] = ("inverse FFT of the channel's S-parameters from benches/channel.py with "
-                         f"{PAD_F * env['cap_scale'] * 1e15:.1f} fF pads at the victim's far end, "
-                         "aggressor lines 0 to vdd through 50 ohm with 20 ps edges")
-    steps["channel crosstalk"] = cpu_now() - mark
+        # Clock receiver settled at the corner
+        finish("receiver settling")
+        receiver = results["receiver settling"]
+        params["duty_error_pct"] = float(receiver["duty_error_pct"])
+        sources["duty_error_pct"] = (f"benches/ckrx.py settle at {corner}, the magnitude, which "
+                                     "the model takes as longer even UIs")
+        log(f"{corner}: receiver settled in {receiver['runs']} runs, duty error "
+            f"{receiver['duty_error_pct']:.3f}%, ck8 rises {receiver['ck_rise_s'] * 1e12:.1f} ps "
+            f"after ckp - ckn, {steps_cpu['receiver settling']:.0f} CPU s")
 
-    # Replicas and comparator
-    mark = cpu_now()
-    log(f"{corner}: replica tables (benches/zcal.py)")
-    try:
-        tables = zcal.replica_tables(env, folder / "zcal")
-    except zcal.ZcalError as exc:
-        raise ModelError(f"replica tables: {exc}") from exc
-    params["replica_up_ohm"] = tables["up"]
-    params["replica_down_ohm"] = tables["down"]
-    for name in ("replica_up_ohm", "replica_down_ohm"):
-        sources[name] = f"benches/zcal.py replica_tables at {corner}"
-    steps["replica tables"] = cpu_now() - mark
-    mark = cpu_now()
-    log(f"{corner}: comparator offsets (benches/zcal.py)")
-    try:
-        params["cmp_offset_v"] = zcal.comparator_offsets(env, folder / "zcal_cmp")
-    except zcal.ZcalError as exc:
-        raise ModelError(f"comparator offsets: {exc}") from exc
-    sources["cmp_offset_v"] = f"benches/zcal.py comparator_offsets at {corner}"
-    steps["comparator offsets"] = cpu_now() - mark
+        # PRBS through the receiver, tap muxes, driver, pads and channel
+        mark = own_cpu()
+        log(f"{corner}: PRBS7 through ckrx, ffe_mux, tap buffers and 24 grouped legs on main "
+            "into the channel")
+        try:
+            pulse, phase, residual, count, spice_cpu = prbs_pulse(
+                env, folder / "prbs", receiver, code_p, code_n, transform, stream_scale)
+        except (spice.SpiceError, group.GroupError, measure.MeasureError) as exc:
+            raise ModelError(f"driver PRBS run: {exc}") from exc
+        params["leg_pulse_v"] = pulse
+        sources["leg_pulse_v"] = (f"least-squares fit of the far end against the near-end bits, "
+                                  f"PRBS7 through ckrx, ffe_mux, tap_buf, the grouped driver, pads "
+                                  f"and channel/channel.sp at {corner}, over 24 legs")
+        steps_cpu["PRBS run and fit"] = spice_cpu + own_cpu() - mark
+        log(f"{corner}: near end crosses {phase * 1e12:.1f} ps (mod UI) after ckp - ckn, peak per "
+            f"leg {1e3 * pulse.max():.3f} mV, fit residual {1e3 * residual:.2f} mV rms over "
+            f"{count} bits, {steps_cpu['PRBS run and fit']:.0f} CPU s")
+
+        # Aggressor crosstalk with the far-end pads
+        finish("channel crosstalk")
+        network, (fext1, fext2) = results["channel crosstalk"]
+        CHANNEL["network"] = network
+        params["fext1_v"], params["fext2_v"] = fext1, fext2
+        for name in ("fext1_v", "fext2_v"):
+            sources[name] = ("inverse FFT of the channel's S-parameters from benches/channel.py "
+                             f"with {PAD_F * env['cap_scale'] * 1e15:.1f} fF pads at the victim's "
+                             "far end, aggressor lines 0 to vdd through 50 ohm with 20 ps edges")
+
+        # Replicas and comparator
+        finish("replica tables")
+        params["replica_up_ohm"] = results["replica tables"]["up"]
+        params["replica_down_ohm"] = results["replica tables"]["down"]
+        for name in ("replica_up_ohm", "replica_down_ohm"):
+            sources[name] = f"benches/zcal.py replica_tables at {corner}"
+        finish("comparator offsets")
+        params["cmp_offset_v"] = results["comparator offsets"]
+        sources["cmp_offset_v"] = f"benches/zcal.py comparator_offsets at {corner}"
+    finally:
+        for step in running.values():
+            step.stop()
 
     path = folder / f"model_{corner}.txt"
     write_params(path, params, corner, sources,
                  [f"Texra model parameters at {corner}, from block simulations"])
-    steps["total"] = cpu_now() - started
+    steps_cpu["total"] = sum(steps_cpu.values())
     log(f"{corner}: wrote {path}")
     log(f"{corner}: characterisation CPU: " + ", ".join(f"{name} {seconds:.0f} s"
-                                                       for name, seconds in steps.items()))
-    return {"params_path": path, "receiver": receiver, "near_phase_s": phase, "cpu": steps}
+                                                       for name, seconds in steps_cpu.items()))
+    return {"params_path": path, "receiver": receiver, "near_phase_s": phase, "cpu": steps_cpu}
 
 
 # Model runs in Verilator
@@ -769,7 +801,15 @@ def link_run(binary, params_path, rref_ohm=RREF_OHM, calibrate_only=False):
     return result
 
 
-def calibrate_and_train(env, folder, params_path):
+def build_step(folder):
+    """Verilator build of the calibration and training run."""
+    try:
+        return logic.build_link_run(folder)
+    except logic.LogicError as exc:
+        raise ModelError(str(exc)) from exc
+
+
+def calibrate_and_train(env, folder, params_path, binary=None):
     """Calibrate and train the logic on the model with the 300 ohm reference.
 
     Raises ModelError, with the margin that training reached, unless calibration and
@@ -777,11 +817,7 @@ def calibrate_and_train(env, folder, params_path):
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    builds = folder / "verilator"
-    try:
-        binary = logic.build_link_run(builds)
-    except logic.LogicError as exc:
-        raise ModelError(str(exc)) from exc
+    binary = binary or build_step(folder / "verilator")
     result = link_run(binary, params_path)
     result["converged"] = int(result["converged"] == 1 and result["zcal_timeout"] == 0
                               and result["train_timeout"] == 0)
@@ -802,10 +838,20 @@ def converged_codes(result):
 
 
 def train_at_corner(env, folder, transform=None, stream_scale="wire_scale"):
-    """Characterise the corner, then calibrate and train the logic on its model."""
-    characterised = characterise(env, folder, transform, stream_scale)
-    log(f"{env['corner']}: calibration and training in Verilator (verif/link_run.sv on the model)")
-    result = calibrate_and_train(env, folder, characterised["params_path"])
+    """Characterise the corner, then calibrate and train the logic on its model.
+
+    The Verilator build of the training run goes on beside the characterisation.
+    """
+    folder = pathlib.Path(folder)
+    build = steps.Step("build_link_run", folder, build_step, folder / "verilator")
+    try:
+        characterised = characterise(env, folder, transform, stream_scale)
+        binary = build.result(log)
+    finally:
+        build.stop()
+    log(f"{env['corner']}: link_run built in {build.cpu:.0f} CPU s; calibration and training "
+        "in Verilator (verif/link_run.sv on the model)")
+    result = calibrate_and_train(env, folder, characterised["params_path"], binary)
     log(f"{env['corner']}: cmp_trim {result['cmp_trim']} trim_p {result['trim_p']} "
         f"trim_n {result['trim_n']} pre {result['pre']} post {result['post']} "
         f"margin {result['margin_mv']} mV, zcal_timeout {result['zcal_timeout']}, "
@@ -849,8 +895,10 @@ def timeouts_reported(binary, params_path, corner):
     return all(flags)
 
 
-def link_figures(env, folder, params_path, codes):
-    """PRBS31 through the model, the channel's figures and the BER estimate at the codes."""
+def link_figures(env, folder, params_path, codes, binary=None):
+    """PRBS31 through the model, the channel's figures and the BER estimate at the codes.
+
+    binary is a built evaluation top, or None to build one."""
     sys.path.insert(0, str(ROOT / "budget"))
     import link_budget
     corner = env["corner"]
@@ -858,7 +906,7 @@ def link_figures(env, folder, params_path, codes):
 
     # Long PRBS31 run with both aggressors switching
     log(f"{corner}: {PRBS31_BITS} bits of PRBS31 through the model, both aggressors switching")
-    long_run = prbs31_run(params_path, codes, PRBS31_BITS, folder / "prbs31")
+    long_run = prbs31_run(params_path, codes, PRBS31_BITS, folder / "prbs31", binary)
 
     # Link budget from the model's pulse and crosstalk
     params = read_params(params_path)

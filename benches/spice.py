@@ -10,6 +10,9 @@ import measure
 
 HEARTBEAT_S = 300
 POLL_S = 0.05
+
+# Simulators of this process still running, for a step that is stopped
+RUNNING = set()
 PROBLEMS = ("error", "timestep too small", "singular matrix", "aborted", "unknown subckt",
             "could not find", "no such")
 CORNER_VARIABLES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -91,7 +94,11 @@ def run_process(command, folder, output_path, name, log=print, env=None):
     with open(output_path, "w") as output_file:
         process = subprocess.Popen(command, cwd=folder, stdout=output_file,
                                    stderr=subprocess.STDOUT, env=env)
-        return wait_child(process, name, log)
+        RUNNING.add(process)
+        try:
+            return wait_child(process, name, log)
+        finally:
+            RUNNING.discard(process)
 
 
 def run(folder, name, deck, log=print):

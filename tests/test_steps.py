@@ -1,0 +1,89 @@
+"""Bench steps in processes of their own"""
+
+import math
+import pathlib
+import sys
+import time
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import steps  # noqa: E402
+
+
+def test_value_comes_back(tmp_path):
+    step = steps.Step("root", tmp_path, math.sqrt, 16.0)
+    assert step.result() == 4.0
+    assert step.cpu is not None and step.cpu >= 0
+
+
+def test_steps_run_side_by_side(tmp_path):
+    started = time.monotonic()
+    running = [steps.Step(f"sleep{index}", tmp_path, time.sleep, 1.0) for index in range(3)]
+    for step in running:
+        step.result()
+    assert time.monotonic() - started < 2.5
+
+
+def test_busy_step_is_charged_its_own_cpu(tmp_path):
+    busy = steps.Step("busy", tmp_path, sum, range(60_000_000))
+    idle = steps.Step("idle", tmp_path, time.sleep, 1.0)
+    assert busy.result() == sum(range(60_000_000))
+    idle.result()
+    assert busy.cpu > idle.cpu + 0.5
+
+
+def test_exception_is_raised_again(tmp_path):
+    step = steps.Step("bad", tmp_path, int, "twelve")
+    with pytest.raises(ValueError, match="twelve"):
+        step.result()
+
+
+class Awkward(Exception):
+    def __init__(self, first, second):
+        super().__init__(f"{first} and {second}")
+
+
+def test_exception_that_does_not_pickle_comes_back_as_text(tmp_path):
+    step = steps.Step("awkward", tmp_path, steps_raise_awkward)
+    with pytest.raises(steps.StepError, match="one and two"):
+        step.result()
+
+
+def steps_raise_awkward():
+    raise Awkward("one", "two")
+
+
+def test_missing_result_fails(tmp_path):
+    step = steps.Step("gone", tmp_path, math.sqrt, 1.0)
+    step.process.wait()
+    step.answer.unlink()
+    step.process.returncode = None
+    with pytest.raises(Exception):
+        step.result()
+
+
+def test_garbled_result_fails(tmp_path):
+    step = steps.Step("garbled", tmp_path, math.sqrt, 1.0)
+    while not step.answer.is_file() or step.process.poll() is None:
+        time.sleep(0.05)
+    step.answer.write_bytes(b"not a pickle")
+    step.process.returncode = None
+    with pytest.raises(Exception):
+        step.result()
+
+
+def test_stopped_step_ends_its_simulator(tmp_path):
+    step = steps.Step("long", tmp_path, long_simulation, tmp_path / "sim")
+    time.sleep(3)
+    step.stop()
+    assert step.process.returncode is not None
+    assert not (tmp_path / "sim" / "done").exists()
+
+
+def long_simulation(folder):
+    import spice
+    folder.mkdir()
+    spice.run_process(["sleep", "30"], folder, folder / "sleep.out", "sleep")
+    (folder / "done").write_text("")
