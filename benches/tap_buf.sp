@@ -1,7 +1,6 @@
 Tap buffer skew and edge bench
-.include circuits/driver.sp
 
-* Ramp the supply from zero, because the operating point of the whole driver takes minutes
+* Start from rest and ramp the supply from zero with the stream sources
 vsupply vdd 0 pwl(0 0 50p {vdd})
 
 * Drive each stream like an hr_mux output, a 3-fin inverter from a 15 ps source
@@ -40,10 +39,272 @@ xdriver pre preb main mainb post postb high high high high high high high high h
 + high high high high high high high high high high high high low low low low low low low low low
 + low low low low low low low low low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low high high high high high low high high
-+ high high high low txp txn vdd 0 driver
++ high high high low txp txn vdd 0 driver_grouped
 xpad_p txp vdd 0 pad
 xpad_n txn vdd 0 pad
 rterm txp txn 100
+
+* Drive the legs of a side as one leg with a multiplier of 24, which is exact here because
+* they share their selects and trims. tests/test_tap_buf.py checks that this copy still
+* matches what benches/group.py makes of circuits/sst_leg.sp.
+* SST driver with grouped legs
+.subckt driver_grouped pre preb main mainb post postb sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sm9 sm10
++ sm11 sm12 sm13 sm14 sm15 sm16 sm17 sm18 sm19 sm20 sm21 sm22 sm23 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23 sb0 sb1 sb2 sb3 sb4
++ sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20 sb21 sb22 sb23 tp0 tp1
++ tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 txp txn vdd vss
+
+* Buffer the six streams
+xbuf_pre pre leg_pre vdd vss tap_buf
+xbuf_preb preb leg_preb vdd vss tap_buf
+xbuf_main main leg_main vdd vss tap_buf
+xbuf_mainb mainb leg_mainb vdd vss tap_buf
+xbuf_post post leg_post vdd vss tap_buf
+xbuf_postb postb leg_postb vdd vss tap_buf
+
+* Distribute each stream along its 24 legs
+Cw_leg_pre leg_pre vss {24*0.15f*wire_scale}
+Cw_leg_preb leg_preb vss {24*0.15f*wire_scale}
+Cw_leg_main leg_main vss {24*0.15f*wire_scale}
+Cw_leg_mainb leg_mainb vss {24*0.15f*wire_scale}
+Cw_leg_post leg_post vss {24*0.15f*wire_scale}
+Cw_leg_postb leg_postb vss {24*0.15f*wire_scale}
+Cw_txp txp vss {0.15f*wire_scale}
+Cw_txn txn vss {0.15f*wire_scale}
+
+* Group legs, P side main against pre_b and post_b, N side main_b against pre and post
+xleg_p0 leg_main leg_preb leg_postb sm0 sa0 sb0 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 txp vdd vss sst_leg_group legs=24
+xleg_n0 leg_mainb leg_pre leg_post sm0 sa0 sb0 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 txn vdd vss sst_leg_group legs=24
+.ends driver_grouped
+
+* SST unit leg
+.subckt sst_leg_group m a b sm sa sb tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pad vdd vss legs=1
+
+* Invert the selects
+Nsel_m_inv_n sm_b sm vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nsel_m_inv_p sm_b sm vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nsel_a_inv_n sa_b sa vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nsel_a_inv_p sa_b sa vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nsel_b_inv_n sb_b sb vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nsel_b_inv_p sb_b sb vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Decode active, high when any stream is selected
+Nactive_p1 active sm_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nactive_p2 active sa_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nactive_p3 active sb_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nactive_n1 active sm_b active_stack1 vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nactive_n2 active_stack1 sa_b active_stack2 vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nactive_n3 active_stack2 sb_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Select the stream
+* Three equal tristate inverters share data_b. An AOI222 would put the three inputs at
+* different depths of its pmos stack and delay the post tap 6 ps behind main at ss_cold.
+* Each tristate has 6 fins and the two restoring stages below are sized up with it, because
+* the six drain junctions on data_b made a 4-fin mux leave data_b and down_b unsettled after
+* a single bit at ss_hot and closed the far-end eye.
+Nmux_m_p1 mux_m_pstack m vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs} ; 6 fins, the largest the tap_buf drives in 20 ps
+Nmux_m_p2 data_b sm_b mux_m_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_m_n2 data_b sm mux_m_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_m_n1 mux_m_nstack m vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_p1 mux_a_pstack a vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_p2 data_b sa_b mux_a_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_n2 data_b sa mux_a_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_n1 mux_a_nstack a vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_p1 mux_b_pstack b vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_p2 data_b sb_b mux_b_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_n2 data_b sb mux_b_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_n1 mux_b_nstack b vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+
+* Hold data_b high when idle
+Nidle data_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Restore the selected data for the pull-up drivers
+Ndata_n data data_b vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; fall faster than rise, so pull-ups turn off first
+Ndata_p data data_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+
+* Gate the pull-down drivers with active, so an idle leg drives neither way
+Ndown_n1 down_b data_b down_stack vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; rise faster than fall, so pull-downs turn off first
+Ndown_n2 down_stack active vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs}
+Ndown_p1 down_b data_b vdd vdd pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} m={legs}
+Ndown_p2 down_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Invert the pull-down trims
+Ntrim_n0_inv_n tn0_b tn0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n0_inv_p tn0_b tn0 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n1_inv_n tn1_b tn1 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n1_inv_p tn1_b tn1 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n2_inv_n tn2_b tn2 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n2_inv_p tn2_b tn2 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n3_inv_n tn3_b tn3 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n3_inv_p tn3_b tn3 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n4_inv_n tn4_b tn4 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n4_inv_p tn4_b tn4 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n5_inv_n tn5_b tn5 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ntrim_n5_inv_p tn5_b tn5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Drive the pull-up switches
+* Each driver turns its switch on through a weaker side than it turns it off, so the
+* pull-up and pull-down of a leg break before they make and the crowbar current stays low.
+Ngate_p_base_n gate_p_base data vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs} ; turn-on, fan-out 9
+Ngate_p_base_p gate_p_base data vdd vdd pmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; turn-off
+Ngate_p0_n1 gate_p0 data gate_p0_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p0_n2 gate_p0_stack tp0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p0_p1 gate_p0 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p0_p2 gate_p0 tp0 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p1_n1 gate_p1 data gate_p1_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p1_n2 gate_p1_stack tp1 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p1_p1 gate_p1 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p1_p2 gate_p1 tp1 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p2_n1 gate_p2 data gate_p2_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p2_n2 gate_p2_stack tp2 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p2_p1 gate_p2 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p2_p2 gate_p2 tp2 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p3_n1 gate_p3 data gate_p3_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p3_n2 gate_p3_stack tp3 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p3_p1 gate_p3 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p3_p2 gate_p3 tp3 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p4_n1 gate_p4 data gate_p4_stack vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_p4_n2 gate_p4_stack tp4 vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_p4_p1 gate_p4 data vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs}
+Ngate_p4_p2 gate_p4 tp4 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_p5_n1 gate_p5 data gate_p5_stack vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+Ngate_p5_n2 gate_p5_stack tp5 vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+Ngate_p5_p1 gate_p5 data vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_p5_p2 gate_p5 tp5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Drive the pull-down switches
+Ngate_n_base_n gate_n_base down_b vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; turn-off
+Ngate_n_base_p gate_n_base down_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs} ; turn-on, fan-out 6
+Ngate_n0_p1 gate_n0_stack tn0_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n0_p2 gate_n0 down_b gate_n0_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n0_n1 gate_n0 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n0_n2 gate_n0 tn0_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n1_p1 gate_n1_stack tn1_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n1_p2 gate_n1 down_b gate_n1_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n1_n1 gate_n1 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n1_n2 gate_n1 tn1_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n2_p1 gate_n2_stack tn2_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n2_p2 gate_n2 down_b gate_n2_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n2_n1 gate_n2 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n2_n2 gate_n2 tn2_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n3_p1 gate_n3_stack tn3_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n3_p2 gate_n3 down_b gate_n3_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n3_n1 gate_n3 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n3_n2 gate_n3 tn3_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n4_p1 gate_n4_stack tn4_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_n4_p2 gate_n4 down_b gate_n4_stack vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_n4_n1 gate_n4 down_b vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs}
+Ngate_n4_n2 gate_n4 tn4_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n5_p1 gate_n5_stack tn5_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+Ngate_n5_p2 gate_n5 down_b gate_n5_stack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+Ngate_n5_n1 gate_n5 down_b vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_n5_n2 gate_n5 tn5_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Pull-up branches, resistors on the pad side to keep the switch drains off the pad node
+* Each resistor is its branch's share of 1200 ohm less the switch at tt, so the branches
+* are binary at tt and the base carries 69% of the path conductance.
+* The pull-up switches are slvt and the pull-down switches lvt. An rvt switch loses more
+* drive from tt to ss_hot and carried 24% of its branch there with resistors at 0.85 of
+* nominal. Widening rvt to match put 0.9 fF more on the pad, where these flavours at nearly
+* the same fins put slightly less.
+Nsw_p_base mid_p_base gate_p_base vdd vdd pmos_slvt l=20n nfin=34 asej={junction_area(34)} adej={junction_area(34)} psej={junction_perimeter(34)} pdej={junction_perimeter(34)} m={legs} ; slvt for drive at ss_hot, 14% of the branch there and 19% with resistors at 0.85
+Rp_base mid_p_base pad {1544*res_scale} m={legs}
+Nsw_p0 mid_p0 gate_p0 vdd vdd pmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs} ; slvt as the other switches, 8% at ss_hot
+Rp0 mid_p0 pad {107605*res_scale} m={legs}
+Nsw_p1 mid_p1 gate_p1 vdd vdd pmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs} ; slvt, 15% at ss_hot and 19% with resistors at 0.85
+Rp1 mid_p1 pad {50515*res_scale} m={legs}
+Nsw_p2 mid_p2 gate_p2 vdd vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs} ; slvt, 15% at ss_hot and 19% with resistors at 0.85
+Rp2 mid_p2 pad {25257*res_scale} m={legs}
+Nsw_p3 mid_p3 gate_p3 vdd vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs} ; slvt, 15% at ss_hot and 19% with resistors at 0.85
+Rp3 mid_p3 pad {12629*res_scale} m={legs}
+Nsw_p4 mid_p4 gate_p4 vdd vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} m={legs} ; slvt, 15% at ss_hot and 19% with resistors at 0.85
+Rp4 mid_p4 pad {6315*res_scale} m={legs}
+Nsw_p5 mid_p5 gate_p5 vdd vdd pmos_slvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} m={legs} ; slvt, 15% at ss_hot and 19% with resistors at 0.85
+Rp5 mid_p5 pad {3157*res_scale} m={legs}
+
+* Pull-down branches, resistors on the pad side
+* Keep these lvt, not slvt. With slvt on both sides the driver's operating point at ff_cold
+* found no solution in the grouped driver deck, while either side alone converged.
+Nsw_n_base mid_n_base gate_n_base vss vss nmos_lvt l=20n nfin=26 asej={junction_area(26)} adej={junction_area(26)} psej={junction_perimeter(26)} pdej={junction_perimeter(26)} m={legs} ; lvt and 26 fins for drive at ss_hot, 14% of the branch there and 18% with resistors at 0.85
+Rn_base mid_n_base pad {1534*res_scale} m={legs}
+Nsw_n0 mid_n0 gate_n0 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs} ; lvt as the other pull-down switches, 6% at ss_hot
+Rn0 mid_n0 pad {108930*res_scale} m={legs}
+Nsw_n1 mid_n1 gate_n1 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs} ; lvt, 11% at ss_hot
+Rn1 mid_n1 pad {51801*res_scale} m={legs}
+Nsw_n2 mid_n2 gate_n2 vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs} ; lvt, 11% at ss_hot
+Rn2 mid_n2 pad {25900*res_scale} m={legs}
+Nsw_n3 mid_n3 gate_n3 vss vss nmos_lvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs} ; lvt, 15% at ss_hot and 19% with resistors at 0.85
+Rn3 mid_n3 pad {12508*res_scale} m={legs}
+Nsw_n4 mid_n4 gate_n4 vss vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs} ; lvt, 15% at ss_hot and 19% with resistors at 0.85
+Rn4 mid_n4 pad {6255*res_scale} m={legs}
+Nsw_n5 mid_n5 gate_n5 vss vss nmos_lvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} m={legs} ; lvt, 15% at ss_hot and 19% with resistors at 0.85
+Rn5 mid_n5 pad {3127*res_scale} m={legs}
+
+* Wire loads
+Cw_sm_b sm_b vss {0.15f*wire_scale} m={legs}
+Cw_sa_b sa_b vss {0.15f*wire_scale} m={legs}
+Cw_sb_b sb_b vss {0.15f*wire_scale} m={legs}
+Cw_active active vss {0.15f*wire_scale} m={legs}
+Cw_active_stack1 active_stack1 vss {0.15f*wire_scale} m={legs}
+Cw_active_stack2 active_stack2 vss {0.15f*wire_scale} m={legs}
+Cw_mux_m_pstack mux_m_pstack vss {0.15f*wire_scale} m={legs}
+Cw_mux_m_nstack mux_m_nstack vss {0.15f*wire_scale} m={legs}
+Cw_mux_a_pstack mux_a_pstack vss {0.15f*wire_scale} m={legs}
+Cw_mux_a_nstack mux_a_nstack vss {0.15f*wire_scale} m={legs}
+Cw_mux_b_pstack mux_b_pstack vss {0.15f*wire_scale} m={legs}
+Cw_mux_b_nstack mux_b_nstack vss {0.15f*wire_scale} m={legs}
+Cw_data_b data_b vss {0.15f*wire_scale} m={legs}
+Cw_data data vss {0.15f*wire_scale} m={legs}
+Cw_down_b down_b vss {0.15f*wire_scale} m={legs}
+Cw_down_stack down_stack vss {0.15f*wire_scale} m={legs}
+Cw_tn0_b tn0_b vss {0.15f*wire_scale} m={legs}
+Cw_tn1_b tn1_b vss {0.15f*wire_scale} m={legs}
+Cw_tn2_b tn2_b vss {0.15f*wire_scale} m={legs}
+Cw_tn3_b tn3_b vss {0.15f*wire_scale} m={legs}
+Cw_tn4_b tn4_b vss {0.15f*wire_scale} m={legs}
+Cw_tn5_b tn5_b vss {0.15f*wire_scale} m={legs}
+Cw_gate_p_base gate_p_base vss {0.15f*wire_scale} m={legs}
+Cw_gate_p0 gate_p0 vss {0.15f*wire_scale} m={legs}
+Cw_gate_p0_stack gate_p0_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_p1 gate_p1 vss {0.15f*wire_scale} m={legs}
+Cw_gate_p1_stack gate_p1_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_p2 gate_p2 vss {0.15f*wire_scale} m={legs}
+Cw_gate_p2_stack gate_p2_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_p3 gate_p3 vss {0.15f*wire_scale} m={legs}
+Cw_gate_p3_stack gate_p3_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_p4 gate_p4 vss {0.15f*wire_scale} m={legs}
+Cw_gate_p4_stack gate_p4_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_p5 gate_p5 vss {0.15f*wire_scale} m={legs}
+Cw_gate_p5_stack gate_p5_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_n_base gate_n_base vss {0.15f*wire_scale} m={legs}
+Cw_gate_n0 gate_n0 vss {0.15f*wire_scale} m={legs}
+Cw_gate_n0_stack gate_n0_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_n1 gate_n1 vss {0.15f*wire_scale} m={legs}
+Cw_gate_n1_stack gate_n1_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_n2 gate_n2 vss {0.15f*wire_scale} m={legs}
+Cw_gate_n2_stack gate_n2_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_n3 gate_n3 vss {0.15f*wire_scale} m={legs}
+Cw_gate_n3_stack gate_n3_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_n4 gate_n4 vss {0.15f*wire_scale} m={legs}
+Cw_gate_n4_stack gate_n4_stack vss {0.15f*wire_scale} m={legs}
+Cw_gate_n5 gate_n5 vss {0.15f*wire_scale} m={legs}
+Cw_gate_n5_stack gate_n5_stack vss {0.15f*wire_scale} m={legs}
+Cw_mid_p_base mid_p_base vss {0.15f*wire_scale} m={legs}
+Cw_mid_p0 mid_p0 vss {0.15f*wire_scale} m={legs}
+Cw_mid_p1 mid_p1 vss {0.15f*wire_scale} m={legs}
+Cw_mid_p2 mid_p2 vss {0.15f*wire_scale} m={legs}
+Cw_mid_p3 mid_p3 vss {0.15f*wire_scale} m={legs}
+Cw_mid_p4 mid_p4 vss {0.15f*wire_scale} m={legs}
+Cw_mid_p5 mid_p5 vss {0.15f*wire_scale} m={legs}
+Cw_mid_n_base mid_n_base vss {0.15f*wire_scale} m={legs}
+Cw_mid_n0 mid_n0 vss {0.15f*wire_scale} m={legs}
+Cw_mid_n1 mid_n1 vss {0.15f*wire_scale} m={legs}
+Cw_mid_n2 mid_n2 vss {0.15f*wire_scale} m={legs}
+Cw_mid_n3 mid_n3 vss {0.15f*wire_scale} m={legs}
+Cw_mid_n4 mid_n4 vss {0.15f*wire_scale} m={legs}
+Cw_mid_n5 mid_n5 vss {0.15f*wire_scale} m={legs}
+Cw_pad pad vss {0.15f*wire_scale} m={legs}
+.ends sst_leg_group
 
 .options method=gear
 .control
