@@ -85,8 +85,8 @@ def prbs(order, seed, count):
     return bits
 
 
-def pwl(bits, first_edge, period, edge, low, high):
-    """PWL text whose level changes are centred on first_edge + n * period."""
+def edges(bits, first_edge, period, edge, low, high):
+    """Corners of a wave whose level changes are centred on first_edge + n * period."""
     points = [(0.0, high if bits[0] else low)]
     for n in range(1, len(bits)):
         if bits[n] == bits[n - 1]:
@@ -94,15 +94,33 @@ def pwl(bits, first_edge, period, edge, low, high):
         centre = first_edge + n * period
         points.append((centre - edge / 2, high if bits[n - 1] else low))
         points.append((centre + edge / 2, high if bits[n] else low))
-    return spice.pwl(points)
+    return points
 
 
-def clock(period, rise_at, edge, vdd):
-    """CMOS clock with its rising edge centred on rise_at."""
+def clock(period, rise_at, edge, vdd, stop):
+    """Corners of a CMOS clock, low until its first rising edge, which is centred on rise_at
+    modulo the period."""
     delay = (rise_at - edge / 2) % period
     width = period / 2 - edge
-    return f"PULSE(0 {vdd:.4g} {delay * 1e12:.4f}p {edge * 1e12:g}p {edge * 1e12:g}p " \
-           f"{width * 1e12:.4f}p {period * 1e12:.4f}p)"
+    points = [(0.0, 0.0)]
+    for n in range(int(math.ceil((stop - delay) / period)) + 1):
+        start = delay + n * period
+        points += [(start, 0.0), (start + edge, vdd), (start + edge + width, vdd),
+                   (start + 2 * edge + width, 0.0)]
+    return points if delay > 0 else points[1:]
+
+
+def held_wave(name, plus, minus, points, stop):
+    """Behavioural source through the corners, holding the last level past the run.
+
+    A PWL source makes every corner a breakpoint, after which ngspice restarts from a tenth of
+    the step, and the lane's edges cost it about 7% more time points. This source sets no
+    breakpoints, and the 1 ps step still resolves every 15 ps edge.
+    """
+    points = list(points) + [(max(stop, points[-1][0]) + 1e-9, points[-1][1])]
+    words = [f"{instant:.7e}, {value:.6g}," for instant, value in points]
+    words[-1] = words[-1].rstrip(",") + ")"
+    return spice.wrap(words, f"B{name} {plus} {minus} V=pwl(time,")
 
 
 def environment():
@@ -237,14 +255,17 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     # Byte inputs at 2 GHz
     edge = clocking.CMOS_EDGE
     for bit in range(8):
-        source = pwl(bytes_bits[bit], sources["byte"], BYTE, edge, 0.0, vdd)
-        lines.append(f"Vb{bit} b{bit}s 0 {source}")
+        lines.append(held_wave(f"b{bit}", f"b{bit}s", "0",
+                               edges(bytes_bits[bit], sources["byte"], BYTE, edge, 0.0, vdd),
+                               stop))
         lines.append(f"Rb{bit} b{bit}s b{bit} {clocking.CMOS_SOURCE_OHM}")
 
     # Byte and quarter-rate clocks
-    lines.append(f"Vck2 ck2s 0 {clock(clocking.CK2_PERIOD, sources['ck2'], edge, vdd)}")
+    lines.append(held_wave("ck2", "ck2s", "0",
+                           clock(clocking.CK2_PERIOD, sources["ck2"], edge, vdd, stop), stop))
     lines.append(f"Rck2 ck2s ck2g {clocking.CMOS_SOURCE_OHM}")
-    lines.append(f"Vck4 ck4s 0 {clock(clocking.CK4_PERIOD, sources['ck4'], edge, vdd)}")
+    lines.append(held_wave("ck4", "ck4s", "0",
+                           clock(clocking.CK4_PERIOD, sources["ck4"], edge, vdd, stop), stop))
     lines.append(f"Rck4 ck4s ck4g {clocking.CMOS_SOURCE_OHM}")
 
     # Half-rate differential clock and reference current
@@ -264,10 +285,10 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
             lines.append(f"Va{index}n a{index}ns 0 {vdd:.4g}")
         else:
             first_edge, bits = aggressors[index - 1]
-            lines.append(f"Va{index}p a{index}ps 0 "
-                         + pwl(bits, first_edge, UI, AGGRESSOR_EDGE, 0.0, vdd))
-            lines.append(f"Va{index}n a{index}ns 0 "
-                         + pwl(bits, first_edge, UI, AGGRESSOR_EDGE, vdd, 0.0))
+            lines.append(held_wave(f"a{index}p", f"a{index}ps", "0",
+                                   edges(bits, first_edge, UI, AGGRESSOR_EDGE, 0.0, vdd), stop))
+            lines.append(held_wave(f"a{index}n", f"a{index}ns", "0",
+                                   edges(bits, first_edge, UI, AGGRESSOR_EDGE, vdd, 0.0), stop))
         lines.append(f"Ra{index}p a{index}ps {near_p} 50")
         lines.append(f"Ra{index}n a{index}ns {near_n} 50")
         lines.append(f"Rf{index}p {far_p} fa{index}mid 50")

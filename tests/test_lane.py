@@ -122,7 +122,7 @@ def test_quiet_deck_differs_only_in_its_aggressors(tmp_path):
         assert f"Va{index}n a{index}ns 0 0.7" in quiet_lines
         assert f"Ra{index}p a{index}ps a{index}p 50" in quiet_lines
         assert f"Rf{index}n fa{index}n fa{index}mid 50" in quiet_lines
-    assert any(line.startswith("Va1p a1ps 0 PWL(") for line in switching_lines)
+    assert any(line.startswith("Ba1p a1ps 0 V=pwl(time,") for line in switching_lines)
 
 
 @pytest.mark.parametrize("mode", ["lane", "model"])
@@ -174,3 +174,29 @@ def test_quiet_lane_only_at_typical(monkeypatch, corner, wire_scale, driver, qui
     monkeypatch.delenv(lane.DOUBLE_VARIABLE, raising=False)
     env = {"corner": corner, "wire_scale": wire_scale}
     assert lane.with_quiet_lane(env, driver) is quiet
+
+
+def test_clock_corners_match_a_pulse():
+    print("lane: clock corners low until the first rising edge, which is centred on rise_at")
+    points = lane.clock(250e-12, 49e-12, 15e-12, 0.7, 600e-12)
+    assert points[:5] == [(0.0, 0.0), (pytest.approx(41.5e-12), 0.0),
+                          (pytest.approx(56.5e-12), 0.7), (pytest.approx(166.5e-12), 0.7),
+                          (pytest.approx(181.5e-12), 0.0)]
+    assert points[-1][0] > 600e-12
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level > before]
+    assert [rise - 7.5e-12 for rise in rises] == pytest.approx([49e-12, 299e-12, 549e-12, 799e-12])
+
+
+def test_held_wave_holds_its_last_level(tmp_path):
+    print("lane: a behavioural source holds its last level past the run")
+    import spice
+    points = [(0.0, 0.0), (100e-12, 0.0), (120e-12, 0.7)]
+    text = "\n".join(["* held wave", lane.held_wave("x", "a", "0", points, 300e-12),
+                      "R1 a 0 1k", ".control", "tran 1p 600p 0 5p",
+                      "meas tran early find v(a) at=50p", "meas tran mid find v(a) at=110p",
+                      "meas tran late find v(a) at=550p", ".endc", ".end", ""])
+    output, _ = spice.run(tmp_path, "held", text)
+    values = {line.split()[0]: float(line.split()[2]) for line in output.splitlines()
+              if line.split()[:1] in (["early"], ["mid"], ["late"])}
+    assert values == {"early": pytest.approx(0.0, abs=1e-9), "mid": pytest.approx(0.35),
+                      "late": pytest.approx(0.7)}

@@ -169,8 +169,8 @@ def test_bench_stimulus():
     assert all(levels[f"sm{leg}"] + levels[f"sa{leg}"] + levels[f"sb{leg}"] == 1 for leg in range(24))
 
     # A rising edge centred on the second boundary
-    text = lane.pwl([0, 1, 1], 100e-12, 500e-12, 20e-12, 0.0, 0.7)
-    assert text.replace("\n", " ") == "PWL(0.0000p 0 590.0000p 0 610.0000p 0.7)"
+    points = lane.edges([0, 1, 1], 100e-12, 500e-12, 20e-12, 0.0, 0.7)
+    assert points == [(0.0, 0.0), (pytest.approx(590e-12), 0.0), (pytest.approx(610e-12), 0.7)]
 
 
 def test_behavioural_scan(tmp_path):
