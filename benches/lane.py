@@ -110,19 +110,6 @@ def clock(period, rise_at, edge, vdd, stop):
     return points if delay > 0 else points[1:]
 
 
-def held_wave(name, plus, minus, points, stop):
-    """Behavioural source through the corners, holding the last level past the run.
-
-    A PWL source makes every corner a breakpoint, after which ngspice restarts from a tenth of
-    the step, and the lane's edges cost it about 7% more time points. This source sets no
-    breakpoints, and the 1 ps step still resolves every 15 ps edge.
-    """
-    points = list(points) + [(max(stop, points[-1][0]) + 1e-9, points[-1][1])]
-    words = [f"{instant:.7e}, {value:.6g}," for instant, value in points]
-    words[-1] = words[-1].rstrip(",") + ")"
-    return spice.wrap(words, f"B{name} {plus} {minus} V=pwl(time,")
-
-
 def environment():
     try:
         env = spice.corner()
@@ -255,16 +242,16 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
     # Byte inputs at 2 GHz
     edge = clocking.CMOS_EDGE
     for bit in range(8):
-        lines.append(held_wave(f"b{bit}", f"b{bit}s", "0",
+        lines.append(spice.held_wave(f"b{bit}", f"b{bit}s", "0",
                                edges(bytes_bits[bit], sources["byte"], BYTE, edge, 0.0, vdd),
                                stop))
         lines.append(f"Rb{bit} b{bit}s b{bit} {clocking.CMOS_SOURCE_OHM}")
 
     # Byte and quarter-rate clocks
-    lines.append(held_wave("ck2", "ck2s", "0",
+    lines.append(spice.held_wave("ck2", "ck2s", "0",
                            clock(clocking.CK2_PERIOD, sources["ck2"], edge, vdd, stop), stop))
     lines.append(f"Rck2 ck2s ck2g {clocking.CMOS_SOURCE_OHM}")
-    lines.append(held_wave("ck4", "ck4s", "0",
+    lines.append(spice.held_wave("ck4", "ck4s", "0",
                            clock(clocking.CK4_PERIOD, sources["ck4"], edge, vdd, stop), stop))
     lines.append(f"Rck4 ck4s ck4g {clocking.CMOS_SOURCE_OHM}")
 
@@ -285,9 +272,9 @@ def deck(env, setup, driver, name, stop, bytes_bits, aggressors, probes):
             lines.append(f"Va{index}n a{index}ns 0 {vdd:.4g}")
         else:
             first_edge, bits = aggressors[index - 1]
-            lines.append(held_wave(f"a{index}p", f"a{index}ps", "0",
+            lines.append(spice.held_wave(f"a{index}p", f"a{index}ps", "0",
                                    edges(bits, first_edge, UI, AGGRESSOR_EDGE, 0.0, vdd), stop))
-            lines.append(held_wave(f"a{index}n", f"a{index}ns", "0",
+            lines.append(spice.held_wave(f"a{index}n", f"a{index}ns", "0",
                                    edges(bits, first_edge, UI, AGGRESSOR_EDGE, vdd, 0.0), stop))
         lines.append(f"Ra{index}p a{index}ps {near_p} 50")
         lines.append(f"Ra{index}n a{index}ns {near_n} 50")

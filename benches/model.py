@@ -193,14 +193,13 @@ def leg_tables(env, folder):
 
 
 def stream_source(bits, changes, vdd):
-    """PWL of a stream holding bits[0] until changes[0] and bits[n] after changes[n - 1]."""
-    points = [(0.0, bits[0])]
+    """Corners of a stream holding bits[0] until changes[0] and bits[n] after changes[n - 1]."""
+    points = [(0.0, vdd * bits[0])]
     for index, change in enumerate(changes[:len(bits) - 1]):
         if bits[index + 1] != bits[index]:
-            points += [(change - STREAM_EDGE_S / 2, bits[index]),
-                       (change + STREAM_EDGE_S / 2, bits[index + 1])]
-    words = [f"{instant * 1e12:.4f}p {vdd * level:.4g}" for instant, level in points]
-    return "PWL(" + " ".join(words) + ")"
+            points += [(change - STREAM_EDGE_S / 2, vdd * bits[index]),
+                       (change + STREAM_EDGE_S / 2, vdd * bits[index + 1])]
+    return points
 
 
 def host_clock_lines(rise_at=0.0):
@@ -252,7 +251,8 @@ def prbs_deck(env, netlists, receiver, code_p, code_n, bits, stop, stream_scale=
     first = receiver["ck_rise_s"] + STREAM_CHANGE_S
     changes = [first + index * CK8_PERIOD_S for index in range(len(bits) // 2)]
     for name, half in (("ev", bits[0::2]), ("od", bits[1::2])):
-        lines.append(f"V{name} {name}s 0 {stream_source(half, changes, vdd)}")
+        lines.append(spice.held_wave(name, f"{name}s", "0", stream_source(half, changes, vdd),
+                                     stop))
         lines.append(f"R{name} {name}s {name} {STREAM_SOURCE_OHM}")
     lines.append("Xffe ev od ck8 ck8b " + " ".join(streams) + " vddip 0 ffe_mux")
     for net in ["ck8", "ck8b", "ev", "od"]:

@@ -157,3 +157,16 @@ def pwl(points):
         line += word + " "
     lines.append(line.rstrip() + ")")
     return "\n".join(lines)
+
+
+def held_wave(name, plus, minus, points, stop):
+    """Behavioural source through the corners, holding the last level past the run.
+
+    A PWL source makes every corner a breakpoint, after which ngspice restarts from a tenth of
+    the step, and the lane's edges cost it about 7% more time points. This source sets no
+    breakpoints, and the run's largest step must still resolve every edge.
+    """
+    points = list(points) + [(max(stop, points[-1][0]) + 1e-9, points[-1][1])]
+    words = [f"{instant:.7e}, {value:.6g}," for instant, value in points]
+    words[-1] = words[-1].rstrip(",") + ")"
+    return wrap(words, f"B{name} {plus} {minus} V=pwl(time,")

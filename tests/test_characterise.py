@@ -104,6 +104,11 @@ def test_prbs_deck_runs_the_receiver_from_its_settled_state(tmp_path):
     assert "Xffe ev od ck8 ck8b pre preb main mainb post postb vddip 0 ffe_mux" in text
     assert ".tran 1p 3000.0000p 0 3p uic" in text
     assert "Rtp0 tp0 0 1000" in text and "Rtp1 tp1 vbench 1000" in text
-    first = next(line for line in text.splitlines() if line.startswith("Vev "))
-    change = (receiver["ck_rise_s"] + model.STREAM_CHANGE_S) * 1e12
-    assert f"{change - 7.5:.4f}p" in first or f"{change + 125 - 7.5:.4f}p" in first
+    source = text[text.index("Bev evs 0 V=pwl(time,"):].split("\nR", 1)[0]
+    numbers = [float(word) for word in source.replace("\n+", " ").replace(",", " ")
+               .replace(")", " ").split()[4:]]
+    corners = numbers[0::2]
+    change = receiver["ck_rise_s"] + model.STREAM_CHANGE_S
+    starts = np.array(corners[1:-1:2]) + 7.5e-12 - change
+    assert len(starts) > 3
+    assert np.allclose(starts / 125e-12, np.round(starts / 125e-12), atol=1e-6)

@@ -191,7 +191,7 @@ def test_held_wave_holds_its_last_level(tmp_path):
     print("lane: a behavioural source holds its last level past the run")
     import spice
     points = [(0.0, 0.0), (100e-12, 0.0), (120e-12, 0.7)]
-    text = "\n".join(["* held wave", lane.held_wave("x", "a", "0", points, 300e-12),
+    text = "\n".join(["* held wave", spice.held_wave("x", "a", "0", points, 300e-12),
                       "R1 a 0 1k", ".control", "tran 1p 600p 0 5p",
                       "meas tran early find v(a) at=50p", "meas tran mid find v(a) at=110p",
                       "meas tran late find v(a) at=550p", ".endc", ".end", ""])
