@@ -3,8 +3,8 @@
 import math
 import pathlib
 import re
-import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -27,6 +27,17 @@ HOLD_S = 200e-12
 EDGE_S = 5e-12
 SETTLE_S = 40e-12
 SETTLE_LIMIT = 1e-3
+
+# Each branch of a leg runs from its rail through its own switch and resistor to the pad,
+# and the sweep holds the rails and the replica node, so the current at any code is the
+# current at code 0 plus the change that each of its set bits makes alone. The sweep holds
+# code 0 and each single bit, and then check codes with several bits set, whose currents
+# must match that sum within ADDITIVE_LIMIT. No code came more than 0.01% from the sum, in
+# full 64-code sweeps at every corner and for two mismatch seeds.
+BASIS_CODES = (0, 1, 2, 4, 8, 16, 32)
+CHECK_CODES = (14, 21, 31, 42, 47, 63)
+SWEEP_CODES = BASIS_CODES + CHECK_CODES
+ADDITIVE_LIMIT = 5e-4
 
 # Comparator clock at 250 MHz, first rising edge at FIRST_EDGE_S
 PERIOD_S = 4e-9
@@ -213,25 +224,68 @@ def end_reached(output, stop):
     raise ZcalError("no finish line, so the transient did not end")
 
 
+class FailedRun(spice.SpiceError):
+    """A run that did not come out clean, with the CPU seconds that it took."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
+def run_deck(folder, name, deck, log=log):
+    """Run one deck as spice.run does, but keep the CPU seconds of a run that fails.
+
+    spice.run raises without the CPU of a failed run, and a difference of RUSAGE_CHILDREN would
+    take in the runs of other threads, so the run is made here with spice.run_process.
+    """
+    folder = pathlib.Path(folder)
+    spice.spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    output_path = folder / f"{name}.out"
+    returncode, cpu = spice.run_process(["ngspice", "-b", f"{name}.sp"], folder, output_path,
+                                        f"ngspice {name}", log)
+    output = output_path.read_text(errors="replace")
+
+    # Any complaint voids the run
+    problems = [line.strip() for line in output.splitlines()
+                if any(word in line.lower() for word in spice.PROBLEMS)]
+    if returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {returncode}"
+        detail = re.sub(r"(?i)timestep too small", "time step too small", detail)
+        raise FailedRun(f"ngspice {name} failed ({detail}), see {output_path}", cpu)
+    return output, cpu
+
+
+# CPU seconds of every try that each thread ran, for a caller that totals a seed's runs
+CHARGED = threading.local()
+
+
+def charged_cpu():
+    """CPU seconds of the tries that this thread has run so far."""
+    return getattr(CHARGED, "cpu", 0.0)
+
+
 def run_tries(folder, name, tries, log=log):
     """Run the decks of tries, (label, deck) pairs, in order until one runs clean.
 
     A try that fails is logged and the next one runs. Every try simulates the same circuit,
     so a later try changes only how the simulator gets there. The last failure is raised.
+    Returns the output, the CPU seconds of every try and the label of the clean one.
     """
     cpu_total = 0.0
     for index, (label, deck) in enumerate(tries):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            output, cpu = spice.run(folder, name, deck)
-            return output, cpu_total + cpu, label
-        except spice.SpiceError as failure:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            cpu_total += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            output, cpu = run_deck(folder, name, deck, log)
+        except FailedRun as failure:
+            cpu_total += failure.cpu
+            CHARGED.cpu = charged_cpu() + failure.cpu
             if index == len(tries) - 1:
                 raise
             log(f"{name} with {label} did not run clean ({failure}), "
                 f"running it again with {tries[index + 1][0]}")
+            continue
+        CHARGED.cpu = charged_cpu() + cpu
+        return output, cpu_total + cpu, label
     raise ZcalError(f"no deck to run for {name}")
 
 
@@ -241,14 +295,14 @@ def code_levels(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(6)]
 
 
-def code_wave(bit, vdd, hold):
-    """PWL for one trim bit stepping through every code, one code every hold."""
-    points = [(0.0, code_levels(0, vdd)[bit])]
-    for code in range(1, CODES):
-        before = code_levels(code - 1, vdd)[bit]
-        after = code_levels(code, vdd)[bit]
+def code_wave(bit, vdd, hold, codes=range(CODES)):
+    """PWL for one trim bit holding each of codes in turn, one code every hold."""
+    points = [(0.0, code_levels(codes[0], vdd)[bit])]
+    for index in range(1, len(codes)):
+        before = code_levels(codes[index - 1], vdd)[bit]
+        after = code_levels(codes[index], vdd)[bit]
         if before != after:
-            points += [(code * hold, before), (code * hold + EDGE_S, after)]
+            points += [(index * hold, before), (index * hold + EDGE_S, after)]
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
@@ -282,7 +336,7 @@ def replica_deck(env, mismatch=None, start=REPLICA_STARTS[0]):
     lines += ["vsupply rail 0 {vdd}", "vhigh high 0 {vdd}"]
     pins = " ".join(f"trim{bit}" for _ in ("p", "n") for bit in range(6))
     for bit in range(6):
-        lines.append(f"vtrim{bit} trim{bit} 0 {code_wave(bit, vdd, HOLD_S)}")
+        lines.append(f"vtrim{bit} trim{bit} 0 {code_wave(bit, vdd, HOLD_S, SWEEP_CODES)}")
 
     # Legs from the rails to each replica node, held at vref
     for index, (name, data, cell) in enumerate(instances):
@@ -294,12 +348,12 @@ def replica_deck(env, mismatch=None, start=REPLICA_STARTS[0]):
     # bench, lost it at ff_cold with four legs grouped), and integrate by gear, because
     # trapezoidal ringing moves the sampled currents. Source stepping comes first, because
     # gmin stepping raised a singular-matrix warning on a switch's internal node for one seed.
-    stop = CODES * HOLD_S
+    stop = len(SWEEP_CODES) * HOLD_S
     lines += [f".options {REPLICA_OPTIONS[start]} rshunt=1e9 method=gear", ".control",
               f"tran 1p {stop:.6g} 0 20p"]
     lines += FINISH
-    for code in range(CODES):
-        end = (code + 1) * HOLD_S - 1e-12
+    for index, code in enumerate(SWEEP_CODES):
+        end = (index + 1) * HOLD_S - 1e-12
         for name, data in replicas:
             sign = "" if data == "high" else "-"
             for label, time in (("late", end), ("early", end - SETTLE_S)):
@@ -311,35 +365,64 @@ def replica_deck(env, mismatch=None, start=REPLICA_STARTS[0]):
     return "\n".join(lines), stop, [name for name, _ in replicas]
 
 
-def parse_replicas(output, vdd, names, stop):
-    """Replica resistance in ohm against code, from the echoed rows."""
+def parse_replicas(output, names, stop, codes=SWEEP_CODES):
+    """Replica current in amperes at each swept code, by replica, from the echoed rows."""
     end_reached(output, stop)
-    tables = {name: [None] * CODES for name in names}
+    currents = {name: {} for name in names}
     for line in output.splitlines():
         words = line.split()
         if words[:1] != ["row"]:
             continue
-        if len(words) != 5 or words[2] not in tables:
+        if len(words) != 5 or words[2] not in currents:
             raise ZcalError(f"garbled replica row: {line!r}")
         code = int(number(words[1], "code"))
-        if not 0 <= code < CODES:
-            raise ZcalError(f"code out of range: {line!r}")
+        if code not in codes:
+            raise ZcalError(f"code not swept: {line!r}")
         late = number(words[3], "current")
         early = number(words[4], "current")
         if late <= 0:
             raise ZcalError(f"replica {words[2]} does not conduct at code {code}: {line!r}")
         if abs(early - late) > SETTLE_LIMIT * late:
             raise ZcalError(f"replica {words[2]} current not settled at code {code}: {line!r}")
-        tables[words[2]][code] = 0.5 * vdd / late
-    for name, table in tables.items():
-        missing = [code for code, value in enumerate(table) if value is None]
+        currents[words[2]][code] = late
+    for name, measured in currents.items():
+        missing = [code for code in codes if code not in measured]
         if missing:
             raise ZcalError(f"no {name} result for codes {missing[:8]}")
-    return tables
+    return currents
+
+
+def added_tables(currents, vdd):
+    """Resistance in ohm against code of each replica, from its currents at the swept codes.
+
+    Each code takes the current at code 0 plus the change of each of its set bits. Returns
+    the tables and the largest share by which a check code's current differs from its sum.
+    Fails when that share passes ADDITIVE_LIMIT, since the branches then do not add.
+    """
+    vdd = finite(vdd, "vdd")
+    tables, largest = {}, 0.0
+    for name, measured in currents.items():
+        missing = [code for code in BASIS_CODES + CHECK_CODES if code not in measured]
+        if missing:
+            raise ZcalError(f"no {name} current at codes {missing[:8]}")
+        steps = [measured[1 << bit] - measured[0] for bit in range(6)]
+        added = [measured[0] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+                 for code in range(CODES)]
+        for code in CHECK_CODES:
+            share = abs(added[code] - measured[code]) / measured[code]
+            largest = max(largest, share)
+            if share > ADDITIVE_LIMIT:
+                raise ZcalError(f"replica {name} draws {measured[code]:.6e} A at code {code}, "
+                                f"{100 * share:.3f}% from the {added[code]:.6e} A that its bits "
+                                "add to, so its branches do not add")
+        if min(added) <= 0:
+            raise ZcalError(f"replica {name} adds to no current at some code")
+        tables[name] = [0.5 * vdd / current for current in added]
+    return tables, largest
 
 
 def replica_tables(env, folder, mismatch=None, log=log):
-    """Resistance of a whole replica (four legs) against code, pull-up and pull-down.
+    """Resistance of a whole replica (four legs) against every code, pull-up and pull-down.
 
     mismatch is None, a seed, or a dict of delvtrand lists keyed sst_leg_up0..3,
     sst_leg_up_internal0..3 and sst_leg_down0..3. With mismatch the three replicas are
@@ -351,10 +434,11 @@ def replica_tables(env, folder, mismatch=None, log=log):
         deck, stop, names = replica_deck(env, mismatch, start)
         tries.append((start, deck))
     output, cpu, start = run_tries(folder, "replicas", tries, log)
-    tables = parse_replicas(output, env["vdd"], names, stop)
+    tables, largest = added_tables(parse_replicas(output, names, stop), env["vdd"])
     if "up_internal" not in tables:
         tables["up_internal"] = list(tables["up"])
-    log(f"replica tables at {env['corner']}: operating point by {start}, {cpu:.0f} CPU s")
+    log(f"replica tables at {env['corner']}: operating point by {start}, check codes within "
+        f"{100 * largest:.4f}% of the sum of their bits, {cpu:.0f} CPU s")
     return tables
 
 

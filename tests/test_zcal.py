@@ -3,6 +3,7 @@
 import math
 import pathlib
 import sys
+import threading
 
 import pytest
 
@@ -105,32 +106,72 @@ def test_bad_offsets_fail():
 
 # Replica and DAC parsing
 
-def replica_text(up, down, vdd=VDD, stop=12.8e-9):
+SWEEP_STOP = len(zcal.SWEEP_CODES) * zcal.HOLD_S
+
+
+def replica_text(up, down, vdd=VDD, stop=SWEEP_STOP, codes=zcal.SWEEP_CODES):
     lines = ["Circuit: replica resistance", f"finish {stop:.6e}"]
-    for code in range(64):
+    for code in codes:
         for name, table in (("up", up), ("down", down)):
             current = 0.5 * vdd / table[code]
             lines.append(f"row {code} {name} {current:.9e} {current:.9e}")
     return "\n".join(lines)
 
 
+def read_tables(text, vdd=VDD):
+    return zcal.added_tables(zcal.parse_replicas(text, ["up", "down"], SWEEP_STOP), vdd)
+
+
 def test_replica_rows_known_answer():
-    print("reading replica rows back to resistance, VDD/2 over the current")
+    print("reading replica rows back to resistance at every code, VDD/2 over the summed current")
     up, down = replica(0.7, 0.01), replica(0.6, 0.0125)
-    tables = zcal.parse_replicas(replica_text(up, down), VDD, ["up", "down"], 12.8e-9)
+    tables, largest = read_tables(replica_text(up, down))
     assert tables["up"][30] == pytest.approx(300.0, rel=1e-6)
     assert tables["down"][32] == pytest.approx(300.0, rel=1e-6)
     assert tables["up"][0] == pytest.approx(300.0 / 0.7, rel=1e-6)
+    assert tables["up"] == pytest.approx(up, rel=1e-6) and tables["down"] == pytest.approx(down, rel=1e-6)
+    assert largest < 1e-6
 
 
-@pytest.mark.parametrize("damage", ["missing_row", "garbled", "unsettled", "no_finish", "short_run"])
+def test_replica_bits_carry_their_own_weight():
+    print("checking that each bit adds its own step, with the two lowest bits given unequal steps")
+    steps = [0.001, 0.004, 0.0, 0.0, 0.0, 0.0]
+    for first, second in ((0, 1), (1, 0)):
+        weights = list(steps)
+        weights[first], weights[second] = steps[0], steps[1]
+        table = [300.0 / (0.7 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1))
+                 for code in range(64)]
+        text = replica_text(table, table, codes=zcal.BASIS_CODES) + "".join(
+            f"\nrow {code} {name} {0.5 * VDD / table[code]:.9e} {0.5 * VDD / table[code]:.9e}"
+            for code in zcal.CHECK_CODES for name in ("up", "down"))
+        tables, _ = read_tables(text)
+        assert tables["up"][1 << first] == pytest.approx(300.0 / 0.701, rel=1e-6)
+        assert tables["up"][1 << second] == pytest.approx(300.0 / 0.704, rel=1e-6)
+        assert tables["up"][3] == pytest.approx(300.0 / 0.705, rel=1e-6)
+
+
+def test_replica_branches_that_do_not_add_fail():
+    print("refusing a replica whose check code is 0.1% off the sum of its bits, both ways")
+    up = replica(0.7, 0.01)
+    for factor in (1.001, 0.999):
+        moved = list(up)
+        moved[63] *= factor
+        with pytest.raises(zcal.ZcalError, match="do not add"):
+            read_tables(replica_text(moved, replica(0.6, 0.0125)))
+    nearly = list(up)
+    nearly[63] *= 1.0002
+    assert read_tables(replica_text(nearly, replica(0.6, 0.0125)))[1] == pytest.approx(2e-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing_row", "garbled", "unsettled", "no_finish", "short_run",
+                                    "code_not_swept"])
 def test_replica_rows_damaged_fail(damage):
     print(f"checking that replica output with {damage} is refused")
     text = replica_text(replica(0.7, 0.01), replica(0.6, 0.0125))
     if damage == "missing_row":
-        text = "\n".join(line for line in text.splitlines() if not line.startswith("row 17 down"))
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("row 16 down"))
     elif damage == "garbled":
-        text = text.replace("row 5 up ", "row 5 up 1.0e-3x ", 1)
+        text = text.replace("row 4 up ", "row 4 up 1.0e-3x ", 1)
     elif damage == "unsettled":
         lines = text.splitlines()
         words = lines[10].split()
@@ -139,10 +180,21 @@ def test_replica_rows_damaged_fail(damage):
         text = "\n".join(lines)
     elif damage == "no_finish":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("finish"))
+    elif damage == "short_run":
+        text = text.replace(f"finish {SWEEP_STOP:.6e}", "finish 1.0e-09")
     else:
-        text = text.replace("finish 1.280000e-08", "finish 6.0e-09")
+        text = text.replace("row 21 up ", "row 22 up ", 1)
     with pytest.raises(zcal.ZcalError):
-        zcal.parse_replicas(text, VDD, ["up", "down"], 12.8e-9)
+        read_tables(text)
+
+
+def test_added_tables_need_every_basis_code():
+    print("refusing currents without a single-bit code")
+    currents = zcal.parse_replicas(replica_text(replica(0.7, 0.01), replica(0.6, 0.0125)),
+                                   ["up", "down"], SWEEP_STOP)
+    del currents["down"][8]
+    with pytest.raises(zcal.ZcalError, match="codes \\[8\\]"):
+        zcal.added_tables(currents, VDD)
 
 
 def dac_text(levels, stop=160e-9, unsettled=None):
@@ -354,7 +406,7 @@ def corner_files(tmp_path):
 def test_replica_deck_pins(tmp_path):
     print("checking that each replica leg takes the stepped code on tp and on tn")
     deck, stop, names = zcal.replica_deck(corner_files(tmp_path))
-    assert names == ["up", "down"] and stop == pytest.approx(12.8e-9)
+    assert names == ["up", "down"] and stop == pytest.approx(13 * 200e-12)
     legs = [line.split() for line in deck.splitlines() if line.startswith("xup") or line.startswith("xdown")]
     assert len(legs) == 2
     trims = [f"trim{bit}" for bit in range(6)]
@@ -362,6 +414,29 @@ def test_replica_deck_pins(tmp_path):
         assert words[7:19] == trims + trims
         assert words[-2:] == ["sst_leg_replica", "legs=4"]
     assert legs[0][1] == "high" and legs[1][1] == "0"
+
+
+def test_replica_sweep_holds_each_code_in_turn(tmp_path):
+    print("reading back the code that the trim sources hold in each window, and where it is sampled")
+    deck, _, _ = zcal.replica_deck(corner_files(tmp_path))
+    waves = {}
+    for line in deck.splitlines():
+        if line.startswith("vtrim"):
+            numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+            waves[int(line[5])] = list(zip(numbers[0::2], numbers[1::2]))
+    held = []
+    for index in range(len(zcal.SWEEP_CODES)):
+        at = (index + 1) * zcal.HOLD_S - zcal.SETTLE_S
+        code = 0
+        for bit, points in waves.items():
+            level = [value for time, value in points if time <= at][-1]
+            code |= (level > VDD / 2) << bit
+        held.append(code)
+    assert held == list(zcal.SWEEP_CODES)
+    assert zcal.SWEEP_CODES[:7] == (0, 1, 2, 4, 8, 16, 32)
+    samples = [line for line in deck.splitlines() if line.startswith("echo row")]
+    assert [int(line.split()[2]) for line in samples[::2]] == list(zcal.SWEEP_CODES)
+    assert "at=3.99e-10" in deck and "at=2.599e-09" in deck
 
 
 def test_replica_deck_with_mismatch(tmp_path):
@@ -401,22 +476,70 @@ def test_run_tries_in_order(tmp_path, monkeypatch):
     print("running a failing first try, then a clean second one, then three failing tries")
     calls, messages = [], []
 
-    def fake_run(folder, name, deck):
+    def fake_run(folder, name, deck, log=None):
         calls.append(deck)
         if deck.startswith("bad"):
-            raise zcal.spice.SpiceError(f"ngspice {name} failed (time step too small)")
+            raise zcal.FailedRun(f"ngspice {name} failed (time step too small)", 1.5)
         return f"finish of {deck}", 2.0
 
-    monkeypatch.setattr(zcal.spice, "run", fake_run)
+    monkeypatch.setattr(zcal, "run_deck", fake_run)
     output, cpu, label = zcal.run_tries(tmp_path, "dac", [("coarse", "bad 1"), ("fine", "good 2")],
                                         messages.append)
     assert (output, label, calls) == ("finish of good 2", "fine", ["bad 1", "good 2"])
-    assert cpu >= 2.0
+    assert cpu == pytest.approx(3.5)
     assert len(messages) == 1 and "coarse" in messages[0] and "fine" in messages[0]
     with pytest.raises(zcal.spice.SpiceError):
         zcal.run_tries(tmp_path, "dac", [("a", "bad a"), ("b", "bad b"), ("c", "bad c")],
                        messages.append)
     assert calls[-3:] == ["bad a", "bad b", "bad c"]
+
+
+def test_run_tries_charge_their_own_thread(tmp_path, monkeypatch):
+    print("charging each thread with the CPU of its own tries, failed ones included")
+
+    def fake_run(folder, name, deck, log=None):
+        if deck == "bad":
+            raise zcal.FailedRun(f"ngspice {name} failed (singular matrix)", 4.0)
+        return "finish", 0.5
+
+    monkeypatch.setattr(zcal, "run_deck", fake_run)
+    started = zcal.charged_cpu()
+    zcal.run_tries(tmp_path, "replicas", [("first", "bad"), ("second", "good")], lambda _: None)
+    assert zcal.charged_cpu() - started == pytest.approx(4.5)
+
+    # Charge a second thread with its own tries alone
+    seen = []
+    worker = threading.Thread(target=lambda: seen.append(
+        (zcal.charged_cpu(), zcal.run_tries(tmp_path, "dac", [("only", "good")])[1],
+         zcal.charged_cpu())))
+    worker.start()
+    worker.join()
+    assert seen == [(0.0, 0.5, 0.5)]
+    assert zcal.charged_cpu() - started == pytest.approx(4.5)
+
+
+def fake_process(text, returncode, cpu):
+    """Stand-in for spice.run_process that writes text as the simulator's output."""
+    def run_process(command, folder, output_path, name, log=print, env=None):
+        assert command == ["ngspice", "-b", f"{pathlib.Path(output_path).stem}.sp"]
+        pathlib.Path(output_path).write_text(text)
+        return returncode, cpu
+    return run_process
+
+
+def test_run_deck_keeps_the_cpu_of_a_failed_run(tmp_path, monkeypatch):
+    print("reading a clean run, and refusing a run that complains or exits non-zero with its CPU")
+    monkeypatch.setattr(zcal.spice, "run_process", fake_process("finish 1e-9\n", 0, 3.0))
+    assert zcal.run_deck(tmp_path, "clean", "* deck\n") == ("finish 1e-9\n", 3.0)
+    assert (tmp_path / "clean.sp").read_text() == "* deck\n"
+    for text, returncode, words in (("doAnalyses: TRAN:  Timestep too small\n", 0, "time step too small"),
+                                    ("finish 1e-9\n", 1, "exit code 1"),
+                                    ("Error: unknown subckt: x1 a b no_such\n", 0, "unknown subckt")):
+        monkeypatch.setattr(zcal.spice, "run_process", fake_process(text, returncode, 7.0))
+        with pytest.raises(zcal.FailedRun, match=words) as failure:
+            zcal.run_deck(tmp_path, "broken", "* deck\n")
+        assert failure.value.cpu == 7.0
+        assert "Timestep" not in str(failure.value)
 
 
 # Paced offset search
@@ -472,12 +595,12 @@ def fake_comparator(trips, fail_paced=False):
     """Stand-in for ngspice: DAC rows, and decisions of an ideal comparator with given trip points."""
     calls = []
 
-    def run(folder, name, deck):
+    def run(folder, name, deck, log=None):
         calls.append((name, deck))
         if name == "dac":
             return dac_text(dac_levels(), stop=zcal.CODES * zcal.DAC_HOLD_S), 1.0
         if fail_paced and "vpace" in deck:
-            raise zcal.spice.SpiceError("ngspice search failed (time step too small)")
+            raise zcal.FailedRun("ngspice search failed (time step too small)", 3.0)
         stop = zcal.edge_time(zcal.OFFSET_DECISIONS - 1) + zcal.WINDOW_START_S + zcal.WINDOW_S + 0.2e-9
         lines = [f"finish {stop:.9e}"]
         for name_code, code in (("code16", 16), ("code47", 47)):
@@ -499,7 +622,7 @@ def test_comparator_offsets_start_above_the_dac_level(tmp_path, monkeypatch):
     print("running the offset table on an ideal comparator that trips at the DAC level")
     levels = dac_levels()
     run, calls = fake_comparator({16: levels[16], 47: levels[47]})
-    monkeypatch.setattr(zcal.spice, "run", run)
+    monkeypatch.setattr(zcal, "run_deck", run)
     messages = []
     offsets = zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=messages.append)
     starts = [float(line.split("+")[1]) for line in calls[1][1].splitlines() if line.startswith("einp_")]
@@ -516,12 +639,12 @@ def test_comparator_offsets_follow_a_moved_trip_point(tmp_path, monkeypatch):
     resolution = zcal.search_resolution(zcal.OFFSET_DECISIONS, zcal.OFFSET_STEP_V)
     for shift in (-20e-3, 50e-3):
         run, _ = fake_comparator({16: levels[16] + shift, 47: levels[47] + shift})
-        monkeypatch.setattr(zcal.spice, "run", run)
+        monkeypatch.setattr(zcal, "run_deck", run)
         offsets = zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=lambda _: None)
         assert offsets[16] == pytest.approx(-(levels[16] + shift), abs=resolution * 1.001)
         assert offsets[47] == pytest.approx(-(levels[47] + shift), abs=resolution * 1.001)
     run, _ = fake_comparator({16: levels[16] - 97e-3, 47: levels[47] - 97e-3})
-    monkeypatch.setattr(zcal.spice, "run", run)
+    monkeypatch.setattr(zcal, "run_deck", run)
     with pytest.raises(zcal.ZcalError, match="96 mV"):
         zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=lambda _: None)
 
@@ -530,7 +653,7 @@ def test_comparator_offsets_fall_back_to_one_picosecond(tmp_path, monkeypatch):
     print("checking that a paced search that fails runs again unpaced and says so")
     levels = dac_levels()
     run, calls = fake_comparator({16: levels[16], 47: levels[47]}, fail_paced=True)
-    monkeypatch.setattr(zcal.spice, "run", run)
+    monkeypatch.setattr(zcal, "run_deck", run)
     messages = []
     offsets = zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=messages.append)
     assert [name for name, _ in calls] == ["dac", "search", "search"]
@@ -546,10 +669,10 @@ def test_comparator_offsets_refuse_a_garbled_search(tmp_path, monkeypatch):
     levels = dac_levels()
     run, _ = fake_comparator({16: levels[16], 47: levels[47]})
 
-    def garbled(folder, name, deck):
+    def garbled(folder, name, deck, log=None):
         output, cpu = run(folder, name, deck)
         return "\n".join(line for line in output.splitlines() if not line.startswith("trip")), cpu
 
-    monkeypatch.setattr(zcal.spice, "run", garbled)
+    monkeypatch.setattr(zcal, "run_deck", garbled)
     with pytest.raises(zcal.ZcalError, match="missing results"):
         zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=lambda _: None)
