@@ -3,7 +3,7 @@
 CONFIG   := signoff/texra.toml
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
-PACKAGES := numpy scikit-rf matplotlib pytest
+PACKAGES := numpy scikit-rf matplotlib pytest pytest-xdist
 BENCHES  := ser2 hr_mux serializer tap_buf leg channel
 CORNERS  := tt ss_hot ss_cold ff_cold
 
@@ -28,7 +28,7 @@ netlists:
 	python3 benches/elaborate.py
 
 test: venv
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -n 4 --dist loadfile tests
 
 # Transistor lane at typical. The wire-load rows would add a second lane at wire_scale 2,
 # so the parameter is held at 1.

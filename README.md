@@ -172,13 +172,13 @@ this release.
 You need ngspice 45 with the BSIM-CMG OSDI model of the kit under `$PDK_ROOT`, Verilator, Icarus
 Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, KLayout and the `signoff` command. `signoff` is the project's sign-off tool and judges
 every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is
-signed off. The Python packages (numpy, scikit-rf, matplotlib, pytest) are installed into `build/venv`
+signed off. The Python packages (numpy, scikit-rf, matplotlib, pytest and pytest-xdist) are installed into `build/venv`
 by make on first use.
 
 | Command | What it does |
 |---|---|
 | `make all` | elaborates every circuit and the channel in ngspice |
-| `make test` | runs the tests (pytest) |
+| `make test` | runs the tests (pytest, four files at a time) |
 | `make lane` | runs the grouped transistor lane at typical, with the quiet lane beside it |
 | `make lane-full` | runs the lane with the full 48-leg driver at typical |
 | `make lane-compare` | runs both drivers over a short run and compares their far-end eyes |
