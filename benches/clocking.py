@@ -43,10 +43,10 @@ def rising_edges(shift=0.0):
 # voltages that the bench's own ckrx.settle found at the corner.
 RANK_STOP = 2.4e-9
 
-# The rank runs take steps of up to 2 ps. Each boundary's margin is bisected in steps of 3.9% of
-# its period, 4.9 ps at 8 GHz, and at tt and ss_hot every margin came out as with 1 ps steps, for
-# two thirds of the CPU time.
-RANK_MAX_STEP = 2e-12
+# The rank runs take steps of up to 6 ps, which delay ck8 by up to 0.9 ps and the data into the
+# ffe_mux by 0.4 ps against 1 ps steps, a fifth of the 4.9 ps search step at 8 GHz. At every
+# corner each run of the search passed or failed as with 2 ps steps, for half the CPU time.
+RANK_MAX_STEP = 6e-12
 RANK_FROM = 0.3e-9
 RANK_BYTES = 7
 SEARCH_STEPS = 4
@@ -340,47 +340,58 @@ def settled_corner():
     return env, folder, settled
 
 
+def search_margins(test):
+    """Largest passing setup and hold shift of every boundary, as fractions of its period.
+
+    test(name, fractions) runs one rank run with the boundaries moved by the signed fractions,
+    positive toward setup, and returns the mismatches at each boundary. All three boundaries
+    are bisected at once, setup side then hold side, so a side takes SEARCH_STEPS runs.
+    """
+    lows = {}
+    for side, sign in (("setup", 1), ("hold", -1)):
+        low, high = [0.0] * len(BOUNDARIES), [SEARCH_LIMIT] * len(BOUNDARIES)
+        for step in range(SEARCH_STEPS):
+            sizes = [(bottom + top) / 2 for bottom, top in zip(low, high)]
+            errors = test(f"rank_{side}{step + 1}", [sign * size for size in sizes])
+            if len(errors) != len(BOUNDARIES):
+                raise RankError(f"rank_{side}{step + 1} gave {len(errors)} boundaries")
+            for index, size in enumerate(sizes):
+                if errors[index]:
+                    high[index] = size
+                else:
+                    low[index] = size
+        lows[side] = low
+    return lows["setup"], lows["hold"]
+
+
 def run_ser2():
     env, folder, settled = settled_corner()
     cpu = settled["cpu_s"]
     data = prbs7_bytes(RANK_BYTES)
 
-    # Nominal phase and both ends of the tolerance, every bit checked
+    # Run both ends of the tolerance with every bit checked. The host pins move only the 8 GHz
+    # boundary, so the two ends also hold the 2 and 4 GHz boundaries at their nominal phase, and
+    # the nominal phase of the 8 GHz boundary lies between them.
     bit_errors = 0
-    for end, name in END_NAMES.items():
-        errors, checked, run_cpu = rank_run(env, folder, f"rank_{name}", settled["ic"], end,
-                                            [0.0, 0.0, 0.0], data)
+    for end in (-TOLERANCE, TOLERANCE):
+        errors, checked, run_cpu = rank_run(env, folder, f"rank_{END_NAMES[end]}", settled["ic"],
+                                            end, [0.0, 0.0, 0.0], data)
         bit_errors += sum(errors)
         cpu += run_cpu
 
-    # Bisect the passing shift of every boundary at once, setup side then hold side
-    low_setup, high_setup = [0.0] * 3, [SEARCH_LIMIT] * 3
-    low_hold, high_hold = [0.0] * 3, [SEARCH_LIMIT] * 3
-    for side in ("setup", "hold"):
-        for step in range(SEARCH_STEPS):
-            if side == "setup":
-                fractions = [(low + high) / 2 for low, high in zip(low_setup, high_setup)]
-            else:
-                fractions = [-(low + high) / 2 for low, high in zip(low_hold, high_hold)]
-            errors, checked, run_cpu = rank_run(env, folder, f"rank_{side}{step + 1}",
-                                                settled["ic"], 0.0, fractions, data)
-            cpu += run_cpu
-            for index, fraction in enumerate(fractions):
-                size = abs(fraction)
-                if side == "setup":
-                    if errors[index]:
-                        high_setup[index] = size
-                    else:
-                        low_setup[index] = size
-                elif errors[index]:
-                    high_hold[index] = size
-                else:
-                    low_hold[index] = size
+    # Bisect the passing shift of every boundary from the nominal phase
+    def test(name, fractions):
+        nonlocal cpu
+        errors, checked, run_cpu = rank_run(env, folder, name, settled["ic"], 0.0, fractions, data)
+        cpu += run_cpu
+        return errors
+
+    low_setup, low_hold = search_margins(test)
 
     # Margins at each end, the rows read the worst
     margins = end_margins(low_setup, low_hold)
     if bit_errors:
-        print(f"FAIL {bit_errors} bit errors at the nominal phase or an end of the tolerance")
+        print(f"FAIL {bit_errors} bit errors at an end of the tolerance")
         margins = {key: (0.0, 0.0) for key in margins}
     print(f"bit_errors = {bit_errors}")
     for boundary in BOUNDARIES:
@@ -401,6 +412,11 @@ def run_ser2():
 # Serializer bench, PRBS7 bytes from the pins to the three tap streams at the nominal phase
 SERIALIZER_BYTES = 9
 SERIALIZER_STOP = 5.0e-9
+
+# The serializer run reads its bits at the nominal phase, far from any rank boundary, so it takes
+# steps of up to 4 ps. At ss_hot that left every bit and the latency as with 1 ps steps, and moved
+# each block's energy by at most 0.05%, for a third of the CPU time.
+SERIALIZER_MAX_STEP = 4e-12
 STREAM_SAMPLE = 40e-12
 STREAMS = {"main": 0, "pre": 1, "post": -1}
 SERIALIZER_WAVES = (["ck8"] + [name for stream in STREAMS for name in (stream, stream + "b")]
@@ -452,7 +468,7 @@ def run_serializer():
     sent = [bit for byte in data for bit in byte]
     name = "serializer"
     text = rank_deck(env, name, settled["ic"], 0.0, [0.0, 0.0, 0.0], data, SERIALIZER_STOP,
-                     SERIALIZER_WAVES, split_supplies=True)
+                     SERIALIZER_WAVES, split_supplies=True, max_step=SERIALIZER_MAX_STEP)
     output, cpu = spice.run(folder, name, text, log=log)
     time, columns = spice.waves(folder, name, SERIALIZER_WAVES, SERIALIZER_STOP)
     latency, errors, checked = stream_errors(time, columns, env["vdd"], sent)
