@@ -414,8 +414,8 @@ SERIALIZER_BYTES = 9
 SERIALIZER_STOP = 5.0e-9
 
 # The serializer run reads its bits at the nominal phase, far from any rank boundary, so it takes
-# steps of up to 4 ps. At ss_hot that left every bit and the latency as with 1 ps steps, and moved
-# each block's energy by at most 0.05%, for a third of the CPU time.
+# steps of up to 4 ps. At every corner that left every bit and the latency as with 1 ps steps, and
+# moved each block's energy by at most 0.4%, for a third of the CPU time.
 SERIALIZER_MAX_STEP = 4e-12
 STREAM_SAMPLE = 40e-12
 STREAMS = {"main": 0, "pre": 1, "post": -1}
