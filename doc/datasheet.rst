@@ -188,8 +188,9 @@ itself, and ``ckbuf`` buffers only ``ck2g`` and ``ck4g``.
      - 265 ps after each rising ``ck2g``
      - as above
 
-The rank-boundary bench drives these pins at the nominal offset and at both ends of the
-tolerance at every corner. Its setup and hold margins are in the results table below.
+The rank-boundary bench drives these pins at both ends of the tolerance at every corner. The host
+pins move only the 8 GHz boundary, so both runs hold the 2 and 4 GHz boundaries at their nominal
+phase, and the 8 GHz nominal lies between the two ends. Its setup and hold margins are in the results table below.
 
 The clock receiver holds the 8 GHz duty cycle with a loop that senses at the ``ffe_mux`` clock
 pins. It took 11.26 ns at ss_hot and 11.00 ns at ss_cold from power-up to a clock within 1% duty

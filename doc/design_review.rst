@@ -166,7 +166,7 @@ and run logs were read. These faults were found in the landed design.
      - high
      - One phase relation at the IP's clock pins for every corner, with a tolerance of 10 ps either
        way. The rank-boundary benches run at both ends of the tolerance.
-     - ``ser2`` bench, every rank boundary at the nominal offset and both ends of the tolerance at every
+     - ``ser2`` bench, every rank boundary at both ends of the tolerance at every
        corner (rows ``ser2_setup_*`` and ``ser2_hold_*``), and the ``serializer`` bench from the host pins
    * - 12
      - 5,256 of the lane's 5,900 FinFETs were in the driver, so the lane cost 14 to 16 CPU seconds a

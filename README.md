@@ -42,8 +42,9 @@ and ckbuf buffers only ck2g and ck4g.
 | ck2g rising | 132 ps | as above |
 | byte[7:0] change | 265 ps after each rising ck2g | as above |
 
-The rank-boundary bench (`ser2`) drives these pins at the nominal offset and at both ends of the
-tolerance at every corner.
+The rank-boundary bench (`ser2`) drives these pins at both ends of the tolerance at every corner.
+The host pins move only the 8 GHz boundary, so both runs hold the 2 and 4 GHz boundaries at their
+nominal phase, and the 8 GHz nominal lies between the two ends.
 
 ## Results
 
