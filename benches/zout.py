@@ -2,10 +2,13 @@
 """Driver output impedance"""
 
 import concurrent.futures
+import multiprocessing
+import os
 import pathlib
 import re
 import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -29,7 +32,8 @@ STREAMS = ("pre", "preb", "main", "mainb", "post", "postb")
 LARGEST_PAIR = (4, 7)
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 SIGMA_V = 0.015
-WORKERS = 2
+WORKERS_VARIABLE = "TEXRA_WORKERS"
+DEFAULT_WORKERS = 4
 
 # Window timing. A state holds for SETTLE_S before its first sample, and each 5 mV step
 # holds for HOLD_S. Samples are taken just before a window or step ends and checked
@@ -61,8 +65,18 @@ class ZoutError(RuntimeError):
     pass
 
 
+OUTPUT = threading.Lock()
+
+
 def log(message):
-    print(f"zout: {message}", flush=True)
+    """One whole line on the output, since the seeds' threads log side by side."""
+    with OUTPUT:
+        sys.stdout.write(f"zout: {message}\n")
+        sys.stdout.flush()
+
+
+def seed_log(seed):
+    return lambda message: log(f"seed {seed}: {message}")
 
 
 # Measurement
@@ -331,11 +345,11 @@ def mismatched_driver(netlist_text, driver_text, seed, name):
 
 # Codes
 
-def replica_trims(env, folder, mismatch=None):
+def replica_trims(env, folder, mismatch=None, log=log):
     """Trims from the calibration sequence stepped on the transistor replicas and comparator."""
     folder = pathlib.Path(folder)
-    tables = zcal.replica_tables(env, folder / "replicas", mismatch=mismatch)
-    offsets = zcal.comparator_offsets(env, folder / "comparator", mismatch=mismatch)
+    tables = zcal.replica_tables(env, folder / "replicas", mismatch=mismatch, log=log)
+    offsets = zcal.comparator_offsets(env, folder / "comparator", mismatch=mismatch, log=log)
     result = zcal.calibrate(tables, offsets, env["vdd"], REFERENCE_OHM)
     if result.get("timeout"):
         raise ZoutError(f"calibration timed out in its {result.get('timeout_step')} step")
@@ -363,14 +377,19 @@ def report(results, label, figure, values):
             values[f"{label}{pad} {state}"] = ohm
 
 
-def seed_measure(env, folder, seed, pre, post, log=log):
-    """Calibrate on the seed's own replicas and comparator where they exist, then measure."""
-    folder = pathlib.Path(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    trims = replica_trims(env, folder, mismatch=seed)
+def seed_trims(env, folder, seed):
+    """Trims from calibration on the seed's own replicas and comparator, and its CPU seconds."""
+    started = zcal.charged_cpu()
+    trims = replica_trims(env, folder, mismatch=seed, log=seed_log(seed))
+    cpu = zcal.charged_cpu() - started
     log(f"seed {seed}: cmp_trim {trims['cmp_trim']} trim_p {trims['trim_p']} "
         f"trim_n {trims['trim_n']} from the calibration sequence on the seed's replicas "
-        "and comparator (zcal.calibrate)")
+        f"and comparator (zcal.calibrate), {cpu:.0f} CPU s")
+    return trims, cpu
+
+
+def seed_impedance(env, folder, seed, pre, post, trims):
+    """Output impedance of the whole mismatched driver at the seed's trims, and its CPU seconds."""
     driver_text = (ROOT / "circuits" / "driver.sp").read_text()
     netlist_text = pathlib.Path(env["netlist"]).read_text()
     name = f"driver_seed{seed}"
@@ -379,10 +398,36 @@ def seed_measure(env, folder, seed, pre, post, log=log):
     preamble = [f"* Driver output impedance with mismatch, seed {seed}",
                 f".include {env['header']}", f".include {env['netlist']}", text]
     dut = driver_dut(env["vdd"], name, pre, post, trims["trim_p"], trims["trim_n"])
-    results, _ = measure(folder, f"seed{seed}", preamble, dut, len(STATES), log)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return results, trims, cpu
+    results, cpu = measure(folder, f"seed{seed}", preamble, dut, len(STATES), log)
+    log(f"seed {seed}: output impedance runs, {cpu:.0f} CPU s")
+    return results, cpu
+
+
+def trained_pair(env, folder):
+    """Nominal pair from calibration and training on the model, with the CPU seconds it took.
+
+    This runs in a process of its own, so its CPU is its own and its children's alone.
+    """
+    trained = model.train_at_corner(env, folder)
+    codes = model.converged_codes(trained)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return codes, trained["margin_mv"], cpu
+
+
+def worker_count(environ=os.environ):
+    """Worker threads from TEXRA_WORKERS, or DEFAULT_WORKERS where it is unset or empty."""
+    text = environ.get(WORKERS_VARIABLE, "").strip()
+    if not text:
+        return DEFAULT_WORKERS
+    try:
+        count = int(text)
+    except ValueError as exc:
+        raise ZoutError(f"{WORKERS_VARIABLE}={text!r} is not a whole number") from exc
+    if count < 1:
+        raise ZoutError(f"{WORKERS_VARIABLE}={text!r} leaves no worker")
+    return count
 
 
 def seed_list(words):
@@ -400,35 +445,88 @@ def seed_list(words):
     return chosen
 
 
+def apart(function, *args):
+    """Call function in a fresh process of its own and return what it returns."""
+    spawn = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=spawn) as process:
+        return process.submit(function, *args).result()
+
+
+def train_apart(env, folder):
+    return apart(trained_pair, env, folder)
+
+
+def run_seeds(env, seeds, workers, train=train_apart, calibrate=seed_trims,
+              impedance=seed_impedance):
+    """Train, and calibrate and measure every seed, on workers threads.
+
+    The training takes one thread's place while it runs. Each seed's trims need no trained
+    codes, so they start at once, and each seed's output impedance starts once its trims and
+    the trained pair are both in. Returns the results, trims and CPU seconds of each seed
+    that ran, and the failure of each one that did not, both in the order of seeds.
+    """
+    folder = env["run_dir"]
+    outcomes, failures, trims, cpu = {}, {}, {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        training = pool.submit(train, env, folder / "model")
+        jobs = {pool.submit(calibrate, env, folder / f"seed{seed}", seed): ("calibration", seed)
+                for seed in seeds}
+        pair = None
+        waiting = set(jobs) | {training}
+        try:
+            while waiting:
+                done, waiting = concurrent.futures.wait(
+                    waiting, return_when=concurrent.futures.FIRST_COMPLETED)
+                for job in done:
+                    # Take the trained pair, or raise the training's failure and stop every seed
+                    if job is training:
+                        codes, margin, training_cpu = training.result()
+                        pair = (codes["pre"], codes["post"])
+                        log(f"pre {pair[0]} post {pair[1]} from calibration and training of the "
+                            f"logic on the model, margin {margin} mV, {training_cpu:.0f} CPU s")
+                        ready = list(trims)
+                    else:
+                        step, seed = jobs[job]
+                        try:
+                            value, seconds = job.result()
+                        except Exception as exc:
+                            failures[seed] = f"{type(exc).__name__}: {exc}"
+                            log(f"seed {seed}: {step} failed, {failures[seed]}")
+                            continue
+                        cpu[seed] = cpu.get(seed, 0.0) + seconds
+                        if step == "output impedance":
+                            outcomes[seed] = value
+                            continue
+                        trims[seed] = value
+                        ready = [seed] if pair else []
+
+                    # Measure each seed whose trims and pair are in
+                    for seed in ready:
+                        job = pool.submit(impedance, env, folder / f"seed{seed}", seed, *pair,
+                                          trims[seed])
+                        jobs[job] = ("output impedance", seed)
+                        waiting.add(job)
+        except BaseException:
+            for job in waiting:
+                job.cancel()
+            raise
+    return ({seed: (outcomes[seed], trims[seed], cpu[seed]) for seed in seeds if seed in outcomes},
+            {seed: failures[seed] for seed in seeds if seed in failures})
+
+
 def run_zout_mc(env, seeds=SEEDS):
+    workers = worker_count()
     log(f"corner {env['corner']}, vdd {env['vdd']} V, {len(seeds)} seeds, "
-        f"delvtrand sigma {SIGMA_V * 1e3:g} mV on every FinFET")
+        f"delvtrand sigma {SIGMA_V * 1e3:g} mV on every FinFET, {workers} workers "
+        f"({WORKERS_VARIABLE})")
     if tuple(seeds) != SEEDS:
         log(f"only seeds {', '.join(map(str, seeds))} of {len(SEEDS)}, as the command line asks")
-    folder = env["run_dir"]
-
-    # Nominal pair from calibration and training on the model at this corner
-    trained = model.train_at_corner(env, folder / "model")
-    codes = model.converged_codes(trained)
-    log(f"pre {codes['pre']} post {codes['post']} from calibration and training of the logic "
-        f"on the model, margin {trained['margin_mv']} mV")
-
-    # Run two seeds at a time, each in its own process and folder
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {seed: pool.submit(seed_measure, env, folder / f"seed{seed}", seed,
-                                  codes["pre"], codes["post"])
-                for seed in seeds}
-        outcomes, failures = {}, {}
-        for seed, job in jobs.items():
-            try:
-                outcomes[seed] = job.result()
-            except Exception as exc:
-                failures[seed] = f"{type(exc).__name__}: {exc}"
+    outcomes, failures = run_seeds(env, seeds, workers)
 
     # Report every seed that ran, then each one that failed
     values = {}
-    for seed, (results, seed_trims, cpu) in outcomes.items():
-        log(f"seed {seed}: trim_p {seed_trims['trim_p']} trim_n {seed_trims['trim_n']}, "
+    for seed, (results, codes, cpu) in outcomes.items():
+        log(f"seed {seed}: trim_p {codes['trim_p']} trim_n {codes['trim_n']}, "
             f"{cpu:.0f} CPU s")
         report(results, f"seed {seed} ", "zout_ohm", values)
     if values:
@@ -438,8 +536,11 @@ def run_zout_mc(env, seeds=SEEDS):
     for seed, failure in failures.items():
         print(f"FAIL seed {seed}: {failure}")
     print(f"seeds_failed = {len(failures)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+
+    # Count this process and every child, the training process and its simulators among them
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_seed = {cpu / len(seeds):.1f}")
     return 1 if failures else 0

@@ -1,8 +1,11 @@
 """Output impedance measurement tests"""
 
 import math
+import os
 import pathlib
 import sys
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -147,3 +150,123 @@ def test_seed_list():
                   ["--seed", "6"], ["--seeds", ""]):
         with pytest.raises(zout.ZoutError):
             zout.seed_list(words)
+
+
+# Workers and seeds side by side
+
+def test_worker_count():
+    print("reading TEXRA_WORKERS: four by default, a given count, and refusing bad counts")
+    assert zout.worker_count({}) == 4
+    assert zout.worker_count({"TEXRA_WORKERS": ""}) == 4
+    assert zout.worker_count({"TEXRA_WORKERS": "2"}) == 2
+    assert zout.worker_count({"TEXRA_WORKERS": " 7 "}) == 7
+    for text in ("0", "-2", "two", "2.5"):
+        with pytest.raises(zout.ZoutError):
+            zout.worker_count({"TEXRA_WORKERS": text})
+
+
+def failing_call():
+    raise zout.ZoutError("raised in the other process")
+
+
+def test_apart_runs_in_another_process():
+    print("calling a function in a process of its own, and raising what it raised")
+    assert zout.apart(os.getpid) != os.getpid()
+    with pytest.raises(zout.ZoutError, match="other process"):
+        zout.apart(failing_call)
+
+
+class Bench:
+    """Stand-ins for the training, the seeds' calibration and their output impedance."""
+
+    def __init__(self, fail_trims=(), fail_impedance=(), fail_training=False):
+        self.fail_trims, self.fail_impedance = fail_trims, fail_impedance
+        self.fail_training = fail_training
+        self.trained, self.calibrated = threading.Event(), threading.Event()
+        self.beside = None
+        self.events, self.lock = [], threading.Lock()
+        self.running = self.most = 0
+
+    def note(self, event):
+        with self.lock:
+            self.events.append(event)
+            if sum(1 for noted in self.events if noted[0] == "trims") == 4:
+                self.calibrated.set()
+
+    def busy(self, change):
+        with self.lock:
+            self.running += change
+            self.most = max(self.most, self.running)
+
+    def train(self, env, folder):
+        # Wait for every seed's calibration, which only ends when it runs beside the training
+        self.busy(1)
+        self.beside = self.calibrated.wait(timeout=20)
+        self.busy(-1)
+        self.note("trained")
+        if self.fail_training:
+            raise zout.ZoutError("training did not converge")
+        self.trained.set()
+        return {"pre": 1, "post": 5, "trim_p": 30, "trim_n": 31}, 120, 10.0
+
+    def trims(self, env, folder, seed):
+        self.busy(1)
+        time.sleep(0.05)
+        self.busy(-1)
+        self.note(("trims", seed, self.trained.is_set()))
+        if seed in self.fail_trims:
+            raise zout.ZoutError(f"seed {seed} calibration timed out")
+        return {"cmp_trim": 32, "trim_p": 20 + seed, "trim_n": 40 + seed}, 1.0 * seed
+
+    def impedance(self, env, folder, seed, pre, post, trims):
+        self.busy(1)
+        time.sleep(0.02 * (5 - seed))
+        self.busy(-1)
+        self.note(("impedance", seed, self.trained.is_set()))
+        if seed in self.fail_impedance:
+            raise zout.ZoutError(f"seed {seed} pad current did not settle")
+        return [{"pre": pre, "post": post, "trim_p": trims["trim_p"]}], 100.0
+
+
+def run_bench(tmp_path, bench, seeds=(1, 2, 3, 4), workers=2):
+    return zout.run_seeds({"run_dir": tmp_path}, seeds, workers, bench.train, bench.trims,
+                          bench.impedance)
+
+
+def test_seeds_calibrate_beside_the_training(tmp_path):
+    print("calibrating the seeds beside the training, and measuring each at its own trims")
+    bench = Bench()
+    outcomes, failures = run_bench(tmp_path, bench)
+    assert failures == {} and list(outcomes) == [1, 2, 3, 4]
+    for seed, (results, trims, cpu) in outcomes.items():
+        assert results == [{"pre": 1, "post": 5, "trim_p": 20 + seed}]
+        assert trims["trim_n"] == 40 + seed
+        assert cpu == pytest.approx(100.0 + seed)
+
+    # Check that every seed calibrated before the training ended and was measured after it
+    assert bench.beside
+    assert [event for event in bench.events if event[0] == "trims"] == \
+        [("trims", seed, False) for seed in (1, 2, 3, 4)]
+    assert all(trained for kind, _, trained in
+               [event for event in bench.events if event[0] == "impedance"])
+    assert bench.most == 2
+
+
+def test_seeds_keep_their_order_and_failures(tmp_path):
+    print("keeping a seed that fails in calibration and one that fails in measurement apart")
+    for seeds in ((1, 2, 3, 4), (4, 3, 2, 1)):
+        bench = Bench(fail_trims=(2,), fail_impedance=(3,))
+        outcomes, failures = run_bench(tmp_path, bench, seeds, workers=3)
+        assert list(outcomes) == [seed for seed in seeds if seed in (1, 4)]
+        assert list(failures) == [seed for seed in seeds if seed in (2, 3)]
+        assert "calibration timed out" in failures[2] and "did not settle" in failures[3]
+        assert not any(event == ("impedance", 2, True) for event in bench.events)
+        assert bench.most <= 3
+
+
+def test_failed_training_stops_the_seeds(tmp_path):
+    print("checking that a training that fails stops the bench before any seed is measured")
+    bench = Bench(fail_training=True)
+    with pytest.raises(zout.ZoutError, match="did not converge"):
+        run_bench(tmp_path, bench, workers=2)
+    assert not any(event[0] == "impedance" for event in bench.events)
