@@ -223,9 +223,12 @@ Review of the revised plan
      - zout_mc was budgeted at 5 CPU minutes, but each seed needs about 30 comparator decisions on
        three mismatched replicas and the four-state zout on the ungrouped 48-leg driver.
      - medium
-     - The replica voltage against code comes from one DC sweep and the comparator's trimmed offset
-       from one short transient for each seed, and zout_mc is budgeted at 30 CPU minutes.
-     - ``zout_mc`` bench, 250 to 300 CPU s a seed at tt, two seeds at a time (row ``zout_mismatch``)
+     - Each seed's replica current against code comes from one transient that holds code 0, each
+       single bit and six check codes, and adds the bits' currents for every other code after the
+       check codes agree within 0.05%. The comparator offsets come from one paced search for each
+       seed, and zout_mc is budgeted at 30 CPU minutes.
+     - ``zout_mc`` bench, about 175 CPU s a seed at tt in ``signoff sim`` with two workers, the
+       seeds calibrated beside the training (row ``zout_mismatch``)
 
 Review of the clock receiver change
 -----------------------------------
