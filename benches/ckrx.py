@@ -85,10 +85,8 @@ MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
 MISMATCH_SIGMA = 0.015
 MISMATCH_CELLS = ("ckrx", "hr_mux", "hr_latch")
 
-# Seeds settle side by side on worker threads, each with its own run folder and ngspice process.
-# TEXRA_WORKERS sets the count on a shared machine.
-WORKERS = 4
-WORKERS_VARIABLE = "TEXRA_WORKERS"
+# Seeds settle side by side on worker threads (spice.worker_count), each with its own run folder
+# and ngspice process.
 
 # Output pairs of the ffe_mux, whose crossings set the UI boundaries that the data sees
 STREAMS = (("pre", "preb"), ("main", "mainb"), ("post", "postb"))
@@ -799,19 +797,6 @@ def settle_seed(env, folder, seed, nominal):
         THREAD.seed = None
 
 
-def worker_count(text):
-    """Worker count from the text of WORKERS_VARIABLE, WORKERS when it is unset or empty."""
-    if text is None or text.strip() == "":
-        return WORKERS
-    try:
-        count = int(text)
-    except ValueError as exc:
-        raise ReceiverError(f"{WORKERS_VARIABLE} is not a whole number: {text!r}") from exc
-    if count < 1:
-        raise ReceiverError(f"{WORKERS_VARIABLE} {count} is below 1")
-    return count
-
-
 def run_bench():
     env = spice.corner()
     name = env["corner"]
@@ -840,7 +825,7 @@ def run_bench():
         worst = {key: 0.0 for key in keys}
         measured = {key: 0.0 for key in keys}
         unsettled, seed_runs, seed_cpu, largest_gap = 0, 0, 0.0, 0.0
-        workers = worker_count(os.environ.get(WORKERS_VARIABLE))
+        workers = spice.worker_count()
         log(f"{len(MISMATCH_SEEDS)} mismatch seeds on {workers} workers, drawn in "
             f"{', '.join(MISMATCH_CELLS)}, each from the nominal settled state in at most "
             f"{SEED_RUNS} runs, within {REST_GAP_PCT:g}% of rest")

@@ -13,6 +13,10 @@ POLL_S = 0.05
 
 # Simulators of this process still running, for a step that is stopped
 RUNNING = set()
+
+# Worker threads of a bench that runs seeds side by side, settable on a shared machine
+WORKERS_VARIABLE = "TEXRA_WORKERS"
+WORKERS = 4
 PROBLEMS = ("error", "timestep too small", "singular matrix", "aborted", "unknown subckt",
             "could not find", "no such")
 CORNER_VARIABLES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -56,6 +60,20 @@ def corner():
             "cap_scale": number(os.environ["SIGNOFF_CAP_SCALE"], "SIGNOFF_CAP_SCALE"),
             "wire_scale": number(os.environ["SIGNOFF_WIRE_SCALE"], "SIGNOFF_WIRE_SCALE"),
             "seed": int(os.environ.get("SIGNOFF_SEED") or "1")}
+
+
+def worker_count(environ=None):
+    """Worker count from TEXRA_WORKERS, or WORKERS where it is unset or empty."""
+    text = (os.environ if environ is None else environ).get(WORKERS_VARIABLE, "").strip()
+    if not text:
+        return WORKERS
+    try:
+        count = int(text)
+    except ValueError as exc:
+        raise SpiceError(f"{WORKERS_VARIABLE}={text!r} is not a whole number") from exc
+    if count < 1:
+        raise SpiceError(f"{WORKERS_VARIABLE}={text!r} leaves no worker")
+    return count
 
 
 def spiceinit(folder):

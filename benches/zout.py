@@ -32,8 +32,6 @@ STREAMS = ("pre", "preb", "main", "mainb", "post", "postb")
 LARGEST_PAIR = (4, 7)
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 SIGMA_V = 0.015
-WORKERS_VARIABLE = "TEXRA_WORKERS"
-DEFAULT_WORKERS = 4
 
 # Window timing. A state holds for SETTLE_S before its first sample, and each 5 mV step
 # holds for HOLD_S. Samples are taken just before a window or step ends and checked
@@ -416,20 +414,6 @@ def trained_pair(env, folder):
     return codes, trained["margin_mv"], cpu
 
 
-def worker_count(environ=os.environ):
-    """Worker threads from TEXRA_WORKERS, or DEFAULT_WORKERS where it is unset or empty."""
-    text = environ.get(WORKERS_VARIABLE, "").strip()
-    if not text:
-        return DEFAULT_WORKERS
-    try:
-        count = int(text)
-    except ValueError as exc:
-        raise ZoutError(f"{WORKERS_VARIABLE}={text!r} is not a whole number") from exc
-    if count < 1:
-        raise ZoutError(f"{WORKERS_VARIABLE}={text!r} leaves no worker")
-    return count
-
-
 def seed_list(words):
     """Seeds named after --seeds as a comma list, or every seed when there is no option."""
     if not words:
@@ -515,10 +499,10 @@ def run_seeds(env, seeds, workers, train=train_apart, calibrate=seed_trims,
 
 
 def run_zout_mc(env, seeds=SEEDS):
-    workers = worker_count()
+    workers = spice.worker_count()
     log(f"corner {env['corner']}, vdd {env['vdd']} V, {len(seeds)} seeds, "
         f"delvtrand sigma {SIGMA_V * 1e3:g} mV on every FinFET, {workers} workers "
-        f"({WORKERS_VARIABLE})")
+        f"({spice.WORKERS_VARIABLE})")
     if tuple(seeds) != SEEDS:
         log(f"only seeds {', '.join(map(str, seeds))} of {len(SEEDS)}, as the command line asks")
     outcomes, failures = run_seeds(env, seeds, workers)

@@ -208,17 +208,6 @@ def test_window_means_of_a_ramp():
     assert means == pytest.approx([1.75e-3, 2.25e-3, 2.75e-3], rel=1e-6)
 
 
-def test_worker_count_option():
-    print("ckrx: TEXRA_WORKERS sets the seed workers, four when unset, and a bad value fails")
-    assert ckrx.WORKERS_VARIABLE == "TEXRA_WORKERS"
-    assert ckrx.worker_count(None) == ckrx.WORKERS == 4
-    assert ckrx.worker_count(" ") == 4
-    assert ckrx.worker_count("2") == 2 and ckrx.worker_count("8") == 8
-    for text in ("two", "0", "-1", "2.5"):
-        with pytest.raises(ckrx.ReceiverError):
-            ckrx.worker_count(text)
-
-
 LOOP_GAIN = 50
 
 

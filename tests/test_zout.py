@@ -156,13 +156,13 @@ def test_seed_list():
 
 def test_worker_count():
     print("reading TEXRA_WORKERS: four by default, a given count, and refusing bad counts")
-    assert zout.worker_count({}) == 4
-    assert zout.worker_count({"TEXRA_WORKERS": ""}) == 4
-    assert zout.worker_count({"TEXRA_WORKERS": "2"}) == 2
-    assert zout.worker_count({"TEXRA_WORKERS": " 7 "}) == 7
+    assert spice.worker_count({}) == spice.WORKERS == 4
+    assert spice.worker_count({"TEXRA_WORKERS": ""}) == 4
+    assert spice.worker_count({"TEXRA_WORKERS": "2"}) == 2
+    assert spice.worker_count({"TEXRA_WORKERS": " 7 "}) == 7
     for text in ("0", "-2", "two", "2.5"):
-        with pytest.raises(zout.ZoutError):
-            zout.worker_count({"TEXRA_WORKERS": text})
+        with pytest.raises(spice.SpiceError):
+            spice.worker_count({"TEXRA_WORKERS": text})
 
 
 def failing_call():
