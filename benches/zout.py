@@ -3,7 +3,6 @@
 
 import concurrent.futures
 import multiprocessing
-import os
 import pathlib
 import re
 import resource
