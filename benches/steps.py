@@ -44,8 +44,15 @@ class Step:
         """End the step and its simulators if it is still running."""
         if self.process.returncode is not None:
             return
-        self.process.terminate()
-        spice.wait_child(self.process, f"step {self.name}")
+
+        # Reap a step that has ended before signalling it. Popen.terminate would poll and reap
+        # it first, and the wait4 below would then find no child.
+        pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+        if pid != self.process.pid:
+            os.kill(self.process.pid, signal.SIGTERM)
+            _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
 
     def result(self, log=print):
         """Wait for the step; return its value or raise what it raised."""

@@ -87,3 +87,21 @@ def long_simulation(folder):
     folder.mkdir()
     spice.run_process(["sleep", "30"], folder, folder / "sleep.out", "sleep")
     (folder / "done").write_text("")
+
+
+def test_stopping_a_finished_step_reaps_it(tmp_path):
+    step = steps.Step("quick", tmp_path, math.sqrt, 4.0)
+    while not step.answer.is_file():
+        time.sleep(0.05)
+    time.sleep(0.5)
+    step.stop()
+    assert step.process.returncode == 0
+    assert step.cpu is not None
+    step.stop()
+
+
+def test_stopping_a_joined_step_does_nothing(tmp_path):
+    step = steps.Step("joined", tmp_path, math.sqrt, 9.0)
+    assert step.result() == 3.0
+    step.stop()
+    assert step.process.returncode == 0
