@@ -194,12 +194,11 @@ def deck(env, name, pre, post, code_p, code_n):
 
 # Measurement
 
-def measure_taps(env, folder, code_p, code_n, log=log):
-    """Tap levels of every pair at the given trims, and the seven figures."""
+def measure_levels(env, folder, code_p, code_n, pairs, log=log):
+    """Settled levels of the given pairs at the given trims, and their CPU seconds."""
     folder = pathlib.Path(folder)
     levels, cpu = {}, 0.0
-    pairs = codes()
-    for number, (pre, post) in enumerate(pairs, start=1):
+    for pre, post in pairs:
         name = f"levels_{pre}_{post}"
         text, stop = deck(env, name, pre, post, code_p, code_n)
         _, seconds = spice.run(folder, name, text, log=log)
@@ -208,12 +207,20 @@ def measure_taps(env, folder, code_p, code_n, log=log):
         levels[(pre, post)] = levels_from_wave(instants, columns["vdiff"])
         w_pre, w_main, w_post = weights(*levels[(pre, post)])
         steady, transition, peak = (1e3 * value for value in levels[(pre, post)])
-        log(f"pair {number} of {len(pairs)}, pre {pre} post {post}: steady {steady:.2f} mV, "
-            f"transition {transition:.2f} mV, peak {peak:.2f} mV, weights pre "
-            f"{1e3 * w_pre:.2f} main {1e3 * w_main:.2f} post {1e3 * w_post:.2f} mV, "
-            f"{seconds:.0f} CPU s")
+        log(f"pre {pre} post {post}: steady {steady:.2f} mV, transition {transition:.2f} mV, "
+            f"peak {peak:.2f} mV, weights pre {1e3 * w_pre:.2f} main {1e3 * w_main:.2f} post "
+            f"{1e3 * w_post:.2f} mV, {seconds:.0f} CPU s")
+    return levels, cpu
+
+
+def tap_results(levels, cpu):
+    """The seven figures from the levels of every pair."""
+    missing = [pair for pair in codes() if pair not in levels]
+    if missing:
+        raise FfeError(f"no levels for pairs {missing}")
     results = figures(levels)
     results["swing_mv"] = 1e3 * levels[(0, 0)][2]
     results["levels"] = levels
     results["cpu_s"] = cpu
     return results
+

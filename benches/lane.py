@@ -26,6 +26,9 @@ UI = 62.5e-12
 BYTE = 8 * UI
 LEGS = 24
 RUN_BITS = 190
+
+# Steps that share the tap-weight decks of the model bench
+TAP_STEPS = 3
 MIN_BITS = 127
 TIME_STEP = 1e-12
 
@@ -681,9 +684,15 @@ def model_figures(env, folder, evaluation):
                                             folder / "zout" / key, key, pre, post,
                                             codes["trim_p"], codes["trim_n"])
     if nominal_wires:
-        running["taps"] = steps.Step("taps", folder, ffe.measure_taps, env,
-                                     folder / "taps" / "levels", codes["trim_p"], codes["trim_n"])
-    running["rl"] = steps.Step("rl", folder, rl.return_loss, env, folder / "rl", codes)
+        tap_pairs = ffe.codes()
+        for part in range(TAP_STEPS):
+            running[f"taps{part}"] = steps.Step(
+                f"taps{part}", folder, ffe.measure_levels, env,
+                folder / "taps" / f"levels{part}", codes["trim_p"], codes["trim_n"],
+                tap_pairs[part::TAP_STEPS])
+    for state in rl.STATES:
+        running[f"rl_{state[0]}"] = steps.Step(f"rl_{state[0]}", folder, rl.state_sweep, env,
+                                               folder / "rl" / "ac" / state[0], state, codes)
     try:
         # Long PRBS31 run and the link budget on the model, at the nominal wire loads, where
         # their rows are
@@ -712,8 +721,13 @@ def model_figures(env, folder, evaluation):
 
         # DC tap weights of every code, at the nominal wire loads
         if nominal_wires:
-            taps = running["taps"].result(log)
-            log(f"tap weights of every pair: {running['taps'].cpu:.0f} CPU s")
+            levels, cpu = {}, 0.0
+            for part in range(TAP_STEPS):
+                found, seconds = running[f"taps{part}"].result(log)
+                levels.update(found)
+                cpu += seconds
+            taps = ffe.tap_results(levels, cpu)
+            log(f"tap weights of every pair: {cpu:.0f} CPU s")
             for name in ("post_max_db", "pre_max_db", "joint_post_db", "joint_pre_db",
                          "post_zero_db", "pre_zero_db"):
                 print(f"{name} = {taps[name]:.4f}")
@@ -725,8 +739,9 @@ def model_figures(env, folder, evaluation):
                 "weights are left to the nominal wire loads")
 
         # Return loss at the pads
-        loss = running["rl"].result(log)
-        log(f"return loss at the pads in four states: {running['rl'].cpu:.0f} CPU s")
+        sweeps = {state[0]: running[f"rl_{state[0]}"].result(log) for state in rl.STATES}
+        loss = rl.return_loss(env, folder / "rl", codes, log, sweeps)
+        log(f"return loss at the pads in four states: {loss['cpu_s']:.0f} CPU s")
         for name, value in loss["states"].items():
             print(f"{name} = {value:.3f}")
         for name in ("rl_low_db", "rl_high_db", "pad_node_ff", "pad_node_budget_ff"):

@@ -22,8 +22,10 @@ def sweep_weights(run_dir):
     for pre, post in ffe.codes():
         if pre and post:
             continue
-        path = run_dir / "levels" / f"levels_{pre}_{post}.txt"
-        time, columns = measure.read_columns(path, ["vdiff"])
+        found = sorted(run_dir.glob(f"levels*/levels_{pre}_{post}.txt"))
+        if len(found) != 1:
+            raise ffe.FfeError(f"{len(found)} level files of pair ({pre}, {post}) under {run_dir}")
+        time, columns = measure.read_columns(found[0], ["vdiff"])
         weights[(pre, post)] = ffe.weights(*ffe.levels_from_wave(time, columns["vdiff"]))
     return weights
 
@@ -46,7 +48,7 @@ def main():
     except (OSError, measure.MeasureError, ffe.FfeError) as exc:
         print(f"FAIL plot_taps: {exc}")
         return 1
-    print(f"plot_taps: {len(weights)} pairs from {args.run_dir / 'levels'}")
+    print(f"plot_taps: {len(weights)} pairs from {args.run_dir}")
 
     # One panel an axis, weights in mV and the tap's strength in dB
     figure, panels = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)

@@ -232,9 +232,10 @@ def write_curve(path, frequency, curves, corner, wire_scale):
 
 # Measurement at the trained codes
 
-def return_loss(env, folder, codes, log=log):
+def return_loss(env, folder, codes, log=log, sweeps=None):
     """Return loss of every data state at the codes, the worst of each band and the pad node.
 
+    sweeps maps each state's label to its state_sweep result where the caller has run them.
     Writes the curves to CURVE_FILE in folder for plotting.
     """
     folder = pathlib.Path(folder)
@@ -243,7 +244,12 @@ def return_loss(env, folder, codes, log=log):
     results = {}
     for state in STATES:
         label = state[0]
-        result = state_sweep(env, folder / "ac", state, codes)
+        if sweeps is None:
+            result = state_sweep(env, folder / "ac", state, codes)
+        elif label in sweeps:
+            result = sweeps[label]
+        else:
+            raise ReturnLossError(f"no sweep of state {label}")
         log(f"{label}: txp {result['volts']['txp']:.4f} V, txn {result['volts']['txn']:.4f} V, "
             f"{result['cpu']:.1f} CPU s ({zout.DESCRIPTIONS[label]})")
         results[label] = result

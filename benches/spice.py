@@ -83,8 +83,11 @@ def spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return
     pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    (folder / ".spiceinit").write_text(
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+
+    # Replace the file whole, so that a run starting beside another never reads it half written
+    partial = folder / f".spiceinit.{os.getpid()}"
+    partial.write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    os.replace(partial, folder / ".spiceinit")
 
 
 def wait_child(process, name, log=print, heartbeat_s=HEARTBEAT_S):

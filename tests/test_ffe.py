@@ -112,6 +112,21 @@ def test_missing_pair_fails():
         ffe.figures(levels)
 
 
+def test_results_need_every_pair():
+    print("ffe: tap results from steps that left a pair out")
+    levels = ideal_levels()
+    del levels[(2, 0)]
+    with pytest.raises(ffe.FfeError, match="no levels"):
+        ffe.tap_results(levels, 10.0)
+
+
+def test_results_from_every_pair():
+    print("ffe: tap results keep the swing at code 0 and the CPU of the steps")
+    results = ffe.tap_results(ideal_levels(), 12.5)
+    assert results["cpu_s"] == 12.5
+    assert results["swing_mv"] == pytest.approx(1e3 * ideal_levels()[(0, 0)][2])
+
+
 # Pad waveform
 
 def test_levels_read_in_state_order():

@@ -21,9 +21,9 @@ def write_levels(folder, pre, post, levels):
 
 def test_weights_from_levels(tmp_path):
     print("plot_taps: post 7 at steady 0.20, transition 0.30, peak 0.30 V")
-    folder = tmp_path / "tt" / "levels"
-    folder.mkdir(parents=True)
-    for pre, post in ffe.codes():
+    for index, (pre, post) in enumerate(ffe.codes()):
+        folder = tmp_path / "tt" / f"levels{index % 3}"
+        folder.mkdir(parents=True, exist_ok=True)
         levels = (0.20, 0.30, 0.30) if (pre, post) == (0, 7) else (0.35, 0.35, 0.35)
         write_levels(folder, pre, post, levels)
     weights = plot_taps.sweep_weights(tmp_path / "tt")
@@ -34,6 +34,16 @@ def test_weights_from_levels(tmp_path):
 
 def test_missing_levels_fail(tmp_path):
     print("plot_taps: an ffe folder without its level files")
-    (tmp_path / "tt" / "levels").mkdir(parents=True)
+    (tmp_path / "tt" / "levels0").mkdir(parents=True)
+    with pytest.raises(ffe.FfeError):
+        plot_taps.sweep_weights(tmp_path / "tt")
+
+
+def test_garbled_levels_fail(tmp_path):
+    print("plot_taps: a level file that holds no numbers")
+    for pre, post in ffe.codes():
+        folder = tmp_path / "tt" / "levels0"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"levels_{pre}_{post}.txt").write_text("no numbers here\n")
     with pytest.raises(measure.MeasureError):
         plot_taps.sweep_weights(tmp_path / "tt")

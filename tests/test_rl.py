@@ -130,6 +130,13 @@ def test_band_worst_finds_the_dip_and_ignores_the_other_band(dip_hz):
 
 # Inputs that must fail
 
+def test_missing_state_sweep_fails(tmp_path):
+    print("rl: sweeps run by the caller must hold every state")
+    env = {"corner": "tt", "cap_scale": 1.0, "wire_scale": 1.0, "vdd": 0.7}
+    with pytest.raises(rl.ReturnLossError, match="no sweep of state"):
+        rl.return_loss(env, tmp_path, {}, sweeps={})
+
+
 def test_missing_sweep_fails(tmp_path):
     print("rl: missing sweep file")
     with pytest.raises(rl.ReturnLossError):
