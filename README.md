@@ -210,6 +210,15 @@ and the lane bench to the whole transistor lane, which at typical runs beside th
 the aggressors quiet. A receiver that does not settle, or a calibration or training that does not
 converge, fails the bench with the figure it reached.
 
+Within a run, the steps that do not wait for each other go side by side, each in a Python process
+of its own (`benches/steps.py`): the leg sweep, the receiver settling, the channel crosstalk, the
+replica tables, the comparator offsets and both Verilator builds start together, the PRBS run
+starts once the leg codes and the settled receiver are in, and after training the output impedance
+at both pairs, the tap weights, the return loss and the PRBS31 run go side by side. Each step and
+each simulator is charged its own CPU through `wait4`, so the CPU figures of steps that overlap stay
+apart. The mismatch seeds of ckrx and zout_mc run on a pool of `TEXRA_WORKERS` threads (four by
+default), each seed with its own ngspice process of one thread.
+
 The receiver's settling search starts from the input divider's rest with the loop's slow nodes held
 for the operating point, and lets the loop run. A run from given voltages starts with `uic` and
 speeds the loop's averaging by a bench conductance from each receiver output to its average between
