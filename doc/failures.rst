@@ -446,3 +446,13 @@ The flow script counted its cores with ``nproc``, which follows ``OMP_NUM_THREAD
 sets that to 1 for every bench, so in the sign-off of commit e7795f6 the flow and its fault ran
 OpenROAD on one thread, and the flow took 23 minutes of wall time against about 12 on two
 threads. The script now counts the cores with ``getconf _NPROCESSORS_ONLN``.
+
+Stopped step that had already ended
+-----------------------------------
+In the sign-off of commit c65eaad the pull-up MSB resistor fault was not counted as caught. At
+ss_hot training did not converge, as the fault intends, and the model bench printed
+``converged = 0``, but on its way out it stopped the Verilator build that it no longer needed.
+That build had already ended, ``Popen.terminate`` polled and reaped it, and the bench's own
+``wait4`` then found no child and raised, so the bench exited 1 and the training row read no
+value. A step is now reaped with ``wait4`` before it is signalled, and a test stops a step that
+has ended and one already joined.
