@@ -49,7 +49,7 @@ nominal phase, and the 8 GHz nominal lies between the two ends.
 ## Results
 
 Every figure below comes from the whole sign-off, `signoff run signoff/texra.toml`, as `.ci/run` ran
-it on a clean clone of commit e7795f6. Its source column says whether it comes from ngspice on the
+it on a clean clone of commit 8048ffe. Its source column says whether it comes from ngspice on the
 schematics (transistors, no layout extracted), from the real-number model in Verilator, from the
 RTL, or from the routed logic. The transistor lane simulates 190 bits with grouped legs and both
 aggressors switching, and compares 143 of them. Such a short run shows that the lane carries data,
@@ -59,13 +59,13 @@ with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand i
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both aggressors switching | 0 | 0 of 143 | 0 of 143 | 0 of 143 | 0 of 143 | transistors, `lane` |
-| Far-end eye height, trained codes | at least 80 mV (slow corners) | 282.4 mV | 176.5 mV | 239.0 mV | 294.6 mV | transistors, `lane` |
+| Far-end eye height, trained codes | at least 80 mV (slow corners) | 282.5 mV | 176.6 mV | 239.1 mV | 295.0 mV | transistors, `lane` |
 | Far-end eye width | at least 0.50 UI (slow corners) | 0.936 UI | 0.917 UI | 0.931 UI | 0.944 UI | transistors, `lane` |
 | Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.373 pJ/bit | 0.336 | 0.316 | 0.416 | transistors, `lane` |
 | ck8 duty-cycle error over the compared bits | (plan: 1%) | 0.26% | 0.05% | 0.33% | 0.42% | transistors, `lane` |
-| Model eye height against the transistor eye | at most 20% | 3.3% | 19.9% | 4.0% | 6.2% | model and transistors, `lane` |
-| Lane CPU time | (plan: 3 s a bit) | 3.23 s a bit | 3.16 | 3.14 | 3.26 | `lane` |
-| Eye height with aggressors switching over quiet, and the penalty | stretch: at least 0.85 | 0.826 (stretch missed), 59.7 mV (342.1 mV quiet) | | | | transistors, `lane` |
+| Model eye height against the transistor eye | at most 20% | 3.3% | 19.8% | 3.9% | 6.1% | model and transistors, `lane` |
+| Lane CPU time | (plan: 3 s a bit) | 2.27 s a bit | 2.25 | 2.30 | 2.41 | `lane` |
+| Eye height with aggressors switching over quiet, and the penalty | stretch: at least 0.85 | 0.826 (stretch missed), 59.6 mV (342.1 mV quiet) | | | | transistors, `lane` |
 | Output impedance, four states, both pads | 45 to 55 ohm | 49.27 to 49.81 | 49.88 to 50.58 | 50.69 to 50.85 | 49.51 to 49.91 | transistors, `model` |
 | Output impedance at the largest pair (4, 7), worst | (datasheet) | 49.27 | 50.56 | 50.96 | 49.51 | transistors, `model` |
 | Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 49.25 to 50.35 | | | | transistors, `zout_mc` |
@@ -77,9 +77,9 @@ with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand i
 | Taps at code 0, both taps monotonic | at most 0.1 dB, monotonic | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | transistors, `model` |
 | Calibration and training converge | converged | yes | yes | yes | yes | model and RTL, `model` |
 | Time-out with 1200 ohm and with 75 ohm | both reported | yes | yes | yes | yes | model and RTL, `model` |
-| Estimated log10 BER at the trained codes | at most -12 | -83.7 | -77.9 | -81.5 | -85.8 | model, `model` (estimate) |
+| Estimated log10 BER at the trained codes | at most -12 | -84.3 | -77.9 | -81.5 | -85.6 | model, `model` (estimate) |
 | PRBS31 errors at the trained codes | 0 of at least 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | model, `model` |
-| Characterisation CPU time, lane and model benches | (plan: 3 CPU minutes) | 167 to 179 s | 181 to 190 s | 166 to 171 s | 178 to 179 s | `lane`, `model` |
+| Characterisation CPU time, lane and model benches | (plan: 3 CPU minutes) | 112 to 123 s | 125 to 149 s | 115 to 133 s | 122 to 145 s | `lane`, `model` |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 31 | | | | RTL on the model, `logic` |
 | Outputs unknown after reset, bits checked | 0, at least 100 | 0 of 158 | | | | RTL in Icarus, `reset` |
 | Setup / hold slack at the flow's slow corner, 5% derate | at least 0 | 34.9 / 32.4 ps | | | | routed logic, `flow` |
@@ -101,45 +101,60 @@ with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand i
 | ckrx start-up to within 1% duty cycle | (datasheet) | | 11.3 ns | 11.0 ns | | transistors, `ckrx` |
 | ckrx, hr_mux and hr_latch over eight mismatch seeds at tt, worst of pins and streams | at most 1%, at most 1.5 ps | 0.79%, 1.39 ps, every seed settled | | | | transistors, `ckrx` |
 | Comparator trim range, largest step | at least 60 mV, at most 2 mV | 59.4 mV (open), 1.90 mV | 56.3 mV (open), 1.80 mV | 56.4 mV (open), 1.80 mV | 62.4 mV, 1.99 mV | transistors, `zcal_cmp` |
-| Wire loads doubled: eye height and width | stretch: 80 mV, 0.50 UI | | 112.7 mV, 0.915 UI | 209.8 mV, 0.919 UI | | transistors, `lane` |
+| Wire loads doubled: eye height and width | stretch: 80 mV, 0.50 UI | | 112.9 mV, 0.914 UI | 212.8 mV, 0.916 UI | | transistors, `lane` |
 | Wire loads doubled: output impedance | stretch: 45 to 55 ohm | 49.25 to 49.79 | 49.86 to 50.57 | 50.65 to 50.81 | 49.50 to 49.89 | transistors, `model` |
-| Wire loads doubled: return loss 4 to 8 GHz | stretch: at least 8 dB | 10.08 dB | 9.66 dB | 9.50 dB | 10.22 dB | transistors, `model` |
+| Wire loads doubled: return loss 4 to 8 GHz | stretch: at least 8 dB | 10.08 dB | 9.66 dB | 9.50 dB | 10.23 dB | transistors, `model` |
 
 The crosstalk ratio at tt misses its stretch goal at the trained codes (0, 3), because the quiet eye
-is large. `doc/failures.rst` keeps the note. The model eye at ss_hot is 19.9% from the transistor
-eye, at the edge of its 20% row, and with every wire load doubled at ss_hot it is 57.9% off, where
+is large. `doc/failures.rst` keeps the note. The model eye at ss_hot is 19.8% from the transistor
+eye, at the edge of its 20% row, and with every wire load doubled at ss_hot it is 57.7% off, where
 no row holds it. `doc/wire_load_study.rst` gives the wire-load study from the same run.
 
 ### CPU time and verdict
 
-That `.ci/run` took 66.5 minutes on 8 cores: 3.3 for the set-up and the tests, 40.9 for the rows and
-22.3 for the four faults, where the flow's fault alone ran OpenROAD on one thread. It ended SIGNOFF
-FAIL. Besides the comparator's trim range, which stands in `signoff/pending`, the pull-up MSB
-resistor fault was not counted as caught: at ss_hot it stopped calibration, and the model bench
-exited with an error where it should have printed `converged = 0`, so the training row read no
-value instead of a miss. The model bench now ends normally when training does not converge, and
-the flow counts its cores with `getconf`. Neither change has been through a whole sign-off yet.
+That `.ci/run` took 34.5 minutes (2071 s) on 8 cores: 2.2 for the set-up and the tests, 24.5 for
+the rows and 7.8 for the four faults. It ended SIGNOFF OPEN: 61 of 62 rows passed, the one left is
+the comparator's trim range, which stands in `signoff/pending`, and all four faults were caught. The
+run before it, on a clean clone of commit c65eaad, took 42.4 minutes (rows 30.0, faults 10.0) and
+ended SIGNOFF FAIL, because the model bench raised on its way out after the pull-up fault had
+stopped training (`doc/failures.rst`). The same decks took about a quarter more CPU in that run than
+in this one (the characterisation's PRBS run at ss_hot 78 to 83 CPU s against 60 to 65), so the
+duration moves by minutes from run to run on this machine, and 34.5 minutes is one run's figure.
 
-The benches' own CPU figures in that run, with eight runs at a time on 8 cores, are below. A bench
-that prints no CPU figure is marked so. The characterisation of a corner (leg sweep, receiver
-settling, PRBS run and fit, channel crosstalk, replicas and comparator) took 166 to 190 CPU s in
-each of the 15 runs that characterise (model, lane and zout_mc), against the plan's 3 CPU minutes,
-and over it at ss_hot, where the receiver needs a second settling run. The lane ran at 3.14 to
-3.26 CPU s a bit, against the plan's 3. In `signoff sim` runs made during the work, with two runs at
-a time on the machine, it took 2.70 s a bit at tt and 2.93 s at ff_cold.
+The benches' own CPU figures in the run of 8048ffe are below. A bench that prints no CPU figure is
+marked so. Each figure charges every simulator and every step to the run that started it.
 
-| Bench | Runs | CPU minutes | Of which |
-|---|---|---|---|
-| lane | 4 corners, 2 with doubled wire loads, quiet lane at tt | 99.1 | characterisation 17.6, lane runs 72.2 |
-| model | 4 corners, 4 with doubled wire loads | 51.9 | characterisation 23.7 |
-| zout_mc | 8 seeds at tt | 41.4 | characterisation and training 3.5, replicas about 2.2 a seed |
-| ckrx | 4 corners, 8 mismatch seeds at tt | 29.3 | mismatch seeds 17.4 |
-| ser2 | 4 corners | 29.2 | |
-| flow | 1 | 22.2 | on one thread, 23.3 minutes of wall time |
-| serializer | 4 corners | 10.9 | |
-| zcal_cmp | 4 corners | 4.2 | |
-| logic | 1 | 0.9 | |
-| channel, leg, hr_mux, tap_buf, reset | 4 corners each, reset and channel 1 | not printed | |
+| Bench | Runs | CPU minutes | Of which | Longest run, wall |
+|---|---|---|---|---|
+| lane | 4 corners, 2 with doubled wire loads, quiet lane at tt | 72.4 | characterisation 12.6, lane runs 52.3 (2.25 to 2.68 CPU s a bit) | 17.0 min |
+| model | 4 corners, 4 with doubled wire loads | 41.3 | characterisation 17.1 | 5.1 min |
+| zout_mc | 8 seeds at tt | 22.2 | | 9.6 min |
+| flow | 1, on every core | 18.8 | | 8.1 min |
+| ckrx | 4 corners, 8 mismatch seeds at tt | 16.9 | mismatch seeds 12.9, start-up runs 2.5 | 6.4 min |
+| ser2 | 4 corners | 11.5 | | 5.0 min |
+| serializer | 4 corners | 3.6 | | 2.1 min |
+| zcal_cmp | 4 corners | 2.6 | | 0.9 min |
+| logic | 1 | 0.7 | | 2.3 min |
+| channel, leg, hr_mux, tap_buf, reset | 4 corners each, reset and channel 1 | not printed | | 0.4 min |
+
+The characterisation of a corner took 112 to 149 CPU s in each of the 14 runs of the model and lane
+benches, against the plan's 3 CPU minutes. Its steps at ss_hot, in the model bench, with the
+Verilator builds that run beside it:
+
+| Step | CPU s at ss_hot |
+|---|---|
+| leg trim sweep | 8 |
+| clock receiver settling, two runs | 34 |
+| PRBS run through the receiver, tap muxes, driver and channel, and the fit | 60 |
+| channel crosstalk | 8 |
+| replica tables | 2 |
+| comparator offsets | 14 |
+| characterisation, total | 125 |
+| Verilator build of the calibration and training run, beside it | 36 |
+| Verilator build of the model's evaluation top, beside it | 27 |
+
+The flow took 8.1 minutes in the rows, where it shared the machine with seven other runs, against
+the plan's 6, and 4.6 minutes as the layout fault's run.
 
 Calibration and training on the model, with the real logic in Verilator, find these codes. Each
 model and lane bench finds them itself at its corner, and every bench at a corner found the same
@@ -147,7 +162,7 @@ codes in this run.
 
 | Corner | cmp_trim | trim_p (margin) | trim_n (margin) | pre, post | Winning margin |
 |---|---|---|---|---|---|
-| tt | 32 | 30 (30) | 31 (31) | 0, 3 | 122 mV |
+| tt | 32 | 30 (30) | 31 (31) | 0, 3 | 120 mV |
 | ss_hot | 32 | 47 (16) | 47 (16) | 0, 5 | 84 mV |
 | ss_cold | 32 | 42 (21) | 42 (21) | 0, 4 | 102 mV |
 | ff_cold | 32 | 14 (14) | 15 (15) | 0, 3 | 136 mV |
@@ -260,10 +275,10 @@ reach within its ports after three recorded attempts, and stays printed as unmet
 figure: the trim pair copies the input pair, so each step is a fixed fraction of the supply, and a
 step of at most 2 mV gives at most 57 mV over 31.5 codes at 0.665 V against 60 mV.
 
-The sign-off takes longer than the 30 minutes that the specification aims at. The lanes, the model
-bench and the mismatch runs take most of its CPU time (see CPU time above), and the flow and its
-fault each ran OpenROAD on one thread in the run above. The lane stays above 3 CPU s a bit when
-eight runs share the machine, and the characterisation above 3 CPU minutes at ss_hot.
+The whole `.ci/run` took 34.5 minutes in the run above, against the specification's aim of 30
+minutes, and the same decks took about a quarter more CPU in the run before it. The lanes, the
+model bench and the mismatch runs take most of its CPU time (see CPU time above). The flow took 8.1
+minutes in the rows against the plan's 6.
 
 `doc/failures.rst` keeps the design failures met so far with their causes and fixes.
 `doc/design_review.rst` keeps the findings of the reviews with the run that covers each.
