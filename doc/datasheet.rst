@@ -194,7 +194,7 @@ phase, and the 8 GHz nominal lies between the two ends. Its setup and hold margi
 
 The clock receiver holds the 8 GHz duty cycle with a loop that senses at the ``ffe_mux`` clock
 pins. It took 11.26 ns at ss_hot and 11.00 ns at ss_cold from power-up to a clock within 1% duty
-cycle (transistors, ``ckrx`` bench in the sign-off of commit e7795f6). Allow the loop this time
+cycle (transistors, ``ckrx`` bench in the sign-off of commit 8048ffe). Allow the loop this time
 before you send data.
 
 Operating modes
@@ -354,7 +354,7 @@ the codes at (0, 0). The far end must therefore count margins for the 280 reques
 training. In this release that count came from the far-end sampler of the real-number model.
 
 These codes were found by calibration and training of the RTL on the model (model and RTL,
-``model`` bench, sign-off of commit e7795f6). The ``lane`` bench characterises, calibrates and
+``model`` bench, sign-off of commit 8048ffe). The ``lane`` bench characterises, calibrates and
 trains on its own at each corner, and it found the same codes and margins.
 
 .. list-table::
@@ -372,7 +372,7 @@ trains on its own at each corner, and it found the same codes and margins.
      - 30
      - 31
      - 0, 3
-     - 122 mV
+     - 120 mV
    * - ss_hot
      - 32
      - 47
@@ -393,18 +393,18 @@ trains on its own at each corner, and it found the same codes and margins.
      - 136 mV
 
 At nominal wire loads training picks no pre-cursor leg at any corner. With every wire load
-doubled it picks (1, 5) at ss_hot and ff_cold (see Wire-load sensitivity).
+doubled it picks one only at ss_hot, where it trains (1, 5) (see Wire-load sensitivity).
 
 .. figure:: figures/training_tt.png
 
    Margin of every (pre, post) pair in training at tt, with the winner (0, 3) marked (model and
-   RTL, ``model`` bench, sign-off of commit e7795f6). The title names the equivalent ``signoff
+   RTL, ``model`` bench, sign-off of commit 8048ffe). The title names the equivalent ``signoff
    sim`` command.
 
 Results at every corner
 -----------------------
 
-Every figure in this table comes from the sign-off of commit e7795f6, the whole sign-off (``signoff
+Every figure in this table comes from the sign-off of commit 8048ffe, the whole sign-off (``signoff
 run signoff/texra.toml``) that ``.ci/run`` made on a clean clone of that commit. The corners are tt
 (0.7 V, 25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C) and ff_cold (0.735 V, -40 C).
 Resistors and capacitors are at 1.15 times nominal at the slow corners and 0.85 at ff_cold, and
@@ -416,11 +416,10 @@ random jitter and 2 mV rms input noise. The output impedance, the tap weights an
 are measured on transistors by the ``model`` bench, at the codes that its own calibration and
 training found. Rows marked open are not met yet and are listed under Limitations.
 
-That sign-off ended with SIGNOFF FAIL, so this release is not signed off. Its one open row is the
-comparator's trim range. Three of its four planted faults were caught. The fourth, a pull-up MSB
-resistor of the leg at the value of bit 4, made calibration time out at ss_hot. There the
-``model`` bench printed its failed convergence and exited non-zero, so the sign-off read no value
-for the training row instead of a failed one and did not count the fault as caught.
+That sign-off ended with SIGNOFF OPEN, so this release is not signed off. It passed 61 of its 62
+rows, and the one open row is the comparator's trim range. All four planted faults were caught.
+The pull-up MSB resistor of the leg at the value of bit 4 made calibration time out at ss_hot,
+and the training row read 0 there against the 1 it needs.
 
 .. list-table::
    :header-rows: 1
@@ -442,10 +441,10 @@ for the training row instead of a failed one and did not count the fault as caug
      - transistors, ``lane``
    * - Far-end eye height, trained codes
      - at least 80 mV (slow corners)
-     - 282.43 mV
-     - 176.50 mV
-     - 238.98 mV
-     - 294.63 mV
+     - 282.54 mV
+     - 176.60 mV
+     - 239.06 mV
+     - 295.04 mV
      - transistors, ``lane``
    * - Far-end eye width
      - at least 0.50 UI (slow corners)
@@ -470,21 +469,21 @@ for the training row instead of a failed one and did not count the fault as caug
      - transistors, ``lane``
    * - Model eye height against the transistor eye
      - at most 20%
-     - 3.31%
-     - 19.89%
-     - 4.00%
-     - 6.17%
+     - 3.29%
+     - 19.81%
+     - 3.93%
+     - 6.05%
      - model and transistors, ``lane``
    * - CPU time of the lane
      - (design target: 3 s a bit)
-     - 3.233 s a bit
-     - 3.163 s a bit
-     - 3.141 s a bit
-     - 3.255 s a bit
+     - 2.274 s a bit
+     - 2.247 s a bit
+     - 2.295 s a bit
+     - 2.407 s a bit
      - ``lane``
    * - Eye height with aggressors switching over quiet, and the penalty
      - stretch: at least 0.85
-     - 0.8255 (missed), 59.71 mV (342.14 mV quiet)
+     - 0.8258 (missed), 59.59 mV (342.13 mV quiet)
      -
      -
      -
@@ -568,10 +567,10 @@ for the training row instead of a failed one and did not count the fault as caug
      - model and RTL, ``model``
    * - Estimated log10 BER at the trained codes
      - at most -12
-     - -83.66
-     - -77.93
-     - -81.54
-     - -85.75
+     - -84.29
+     - -77.95
+     - -81.46
+     - -85.63
      - model, ``model`` (estimate)
    * - PRBS31 errors at the trained codes
      - 0 of at least 100,000
@@ -702,8 +701,8 @@ for the training row instead of a failed one and did not count the fault as caug
    * - Wire loads doubled: eye height and width
      - stretch: 80 mV, 0.50 UI
      -
-     - 112.74 mV, 0.915 UI
-     - 209.77 mV, 0.919 UI
+     - 112.86 mV, 0.914 UI
+     - 212.78 mV, 0.916 UI
      -
      - transistors, ``lane``
    * - Wire loads doubled: output impedance
@@ -718,48 +717,48 @@ for the training row instead of a failed one and did not count the fault as caug
      - 10.078 dB
      - 9.658 dB
      - 9.498 dB
-     - 10.221 dB
+     - 10.234 dB
      - transistors, ``model``
 
 Three figures sit close to their limits. The model eye at ss_hot differs from the transistor eye
-by 19.89%, against 20%. The ``hr_mux`` clock to output at ss_hot is 19.64 ps, against 20 ps. Over
+by 19.81%, against 20%. The ``hr_mux`` clock to output at ss_hot is 19.64 ps, against 20 ps. Over
 the eight mismatch seeds the worst q to qb skew of a stream is 1.39 ps, against 1.5 ps. The
 crosstalk ratio misses its stretch goal (see Crosstalk penalty), and the comparator's trim range
-is open (see Limitations). The lane took 3.141 to 3.255 CPU seconds a bit, over the 3 s a bit that
-the design aims at.
+is open (see Limitations). The lane took 2.247 to 2.407 CPU seconds a bit, under the 3 s a bit
+that the design aims at.
 
 Eyes and taps
 -------------
 
 The eyes below are the far-end differential voltage of the transistor lane, folded over its 143
 compared bits at the trained codes with both aggressors switching. They were drawn by ``make
-corner-figures`` from the lane folders of the sign-off of commit e7795f6, so their heights and
+corner-figures`` from the lane folders of the sign-off of commit 8048ffe, so their heights and
 widths match the results table. Each title names the equivalent ``signoff sim`` command.
 
 .. figure:: figures/eye_tt.png
 
-   Far-end eye at tt, FFE (0, 3), 282.43 mV and 0.936 UI (transistors, ``lane`` bench, sign-off
-   of commit e7795f6).
+   Far-end eye at tt, FFE (0, 3), 282.54 mV and 0.936 UI (transistors, ``lane`` bench, sign-off
+   of commit 8048ffe).
 
 .. figure:: figures/eye_ss_hot.png
 
-   Far-end eye at ss_hot, FFE (0, 5), 176.50 mV and 0.917 UI (transistors, ``lane`` bench,
-   sign-off of commit e7795f6).
+   Far-end eye at ss_hot, FFE (0, 5), 176.60 mV and 0.917 UI (transistors, ``lane`` bench,
+   sign-off of commit 8048ffe).
 
 .. figure:: figures/eye_ss_cold.png
 
-   Far-end eye at ss_cold, FFE (0, 4), 238.98 mV and 0.931 UI (transistors, ``lane`` bench,
-   sign-off of commit e7795f6).
+   Far-end eye at ss_cold, FFE (0, 4), 239.06 mV and 0.931 UI (transistors, ``lane`` bench,
+   sign-off of commit 8048ffe).
 
 .. figure:: figures/eye_ff_cold.png
 
-   Far-end eye at ff_cold, FFE (0, 3), 294.63 mV and 0.944 UI (transistors, ``lane`` bench,
-   sign-off of commit e7795f6).
+   Far-end eye at ff_cold, FFE (0, 3), 295.04 mV and 0.944 UI (transistors, ``lane`` bench,
+   sign-off of commit 8048ffe).
 
 .. figure:: figures/taps_tt.png
 
    DC tap weights at the pads into 100 ohm against the pre-cursor code (post at 0) and the
-   post-cursor code (pre at 0) at tt (transistors, ``model`` bench, sign-off of commit e7795f6,
+   post-cursor code (pre at 0) at tt (transistors, ``model`` bench, sign-off of commit 8048ffe,
    which the title names).
 
 Each borrowed leg moves about 14.6 mV of weight from main to its tap at tt, out of 351.9 mV with
@@ -773,12 +772,12 @@ the peak w_main + w_pre + w_post.
 
    Estimated bit error rate against the sampling phase at the trained codes (0, 3) at tt, with
    1.5 ps rms random jitter and 2 mV rms input noise (model, ``model`` bench, sign-off of commit
-   e7795f6).
+   8048ffe).
 
 .. figure:: figures/return_loss.png
 
    Differential return loss at the pads at the trained codes, in the worst data state, at the four
-   corners with ``wire_scale`` 1 and 2 (transistors, ``model`` bench, sign-off of commit e7795f6).
+   corners with ``wire_scale`` 1 and 2 (transistors, ``model`` bench, sign-off of commit 8048ffe).
 
 Crosstalk penalty
 -----------------
@@ -798,8 +797,8 @@ as usual.
      - Aggressors quiet
      - Result
    * - Far-end eye height
-     - 282.43 mV
-     - 342.14 mV
+     - 282.54 mV
+     - 342.13 mV
      -
    * - Far-end eye width
      - 0.936 UI
@@ -812,13 +811,13 @@ as usual.
    * - Ratio, switching over quiet (stretch: at least 0.85)
      -
      -
-     - 0.8255, missed
+     - 0.8258, missed
    * - Penalty, quiet less switching
      -
      -
-     - 59.71 mV
+     - 59.59 mV
 
-Source: transistors, ``lane`` bench at the trained codes (0, 3), sign-off of commit e7795f6.
+Source: transistors, ``lane`` bench at the trained codes (0, 3), sign-off of commit 8048ffe.
 Each aggressor gives -26.0 dB of far-end crosstalk at 8 GHz in the channel model.
 
 The ratio misses the specification's stretch goal of 0.85, which gates no release. Training
@@ -839,7 +838,7 @@ and ``cmp_clk`` low. Each run checks that its data arrived (no errors on the thr
 none on the near end against the main stream).
 
 The table comes from ``make power`` on a clean clone of commit a43e175, whose circuits are those
-of the sign-off of commit e7795f6.
+of the sign-off of commit 8048ffe.
 
 .. list-table:: Power by block at tt (transistors, ``make power`` at commit a43e175)
    :header-rows: 1
@@ -884,7 +883,7 @@ of the sign-off of commit e7795f6.
 
 The blocks of ``tx_lane`` add up to 5.91 mW, or 0.369 pJ/bit at 16 Gb/s. The lane's own energy
 at tt is 0.3725 pJ/bit (5.96 mW), measured on one supply over its 143 compared bits with both
-aggressors switching (transistors, ``lane`` bench, sign-off of commit e7795f6). The sum is 0.8%
+aggressors switching (transistors, ``lane`` bench, sign-off of commit 8048ffe). The sum is 0.9%
 lower than the lane. The two agree this closely because every block runs with the load that it
 has in the lane. They differ in these ways:
 
@@ -916,8 +915,8 @@ draws no resistor or capacitor, so resistors are taken as strips of 500 ohm a sq
 wide on a 0.2 um pitch (25 kohm/um2), and capacitors as metal finger capacitors of 2 fF/um2.
 Wire loads are not counted, and the pads are bumps with ESD, outside the estimate. The analog
 rows come from ``make area`` on the circuits as last changed in commit 98578cf, which are the
-circuits of commit e7795f6. The ``tx_ctrl`` row is the flow's cell area in the sign-off of commit
-e7795f6.
+circuits of commit 8048ffe. The ``tx_ctrl`` row is the flow's cell area in the sign-off of commit
+8048ffe.
 
 .. list-table:: Analog area estimate (``make area``, circuits as last changed in commit 98578cf)
    :header-rows: 1
@@ -1025,7 +1024,7 @@ Logic timing and area
 
 The logic, ``tx_ctrl``, goes through the kit's stock OpenROAD flow with the slow corner for
 synthesis, and it is timed after routing at the kit's slow and fast libraries with a 5% derate.
-The figures below come from the ``flow`` bench in the sign-off of commit e7795f6 (RTL through
+The figures below come from the ``flow`` bench in the sign-off of commit 8048ffe (RTL through
 the flow, routed and extracted by the flow).
 
 .. list-table::
@@ -1084,59 +1083,59 @@ trains at its own loads, so its codes are the ones that the sequencers would loa
      - Run
    * - Eye height and width, every load doubled
      - ss_hot
-     - 176.50 mV, 0.917 UI
-     - 112.74 mV, 0.915 UI
-     - sign-off of commit e7795f6
+     - 176.60 mV, 0.917 UI
+     - 112.86 mV, 0.914 UI
+     - sign-off of commit 8048ffe
    * - Eye height and width, every load doubled
      - ss_cold
-     - 238.98 mV, 0.931 UI
-     - 209.77 mV, 0.919 UI
-     - sign-off of commit e7795f6
+     - 239.06 mV, 0.931 UI
+     - 212.78 mV, 0.916 UI
+     - sign-off of commit 8048ffe
    * - Model eye against the transistor eye, every load doubled
      - ss_hot
-     - 19.89%
-     - 57.87%
-     - sign-off of commit e7795f6
+     - 19.81%
+     - 57.72%
+     - sign-off of commit 8048ffe
    * - Model eye against the transistor eye, every load doubled
      - ss_cold
-     - 4.00%
-     - 12.46%
-     - sign-off of commit e7795f6
+     - 3.93%
+     - 14.24%
+     - sign-off of commit 8048ffe
    * - Trained pair and winning margin, every load doubled
      - tt
-     - (0, 3), 122 mV
+     - (0, 3), 120 mV
      - (0, 4), 114 mV
-     - sign-off of commit e7795f6
+     - sign-off of commit 8048ffe
    * - Trained pair and winning margin, every load doubled
      - ss_hot
      - (0, 5), 84 mV
      - (1, 5), 64 mV
-     - sign-off of commit e7795f6
+     - sign-off of commit 8048ffe
    * - Trained pair and winning margin, every load doubled
      - ss_cold
      - (0, 4), 102 mV
-     - (0, 4), 96 mV
-     - sign-off of commit e7795f6
+     - (0, 4), 94 mV
+     - sign-off of commit 8048ffe
    * - Trained pair and winning margin, every load doubled
      - ff_cold
      - (0, 3), 136 mV
-     - (1, 5), 126 mV
-     - sign-off of commit e7795f6
+     - (0, 2), 122 mV
+     - sign-off of commit 8048ffe
    * - Output impedance, four states, both pads
      - tt, ss_hot, ss_cold, ff_cold
      - 49.27 to 50.85 ohm
      - 49.25 to 50.81 ohm
-     - sign-off of commit e7795f6
+     - sign-off of commit 8048ffe
    * - Return loss, 4 to 8 GHz
      - ss_hot
      - 10.204 dB
      - 9.658 dB
-     - sign-off of commit e7795f6
+     - sign-off of commit 8048ffe
    * - Return loss, 4 to 8 GHz
      - ss_cold
      - 10.034 dB
      - 9.498 dB
-     - sign-off of commit e7795f6
+     - sign-off of commit 8048ffe
    * - Eye height, driver, tap buffer and hr_mux loads doubled
      - ss_hot
      - 169.63 mV
@@ -1149,11 +1148,11 @@ trains at its own loads, so its codes are the ones that the sequencers would loa
      - ``make wire-sweep``, commits eb8e1aa (1x) and 36236d7
 
 With every load doubled, the lane kept every bit at both slow corners, and each of the four wire2x
-stretch rows is met wherever it applies. The eye at ss_hot lost 63.8 mV (36%), and at ss_cold
-29.2 mV (12%). The output impedance is a DC figure and moved by at most 0.04 ohm at tt and the slow
-corners, and by 0.08 ohm at ff_cold, where training moved to (1, 5). The return loss from 4 to
-8 GHz fell by 0.5 to 0.8 dB at every corner, to 10.078 dB at tt and 10.221 dB at ff_cold. Training
-converged at every corner. At ss_hot the model's eye is 57.87% above the transistor eye, so the
+stretch rows is met wherever it applies. The eye at ss_hot lost 63.7 mV (36%), and at ss_cold
+26.3 mV (11%). The output impedance is a DC figure and moved by at most 0.04 ohm at every corner,
+though training moved to (1, 5) at ss_hot and to (0, 2) at ff_cold. The return loss from 4 to
+8 GHz fell by 0.5 to 0.8 dB at every corner, to 10.078 dB at tt and 10.234 dB at ff_cold. Training
+converged at every corner. At ss_hot the model's eye is 57.72% above the transistor eye, so the
 64 mV margin there is the model's own figure and cannot be trusted. No row holds the model at
 doubled loads.
 
@@ -1198,7 +1197,7 @@ Between 100 ohm differential ports without pads, the victim loses 1.59 dB at 0.1
 all of it the 40 ohm DC resistance of its two lines against the ports, and 6.00 dB at 8 GHz.
 About 1.6 dB of the loss at 8 GHz is dielectric and the rest is conductor loss. Each aggressor
 pair gives -26.0 dB of far-end crosstalk at 8 GHz (channel model, ``channel`` bench at tt,
-sign-off of commit e7795f6). The loss tangent is a fitted value, not a material's figure. It was
+sign-off of commit 8048ffe). The loss tangent is a fitted value, not a material's figure. It was
 chosen, with the DC resistance, to give the 6 dB at 8 GHz while keeping the odd-mode impedance
 near 50 ohm at low frequency. The inductive coupling between pairs is four times the capacitive
 ratio to stand for the uneven permittivity of core and prepreg, because a homogeneous stripline
@@ -1215,8 +1214,8 @@ Limitations
 
 These parts were not checked or are not met. Treat them as open when you integrate Texra.
 
-- The sign-off of commit e7795f6 ended with SIGNOFF FAIL. The comparator's trim range is open, and
-  the planted fault on the leg's pull-up MSB resistor was not counted as caught (see Results at
+- The sign-off of commit 8048ffe ended with SIGNOFF OPEN, so this release is not signed off. The
+  comparator's trim range is its one open row. All four planted faults were caught (see Results at
   every corner).
 - No block is drawn, so every transistor figure comes from schematics with estimated junction
   areas and wire loads. No DRC, LVS or extraction was run on the analog macros.
@@ -1224,13 +1223,13 @@ These parts were not checked or are not met. Treat them as open when you integra
   56.4 mV at ss_cold, 62.4 mV at ff_cold), with every step at most 2 mV. This is out of reach
   within the comparator's ports after three attempts and stays unmet. It is the one row left
   open.
-- The crosstalk ratio at tt is 0.8255, under the stretch goal of 0.85, at the codes (0, 3) that
+- The crosstalk ratio at tt is 0.8258, under the stretch goal of 0.85, at the codes (0, 3) that
   training picks. The stretch goal gates no release.
 - At ss_hot the far end is not linear in the bits, and the model takes one symmetric pulse a leg
   from a least-squares fit, so it cannot follow the unequal pull-up and pull-down there. Its eye
-  is 19.89% above the transistor eye, just inside the 20% that the model row allows.
-- With every wire load doubled at ss_hot, the lane carries its bits with a 112.74 mV eye and
-  training converges with 64 mV, but the model's eye there is 57.87% above the transistor eye, so
+  is 19.81% above the transistor eye, just inside the 20% that the model row allows.
+- With every wire load doubled at ss_hot, the lane carries its bits with a 112.86 mV eye and
+  training converges with 64 mV, but the model's eye there is 57.72% above the transistor eye, so
   that margin is not to be trusted. With only the driver, tap buffer and ``hr_mux`` loads doubled,
   the eye at ss_hot was 77.6 mV, under 80 mV, in ``make wire-sweep`` at commit 36236d7, which was
   not rerun since.
@@ -1250,8 +1249,8 @@ These parts were not checked or are not met. Treat them as open when you integra
 - Power was measured at tt only, with quiet aggressors in the driver run, by ``make power`` at
   commit a43e175.
   The area is an estimate.
-- The rows of the sign-off of commit e7795f6 took 41 minutes (2451 s) on 8 cores, and the whole
-  ``.ci/run`` with the tests and the fault runs took 66 minutes, over the 30 minutes that the
-  specification aims at.
+- The rows of the sign-off of commit 8048ffe took 24.5 minutes (1470 s) on 8 cores and its four
+  fault runs 7.8 minutes (469 s). The whole ``.ci/run``, with the set-up and the tests, took
+  34.5 minutes (2071 s), still over the 30 minutes that the specification aims at.
 - The far-end margin counter that training needs was exercised only as the model's sampler. The
   receiver slice is later work.

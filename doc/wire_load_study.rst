@@ -7,7 +7,7 @@ instead, and this study shows how the far-end eye, the output impedance and the 
 when those loads double.
 
 Every figure here comes from ngspice on the schematics (transistors, no layout extracted), from
-the sign-off of commit e7795f6, the whole ``signoff run signoff/texra.toml`` that ``.ci/run`` made
+the sign-off of commit 8048ffe, the whole ``signoff run signoff/texra.toml`` that ``.ci/run`` made
 on a clean clone of that commit. The sign-off runs the ``lane`` bench at ss_hot and ss_cold and the
 ``model`` bench at every corner with every wire load doubled, for the stretch rows named wire2x.
 Each of those runs characterises, calibrates and trains at its own wire loads, so the codes below
@@ -36,7 +36,7 @@ Margins at 1x and 2x
      - ff_cold
    * - Trained pre, post and winning margin (training needs 50 mV)
      - 1
-     - 0, 3, 122 mV
+     - 0, 3, 120 mV
      - 0, 5, 84 mV
      - 0, 4, 102 mV
      - 0, 3, 136 mV
@@ -44,19 +44,19 @@ Margins at 1x and 2x
      - 2
      - 0, 4, 114 mV
      - 1, 5, 64 mV
-     - 0, 4, 96 mV
-     - 1, 5, 126 mV
+     - 0, 4, 94 mV
+     - 0, 2, 122 mV
    * - Far-end eye height (80 mV), ``lane`` bench
      - 1
-     - 282.4 mV
-     - 176.5 mV
-     - 239.0 mV
-     - 294.6 mV
+     - 282.5 mV
+     - 176.6 mV
+     - 239.1 mV
+     - 295.0 mV
    * -
      - 2
      -
-     - 112.7 mV
-     - 209.8 mV
+     - 112.9 mV
+     - 212.8 mV
      -
    * - Far-end eye width (0.50 UI), ``lane`` bench
      - 1
@@ -67,20 +67,20 @@ Margins at 1x and 2x
    * -
      - 2
      -
-     - 0.915 UI
-     - 0.919 UI
+     - 0.914 UI
+     - 0.916 UI
      -
    * - Model eye against the transistor eye (20%), ``lane`` bench
      - 1
-     - 3.3%
-     - 19.9%
-     - 4.0%
-     - 6.2%
+     - 3.29%
+     - 19.81%
+     - 3.93%
+     - 6.05%
    * -
      - 2
      -
-     - 57.9%
-     - 12.5%
+     - 57.72%
+     - 14.24%
      -
    * - Output impedance, four states and both pads (45 to 55 ohm), ``model`` bench
      - 1
@@ -105,7 +105,7 @@ Margins at 1x and 2x
      - 10.08 dB
      - 9.66 dB
      - 9.50 dB
-     - 10.22 dB
+     - 10.23 dB
    * - Pad node, pad cell and die side, ``model`` bench
      - 1
      - 257.7 fF
@@ -117,22 +117,23 @@ Margins at 1x and 2x
      - 290.7 fF
      - 307.3 fF
      - 324.4 fF
-     - 283.8 fF
+     - 283.6 fF
 
 Every lane above carried its 143 compared bits without an error. The lanes at doubled loads ran
 at ss_hot and ss_cold only, where the eye rows are.
 
-Doubling the wire loads costs the most at ss_hot. The eye height falls from 176.5 to 112.7 mV, 36%,
-and keeps 33 mV above the 80 mV row, while the eye width hardly moves (0.917 to 0.915 UI). At
-ss_cold the eye falls by 12%. Training still converges everywhere, with 64 mV at ss_hot against the
-50 mV it needs, and there it moves to one pre-cursor leg. Output impedance moves by at most 0.04
-ohm, because the wire loads sit on the switches' gates and the stream nets and not in the
-resistive path. Return loss at 4 to 8 GHz falls by about 0.55 dB, as the pad node grows by 33 to
-39 fF, and keeps 1.5 dB above its 8 dB row at both slow corners.
+Doubling the wire loads costs the most at ss_hot. The eye height falls from 176.6 to 112.9 mV, 36%,
+and keeps 33 mV above the 80 mV row, while the eye width hardly moves (0.917 to 0.914 UI). At
+ss_cold the eye falls by 11%. Training still converges everywhere, with 64 mV at ss_hot against the
+50 mV it needs, and there it moves to one pre-cursor leg. At ff_cold it drops a post-cursor leg,
+to (0, 2). Output impedance moves by at most 0.04 ohm at every corner, because the wire loads sit
+on the switches' gates and the stream nets and not in the resistive path. Return loss at 4 to 8 GHz
+falls by about 0.55 dB at both slow corners, as the pad node grows by 32 and 39 fF, and keeps
+1.5 dB above its 8 dB row there.
 
-At ss_hot with doubled loads the model's eye is 57.9% above the transistor eye. No row holds the
+At ss_hot with doubled loads the model's eye is 57.72% above the transistor eye. No row holds the
 model there, but the model's far-end eye at those loads is not to be trusted, and training's margin
-at ss_hot is the model's own figure. ``doc/failures.rst`` keeps the note.
+at ss_hot is the model's own figure. Design failures keeps the note.
 
 Running the study
 -----------------
