@@ -628,7 +628,7 @@ and the training row read 0 there against the 1 it needs.
      - 4.115 fF
      - 4.807 fF
      - transistors, ``leg``
-   * - Rank-boundary setup / hold margin, worst of three ends, 2 GHz
+   * - Rank-boundary setup / hold margin, worst of both ends of the pins' tolerance, 2 GHz
      - at least 15%
      - 42.97 / 42.97%
      - 42.97 / 39.06%

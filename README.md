@@ -90,7 +90,7 @@ with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand i
 | Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 30 | 48 / 48 | 43 / 43 | 14 / 14 | transistors, `leg` |
 | Largest trim step, switch share of a branch | at most 1.5%, at most 20% | 1.05%, 12.4% | 0.90%, 14.8% | 0.93%, 12.1% | 1.29%, 11.2% | transistors, `leg` |
 | Leg pad-side capacitance | (plan: 90 fF for 24 legs) | 4.29 fF | 4.27 fF | 4.12 fF | 4.81 fF | transistors, `leg` |
-| Rank-boundary setup / hold margin, worst of three ends, 2 GHz | at least 15% | 43.0 / 43.0% | 43.0 / 39.1% | 43.0 / 35.2% | 43.0 / 43.0% | transistors, `ser2` |
+| Rank-boundary setup / hold margin, worst of both ends of the pins' tolerance, 2 GHz | at least 15% | 43.0 / 43.0% | 43.0 / 39.1% | 43.0 / 35.2% | 43.0 / 43.0% | transistors, `ser2` |
 | Rank-boundary setup / hold margin, 4 GHz | at least 15% | 43.0 / 46.9% | 31.3 / 54.7% | 35.2 / 50.8% | 46.9 / 43.0% | transistors, `ser2` |
 | Rank-boundary setup / hold margin, 8 GHz | at least 15% | 38.9 / 31.1% | 31.1 / 27.2% | 31.1 / 38.9% | 42.8 / 31.1% | transistors, `ser2` |
 | Byte to tap streams from the host pins, bit errors | 0 | 0 of 65 | 0 of 65 | 0 of 65 | 0 of 65 | transistors, `serializer` |
