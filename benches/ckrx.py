@@ -110,19 +110,12 @@ class ReceiverError(RuntimeError):
     pass
 
 
-OUTPUT_LOCK = threading.Lock()
 THREAD = threading.local()
-
-
-def say(line):
-    """Print one whole line, so that the lines of seeds settling side by side stay apart."""
-    with OUTPUT_LOCK:
-        print(line, flush=True)
 
 
 def log(message):
     seed = getattr(THREAD, "seed", None)
-    say(f"ckrx [seed {seed}]: {message}" if seed is not None else f"ckrx: {message}")
+    spice.say(f"ckrx [seed {seed}]: {message}" if seed is not None else f"ckrx: {message}")
 
 
 def slow_nodes(vdd, difference, common=None):
@@ -848,7 +841,8 @@ def run_bench():
                     f"measured), skew {result['skew_ps']:.2f} ps, streams at rest (measured) "
                     f"{streams}, {result['cpu_s']:.0f} CPU s")
                 if failure:
-                    say(f"FAIL seed {seed}: {failure}, its last run counts in the worst figures")
+                    spice.say(f"FAIL seed {seed}: {failure}, its last run counts in the worst "
+                              "figures")
                     unsettled += 1
                 for key in keys:
                     worst[key] = max(worst[key], result[key])

@@ -860,6 +860,12 @@ def train_at_corner(env, folder, transform=None, stream_scale="wire_scale"):
     return result
 
 
+def trained_pair(env, folder):
+    """Converged codes and the winning margin of calibration and training at the corner."""
+    trained = train_at_corner(env, folder)
+    return converged_codes(trained), trained["margin_mv"]
+
+
 # Model figures
 PRBS31_BITS = 100000
 

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import time
 
 import measure
@@ -26,6 +27,14 @@ CORNER_VARIABLES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF
 
 class SpiceError(RuntimeError):
     pass
+
+
+class FailedRun(SpiceError):
+    """A run that did not come out clean, with the CPU seconds that it took."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def number(text, what):
@@ -60,6 +69,16 @@ def corner():
             "cap_scale": number(os.environ["SIGNOFF_CAP_SCALE"], "SIGNOFF_CAP_SCALE"),
             "wire_scale": number(os.environ["SIGNOFF_WIRE_SCALE"], "SIGNOFF_WIRE_SCALE"),
             "seed": int(os.environ.get("SIGNOFF_SEED") or "1")}
+
+
+# One lock for the output, so that lines printed by threads side by side stay whole
+OUTPUT_LOCK = threading.Lock()
+
+
+def say(line):
+    """Print one whole line."""
+    with OUTPUT_LOCK:
+        print(line, flush=True)
 
 
 def worker_count(environ=None):
@@ -139,7 +158,7 @@ def run(folder, name, deck, log=print):
     if returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {returncode}"
         detail = re.sub(r"(?i)timestep too small", "time step too small", detail)
-        raise SpiceError(f"ngspice {name} failed ({detail}), see {output_path}")
+        raise FailedRun(f"ngspice {name} failed ({detail}), see {output_path}", cpu)
     return output, cpu
 
 

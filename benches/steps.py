@@ -27,6 +27,9 @@ class Step:
     def __init__(self, name, folder, function, *args, **kwargs):
         self.name = name
         self.cpu = None
+        if getattr(function, "__module__", None) == "__main__":
+            raise StepError(f"step {name}: {function.__qualname__} lies in the script that runs, "
+                            "which the step's process cannot import")
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         self.request = folder / f"step_{name}.call"
@@ -45,14 +48,10 @@ class Step:
         if self.process.returncode is not None:
             return
 
-        # Reap a step that has ended before signalling it. Popen.terminate would poll and reap
-        # it first, and the wait4 below would then find no child.
-        pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
-        if pid != self.process.pid:
-            os.kill(self.process.pid, signal.SIGTERM)
-            _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu = usage.ru_utime + usage.ru_stime
+        # Signal by pid, where Popen.terminate would poll and reap an ended step first and leave
+        # wait_child no child. Until it is reaped the pid stays this step's, so the signal is safe.
+        os.kill(self.process.pid, signal.SIGTERM)
+        _, self.cpu = spice.wait_child(self.process, f"step {self.name}")
 
     def result(self, log=print):
         """Wait for the step; return its value or raise what it raised."""

@@ -224,38 +224,6 @@ def end_reached(output, stop):
     raise ZcalError("no finish line, so the transient did not end")
 
 
-class FailedRun(spice.SpiceError):
-    """A run that did not come out clean, with the CPU seconds that it took."""
-
-    def __init__(self, message, cpu):
-        super().__init__(message)
-        self.cpu = cpu
-
-
-def run_deck(folder, name, deck, log=log):
-    """Run one deck as spice.run does, but keep the CPU seconds of a run that fails.
-
-    spice.run raises without the CPU of a failed run, and a difference of RUSAGE_CHILDREN would
-    take in the runs of other threads, so the run is made here with spice.run_process.
-    """
-    folder = pathlib.Path(folder)
-    spice.spiceinit(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    output_path = folder / f"{name}.out"
-    returncode, cpu = spice.run_process(["ngspice", "-b", f"{name}.sp"], folder, output_path,
-                                        f"ngspice {name}", log)
-    output = output_path.read_text(errors="replace")
-
-    # Any complaint voids the run
-    problems = [line.strip() for line in output.splitlines()
-                if any(word in line.lower() for word in spice.PROBLEMS)]
-    if returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit code {returncode}"
-        detail = re.sub(r"(?i)timestep too small", "time step too small", detail)
-        raise FailedRun(f"ngspice {name} failed ({detail}), see {output_path}", cpu)
-    return output, cpu
-
-
 # CPU seconds of every try that each thread ran, for a caller that totals a seed's runs
 CHARGED = threading.local()
 
@@ -275,8 +243,8 @@ def run_tries(folder, name, tries, log=log):
     cpu_total = 0.0
     for index, (label, deck) in enumerate(tries):
         try:
-            output, cpu = run_deck(folder, name, deck, log)
-        except FailedRun as failure:
+            output, cpu = spice.run(folder, name, deck, log)
+        except spice.FailedRun as failure:
             cpu_total += failure.cpu
             CHARGED.cpu = charged_cpu() + failure.cpu
             if index == len(tries) - 1:

@@ -2,12 +2,10 @@
 """Driver output impedance"""
 
 import concurrent.futures
-import multiprocessing
 import pathlib
 import re
 import resource
 import sys
-import threading
 
 import numpy as np
 
@@ -16,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 import spice  # noqa: E402
+import steps  # noqa: E402
 import zcal  # noqa: E402
 from spice import pwl, wrap  # noqa: E402
 
@@ -62,14 +61,8 @@ class ZoutError(RuntimeError):
     pass
 
 
-OUTPUT = threading.Lock()
-
-
 def log(message):
-    """One whole line on the output, since the seeds' threads log side by side."""
-    with OUTPUT:
-        sys.stdout.write(f"zout: {message}\n")
-        sys.stdout.flush()
+    spice.say(f"zout: {message}")
 
 
 def seed_log(seed):
@@ -400,19 +393,6 @@ def seed_impedance(env, folder, seed, pre, post, trims):
     return results, cpu
 
 
-def trained_pair(env, folder):
-    """Nominal pair from calibration and training on the model, with the CPU seconds it took.
-
-    This runs in a process of its own, so its CPU is its own and its children's alone.
-    """
-    trained = model.train_at_corner(env, folder)
-    codes = model.converged_codes(trained)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    return codes, trained["margin_mv"], cpu
-
-
 def seed_list(words):
     """Seeds named after --seeds as a comma list, or every seed when there is no option."""
     if not words:
@@ -428,15 +408,14 @@ def seed_list(words):
     return chosen
 
 
-def apart(function, *args):
-    """Call function in a fresh process of its own and return what it returns."""
-    spawn = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=spawn) as process:
-        return process.submit(function, *args).result()
-
-
 def train_apart(env, folder):
-    return apart(trained_pair, env, folder)
+    """Calibration and training in a step of its own, with the CPU seconds it took."""
+    step = steps.Step("training", folder, model.trained_pair, env, folder)
+    try:
+        codes, margin = step.result(log)
+    finally:
+        step.stop()
+    return codes, margin, step.cpu
 
 
 def run_seeds(env, seeds, workers, train=train_apart, calibrate=seed_trims,

@@ -1,6 +1,7 @@
 """Bench steps in processes of their own"""
 
 import math
+import os
 import pathlib
 import sys
 import time
@@ -16,6 +17,10 @@ def test_value_comes_back(tmp_path):
     step = steps.Step("root", tmp_path, math.sqrt, 16.0)
     assert step.result() == 4.0
     assert step.cpu is not None and step.cpu >= 0
+
+
+def test_step_runs_in_another_process(tmp_path):
+    assert steps.Step("pid", tmp_path, os.getpid).result() != os.getpid()
 
 
 def test_steps_run_side_by_side(tmp_path):
@@ -105,3 +110,11 @@ def test_stopping_a_joined_step_does_nothing(tmp_path):
     assert step.result() == 3.0
     step.stop()
     assert step.process.returncode == 0
+
+
+def test_function_of_the_running_script_is_refused(tmp_path):
+    def local():
+        return 1
+    local.__module__ = "__main__"
+    with pytest.raises(steps.StepError, match="cannot import"):
+        steps.Step("script", tmp_path, local)

@@ -479,10 +479,10 @@ def test_run_tries_in_order(tmp_path, monkeypatch):
     def fake_run(folder, name, deck, log=None):
         calls.append(deck)
         if deck.startswith("bad"):
-            raise zcal.FailedRun(f"ngspice {name} failed (time step too small)", 1.5)
+            raise zcal.spice.FailedRun(f"ngspice {name} failed (time step too small)", 1.5)
         return f"finish of {deck}", 2.0
 
-    monkeypatch.setattr(zcal, "run_deck", fake_run)
+    monkeypatch.setattr(zcal.spice, "run", fake_run)
     output, cpu, label = zcal.run_tries(tmp_path, "dac", [("coarse", "bad 1"), ("fine", "good 2")],
                                         messages.append)
     assert (output, label, calls) == ("finish of good 2", "fine", ["bad 1", "good 2"])
@@ -499,10 +499,10 @@ def test_run_tries_charge_their_own_thread(tmp_path, monkeypatch):
 
     def fake_run(folder, name, deck, log=None):
         if deck == "bad":
-            raise zcal.FailedRun(f"ngspice {name} failed (singular matrix)", 4.0)
+            raise zcal.spice.FailedRun(f"ngspice {name} failed (singular matrix)", 4.0)
         return "finish", 0.5
 
-    monkeypatch.setattr(zcal, "run_deck", fake_run)
+    monkeypatch.setattr(zcal.spice, "run", fake_run)
     started = zcal.charged_cpu()
     zcal.run_tries(tmp_path, "replicas", [("first", "bad"), ("second", "good")], lambda _: None)
     assert zcal.charged_cpu() - started == pytest.approx(4.5)
@@ -527,17 +527,17 @@ def fake_process(text, returncode, cpu):
     return run_process
 
 
-def test_run_deck_keeps_the_cpu_of_a_failed_run(tmp_path, monkeypatch):
+def test_failed_run_keeps_its_cpu(tmp_path, monkeypatch):
     print("reading a clean run, and refusing a run that complains or exits non-zero with its CPU")
     monkeypatch.setattr(zcal.spice, "run_process", fake_process("finish 1e-9\n", 0, 3.0))
-    assert zcal.run_deck(tmp_path, "clean", "* deck\n") == ("finish 1e-9\n", 3.0)
+    assert zcal.spice.run(tmp_path, "clean", "* deck\n") == ("finish 1e-9\n", 3.0)
     assert (tmp_path / "clean.sp").read_text() == "* deck\n"
     for text, returncode, words in (("doAnalyses: TRAN:  Timestep too small\n", 0, "time step too small"),
                                     ("finish 1e-9\n", 1, "exit code 1"),
                                     ("Error: unknown subckt: x1 a b no_such\n", 0, "unknown subckt")):
         monkeypatch.setattr(zcal.spice, "run_process", fake_process(text, returncode, 7.0))
-        with pytest.raises(zcal.FailedRun, match=words) as failure:
-            zcal.run_deck(tmp_path, "broken", "* deck\n")
+        with pytest.raises(zcal.spice.FailedRun, match=words) as failure:
+            zcal.spice.run(tmp_path, "broken", "* deck\n")
         assert failure.value.cpu == 7.0
         assert "Timestep" not in str(failure.value)
 
@@ -600,7 +600,7 @@ def fake_comparator(trips, fail_paced=False):
         if name == "dac":
             return dac_text(dac_levels(), stop=zcal.CODES * zcal.DAC_HOLD_S), 1.0
         if fail_paced and "vpace" in deck:
-            raise zcal.FailedRun("ngspice search failed (time step too small)", 3.0)
+            raise zcal.spice.FailedRun("ngspice search failed (time step too small)", 3.0)
         stop = zcal.edge_time(zcal.OFFSET_DECISIONS - 1) + zcal.WINDOW_START_S + zcal.WINDOW_S + 0.2e-9
         lines = [f"finish {stop:.9e}"]
         for name_code, code in (("code16", 16), ("code47", 47)):
@@ -622,7 +622,7 @@ def test_comparator_offsets_start_above_the_dac_level(tmp_path, monkeypatch):
     print("running the offset table on an ideal comparator that trips at the DAC level")
     levels = dac_levels()
     run, calls = fake_comparator({16: levels[16], 47: levels[47]})
-    monkeypatch.setattr(zcal, "run_deck", run)
+    monkeypatch.setattr(zcal.spice, "run", run)
     messages = []
     offsets = zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=messages.append)
     starts = [float(line.split("+")[1]) for line in calls[1][1].splitlines() if line.startswith("einp_")]
@@ -639,12 +639,12 @@ def test_comparator_offsets_follow_a_moved_trip_point(tmp_path, monkeypatch):
     resolution = zcal.search_resolution(zcal.OFFSET_DECISIONS, zcal.OFFSET_STEP_V)
     for shift in (-20e-3, 50e-3):
         run, _ = fake_comparator({16: levels[16] + shift, 47: levels[47] + shift})
-        monkeypatch.setattr(zcal, "run_deck", run)
+        monkeypatch.setattr(zcal.spice, "run", run)
         offsets = zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=lambda _: None)
         assert offsets[16] == pytest.approx(-(levels[16] + shift), abs=resolution * 1.001)
         assert offsets[47] == pytest.approx(-(levels[47] + shift), abs=resolution * 1.001)
     run, _ = fake_comparator({16: levels[16] - 97e-3, 47: levels[47] - 97e-3})
-    monkeypatch.setattr(zcal, "run_deck", run)
+    monkeypatch.setattr(zcal.spice, "run", run)
     with pytest.raises(zcal.ZcalError, match="96 mV"):
         zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=lambda _: None)
 
@@ -653,7 +653,7 @@ def test_comparator_offsets_fall_back_to_one_picosecond(tmp_path, monkeypatch):
     print("checking that a paced search that fails runs again unpaced and says so")
     levels = dac_levels()
     run, calls = fake_comparator({16: levels[16], 47: levels[47]}, fail_paced=True)
-    monkeypatch.setattr(zcal, "run_deck", run)
+    monkeypatch.setattr(zcal.spice, "run", run)
     messages = []
     offsets = zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=messages.append)
     assert [name for name, _ in calls] == ["dac", "search", "search"]
@@ -673,6 +673,6 @@ def test_comparator_offsets_refuse_a_garbled_search(tmp_path, monkeypatch):
         output, cpu = run(folder, name, deck)
         return "\n".join(line for line in output.splitlines() if not line.startswith("trip")), cpu
 
-    monkeypatch.setattr(zcal, "run_deck", garbled)
+    monkeypatch.setattr(zcal.spice, "run", garbled)
     with pytest.raises(zcal.ZcalError, match="missing results"):
         zcal.comparator_offsets(corner_files(tmp_path), tmp_path, log=lambda _: None)

@@ -1,7 +1,6 @@
 """Output impedance measurement tests"""
 
 import math
-import os
 import pathlib
 import sys
 import threading
@@ -163,17 +162,6 @@ def test_worker_count():
     for text in ("0", "-2", "two", "2.5"):
         with pytest.raises(spice.SpiceError):
             spice.worker_count({"TEXRA_WORKERS": text})
-
-
-def failing_call():
-    raise zout.ZoutError("raised in the other process")
-
-
-def test_apart_runs_in_another_process():
-    print("calling a function in a process of its own, and raising what it raised")
-    assert zout.apart(os.getpid) != os.getpid()
-    with pytest.raises(zout.ZoutError, match="other process"):
-        zout.apart(failing_call)
 
 
 class Bench:
