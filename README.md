@@ -120,6 +120,12 @@ ended SIGNOFF FAIL, because the model bench raised on its way out after the pull
 stopped training (`doc/failures.rst`). The same decks took about a quarter more CPU in that run than
 in this one (the characterisation's PRBS run at ss_hot 78 to 83 CPU s against 60 to 65), so the
 duration moves by minutes from run to run on this machine, and 34.5 minutes is one run's figure.
+The run after it, on a clean clone of commit 52f8f64, whose benches differ only in how zout_mc
+starts its training process and how failed runs and log lines are handled, took 42.3 minutes
+(2536 s; rows 29.7, faults 10.0) and ended SIGNOFF OPEN with the same 61 of 62 rows and all four
+faults caught. Its decks again took more CPU (the PRBS run at ss_hot 83 CPU s, the lane 2.57 to
+3.18 CPU s a bit, over the plan's 3 at ss_hot with doubled wire loads, and the characterisation up
+to 180 CPU s).
 
 The benches' own CPU figures in the run of 8048ffe are below. A bench that prints no CPU figure is
 marked so. Each figure charges every simulator and every step to the run that started it.
@@ -275,8 +281,9 @@ reach within its ports after three recorded attempts, and stays printed as unmet
 figure: the trim pair copies the input pair, so each step is a fixed fraction of the supply, and a
 step of at most 2 mV gives at most 57 mV over 31.5 codes at 0.665 V against 60 mV.
 
-The whole `.ci/run` took 34.5 minutes in the run above, against the specification's aim of 30
-minutes, and the same decks took about a quarter more CPU in the run before it. The lanes, the
+The whole `.ci/run` took 34.5 minutes in the run above and 42.3 minutes in the run after it,
+against the specification's aim of 30 minutes and the 35 that the sign-off's own budget allows,
+because the same decks take up to a third more CPU from one run to the next on this machine. The lanes, the
 model bench and the mismatch runs take most of its CPU time (see CPU time above). The flow took 8.1
 minutes in the rows against the plan's 6.
 
