@@ -99,34 +99,38 @@ Nactive_n3 active_stack2 sb_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(
 * Select the stream
 * Three equal tristate inverters share data_b. An AOI222 would put the three inputs at
 * different depths of its pmos stack and delay the post tap 6 ps behind main at ss_cold.
-* Each tristate has 6 fins and the two restoring stages below are sized up with it, because
-* the six drain junctions on data_b made a 4-fin mux leave data_b and down_b unsettled after
-* a single bit at ss_hot and closed the far-end eye.
-Nmux_m_p1 mux_m_pstack m vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs} ; 6 fins, the largest the tap_buf drives in 20 ps
-Nmux_m_p2 data_b sm_b mux_m_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_m_n2 data_b sm mux_m_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_m_n1 mux_m_nstack m vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_a_p1 mux_a_pstack a vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_a_p2 data_b sa_b mux_a_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_a_n2 data_b sa mux_a_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_a_n1 mux_a_nstack a vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_b_p1 mux_b_pstack b vdd vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_b_p2 data_b sb_b mux_b_pstack vdd pmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_b_n2 data_b sb mux_b_nstack vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
-Nmux_b_n1 mux_b_nstack b vss vss nmos_rvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+* The stacks are lvt, because in rvt data_b rose in 33 ps (20 to 80%) at ss_hot under its
+* six drain junctions, and a lone bit left it and the pull-down gate short of the rails.
+Nmux_m_p1 mux_m_pstack m vdd vdd pmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs} ; 6 fins, the largest the tap_buf drives in 20 ps
+Nmux_m_p2 data_b sm_b mux_m_pstack vdd pmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_m_n2 data_b sm mux_m_nstack vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_m_n1 mux_m_nstack m vss vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_p1 mux_a_pstack a vdd vdd pmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_p2 data_b sa_b mux_a_pstack vdd pmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_n2 data_b sa mux_a_nstack vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_a_n1 mux_a_nstack a vss vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_p1 mux_b_pstack b vdd vdd pmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_p2 data_b sb_b mux_b_pstack vdd pmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_n2 data_b sb mux_b_nstack vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
+Nmux_b_n1 mux_b_nstack b vss vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} m={legs}
 
 * Hold data_b high when idle
 Nidle data_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 
-* Restore the selected data for the pull-up drivers
-Ndata_n data data_b vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; fall faster than rise, so pull-ups turn off first
-Ndata_p data data_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+* Restore the selected data for both switch drivers
+* data drives the pull-up and the pull-down drivers alike, so neither path has a stacked
+* gate. With a separate gated nand for the pull-down, the pad followed a falling stream 78 ps
+* later at ss_hot and a lone zero barely turned the pull-down on.
+Ndata_n data data_b vss vss nmos_lvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} m={legs} ; fan-out 4 into both base drivers and 12 branch gates
+Ndata_p data data_b vdd vdd pmos_lvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} m={legs}
 
-* Gate the pull-down drivers with active, so an idle leg drives neither way
-Ndown_n1 down_b data_b down_stack vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; rise faster than fall, so pull-downs turn off first
-Ndown_n2 down_stack active vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs}
-Ndown_p1 down_b data_b vdd vdd pmos_rvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} m={legs}
-Ndown_p2 down_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+* Gate the pull-down drivers from a rail that only an active leg powers
+* An idle leg holds data low, so its pull-up drivers are off by logic and its pull-down
+* drivers find nrail at vss. The rail pmos is shared by all seven drivers and stays on.
+Nrail_inv_n active_b active vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nrail_inv_p active_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nrail_n nrail active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nrail_p nrail active_b vdd vdd pmos_lvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} m={legs} ; static, wide enough that the turn-on pmos below sets the edge
 
 * Invert the pull-down trims
 Ntrim_n0_inv_n tn0_b tn0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
@@ -145,8 +149,8 @@ Ntrim_n5_inv_p tn5_b tn5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} a
 * Drive the pull-up switches
 * Each driver turns its switch on through a weaker side than it turns it off, so the
 * pull-up and pull-down of a leg break before they make and the crowbar current stays low.
-Ngate_p_base_n gate_p_base data vss vss nmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs} ; turn-on, fan-out 9
-Ngate_p_base_p gate_p_base data vdd vdd pmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; turn-off
+Ngate_p_base_n gate_p_base data vss vss nmos_lvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs} ; turn-on, fan-out 9
+Ngate_p_base_p gate_p_base data vdd vdd pmos_lvt l=20n nfin=7 asej={junction_area(7)} adej={junction_area(7)} psej={junction_perimeter(7)} pdej={junction_perimeter(7)} m={legs} ; turn-off, 2 ps ahead of the pull-down's turn-on at tt
 Ngate_p0_n1 gate_p0 data gate_p0_stack vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Ngate_p0_n2 gate_p0_stack tp0 vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Ngate_p0_p1 gate_p0 data vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
@@ -173,31 +177,31 @@ Ngate_p5_p1 gate_p5 data vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} a
 Ngate_p5_p2 gate_p5 tp5 vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 
 * Drive the pull-down switches
-Ngate_n_base_n gate_n_base down_b vss vss nmos_rvt l=20n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} m={legs} ; turn-off
-Ngate_n_base_p gate_n_base down_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs} ; turn-on, fan-out 6
-Ngate_n0_p1 gate_n0_stack tn0_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n0_p2 gate_n0 down_b gate_n0_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n0_n1 gate_n0 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n_base_n gate_n_base data vss vss nmos_lvt l=20n nfin=7 asej={junction_area(7)} adej={junction_area(7)} psej={junction_perimeter(7)} pdej={junction_perimeter(7)} m={legs} ; turn-off, 2 ps ahead of the pull-up's turn-on at tt
+Ngate_n_base_p gate_n_base data nrail vdd pmos_lvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs} ; turn-on, fan-out 6
+Ngate_n0_p1 gate_n0_stack tn0_b nrail vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n0_p2 gate_n0 data gate_n0_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n0_n1 gate_n0 data vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Ngate_n0_n2 gate_n0 tn0_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n1_p1 gate_n1_stack tn1_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n1_p2 gate_n1 down_b gate_n1_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n1_n1 gate_n1 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n1_p1 gate_n1_stack tn1_b nrail vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n1_p2 gate_n1 data gate_n1_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n1_n1 gate_n1 data vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Ngate_n1_n2 gate_n1 tn1_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n2_p1 gate_n2_stack tn2_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n2_p2 gate_n2 down_b gate_n2_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n2_n1 gate_n2 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n2_p1 gate_n2_stack tn2_b nrail vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n2_p2 gate_n2 data gate_n2_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n2_n1 gate_n2 data vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Ngate_n2_n2 gate_n2 tn2_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n3_p1 gate_n3_stack tn3_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n3_p2 gate_n3 down_b gate_n3_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n3_n1 gate_n3 down_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n3_p1 gate_n3_stack tn3_b nrail vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n3_p2 gate_n3 data gate_n3_stack vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Ngate_n3_n1 gate_n3 data vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Ngate_n3_n2 gate_n3 tn3_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n4_p1 gate_n4_stack tn4_b vdd vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
-Ngate_n4_p2 gate_n4 down_b gate_n4_stack vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
-Ngate_n4_n1 gate_n4 down_b vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs}
+Ngate_n4_p1 gate_n4_stack tn4_b nrail vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_n4_p2 gate_n4 data gate_n4_stack vdd pmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_n4_n1 gate_n4 data vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs}
 Ngate_n4_n2 gate_n4 tn4_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Ngate_n5_p1 gate_n5_stack tn5_b vdd vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
-Ngate_n5_p2 gate_n5 down_b gate_n5_stack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
-Ngate_n5_n1 gate_n5 down_b vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
+Ngate_n5_p1 gate_n5_stack tn5_b nrail vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+Ngate_n5_p2 gate_n5 data gate_n5_stack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
+Ngate_n5_n1 gate_n5 data vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
 Ngate_n5_n2 gate_n5 tn5_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 
 * Pull-up branches, resistors on the pad side to keep the switch drains off the pad node
@@ -255,8 +259,8 @@ Cw_mux_b_pstack mux_b_pstack vss {0.15f*wire_scale} m={legs}
 Cw_mux_b_nstack mux_b_nstack vss {0.15f*wire_scale} m={legs}
 Cw_data_b data_b vss {0.15f*wire_scale} m={legs}
 Cw_data data vss {0.15f*wire_scale} m={legs}
-Cw_down_b down_b vss {0.15f*wire_scale} m={legs}
-Cw_down_stack down_stack vss {0.15f*wire_scale} m={legs}
+Cw_active_b active_b vss {0.15f*wire_scale} m={legs}
+Cw_nrail nrail vss {0.15f*wire_scale} m={legs}
 Cw_tn0_b tn0_b vss {0.15f*wire_scale} m={legs}
 Cw_tn1_b tn1_b vss {0.15f*wire_scale} m={legs}
 Cw_tn2_b tn2_b vss {0.15f*wire_scale} m={legs}
