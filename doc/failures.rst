@@ -456,3 +456,48 @@ That build had already ended, ``Popen.terminate`` polled and reaped it, and the 
 ``wait4`` then found no child and raised, so the bench exited 1 and the training row read no
 value. A step is now reaped with ``wait4`` before it is signalled, and a test stops a step that
 has ended and one already joined.
+
+Driver stages unsettled with doubled wire loads
+-----------------------------------------------
+In the sign-off of commit 535138b, with every wire load doubled at ss_hot, the far-end eye fell
+from 176.6 to 112.9 mV, and the characterisation's near end showed that the driver itself no longer
+settled: with 24 legs on main its smallest mid-UI level fell from 251.1 to 137.7 mV. The leg's mux
+node data_b rose in 33 ps (20 to 80%), and the pull-down was turned on through a gated nand, whose
+nmos stack and the weak turn-on side of the base driver added two more slow edges, so a lone zero
+left the pull-down gate at 0.4 to 0.6 V. Four arrangements were run at ss_hot in a design deck of
+two tap buffers, 24 grouped legs a side, pads and the channel, with 165 bits of PRBS7, no FFE and
+quiet aggressors (ngspice, 1 ps steps). The table gives the near end's smallest mid-UI level and the
+far-end eye height with nominal and with doubled wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Leg
+     - Mid-UI level (mV)
+     - Far-end eye (mV)
+   * - As built, rvt stages and a gated nand on the pull-down path
+     - 243.7 / 110.4
+     - 191.6 / 70.0
+   * - 1: both base drivers fed from data, the pull-down drivers powered from a rail that only an
+       active leg turns on, rvt
+     - 269.3 / 257.9
+     - 240.9 / 198.3
+   * - 2: stages as built, mux and restore stages lvt
+     - 275.8 / 266.1
+     - 251.3 / 219.4
+   * - 3: attempts 1 and 2 together
+     - 270.7 / 259.7
+     - 272.3 / 247.4
+   * - 4: attempt 3 with the base drivers' turn-off sides widened and turn-on sides narrowed
+     - 272.4 / 261.9
+     - 269.2 / 243.2
+
+Attempt 3 turned the pull-down on 2.4 ps before the pull-up had turned off at tt, and the deck drew
+11 fJ a bit more than the leg as built. Attempt 4 makes the pull-up and pull-down break before they
+make again, by 2.1 and 1.2 ps at tt, for 8 fJ a bit more than the leg as built, and is the leg now.
+In ``signoff sim`` of the lane at commit 4106759 the near end's smallest mid-UI level at ss_hot is
+273.1 mV with nominal and 264.3 mV with doubled wire loads, the far-end eye 245.1 and 207.0 mV, and
+with doubled wire loads at ss_cold the eye is 247.2 mV. The energy at tt is 0.3816 pJ/bit against
+0.373 before, and the tap buffer's edge at the leg inputs at ss_hot is 19.15 ps against 18.24 ps,
+because the lvt mux inputs load it more.
