@@ -519,6 +519,8 @@ def run_lane(env, driver="grouped"):
     print(f"aggressor2_launch_ps = {setup['launches'][1] * 1e12:.1f}")
     print(f"cpu_s_per_bit = {cpu / RUN_BITS:.3f}")
     print(f"characterisation_cpu_s = {setup['characterisation_cpu']:.0f}")
+    for name, value in model.fit_figures(setup["trained"]):
+        print(f"{name} = {value}")
     failures = []
     if result["errors"]:
         failures.append(f"{result['errors']} bit errors in {result['bits']} compared bits")
@@ -637,6 +639,8 @@ def model_figures(env, folder):
     print(f"margin_mv = {trained['margin_mv']}")
     for name, seconds in trained["cpu"].items():
         print(f"characterisation_{name.replace(' ', '_')}_cpu_s = {seconds:.0f}")
+    for name, value in model.fit_figures(trained):
+        print(f"{name} = {value}")
 
     # A training that did not converge leaves no codes to measure the driver at. The bench
     # still ends normally, so that the training row reads converged = 0.

@@ -30,7 +30,7 @@ CODES = 64
 SCALARS = ("vdd", "vref", "ui_s", "samples_per_ui", "pulse_legs", "pulse_trim_p", "pulse_trim_n",
            "duty_error_pct")
 TABLES = ("replica_up_ohm", "replica_down_ohm", "cmp_offset_v", "leg_up_ohm", "leg_down_ohm")
-PULSES = ("leg_pulse_v", "fext1_v", "fext2_v")
+PULSES = ("leg_rise_v", "leg_fall_v", "fext1_v", "fext2_v")
 POSITIVE = ("replica_up_ohm", "replica_down_ohm", "leg_up_ohm", "leg_down_ohm")
 INTEGERS = ("samples_per_ui", "pulse_legs", "pulse_trim_p", "pulse_trim_n")
 
@@ -73,6 +73,12 @@ def check_params(params):
     if len(lengths) != 1 or lengths.pop() % int(params["samples_per_ui"]):
         raise ModelError("pulse records must hold whole UIs of equal length")
 
+    # One settled swing for both edges
+    settled = params["leg_rise_v"][-1]
+    if settled <= 0 or params["leg_fall_v"][-1] != -settled:
+        raise ModelError(f"leg_rise_v must end on a positive value and leg_fall_v on exactly its "
+                         f"negative, not {settled!r} and {params['leg_fall_v'][-1]!r}")
+
 
 def write_params(path, params, corner, sources, comments=()):
     """Write a parameter file; sources maps each record to where it came from.
@@ -80,13 +86,18 @@ def write_params(path, params, corner, sources, comments=()):
     The file holds one record a line: comments (#), "corner NAME", one "source RECORD TEXT"
     line for each record, then every numeric record as its name, its count of values and
     the values. Units are in the names (ohm, v, s, pct). Resistance and offset tables hold
-    one value for each trim code from 0 to 63. Pulse records hold samples_per_ui samples a
-    UI from t = 0, each the far-end differential voltage for one UI high against a low
-    background, less that background: leg_pulse_v for one leg of pulse_legs on main at the
-    codes pulse_trim_p and pulse_trim_n, with t = 0 at the bit boundary at the pad, and
-    fext1_v and fext2_v for the aggressor pairs, with t = 0 at the aggressor's bit boundary
-    at the channel input. duty_error_pct is the ck8 duty-cycle error in percent of its
-    period, positive when the UIs that start at even bit indices are longer.
+    one value for each trim code from 0 to 63. The response records hold samples_per_ui
+    samples a UI from t = 0, whole UIs, all of one length. leg_rise_v and leg_fall_v are the
+    far-end differential change for one leg of pulse_legs on main at the codes pulse_trim_p
+    and pulse_trim_n, going from low to high and from high to low, measured from the level
+    before the edge, with t = 0 at the bit boundary at the pad. The rise settles to +S and
+    the fall to -S with one S, so the last value of leg_fall_v must be exactly the negative
+    of the last value of leg_rise_v, which must be positive; the model holds each record's
+    last value for every later time. fext1_v and fext2_v are the far-end voltage for one UI
+    high against a low background, less that background, for the aggressor pairs, with
+    t = 0 at the aggressor's bit boundary at the channel input. duty_error_pct is the ck8
+    duty-cycle error in percent of its period, positive when the UIs that start at even bit
+    indices are longer.
     """
     check_params(params)
     undocumented = [name for name in SCALARS + TABLES + PULSES if not sources.get(name)]
@@ -162,21 +173,32 @@ PAD_F = 150e-15
 CK8_PERIOD_S = clocking.CK8_PERIOD
 IREF_A = 20e-6
 IREF_SHUNT_OHM = 1e6
-# The PRBS run takes steps of up to 3 ps, where the lane takes 1 ps. Against 1 ps steps, 2 ps
-# moved the fitted pulse by 0.45% of its peak at ss_hot, and 3 ps moved it by a further 0.62%
-# at tt and the near end's phase by 0.25 ps, for half the CPU time.
+# The PRBS run takes steps of up to 3 ps, where the lane takes 1 ps
 PRBS_MAX_STEP_S = 3e-12
 
 # Even and odd bits change this long after ck8 rises at the ffe_mux clock pins, about where
 # the serializer delivers them in the lane, so the first retiming latches hold
 STREAM_CHANGE_S = 85e-12
 
-# The run starts from zero with the receiver at its settled voltages. The near end carries
-# the sent bits from 0.5 ns on, and a fit from there gave the pulse of a fit from 1.2 ns within
-# 0.03% of its peak at tt. The fit takes one whole PRBS7 period and a bit, 128 bits, after a
-# full pulse record of history.
+# The run starts from zero with the receiver at its settled voltages, and the near end carries
+# the sent bits from 0.5 ns on. The fit takes 127 bits after a full history, and the run is as
+# long as that needs from the fit start.
 PRBS_SETTLE_S = 0.5e-9
-PRBS_UIS = 165
+FIT_BITS = 127
+
+# The eye check samples each fitted bit from its boundary to this many UIs later, which holds
+# the channel's delay, and the run goes on that long after the last fitted bit
+EYE_UIS = 5
+
+# The run sends PRBS31 from a fixed seed, not PRBS7. In PRBS7 the transition at each boundary
+# equals the bit six UIs later (b[n] = b[n-6] xor b[n-7]), so the bits cannot tell a rise from a
+# fall more than six UIs back and the fit is rank deficient; PRBS15 fails the same way beyond
+# 14 UIs.
+FIT_SEED = 0x1B774A3D
+
+# Largest difference between the eye of the fitted responses and the transistor eye of the
+# same run, in percent of the transistor eye
+FIT_EYE_LIMIT_PCT = 5.0
 CHANNEL = {}
 
 # Receiver nodes at the clock pins of the ffe_mux
@@ -227,7 +249,8 @@ def receiver_ic_lines(instance, start):
     return [".ic " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
 
 
-def prbs_deck(env, netlists, receiver, code_p, code_n, bits, stop, stream_scale="wire_scale"):
+def prbs_deck(env, netlists, receiver, code_p, code_n, bits, stop, stream_scale="wire_scale",
+              max_step_s=PRBS_MAX_STEP_S):
     """Half-rate streams of bits through the real ffe_mux, tap buffers, legs, pads and
     channel, clocked by the settled clock receiver from the host's ckp and ckn."""
     vdd = env["vdd"]
@@ -280,7 +303,7 @@ def prbs_deck(env, netlists, receiver, code_p, code_n, bits, stop, stream_scale=
                   f"Cf{index}mid fa{index}mid 0 10p"]
 
     # Run from zero, as the lane does
-    step = PRBS_MAX_STEP_S * 1e12
+    step = max_step_s * 1e12
     lines += [".options klu rshunt=1e9", f".tran 1p {stop * 1e12:.4f}p 0 {step:g}p uic",
               ".control", "run",
               "let vfar = v(fvp) - v(fvn)", "let vnear = v(txp) - v(txn)",
@@ -327,16 +350,32 @@ def match_sent_bits(near_bits, first, sent):
     return matching[0]
 
 
-def fit_pulse(instants, far, near, start, sent, legs=LEGS, ui_s=UI_S,
-              samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS):
-    """Per-leg far-end pulse by a least-squares fit of the far end against the sent bits.
+def edge_columns(bits, rows, ages):
+    """Indicators of a rising and of a falling transition at the boundary age UIs before each
+    row, for ages 0 to ages - 1, rising ones first."""
+    rising = [(bits[rows - age] == 1) & (bits[rows - age - 1] == 0) for age in range(ages)]
+    falling = [(bits[rows - age] == 0) & (bits[rows - age - 1] == 1) for age in range(ages)]
+    return [column.astype(float) for column in rising + falling]
+
+
+def fit_edges(instants, far, near, start, sent, legs=LEGS, ui_s=UI_S,
+              samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS, count=FIT_BITS):
+    """Per-leg rising and falling edge responses by a least-squares fit of the far end.
 
     The bits are read from the near end's sign in the middle of each UI and must equal the
-    bits sent (0 and 1, in the order sent) at one latency over every fitted UI. t = 0 is the
-    mean phase of the near end's zero crossings after start. For each sample of the UI, the
-    far end at that sample of every bit is fitted by a constant plus one weight for each of
-    the uis bits up to it, and twice a weight over legs is the pulse at that age.
-    Returns the pulse, the boundary phase, the fit's rms residual and the count of fitted bits.
+    bits sent (0 and 1, in the order sent) at one latency over every UI after start. t = 0
+    is the mean phase of the near end's zero crossings after start. The fit takes the first
+    count UIs that have uis - 1 UIs of history. For each sample of the UI, the far end at
+    that sample of each fitted UI is fitted by a constant, the settled swing L times the bit
+    uis - 1 UIs back, and one weight for a rising and one for a falling transition at each
+    of the uis - 1 boundaries up to the sample. L is the mean over the samples of a first
+    fit, and is then held for a second. The records hold the weights over legs, and their
+    last UI holds the settled values +L and -L over legs, so each is uis UIs long.
+
+    Returns a dict with the records (rise, fall), the boundary phase, the rms residual, the
+    near end's bits from UI first on (bits, first), the fitted indices into them (rows), the
+    transistor far end at each sample of every UI of bits (far_grid), the near end's smallest
+    mid-UI level and the crossings' largest distance from their mean phase.
     """
     instants = np.asarray(instants, dtype=float)
     far = np.asarray(far, dtype=float)
@@ -345,6 +384,7 @@ def fit_pulse(instants, far, near, start, sent, legs=LEGS, ui_s=UI_S,
         measure.check_waveform(instants, far, near)
     except measure.MeasureError as exc:
         raise ModelError(f"PRBS run: {exc}") from exc
+    history = uis - 1
     found = measure.crossings(instants, near, start, instants[-1])
     if len(found) < 2 * uis:
         raise ModelError(f"near end crosses zero {len(found)} times, too few for the fit")
@@ -357,31 +397,139 @@ def fit_pulse(instants, far, near, start, sent, legs=LEGS, ui_s=UI_S,
     last = math.floor((instants[-1] - phase) / ui_s) - 1
     boundaries = phase + np.arange(first, last + 1) * ui_s
     middle = np.interp(boundaries + ui_s / 2, instants, near)
-    bits = np.where(middle > 0, 1.0, -1.0)
+    bits = (middle > 0).astype(int)
 
     # Check the bits against the sent bits. Right bits at every mid-UI sample already hold each
     # transition within half a UI of the mean phase, so the crossing spread and the mid-UI level
     # get no bound of their own.
-    latency = match_sent_bits((bits > 0).astype(int), first, sent)
+    latency = match_sent_bits(bits, first, sent)
     log(f"near end carries the sent bits over {len(bits)} UIs at latency {latency} UI, "
         f"crossings within {1e12 * np.abs(spread).max():.1f} ps of their mean phase, "
         f"smallest mid-UI level {1e3 * np.abs(middle).min():.1f} mV")
 
-    # One fit a sample of the UI over the bits with a whole history
-    rows = np.arange(uis - 1, len(bits))
-    if len(rows) < 3 * uis:
-        raise ModelError(f"{len(rows)} bits with a whole history, fewer than {3 * uis}")
-    design = np.column_stack([bits[rows - age] for age in range(uis)] + [np.ones(len(rows))])
-    pulse = np.zeros(samples_per_ui * uis)
-    residual = []
-    for sample in range(samples_per_ui):
-        values = np.interp(boundaries[rows] + sample * ui_s / samples_per_ui, instants, far)
-        weights, _, rank, _ = np.linalg.lstsq(design, values, rcond=None)
-        if rank < design.shape[1]:
-            raise ModelError("the bits do not determine every weight of the fit")
-        pulse[sample::samples_per_ui] = 2 * weights[:uis] / legs
-        residual.append(values - design @ weights)
-    return pulse, float(phase), float(np.sqrt(np.mean(np.square(residual)))), len(rows)
+    # Far end at every sample of every UI
+    rows = np.arange(history, history + count)
+    if rows[-1] >= len(bits):
+        raise ModelError(f"{len(bits) - history} UIs with a whole history, fewer than {count}")
+    offsets = np.arange(samples_per_ui) * ui_s / samples_per_ui
+    far_grid = np.interp(boundaries[:, None] + offsets[None, :], instants, far)
+    far_samples = far_grid[rows]
+
+    # First fit with the settled swing free at every sample, then again with its mean held
+    older = bits[rows - history].astype(float)
+    edges = np.column_stack(edge_columns(bits, rows, history) + [np.ones(count)])
+    design = np.column_stack((edges, older))
+    weights, _, rank, _ = np.linalg.lstsq(design, far_samples, rcond=None)
+    if rank < design.shape[1]:
+        raise ModelError("the bits do not determine every weight of the fit")
+    settled = float(weights[-1].mean())
+    if not settled > 0:
+        raise ModelError(f"the far end settles {1e3 * settled:.2f} mV lower after a one")
+    held = far_samples - settled * older[:, None]
+    weights, _, rank, _ = np.linalg.lstsq(edges, held, rcond=None)
+    if rank < edges.shape[1]:
+        raise ModelError("the bits do not determine every weight of the fit")
+    residual = held - edges @ weights
+
+    # Records per leg, sample s of age a at a * samples_per_ui + s
+    tail = np.full(samples_per_ui, settled)
+    rise = np.concatenate((weights[:history].ravel(), tail)) / legs
+    fall = np.concatenate((weights[history:2 * history].ravel(), -tail)) / legs
+    return {"rise": rise, "fall": fall, "phase": float(phase),
+            "residual": float(np.sqrt(np.mean(np.square(residual)))), "count": count,
+            "bits": bits, "first": first, "rows": rows, "far_grid": far_grid,
+            "near_mid_min": float(np.abs(middle).min()), "spread": float(np.abs(spread).max())}
+
+
+def replay(rise, fall, bits, legs, samples_per_ui):
+    """Far end of a run of bits through the per-leg edge records, at every sample of each UI.
+
+    A superposition of legs times the rising record at every rise and the falling record at
+    every fall, each held at its last value after its end, on a level that starts at the
+    settled level of bits[0]. Returns an array of one row a bit and samples_per_ui columns.
+    """
+    bits = np.asarray(bits)
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if bits.ndim != 1 or bits.size < 2 or np.any((bits != 0) & (bits != 1)):
+        raise ModelError("replayed bits must be a list of 0 and 1")
+    if rise.ndim != 1 or rise.shape != fall.shape or rise.size % samples_per_ui \
+            or not np.all(np.isfinite(rise)) or not np.all(np.isfinite(fall)):
+        raise ModelError("edge records must be finite and hold whole UIs of equal length")
+    if not rise[-1] > 0 or fall[-1] != -rise[-1]:
+        raise ModelError("edge records must settle to opposite values, the rise above zero")
+
+    # Add each edge from its boundary on
+    wave = np.full(bits.size * samples_per_ui, legs * rise[-1] * bits[0])
+    for boundary in np.nonzero(np.diff(bits))[0] + 1:
+        record = legs * (rise if bits[boundary] else fall)
+        begin = boundary * samples_per_ui
+        span = min(record.size, wave.size - begin)
+        wave[begin:begin + span] += record[:span]
+        wave[begin + record.size:] += record[-1]
+    return wave.reshape(bits.size, samples_per_ui)
+
+
+def best_eye(grid, bits, rows, positions):
+    """Eye height of bits[rows] at the best of positions.
+
+    grid holds the far end at each sample of each UI of bits, so bit r at position p samples
+    grid[r + p // S, p % S] with S samples a UI. At each position the eye is the lowest sample
+    of a one less the highest sample of a zero.
+    """
+    grid = np.asarray(grid, dtype=float)
+    bits = np.asarray(bits)
+    rows = np.asarray(rows, dtype=int)
+    positions = np.asarray(positions, dtype=int)
+    if grid.ndim != 2 or grid.shape[0] != bits.size or grid.shape[1] < 1:
+        raise ModelError(f"eye samples of shape {grid.shape} do not fit {bits.size} bits")
+    if not np.all(np.isfinite(grid)):
+        raise ModelError("eye samples hold a value that is not finite")
+    if np.any((bits != 0) & (bits != 1)):
+        raise ModelError("eye bits must be 0 and 1")
+    if rows.size == 0 or positions.size == 0 or rows.min() < 0 or positions.min() < 0:
+        raise ModelError("the eye needs bits and sampling positions")
+    samples_per_ui = grid.shape[1]
+    if rows.max() + positions.max() // samples_per_ui >= bits.size:
+        raise ModelError(f"the record ends before bit {rows.max()} arrives at position "
+                         f"{positions.max()}")
+    measured = bits[rows]
+    if not (np.any(measured == 1) and np.any(measured == 0)):
+        raise ModelError("the eye's bits hold no ones or no zeros")
+    heights = []
+    for position in positions:
+        values = grid[rows + position // samples_per_ui, position % samples_per_ui]
+        heights.append(values[measured == 1].min() - values[measured == 0].max())
+    return float(max(heights))
+
+
+def fit_eyes(params, fit, limit_pct=FIT_EYE_LIMIT_PCT):
+    """Eye of the run's own fitted bits through the records against the transistor eye.
+
+    params holds the records as read back from the parameter file, and fit is what fit_edges
+    returned. Each eye is the best over every sample from the bit's boundary to EYE_UIS UIs
+    later. Raises ModelError, with both eyes, unless the transistor eye is open and the
+    replayed eye lies within limit_pct of it. Returns both eyes in volts and the error in
+    percent.
+    """
+    rows = np.asarray(fit["rows"])
+    bits = np.asarray(fit["bits"])
+    samples_per_ui = int(params["samples_per_ui"])
+    replayed = replay(params["leg_rise_v"], params["leg_fall_v"], bits, params["pulse_legs"],
+                      samples_per_ui)
+    positions = np.arange(EYE_UIS * samples_per_ui)
+    transistor = best_eye(fit["far_grid"], bits, rows, positions)
+    replayed_eye = best_eye(replayed, bits, rows, positions)
+    if not transistor > 0:
+        raise ModelError(f"the PRBS run's own far-end eye is closed ({1e3 * transistor:.2f} mV)")
+    error = 100 * abs(replayed_eye - transistor) / transistor
+    log(f"eye over the {rows.size} fitted bits of the PRBS run: {1e3 * transistor:.2f} mV on "
+        f"transistors, {1e3 * replayed_eye:.2f} mV through the fitted edges, {error:.2f}% apart")
+    if error > limit_pct:
+        raise ModelError(f"the fitted edges give the PRBS run an eye of {1e3 * replayed_eye:.2f} mV "
+                         f"against {1e3 * transistor:.2f} mV on transistors, {error:.2f}% apart, "
+                         f"more than {limit_pct:g}%")
+    return {"transistor": transistor, "model": replayed_eye, "error_pct": error}
 
 
 def clock_phase(time, clock, level, start, stop, period):
@@ -415,8 +563,10 @@ def receiver_state(env, folder):
     return settled
 
 
-def prbs_pulse(env, folder, receiver, code_p, code_n, transform=None, stream_scale="wire_scale"):
-    """Per-leg far-end pulse and near-end phase from a PRBS7 run with every leg on main.
+def prbs_edges(env, folder, receiver, code_p, code_n, transform=None, stream_scale="wire_scale",
+               max_step_s=PRBS_MAX_STEP_S, settle_s=PRBS_SETTLE_S):
+    """Per-leg far-end edge responses and near-end phase from a PRBS31 run with every leg on
+    main, fitted from settle_s on (fit_edges), and the run's CPU seconds.
 
     transform maps the deck's netlist files to the files it includes, for a run with some
     wire loads changed.
@@ -430,14 +580,19 @@ def prbs_pulse(env, folder, receiver, code_p, code_n, transform=None, stream_sca
                 ROOT / "channel" / "channel.sp"]
     if transform is not None:
         netlists = transform(netlists)
-    bits = prbs(7, 0x7F, PRBS_UIS)
-    stop = receiver["ck_rise_s"] + STREAM_CHANGE_S + len(bits) * UI_S
+
+    # Enough bits for the fitted ones and their history after the fit start
+    first_change = receiver["ck_rise_s"] + STREAM_CHANGE_S
+    count = math.ceil((settle_s - first_change) / UI_S) + PULSE_UIS - 1 + FIT_BITS + EYE_UIS + 2
+    bits = prbs(31, FIT_SEED, count)
+    stop = first_change + len(bits) * UI_S
+    log(f"PRBS run of {len(bits)} bits, steps of at most {max_step_s * 1e12:g} ps, fit from "
+        f"{settle_s * 1e9:g} ns")
     _, cpu = spice.run(folder, "prbs", prbs_deck(env, netlists, receiver, code_p, code_n, bits,
-                                                 stop, stream_scale))
+                                                 stop, stream_scale, max_step_s))
     instants, columns = spice.waves(folder, "prbs", ["vfar", "vnear"], stop)
-    pulse, phase, residual, count = fit_pulse(instants, columns["vfar"], columns["vnear"],
-                                              PRBS_SETTLE_S, bits)
-    return pulse, phase, residual, count, cpu
+    fit = fit_edges(instants, columns["vfar"], columns["vnear"], settle_s, bits)
+    return fit, cpu
 
 
 def shunt_loaded(network, ports, capacitance):
@@ -515,12 +670,17 @@ def offset_step(env, folder):
         raise ModelError(f"comparator offsets: {exc}") from exc
 
 
-def characterise(env, folder, transform=None, stream_scale="wire_scale"):
+def characterise(env, folder, transform=None, stream_scale="wire_scale",
+                 max_step_s=PRBS_MAX_STEP_S, settle_s=PRBS_SETTLE_S):
     """Simulate the blocks at the corner and write the parameter file.
 
-    transform and stream_scale change wire loads of the PRBS run (see prbs_pulse). Returns
+    transform and stream_scale change wire loads of the PRBS run, and max_step_s and
+    settle_s its time step and fit start (see prbs_edges). The fitted edges must give the
+    run's own bits an eye within FIT_EYE_LIMIT_PCT of its transistor eye (fit_eyes). Returns
     the parameter file's path, the settled receiver, the phase of the near end's crossings
-    after a rising crossing of ckp - ckn, and the CPU seconds of each step.
+    after a rising crossing of ckp - ckn, the CPU seconds of each step, the fit's rms
+    residual, both eyes of the run and their difference, and the near end's smallest
+    mid-UI level.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -578,21 +738,26 @@ def characterise(env, folder, transform=None, stream_scale="wire_scale"):
 
         # PRBS through the receiver, tap muxes, driver, pads and channel
         mark = own_cpu()
-        log(f"{corner}: PRBS7 through ckrx, ffe_mux, tap buffers and 24 grouped legs on main "
+        log(f"{corner}: PRBS31 through ckrx, ffe_mux, tap buffers and 24 grouped legs on main "
             "into the channel")
         try:
-            pulse, phase, residual, count, spice_cpu = prbs_pulse(
-                env, folder / "prbs", receiver, code_p, code_n, transform, stream_scale)
+            fit, spice_cpu = prbs_edges(env, folder / "prbs", receiver, code_p, code_n, transform,
+                                        stream_scale, max_step_s, settle_s)
         except (spice.SpiceError, group.GroupError, measure.MeasureError) as exc:
             raise ModelError(f"driver PRBS run: {exc}") from exc
-        params["leg_pulse_v"] = pulse
-        sources["leg_pulse_v"] = (f"least-squares fit of the far end against the near-end bits, "
-                                  f"PRBS7 through ckrx, ffe_mux, tap_buf, the grouped driver, pads "
-                                  f"and channel/channel.sp at {corner}, over 24 legs")
-        steps_cpu["PRBS run and fit"] = spice_cpu + own_cpu() - mark
-        log(f"{corner}: near end crosses {phase * 1e12:.1f} ps (mod UI) after ckp - ckn, peak per "
-            f"leg {1e3 * pulse.max():.3f} mV, fit residual {1e3 * residual:.2f} mV rms over "
-            f"{count} bits, {steps_cpu['PRBS run and fit']:.0f} CPU s")
+        phase = fit["phase"]
+        params["leg_rise_v"], params["leg_fall_v"] = fit["rise"], fit["fall"]
+        for name, edge in (("leg_rise_v", "rising"), ("leg_fall_v", "falling")):
+            sources[name] = (f"least-squares fit of the far end on the {edge} transitions of the "
+                             f"near-end bits, PRBS31 through ckrx, ffe_mux, tap_buf, the grouped "
+                             f"driver, pads and channel/channel.sp at {corner}, steps of at most "
+                             f"{max_step_s * 1e12:g} ps, fit from {settle_s * 1e9:g} ns, over "
+                             f"24 legs")
+        prbs_cpu = spice_cpu + own_cpu() - mark
+        log(f"{corner}: near end crosses {phase * 1e12:.1f} ps (mod UI) after ckp - ckn, settled "
+            f"swing per leg {1e3 * fit['rise'][-1]:.3f} mV, fit residual "
+            f"{1e3 * fit['residual']:.2f} mV rms over {fit['count']} bits, PRBS run "
+            f"{spice_cpu:.0f} CPU s")
 
         # Aggressor crosstalk with the far-end pads
         finish("channel crosstalk")
@@ -620,11 +785,29 @@ def characterise(env, folder, transform=None, stream_scale="wire_scale"):
     path = folder / f"model_{corner}.txt"
     write_params(path, params, corner, sources,
                  [f"Texra model parameters at {corner}, from block simulations"])
-    steps_cpu["total"] = sum(steps_cpu.values())
     log(f"{corner}: wrote {path}")
+
+    # Replay the run's own bits through the records as written
+    mark = own_cpu()
+    eyes = fit_eyes(read_params(path), fit)
+    steps_cpu["PRBS run and fit"] = prbs_cpu + own_cpu() - mark
+    steps_cpu["total"] = sum(steps_cpu.values())
     log(f"{corner}: characterisation CPU: " + ", ".join(f"{name} {seconds:.0f} s"
                                                        for name, seconds in steps_cpu.items()))
-    return {"params_path": path, "receiver": receiver, "near_phase_s": phase, "cpu": steps_cpu}
+    return {"params_path": path, "receiver": receiver, "near_phase_s": phase, "cpu": steps_cpu,
+            "prbs_cpu_s": spice_cpu, "fit_residual_v": fit["residual"],
+            "fit_eye_v": eyes["transistor"], "fit_model_eye_v": eyes["model"],
+            "fit_eye_error_pct": eyes["error_pct"], "near_mid_min_v": fit["near_mid_min"]}
+
+
+def fit_figures(characterised):
+    """Design figures of the characterisation's fit, as name and printed value."""
+    return [("fit_residual_mv", f"{1e3 * characterised['fit_residual_v']:.2f}"),
+            ("fit_eye_mv", f"{1e3 * characterised['fit_eye_v']:.2f}"),
+            ("fit_model_eye_mv", f"{1e3 * characterised['fit_model_eye_v']:.2f}"),
+            ("fit_eye_error_pct", f"{characterised['fit_eye_error_pct']:.2f}"),
+            ("near_mid_ui_min_mv", f"{1e3 * characterised['near_mid_min_v']:.1f}"),
+            ("prbs_run_cpu_s", f"{characterised['prbs_cpu_s']:.0f}")]
 
 
 # Model runs in Verilator. One build serves calibration and training and, with +eval, the
@@ -721,7 +904,7 @@ def model_eye(params_path, codes, bits, launches, aggressor_bits=None, compare_f
     Bits before compare_from (by default the channel's tail) only build the history.
     """
     params = read_params(params_path)
-    tail = len(params["leg_pulse_v"]) // int(params["samples_per_ui"]) + 4
+    tail = len(params["leg_rise_v"]) // int(params["samples_per_ui"]) + 4
     if compare_from is None:
         compare_from = tail
     if aggressor_bits is None:

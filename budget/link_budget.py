@@ -43,18 +43,36 @@ def leg_weight(params, active, trim_p, trim_n):
             / (active * siemens + 1 / TERM_OHM))
 
 
+def tap_sum(response, samples, main, pre, post, sign):
+    """A per-leg response summed over the three leg groups, pre one UI early and post one UI
+    late, each of those two times sign."""
+    early = np.concatenate((response[samples:], np.zeros(samples)))
+    late = np.concatenate((np.zeros(samples), response[:-samples]))
+    return main * response + sign * (pre * early + post * late)
+
+
 def symbol_responses(params, codes):
-    """Victim and aggressor responses to one +1 symbol, in volts, one sample every UI/S."""
+    """Victim responses to one +1 symbol and to one transition, and the aggressor responses to
+    one +1 symbol, in volts, one sample every UI/S, with the leg weight.
+
+    With the per-leg rising and falling edge responses R and F, an edge is D = (R - F) / 2
+    times its sign plus C = (R + F) / 2. The symbol response is the linear part, half of
+    D(t) - D(t - T) for a symbol of plus or minus one. C lands once at every transition of
+    each leg group, on rises and falls alike, so the transition response adds it up with the
+    pre group's transition one UI early and the post group's one UI late.
+    """
     samples = int(params["samples_per_ui"])
     pre, post = codes["pre"], codes["post"]
     main = LEGS - pre - post
     weight = leg_weight(params, LEGS, codes["trim_p"], codes["trim_n"])
-    pulse = np.asarray(params["leg_pulse_v"], dtype=float)
-    early = np.concatenate((pulse[samples:], np.zeros(samples)))
-    late = np.concatenate((np.zeros(samples), pulse[:-samples]))
-    victim = 0.5 * weight * (main * pulse - pre * early - post * late)
+    rise = np.asarray(params["leg_rise_v"], dtype=float)
+    fall = np.asarray(params["leg_fall_v"], dtype=float)
+    linear = (rise - fall) / 2
+    pulse = linear - np.concatenate((np.zeros(samples), linear[:-samples]))
+    victim = 0.5 * weight * tap_sum(pulse, samples, main, pre, post, -1)
+    transition = weight * tap_sum((rise + fall) / 2, samples, main, pre, post, 1)
     aggressors = [0.5 * np.asarray(params[name], dtype=float) for name in ("fext1_v", "fext2_v")]
-    return victim, aggressors, weight
+    return victim, transition, aggressors, weight
 
 
 def upsample(response, factor):
@@ -115,8 +133,14 @@ def bathtub(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
     Intersymbol interference and both aggressors at their launches are taken as equally
     likely +1 and -1 symbols, the noise as Gaussian with noise_v rms at the sampler, the
     random jitter as Gaussian with rj_s rms on the sampling instant, and the ck8 duty-cycle
-    error as two equal jitter peaks one duty-cycle shift apart. Returns the phase offsets in
-    seconds from the cursor and log10 of the BER at each.
+    error as two equal jitter peaks one duty-cycle shift apart. The part of the driver's
+    edges that rises and falls alike (symbol_responses) lands at every transition, and the
+    transitions of random data are independent events of probability one half. At each
+    cursor it therefore adds half its value to the mean and a spread of plus or minus half
+    its value. Its correlation with the bits around the transition is neglected. The mean
+    shift moves ones and zeros the same way against the sampler's zero threshold, so the BER
+    is the mean of the two. Returns the phase offsets in seconds from the cursor and log10 of
+    the BER at each.
     """
     if rj_s <= 0 or noise_v <= 0:
         raise BudgetError("jitter and noise must be positive")
@@ -124,13 +148,14 @@ def bathtub(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
     ui_s = float(params["ui_s"])
     period = samples * UPSAMPLE
     dt = ui_s / period
-    victim, aggressors, _ = symbol_responses(params, codes)
+    victim, transition, aggressors, _ = symbol_responses(params, codes)
     victim = upsample(victim, UPSAMPLE)
+    transition = upsample(transition, UPSAMPLE)
     aggressors = [upsample(response, UPSAMPLE) for response in aggressors]
     cursor = int(np.argmax(victim))
 
     # Voltage grid wide enough for every cursor at once
-    reach = sum(largest_sum(response, period) for response in [victim] + aggressors)
+    reach = sum(largest_sum(response, period) for response in [victim, transition] + aggressors)
     half = int(math.ceil((reach + 8 * noise_v) / BIN_V)) + 1
     grid = (np.arange(2 * half + 1) - half) * BIN_V
     table_v = np.arange(-2 * reach - BIN_V, 2 * reach + 2 * BIN_V, BIN_V)
@@ -148,11 +173,15 @@ def bathtub(params, codes, launches_s, rj_s=RJ_RMS_S, noise_v=NOISE_RMS_V):
         pdf[half] = 1.0
         others, main_index = cursors(victim, position, period)
         pdf = spread(pdf, np.delete(others, main_index))
+        edges = cursors(transition, position, period)[0] / 2
+        pdf = spread(pdf, edges)
         for response, launch in zip(aggressors, launches_s):
             pdf = spread(pdf, cursors(response, position - int(round(launch / dt)), period)[0])
         keep = pdf > 0
-        terms = np.log10(pdf[keep]) + np.interp(victim[position] + grid[keep], table_v, table_q)
-        fixed[index] = min(half_ber, log10_sum(terms))
+        terms = [math.log10(0.5) + np.log10(pdf[keep])
+                 + np.interp(victim[position] + sign * edges.sum() + grid[keep], table_v, table_q)
+                 for sign in (1, -1)]
+        fixed[index] = min(half_ber, log10_sum(np.concatenate(terms)))
 
     # Random jitter over the whole span and the two duty-cycle peaks on the sampling instant
     shift = 0.5 * 2 * ui_s * float(params["duty_error_pct"]) / 100

@@ -14,14 +14,20 @@ package link_calc;
   localparam int MAX_STEP = 16384;
   localparam int MAX_BITS = 262144;
 
-  // Step responses, built once from the pulse records. Fixed arrays, because Verilator
-  // runs the inner loops several times slower on dynamic ones.
-  real leg_step[MAX_STEP], fext1_step[MAX_STEP], fext2_step[MAX_STEP];
+  // Step responses and the mean symbol response, built once from the records. Fixed arrays,
+  // because Verilator runs the inner loops several times slower on dynamic ones.
+  real rise_step[MAX_STEP], fall_step[MAX_STEP], symbol_v[MAX_STEP];
+  real fext1_step[MAX_STEP], fext2_step[MAX_STEP];
   int step_size;
 
-  // Present waveform: victim slot amplitudes in leg units, aggressor symbols, launches in samples
+  // Present waveform: victim level in leg units, aggressor symbols, launches in samples
   real victim[MAX_BITS], aggressor1[MAX_BITS], aggressor2[MAX_BITS];
   int victim_size, aggressor1_size, aggressor2_size;
+
+  // Victim transitions in weighted legs, one entry a 16 Gb/s bit boundary: rise[k] legs go
+  // from low to high and fall[k] from high to low at the boundary that starts bit k. The
+  // waveform is summed over these lists alone, so a lower rate fills only its own boundaries.
+  real rise[MAX_BITS], fall[MAX_BITS];
   real launch1, launch2;
   bit aggressors_on;
   real duty_shift;
@@ -30,24 +36,29 @@ package link_calc;
     assert (finite(value)) else $fatal(1, "link_calc: %s is not finite", what);
   endfunction
 
-  // A pulse is the step less the step one UI later, so the step is the sum of pulses a UI apart
+  // A pulse is the step less the step one UI later, so the step is the sum of pulses a UI apart.
+  // The mean symbol response is (R(t) + F(t - T) - F(t) - R(t - T)) / 2.
   function automatic void prepare();
     if (step_size != 0) return;
-    step_size = leg_pulse_v.size();
+    step_size = leg_rise_v.size();
     assert (step_size <= MAX_STEP)
-      else $fatal(1, "link_calc: pulse records longer than %0d", MAX_STEP);
+      else $fatal(1, "link_calc: response records longer than %0d", MAX_STEP);
     for (int j = 0; j < step_size; j++) begin
-      leg_step[j] = leg_pulse_v[j] + (j >= samples_per_ui ? leg_step[j - samples_per_ui] : 0.0);
+      rise_step[j] = leg_rise_v[j];
+      fall_step[j] = leg_fall_v[j];
+      symbol_v[j] = 0.5 * (rise_step[j] - fall_step[j]);
+      if (j >= samples_per_ui)
+        symbol_v[j] -= 0.5 * (rise_step[j - samples_per_ui] - fall_step[j - samples_per_ui]);
       fext1_step[j] = fext1_v[j] + (j >= samples_per_ui ? fext1_step[j - samples_per_ui] : 0.0);
       fext2_step[j] = fext2_v[j] + (j >= samples_per_ui ? fext2_step[j - samples_per_ui] : 0.0);
-      check_finite(leg_step[j] + fext1_step[j] + fext2_step[j], "step response");
+      check_finite(rise_step[j] + fall_step[j] + fext1_step[j] + fext2_step[j], "step response");
     end
     duty_shift = 2.0 * samples_per_ui * duty_error_pct / 100.0;
     check_finite(duty_shift, "duty-cycle shift");
   endfunction
 
-  // Step response of pattern which (0 victim, 1 and 2 the aggressors) at position samples.
-  // The arrays are named directly because Verilator copies an array passed by ref here.
+  // Step response which (0 victim rise, 1 and 2 the aggressors, 3 victim fall) at position
+  // samples. The arrays are named directly because Verilator copies an array passed by ref here.
   function automatic real step_at(int which, real position);
     int below, size;
     real fraction, low, high;
@@ -55,27 +66,25 @@ package link_calc;
     if (position <= 0.0) return 0.0;
     if (position >= size - 1) begin
       case (which)
-        0: return leg_step[size - 1];
+        0: return rise_step[size - 1];
         1: return fext1_step[size - 1];
-        default: return fext2_step[size - 1];
+        2: return fext2_step[size - 1];
+        default: return fall_step[size - 1];
       endcase
     end
     below = int'($floor(position));
     fraction = position - below;
     case (which)
-      0: begin low = leg_step[below]; high = leg_step[below + 1]; end
+      0: begin low = rise_step[below]; high = rise_step[below + 1]; end
       1: begin low = fext1_step[below]; high = fext1_step[below + 1]; end
-      default: begin low = fext2_step[below]; high = fext2_step[below + 1]; end
+      2: begin low = fext2_step[below]; high = fext2_step[below + 1]; end
+      default: begin low = fall_step[below]; high = fall_step[below + 1]; end
     endcase
     return low + fraction * (high - low);
   endfunction
 
   function automatic real level_at(int which, int k);
-    case (which)
-      0: return victim[k];
-      1: return aggressor1[k];
-      default: return aggressor2[k];
-    endcase
+    return which == 1 ? aggressor1[k] : aggressor2[k];
   endfunction
 
   // Conductance of one leg against the characterised leg, loaded by the termination
@@ -110,11 +119,18 @@ package link_calc;
     end
   endfunction
 
+  // Count a group of legs that changes level as a rise or a fall
+  function automatic void group_edge(int legs, real was, real becomes, inout real rising,
+                                     inout real falling);
+    if (becomes > was) rising += legs;
+    else if (becomes < was) falling += legs;
+  endfunction
+
   // Pre legs carry the inverted next bit and post legs the inverted previous bit
   function automatic void set_victim(ref bit bits[], input int main, input int pre, input int post,
                                      input real weight);
     int count;
-    real now, next, previous;
+    real now, next, previous, last_now, last_next, last_previous, rising, falling;
     count = bits.size();
     assert (count <= MAX_BITS) else $fatal(1, "link_calc: more than %0d bits", MAX_BITS);
     victim_size = count;
@@ -123,6 +139,20 @@ package link_calc;
       next = bits[n < count - 1 ? n + 1 : n] ? 1.0 : -1.0;
       previous = bits[n > 0 ? n - 1 : n] ? 1.0 : -1.0;
       victim[n] = weight * (main * now - pre * next - post * previous);
+
+      // Transitions of each group at the boundary that starts bit n
+      rising = 0.0;
+      falling = 0.0;
+      if (n > 0) begin
+        group_edge(main, last_now, now, rising, falling);
+        group_edge(pre, -last_next, -next, rising, falling);
+        group_edge(post, -last_previous, -previous, rising, falling);
+      end
+      rise[n] = weight * rising;
+      fall[n] = weight * falling;
+      last_now = now;
+      last_next = next;
+      last_previous = previous;
     end
   endfunction
 
@@ -138,7 +168,8 @@ package link_calc;
   // Step responses at one phase, indexed by the age of a transition in UIs plus age_offset.
   // Sampling them once for a phase saves the interpolation in every bit of a pass.
   localparam int MAX_AGES = 1024;
-  real age_even[MAX_AGES], age_odd[MAX_AGES], age_first[MAX_AGES], age_second[MAX_AGES];
+  real rise_even[MAX_AGES], rise_odd[MAX_AGES], fall_even[MAX_AGES], fall_odd[MAX_AGES];
+  real age_first[MAX_AGES], age_second[MAX_AGES];
   real settled_victim, settled_first, settled_second;
   int age_offset, oldest;
   bit ages_ready;
@@ -157,8 +188,10 @@ package link_calc;
     assert (age_offset + oldest < MAX_AGES) else $fatal(1, "link_calc: phase %g too late", phase);
     for (int index = 0; index <= age_offset + oldest; index++) begin
       age = real'((index - age_offset) * samples_per_ui) + phase;
-      age_even[index] = step_at(0, age);
-      age_odd[index] = step_at(0, age - duty_shift);
+      rise_even[index] = step_at(0, age);
+      rise_odd[index] = step_at(0, age - duty_shift);
+      fall_even[index] = step_at(3, age);
+      fall_odd[index] = step_at(3, age - duty_shift);
       age_first[index] = step_at(1, age - launch1);
       age_second[index] = step_at(2, age - launch2);
     end
@@ -171,15 +204,34 @@ package link_calc;
     ages_launch2 = launch2;
   endfunction
 
-  function automatic real age_value(int which, int k, int index);
-    case (which)
-      0: return k % 2 == 1 ? age_odd[index] : age_even[index];
-      1: return age_first[index];
-      default: return age_second[index];
-    endcase
+  function automatic real age_value(int which, int index);
+    return which == 1 ? age_first[index] : age_second[index];
   endfunction
 
-  // Sum the transitions of one pattern that can reach bit n's sample; older ones have settled
+  // Sum the victim's rises and falls that can reach bit n's sample; older ones have settled
+  function automatic real victim_at(int n);
+    int last, first, index;
+    real total;
+    last = n + age_offset;
+    if (last > victim_size - 1) last = victim_size - 1;
+    if (last < 1) return 0.5 * victim[0] * settled_victim;
+    first = n - oldest;
+    if (first < 1) first = 1;
+    total = 0.5 * victim[first - 1] * settled_victim;
+    for (int k = first; k <= last; k++) begin
+      index = n - k + age_offset;
+      if (k % 2 == 1) begin
+        if (rise[k] != 0.0) total += rise[k] * rise_odd[index];
+        if (fall[k] != 0.0) total += fall[k] * fall_odd[index];
+      end else begin
+        if (rise[k] != 0.0) total += rise[k] * rise_even[index];
+        if (fall[k] != 0.0) total += fall[k] * fall_even[index];
+      end
+    end
+    return total;
+  endfunction
+
+  // Sum the transitions of one aggressor that can reach bit n's sample; older ones have settled
   function automatic real pattern_at(int which, int size, int n, real settled);
     int last, first;
     real total, level, previous;
@@ -193,7 +245,7 @@ package link_calc;
     for (int k = first; k <= last; k++) begin
       level = level_at(which, k);
       if (level != previous)
-        total += 0.5 * (level - previous) * age_value(which, k, n - k + age_offset);
+        total += 0.5 * (level - previous) * age_value(which, n - k + age_offset);
       previous = level;
     end
     return total;
@@ -203,7 +255,7 @@ package link_calc;
   function automatic real far_end(int n, real phase);
     real total;
     sample_ages(phase);
-    total = pattern_at(0, victim_size, n, settled_victim);
+    total = victim_at(n);
     if (aggressors_on) begin
       total += pattern_at(1, aggressor1_size, n, settled_first);
       total += pattern_at(2, aggressor2_size, n, settled_second);
@@ -218,10 +270,10 @@ package link_calc;
     real value, largest;
     best = 0;
     largest = 0.0;
-    foreach (leg_pulse_v[j]) begin
-      value = main * leg_pulse_v[j];
-      if (j + samples_per_ui < leg_pulse_v.size()) value -= pre * leg_pulse_v[j + samples_per_ui];
-      if (j >= samples_per_ui) value -= post * leg_pulse_v[j - samples_per_ui];
+    for (int j = 0; j < step_size; j++) begin
+      value = main * symbol_v[j];
+      if (j + samples_per_ui < step_size) value -= pre * symbol_v[j + samples_per_ui];
+      if (j >= samples_per_ui) value -= post * symbol_v[j - samples_per_ui];
       if (value > largest) begin
         largest = value;
         best = j;
@@ -319,7 +371,7 @@ package link_calc;
   endfunction
 
   function automatic int history_bits();
-    return leg_pulse_v.size() / samples_per_ui + 4;
+    return leg_rise_v.size() / samples_per_ui + 4;
   endfunction
 
 endpackage

@@ -5,11 +5,15 @@
 // kinds of line carry text only and are skipped here: a comment starting with #, "corner NAME"
 // and "source RECORD TEXT", which says where a record came from. Any other name stops the run.
 //
-// Pulse records hold one sample every ui_s / samples_per_ui seconds, starting at t = 0. Each is
-// the far-end differential voltage for one UI high against a low background, minus that
-// background. leg_pulse_v is for one leg on main at the codes pulse_trim_p and pulse_trim_n,
-// with pulse_legs legs active, and t = 0 is the bit boundary at the pad. fext1_v and fext2_v are
-// for aggressor pairs 1 and 2, with t = 0 at the aggressor's bit boundary at the channel input.
+// Response records hold one sample every ui_s / samples_per_ui seconds, starting at t = 0, in
+// whole UIs, all of one length. leg_rise_v and leg_fall_v are the far-end differential change for
+// one leg on main going from low to high and from high to low, measured from the level before
+// the edge, at the codes pulse_trim_p and pulse_trim_n with pulse_legs legs active, and t = 0 is
+// the bit boundary at the pad. Both settle to one swing S, the rise to +S and the fall to -S, so
+// the last value of leg_fall_v must be exactly the negative of the last value of leg_rise_v, and
+// S must be positive. The model holds each record's last value after its end. fext1_v and fext2_v
+// are the far-end voltage for one UI high against a low background, minus that background, for
+// aggressor pairs 1 and 2, with t = 0 at the aggressor's bit boundary at the channel input.
 // duty_error_pct is the ck8 duty-cycle error in percent of its period; a positive error makes
 // the UIs that start at even bit indices longer.
 package model_params;
@@ -22,7 +26,7 @@ package model_params;
   int samples_per_ui, pulse_legs, pulse_trim_p, pulse_trim_n;
   real replica_up_ohm[CODES], replica_down_ohm[CODES], cmp_offset_v[CODES];
   real leg_up_ohm[CODES], leg_down_ohm[CODES];
-  real leg_pulse_v[], fext1_v[], fext2_v[];
+  real leg_rise_v[], leg_fall_v[], fext1_v[], fext2_v[];
 
   function automatic bit finite(real value);
     return value == value && value - value == 0.0;
@@ -70,8 +74,8 @@ package model_params;
     bit seen[string];
     string required[$] = '{"vdd", "vref", "ui_s", "samples_per_ui", "replica_up_ohm",
                            "replica_down_ohm", "cmp_offset_v", "leg_up_ohm", "leg_down_ohm",
-                           "pulse_legs", "pulse_trim_p", "pulse_trim_n", "leg_pulse_v",
-                           "fext1_v", "fext2_v", "duty_error_pct"};
+                           "pulse_legs", "pulse_trim_p", "pulse_trim_n", "leg_rise_v",
+                           "leg_fall_v", "fext1_v", "fext2_v", "duty_error_pct"};
     if (loaded) begin
       assert (path == loaded_path)
         else $fatal(1, "model_params: %s read after %s", path, loaded_path);
@@ -106,7 +110,8 @@ package model_params;
         "cmp_offset_v": read_table(fd, name, count, cmp_offset_v);
         "leg_up_ohm": read_table(fd, name, count, leg_up_ohm);
         "leg_down_ohm": read_table(fd, name, count, leg_down_ohm);
-        "leg_pulse_v": read_values(fd, name, count, leg_pulse_v);
+        "leg_rise_v": read_values(fd, name, count, leg_rise_v);
+        "leg_fall_v": read_values(fd, name, count, leg_fall_v);
         "fext1_v": read_values(fd, name, count, fext1_v);
         "fext2_v": read_values(fd, name, count, fext2_v);
         default: $fatal(1, "model_params: unknown record %s in %s", name, path);
@@ -125,9 +130,14 @@ package model_params;
     assert (pulse_legs > 0 && pulse_trim_p inside {[0:CODES-1]}
             && pulse_trim_n inside {[0:CODES-1]})
       else $fatal(1, "model_params: bad pulse codes");
-    assert (leg_pulse_v.size() % samples_per_ui == 0 && fext1_v.size() == leg_pulse_v.size()
-            && fext2_v.size() == leg_pulse_v.size())
-      else $fatal(1, "model_params: pulse records must hold whole UIs of equal length");
+    assert (leg_rise_v.size() % samples_per_ui == 0 && leg_fall_v.size() == leg_rise_v.size()
+            && fext1_v.size() == leg_rise_v.size() && fext2_v.size() == leg_rise_v.size())
+      else $fatal(1, "model_params: response records must hold whole UIs of equal length");
+    assert (leg_rise_v[leg_rise_v.size() - 1] > 0.0
+            && leg_fall_v[leg_fall_v.size() - 1] == -leg_rise_v[leg_rise_v.size() - 1])
+      else $fatal(1, "model_params: leg_rise_v ends on %g and leg_fall_v on %g, %s",
+                  leg_rise_v[leg_rise_v.size() - 1], leg_fall_v[leg_fall_v.size() - 1],
+                  "not on one positive swing and its negative");
     check_table("replica_up_ohm", replica_up_ohm, 1);
     check_table("replica_down_ohm", replica_down_ohm, 1);
     check_table("cmp_offset_v", cmp_offset_v, 0);

@@ -25,16 +25,19 @@ def q(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
 
 
-def flat(main_v, fext1_v=0.0, fext2_v=0.0, duty_pct=0.0):
-    """Flat one-UI pulses: the victim symbol gives main_v at the cursor over 24 legs."""
+def flat(main_v, fext1_v=0.0, fext2_v=0.0, duty_pct=0.0, common_v=0.0, common_ui=3):
+    """Flat edges: the victim symbol gives main_v at the cursor over 24 legs, from a step 3 UI
+    after the boundary, and rise and fall share common_v over 24 legs in UI common_ui."""
     params = model.read_params(SYNTHETIC)
-    pulse = np.zeros(SAMPLES * 32)
-    pulse[3 * SAMPLES:4 * SAMPLES] = 2 * main_v / 24
+    linear = np.zeros(SAMPLES * 32)
+    linear[3 * SAMPLES:] = 2 * main_v / 24
+    common = np.zeros(SAMPLES * 32)
+    common[common_ui * SAMPLES:(common_ui + 1) * SAMPLES] = common_v / 24
     first, second = np.zeros(SAMPLES * 32), np.zeros(SAMPLES * 32)
     first[3 * SAMPLES:4 * SAMPLES] = 2 * fext1_v
     second[3 * SAMPLES:4 * SAMPLES] = 2 * fext2_v
-    params.update(leg_pulse_v=pulse, fext1_v=first, fext2_v=second, duty_error_pct=duty_pct,
-                  pulse_trim_p=32, pulse_trim_n=32)
+    params.update(leg_rise_v=linear + common, leg_fall_v=-linear + common, fext1_v=first,
+                  fext2_v=second, duty_error_pct=duty_pct, pulse_trim_p=32, pulse_trim_n=32)
     return params
 
 
@@ -79,6 +82,56 @@ def test_crosstalk_in_both_orders(first, second):
     for sign1 in (-1, 1):
         for sign2 in (-1, 1):
             expected += 0.25 * q((0.010 + sign1 * first + sign2 * second) / 0.002)
+    assert log10_ber == pytest.approx(math.log10(expected), abs=0.05)
+
+
+def test_edges_split_into_symbol_and_transition_responses():
+    say("responses: the symbol from (R - F) / 2 and the transition from (R + F) / 2, taps in place")
+    params = flat(0.010, common_v=0.004)
+    codes = dict(CODES, pre=1, post=2)
+    victim, transition, _, weight = link_budget.symbol_responses(params, codes)
+    assert weight == pytest.approx(1.0)
+    middle = {ui: ui * SAMPLES + SAMPLES // 2 for ui in range(2, 6)}
+
+    # 21 main legs at the cursor, pre one UI early and post one UI late, both against main
+    assert victim[middle[3]] == pytest.approx(21 * 0.010 / 24)
+    assert victim[middle[2]] == pytest.approx(-1 * 0.010 / 24)
+    assert victim[middle[4]] == pytest.approx(-2 * 0.010 / 24)
+    assert victim[middle[5]] == pytest.approx(0.0)
+
+    # Every group adds the common part at its own transition, pre early and post late
+    assert transition[middle[3]] == pytest.approx(21 * 0.004 / 24)
+    assert transition[middle[2]] == pytest.approx(1 * 0.004 / 24)
+    assert transition[middle[4]] == pytest.approx(2 * 0.004 / 24)
+    assert transition[middle[5]] == pytest.approx(0.0)
+
+    # Equal edges leave no transition response and the symbol of the first flat pulse
+    victim_equal, transition_equal, _, _ = link_budget.symbol_responses(flat(0.010), codes)
+    assert np.array_equal(victim_equal, victim)
+    assert not np.any(transition_equal)
+
+
+@pytest.mark.parametrize("common", [0.004, -0.004])
+def test_asymmetric_edges_known_answer(common):
+    say(f"a {common * 1e3:g} mV common part at the cursor shifts by half and spreads by half")
+    log10_ber = link_budget.estimate(flat(0.010, common_v=common), CODES, [0.0, 0.0])[0]
+    expected = 0.25 * (q((0.010 + 0.004) / 0.002) + 2 * q(0.010 / 0.002)
+                       + q((0.010 - 0.004) / 0.002))
+    assert log10_ber == pytest.approx(math.log10(expected), abs=0.05)
+
+    # Twice the common part, or all of it as a shift, gives another rate
+    doubled = 0.25 * (q(0.018 / 0.002) + 2 * q(0.010 / 0.002) + q(0.002 / 0.002))
+    shifted = 0.5 * (q(0.014 / 0.002) + q(0.006 / 0.002))
+    for other in (doubled, shifted):
+        assert abs(math.log10(other) - log10_ber) > 0.25
+
+
+def test_common_part_of_a_later_ui_spreads_the_cursor():
+    say("a common part one UI after the cursor lands on the bit before with half its value")
+    log10_ber = link_budget.estimate(flat(0.010, common_v=0.004, common_ui=4), CODES,
+                                     [0.0, 0.0])[0]
+    expected = 0.25 * (q((0.010 + 0.004) / 0.002) + 2 * q(0.010 / 0.002)
+                       + q((0.010 - 0.004) / 0.002))
     assert log10_ber == pytest.approx(math.log10(expected), abs=0.05)
 
 

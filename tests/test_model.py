@@ -20,15 +20,24 @@ def say(message):
     print(f"test_model: {message}", file=sys.stderr, flush=True)
 
 
+def step_of(pulse):
+    """Step response whose one-UI pulse is pulse: the sum of pulses a UI apart."""
+    step = np.array(pulse, dtype=float)
+    for j in range(SAMPLES, step.size):
+        step[j] += step[j - SAMPLES]
+    return step
+
+
 def rectangular(level_v, fext_v=0.0, duty_pct=0.0):
-    """Parameters with a one-UI flat leg pulse 3 UI after the boundary and flat crosstalk."""
+    """Parameters with a step of level_v a leg 3 UI after the boundary, equal rise and fall,
+    and flat crosstalk."""
     params = model.read_params(SYNTHETIC)
-    pulse = np.zeros(SAMPLES * UIS)
-    pulse[3 * SAMPLES:4 * SAMPLES] = level_v
+    rise = np.zeros(SAMPLES * UIS)
+    rise[3 * SAMPLES:] = level_v
     fext = np.zeros(SAMPLES * UIS)
     fext[3 * SAMPLES:4 * SAMPLES] = fext_v
-    params.update(leg_pulse_v=pulse, fext1_v=fext, fext2_v=fext.copy(), duty_error_pct=duty_pct,
-                  pulse_trim_p=32, pulse_trim_n=32)
+    params.update(leg_rise_v=rise, leg_fall_v=-rise, fext1_v=fext, fext2_v=fext.copy(),
+                  duty_error_pct=duty_pct, pulse_trim_p=32, pulse_trim_n=32)
     return params
 
 
@@ -43,7 +52,8 @@ def test_synthetic_file_reads():
     assert params["corner"] == "tt_synthetic"
     assert params["samples_per_ui"] == SAMPLES
     assert len(params["leg_up_ohm"]) == 64
-    assert params["sources"]["leg_pulse_v"].startswith("synthetic")
+    assert params["sources"]["leg_rise_v"].startswith("synthetic")
+    assert -params["leg_fall_v"][-1] == params["leg_rise_v"][-1] > 0
 
 
 def test_round_trip(tmp_path):
@@ -56,7 +66,7 @@ def test_round_trip(tmp_path):
     assert again["pulse_trim_p"] == 32 and again["vdd"] == params["vdd"]
 
 
-@pytest.mark.parametrize("change", ["missing", "count", "unknown", "nan", "short", "twice"])
+@pytest.mark.parametrize("change", ["missing", "count", "unknown", "nan", "short", "twice", "old_pulse"])
 def test_garbled_file_fails(tmp_path, change):
     say(f"garbled parameter file: {change}")
     text = write(tmp_path, rectangular(0.01)).read_text().splitlines()
@@ -73,6 +83,8 @@ def test_garbled_file_fails(tmp_path, change):
     elif change == "short":
         words = text[index].split()
         text[index] = " ".join(["leg_up_ohm", "63"] + words[2:-1])
+    elif change == "old_pulse":
+        text.append("leg_pulse_v 2 0.1 0.2")
     else:
         text.append(text[index])
     path = tmp_path / "garbled.txt"
@@ -81,28 +93,75 @@ def test_garbled_file_fails(tmp_path, change):
         model.read_params(path)
 
 
+@pytest.mark.parametrize("last", [(0.01, -0.0099), (0.01, 0.01), (-0.01, 0.01), (0.0, 0.0)])
+def test_edges_must_settle_to_opposite_values(tmp_path, last):
+    say(f"edge records ending on {last[0]:g} and {last[1]:g} are refused by writer and reader")
+    params = rectangular(0.01)
+    params["leg_rise_v"][-1], params["leg_fall_v"][-1] = last
+    with pytest.raises(model.ModelError, match="leg_fall_v"):
+        write(tmp_path, params)
+
+    # Edit a good file's last fall value, so the reader meets it too
+    good = write(tmp_path, rectangular(0.01), "good.txt").read_text().splitlines()
+    index = next(i for i, line in enumerate(good) if line.startswith("leg_fall_v "))
+    words = good[index].split()
+    words[-1] = repr(last[1])
+    good[index] = " ".join(words)
+    index = next(i for i, line in enumerate(good) if line.startswith("leg_rise_v "))
+    words = good[index].split()
+    words[-1] = repr(last[0])
+    good[index] = " ".join(words)
+    path = tmp_path / "edited.txt"
+    path.write_text("\n".join(good) + "\n")
+    with pytest.raises(model.ModelError, match="leg_fall_v"):
+        model.read_params(path)
+
+
+def test_edges_of_unequal_length_are_refused(tmp_path):
+    say("a fall record one UI shorter than the rise is refused")
+    params = rectangular(0.01)
+    params["leg_fall_v"] = params["leg_fall_v"][SAMPLES:]
+    with pytest.raises(model.ModelError, match="whole UIs of equal length"):
+        write(tmp_path, params)
+
+
 def test_writer_needs_sources(tmp_path):
     say("a record without its origin is refused")
     with pytest.raises(model.ModelError):
         model.write_params(tmp_path / "p.txt", rectangular(0.01), "test", {"vdd": "x"})
 
 
-SENT = model.prbs(7, 0x7F, 176)
+SENT = model.prbs(31, model.FIT_SEED, 200)
 
 
-def link_waves(symbol, phase_s=20e-12, bits_count=176, sign=1.0, near_bits=None, tau_s=None):
-    """Near and far ends of a linear link that sends PRBS7 with boundaries at phase_s.
+def smooth_edge(height, centre, width):
+    """A far-end edge from 0 to height, centred on centre seconds after the boundary."""
+    def edge(ages):
+        return height * 0.5 * (1 + np.tanh((ages - centre) / width))
+    return edge
 
-    The near end carries near_bits (by default the bits sent), either as shaped UIs or, with
-    tau_s, through a one-pole low-pass whose crossings move with the bits before them.
+
+# Rise and fall of 24 legs: the fall comes 20 ps later and slower
+RISE = smooth_edge(0.33, 150e-12, 15e-12)
+FALL = smooth_edge(-0.33, 170e-12, 25e-12)
+
+
+def link_waves(rise=RISE, fall=FALL, phase_s=20e-12, bits_count=200, sign=1.0, near_bits=None,
+               tau_s=None):
+    """Near and far ends of a link that sends the fit's PRBS31 with boundaries at phase_s.
+
+    The far end adds rise at every rising transition and fall at every falling one on an
+    offset of -0.1 V. The near end carries near_bits (by default the bits sent), either as
+    shaped UIs or, with tau_s, through a one-pole low-pass whose crossings move with the bits
+    before them.
     """
     ui = model.UI_S
     instants = np.arange(0, (bits_count + 1) * ui, 0.25e-12)
-    bits = 2 * np.array(model.prbs(7, 0x7F, bits_count)) - 1.0
-    carried = bits if near_bits is None else 2 * np.array(near_bits) - 1.0
+    bits = SENT[:bits_count]
+    carried = 2 * np.array(bits if near_bits is None else near_bits) - 1.0
     near = np.zeros_like(instants)
-    far = np.zeros_like(instants)
-    for index, (bit, level) in enumerate(zip(bits, carried)):
+    far = np.full_like(instants, -0.1 + rise(1.0) * bits[0])
+    for index, level in enumerate(carried):
         boundary = phase_s + index * ui
         ages = instants - boundary
         within = (ages >= 0) & (ages < ui)
@@ -110,7 +169,9 @@ def link_waves(symbol, phase_s=20e-12, bits_count=176, sign=1.0, near_bits=None,
             near[within] = 0.3 * level * np.sin(np.pi * ages[within] / ui) ** 0.25
         else:
             near[within] = level
-        far += sign * bit * symbol(ages)
+        if index and bits[index] != bits[index - 1]:
+            far += (rise if bits[index] else fall)(ages)
+    far *= sign
     if tau_s is not None:
         step = instants[1] - instants[0]
         decay = np.exp(-step / tau_s)
@@ -122,80 +183,128 @@ def link_waves(symbol, phase_s=20e-12, bits_count=176, sign=1.0, near_bits=None,
     return instants, far, near
 
 
-def bump(ages):
-    return 0.1 * np.exp(-0.5 * ((ages - 150e-12) / 20e-12) ** 2)
+def record_ages():
+    return np.arange(SAMPLES * UIS) * model.UI_S / SAMPLES
 
 
-def test_fit_pulse_known_answer():
-    say("PRBS fit: per-leg pulse is twice the symbol response over the legs, from the near end")
-    instants, far, near = link_waves(bump)
-    pulse, phase, residual, count = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
-    assert phase == pytest.approx(20e-12, abs=0.5e-12)
-    ages = np.arange(len(pulse)) * model.UI_S / model.SAMPLES_PER_UI
-    assert np.allclose(pulse, 2 * bump(ages) / 24, atol=2e-5)
-    assert pulse.max() == pytest.approx(0.2 / 24, rel=0.01)
-    assert residual < 1e-4
-    assert count > 100
+def crossing(record, level):
+    """First age at which a record passes level, by linear interpolation."""
+    index = int(np.nonzero(np.abs(record) >= abs(level))[0][0])
+    ages = record_ages()
+    fraction = (abs(level) - abs(record[index - 1])) / (abs(record[index]) - abs(record[index - 1]))
+    return ages[index - 1] + fraction * (ages[index] - ages[index - 1])
 
 
-def test_fit_pulse_sign_and_delay():
-    say("PRBS fit: an inverted far end gives a negative pulse, and the peak follows the delay")
-    instants, far, near = link_waves(lambda ages: bump(ages - 62.5e-12), sign=-1.0)
-    pulse, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
-    assert pulse.min() == pytest.approx(-0.2 / 24, rel=0.01)
-    peak = int(np.argmin(pulse)) * model.UI_S / model.SAMPLES_PER_UI
-    assert peak == pytest.approx(212.5e-12, abs=2.5e-12)
+def test_fit_edges_known_answer():
+    say("PRBS fit: per-leg rise and fall are the link's edges over the legs, settling to +L and -L")
+    instants, far, near = link_waves()
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    assert fit["phase"] == pytest.approx(20e-12, abs=0.5e-12)
+    ages = record_ages()
+    assert np.allclose(fit["rise"], RISE(ages) / 24, atol=1e-6)
+    assert np.allclose(fit["fall"], FALL(ages) / 24, atol=1e-6)
+    assert fit["rise"][-1] == pytest.approx(0.33 / 24, rel=1e-6)
+    assert fit["fall"][-1] == -fit["rise"][-1]
+    assert np.all(fit["rise"][-SAMPLES:] == fit["rise"][-1])
+    assert fit["residual"] < 1e-5
+    assert fit["count"] == model.FIT_BITS == len(fit["rows"])
+    assert fit["far_grid"].shape == (len(fit["bits"]), SAMPLES)
+    assert fit["near_mid_min"] == pytest.approx(0.3, rel=0.01)
 
 
-def test_fit_pulse_needs_a_toggling_near_end():
+def test_fit_edges_keeps_each_edge_in_its_place():
+    say("PRBS fit: the later, slower fall stays the fall, and swapping the edges swaps the records")
+    instants, far, near = link_waves()
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    level = 0.5 * 0.33 / 24
+    assert crossing(fit["rise"], level) == pytest.approx(150e-12, abs=0.3e-12)
+    assert crossing(fit["fall"], level) == pytest.approx(170e-12, abs=0.3e-12)
+    late_rise = smooth_edge(0.33, 170e-12, 25e-12)
+    early_fall = smooth_edge(-0.33, 150e-12, 15e-12)
+    instants, far, near = link_waves(late_rise, early_fall)
+    swapped = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    assert np.allclose(swapped["rise"], -fit["fall"], atol=1e-6)
+    assert np.allclose(swapped["fall"], -fit["rise"], atol=1e-6)
+
+
+def test_fit_edges_refuses_prbs7():
+    say("PRBS fit: on PRBS7 the bits cannot tell old rises from falls, so the fit is refused")
+    global SENT
+    kept = SENT
+    try:
+        SENT = model.prbs(7, 0x7F, 200)
+        instants, far, near = link_waves()
+        with pytest.raises(model.ModelError, match="do not determine every weight"):
+            model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    finally:
+        SENT = kept
+
+
+def test_fit_edges_refuses_an_inverted_far_end():
+    say("PRBS fit: a far end that falls after a one has the wrong sign and fails")
+    instants, far, near = link_waves(sign=-1.0)
+    with pytest.raises(model.ModelError, match="settles .* lower after a one"):
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+
+
+def test_fit_edges_needs_a_toggling_near_end():
     say("PRBS fit: a silent near end or a run too short for the fit fails")
-    instants, far, near = link_waves(bump)
+    instants, far, near = link_waves()
     with pytest.raises(model.ModelError):
-        model.fit_pulse(instants, far, np.full_like(near, 0.3), 0.2e-9, SENT)
-    short = instants < 60 * model.UI_S
+        model.fit_edges(instants, far, np.full_like(near, 0.3), 0.2e-9, SENT)
+    short = instants < 150 * model.UI_S
+    with pytest.raises(model.ModelError, match="fewer than 127"):
+        model.fit_edges(instants[short], far[short], near[short], 0.2e-9, SENT)
     with pytest.raises(model.ModelError):
-        model.fit_pulse(instants[short], far[short], near[short], 0.2e-9, SENT)
+        model.fit_edges(instants, far[:-1], near, 0.2e-9, SENT)
+    far[5000] = np.nan
     with pytest.raises(model.ModelError):
-        model.fit_pulse(instants, far[:-1], near, 0.2e-9, SENT)
+        model.fit_edges(instants, far, near, 0.2e-9, SENT)
 
 
-def test_fit_pulse_catches_a_wrong_bit():
+def test_fit_edges_catches_a_wrong_bit():
     say("PRBS fit: one near-end bit unlike the bit sent in UI 100 fails and names that UI")
     wrong = list(SENT)
     wrong[100] = 1 - wrong[100]
-    instants, far, near = link_waves(bump, near_bits=wrong)
+    instants, far, near = link_waves(near_bits=wrong)
     with pytest.raises(model.ModelError, match=r"in 1 of \d+ UIs .* latency 0 UI .*UI 100\)"):
-        model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
 
 
-def test_fit_pulse_passes_a_jittery_near_end():
+def test_fit_edges_passes_a_jittery_near_end():
     say("PRBS fit: a slow near end with large data-dependent jitter but the right bits passes")
-    instants, far, near = link_waves(bump, tau_s=1.15 * model.UI_S)
-    pulse, phase, residual, count = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
+    instants, far, near = link_waves(tau_s=1.15 * model.UI_S)
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    phase = fit["phase"]
 
     # Check that crossings stray past a quarter UI and some UIs stay small in the middle
     found = model.measure.crossings(instants, near, 0.2e-9, instants[-1])
     spread = (found - phase + model.UI_S / 2) % model.UI_S - model.UI_S / 2
     assert np.abs(spread).max() > 0.3 * model.UI_S
-    middle = np.interp(phase + (np.arange(4, 170) + 0.5) * model.UI_S, instants, near)
+    assert fit["spread"] == pytest.approx(np.abs(spread).max())
+    middle = np.interp(phase + (np.arange(4, 190) + 0.5) * model.UI_S, instants, near)
     assert np.abs(middle).min() < 0.25 * np.abs(middle).max()
+    assert fit["near_mid_min"] < 0.25 * 0.3
 
+    # The boundary moves with the near end, and the edges keep their times from the far end
     assert phase > 20e-12 + 0.2 * model.UI_S
-    peak = int(np.argmax(pulse)) * model.UI_S / model.SAMPLES_PER_UI + phase
-    assert peak == pytest.approx(170e-12, abs=2.5e-12)
-    assert pulse.max() == pytest.approx(0.2 / 24, rel=0.01)
-    assert residual < 1e-4 and count > 100
+    level = 0.5 * 0.33 / 24
+    assert crossing(fit["rise"], level) + phase == pytest.approx(170e-12, abs=0.5e-12)
+    assert crossing(fit["fall"], level) + phase == pytest.approx(190e-12, abs=0.5e-12)
+    assert fit["rise"][-1] == pytest.approx(0.33 / 24, rel=1e-4)
+    assert fit["residual"] < 1e-4
 
 
-def test_fit_pulse_sent_bits_shifted_by_one():
+def test_fit_edges_sent_bits_shifted_by_one():
     say("PRBS fit: sent bits shifted by one whole bit match one UI later, a slip partway fails")
-    instants, far, near = link_waves(bump)
-    reference, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
-    later = model.prbs(7, 0x7F, 177)[1:]
-    shifted, _, _, _ = model.fit_pulse(instants, far, near, 0.2e-9, later, legs=24)
-    assert np.array_equal(shifted, reference)
+    instants, far, near = link_waves()
+    reference = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    later = model.prbs(31, model.FIT_SEED, 201)[1:]
+    shifted = model.fit_edges(instants, far, near, 0.2e-9, later, legs=24)
+    assert np.array_equal(shifted["rise"], reference["rise"])
+    assert np.array_equal(shifted["fall"], reference["fall"])
     first = 3
-    near_bits = (np.interp(20e-12 + (np.arange(first, 175) + 0.5) * model.UI_S, instants, near)
+    near_bits = (np.interp(20e-12 + (np.arange(first, 199) + 0.5) * model.UI_S, instants, near)
                  > 0).astype(int)
     assert model.match_sent_bits(near_bits, first, SENT) == 0
     assert model.match_sent_bits(near_bits, first, later) == 1
@@ -205,18 +314,157 @@ def test_fit_pulse_sent_bits_shifted_by_one():
 
     # Repeat bit 89, so the near end runs one bit behind from UI 90 on
     slipped = SENT[:90] + SENT[89:-1]
-    instants, far, near = link_waves(bump, near_bits=slipped)
+    instants, far, near = link_waves(near_bits=slipped)
     with pytest.raises(model.ModelError, match="differ from the sent bits"):
-        model.fit_pulse(instants, far, near, 0.2e-9, SENT, legs=24)
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
 
 
-@pytest.mark.parametrize("sent", [None, [], "0110", [0, 1, 2] * 60, [0.5] * 176, SENT[:100],
-                                  [0, 1] * 88])
-def test_fit_pulse_refuses_missing_or_garbled_sent_bits(sent):
+@pytest.mark.parametrize("sent", [None, [], "0110", [0, 1, 2] * 70, [0.5] * 200, SENT[:100],
+                                  [0, 1] * 100])
+def test_fit_edges_refuses_missing_or_garbled_sent_bits(sent):
     say(f"PRBS fit: sent bits {str(sent)[:24]} are refused")
-    instants, far, near = link_waves(bump)
+    instants, far, near = link_waves()
     with pytest.raises(model.ModelError):
-        model.fit_pulse(instants, far, near, 0.2e-9, sent, legs=24)
+        model.fit_edges(instants, far, near, 0.2e-9, sent, legs=24)
+
+
+# Replay of a run through the edge records, and the eye check of the fit
+def test_replay_known_answer():
+    say("replay: two legs, a rise arriving after 2 samples and a fall after 3, four samples a UI")
+    rise = np.array([0, 0, 1, 1, 1, 1, 1, 1]) * 0.5
+    fall = np.array([0, 0, 0, -1, -1, -1, -1, -1]) * 0.5
+    wave = model.replay(rise, fall, [0, 1, 0, 0], 2, 4)
+    assert np.array_equal(wave, [[0, 0, 0, 0], [0, 0, 1, 1], [1, 1, 1, 0], [0, 0, 0, 0]])
+
+    # Swapped edges, twice the legs and a start high each give another answer
+    assert np.array_equal(model.replay(-fall, -rise, [0, 1, 0, 0], 2, 4),
+                          [[0, 0, 0, 0], [0, 0, 0, 1], [1, 1, 0, 0], [0, 0, 0, 0]])
+    assert np.array_equal(model.replay(rise, fall, [0, 1, 0, 0], 4, 4), 2 * wave)
+    assert np.array_equal(model.replay(rise, fall, [1, 0, 1, 1], 2, 4),
+                          [[1, 1, 1, 1], [1, 1, 1, 0], [0, 0, 1, 1], [1, 1, 1, 1]])
+
+
+def test_replay_holds_the_last_value():
+    say("replay: an edge older than its record holds the record's last value")
+    rise = np.array([0.25, 0.5, 1.0, 1.0])
+    wave = model.replay(rise, -rise, [0, 1, 1, 1, 1], 1, 2)
+    assert np.array_equal(wave.ravel(), [0, 0, 0.25, 0.5, 1, 1, 1, 1, 1, 1])
+
+
+@pytest.mark.parametrize("case", ["bits", "empty", "nan", "length", "ends", "negative", "uis"])
+def test_replay_refuses_bad_input(case):
+    say(f"replay: bad input ({case}) fails")
+    rise = np.array([0.0, 0.5, 1.0, 1.0])
+    fall = -rise
+    bits = [0, 1, 0, 1]
+    if case == "bits":
+        bits = [0, 2, 0, 1]
+    elif case == "empty":
+        bits = []
+    elif case == "nan":
+        rise = np.array([0.0, np.nan, 1.0, 1.0])
+    elif case == "length":
+        fall = fall[:2]
+    elif case == "ends":
+        fall = np.array([0.0, -0.5, -1.0, -0.9])
+    elif case == "negative":
+        rise, fall = fall, rise
+    else:
+        rise, fall = rise[:3], fall[:3]
+    with pytest.raises(model.ModelError):
+        model.replay(rise, fall, bits, 1, 2)
+
+
+def test_best_eye_known_answer():
+    say("eye: lowest one less highest zero at each position, the best position, bits delayed")
+    bits = np.array([1, 0, 1, 0, 1, 1])
+    grid = np.array([[9.0, 9.0], [9.0, 9.0], [0.30, 0.20], [-0.10, -0.25], [0.20, 0.35],
+                     [-0.20, -0.05]])
+    rows = np.array([0, 1, 2, 3])
+
+    # With two samples a UI, bit r at positions 4 and 5 reads grid row r + 2
+    assert model.best_eye(grid, bits, rows, [4, 5]) == pytest.approx(0.30)
+    assert model.best_eye(grid, bits, rows, [5, 4]) == pytest.approx(0.30)
+    assert model.best_eye(grid, bits, rows, [5]) == pytest.approx(0.25)
+    assert model.best_eye(2 * grid, bits, rows, [4, 5]) == pytest.approx(0.60)
+    assert model.best_eye(-grid, 1 - bits, rows, [4, 5]) == pytest.approx(0.30)
+    assert model.best_eye(grid, 1 - bits, rows, [4, 5]) == pytest.approx(-0.50)
+
+    # Without the delay the bits meet the wrong UIs
+    assert model.best_eye(grid, bits, rows, [0, 1]) == pytest.approx(-8.7)
+
+
+@pytest.mark.parametrize("case", ["shape", "ones", "nan", "bits", "beyond", "rows"])
+def test_best_eye_refuses_bad_input(case):
+    say(f"eye: bad input ({case}) fails")
+    bits = np.array([1, 0, 1, 0])
+    grid = np.array([[0.3, 0.2], [-0.1, -0.2], [0.2, 0.1], [-0.3, -0.1]])
+    rows, positions = [0, 1, 2], [0, 1, 2]
+    if case == "shape":
+        grid = grid[:3]
+    elif case == "ones":
+        bits = np.array([1, 1, 1, 0])
+    elif case == "nan":
+        grid[1, 1] = np.nan
+    elif case == "bits":
+        bits = np.array([1, 0, 3, 0])
+    elif case == "beyond":
+        positions = [4, 5]
+    else:
+        rows = []
+    with pytest.raises(model.ModelError):
+        model.best_eye(grid, bits, rows, positions)
+
+
+def fitted(tmp_path, instants, far, near):
+    """The fit of a run and its records as written to and read back from a file."""
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    params = rectangular(0.01)
+    params.update(leg_rise_v=fit["rise"], leg_fall_v=fit["fall"])
+    return fit, model.read_params(write(tmp_path, params))
+
+
+def test_fit_eyes_of_a_linear_link(tmp_path):
+    say("fit check: on a link of two edges the replayed eye equals the run's own eye")
+    fit, params = fitted(tmp_path, *link_waves())
+    eyes = model.fit_eyes(params, fit)
+    positions = np.arange(model.EYE_UIS * SAMPLES)
+    assert eyes["transistor"] == pytest.approx(model.best_eye(fit["far_grid"], fit["bits"],
+                                                              fit["rows"], positions))
+    assert eyes["model"] == pytest.approx(eyes["transistor"], rel=1e-4)
+    assert eyes["error_pct"] < 0.01
+    assert 0.2 < eyes["transistor"] < 0.33
+
+
+def test_fit_eyes_catch_a_bad_record(tmp_path):
+    say("fit check: records at twice or half the swing or with a weak fall fail, with both eyes")
+    fit, params = fitted(tmp_path, *link_waves())
+    for change in ("double", "half", "weak fall"):
+        bad = dict(params)
+        if change in ("double", "half"):
+            scale = 2.0 if change == "double" else 0.5
+            bad.update(leg_rise_v=scale * params["leg_rise_v"],
+                       leg_fall_v=scale * params["leg_fall_v"])
+        else:
+            bad["leg_fall_v"] = params["leg_fall_v"].copy()
+            bad["leg_fall_v"][:4 * SAMPLES] *= 0.8
+        with pytest.raises(model.ModelError, match=r"eye of [\d.]+ mV against [\d.]+ mV"):
+            model.fit_eyes(bad, fit)
+
+
+def test_fit_eyes_limit_and_closed_eye(tmp_path):
+    say("fit check: a replay 4% off passes the 5% limit and fails a 3% one; a closed eye fails")
+    fit, params = fitted(tmp_path, *link_waves())
+    scaled = dict(params, leg_rise_v=1.04 * params["leg_rise_v"],
+                  leg_fall_v=1.04 * params["leg_fall_v"])
+    assert model.fit_eyes(scaled, fit)["error_pct"] == pytest.approx(4.0, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_eyes(scaled, fit, limit_pct=3.0)
+    closed = dict(fit, far_grid=np.zeros_like(fit["far_grid"]))
+    with pytest.raises(model.ModelError, match="closed"):
+        model.fit_eyes(params, closed)
+    with pytest.raises(model.ModelError):
+        model.fit_eyes(params, dict(fit, far_grid=fit["far_grid"][:-1]))
 
 
 def test_prbs_matches_lane():
@@ -372,7 +620,7 @@ def test_duty_cycle_moves_odd_boundaries(tmp_path, evaluator, duty_pct):
     level = 0.01
     ramp = np.clip((np.arange(SAMPLES * UIS) - 3 * SAMPLES) / SAMPLES, 0, 1) * level
     params = rectangular(level, duty_pct=duty_pct)
-    params["leg_pulse_v"] = ramp - np.concatenate((np.zeros(SAMPLES), ramp[:-SAMPLES]))
+    params.update(leg_rise_v=ramp, leg_fall_v=-ramp)
     path = write(tmp_path, params)
     bits = model.prbs(7, 0x7F, 300)
     codes = {"trim_p": 32, "trim_n": 32, "pre": 0, "post": 0}
@@ -384,3 +632,108 @@ def test_duty_cycle_moves_odd_boundaries(tmp_path, evaluator, duty_pct):
     # A 10% error moves the odd boundaries by 6.4 of the 32 samples a UI
     if duty_pct:
         assert expected < ramp_eye(bits, level, 0.0, 40) - 0.1 * 24 * level
+
+
+def interpolated(record, positions):
+    """A step record at positions in samples: zero up to 0, held at its last value after it."""
+    values = np.interp(positions, np.arange(record.size), record)
+    return np.where(positions <= 0, 0.0, values)
+
+
+def group_levels(bits, main, pre, post):
+    """Levels of the main, pre and post legs in each UI: the bit, the inverted next bit and the
+    inverted previous bit, the ends repeated."""
+    now = 2 * np.asarray(bits, dtype=float) - 1
+    after = np.append(now[1:], now[-1])
+    before = np.insert(now[:-1], 0, now[0])
+    return [(main, now), (pre, -after), (post, -before)]
+
+
+def boundary_positions(count, phase, duty_pct):
+    """Age in samples of boundary k at the sample of bit n, odd boundaries moved by the duty error."""
+    n = np.arange(count)[:, None]
+    k = np.arange(1, count)[None, :]
+    return (n - k) * SAMPLES + phase - (k % 2) * 2 * SAMPLES * duty_pct / 100
+
+
+def pulse_far_end(step, bits, main, pre, post, duty_pct, phase):
+    """Far end as the model summed it with one step: half of each change of the net level."""
+    level = sum(legs * values for legs, values in group_levels(bits, main, pre, post))
+    ages = boundary_positions(len(bits), phase, duty_pct)
+    return 0.5 * level[0] * step[-1] + interpolated(step, ages) @ (0.5 * np.diff(level))
+
+
+def edge_far_end(rise, fall, bits, main, pre, post, duty_pct, phase):
+    """Far end with the rise of every group of legs that goes up and the fall of every group
+    that goes down."""
+    groups = group_levels(bits, main, pre, post)
+    rising = sum(legs * (np.diff(values) > 0) for legs, values in groups)
+    falling = sum(legs * (np.diff(values) < 0) for legs, values in groups)
+    level = sum(legs * values for legs, values in groups)
+    ages = boundary_positions(len(bits), phase, duty_pct)
+    return (0.5 * level[0] * rise[-1] + interpolated(rise, ages) @ rising
+            + interpolated(fall, ages) @ falling)
+
+
+def reference_eye(far_end, rise, fall, bits, main, pre, post, duty_pct, first):
+    """Best eye over one UI of phases around the largest mean symbol response with the taps,
+    as the model searches, with far_end one of the two sums above."""
+    linear = (rise - fall) / 2
+    symbol = linear - np.concatenate((np.zeros(SAMPLES), linear[:-SAMPLES]))
+    early = np.concatenate((symbol[SAMPLES:], np.zeros(SAMPLES)))
+    late = np.concatenate((np.zeros(SAMPLES), symbol[:-SAMPLES]))
+    cursor = int(np.argmax(main * symbol - pre * early - post * late))
+    sent = np.asarray(bits[first:len(bits) - 1])
+    best = None
+    for phase in range(max(cursor - SAMPLES // 2, 0), cursor + SAMPLES // 2):
+        values = far_end(phase)[first:len(bits) - 1]
+        height = values[sent == 1].min() - values[sent == 0].max()
+        best = height if best is None else max(best, height)
+    return best
+
+
+def test_equal_edges_give_the_pulse_model(tmp_path, evaluator):
+    say("model eye with R = -F, taps and a duty error against the one-step superposition")
+    level = 0.01
+    ramp = np.clip((np.arange(SAMPLES * UIS) - 3 * SAMPLES) / SAMPLES, 0, 1) * level
+    ramp += 0.2 * level * np.exp(-np.arange(SAMPLES * UIS) / 90.0) * (np.arange(SAMPLES * UIS) > 96)
+    ramp[-SAMPLES:] = ramp[-1]
+    params = rectangular(level, duty_pct=3.0)
+    params.update(leg_rise_v=ramp, leg_fall_v=-ramp)
+    path = write(tmp_path, params)
+    ramp = model.read_params(path)["leg_rise_v"]
+    bits = model.prbs(7, 0x7F, 300)
+    codes = {"trim_p": 32, "trim_n": 32, "pre": 1, "post": 3}
+    height = model.model_eye(path, codes, bits, [0.0, 0.0], compare_from=40,
+                             folder=tmp_path / "eye", binary=evaluator)
+    expected = reference_eye(lambda phase: pulse_far_end(ramp, bits, 20, 1, 3, 3.0, phase),
+                             ramp, -ramp, bits, 20, 1, 3, 3.0, 40)
+    # The model prints its eye to 1 nV
+    assert height == pytest.approx(expected, abs=1e-9)
+
+
+def test_unequal_edges_each_at_their_own_transition(tmp_path, evaluator):
+    say("model eye with a later, slower fall, taps and a duty error against a direct sum of edges")
+    ages = record_ages()
+    rise, fall = RISE(ages) / 24, FALL(ages) / 24
+    rise[-SAMPLES:], fall[-SAMPLES:] = rise[-1], -rise[-1]
+    params = rectangular(0.01, duty_pct=3.0)
+    params.update(leg_rise_v=rise, leg_fall_v=fall)
+    path = write(tmp_path, params)
+    written = model.read_params(path)
+    rise, fall = written["leg_rise_v"], written["leg_fall_v"]
+    bits = model.prbs(7, 0x7F, 300)
+    codes = {"trim_p": 32, "trim_n": 32, "pre": 1, "post": 3}
+    height = model.model_eye(path, codes, bits, [0.0, 0.0], compare_from=40,
+                             folder=tmp_path / "eye", binary=evaluator)
+
+    def eye(first, second):
+        return reference_eye(lambda phase: edge_far_end(first, second, bits, 20, 1, 3, 3.0, phase),
+                             first, second, bits, 20, 1, 3, 3.0, 40)
+    expected = eye(rise, fall)
+    assert height == pytest.approx(expected, abs=1e-9)
+
+    # The rise or the mean edge in place of both give another eye
+    assert abs(eye(rise, -rise) - expected) > 0.01 * expected
+    mean = (rise - fall) / 2
+    assert abs(eye(mean, -mean) - expected) > 0.01 * expected
