@@ -144,22 +144,23 @@ def corner_files():
 
 
 def check_provenance(path, tree_digest):
-    """Raise unless a parameter file carries the digest of the circuits in the tree."""
+    """Raise unless a parameter file carries the source digest of the tree (provenance.py)."""
     path = pathlib.Path(path)
     try:
         carried = provenance.read_digest(path)
     except provenance.ProvenanceError as exc:
-        raise LogicError(f"{exc}, while circuits/ give sha256 {tree_digest}. "
+        raise LogicError(f"{exc}, while the tree gives sha256 {tree_digest}. "
                          f"Run make model-params to write it again.") from exc
     if carried != tree_digest:
-        raise LogicError(f"{path.name} was written from other circuits. It carries sha256 {carried}, "
-                         f"and circuits/ give sha256 {tree_digest}. Run make model-params to write it again.")
+        raise LogicError(f"{path.name} was written from other circuits, channel or characterisation. It "
+                         f"carries sha256 {carried}, and the tree gives sha256 {tree_digest}. Run make "
+                         f"model-params to write it again.")
 
 
 def stale_corner_files(tree_digest):
-    """Problems of the corner parameter files that do not match the circuits, by path."""
-    # The synthetic and skewed files are written by hand and come from no circuit, so they carry
-    # no digest and stay out of this check
+    """Problems of the corner parameter files that do not match the tree's sources, by path."""
+    # The synthetic and skewed files come from no simulation, so they carry no digest and stay out
+    # of this check
     problems = {}
     for path in corner_files().values():
         try:
@@ -215,13 +216,13 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Check that the corner files come from the circuits in the tree
+    # Check that the corner files come from the circuits, channel and characterisation in the tree
     try:
-        tree_digest = provenance.circuits_digest()
+        tree_digest = provenance.source_digest()
     except provenance.ProvenanceError as exc:
         print(f"FAIL provenance {exc}", flush=True)
         return 1
-    log(f"circuits sha256 {tree_digest}")
+    log(f"circuits, channel and characterisation sha256 {tree_digest}")
     stale = stale_corner_files(tree_digest)
     for problem in stale.values():
         print(f"FAIL provenance {problem}", flush=True)
@@ -242,7 +243,7 @@ def main():
     total_cpu_s = 0.0
     for name, bench_case, params, plusargs, sampler in listed:
         if params in stale:
-            print(f"FAIL {name} not run, {params.name} does not match the circuits", flush=True)
+            print(f"FAIL {name} not run, {params.name} does not match the tree's sources", flush=True)
             failures += 1
             continue
         log(f"running {name}" + (f" with {sampler}" if sampler else ""))

@@ -67,6 +67,7 @@ def test_reset_parse():
 # Provenance of the corner parameter files
 TREE = "ab" * 32
 OTHER = "cd" * 32
+LINE = "# circuits, channel and characterisation sha256 "
 
 
 def corner_copy(folder, line=None, name="model_tt.txt"):
@@ -81,21 +82,28 @@ def corner_copy(folder, line=None, name="model_tt.txt"):
 
 def test_provenance_right_digest(tmp_path):
     print("a corner file with the tree's digest passes")
-    logic.check_provenance(corner_copy(tmp_path, f"# circuits sha256 {TREE}"), TREE)
+    logic.check_provenance(corner_copy(tmp_path, LINE + TREE), TREE)
 
 
 def test_provenance_wrong_digest(tmp_path):
     print("a corner file with another digest fails, naming both digests and the make target")
     with pytest.raises(logic.LogicError) as caught:
-        logic.check_provenance(corner_copy(tmp_path, f"# circuits sha256 {OTHER}"), TREE)
+        logic.check_provenance(corner_copy(tmp_path, LINE + OTHER), TREE)
     message = str(caught.value)
     assert OTHER in message and TREE in message and "make model-params" in message
     assert message.index(OTHER) < message.index(TREE)
 
     # Swap the two, so that neither can pass by being the tree's
     with pytest.raises(logic.LogicError) as caught:
-        logic.check_provenance(corner_copy(tmp_path, f"# circuits sha256 {TREE}"), OTHER)
+        logic.check_provenance(corner_copy(tmp_path, LINE + TREE), OTHER)
     assert str(caught.value).index(TREE) < str(caught.value).index(OTHER)
+
+
+def test_provenance_digest_of_circuits_alone(tmp_path):
+    print("a corner file with the former digest of circuits/ alone fails and says so")
+    with pytest.raises(logic.LogicError, match="circuits/ alone") as caught:
+        logic.check_provenance(corner_copy(tmp_path, f"# circuits sha256 {TREE}"), TREE)
+    assert "make model-params" in str(caught.value)
 
 
 def test_provenance_missing_line(tmp_path):
@@ -105,8 +113,8 @@ def test_provenance_missing_line(tmp_path):
     assert TREE in str(caught.value)
 
 
-@pytest.mark.parametrize("line", [f"# circuits sha256 {TREE[:-1]}", f"# circuits sha256 {TREE.upper()}",
-                                  f"# circuits {TREE}", f"# circuits sha256 {TREE} {TREE}"])
+@pytest.mark.parametrize("line", [LINE + TREE[:-1], LINE + TREE.upper(), f"# circuits {TREE}",
+                                  f"{LINE}{TREE} {TREE}", f"# circuits and channel sha256 {TREE}"])
 def test_provenance_garbled_line(tmp_path, line):
     print(f"a corner file with a garbled line fails: {line!r}")
     with pytest.raises(logic.LogicError, match="garbled"):
@@ -132,8 +140,8 @@ def fake_corners(folder, lines):
 
 def test_stale_corner_files(tmp_path, monkeypatch):
     print("only the corner files that do not match are stale")
-    files = fake_corners(tmp_path, {"tt": f"# circuits sha256 {TREE}", "ss_hot": f"# circuits sha256 {OTHER}",
-                                    "ss_cold": None, "ff_cold": "# circuits sha256 garbled"})
+    files = fake_corners(tmp_path, {"tt": LINE + TREE, "ss_hot": LINE + OTHER,
+                                    "ss_cold": None, "ff_cold": LINE + "garbled"})
     monkeypatch.setattr(logic, "corner_files", lambda: files)
     stale = logic.stale_corner_files(TREE)
     assert set(stale) == {files["ss_hot"], files["ss_cold"], files["ff_cold"]}
@@ -148,7 +156,7 @@ def run_main(tmp_path, monkeypatch, lines):
         return True, f"PASS {name}", 0.5, False
 
     monkeypatch.setattr(logic, "corner_files", lambda: files)
-    monkeypatch.setattr(logic.provenance, "circuits_digest", lambda: TREE)
+    monkeypatch.setattr(logic.provenance, "source_digest", lambda: TREE)
     monkeypatch.setattr(logic, "build", lambda folder, top, sampler=None: f"binary {sampler}")
     monkeypatch.setattr(logic, "run_case", fake_run_case)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
@@ -157,7 +165,7 @@ def run_main(tmp_path, monkeypatch, lines):
 
 def test_main_with_matching_corners(tmp_path, monkeypatch, capsys):
     print("every case runs when the corner files match the circuits")
-    code, ran = run_main(tmp_path, monkeypatch, {corner: f"# circuits sha256 {TREE}" for corner in logic.CORNERS})
+    code, ran = run_main(tmp_path, monkeypatch, {corner: LINE + TREE for corner in logic.CORNERS})
     output = capsys.readouterr().out
     assert code == 0
     assert len(ran) == len(logic.cases()) == 31
@@ -166,8 +174,8 @@ def test_main_with_matching_corners(tmp_path, monkeypatch, capsys):
 
 def test_main_with_a_stale_corner(tmp_path, monkeypatch, capsys):
     print("a stale corner file fails the bench and skips the cases that read it")
-    lines = {corner: f"# circuits sha256 {TREE}" for corner in logic.CORNERS}
-    lines["ss_hot"] = f"# circuits sha256 {OTHER}"
+    lines = {corner: LINE + TREE for corner in logic.CORNERS}
+    lines["ss_hot"] = LINE + OTHER
     code, ran = run_main(tmp_path, monkeypatch, lines)
     output = capsys.readouterr().out
     assert code == 1
@@ -187,7 +195,7 @@ def test_mute_case_builds_the_silent_sampler(tmp_path, monkeypatch):
     assert on_silent == ["training_mute"]
     assert all(case[4] is None for case in logic.cases() if case[0] != "training_mute")
     assert not any("mute" in argument for case in logic.cases() for argument in case[3])
-    code, ran = run_main(tmp_path, monkeypatch, {corner: f"# circuits sha256 {TREE}" for corner in logic.CORNERS})
+    code, ran = run_main(tmp_path, monkeypatch, {corner: LINE + TREE for corner in logic.CORNERS})
     assert ran["training_mute"] == f"binary {logic.SILENT_SAMPLER}"
     assert ran["training_tie"] == "binary None"
 
