@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 # Benches run by signoff find the project's Python packages first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test lane lane-full lane-compare blocks leg-corners logic reset flow model-params figures signoff clean wire-sweep power area corner-figures
+.PHONY: all netlists venv test lane lane-full lane-compare char-step blocks leg-corners logic reset flow model-params figures signoff clean wire-sweep power area corner-figures
 
 all: netlists
 
@@ -43,6 +43,24 @@ lane-full: venv
 lane-compare: venv
 	TEXRA_LANE_MODE=compare signoff sim $(CONFIG) lane --corner tt --at wire_scale=1 \
 		--out build/signoff/lane-compare
+
+# Time step and fit start of the characterisation's PRBS run at ss_hot: the project's against
+# 1 ps steps and a fit from 1.2 ns, side by side, both trained on the project's file and compared
+# on the lane's bits. The log names the commit and ends with the verdict, failures too.
+CHAR_STEP := build/signoff/char-step
+
+char-step: venv
+	@mkdir -p $(CHAR_STEP); rm -rf $(CHAR_STEP)/run
+	@echo "commit $$(git describe --always --dirty) $$(git log -1 --format=%s)" > $(CHAR_STEP)/char_step.log.part
+	-TEXRA_LANE_MODE=char-step signoff sim $(CONFIG) lane --corner ss_hot --at wire_scale=1 \
+		--out $(CHAR_STEP)/run > $(CHAR_STEP)/signoff.log 2>&1
+	@cat $(CHAR_STEP)/run/spec/lane/*/command.log >> $(CHAR_STEP)/char_step.log.part 2>/dev/null || true
+	@if grep -q '^model_eye_difference_pct = ' $(CHAR_STEP)/char_step.log.part \
+		&& ! grep -q '^FAIL' $(CHAR_STEP)/char_step.log.part; then verdict=PASS; else verdict=FAIL; fi; \
+		echo "char-step: $$verdict" >> $(CHAR_STEP)/char_step.log.part; \
+		mv $(CHAR_STEP)/char_step.log.part $(CHAR_STEP)/char_step.log; \
+		grep -E '^(commit|[a-z_]+ = |FAIL|char-step:)' $(CHAR_STEP)/char_step.log; \
+		test $$verdict = PASS
 
 # Block benches at typical
 blocks: venv

@@ -44,6 +44,12 @@ COMPARE_STOP = 2.2e-9
 COMPARE_FROM = 1.2e-9
 COMPARE_LIMIT_PCT = 1.0
 
+# Reference time step and fit start of the characterisation's PRBS run, and how far the model
+# eye of the project's own may lie from it at ss_hot
+CHAR_STEP_REFERENCE_S = 1e-12
+CHAR_SETTLE_REFERENCE_S = 1.2e-9
+CHAR_STEP_LIMIT_PCT = 0.5
+
 # Aggressor patterns differ from the victim's PRBS7
 AGGRESSOR_SEEDS = (0x4A3D, 0x1B77)
 
@@ -610,6 +616,70 @@ def run_compare(env):
     return 0
 
 
+def run_char_step(env):
+    """Model eye on the lane's bits from the project's characterisation and from one with the
+    reference time step and fit start, both trained on the project's file."""
+    corner = env["corner"]
+    folder = env["run_dir"] / "char_step"
+    settings = {"project": (model.PRBS_MAX_STEP_S, model.PRBS_SETTLE_S),
+                "reference": (CHAR_STEP_REFERENCE_S, CHAR_SETTLE_REFERENCE_S)}
+    log(f"corner {corner}, two characterisations side by side: " + ", ".join(
+        f"{name} steps of at most {step * 1e12:g} ps and a fit from {settle * 1e9:g} ns"
+        for name, (step, settle) in settings.items()))
+
+    # Both characterisations and the Verilator build at once
+    running = {name: steps.Step(f"characterise_{name}", folder, model.characterise, env,
+                                folder / name, None, "wire_scale", step, settle)
+               for name, (step, settle) in settings.items()}
+    build = steps.Step("build_link_run", folder, model.build_step, folder / "verilator")
+    try:
+        results = {name: step.result(log) for name, step in running.items()}
+        binary = build.result(log)
+    finally:
+        for step in list(running.values()) + [build]:
+            step.stop()
+    for name, result in results.items():
+        log(f"{name}: PRBS run {result['prbs_cpu_s']:.0f} CPU s, characterisation "
+            f"{result['cpu']['total']:.0f} CPU s, fit residual {1e3 * result['fit_residual_v']:.2f} "
+            f"mV rms, own-run eye {1e3 * result['fit_eye_v']:.2f} mV on transistors and "
+            f"{1e3 * result['fit_model_eye_v']:.2f} mV replayed")
+
+    # Train on the project's file, then both files on the lane's bits, codes and launches
+    trained = model.calibrate_and_train(env, folder / "train", results["project"]["params_path"],
+                                        binary)
+    codes = model.converged_codes(trained)
+    launches = trained["launches_s"]
+    sources = clock_sources()
+    near_phase = (sources["ck8"] + results["project"]["near_phase_s"]) % UI
+    sent, _, _ = stimulus({"sources": sources, "launches": launches}, near_phase, RUN_BITS * UI)
+    eyes = {name: model.model_eye(result["params_path"], codes, sent, launches,
+                                  folder=folder / f"eye_{name}", binary=binary)
+            for name, result in results.items()}
+    difference = 100 * abs(eyes["project"] - eyes["reference"]) / eyes["reference"]
+    log(f"trained codes {codes}, launches {launches[0] * 1e12:.1f} and {launches[1] * 1e12:.1f} ps, "
+        f"model eye {eyes['project'] * 1e3:.2f} mV from the project's file and "
+        f"{eyes['reference'] * 1e3:.2f} mV from the reference, {difference:.3f}% apart")
+
+    # Figures
+    for name, (step, settle) in settings.items():
+        result = results[name]
+        print(f"{name}_step_ps = {step * 1e12:g}")
+        print(f"{name}_fit_start_ns = {settle * 1e9:g}")
+        print(f"{name}_prbs_cpu_s = {result['prbs_cpu_s']:.0f}")
+        print(f"{name}_characterisation_cpu_s = {result['cpu']['total']:.0f}")
+        print(f"{name}_fit_residual_mv = {1e3 * result['fit_residual_v']:.2f}")
+        print(f"{name}_fit_eye_mv = {1e3 * result['fit_eye_v']:.2f}")
+        print(f"{name}_fit_model_eye_mv = {1e3 * result['fit_model_eye_v']:.2f}")
+        print(f"{name}_model_eye_mv = {1e3 * eyes[name]:.3f}")
+    print(f"model_eye_difference_pct = {difference:.3f}")
+    print(f"cpu_s = {model.cpu_now():.0f}")
+    if difference > CHAR_STEP_LIMIT_PCT:
+        print(f"FAIL the project's step and fit start move the model eye by {difference:.3f}%, "
+              f"more than {CHAR_STEP_LIMIT_PCT:g}%")
+        return 1
+    return 0
+
+
 def run_model(env):
     """Characterise, calibrate and train, then measure the driver on transistors at the codes."""
     corner = env["corner"]
@@ -737,7 +807,8 @@ def model_figures(env, folder):
 
 
 def main(argv):
-    modes = {"lane": run_lane, "full": run_full, "compare": run_compare, "model": run_model}
+    modes = {"lane": run_lane, "full": run_full, "compare": run_compare, "model": run_model,
+             "char-step": run_char_step}
     if len(argv) != 2 or argv[1] not in modes:
         print(f"FAIL usage: lane.py MODE, with MODE one of {', '.join(modes)}")
         return 2

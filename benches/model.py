@@ -70,8 +70,9 @@ def check_params(params):
         if not 0 <= params[name] < CODES:
             raise ModelError(f"{name} {params[name]} is not a trim code")
     lengths = {len(params[name]) for name in PULSES}
-    if len(lengths) != 1 or lengths.pop() % int(params["samples_per_ui"]):
-        raise ModelError("pulse records must hold whole UIs of equal length")
+    length = lengths.pop()
+    if lengths or length == 0 or length % int(params["samples_per_ui"]):
+        raise ModelError("response records must hold whole UIs of equal length")
 
     # One settled swing for both edges
     settled = params["leg_rise_v"][-1]
