@@ -174,28 +174,37 @@ PAD_F = 150e-15
 CK8_PERIOD_S = clocking.CK8_PERIOD
 IREF_A = 20e-6
 IREF_SHUNT_OHM = 1e6
-# The PRBS run takes steps of up to 3 ps, where the lane takes 1 ps
-PRBS_MAX_STEP_S = 3e-12
+# The PRBS run takes steps of up to 1.5 ps, where the lane takes 1 ps, and its fit starts at
+# 1.2 ns. At ss_hot make char-step put the model eye on the lane's bits 0.22% from that of 1 ps
+# steps, against 0.54% at 2 ps, both fitted from 1.2 ns, and 1.73% at 3 ps fitted from 0.5 ns.
+# A fit from 0.5 ns moved it by 0.57% even at 1 ps, because the run starts from zero.
+PRBS_MAX_STEP_S = 1.5e-12
 
 # Even and odd bits change this long after ck8 rises at the ffe_mux clock pins, about where
 # the serializer delivers them in the lane, so the first retiming latches hold
 STREAM_CHANGE_S = 85e-12
 
 # The run starts from zero with the receiver at its settled voltages, and the near end carries
-# the sent bits from 0.5 ns on. The fit takes 127 bits after a full history, and the run is as
-# long as that needs from the fit start.
-PRBS_SETTLE_S = 0.5e-9
+# the sent bits from 0.5 ns on. The fit takes 127 bits after a full history.
+PRBS_SETTLE_S = 1.2e-9
 FIT_BITS = 127
-
-# The eye check samples each fitted bit from its boundary to this many UIs later, which holds
-# the channel's delay, and the run goes on that long after the last fitted bit
-EYE_UIS = 5
 
 # The run sends PRBS31 from a fixed seed, not PRBS7. In PRBS7 the transition at each boundary
 # equals the bit six UIs later (b[n] = b[n-6] xor b[n-7]), so the bits cannot tell a rise from a
 # fall more than six UIs back and the fit is rank deficient; PRBS15 fails the same way beyond
 # 14 UIs.
 FIT_SEED = 0x1B774A3D
+
+# The fitted bits and their history are one stretch of that PRBS31 whatever the fit start, so
+# that runs with different fit starts fit the same bits. The run leads in with as many of the
+# bits before the stretch as reach the fit start, at most FIT_LEAD_BITS.
+FIT_LEAD_BITS = 32
+
+# After the stretch the run goes on for the near end's lag behind the streams, at most
+# LATENCY_UIS, and for EYE_UIS more, over which the eye check samples each fitted bit from its
+# boundary on to hold the channel's delay
+LATENCY_UIS = 8
+EYE_UIS = 4
 
 # Largest difference between the eye of the fitted responses and the transistor eye of the
 # same run, in percent of the transistor eye
@@ -359,19 +368,20 @@ def edge_columns(bits, rows, ages):
     return [column.astype(float) for column in rising + falling]
 
 
-def fit_edges(instants, far, near, start, sent, legs=LEGS, ui_s=UI_S,
+def fit_edges(instants, far, near, start, sent, fit_from, legs=LEGS, ui_s=UI_S,
               samples_per_ui=SAMPLES_PER_UI, uis=PULSE_UIS, count=FIT_BITS):
     """Per-leg rising and falling edge responses by a least-squares fit of the far end.
 
     The bits are read from the near end's sign in the middle of each UI and must equal the
     bits sent (0 and 1, in the order sent) at one latency over every UI after start. t = 0
-    is the mean phase of the near end's zero crossings after start. The fit takes the first
-    count UIs that have uis - 1 UIs of history. For each sample of the UI, the far end at
-    that sample of each fitted UI is fitted by a constant, the settled swing L times the bit
-    uis - 1 UIs back, and one weight for a rising and one for a falling transition at each
-    of the uis - 1 boundaries up to the sample. L is the mean over the samples of a first
-    fit, and is then held for a second. The records hold the weights over legs, and their
-    last UI holds the settled values +L and -L over legs, so each is uis UIs long.
+    is the mean phase of the near end's zero crossings after start. The fit takes the count
+    UIs that follow a history of uis - 1 UIs starting with sent bit fit_from, which must
+    reach the near end after start. For each sample of the UI, the far end at that sample of
+    each fitted UI is fitted by a constant, the settled swing L times the bit uis - 1 UIs
+    back, and one weight for a rising and one for a falling transition at each of the
+    uis - 1 boundaries up to the sample. L is the mean over the samples of a first fit, and
+    is then held for a second. The records hold the weights over legs, and their last UI
+    holds the settled values +L and -L over legs, so each is uis UIs long.
 
     Returns a dict with the records (rise, fall), the boundary phase, the rms residual, the
     near end's bits from UI first on (bits, first), the fitted indices into them (rows), the
@@ -408,10 +418,19 @@ def fit_edges(instants, far, near, start, sent, legs=LEGS, ui_s=UI_S,
         f"crossings within {1e12 * np.abs(spread).max():.1f} ps of their mean phase, "
         f"smallest mid-UI level {1e3 * np.abs(middle).min():.1f} mV")
 
-    # Far end at every sample of every UI
-    rows = np.arange(history, history + count)
+    # Fitted UIs, from the one that carries sent bit fit_from on
+    if isinstance(fit_from, bool) or not isinstance(fit_from, (int, np.integer)) or fit_from < 0:
+        raise ModelError(f"the fit's first sent bit must be a whole number, not {fit_from!r}")
+    begin = fit_from + latency - first
+    if begin < 0:
+        raise ModelError(f"sent bit {fit_from}, where the fitted history starts, reaches the near "
+                         f"end {-begin} UIs before the fit start")
+    rows = np.arange(begin + history, begin + history + count)
     if rows[-1] >= len(bits):
-        raise ModelError(f"{len(bits) - history} UIs with a whole history, fewer than {count}")
+        raise ModelError(f"the near end carries {len(bits) - begin - history} UIs after the "
+                         f"fitted history, fewer than {count}")
+
+    # Far end at every sample of every UI
     offsets = np.arange(samples_per_ui) * ui_s / samples_per_ui
     far_grid = np.interp(boundaries[:, None] + offsets[None, :], instants, far)
     far_samples = far_grid[rows]
@@ -582,17 +601,21 @@ def prbs_edges(env, folder, receiver, code_p, code_n, transform=None, stream_sca
     if transform is not None:
         netlists = transform(netlists)
 
-    # Enough bits for the fitted ones and their history after the fit start
+    # Lead in to the fit start, then the fitted stretch and the tail
     first_change = receiver["ck_rise_s"] + STREAM_CHANGE_S
-    count = math.ceil((settle_s - first_change) / UI_S) + PULSE_UIS - 1 + FIT_BITS + EYE_UIS + 2
-    bits = prbs(31, FIT_SEED, count)
+    lead = max(math.ceil((settle_s - first_change) / UI_S), 0)
+    if lead > FIT_LEAD_BITS:
+        raise ModelError(f"a fit from {settle_s * 1e9:g} ns needs {lead} bits of lead-in, more "
+                         f"than {FIT_LEAD_BITS}")
+    stretch = prbs(31, FIT_SEED, FIT_LEAD_BITS + PULSE_UIS - 1 + FIT_BITS + LATENCY_UIS + EYE_UIS)
+    bits = stretch[FIT_LEAD_BITS - lead:]
     stop = first_change + len(bits) * UI_S
     log(f"PRBS run of {len(bits)} bits, steps of at most {max_step_s * 1e12:g} ps, fit from "
         f"{settle_s * 1e9:g} ns")
     _, cpu = spice.run(folder, "prbs", prbs_deck(env, netlists, receiver, code_p, code_n, bits,
                                                  stop, stream_scale, max_step_s))
     instants, columns = spice.waves(folder, "prbs", ["vfar", "vnear"], stop)
-    fit = fit_edges(instants, columns["vfar"], columns["vnear"], settle_s, bits)
+    fit = fit_edges(instants, columns["vfar"], columns["vnear"], settle_s, bits, lead)
     return fit, cpu
 
 

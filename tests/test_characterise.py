@@ -102,7 +102,10 @@ def test_prbs_deck_runs_the_receiver_from_its_settled_state(tmp_path):
     assert "Xckrx ckp ckn iref ck8 ck8b vddip 0 ckrx" in text
     assert ".ic v(xckrx.in_bias)=0.455 v(xckrx.avg_ck)=0.35" in text
     assert "Xffe ev od ck8 ck8b pre preb main mainb post postb vddip 0 ffe_mux" in text
-    assert ".tran 1p 3000.0000p 0 3p uic" in text
+    assert f".tran 1p 3000.0000p 0 {model.PRBS_MAX_STEP_S * 1e12:g}p uic" in text
+    assert ".tran 1p 3000.0000p 0 1p uic" in model.prbs_deck(env, [tmp_path / "cells.spice"],
+                                                             receiver, 30, 31, bits, 3e-9,
+                                                             max_step_s=1e-12)
     assert "Rtp0 tp0 0 1000" in text and "Rtp1 tp1 vbench 1000" in text
     source = text[text.index("Bev evs 0 V=pwl(time,"):].split("\nR", 1)[0]
     numbers = [float(word) for word in source.replace("\n+", " ").replace(",", " ")

@@ -133,6 +133,10 @@ def test_writer_needs_sources(tmp_path):
 
 SENT = model.prbs(31, model.FIT_SEED, 200)
 
+# Sent bit where the fitted history starts; the tests' near end reaches the fit start at 0.2 ns
+# in UI 3
+FIT_FROM = 4
+
 
 def smooth_edge(height, centre, width):
     """A far-end edge from 0 to height, centred on centre seconds after the boundary."""
@@ -198,7 +202,7 @@ def crossing(record, level):
 def test_fit_edges_known_answer():
     say("PRBS fit: per-leg rise and fall are the link's edges over the legs, settling to +L and -L")
     instants, far, near = link_waves()
-    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
     assert fit["phase"] == pytest.approx(20e-12, abs=0.5e-12)
     ages = record_ages()
     assert np.allclose(fit["rise"], RISE(ages) / 24, atol=1e-6)
@@ -215,14 +219,14 @@ def test_fit_edges_known_answer():
 def test_fit_edges_keeps_each_edge_in_its_place():
     say("PRBS fit: the later, slower fall stays the fall, and swapping the edges swaps the records")
     instants, far, near = link_waves()
-    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
     level = 0.5 * 0.33 / 24
     assert crossing(fit["rise"], level) == pytest.approx(150e-12, abs=0.3e-12)
     assert crossing(fit["fall"], level) == pytest.approx(170e-12, abs=0.3e-12)
     late_rise = smooth_edge(0.33, 170e-12, 25e-12)
     early_fall = smooth_edge(-0.33, 150e-12, 15e-12)
     instants, far, near = link_waves(late_rise, early_fall)
-    swapped = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    swapped = model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
     assert np.allclose(swapped["rise"], -fit["fall"], atol=1e-6)
     assert np.allclose(swapped["fall"], -fit["rise"], atol=1e-6)
 
@@ -235,31 +239,54 @@ def test_fit_edges_refuses_prbs7():
         SENT = model.prbs(7, 0x7F, 200)
         instants, far, near = link_waves()
         with pytest.raises(model.ModelError, match="do not determine every weight"):
-            model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+            model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
     finally:
         SENT = kept
+
+
+def test_fit_edges_fits_the_same_bits_from_any_start():
+    say("PRBS fit: a later fit start with the same first sent bit fits the same UIs")
+    instants, far, near = link_waves()
+    early = model.fit_edges(instants, far, near, 0.2e-9, SENT, 10, legs=24)
+    late = model.fit_edges(instants, far, near, 0.6e-9, SENT, 10, legs=24)
+    assert np.array_equal(early["rows"] + early["first"], late["rows"] + late["first"])
+    assert early["first"] < late["first"]
+
+    # Only the mean phase of the crossings after the start moves, by far under a sample
+    assert np.allclose(early["rise"], late["rise"], atol=1e-9)
+    assert np.allclose(early["fall"], late["fall"], atol=1e-9)
+    moved = model.fit_edges(instants, far, near, 0.2e-9, SENT, 11, legs=24)
+    assert moved["rows"][0] == early["rows"][0] + 1
+
+
+@pytest.mark.parametrize("fit_from", [2, -1, 4.0, None, True, 70])
+def test_fit_edges_refuses_a_bad_first_bit(fit_from):
+    say(f"PRBS fit: a first sent bit of {fit_from!r} is before the fit start, garbled or too late")
+    instants, far, near = link_waves()
+    with pytest.raises(model.ModelError):
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, fit_from, legs=24)
 
 
 def test_fit_edges_refuses_an_inverted_far_end():
     say("PRBS fit: a far end that falls after a one has the wrong sign and fails")
     instants, far, near = link_waves(sign=-1.0)
     with pytest.raises(model.ModelError, match="settles .* lower after a one"):
-        model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
 
 
 def test_fit_edges_needs_a_toggling_near_end():
     say("PRBS fit: a silent near end or a run too short for the fit fails")
     instants, far, near = link_waves()
     with pytest.raises(model.ModelError):
-        model.fit_edges(instants, far, np.full_like(near, 0.3), 0.2e-9, SENT)
+        model.fit_edges(instants, far, np.full_like(near, 0.3), 0.2e-9, SENT, FIT_FROM)
     short = instants < 150 * model.UI_S
     with pytest.raises(model.ModelError, match="fewer than 127"):
-        model.fit_edges(instants[short], far[short], near[short], 0.2e-9, SENT)
+        model.fit_edges(instants[short], far[short], near[short], 0.2e-9, SENT, FIT_FROM)
     with pytest.raises(model.ModelError):
-        model.fit_edges(instants, far[:-1], near, 0.2e-9, SENT)
+        model.fit_edges(instants, far[:-1], near, 0.2e-9, SENT, FIT_FROM)
     far[5000] = np.nan
     with pytest.raises(model.ModelError):
-        model.fit_edges(instants, far, near, 0.2e-9, SENT)
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM)
 
 
 def test_fit_edges_catches_a_wrong_bit():
@@ -268,13 +295,13 @@ def test_fit_edges_catches_a_wrong_bit():
     wrong[100] = 1 - wrong[100]
     instants, far, near = link_waves(near_bits=wrong)
     with pytest.raises(model.ModelError, match=r"in 1 of \d+ UIs .* latency 0 UI .*UI 100\)"):
-        model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
 
 
 def test_fit_edges_passes_a_jittery_near_end():
     say("PRBS fit: a slow near end with large data-dependent jitter but the right bits passes")
     instants, far, near = link_waves(tau_s=1.15 * model.UI_S)
-    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
     phase = fit["phase"]
 
     # Check that crossings stray past a quarter UI and some UIs stay small in the middle
@@ -298,9 +325,9 @@ def test_fit_edges_passes_a_jittery_near_end():
 def test_fit_edges_sent_bits_shifted_by_one():
     say("PRBS fit: sent bits shifted by one whole bit match one UI later, a slip partway fails")
     instants, far, near = link_waves()
-    reference = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    reference = model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
     later = model.prbs(31, model.FIT_SEED, 201)[1:]
-    shifted = model.fit_edges(instants, far, near, 0.2e-9, later, legs=24)
+    shifted = model.fit_edges(instants, far, near, 0.2e-9, later, FIT_FROM - 1, legs=24)
     assert np.array_equal(shifted["rise"], reference["rise"])
     assert np.array_equal(shifted["fall"], reference["fall"])
     first = 3
@@ -316,7 +343,7 @@ def test_fit_edges_sent_bits_shifted_by_one():
     slipped = SENT[:90] + SENT[89:-1]
     instants, far, near = link_waves(near_bits=slipped)
     with pytest.raises(model.ModelError, match="differ from the sent bits"):
-        model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+        model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
 
 
 @pytest.mark.parametrize("sent", [None, [], "0110", [0, 1, 2] * 70, [0.5] * 200, SENT[:100],
@@ -325,7 +352,7 @@ def test_fit_edges_refuses_missing_or_garbled_sent_bits(sent):
     say(f"PRBS fit: sent bits {str(sent)[:24]} are refused")
     instants, far, near = link_waves()
     with pytest.raises(model.ModelError):
-        model.fit_edges(instants, far, near, 0.2e-9, sent, legs=24)
+        model.fit_edges(instants, far, near, 0.2e-9, sent, FIT_FROM, legs=24)
 
 
 # Replay of a run through the edge records, and the eye check of the fit
@@ -418,7 +445,7 @@ def test_best_eye_refuses_bad_input(case):
 
 def fitted(tmp_path, instants, far, near):
     """The fit of a run and its records as written to and read back from a file."""
-    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, legs=24)
+    fit = model.fit_edges(instants, far, near, 0.2e-9, SENT, FIT_FROM, legs=24)
     params = rectangular(0.01)
     params.update(leg_rise_v=fit["rise"], leg_fall_v=fit["fall"])
     return fit, model.read_params(write(tmp_path, params))
