@@ -573,6 +573,31 @@ def test_model_refuses_garbled_file(tmp_path, evaluator):
                         model.prbs(7, 0x7F, 300), [0.0, 0.0], folder=tmp_path / "g", binary=evaluator)
 
 
+@pytest.mark.parametrize("last_fall", ["-0.0099", "0.01", "-0.0100001"])
+def test_model_refuses_edges_that_end_apart(tmp_path, evaluator, last_fall):
+    say(f"the SystemVerilog reader stops on a fall that ends on {last_fall} against a rise at 0.01")
+    lines = write(tmp_path, rectangular(0.01)).read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("leg_fall_v "))
+    lines[index] = " ".join(lines[index].split()[:-1] + [last_fall])
+    path = tmp_path / "apart.txt"
+    path.write_text("\n".join(lines) + "\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    model.write_stimulus(folder / "stimulus.txt", model.prbs(7, 0x7F, 300),
+                         [model.prbs(15, seed, 300) for seed in model.AGGRESSOR_SEEDS], [0.0, 0.0], 40)
+    codes = model.code_arguments({"trim_p": 32, "trim_n": 32, "pre": 0, "post": 0})
+    with pytest.raises(model.ModelError, match="one positive swing and its negative"):
+        model.run_command([str(evaluator), "+eval", f"+params={path}", "+stimulus=stimulus.txt"]
+                          + codes, folder, "apart")
+
+    # The same file with the fall ending on -0.01 runs
+    lines[index] = " ".join(lines[index].split()[:-1] + ["-0.01"])
+    path.write_text("\n".join(lines) + "\n")
+    output, _ = model.run_command([str(evaluator), "+eval", f"+params={path}",
+                                   "+stimulus=stimulus.txt"] + codes, folder, "together")
+    assert model.parse_eval(output)["eye_height_v"] == pytest.approx(0.24, rel=1e-6)
+
+
 def test_shunt_pads_known_answer():
     say("a 150 fF shunt on a matched through gives S21 = 2 / (2 + j w C Z0), port order kept")
     import skrf
