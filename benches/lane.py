@@ -425,6 +425,34 @@ def lane_deck(env, setup, driver, name, switching, probes):
     return text, sent
 
 
+def pad_latency(instants, near, sent, near_phase, start, stop):
+    """UIs from the run's time origin to the pad: the near end carries sent[m - latency] in the
+    UI that starts at near_phase + m * UI."""
+    first = math.ceil((start - near_phase) / UI)
+    last = math.floor((stop - near_phase) / UI) - 1
+    if last < first:
+        raise LaneFailure("the near end holds no whole UI in the compare window")
+    boundaries = near_phase + np.arange(first, last + 1) * UI
+    try:
+        measure.check_waveform(instants, near)
+        middle = np.interp(boundaries + UI / 2, instants, near)
+        return model.match_sent_bits((middle > 0).astype(int), first, sent)
+    except (model.ModelError, measure.MeasureError, ValueError) as exc:
+        raise LaneFailure(f"the near end does not carry the sent bits: {exc}") from exc
+
+
+def model_aggressors(count, latency):
+    """Each aggressor's bits in the model's order: bit j meets victim bit j.
+
+    The lane's aggressor pair sends its bit k from near_phase + launch + (k - 1) UI, and victim
+    bit j leaves the pad at near_phase + (j + latency) UI, so the bit that the model must place
+    launch after victim bit j is bit j + latency + 1 of the pattern.
+    """
+    if latency < 0 or count < 1:
+        raise LaneFailure(f"no aggressor bits for {count} victim bits at latency {latency}")
+    return [prbs(15, seed, count + latency + 1)[latency + 1:] for seed in AGGRESSOR_SEEDS]
+
+
 def lane_figures(env, setup, instants, columns, sent):
     """Eye, energy and ck8 duty cycle over the compared bits of a whole-lane run."""
     vdd = env["vdd"]
@@ -482,13 +510,19 @@ def run_lane(env, driver="grouped"):
     energy, duty = result["energy"], result["duty"]
     origin = setup["sources"]["byte"]
 
-    # Model eye on the same bits, codes and launches
+    # Model eye on the same bits, codes and launches, with the aggressor bits that meet each
+    # victim bit in this run, up to the last compared bit
     codes = {"trim_p": setup["code_p"], "trim_n": setup["code_n"], "pre": setup["pre"],
              "post": setup["post"]}
+    latency = pad_latency(instants, columns["vnear"], sent, setup["near_phase"], SETTLE, stop)
+    last = int(result["indices"][-1] - result["latency"])
+    log(f"the pad carries sent bit j in UI j + {latency} of the run; the model compares sent bits "
+        f"up to {last}, as the lane does")
     # The training's own build holds the model's evaluation top
     try:
-        model_height = model.model_eye(setup["trained"]["params_path"], codes, sent,
-                                       setup["launches"], folder=env["run_dir"] / "model_eye",
+        model_height = model.model_eye(setup["trained"]["params_path"], codes, sent[:last + 2],
+                                       setup["launches"], model_aggressors(len(sent), latency),
+                                       folder=env["run_dir"] / "model_eye",
                                        binary=setup["trained"]["binary"])
     except (model.ModelError, OSError) as exc:
         raise LaneFailure(f"model eye failed: {exc}") from exc

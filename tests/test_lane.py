@@ -200,3 +200,56 @@ def test_held_wave_holds_its_last_level(tmp_path):
               if line.split()[:1] in (["early"], ["mid"], ["late"])}
     assert values == {"early": pytest.approx(0.0, abs=1e-9), "mid": pytest.approx(0.35),
                       "late": pytest.approx(0.7)}
+
+
+def near_end(sent, latency, near_phase, stop, level=0.3):
+    """Near end that carries sent[m - latency] over the UI from near_phase + m UI, 5 ps edges."""
+    import numpy as np
+    instants = np.arange(0.0, stop, 0.25e-12)
+    index = np.floor((instants - near_phase) / lane.UI).astype(int) - latency
+    inside = (index >= 0) & (index < len(sent))
+    levels = np.where(inside, np.take(sent, np.clip(index, 0, len(sent) - 1)), 0) * 2 - 1.0
+    ramp = np.clip(((instants - near_phase) % lane.UI) / 5e-12, 0, 1)
+    previous = np.roll(levels, int(lane.UI / 0.25e-12))
+    return instants, level * (previous + (levels - previous) * ramp)
+
+
+@pytest.mark.parametrize("latency", [15, 16])
+def test_pad_latency_known_answer(latency):
+    print(f"lane: a near end that carries sent bit j in UI j + {latency} reads latency {latency}")
+    sent = lane.prbs(7, 0x7F, 190)
+    instants, near = near_end(sent, latency, 56e-12, lane.RUN_BITS * lane.UI)
+    assert lane.pad_latency(instants, near, sent, 56e-12, lane.SETTLE,
+                            lane.RUN_BITS * lane.UI) == latency
+
+
+def test_pad_latency_refuses_inverted_or_garbled_near_end():
+    print("lane: an inverted or unreadable near end gives no latency")
+    import numpy as np
+    sent = lane.prbs(7, 0x7F, 190)
+    instants, near = near_end(sent, 15, 56e-12, lane.RUN_BITS * lane.UI)
+    with pytest.raises(lane.LaneFailure):
+        lane.pad_latency(instants, -near, sent, 56e-12, lane.SETTLE, lane.RUN_BITS * lane.UI)
+    garbled = near.copy()
+    garbled[len(garbled) // 2] = np.nan
+    with pytest.raises(lane.LaneFailure):
+        lane.pad_latency(instants, garbled, sent, 56e-12, lane.SETTLE, lane.RUN_BITS * lane.UI)
+    with pytest.raises(lane.LaneFailure):
+        lane.pad_latency(instants, near, sent, 56e-12, 5e-9, 4e-9)
+
+
+def test_model_aggressors_meet_the_victim_bits_of_the_lane():
+    print("lane: the model's aggressor bit j is the lane's bit that starts launch after victim bit j")
+    near_phase, launch, latency = 56e-12, 27e-12, 15
+    first_edge = near_phase + launch - lane.UI
+    patterns = [lane.prbs(15, seed, 300) for seed in lane.AGGRESSOR_SEEDS]
+    aligned = lane.model_aggressors(120, latency)
+    for pattern, bits in zip(patterns, aligned):
+        assert len(bits) == 120
+        for j in (0, 1, 57, 119):
+            victim_boundary = near_phase + (j + latency) * lane.UI
+            k = round((victim_boundary + launch - first_edge) / lane.UI)
+            assert bits[j] == pattern[k]
+    assert aligned[0] != lane.model_aggressors(120, latency + 1)[0]
+    with pytest.raises(lane.LaneFailure):
+        lane.model_aggressors(120, -1)
