@@ -321,8 +321,9 @@ for is not built yet, the last column names the row or bench that will cover it.
        error was 18.5% against 20%.
      - medium
      - Rising and falling edge responses, and a fit judged by the eye it predicts on its own run.
-     - Not built yet. The ``model`` bench's replay of its own PRBS run, and a project row holding
-       ``model_eye_error_pct`` within 10% at every corner.
+     - The characterisation's replay of its own PRBS run in the ``lane`` and ``model`` benches
+       (``fit_eye_error_pct``, within 5% or the bench fails), and project row
+       ``model_agreement_tight`` (10% at every corner) on the ``lane`` bench
    * - 25
      - Folding the zout, rl, ffe and xtalk benches into the model and lane benches would leave ten
        binding rows and four stretch rows with no bench.
@@ -351,15 +352,47 @@ for is not built yet, the last column names the row or bench that will cover it.
      - medium
      - The characterisation replays its own run's bits through the fitted model and fails when the
        eye height differs from the transistor eye by more than 5%.
-     - Not built yet. The ``model`` bench's replay check.
+     - The replay check of the characterisation in the ``lane`` and ``model`` benches, with its
+       tests in ``tests/test_model.py``
    * - 29
      - Two 16 Gb/s bits back to back make a fall and a rise at mid-bit that the driver never makes,
        which cancels only for a symmetric driver.
      - medium
      - A lower rate places the rising response at each rising transition and the falling response
        at each falling one.
-     - Not built yet. The ``model`` bench's convergence rows at 8 and 4 Gb/s, and the 8 Gb/s lane
-       make target with its model eye error.
+     - The model places each response at its own transition (``tests/test_model.py``, unequal
+       edges each at their own transition). Not built yet: the ``model`` bench's convergence rows
+       at 8 and 4 Gb/s, and the 8 Gb/s lane make target with its model eye error.
+   * - 30
+     - The characterisation's PRBS run took 3 ps steps and fitted from 0.5 ns, each checked at tt
+       only. At ss_hot the step alone moved the model eye by about 1%, while the agreement row had
+       0.2% of headroom there.
+     - high
+     - The step and fit start are chosen by a recorded run at ss_hot against 1 ps steps and a fit
+       from 1.2 ns, and may move the model eye by at most 0.5%. The double-edge model and the 10%
+       project row give the agreement real headroom.
+     - ``make char-step`` (README, Model), and rows ``model_agreement`` and
+       ``model_agreement_tight`` on the ``lane`` bench
+   * - 32
+     - The model files' digest covered ``circuits/`` only, so a change to the channel or to the
+       characterisation left the logic bench on old responses with no warning.
+     - low
+     - The digest covers ``circuits/``, ``channel/`` and the characterising modules in
+       ``benches/``, and the logic bench fails on any difference.
+     - ``logic`` bench, ``tests/test_provenance.py`` and ``tests/test_logic.py``
+   * - 33
+     - With every wire load doubled at ss_hot the far-end eye fell from 176.6 to 112.9 mV and the
+       near end's smallest mid-UI level from 251.1 to 137.7 mV, because the leg's stages no longer
+       settled in a UI. The model eye there was 57.7% off and training's 64 mV margin was the
+       model's own figure.
+     - high
+     - The leg's data node drives both switch drivers, the pull-down drivers are gated by a rail
+       that only an active leg powers, and the select mux and restore stages are lvt
+       (``doc/failures.rst``). The model's agreement is held with doubled wire loads as well.
+     - Project rows ``wire2x_eye_height_ss_hot`` (140 mV), ``wire2x_eye_height_ss_cold``
+       (190 mV), ``wire2x_model_agreement`` (20%) and ``wire2x_training`` on the ``lane`` and
+       ``model`` benches; the near end's mid-UI level is printed by both benches as
+       ``near_mid_ui_min_mv``
 
 The same review found two faults of process in the sign-off. Benches shared their corner
 characterisation, receiver settling and Verilator builds through a result cache, and a reused
