@@ -371,7 +371,7 @@ for is not built yet, the last column names the row or bench that will cover it.
      - The step and fit start are chosen by a recorded run at ss_hot against 1 ps steps and a fit
        from 1.2 ns, and may move the model eye by at most 0.5%. The double-edge model and the 10%
        project row give the agreement real headroom.
-     - ``make char-step`` (README, Model), and rows ``model_agreement`` and
+     - ``make char-step`` (README, Characterisation step and fit start), and rows ``model_agreement`` and
        ``model_agreement_tight`` on the ``lane`` bench
    * - 32
      - The model files' digest covered ``circuits/`` only, so a change to the channel or to the

@@ -501,3 +501,18 @@ In ``signoff sim`` of the lane at commit 4106759 the near end's smallest mid-UI 
 with doubled wire loads at ss_cold the eye is 247.2 mV. The energy at tt is 0.3816 pJ/bit against
 0.373 before, and the tap buffer's edge at the leg inputs at ss_hot is 19.15 ps against 18.24 ps,
 because the lvt mux inputs load it more.
+
+Model judged on other crosstalk than the lane's
+-----------------------------------------------
+With the double-edge model, ``signoff sim`` of the lane at ss_hot at commit 761a64e read a model eye
+of 214.6 mV against 245.5 mV on transistors, 12.6% apart, at the trained pair (0, 5), while the fit's
+replay of its own PRBS run agreed within 0.19%. A run of the same lane deck with the aggressors quiet
+gave a far-end eye of 299.8 mV, and the model's victim alone, superposed in the lane's own time,
+296.5 mV; the model's crosstalk waveform matched the difference of the two transistor runs with a
+correlation of 1.000 and an amplitude ratio of 1.035. The fault was in the comparison. The lane's
+aggressors start sending at the start of the run, and sent bit j reaches the pad about 15 UIs later,
+but the model eye placed aggressor bit j beside victim bit j, so it was judged on another crosstalk
+than the transistors saw. The lane now reads the pad latency from its own near end and gives the
+model the aggressor bits that meet each victim bit, up to the last bit that it compares. On the same
+run the model eye is 248.9 mV, 1.4% from the transistor eye, and with doubled wire loads 222.0 mV
+against 206.9 mV, 7.3% apart, where it read 17.2%.

@@ -110,6 +110,25 @@ is large. `doc/failures.rst` keeps the note. The model eye at ss_hot is 19.8% fr
 eye, at the edge of its 20% row, and with every wire load doubled at ss_hot it is 57.7% off, where
 no row holds it. `doc/wire_load_study.rst` gives the wire-load study from the same run.
 
+### Characterisation step and fit start
+
+The characterisation's PRBS run takes steps of up to 1.5 ps and fits the rising and falling edge
+responses from 1.2 ns on. `make char-step` checks that choice at ss_hot. It characterises the
+corner twice side by side, once with these settings and once with 1 ps steps, trains on the first
+parameter file, and compares the model eye of both files on the lane's 190 PRBS7 bits at the trained
+codes and aggressor launches. The choice may move the model eye by at most 0.5%.
+
+| Run | Steps, fit start | PRBS run | Model eye at (0, 5) | Apart |
+|---|---|---|---|---|
+| `make char-step` at commit 5ed1b83 | 1.5 ps, 1.2 ns | 130 CPU s | 218.92 mV | 0.29% (PASS) |
+| the same run, reference | 1 ps, 1.2 ns | 179 CPU s | 219.56 mV | |
+
+Earlier runs of the same target, on working trees with the leg as it was before commit 4106759,
+put 2 ps steps 0.54% and 3 ps steps fitted from 0.5 ns 1.73% from the reference, and a fit from
+0.5 ns 0.57% from it even at 1 ps, because the run starts from zero. The model eyes of this table use the model's own aggressor
+patterns, so they differ from the lane bench's model eye, which takes the aggressor bits that meet
+each victim bit in the transistor run.
+
 ### CPU time and verdict
 
 That `.ci/run` took 26.3 minutes (1575 s) on 8 cores: 1.6 for the set-up and the tests, 19.3 for
@@ -218,6 +237,7 @@ by make on first use.
 | `make power` | runs each block on its own supply at typical (not in CI) and writes `doc/power.txt` |
 | `make area` | writes the analog area estimate to `doc/area.txt` |
 | `make corner-figures SIGNOFF_SPEC=... SIGNOFF_RUN=...` | draws the eyes at every corner, the tap plot and the return loss from a sign-off's folders |
+| `make char-step` | checks the characterisation's time step and fit start at ss_hot against 1 ps steps and a fit from 1.2 ns (not in CI) |
 | `make model-params` | writes the model parameter files of the four corners into `tests/cases/`, each with the digest of the circuits it came from |
 | `make figures` | redraws the eye and channel plots from the latest typical runs |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/texra.toml` |
