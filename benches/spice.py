@@ -36,6 +36,10 @@ class FailedRun(SpiceError):
         super().__init__(message)
         self.cpu = cpu
 
+    # Rebuild from both fields, so that a step can hand the failure back through a pickle
+    def __reduce__(self):
+        return type(self), (str(self), self.cpu)
+
 
 def number(text, what):
     try:

@@ -125,8 +125,9 @@ Ndata_n data data_b vss vss nmos_lvt l=20n nfin=8 asej={junction_area(8)} adej={
 Ndata_p data data_b vdd vdd pmos_lvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} m={legs}
 
 * Gate the pull-down drivers from a rail that only an active leg powers
-* An idle leg holds data low, so its pull-up drivers are off by logic and its pull-down
-* drivers find nrail at vss. The rail pmos is shared by all seven drivers and stays on.
+* An idle leg holds data low, so its pull-up drivers are off by logic. Its pull-down drivers
+* lose their rail, and the keepers below hold their outputs at vss, because a pmos cannot
+* pull a gate below its threshold. The rail pmos is shared by all seven drivers and stays on.
 Nrail_inv_n active_b active vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Nrail_inv_p active_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Nrail_n nrail active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
@@ -203,6 +204,15 @@ Ngate_n5_p1 gate_n5_stack tn5_b nrail vdd pmos_rvt l=20n nfin=4 asej={junction_a
 Ngate_n5_p2 gate_n5 data gate_n5_stack vdd pmos_rvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} m={legs}
 Ngate_n5_n1 gate_n5 data vss vss nmos_rvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} m={legs}
 Ngate_n5_n2 gate_n5 tn5_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+
+* Hold every pull-down gate low in an idle leg
+Nkeep_n_base gate_n_base active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nkeep_n_0 gate_n0 active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nkeep_n_1 gate_n1 active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nkeep_n_2 gate_n2 active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nkeep_n_3 gate_n3 active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nkeep_n_4 gate_n4 active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nkeep_n_5 gate_n5 active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 
 * Pull-up branches, resistors on the pad side to keep the switch drains off the pad node
 * Each resistor is its branch's share of 1200 ohm less the switch at tt, so the branches

@@ -22,7 +22,7 @@ def test_every_element_carries_the_multiplier():
     assert ".subckt leg_group " in copy and copy.splitlines()[1].endswith(" legs=1")
     assert ".ends leg_group" in copy and "sst_leg" not in copy.replace("* SST unit leg", "")
     lines = element_lines(copy)
-    assert len(lines) == len(element_lines(original)) == 186
+    assert len(lines) == len(element_lines(original)) == 193
     assert all("m={legs}" in line.partition(";")[0] for line in lines)
 
 

@@ -118,3 +118,17 @@ def test_function_of_the_running_script_is_refused(tmp_path):
     local.__module__ = "__main__"
     with pytest.raises(steps.StepError, match="cannot import"):
         steps.Step("script", tmp_path, local)
+
+
+def steps_raise_failed_run():
+    import spice
+    raise spice.FailedRun("ngspice deck failed", 12.5)
+
+
+def test_failed_run_comes_back_whole(tmp_path):
+    print("steps: a failed ngspice run comes back with its message and its CPU")
+    import spice
+    step = steps.Step("failed_run", tmp_path, steps_raise_failed_run)
+    with pytest.raises(spice.FailedRun, match="ngspice deck failed") as raised:
+        step.result()
+    assert raised.value.cpu == 12.5
