@@ -174,11 +174,11 @@ PAD_F = 150e-15
 CK8_PERIOD_S = clocking.CK8_PERIOD
 IREF_A = 20e-6
 IREF_SHUNT_OHM = 1e6
-# The PRBS run takes steps of up to 1.5 ps, where the lane takes 1 ps, and its fit starts at
-# 1.2 ns. At ss_hot make char-step put the model eye on the lane's bits 0.22% from that of 1 ps
-# steps, against 0.54% at 2 ps, both fitted from 1.2 ns, and 1.73% at 3 ps fitted from 0.5 ns.
-# A fit from 0.5 ns moved it by 0.57% even at 1 ps, because the run starts from zero.
-PRBS_MAX_STEP_S = 1.5e-12
+# The PRBS run takes steps of up to 3 ps, where the lane takes 1 ps, and its fit starts at
+# 1.2 ns. At ss_hot make char-step put the model eye on the lane's bits 0.18% from that of 1 ps
+# steps, and 0.13% at 2 ps, both fitted from 1.2 ns. With the leg before its stages settled, 2 ps
+# moved it by 0.54%, and a fit from 0.5 ns by 0.57% even at 1 ps, because the run starts from zero.
+PRBS_MAX_STEP_S = 3e-12
 
 # Even and odd bits change this long after ck8 rises at the ffe_mux clock pins, about where
 # the serializer delivers them in the lane, so the first retiming latches hold
