@@ -112,22 +112,26 @@ no row holds it. `doc/wire_load_study.rst` gives the wire-load study from the sa
 
 ### Characterisation step and fit start
 
-The characterisation's PRBS run takes steps of up to 1.5 ps and fits the rising and falling edge
+The characterisation's PRBS run takes steps of up to 3 ps and fits the rising and falling edge
 responses from 1.2 ns on. `make char-step` checks that choice at ss_hot. It characterises the
 corner twice side by side, once with these settings and once with 1 ps steps, trains on the first
 parameter file, and compares the model eye of both files on the lane's 190 PRBS7 bits at the trained
 codes and aggressor launches. The choice may move the model eye by at most 0.5%.
 
-| Run | Steps, fit start | PRBS run | Model eye at (0, 5) | Apart |
+| Run of `make char-step` | Steps, fit start | PRBS run | Model eye | Apart from 1 ps |
 |---|---|---|---|---|
-| `make char-step` at commit 5ed1b83 | 1.5 ps, 1.2 ns | 130 CPU s | 218.92 mV | 0.29% (PASS) |
-| the same run, reference | 1 ps, 1.2 ns | 179 CPU s | 219.56 mV | |
+| commit f81e8df with the step constant at 3 ps, the code of commit cfe07da | 3 ps, 1.2 ns | 89 CPU s | 252.61 mV | 0.18% (PASS) |
+| commit f81e8df with the step constant at 2 ps | 2 ps, 1.2 ns | 116 CPU s | 252.47 mV | 0.13% (PASS) |
+| commit 5ed1b83, before the keepers of the idle leg | 1.5 ps, 1.2 ns | 130 CPU s | 218.92 mV | 0.29% (PASS) |
+| reference of the first two rows | 1 ps, 1.2 ns | 208 to 211 CPU s | 252.15 mV | |
 
+The first two rows trained to (0, 4) and the third to (0, 5), which is why its eye differs.
 Earlier runs of the same target, on working trees with the leg as it was before commit 4106759,
 put 2 ps steps 0.54% and 3 ps steps fitted from 0.5 ns 1.73% from the reference, and a fit from
-0.5 ns 0.57% from it even at 1 ps, because the run starts from zero. The model eyes of this table use the model's own aggressor
-patterns, so they differ from the lane bench's model eye, which takes the aggressor bits that meet
-each victim bit in the transistor run.
+0.5 ns 0.57% from it even at 1 ps, because the run starts from zero. The settled leg takes the
+step's error down, so the run now uses 3 ps. The model eyes of this table use the model's own
+aggressor patterns, so they differ from the lane bench's model eye, which takes the aggressor bits
+that meet each victim bit in the transistor run.
 
 ### CPU time and verdict
 
