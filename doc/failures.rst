@@ -516,3 +516,14 @@ than the transistors saw. The lane now reads the pad latency from its own near e
 model the aggressor bits that meet each victim bit, up to the last bit that it compares. On the same
 run the model eye is 248.9 mV, 1.4% from the transistor eye, and with doubled wire loads 222.0 mV
 against 206.9 mV, 7.3% apart, where it read 17.2%.
+
+Idle leg with floating pull-down gates
+--------------------------------------
+The first leg with a gated rail for its pull-down drivers (commit 4106759) left the seven pull-down
+gates of an idle leg floating: the rail is at vss there, but a pmos cannot pull a gate below its
+threshold. In the sign-off of commit 5ed1b83 the return-loss deck of the pull-up resistor fault
+found no operating point at ss_cold, and one seed of ``zout_mc`` stopped on a singular matrix at a
+pull-down gate. Each pull-down gate now has a one-fin keeper to vss driven from the inverted active
+signal, and the fault's deck converges. The same ``zout_mc`` seed still stopped on a time step too
+small 11 ps after the main stream's edge in the 48-leg driver, with steps of up to 10 ps, and ran
+clean at 5 ps, so the output impedance runs now take steps of up to 5 ps.
