@@ -128,8 +128,8 @@ Ndata_p data data_b vdd vdd pmos_lvt l=20n nfin=8 asej={junction_area(8)} adej={
 * An idle leg holds data low, so its pull-up drivers are off by logic. Its pull-down drivers
 * lose their rail, and the keepers below hold their outputs at vss, because a pmos cannot
 * pull a gate below its threshold. The rail pmos is shared by all seven drivers and stays on.
-Nrail_inv_n active_b active vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
-Nrail_inv_p active_b active vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
+Nrail_inv_n active_b active vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs} ; 2 fins for the rail pmos and seven keepers, where 1 fin left the static operating point of the return-loss decks unsolved at ff_cold
+Nrail_inv_p active_b active vdd vdd pmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} m={legs}
 Nrail_n nrail active_b vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} m={legs}
 Nrail_p nrail active_b vdd vdd pmos_lvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} m={legs} ; static, wide enough that the turn-on pmos below sets the edge
 

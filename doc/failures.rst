@@ -526,4 +526,9 @@ found no operating point at ss_cold, and one seed of ``zout_mc`` stopped on a si
 pull-down gate. Each pull-down gate now has a one-fin keeper to vss driven from the inverted active
 signal, and the fault's deck converges. The same ``zout_mc`` seed still stopped on a time step too
 small 11 ps after the main stream's edge in the 48-leg driver, with steps of up to 10 ps, and ran
-clean at 5 ps, so the output impedance runs now take steps of up to 5 ps.
+clean at 5 ps. In the sign-off of commit 9882ca7 the same fault's deck then found no operating
+point at ff_cold, while the deck without the keepers converged there. The inverter that makes the
+keepers' and the rail's gate signal had one fin under 19 fins of gates. With two fins the static
+point of each of the 52 return-loss decks of the sign-off of commit 9882ca7 converges, rows and
+faults at every corner and state. The ``zout_mc`` seed still stops with steps of up to 10 ps
+with that inverter, so the output impedance runs keep their 5 ps.
