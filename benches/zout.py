@@ -41,8 +41,8 @@ HOLD_S = 150e-12
 CHECK_S = 40e-12
 SAMPLE_BACK_S = 2e-12
 # At 10 ps one mismatch seed of the 48-leg driver at tt stopped on a time step too small
-# 11 ps after the main stream's edge, and ran clean at 5 ps
-MAX_STEP_S = 5e-12
+# 11 ps after the main stream's edge, and ran clean at 8, 7 and 5 ps with the same currents
+MAX_STEP_S = 8e-12
 VOLTAGE_SETTLED_V = 50e-6
 CURRENT_SETTLED = 2e-3
 

@@ -531,4 +531,8 @@ point at ff_cold, while the deck without the keepers converged there. The invert
 keepers' and the rail's gate signal had one fin under 19 fins of gates. With two fins the static
 point of each of the 52 return-loss decks of the sign-off of commit 9882ca7 converges, rows and
 faults at every corner and state. The ``zout_mc`` seed still stops with steps of up to 10 ps
-with that inverter, so the output impedance runs keep their 5 ps.
+with that inverter. On that seed's held-pad deck, steps of up to 10 ps also failed with
+trapezoidal integration, with gmin at 1e-11 and with the default sparse solver, while 8, 7 and 5 ps
+ran clean with end currents within 1 nA of each other, the 8 ps run in 97 CPU s against 131 CPU s
+at 5 ps. The output impedance runs take steps of up to 8 ps, and all eight seeds of ``zout_mc``
+ran at 8 ps with the same worst value, 49.24 ohm, as at 5 ps.
