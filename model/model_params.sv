@@ -28,11 +28,15 @@ package model_params;
   real leg_up_ohm[CODES], leg_down_ohm[CODES];
   real leg_rise_v[], leg_fall_v[], fext1_v[], fext2_v[];
 
+  // Keep the checks and readers out of line. Inlined at every call, they made up half of the
+  // C++ that Verilator compiles for each run on the model.
   function automatic bit finite(real value);
+    /*verilator no_inline_task*/
     return value == value && value - value == 0.0;
   endfunction
 
   function automatic void check_table(string name, real values[CODES], bit positive);
+    /*verilator no_inline_task*/
     foreach (values[code]) begin
       assert (finite(values[code]) && (!positive || values[code] > 0.0))
         else $fatal(1, "model_params: %s code %0d holds %g", name, code, values[code]);
@@ -40,6 +44,7 @@ package model_params;
   endfunction
 
   function automatic real scalar(int fd, string name, int count);
+    /*verilator no_inline_task*/
     real value;
     int status;
     assert (count == 1) else $fatal(1, "model_params: %s needs one value, not %0d", name, count);
@@ -50,6 +55,7 @@ package model_params;
   endfunction
 
   function automatic void read_values(int fd, string name, int count, ref real values[]);
+    /*verilator no_inline_task*/
     int status;
     values = new[count];
     foreach (values[i]) begin
@@ -60,6 +66,7 @@ package model_params;
   endfunction
 
   function automatic void read_table(int fd, string name, int count, ref real codes[CODES]);
+    /*verilator no_inline_task*/
     real values[];
     assert (count == CODES)
       else $fatal(1, "model_params: %s needs %0d values, not %0d", name, CODES, count);
