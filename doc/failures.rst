@@ -347,12 +347,17 @@ hr_mux gives 19 ps edges (20 to 80%) at ss_hot and tap_buf adds about 7 ps betwe
 falling edges, so the model's pulse was too sharp. The pulse is now fitted by least squares to a
 PRBS7 run through the real ffe_mux, tap_buf and grouped legs, one fit for each sample of the UI.
 
-Far end not linear in the bits at ss_hot (open)
------------------------------------------------
+Far end not linear in the bits at ss_hot
+----------------------------------------
 At ss_hot the best linear fit of the far end against the bits leaves 8.4 mV rms, against 1.8 mV or
 less at the other corners. Isolated bits and long runs come out 9 to 13 mV smaller than a linear
 model predicts, a compression at the driver that the model's superposition cannot hold. It costs
 about 5 to 15% of the eye agreement at ss_hot, inside the row's 20%.
+
+The model now fits a rising and a falling edge response, each placed at its own transition,
+and the resized leg settles within a UI. In the sign-off of commit d89204f the fit leaves
+0.94 mV rms at ss_hot (0.31 to 0.53 mV at the other corners), and the lane's model eye is 1.58%
+from the transistor eye there.
 
 Retiming latches half written with doubled wire loads
 -----------------------------------------------------
@@ -373,13 +378,18 @@ The crossing-spread bound and the mid-UI level bound only stood in for correct b
 compares the near-end bits with the sent PRBS7 bits at one latency and fails on any mismatch. At
 wire_scale 1 the fitted pulses of the four corners are unchanged to the bit.
 
-Training short of convergence with doubled wire loads (open)
-------------------------------------------------------------
+Training short of convergence with doubled wire loads
+-----------------------------------------------------
 At ss_hot with every wire load doubled, training on the model wins with a margin of 32 mV at pre 0,
 post 5 (commit 57eb457), under the 50 mV that it needs to converge, while the transistor lane at
 those codes gives 0 errors in 143 bits and a 104.1 mV eye. After the leg and hr_mux changes, in the
 sign-off of commit 6d6714c, the margin is 48 mV at the same pair and the lane gives 0 errors and a
 120.4 mV eye. No locked row holds training at doubled loads, and no circuit was resized for it.
+
+After the leg was resized for doubled wire loads, training converges with them at every corner,
+and a project row holds it. In the sign-off of commit d89204f the margins are 116, 94, 102 and
+126 mV at tt, ss_hot, ss_cold and ff_cold, and the lane at ss_hot gives 0 errors in 143 bits
+and a 203.94 mV eye at pre 0, post 4.
 
 One-fin data switches slow the hr_mux
 -------------------------------------
@@ -408,7 +418,8 @@ sign-off of commit 6d6714c the switching eye at tt is 279.36 mV, against 250.75 
 but the quiet eye grew more, to 342.14 mV, so the ratio fell from 0.898 to 0.816 against the stretch
 goal of 0.85 and the penalty rose from 28.6 to 62.8 mV. Training maximises the margin with both
 aggressors switching at the phase the model finds worst, which is the eye that the link sees, so the
-codes were left as training finds them. No circuit was changed for the ratio.
+codes were left as training finds them. No circuit was changed for the ratio. In the sign-off of
+commit d89204f the ratio is 0.818 and the penalty 64.3 mV, at the same codes.
 
 Receiver settling runs stopped short of rest
 --------------------------------------------
@@ -430,8 +441,8 @@ now starts from the settled receiver with ``uic``, fits from 0.5 ns on and takes
 3 ps with KLU, the comparator's trip search places fine time points only after each clock edge,
 and the receiver settles in one or two runs. A characterisation now takes 133 to 199 CPU s.
 
-Model eye far off at ss_hot with doubled wire loads (open)
-----------------------------------------------------------
+Model eye far off at ss_hot with doubled wire loads
+---------------------------------------------------
 In the sign-off of commit e7795f6, with every wire load doubled at ss_hot, the lane carried its 143
 bits without error with a 112.7 mV eye, but the model's eye on the same bits was 57.9% higher (at
 nominal loads the error there is 19.9%, against the 20% row). The model takes one symmetric pulse
@@ -439,6 +450,11 @@ per leg from a least-squares fit, and at ss_hot the pull-up and pull-down differ
 loads make worse. No row holds the model at doubled loads, so nothing fails, but training's margin
 of 64 mV there is the model's own figure. The plan's rising and falling edge responses, judged by a
 replay of the fit's own run, are the fix and are not built yet.
+
+Both are now built, and project rows hold the model within 10% of the lane at every corner and
+within 20% with doubled wire loads. In the sign-off of commit d89204f the model eye with doubled
+loads is 220.68 mV against 203.94 mV on transistors at ss_hot (8.21%) and 246.46 mV against
+242.86 mV at ss_cold (1.48%). At nominal loads the error is 1.58 to 2.48% over the corners.
 
 Flow on one thread in the sign-off
 ----------------------------------
