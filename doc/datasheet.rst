@@ -194,7 +194,7 @@ phase, and the 8 GHz nominal lies between the two ends. Its setup and hold margi
 
 The clock receiver holds the 8 GHz duty cycle with a loop that senses at the ``ffe_mux`` clock
 pins. It took 11.26 ns at ss_hot and 11.00 ns at ss_cold from power-up to a clock within 1% duty
-cycle (transistors, ``ckrx`` bench in the sign-off of commit 535138b). Allow the loop this time
+cycle (transistors, ``ckrx`` bench in the sign-off of commit d89204f). Allow the loop this time
 before you send data.
 
 Operating modes
@@ -354,7 +354,7 @@ the codes at (0, 0). The far end must therefore count margins for the 280 reques
 training. In this release that count came from the far-end sampler of the real-number model.
 
 These codes were found by calibration and training of the RTL on the model (model and RTL,
-``model`` bench, sign-off of commit 535138b). The ``lane`` bench characterises, calibrates and
+``model`` bench, sign-off of commit d89204f). The ``lane`` bench characterises, calibrates and
 trains on its own at each corner, and it found the same codes and margins.
 
 .. list-table::
@@ -372,39 +372,39 @@ trains on its own at each corner, and it found the same codes and margins.
      - 30
      - 31
      - 0, 3
-     - 120 mV
+     - 124 mV
    * - ss_hot
      - 32
      - 47
      - 47
-     - 0, 5
-     - 84 mV
+     - 0, 4
+     - 100 mV
    * - ss_cold
      - 32
      - 42
      - 42
      - 0, 4
-     - 102 mV
+     - 108 mV
    * - ff_cold
      - 32
      - 14
      - 15
      - 0, 3
-     - 136 mV
+     - 132 mV
 
-At nominal wire loads training picks no pre-cursor leg at any corner. With every wire load
-doubled it picks one only at ss_hot, where it trains (1, 5) (see Wire-load sensitivity).
+Training picks no pre-cursor leg at any corner. With every wire load doubled it picks the same
+pairs, with margins 6 to 8 mV smaller (see Wire-load sensitivity).
 
 .. figure:: figures/training_tt.png
 
    Margin of every (pre, post) pair in training at tt, with the winner (0, 3) marked (model and
-   RTL, ``model`` bench, sign-off of commit 535138b). The title names the equivalent ``signoff
+   RTL, ``model`` bench, sign-off of commit d89204f). The title names the equivalent ``signoff
    sim`` command.
 
 Results at every corner
 -----------------------
 
-Every figure in this table comes from the sign-off of commit 535138b, the whole sign-off (``signoff
+Every figure in this table comes from the sign-off of commit d89204f, the whole sign-off (``signoff
 run signoff/texra.toml``) that ``.ci/run`` made on a clean clone of that commit. The corners are tt
 (0.7 V, 25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C) and ff_cold (0.735 V, -40 C).
 Resistors and capacitors are at 1.15 times nominal at the slow corners and 0.85 at ff_cold, and
@@ -416,7 +416,7 @@ random jitter and 2 mV rms input noise. The output impedance, the tap weights an
 are measured on transistors by the ``model`` bench, at the codes that its own calibration and
 training found. Rows marked open are not met yet and are listed under Limitations.
 
-That sign-off ended with SIGNOFF OPEN, so this release is not signed off. It passed 61 of its 62
+That sign-off ended with SIGNOFF OPEN, so this release is not signed off. It passed 66 of its 67
 rows, and the one open row is the comparator's trim range. All four planted faults were caught.
 The pull-up MSB resistor of the leg at the value of bit 4 made calibration time out at ss_hot,
 and the training row read 0 there against the 1 it needs.
@@ -441,24 +441,24 @@ and the training row read 0 there against the 1 it needs.
      - transistors, ``lane``
    * - Far-end eye height, trained codes
      - at least 80 mV (slow corners)
-     - 282.54 mV
-     - 176.60 mV
-     - 239.06 mV
-     - 295.04 mV
+     - 287.73 mV
+     - 241.67 mV
+     - 256.42 mV
+     - 292.76 mV
      - transistors, ``lane``
    * - Far-end eye width
      - at least 0.50 UI (slow corners)
-     - 0.936 UI
-     - 0.917 UI
-     - 0.931 UI
-     - 0.944 UI
+     - 0.940 UI
+     - 0.935 UI
+     - 0.935 UI
+     - 0.947 UI
      - transistors, ``lane``
    * - Energy, byte pins to pad, clock buffers included
      - at most 0.6 pJ/bit at tt (stretch 0.45)
-     - 0.3725 pJ/bit
-     - 0.3358
-     - 0.3156
-     - 0.4163
+     - 0.3836 pJ/bit
+     - 0.3488
+     - 0.3271
+     - 0.4261
      - transistors, ``lane``
    * - ck8 duty-cycle error over the compared bits
      - (design target: 1%)
@@ -469,21 +469,28 @@ and the training row read 0 there against the 1 it needs.
      - transistors, ``lane``
    * - Model eye height against the transistor eye
      - at most 20%
-     - 3.29%
-     - 19.81%
-     - 3.93%
-     - 6.05%
+     - 2.16%
+     - 1.58%
+     - 1.83%
+     - 2.48%
+     - model and transistors, ``lane``
+   * - Model eye height against the transistor eye, rising and falling edge responses
+     - at most 10%
+     - 2.16%
+     - 1.58%
+     - 1.83%
+     - 2.48%
      - model and transistors, ``lane``
    * - CPU time of the lane
      - (design target: 3 s a bit)
-     - 1.904 s a bit
-     - 1.906 s a bit
-     - 1.865 s a bit
-     - 2.071 s a bit
+     - 2.395 s a bit
+     - 2.325 s a bit
+     - 2.324 s a bit
+     - 2.489 s a bit
      - ``lane``
    * - Eye height with aggressors switching over quiet, and the penalty
      - stretch: at least 0.85
-     - 0.8258 (missed), 59.59 mV (342.13 mV quiet)
+     - 0.8175 (missed), 64.25 mV (351.99 mV quiet)
      -
      -
      -
@@ -491,7 +498,7 @@ and the training row read 0 there against the 1 it needs.
    * - Output impedance, four states, both pads
      - 45 to 55 ohm
      - 49.27 to 49.81
-     - 49.88 to 50.58
+     - 49.88 to 50.57
      - 50.69 to 50.85
      - 49.51 to 49.91
      - transistors, ``model``
@@ -504,23 +511,23 @@ and the training row read 0 there against the 1 it needs.
      - transistors, ``model``
    * - Output impedance over eight mismatch seeds at tt
      - 45 to 55 ohm
-     - 49.25 to 50.35
+     - 49.24 to 50.35
      -
      -
      -
      - transistors, ``zout_mc``
    * - Return loss, 0.1 to 4 GHz and 4 to 8 GHz
      - at least 10 dB and 8 dB (slow corners)
-     - 16.143 / 10.700 dB
-     - 15.625 / 10.204 dB
-     - 15.353 / 10.034 dB
-     - 16.485 / 11.007 dB
+     - 16.142 / 10.699 dB
+     - 15.635 / 10.211 dB
+     - 15.352 / 10.033 dB
+     - 16.485 / 11.006 dB
      - transistors, ``model``
    * - Pad node, pad cell and die side
      - (design target: 150 fF times cap_scale plus 90 fF)
      - 257.7 fF
-     - 274.9 fF
-     - 285.3 fF
+     - 274.8 fF
+     - 285.4 fF
      - 246.1 fF
      - transistors, ``model``
    * - Post-cursor de-emphasis at post 7
@@ -567,10 +574,10 @@ and the training row read 0 there against the 1 it needs.
      - model and RTL, ``model``
    * - Estimated log10 BER at the trained codes
      - at most -12
-     - -84.29
-     - -77.95
-     - -81.46
-     - -85.63
+     - -84.67
+     - -80.96
+     - -82.16
+     - -85.55
      - model, ``model`` (estimate)
    * - PRBS31 errors at the trained codes
      - 0 of at least 100,000
@@ -618,15 +625,15 @@ and the training row read 0 there against the 1 it needs.
      - at most 1.5%, at most 20%
      - 1.053%, 12.38%
      - 0.904%, 14.78%
-     - 0.925%, 12.05%
+     - 0.924%, 12.05%
      - 1.292%, 11.15%
      - transistors, ``leg``
    * - Leg pad-side capacitance
      - (design target: 90 fF for 24 legs)
-     - 4.290 fF
-     - 4.272 fF
-     - 4.115 fF
-     - 4.807 fF
+     - 4.291 fF
+     - 4.267 fF
+     - 4.117 fF
+     - 4.808 fF
      - transistors, ``leg``
    * - Rank-boundary setup / hold margin, worst of both ends of the pins' tolerance, 2 GHz
      - at least 15%
@@ -665,10 +672,10 @@ and the training row read 0 there against the 1 it needs.
      - transistors, ``hr_mux``
    * - Tap stream skew and edge at the legs
      - at most 1.5 ps, at most 20 ps
-     - 0.49, 12.5 ps
-     - 0.89, 18.2 ps
-     - 0.36, 13.5 ps
-     - 0.28, 9.2 ps
+     - 0.51, 13.1 ps
+     - 0.96, 19.2 ps
+     - 0.43, 14.2 ps
+     - 0.28, 9.7 ps
      - transistors, ``tap_buf``
    * - ckrx duty-cycle error and ck to ckb skew at the clock pins
      - at most 1%, at most 1.5 ps
@@ -701,64 +708,84 @@ and the training row read 0 there against the 1 it needs.
    * - Wire loads doubled: eye height and width
      - stretch: 80 mV, 0.50 UI
      -
-     - 112.86 mV, 0.914 UI
-     - 212.78 mV, 0.916 UI
+     - 203.94 mV, 0.933 UI
+     - 242.86 mV, 0.923 UI
      -
      - transistors, ``lane``
+   * - Wire loads doubled: eye height
+     - at least 140 mV at ss_hot, 190 mV at ss_cold
+     -
+     - 203.94 mV
+     - 242.86 mV
+     -
+     - transistors, ``lane``
+   * - Wire loads doubled: model eye height against the transistor eye
+     - at most 20%
+     -
+     - 8.21%
+     - 1.48%
+     -
+     - model and transistors, ``lane``
+   * - Wire loads doubled: calibration and training converge
+     - converged
+     - yes
+     - yes
+     - yes
+     - yes
+     - model and RTL, ``model``
    * - Wire loads doubled: output impedance
      - stretch: 45 to 55 ohm
-     - 49.25 to 49.79
-     - 49.86 to 50.57
+     - 49.25 to 49.78
+     - 49.86 to 50.55
      - 50.65 to 50.81
      - 49.50 to 49.89
      - transistors, ``model``
    * - Wire loads doubled: return loss 4 to 8 GHz
      - stretch: at least 8 dB (slow corners)
-     - 10.078 dB
-     - 9.658 dB
-     - 9.498 dB
-     - 10.234 dB
+     - 10.082 dB
+     - 9.670 dB
+     - 9.497 dB
+     - 10.229 dB
      - transistors, ``model``
 
-Three figures sit close to their limits. The model eye at ss_hot differs from the transistor eye
-by 19.81%, against 20%. The ``hr_mux`` clock to output at ss_hot is 19.64 ps, against 20 ps. Over
-the eight mismatch seeds the worst q to qb skew of a stream is 1.39 ps, against 1.5 ps. The
-crosstalk ratio misses its stretch goal (see Crosstalk penalty), and the comparator's trim range
-is open (see Limitations). The lane took 1.865 to 2.071 CPU seconds a bit, under the 3 s a bit
-that the design aims at.
+Three figures sit close to their limits. At ss_hot the ``hr_mux`` clock to output is 19.64 ps and
+the tap streams' edge at the legs 19.15 ps, both against 20 ps. Over the eight mismatch seeds the
+worst q to qb skew of a stream is 1.39 ps, against 1.5 ps. The crosstalk ratio misses its stretch
+goal (see Crosstalk penalty), and the comparator's trim range is open (see Limitations). The lane
+took 2.324 to 2.489 CPU seconds a bit, under the 3 s a bit that the design aims at.
 
 Eyes and taps
 -------------
 
 The eyes below are the far-end differential voltage of the transistor lane, folded over its 143
 compared bits at the trained codes with both aggressors switching. They were drawn by ``make
-corner-figures`` from the lane folders of the sign-off of commit 535138b, so their heights and
+corner-figures`` from the lane folders of the sign-off of commit d89204f, so their heights and
 widths match the results table. Each title names the equivalent ``signoff sim`` command.
 
 .. figure:: figures/eye_tt.png
 
-   Far-end eye at tt, FFE (0, 3), 282.54 mV and 0.936 UI (transistors, ``lane`` bench, sign-off
-   of commit 535138b).
+   Far-end eye at tt, FFE (0, 3), 287.73 mV and 0.940 UI (transistors, ``lane`` bench, sign-off
+   of commit d89204f).
 
 .. figure:: figures/eye_ss_hot.png
 
-   Far-end eye at ss_hot, FFE (0, 5), 176.60 mV and 0.917 UI (transistors, ``lane`` bench,
-   sign-off of commit 535138b).
+   Far-end eye at ss_hot, FFE (0, 4), 241.67 mV and 0.935 UI (transistors, ``lane`` bench,
+   sign-off of commit d89204f).
 
 .. figure:: figures/eye_ss_cold.png
 
-   Far-end eye at ss_cold, FFE (0, 4), 239.06 mV and 0.931 UI (transistors, ``lane`` bench,
-   sign-off of commit 535138b).
+   Far-end eye at ss_cold, FFE (0, 4), 256.42 mV and 0.935 UI (transistors, ``lane`` bench,
+   sign-off of commit d89204f).
 
 .. figure:: figures/eye_ff_cold.png
 
-   Far-end eye at ff_cold, FFE (0, 3), 295.04 mV and 0.944 UI (transistors, ``lane`` bench,
-   sign-off of commit 535138b).
+   Far-end eye at ff_cold, FFE (0, 3), 292.76 mV and 0.947 UI (transistors, ``lane`` bench,
+   sign-off of commit d89204f).
 
 .. figure:: figures/taps_tt.png
 
    DC tap weights at the pads into 100 ohm against the pre-cursor code (post at 0) and the
-   post-cursor code (pre at 0) at tt (transistors, ``model`` bench, sign-off of commit 535138b,
+   post-cursor code (pre at 0) at tt (transistors, ``model`` bench, sign-off of commit d89204f,
    which the title names).
 
 Each borrowed leg moves about 14.6 mV of weight from main to its tap at tt, out of 351.9 mV with
@@ -772,12 +799,12 @@ the peak w_main + w_pre + w_post.
 
    Estimated bit error rate against the sampling phase at the trained codes (0, 3) at tt, with
    1.5 ps rms random jitter and 2 mV rms input noise (model, ``model`` bench, sign-off of commit
-   535138b).
+   d89204f).
 
 .. figure:: figures/return_loss.png
 
    Differential return loss at the pads at the trained codes, in the worst data state, at the four
-   corners with ``wire_scale`` 1 and 2 (transistors, ``model`` bench, sign-off of commit 535138b).
+   corners with ``wire_scale`` 1 and 2 (transistors, ``model`` bench, sign-off of commit d89204f).
 
 Crosstalk penalty
 -----------------
@@ -797,12 +824,12 @@ as usual.
      - Aggressors quiet
      - Result
    * - Far-end eye height
-     - 282.54 mV
-     - 342.13 mV
+     - 287.73 mV
+     - 351.99 mV
      -
    * - Far-end eye width
-     - 0.936 UI
-     - 0.956 UI
+     - 0.940 UI
+     - 0.961 UI
      -
    * - Bits compared, errors
      - 143, 0
@@ -811,13 +838,13 @@ as usual.
    * - Ratio, switching over quiet (stretch: at least 0.85)
      -
      -
-     - 0.8258, missed
+     - 0.8175, missed
    * - Penalty, quiet less switching
      -
      -
-     - 59.59 mV
+     - 64.25 mV
 
-Source: transistors, ``lane`` bench at the trained codes (0, 3), sign-off of commit 535138b.
+Source: transistors, ``lane`` bench at the trained codes (0, 3), sign-off of commit d89204f.
 Each aggressor gives -26.0 dB of far-end crosstalk at 8 GHz in the channel model.
 
 The ratio misses the specification's stretch goal of 0.85, which gates no release. Training
@@ -837,8 +864,9 @@ the far-end 100 ohm termination. ``zcal`` rests as it does after calibration, wi
 and ``cmp_clk`` low. Each run checks that its data arrived (no errors on the three tap streams, and
 none on the near end against the main stream).
 
-The table comes from ``make power`` on a clean clone of commit a43e175, whose circuits are those
-of the sign-off of commit 535138b.
+The table comes from ``make power`` on a clean clone of commit a43e175. Its leg is the one from
+before the redesign of commit 4106759, and ``make power`` was not run again on the circuits of the
+sign-off of commit d89204f.
 
 .. list-table:: Power by block at tt (transistors, ``make power`` at commit a43e175)
    :header-rows: 1
@@ -882,11 +910,12 @@ of the sign-off of commit 535138b.
      - At rest after calibration, replicas off, cmp_clk low
 
 The blocks of ``tx_lane`` add up to 5.91 mW, or 0.369 pJ/bit at 16 Gb/s. The lane's own energy
-at tt is 0.3725 pJ/bit (5.96 mW), measured on one supply over its 143 compared bits with both
-aggressors switching (transistors, ``lane`` bench, sign-off of commit 535138b). The sum is 0.9%
-lower than the lane. The two agree this closely because every block runs with the load that it
-has in the lane. They differ in these ways:
+at tt is 0.3836 pJ/bit (6.14 mW), measured on one supply over its 143 compared bits with both
+aggressors switching (transistors, ``lane`` bench, sign-off of commit d89204f). The sum is 3.7%
+lower than the lane. Every block runs with the load that it has in the lane, and the two differ in
+these ways:
 
+- The table was measured on the leg from before its redesign, and the lane on the redesigned leg.
 - The lane measures 143 bits with both aggressors switching, while the serializer run averages
   48 bits and the driver run one whole PRBS7 period of 127 bits, each from its own start, so the
   data patterns and the share of transitions differ.
@@ -914,9 +943,9 @@ overhead factor that covers contacts, diffusion breaks, well ties and supply rai
 draws no resistor or capacitor, so resistors are taken as strips of 500 ohm a square, 0.1 um
 wide on a 0.2 um pitch (25 kohm/um2), and capacitors as metal finger capacitors of 2 fF/um2.
 Wire loads are not counted, and the pads are bumps with ESD, outside the estimate. The analog
-rows come from ``make area`` on the circuits as last changed in commit 98578cf, which are the
-circuits of commit 535138b. The ``tx_ctrl`` row is the flow's cell area in the sign-off of commit
-535138b.
+rows come from ``make area`` on the circuits as last changed in commit 98578cf, before the leg was
+redesigned in commit 4106759, and were not counted again for this table. The ``tx_ctrl`` row is the
+flow's cell area in the sign-off of commit d89204f.
 
 .. list-table:: Analog area estimate (``make area``, circuits as last changed in commit 98578cf)
    :header-rows: 1
@@ -1024,7 +1053,7 @@ Logic timing and area
 
 The logic, ``tx_ctrl``, goes through the kit's stock OpenROAD flow with the slow corner for
 synthesis, and it is timed after routing at the kit's slow and fast libraries with a 5% derate.
-The figures below come from the ``flow`` bench in the sign-off of commit 535138b (RTL through
+The figures below come from the ``flow`` bench in the sign-off of commit d89204f (RTL through
 the flow, routed and extracted by the flow).
 
 .. list-table::
@@ -1083,59 +1112,64 @@ trains at its own loads, so its codes are the ones that the sequencers would loa
      - Run
    * - Eye height and width, every load doubled
      - ss_hot
-     - 176.60 mV, 0.917 UI
-     - 112.86 mV, 0.914 UI
-     - sign-off of commit 535138b
+     - 241.67 mV, 0.935 UI
+     - 203.94 mV, 0.933 UI
+     - sign-off of commit d89204f
    * - Eye height and width, every load doubled
      - ss_cold
-     - 239.06 mV, 0.931 UI
-     - 212.78 mV, 0.916 UI
-     - sign-off of commit 535138b
+     - 256.42 mV, 0.935 UI
+     - 242.86 mV, 0.923 UI
+     - sign-off of commit d89204f
    * - Model eye against the transistor eye, every load doubled
      - ss_hot
-     - 19.81%
-     - 57.72%
-     - sign-off of commit 535138b
+     - 1.58%
+     - 8.21%
+     - sign-off of commit d89204f
    * - Model eye against the transistor eye, every load doubled
      - ss_cold
-     - 3.93%
-     - 14.24%
-     - sign-off of commit 535138b
+     - 1.83%
+     - 1.48%
+     - sign-off of commit d89204f
    * - Trained pair and winning margin, every load doubled
      - tt
-     - (0, 3), 120 mV
-     - (0, 4), 114 mV
-     - sign-off of commit 535138b
+     - (0, 3), 124 mV
+     - (0, 3), 116 mV
+     - sign-off of commit d89204f
    * - Trained pair and winning margin, every load doubled
      - ss_hot
-     - (0, 5), 84 mV
-     - (1, 5), 64 mV
-     - sign-off of commit 535138b
+     - (0, 4), 100 mV
+     - (0, 4), 94 mV
+     - sign-off of commit d89204f
    * - Trained pair and winning margin, every load doubled
      - ss_cold
+     - (0, 4), 108 mV
      - (0, 4), 102 mV
-     - (0, 4), 94 mV
-     - sign-off of commit 535138b
+     - sign-off of commit d89204f
    * - Trained pair and winning margin, every load doubled
      - ff_cold
-     - (0, 3), 136 mV
-     - (0, 2), 122 mV
-     - sign-off of commit 535138b
+     - (0, 3), 132 mV
+     - (0, 3), 126 mV
+     - sign-off of commit d89204f
+   * - Near end's smallest mid-UI level, 24 legs on main, every load doubled
+     - ss_hot
+     - 271.8 mV
+     - 262.7 mV
+     - sign-off of commit d89204f
    * - Output impedance, four states, both pads
      - tt, ss_hot, ss_cold, ff_cold
      - 49.27 to 50.85 ohm
      - 49.25 to 50.81 ohm
-     - sign-off of commit 535138b
+     - sign-off of commit d89204f
    * - Return loss, 4 to 8 GHz
      - ss_hot
-     - 10.204 dB
-     - 9.658 dB
-     - sign-off of commit 535138b
+     - 10.211 dB
+     - 9.670 dB
+     - sign-off of commit d89204f
    * - Return loss, 4 to 8 GHz
      - ss_cold
-     - 10.034 dB
-     - 9.498 dB
-     - sign-off of commit 535138b
+     - 10.033 dB
+     - 9.497 dB
+     - sign-off of commit d89204f
    * - Eye height, driver, tap buffer and hr_mux loads doubled
      - ss_hot
      - 169.63 mV
@@ -1147,19 +1181,20 @@ trains at its own loads, so its codes are the ones that the sequencers would loa
      - 136.55 mV (at 1.5x)
      - ``make wire-sweep``, commits eb8e1aa (1x) and 36236d7
 
-With every load doubled, the lane kept every bit at both slow corners, and each of the four wire2x
-stretch rows is met wherever it applies. The eye at ss_hot lost 63.7 mV (36%), and at ss_cold
-26.3 mV (11%). The output impedance is a DC figure and moved by at most 0.04 ohm at every corner,
-though training moved to (1, 5) at ss_hot and to (0, 2) at ff_cold. The return loss from 4 to
-8 GHz fell by 0.5 to 0.8 dB at every corner, to 10.078 dB at tt and 10.234 dB at ff_cold. Training
-converged at every corner. At ss_hot the model's eye is 57.72% above the transistor eye, so the
-64 mV margin there is the model's own figure and cannot be trusted. No row holds the model at
-doubled loads.
+With every load doubled, the lane kept every bit at both slow corners, and each of the eight wire2x
+rows, four stretch goals and four project rows, is met wherever it applies. The eye at ss_hot lost
+37.73 mV (16%), and at ss_cold 13.56 mV (5%), and the near end's smallest mid-UI level at ss_hot
+fell by 9.1 mV, so the driver's stages still settle. Training converged at every corner with the
+same pair as at nominal loads. The output impedance is a DC figure and moved by at most 0.04 ohm at
+every corner. The return loss from 4 to 8 GHz fell by 0.5 to 0.8 dB at every corner, to 10.082 dB
+at tt and 10.229 dB at ff_cold. At ss_hot the model's eye is 8.21% above the transistor eye, within
+the 20% that its row allows at doubled loads, so the 94 mV margin there comes from a model that the
+transistor lane checks.
 
 The last two rows come from ``make wire-sweep`` at ss_hot, at commits eb8e1aa and 36236d7. Their
-circuits are older than those in the tree, and the sweep was not rerun since. With only the
-driver, tap buffer and ``hr_mux`` loads doubled, the lane kept every bit and 0.803 UI of width,
-but its eye fell under the 80 mV that the slow corners need. If your layout adds more than the
+circuits are older than those in the tree, from before the leg was redesigned, and the sweep was
+not rerun since. With only the driver, tap buffer and ``hr_mux`` loads doubled, the lane kept
+every bit and 0.803 UI of width, but its eye fell under the 80 mV that the slow corners need. If your layout adds more than the
 estimated wire load to the driver, the tap buffers or the ``hr_mux`` outputs, expect the
 slow-corner eye to shrink first.
 
@@ -1197,7 +1232,7 @@ Between 100 ohm differential ports without pads, the victim loses 1.59 dB at 0.1
 all of it the 40 ohm DC resistance of its two lines against the ports, and 6.00 dB at 8 GHz.
 About 1.6 dB of the loss at 8 GHz is dielectric and the rest is conductor loss. Each aggressor
 pair gives -26.0 dB of far-end crosstalk at 8 GHz (channel model, ``channel`` bench at tt,
-sign-off of commit 535138b). The loss tangent is a fitted value, not a material's figure. It was
+sign-off of commit d89204f). The loss tangent is a fitted value, not a material's figure. It was
 chosen, with the DC resistance, to give the 6 dB at 8 GHz while keeping the odd-mode impedance
 near 50 ohm at low frequency. The inductive coupling between pairs is four times the capacitive
 ratio to stand for the uneven permittivity of core and prepreg, because a homogeneous stripline
@@ -1214,7 +1249,7 @@ Limitations
 
 These parts were not checked or are not met. Treat them as open when you integrate Texra.
 
-- The sign-off of commit 535138b ended with SIGNOFF OPEN, so this release is not signed off. The
+- The sign-off of commit d89204f ended with SIGNOFF OPEN, so this release is not signed off. The
   comparator's trim range is its one open row. All four planted faults were caught (see Results at
   every corner).
 - No block is drawn, so every transistor figure comes from schematics with estimated junction
@@ -1223,16 +1258,18 @@ These parts were not checked or are not met. Treat them as open when you integra
   56.4 mV at ss_cold, 62.4 mV at ff_cold), with every step at most 2 mV. This is out of reach
   within the comparator's ports after three attempts and stays unmet. It is the one row left
   open.
-- The crosstalk ratio at tt is 0.8258, under the stretch goal of 0.85, at the codes (0, 3) that
+- The crosstalk ratio at tt is 0.8175, under the stretch goal of 0.85, at the codes (0, 3) that
   training picks. The stretch goal gates no release.
-- At ss_hot the far end is not linear in the bits, and the model takes one symmetric pulse a leg
-  from a least-squares fit, so it cannot follow the unequal pull-up and pull-down there. Its eye
-  is 19.81% above the transistor eye, just inside the 20% that the model row allows.
-- With every wire load doubled at ss_hot, the lane carries its bits with a 112.86 mV eye and
-  training converges with 64 mV, but the model's eye there is 57.72% above the transistor eye, so
-  that margin is not to be trusted. With only the driver, tap buffer and ``hr_mux`` loads doubled,
-  the eye at ss_hot was 77.6 mV, under 80 mV, in ``make wire-sweep`` at commit 36236d7, which was
-  not rerun since.
+- The model takes a rising and a falling edge response a leg, fitted from a PRBS31 run of the
+  transistor driver, and sums them over the bits. The characterisation fails when the model's
+  replay of that run differs from the run's transistor eye by more than 5%, and it differed by
+  0.04 to 0.73% at every corner and load. The model eye was checked against the transistor lane
+  only over the lane's 143 bits a corner, where it came within 2.48% (8.21% with every wire load
+  doubled at ss_hot). With doubled loads the lane ran at the slow corners only.
+- With every wire load doubled at ss_hot, the lane carries its bits with a 203.94 mV eye and
+  training converges with 94 mV. With only the driver, tap buffer and ``hr_mux`` loads doubled, the
+  eye at ss_hot was 77.6 mV, under 80 mV, in ``make wire-sweep`` at commit 36236d7, on circuits
+  from before the leg was redesigned. The sweep was not rerun since.
 - The ``hr_mux`` clock to output at ss_hot is 19.64 ps against 20 ps. Its bench drives the clocks
   with faster edges than ``ckrx`` gives with the whole ``ffe_mux`` as load, and the Design review
   (Review of the released design and of the plan for release and modes, finding 20) found
@@ -1240,23 +1277,26 @@ These parts were not checked or are not met. Treat them as open when you integra
   every corner.
 - Corners outside the four were not run in the sign-off. At ss_hot with resistors and capacitors
   at 0.85 of nominal, the leg's switches carry at most 19.09% of their branch against 20%, from a
-  ``leg`` bench run outside the sign-off on the leg as last changed in commit cdbdd88.
+  ``leg`` bench run outside the sign-off on the leg as last changed in commit cdbdd88, before its
+  drivers were redesigned.
 - The transistor lane compares 143 bits a corner and ngspice's devices are silent, so no error
   rate is proven on transistors. PRBS31 ran only on the model.
 - Mismatch was drawn at tt only (15 mV sigma, eight fixed seeds), for the output impedance and
   for the clock path up to the ``ffe_mux`` outputs (every device of ``ckrx``, ``hr_mux`` and
   ``hr_latch``). The tap buffers and the legs' input stages were not drawn.
 - Power was measured at tt only, with quiet aggressors in the driver run, by ``make power`` at
-  commit a43e175.
+  commit a43e175, on the leg from before its redesign.
   The area is an estimate.
-- The rows of the sign-off of commit 535138b took 19.3 minutes (1160 s) on 8 cores and its four
-  fault runs 5.4 minutes (321 s). The set-up and the 476 tests took 94 s, 25.9 s of it in pytest.
-  The whole ``.ci/run`` took 26.3 minutes (1575 s), under the 30 minutes that the specification
-  aims at. The ``flow`` bench took 314 s of wall time (635 CPU s) in the rows and 317 s as the run
-  of the ``byte_clock_half_rate`` fault.
-- Durations and CPU times move from run to run on this machine. The same decks took less CPU in
-  the sign-off of commit 535138b than in the runs before it, the lane 1.865 to 2.071 CPU s a bit
-  against 2.247 to 2.407 in the sign-off of commit 8048ffe. The whole ``.ci/run`` took 34.5 minutes
-  at commit 8048ffe (rows 24.5 minutes, faults 7.8 minutes) and 42.3 minutes at commit 52f8f64.
+- The rows of the sign-off of commit d89204f took 25.6 minutes (1534 s) on 8 cores and its four
+  fault runs 10.4 minutes (625 s). The set-up and the 537 tests took 158 s, 50.5 s of it in pytest.
+  The whole ``.ci/run`` took 38.6 minutes (2317 s), 8.6 minutes over the 30 minutes that the
+  specification aims at. The ``flow`` bench took 461 s of wall time (1038 CPU s) in the rows and
+  621 s as the run of the ``byte_clock_half_rate`` fault, both over the 6 minutes that the design
+  aims at.
+- Durations and CPU times move from run to run on this machine, for the same decks as well. The
+  whole ``.ci/run`` took 26.3 to 55.6 minutes in the seven runs from commit c65eaad to commit
+  d89204f. The runs at commits 5ed1b83 and 9882ca7 ended with SIGNOFF FAIL on simulator runs of the
+  leg that found no operating point or stopped, which are fixed since (see Design failures, Idle leg
+  with floating pull-down gates).
 - The far-end margin counter that training needs was exercised only as the model's sampler. The
   receiver slice is later work.

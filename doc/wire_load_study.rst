@@ -6,12 +6,16 @@ the IP carries an estimated wire load of 0.15 fF times the corner parameter ``wi
 instead, and this study shows how the far-end eye, the output impedance and the return loss move
 when those loads double.
 
-Every figure here comes from ngspice on the schematics (transistors, no layout extracted), from
-the sign-off of commit 535138b, the whole ``signoff run signoff/texra.toml`` that ``.ci/run`` made
-on a clean clone of that commit. The sign-off runs the ``lane`` bench at ss_hot and ss_cold and the
-``model`` bench at every corner with every wire load doubled, for the stretch rows named wire2x.
-Each of those runs characterises, calibrates and trains at its own wire loads, so the codes below
-are the codes that the sequencer would load there.
+Every figure here comes from the sign-off of commit d89204f, the whole ``signoff run
+signoff/texra.toml`` that ``.ci/run`` made on a clean clone of that commit. The eyes, the near end,
+the output impedance, the return loss and the pad node come from ngspice on the schematics
+(transistors, no layout extracted), the trained codes from the RTL on the model, and the model rows
+compare the model with the transistors. The sign-off runs the ``lane`` bench at ss_hot and ss_cold
+and the ``model`` bench at every corner with every wire load doubled, for the rows named wire2x:
+four stretch goals (eye height and width, output impedance, return loss) and four project rows
+(model agreement, eye height at ss_hot and at ss_cold, training). Each of those runs characterises,
+calibrates and trains at its own wire loads, so the codes below are the codes that the sequencer
+would load there.
 
 Which loads scale
 -----------------
@@ -34,106 +38,137 @@ Margins at 1x and 2x
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Trained pre, post and winning margin (training needs 50 mV)
+   * - Trained pre, post and winning margin (training needs 50 mV, and must converge at 2x)
      - 1
-     - 0, 3, 120 mV
-     - 0, 5, 84 mV
-     - 0, 4, 102 mV
-     - 0, 3, 136 mV
+     - 0, 3, 124 mV
+     - 0, 4, 100 mV
+     - 0, 4, 108 mV
+     - 0, 3, 132 mV
    * -
      - 2
-     - 0, 4, 114 mV
-     - 1, 5, 64 mV
+     - 0, 3, 116 mV
      - 0, 4, 94 mV
-     - 0, 2, 122 mV
-   * - Far-end eye height (80 mV), ``lane`` bench
+     - 0, 4, 102 mV
+     - 0, 3, 126 mV
+   * - Far-end eye height (80 mV, and at 2x 140 mV at ss_hot and 190 mV at ss_cold), ``lane``
+       bench
      - 1
-     - 282.5 mV
-     - 176.6 mV
-     - 239.1 mV
-     - 295.0 mV
+     - 287.7 mV
+     - 241.7 mV
+     - 256.4 mV
+     - 292.8 mV
    * -
      - 2
      -
-     - 112.9 mV
-     - 212.8 mV
+     - 203.9 mV
+     - 242.9 mV
      -
    * - Far-end eye width (0.50 UI), ``lane`` bench
      - 1
-     - 0.936 UI
-     - 0.917 UI
-     - 0.931 UI
-     - 0.944 UI
+     - 0.940 UI
+     - 0.935 UI
+     - 0.935 UI
+     - 0.947 UI
    * -
      - 2
      -
-     - 0.914 UI
-     - 0.916 UI
+     - 0.933 UI
+     - 0.923 UI
      -
-   * - Model eye against the transistor eye (20%), ``lane`` bench
+   * - Model eye against the transistor eye (10% at 1x, 20% at 2x), ``lane`` bench
      - 1
-     - 3.29%
-     - 19.81%
-     - 3.93%
-     - 6.05%
+     - 2.16%
+     - 1.58%
+     - 1.83%
+     - 2.48%
    * -
      - 2
      -
-     - 57.72%
-     - 14.24%
+     - 8.21%
+     - 1.48%
      -
+   * - Eye of the characterisation's PRBS31 run through the fitted edges against transistors (no
+       row, the bench fails over 5%), ``model`` bench
+     - 1
+     - 0.15%
+     - 0.52%
+     - 0.30%
+     - 0.04%
+   * -
+     - 2
+     - 0.20%
+     - 0.73%
+     - 0.07%
+     - 0.11%
+   * - Near end's smallest mid-UI level, 24 legs on main (no row), ``model`` bench
+     - 1
+     - 294.1 mV
+     - 271.8 mV
+     - 272.5 mV
+     - 313.5 mV
+   * -
+     - 2
+     - 284.2 mV
+     - 262.7 mV
+     - 260.9 mV
+     - 303.7 mV
    * - Output impedance, four states and both pads (45 to 55 ohm), ``model`` bench
      - 1
      - 49.27 to 49.81
-     - 49.88 to 50.58
+     - 49.88 to 50.57
      - 50.69 to 50.85
      - 49.51 to 49.91
    * -
      - 2
-     - 49.25 to 49.79
-     - 49.86 to 50.57
+     - 49.25 to 49.78
+     - 49.86 to 50.55
      - 50.65 to 50.81
      - 49.50 to 49.89
    * - Return loss 4 to 8 GHz (8 dB at the slow corners), ``model`` bench
      - 1
      - 10.70 dB
-     - 10.20 dB
+     - 10.21 dB
      - 10.03 dB
      - 11.01 dB
    * -
      - 2
      - 10.08 dB
-     - 9.66 dB
+     - 9.67 dB
      - 9.50 dB
      - 10.23 dB
    * - Pad node, pad cell and die side, ``model`` bench
      - 1
      - 257.7 fF
-     - 274.9 fF
-     - 285.3 fF
+     - 274.8 fF
+     - 285.4 fF
      - 246.1 fF
    * -
      - 2
-     - 290.7 fF
-     - 307.3 fF
-     - 324.4 fF
-     - 283.6 fF
+     - 290.5 fF
+     - 307.1 fF
+     - 324.5 fF
+     - 283.7 fF
 
 Every lane above carried its 143 compared bits without an error. The lanes at doubled loads ran
-at ss_hot and ss_cold only, where the eye rows are.
+at ss_hot and ss_cold only, where the eye rows are. The ``model`` bench prints the near end and the
+fit from its own characterisation, and the ``lane`` bench's characterisation at the same corner and
+loads printed the same figures.
 
-Doubling the wire loads costs the most at ss_hot. The eye height falls from 176.6 to 112.9 mV, 36%,
-and keeps 33 mV above the 80 mV row, while the eye width hardly moves (0.917 to 0.914 UI). At
-ss_cold the eye falls by 11%. Training still converges everywhere, with 64 mV at ss_hot against the
-50 mV it needs, and there it moves to one pre-cursor leg. At ff_cold it drops a post-cursor leg,
-to (0, 2). Output impedance moves by at most 0.04 ohm at every corner, because the wire loads sit
-on the switches' gates and the stream nets and not in the resistive path. Return loss at 4 to 8 GHz
-falls by about 0.55 dB at both slow corners, as the pad node grows by 32 and 39 fF, and keeps
-1.5 dB above its 8 dB row there.
+Doubling the wire loads costs the most at ss_hot. The eye height falls from 241.7 to 203.9 mV, 16%,
+and keeps 63.9 mV above the 140 mV project row, while the eye width hardly moves (0.935 to
+0.933 UI). At ss_cold the eye falls by 5%, to 242.9 mV, 52.9 mV above its 190 mV row, and the width
+to 0.923 UI. The near end's smallest mid-UI level falls by 9 to 12 mV at every corner, so the
+driver's stages still settle with doubled loads (see Design failures, Driver stages unsettled with
+doubled wire loads). Training converges at every corner and keeps its pair, with margins 6 to 8 mV
+smaller, 94 mV at ss_hot against the 50 mV it needs. Output impedance moves by at most 0.04 ohm at
+every corner, because the wire loads sit on the switches' gates and the stream nets and not in the
+resistive path. Return loss at 4 to 8 GHz falls by about 0.54 dB at both slow corners, as the pad
+node grows by 32 and 39 fF, and keeps 1.5 dB above its 8 dB row there.
 
-At ss_hot with doubled loads the model's eye is 57.72% above the transistor eye. No row holds the
-model there, but the model's far-end eye at those loads is not to be trusted, and training's margin
-at ss_hot is the model's own figure. Design failures keeps the note.
+The model follows the transistors with doubled loads. At ss_hot its eye is 8.21% above the
+transistor eye (220.68 against 203.94 mV), within the 20% project row, and at ss_cold 1.48%
+(246.46 against 242.86 mV). The fit's replay of its own PRBS31 run agrees within 0.73% at every
+corner and load, and at tt and ff_cold with doubled loads that replay is the model's only check.
 
 Running the study
 -----------------

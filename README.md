@@ -49,37 +49,41 @@ nominal phase, and the 8 GHz nominal lies between the two ends.
 ## Results
 
 Every figure below comes from the whole sign-off, `signoff run signoff/texra.toml`, as `.ci/run` ran
-it on a clean clone of commit 535138b. Its source column says whether it comes from ngspice on the
+it on a clean clone of commit d89204f. Its source column says whether it comes from ngspice on the
 schematics (transistors, no layout extracted), from the real-number model in Verilator, from the
 RTL, or from the routed logic. The transistor lane simulates 190 bits with grouped legs and both
 aggressors switching, and compares 143 of them. Such a short run shows that the lane carries data,
 and it proves no error rate. The BER is an estimate from the model's pulse and crosstalk responses
-with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand in `signoff/pending`.
+with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand in `signoff/pending`,
+and a limit in parentheses is a design figure that no row judges.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both aggressors switching | 0 | 0 of 143 | 0 of 143 | 0 of 143 | 0 of 143 | transistors, `lane` |
-| Far-end eye height, trained codes | at least 80 mV (slow corners) | 282.5 mV | 176.6 mV | 239.1 mV | 295.0 mV | transistors, `lane` |
-| Far-end eye width | at least 0.50 UI (slow corners) | 0.936 UI | 0.917 UI | 0.931 UI | 0.944 UI | transistors, `lane` |
-| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.373 pJ/bit | 0.336 | 0.316 | 0.416 | transistors, `lane` |
+| Far-end eye height, trained codes | at least 80 mV (slow corners) | 287.7 mV | 241.7 mV | 256.4 mV | 292.8 mV | transistors, `lane` |
+| Far-end eye width | at least 0.50 UI (slow corners) | 0.940 UI | 0.935 UI | 0.935 UI | 0.947 UI | transistors, `lane` |
+| Energy, byte pins to pad, clock buffers included | at most 0.6 pJ/bit at tt (stretch 0.45) | 0.384 pJ/bit | 0.349 | 0.327 | 0.426 | transistors, `lane` |
 | ck8 duty-cycle error over the compared bits | (plan: 1%) | 0.26% | 0.05% | 0.33% | 0.42% | transistors, `lane` |
-| Model eye height against the transistor eye | at most 20% | 3.3% | 19.8% | 3.9% | 6.1% | model and transistors, `lane` |
-| Lane CPU time | (plan: 3 s a bit) | 1.90 s a bit | 1.91 | 1.87 | 2.07 | `lane` |
-| Eye height with aggressors switching over quiet, and the penalty | stretch: at least 0.85 | 0.826 (stretch missed), 59.6 mV (342.1 mV quiet) | | | | transistors, `lane` |
-| Output impedance, four states, both pads | 45 to 55 ohm | 49.27 to 49.81 | 49.88 to 50.58 | 50.69 to 50.85 | 49.51 to 49.91 | transistors, `model` |
+| Model eye height against the transistor eye | at most 20% | 2.2% | 1.6% | 1.8% | 2.5% | model and transistors, `lane` |
+| Model eye height against the transistor eye, rising and falling edge responses | at most 10% | 2.2% | 1.6% | 1.8% | 2.5% | model and transistors, `lane` |
+| Characterisation fit, eye of the PRBS31 run through the fitted edges against transistors, 1x / 2x wire loads | (the bench fails over 5%) | 0.15 / 0.20% | 0.52 / 0.73% | 0.30 / 0.07% | 0.04 / 0.11% | model and transistors, `model` |
+| Near end's smallest mid-UI level in the characterisation, 24 legs on main, 1x / 2x wire loads | (design figure) | 294.1 / 284.2 mV | 271.8 / 262.7 mV | 272.5 / 260.9 mV | 313.5 / 303.7 mV | transistors, `model` |
+| Lane CPU time | (plan: 3 s a bit) | 2.40 s a bit | 2.33 | 2.32 | 2.49 | `lane` |
+| Eye height with aggressors switching over quiet, and the penalty | stretch: at least 0.85 | 0.818 (stretch missed), 64.3 mV (352.0 mV quiet) | | | | transistors, `lane` |
+| Output impedance, four states, both pads | 45 to 55 ohm | 49.27 to 49.81 | 49.88 to 50.57 | 50.69 to 50.85 | 49.51 to 49.91 | transistors, `model` |
 | Output impedance at the largest pair (4, 7), worst | (datasheet) | 49.27 | 50.56 | 50.96 | 49.51 | transistors, `model` |
-| Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 49.25 to 50.35 | | | | transistors, `zout_mc` |
-| Return loss, 0.1 to 4 GHz and 4 to 8 GHz | at least 10 dB and 8 dB (slow corners) | 16.14 / 10.70 dB | 15.63 / 10.20 dB | 15.35 / 10.03 dB | 16.49 / 11.01 dB | transistors, `model` |
-| Pad node, pad cell and die side | (plan: 150 fF times cap_scale plus 90 fF) | 257.7 fF | 274.9 fF | 285.3 fF | 246.1 fF | transistors, `model` |
+| Output impedance over eight mismatch seeds at tt | 45 to 55 ohm | 49.24 to 50.35 | | | | transistors, `zout_mc` |
+| Return loss, 0.1 to 4 GHz and 4 to 8 GHz | at least 10 dB and 8 dB (slow corners) | 16.14 / 10.70 dB | 15.64 / 10.21 dB | 15.35 / 10.03 dB | 16.49 / 11.01 dB | transistors, `model` |
+| Pad node, pad cell and die side | (plan: 150 fF times cap_scale plus 90 fF) | 257.7 fF | 274.8 fF | 285.4 fF | 246.1 fF | transistors, `model` |
 | Post-cursor de-emphasis at post 7 | at least 6 dB | 7.60 dB | 7.59 dB | 7.59 dB | 7.60 dB | transistors, `model` |
 | Pre-cursor preshoot at pre 4 | at least 3 dB | 3.52 dB | 3.51 dB | 3.52 dB | 3.52 dB | transistors, `model` |
 | Joint de-emphasis and preshoot at (4, 7) | at least 6 dB and 3 dB | 18.06 / 3.52 dB | 18.05 / 3.51 dB | 18.06 / 3.52 dB | 18.06 / 3.52 dB | transistors, `model` |
 | Taps at code 0, both taps monotonic | at most 0.1 dB, monotonic | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | transistors, `model` |
 | Calibration and training converge | converged | yes | yes | yes | yes | model and RTL, `model` |
 | Time-out with 1200 ohm and with 75 ohm | both reported | yes | yes | yes | yes | model and RTL, `model` |
-| Estimated log10 BER at the trained codes | at most -12 | -84.3 | -77.9 | -81.5 | -85.6 | model, `model` (estimate) |
+| Estimated log10 BER at the trained codes | at most -12 | -84.7 | -81.0 | -82.2 | -85.6 | model, `model` (estimate) |
 | PRBS31 errors at the trained codes | 0 of at least 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | model, `model` |
-| Characterisation CPU time, lane and model benches | (plan: 3 CPU minutes) | 85 to 108 s | 85 to 125 s | 84 to 114 s | 109 to 154 s | `lane`, `model` |
+| Characterisation CPU time, lane and model benches | (plan: 3 CPU minutes) | 121 to 161 s | 138 to 189 s | 125 to 166 s | 134 to 174 s | `lane`, `model` |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 31 | | | | RTL on the model, `logic` |
 | Outputs unknown after reset, bits checked | 0, at least 100 | 0 of 158 | | | | RTL in Icarus, `reset` |
 | Setup / hold slack at the flow's slow corner, 5% derate | at least 0 | 34.9 / 32.4 ps | | | | routed logic, `flow` |
@@ -88,27 +92,32 @@ with 1.5 ps rms random jitter and 2 mV rms input noise. Rows marked open stand i
 | Channel loss at 8 GHz, pads excluded | 5.75 to 6.25 dB | 6.00 dB | | | | channel model, `channel` |
 | Channel far-end crosstalk at 8 GHz, each aggressor | -27 to -25 dB | -26.0 dB | | | | channel model, `channel` |
 | Leg trim code for 1200 ohm, pull-up / pull-down | 3 to 60 | 29 / 30 | 48 / 48 | 43 / 43 | 14 / 14 | transistors, `leg` |
-| Largest trim step, switch share of a branch | at most 1.5%, at most 20% | 1.05%, 12.4% | 0.90%, 14.8% | 0.93%, 12.1% | 1.29%, 11.2% | transistors, `leg` |
+| Largest trim step, switch share of a branch | at most 1.5%, at most 20% | 1.05%, 12.4% | 0.90%, 14.8% | 0.92%, 12.1% | 1.29%, 11.2% | transistors, `leg` |
 | Leg pad-side capacitance | (plan: 90 fF for 24 legs) | 4.29 fF | 4.27 fF | 4.12 fF | 4.81 fF | transistors, `leg` |
 | Rank-boundary setup / hold margin, worst of both ends of the pins' tolerance, 2 GHz | at least 15% | 43.0 / 43.0% | 43.0 / 39.1% | 43.0 / 35.2% | 43.0 / 43.0% | transistors, `ser2` |
 | Rank-boundary setup / hold margin, 4 GHz | at least 15% | 43.0 / 46.9% | 31.3 / 54.7% | 35.2 / 50.8% | 46.9 / 43.0% | transistors, `ser2` |
 | Rank-boundary setup / hold margin, 8 GHz | at least 15% | 38.9 / 31.1% | 31.1 / 27.2% | 31.1 / 38.9% | 42.8 / 31.1% | transistors, `ser2` |
 | Byte to tap streams from the host pins, bit errors | 0 | 0 of 65 | 0 of 65 | 0 of 65 | 0 of 65 | transistors, `serializer` |
 | hr_mux clock to output | at most 20 ps | 14.9 ps | 19.6 ps | 17.8 ps | 11.6 ps | transistors, `hr_mux` |
-| Tap stream skew and edge at the legs | at most 1.5 ps, at most 20 ps | 0.49, 12.5 ps | 0.89, 18.2 ps | 0.36, 13.5 ps | 0.28, 9.2 ps | transistors, `tap_buf` |
+| Tap stream skew and edge at the legs | at most 1.5 ps, at most 20 ps | 0.51, 13.1 ps | 0.96, 19.2 ps | 0.43, 14.2 ps | 0.28, 9.7 ps | transistors, `tap_buf` |
 | ckrx duty-cycle error and ck to ckb skew at the clock pins, at rest | at most 1%, at most 1.5 ps | 0.26%, 0.38 ps | 0.02%, 0.25 ps | 0.34%, 0.50 ps | 0.45%, 0.62 ps | transistors, `ckrx` |
 | UI-width error and q to qb skew at the ffe_mux outputs, at rest | (plan: as above) | 0.05%, 0.53 ps | 0.13%, 0.60 ps | 0.02%, 0.55 ps | 0.03%, 0.56 ps | transistors, `ckrx` |
 | ckrx start-up to within 1% duty cycle | (datasheet) | | 11.3 ns | 11.0 ns | | transistors, `ckrx` |
 | ckrx, hr_mux and hr_latch over eight mismatch seeds at tt, worst of pins and streams | at most 1%, at most 1.5 ps | 0.79%, 1.39 ps, every seed settled | | | | transistors, `ckrx` |
 | Comparator trim range, largest step | at least 60 mV, at most 2 mV | 59.4 mV (open), 1.90 mV | 56.3 mV (open), 1.80 mV | 56.4 mV (open), 1.80 mV | 62.4 mV, 1.99 mV | transistors, `zcal_cmp` |
-| Wire loads doubled: eye height and width | stretch: 80 mV, 0.50 UI | | 112.9 mV, 0.914 UI | 212.8 mV, 0.916 UI | | transistors, `lane` |
-| Wire loads doubled: output impedance | stretch: 45 to 55 ohm | 49.25 to 49.79 | 49.86 to 50.57 | 50.65 to 50.81 | 49.50 to 49.89 | transistors, `model` |
-| Wire loads doubled: return loss 4 to 8 GHz | stretch: at least 8 dB | 10.08 dB | 9.66 dB | 9.50 dB | 10.23 dB | transistors, `model` |
+| Wire loads doubled: eye height and width | stretch: 80 mV, 0.50 UI | | 203.9 mV, 0.933 UI | 242.9 mV, 0.923 UI | | transistors, `lane` |
+| Wire loads doubled: eye height | at least 140 mV at ss_hot, 190 mV at ss_cold | | 203.9 mV | 242.9 mV | | transistors, `lane` |
+| Wire loads doubled: model eye height against the transistor eye | at most 20% | | 8.2% | 1.5% | | model and transistors, `lane` |
+| Wire loads doubled: calibration and training converge | converged | yes | yes | yes | yes | model and RTL, `model` |
+| Wire loads doubled: output impedance | stretch: 45 to 55 ohm | 49.25 to 49.78 | 49.86 to 50.55 | 50.65 to 50.81 | 49.50 to 49.89 | transistors, `model` |
+| Wire loads doubled: return loss 4 to 8 GHz | stretch: at least 8 dB | 10.08 dB | 9.67 dB | 9.50 dB | 10.23 dB | transistors, `model` |
 
 The crosstalk ratio at tt misses its stretch goal at the trained codes (0, 3), because the quiet eye
-is large. `doc/failures.rst` keeps the note. The model eye at ss_hot is 19.8% from the transistor
-eye, at the edge of its 20% row, and with every wire load doubled at ss_hot it is 57.7% off, where
-no row holds it. `doc/wire_load_study.rst` gives the wire-load study from the same run.
+is large. Design failures keeps the note, under Crosstalk ratio under its stretch goal at the new
+codes. With its rising and falling edge responses the model eye lies within 2.5% of the transistor
+eye at every corner, and within 8.2% with every wire load doubled. The characterisation took 189 CPU
+s in the model bench at ss_hot, which is over the plan's 3 CPU minutes. The Wire-load study covers
+the runs of the same sign-off with doubled wire loads.
 
 ### Characterisation step and fit start
 
@@ -135,73 +144,88 @@ that meet each victim bit in the transistor run.
 
 ### CPU time and verdict
 
-That `.ci/run` took 26.3 minutes (1575 s) on 8 cores: 1.6 for the set-up and the tests, 19.3 for
-the rows and 5.4 for the four faults. It ended SIGNOFF OPEN: 61 of 62 rows passed, the one left is
-the comparator's trim range, which stands in `signoff/pending`, and all four faults were caught.
-Every figure of the table above but the CPU times is the same as in the run of commit 8048ffe, and the eyes, the
-return loss, the training trace and the bathtub redrawn from this run came out byte for byte the
-same as those drawn from that one.
+That `.ci/run` took 38.6 minutes (2317 s) on 8 cores: 2.6 for the set-up and the 537 tests, 25.6
+for the rows and 10.4 for the four faults. This is 8.6 minutes over the specification's aim of 30
+minutes. It ended SIGNOFF OPEN: 66 of 67 rows passed, the one left is the comparator's trim range,
+which stands in `signoff/pending`, and all four faults were caught. The faults' time was set by the
+layout fault's flow run (621 s) and by the pull-up fault's model bench, whose four corners ran two at
+a time (245 + 331 s and 311 + 300 s).
 
-The duration moves by minutes from run to run on this machine, because the same decks take up to a
-third more CPU in one run than in another. The machine had been restarted just before this run, and
-its decks took the least CPU so far (the characterisation's PRBS run at ss_hot 57 CPU s, against 60
-to 65 in the run of 8048ffe and 83 in the run of 52f8f64). Two changes since 8048ffe save CPU in
-every run: the lane and model benches build one Verilator model a corner in place of two, which
+Since the run of commit 535138b the leg was redesigned and the model takes two edge responses a
+leg. The eyes, the energy, the tap buffers' edges and the model eye moved, and training at ss_hot
+now picks (0, 4). The figures of ser2, serializer, hr_mux, ckrx, zcal_cmp, the channel and the flow
+came out the same as in that run.
+
+The CPU of the same decks moves from run to run on this machine, and so the duration moves by
+minutes. The benches whose decks did not change since the run of 535138b took more CPU in this one:
+the flow 1038 CPU s against 635, ckrx 18.3 CPU minutes against 14.0 and ser2 11.3 against 9.1. Other
+decks changed since that run. Besides the leg, the characterisation now fits rising and falling
+edge responses from a PRBS31 run, and the output impedance runs take steps of up to 8 ps since the
+run of 9882ca7 (5 ps there and 10 ps before). Two changes made before the run of 535138b save CPU
+in every run: the lane and model benches build one Verilator model a corner in place of two, which
 saves about 27 CPU s in each of the 14 runs, and the flow's waiting threads sleep in place of
 spinning (`OMP_WAIT_POLICY=PASSIVE`), which took the flow from 1260 to 1073 CPU s for the same
-routed layout in a test beside four busy processes. Earlier runs of the whole `.ci/run`:
+routed layout in a test beside four busy processes. Earlier runs of the whole `.ci/run`, all on
+clean clones:
 
 | Commit | Duration | Rows | Faults | Verdict |
 |---|---|---|---|---|
+| d89204f | 38.6 min | 25.6 min | 10.4 min | SIGNOFF OPEN, 66 of 67 rows, 4 of 4 faults |
+| 9882ca7 | 48.8 min | 29.3 min | 17.5 min | SIGNOFF FAIL, the pull-up fault's model bench found no operating point at ff_cold |
+| 5ed1b83 | 55.6 min | 38.5 min | 14.8 min | SIGNOFF FAIL, one zout_mc mismatch seed stopped on a singular matrix, and the pull-up fault's return-loss deck found no operating point at ss_cold (the run shared the machine with other work) |
 | 535138b | 26.3 min | 19.3 min | 5.4 min | SIGNOFF OPEN, 61 of 62 rows, 4 of 4 faults |
 | 52f8f64 | 42.3 min | 29.7 min | 10.0 min | SIGNOFF OPEN, 61 of 62 rows, 4 of 4 faults |
 | 8048ffe | 34.5 min | 24.5 min | 7.8 min | SIGNOFF OPEN, 61 of 62 rows, 4 of 4 faults |
-| c65eaad | 42.4 min | 30.0 min | 10.0 min | SIGNOFF FAIL, the model bench raised after the pull-up fault stopped training (`doc/failures.rst`) |
+| c65eaad | 42.4 min | 30.0 min | 10.0 min | SIGNOFF FAIL, the model bench raised after the pull-up fault stopped training (Design failures, Stopped step that had already ended) |
 
-The benches' own CPU figures in the run of 535138b are below. A bench that prints no CPU figure is
+Design failures gives the causes of the two failed runs of 5ed1b83 and 9882ca7 and their fixes,
+under Idle leg with floating pull-down gates.
+
+The benches' own CPU figures in the run of d89204f are below. A bench that prints no CPU figure is
 marked so. Each figure charges every simulator and every step to the run that started it.
 
 | Bench | Runs | CPU minutes | Of which | Longest run, wall |
 |---|---|---|---|---|
-| lane | 4 corners, 2 with doubled wire loads, quiet lane at tt | 58.8 | characterisation 10.6, switching lane runs 38.0 (1.87 to 2.28 CPU s a bit), quiet lane 5.9 | 14.0 min |
-| model | 4 corners, 4 with doubled wire loads | 32.0 | characterisation 14.6 | 4.3 min |
-| zout_mc | 8 seeds at tt | 16.3 | | 7.1 min |
-| ckrx | 4 corners, 8 mismatch seeds at tt | 14.0 | mismatch seeds 10.7, start-up runs 2.1 | 4.9 min |
-| flow | 1, on every core | 10.6 | | 5.2 min |
-| ser2 | 4 corners | 9.1 | | 3.8 min |
-| serializer | 4 corners | 3.4 | | 1.6 min |
+| lane | 4 corners, 2 with doubled wire loads, quiet lane at tt | 74.1 | characterisation 15.6, switching lane runs 45.0 (2.31 to 2.49 CPU s a bit), quiet lane 7.7 | 17.7 min |
+| model | 4 corners, 4 with doubled wire loads | 43.6 | characterisation 21.1 | 6.3 min |
+| zout_mc | 8 seeds at tt | 25.4 | | 11.3 min |
+| ckrx | 4 corners, 8 mismatch seeds at tt | 18.3 | mismatch seeds 13.8, start-up runs 2.8 | 6.4 min |
+| flow | 1, on every core | 17.3 | | 7.7 min |
+| ser2 | 4 corners | 11.3 | | 5.5 min |
+| serializer | 4 corners | 4.1 | | 2.2 min |
 | zcal_cmp | 4 corners | 3.2 | | 1.1 min |
-| logic | 1 | 0.5 | | 2.2 min |
-| channel, leg, hr_mux, tap_buf, reset | 4 corners each, reset and channel 1 | not printed | | 0.3 min |
+| logic | 1 | 0.6 | | 2.0 min |
+| channel, leg, hr_mux, tap_buf, reset | 4 corners each, reset and channel 1 | not printed | | 0.5 min |
 
-The characterisation of a corner took 84 to 154 CPU s in each of the 14 runs of the model and lane
-benches, against the plan's 3 CPU minutes. Its steps at ss_hot, in the model bench, with the
-Verilator build that runs beside it:
+The characterisation of a corner took 121 to 189 CPU s in each of the 14 runs of the model and lane
+benches, against the plan's 3 CPU minutes, which the model bench at ss_hot exceeded by 9 s. Its
+steps at ss_hot, in the model bench, with the Verilator build that runs beside it:
 
 | Step | CPU s at ss_hot |
 |---|---|
-| leg trim sweep | 7 |
-| clock receiver settling, two runs | 39 |
-| PRBS run through the receiver, tap muxes, driver and channel, and the fit | 57 |
-| channel crosstalk | 5 |
-| replica tables | 1 |
-| comparator offsets | 14 |
-| characterisation, total | 123 |
-| Verilator build of `verif/link_sim.sv` (calibration, training and the evaluation top), beside it | 42 |
+| leg trim sweep | 12 |
+| clock receiver settling, two runs | 47 |
+| PRBS31 run through the receiver, tap muxes, driver and channel, and the fit of both edge responses | 93 |
+| channel crosstalk | 11 |
+| replica tables | 4 |
+| comparator offsets | 21 |
+| characterisation, total | 189 |
+| Verilator build of `verif/link_sim.sv` (calibration, training and the evaluation top), beside it | 56 |
 
-The flow took 5.2 minutes in the rows, where it shared the machine with other runs, and 5.3 minutes
-as the layout fault's run, against the plan's 6.
+The flow took 7.7 minutes in the rows, where it shared the machine with other runs, and 10.4
+minutes as the layout fault's run, so both runs are over the plan's 6.
 
 Calibration and training on the model, with the real logic in Verilator, find these codes. Each
 model and lane bench finds them itself at its corner, and every bench at a corner found the same
-codes in this run.
+codes in this run. The runs with doubled wire loads found the same codes too, with margins smaller
+by 6 to 8 mV.
 
 | Corner | cmp_trim | trim_p (margin) | trim_n (margin) | pre, post | Winning margin |
 |---|---|---|---|---|---|
-| tt | 32 | 30 (30) | 31 (31) | 0, 3 | 120 mV |
-| ss_hot | 32 | 47 (16) | 47 (16) | 0, 5 | 84 mV |
-| ss_cold | 32 | 42 (21) | 42 (21) | 0, 4 | 102 mV |
-| ff_cold | 32 | 14 (14) | 15 (15) | 0, 3 | 136 mV |
+| tt | 32 | 30 (30) | 31 (31) | 0, 3 | 124 mV |
+| ss_hot | 32 | 47 (16) | 47 (16) | 0, 4 | 100 mV |
+| ss_cold | 32 | 42 (21) | 42 (21) | 0, 4 | 108 mV |
+| ff_cold | 32 | 14 (14) | 15 (15) | 0, 3 | 132 mV |
 
 ![Far-end eye at typical](doc/figures/eye_tt.png)
 
@@ -209,15 +233,15 @@ codes in this run.
 over its compared bits, and `eye_ss_hot.png`, `eye_ss_cold.png` and `eye_ff_cold.png` are the other
 corners (`benches/plot_eye.py`, through `make corner-figures` from that run's folders; each title
 names the equivalent `signoff sim` command). From the same run, `doc/figures/taps_tt.png` shows the
-tap weights against code at tt (`benches/plot_taps.py`), `doc/figures/return_loss.png` the return
-loss of every model bench run (`benches/plot_rl.py`), and `doc/figures/training_tt.png` and
+tap weights against code at tt (`benches/plot_taps.py`, whose title names the run),
+`doc/figures/return_loss.png` the return loss of every model bench run (`benches/plot_rl.py`), and
+`doc/figures/training_tt.png` and
 `doc/figures/bathtub_tt.png` the training trace and the bathtub of the model bench at typical
 (`benches/plot_model.py`). `doc/figures/channel.png` shows the channel's loss and far-end crosstalk
 (`benches/plot_channel.py`), and `doc/figures/tx_ctrl_routed.png` the routed logic
 (`benches/plot_flow.py`, from `make flow` on two cores at commit 9cc8642, whose slacks and
-violations this run repeats). The wire-load
-sweep (`make wire-sweep`) was not run again for these circuits, so its table and plot are not in
-this release.
+violations this run repeats). The wire-load sweep (`make wire-sweep`) was not run again for these
+circuits, so its table and plot are not in this release.
 
 ## Use
 
@@ -242,7 +266,7 @@ by make on first use.
 | `make area` | writes the analog area estimate to `doc/area.txt` |
 | `make corner-figures SIGNOFF_SPEC=... SIGNOFF_RUN=...` | draws the eyes at every corner, the tap plot and the return loss from a sign-off's folders |
 | `make char-step` | checks the characterisation's time step and fit start at ss_hot against 1 ps steps and a fit from 1.2 ns (not in CI) |
-| `make model-params` | writes the model parameter files of the four corners into `tests/cases/`, each with the digest of the circuits it came from |
+| `make model-params` | writes the model parameter files of the four corners into `tests/cases/`, each with the digest of the circuits, channel and characterising modules it came from |
 | `make figures` | redraws the eye and channel plots from the latest typical runs |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/texra.toml` |
 
@@ -254,13 +278,14 @@ at the slow corner.
 
 Benches share no results. The model bench and the lane bench run from one script,
 `benches/lane.py`, and each characterises its corner itself in its own run folder: the leg trim
-sweep, the clock receiver's settling, a PRBS run through the receiver, ffe_mux, tap buffers, legs,
-pads and channel, the channel's crosstalk, the replicas and the comparator. Each then calibrates and
-trains the real logic on that model in its own Verilator build. The model bench goes on to measure
-the driver on transistors at the codes it found (output impedance, tap weights and return loss),
-and the lane bench to the whole transistor lane, which at typical runs beside the same lane with
-the aggressors quiet. A receiver that does not settle, or a calibration or training that does not
-converge, fails the bench with the figure it reached.
+sweep, the clock receiver's settling, a PRBS31 run through the receiver, ffe_mux, tap buffers, legs,
+pads and channel, fitted as each leg's rising and falling edge responses, the channel's crosstalk,
+the replicas and the comparator. Each then calibrates and trains the real logic on that model in
+its own Verilator build. The model bench goes on to measure the driver on transistors at the codes
+it found (output impedance, tap weights and return loss), and the lane bench to the whole
+transistor lane, which at typical runs beside the same lane with the aggressors quiet. A receiver
+that does not settle, or a calibration or training that does not converge, fails the bench with the
+figure it reached.
 
 Within a run, the steps that do not wait for each other go side by side, each in a Python process
 of its own (`benches/steps.py`): the leg sweep, the receiver settling, the channel crosstalk, the
@@ -280,9 +305,10 @@ mismatch seed counts as settled when the duty change still to come, read from th
 is under 0.3% in both halves of the window, and its figures are taken at the loop's rest.
 
 The logic bench has no corner, so it reads the model parameter files of the four corners from
-`tests/cases/`. Each carries the digest of the `circuits/` files it came from, and the logic bench
-fails when that digest differs from the tree's. Its time-out case builds the logic bench with a
-sampler from `verif/` that never answers, in place of the model's.
+`tests/cases/`. Each carries a digest of the files it came from, every file under `circuits/` and
+`channel/` and the characterising modules in `benches/` (`benches/provenance.py`), and the logic
+bench fails when that digest differs from the tree's. Its time-out case builds the logic bench with
+a sampler from `verif/` that never answers, in place of the model's.
 
 `doc/datasheet.rst` is the user guide for integrators. It gives the pins, the clock interface, the
 modes, the register map, calibration and training with their time-outs, the results at every
@@ -313,11 +339,10 @@ reach within its ports after three recorded attempts, and stays printed as unmet
 figure: the trim pair copies the input pair, so each step is a fixed fraction of the supply, and a
 step of at most 2 mV gives at most 57 mV over 31.5 codes at 0.665 V against 60 mV.
 
-The whole `.ci/run` took 26.3 minutes in the run above, within the specification's aim of 30
-minutes and the 35 that the sign-off's own budget allows. Earlier runs of nearly the same benches
-took 34.5 and 42.3 minutes, because the same decks take up to a third more CPU from one run to the
-next on this machine (see CPU time above). The lanes, the model bench and the mismatch runs take
-most of its CPU time.
+The whole `.ci/run` took 38.6 minutes in the run above, over the specification's aim of 30 minutes
+and over the 35 that the sign-off's own budget allows. Earlier runs took 26.3 to 55.6 minutes, and
+the CPU of the same decks moves from one run to the next on this machine (see CPU time and verdict
+above). The lanes, the model bench and the mismatch runs take most of its CPU time.
 
 `doc/failures.rst` keeps the design failures met so far with their causes and fixes.
 `doc/design_review.rst` keeps the findings of the reviews with the run that covers each.
