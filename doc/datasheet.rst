@@ -1294,8 +1294,8 @@ These parts were not checked or are not met. Treat them as open when you integra
   621 s as the run of the ``byte_clock_half_rate`` fault, both over the 6 minutes that the design
   aims at.
 - Durations and CPU times move from run to run on this machine, for the same decks as well. The
-  whole ``.ci/run`` took 26.3 to 55.6 minutes in the seven runs from commit c65eaad to commit
-  d89204f. The runs at commits 5ed1b83 and 9882ca7 ended with SIGNOFF FAIL on simulator runs of the
+  whole ``.ci/run`` took 26.3 to 55.6 minutes in the eight runs from commit c65eaad to commit
+  6c2de8e. The run of 6c2de8e gave every figure of the run of d89204f and took 45.0 minutes. The runs at commits 5ed1b83 and 9882ca7 ended with SIGNOFF FAIL on simulator runs of the
   leg that found no operating point or stopped, which are fixed since (see Design failures, Idle leg
   with floating pull-down gates).
 - The far-end margin counter that training needs was exercised only as the model's sampler. The

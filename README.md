@@ -165,11 +165,15 @@ run of 9882ca7 (5 ps there and 10 ps before). Two changes made before the run of
 in every run: the lane and model benches build one Verilator model a corner in place of two, which
 saves about 27 CPU s in each of the 14 runs, and the flow's waiting threads sleep in place of
 spinning (`OMP_WAIT_POLICY=PASSIVE`), which took the flow from 1260 to 1073 CPU s for the same
-routed layout in a test beside four busy processes. Earlier runs of the whole `.ci/run`, all on
-clean clones:
+routed layout in a test beside four busy processes. The next run, of commit 6c2de8e, differs
+only in the Verilator builds of the model and logic benches. It gave every figure but the CPU
+times the same and took 45.0 minutes, because the same decks took 20 to 25% more CPU (the lanes
+5448 CPU s against 4443, the model bench 3253 against 2616). Earlier runs of the whole
+`.ci/run`, all on clean clones:
 
 | Commit | Duration | Rows | Faults | Verdict |
 |---|---|---|---|---|
+| 6c2de8e | 45.0 min | 31.5 min | 10.5 min | SIGNOFF OPEN, 66 of 67 rows, 4 of 4 faults, every figure but the CPU times the same as at d89204f |
 | d89204f | 38.6 min | 25.6 min | 10.4 min | SIGNOFF OPEN, 66 of 67 rows, 4 of 4 faults |
 | 9882ca7 | 48.8 min | 29.3 min | 17.5 min | SIGNOFF FAIL, the pull-up fault's model bench found no operating point at ff_cold |
 | 5ed1b83 | 55.6 min | 38.5 min | 14.8 min | SIGNOFF FAIL, one zout_mc mismatch seed stopped on a singular matrix, and the pull-up fault's return-loss deck found no operating point at ss_cold (the run shared the machine with other work) |
@@ -340,7 +344,7 @@ figure: the trim pair copies the input pair, so each step is a fixed fraction of
 step of at most 2 mV gives at most 57 mV over 31.5 codes at 0.665 V against 60 mV.
 
 The whole `.ci/run` took 38.6 minutes in the run above, over the specification's aim of 30 minutes.
-Earlier runs took 26.3 to 55.6 minutes, and the CPU of the same decks moves from one run to the
+Other runs took 26.3 to 55.6 minutes, and the CPU of the same decks moves from one run to the
 next on this machine (see CPU time and verdict above). The lanes, the model bench and the mismatch runs take most of its CPU time.
 
 `doc/failures.rst` keeps the design failures met so far with their causes and fixes.
