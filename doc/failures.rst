@@ -552,3 +552,10 @@ trapezoidal integration, with gmin at 1e-11 and with the default sparse solver, 
 ran clean with end currents within 1 nA of each other, the 8 ps run in 97 CPU s against 131 CPU s
 at 5 ps. The output impedance runs take steps of up to 8 ps, and all eight seeds of ``zout_mc``
 ran at 8 ps with the same worst value, 49.24 ohm, as at 5 ps.
+
+Characterisation at 5 ps steps
+------------------------------
+To save CPU in each of the characterisations of a sign-off, the PRBS run was tried with steps of up
+to 5 ps. ``make char-step`` at ss_hot, on commit 2a6e9d4 with that step, put the model eye 2.73%
+from the one made with 1 ps steps (254.39 against 261.52 mV), against the 0.5% that the step may
+cost, for a PRBS run of 74 CPU s. The run keeps its 3 ps steps.

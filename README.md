@@ -132,9 +132,12 @@ codes and aggressor launches. The choice may move the model eye by at most 0.5%.
 | commit f81e8df with the step constant at 3 ps, the code of commit cfe07da | 3 ps, 1.2 ns | 89 CPU s | 252.61 mV | 0.18% (PASS) |
 | commit f81e8df with the step constant at 2 ps | 2 ps, 1.2 ns | 116 CPU s | 252.47 mV | 0.13% (PASS) |
 | commit 5ed1b83, before the keepers of the idle leg | 1.5 ps, 1.2 ns | 130 CPU s | 218.92 mV | 0.29% (PASS) |
+| commit 2a6e9d4 with the step constant at 5 ps, against its own 1 ps run (254 CPU s, 261.52 mV) | 5 ps, 1.2 ns | 74 CPU s | 254.39 mV | 2.73% (FAIL) |
 | reference of the first two rows | 1 ps, 1.2 ns | 208 to 211 CPU s | 252.15 mV | |
 
-The first two rows trained to (0, 4) and the third to (0, 5), which is why its eye differs.
+The first two rows trained to (0, 4), the third to (0, 5) and the fourth to (0, 3), which is why
+their eyes differ. At 5 ps the PRBS run would save about 15 CPU s in each characterisation, but
+the model eye moves by more than the 0.5% that the step may cost, so the run keeps 3 ps.
 Earlier runs of the same target, on working trees with the leg as it was before commit 4106759,
 put 2 ps steps 0.54% and 3 ps steps fitted from 0.5 ns 1.73% from the reference, and a fit from
 0.5 ns 0.57% from it even at 1 ps, because the run starts from zero. The settled leg takes the
