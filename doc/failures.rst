@@ -559,3 +559,11 @@ To save CPU in each of the characterisations of a sign-off, the PRBS run was tri
 to 5 ps. ``make char-step`` at ss_hot, on commit 2a6e9d4 with that step, put the model eye 2.73%
 from the one made with 1 ps steps (254.39 against 261.52 mV), against the 0.5% that the step may
 cost, for a PRBS run of 74 CPU s. The run keeps its 3 ps steps.
+
+Flow time at a lower placement density
+--------------------------------------
+The flow takes longer than the 6 minutes that the plan gives it, and most of that is the detailed
+router's first two passes. With three flows of commit 2a6e9d4 side by side, a placement density of
+0.30 in place of 0.45, and the same with a core utilisation of 20% in place of 30%, still left 460
+and 476 violations after the first pass (489 as set), and the flows took 699 and 726 s against 710
+s. The flow keeps its 30% and 0.45.
