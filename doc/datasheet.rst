@@ -943,11 +943,10 @@ overhead factor that covers contacts, diffusion breaks, well ties and supply rai
 draws no resistor or capacitor, so resistors are taken as strips of 500 ohm a square, 0.1 um
 wide on a 0.2 um pitch (25 kohm/um2), and capacitors as metal finger capacitors of 2 fF/um2.
 Wire loads are not counted, and the pads are bumps with ESD, outside the estimate. The analog
-rows come from ``make area`` on the circuits as last changed in commit 98578cf, before the leg was
-redesigned in commit 4106759, and were not counted again for this table. The ``tx_ctrl`` row is the
-flow's cell area in the sign-off of commit d89204f.
+rows come from ``make area`` on the circuits as last changed in commit 9ba5d33 (``doc/area.txt``).
+The ``tx_ctrl`` row is the flow's cell area in the sign-off of commit d89204f.
 
-.. list-table:: Analog area estimate (``make area``, circuits as last changed in commit 98578cf)
+.. list-table:: Analog area estimate (``make area``, circuits as last changed in commit 9ba5d33)
    :header-rows: 1
    :widths: 22 8 9 11 9 10 10 10 11
 
@@ -1007,22 +1006,22 @@ flow's cell area in the sign-off of commit d89204f.
      - 5.99
    * - ``sst_leg`` in the driver
      - 48
-     - 16032
+     - 16800
      - 20019.7
      - 0.0
-     - 116.87
+     - 122.47
      - 800.79
      - 0.00
-     - 917.66
+     - 923.26
    * - ``zcal`` (12 ``sst_leg``, ``zcal_cmp``)
      - 1
-     - 4220
+     - 4412
      - 12948.7
      - 280.0
-     - 30.76
+     - 32.16
      - 517.95
      - 140.00
-     - 688.71
+     - 690.11
    * - Analog total
      -
      -
@@ -1031,7 +1030,7 @@ flow's cell area in the sign-off of commit d89204f.
      -
      -
      -
-     - 1859.06
+     - 1866.06
    * - ``tx_ctrl`` (logic, standard cells from the flow)
      -
      -
@@ -1043,7 +1042,7 @@ flow's cell area in the sign-off of commit d89204f.
      - 337
 
 Resistors set the analog area. Each leg carries about 417 kohm in its 14 branches, so the 48
-driver legs and the 12 replica legs hold 1001 um2 of the 1859 um2, and the binary-weighted
+driver legs and the 12 replica legs hold 1001 um2 of the 1866 um2, and the binary-weighted
 resistor DAC of the comparator's offset trim (7.9 Mohm) holds another 316 um2. The clock
 receiver's 379 fF of capacitors add 190 um2. A denser resistor shrinks the estimate in
 proportion.
