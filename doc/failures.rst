@@ -551,7 +551,9 @@ with that inverter. On that seed's held-pad deck, steps of up to 10 ps also fail
 trapezoidal integration, with gmin at 1e-11 and with the default sparse solver, while 8, 7 and 5 ps
 ran clean with end currents within 1 nA of each other, the 8 ps run in 97 CPU s against 131 CPU s
 at 5 ps. The output impedance runs take steps of up to 8 ps, and all eight seeds of ``zout_mc``
-ran at 8 ps with the same worst value, 49.24 ohm, as at 5 ps.
+ran at 8 ps with the same worst value, 49.24 ohm, as at 5 ps. At ss_hot, the corner with the least
+settling margin, the model bench's eight output impedance figures at the trained codes moved by at
+most 0.001 ohm between 5 ps (sign-off of commit 9882ca7) and 8 ps (sign-off of commit d89204f).
 
 Characterisation at 5 ps steps
 ------------------------------
