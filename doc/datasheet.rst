@@ -195,7 +195,9 @@ phase, and the 8 GHz nominal lies between the two ends. Its setup and hold margi
 The clock receiver holds the 8 GHz duty cycle with a loop that senses at the ``ffe_mux`` clock
 pins. It took 11.26 ns at ss_hot and 11.00 ns at ss_cold from power-up to a clock within 1% duty
 cycle (transistors, ``ckrx`` bench in the sign-off of commit d89204f). Allow the loop this time
-before you send data.
+before you send data. This time holds from power-up only. Keep ``ckp`` and ``ckn`` running while
+the supply is on, because after a stop the loop's averages run to the rails and the loop takes far
+longer to settle.
 
 Operating modes
 ---------------
@@ -544,7 +546,7 @@ and the training row read 0 there against the 1 it needs.
      - 3.52 dB
      - 3.52 dB
      - transistors, ``model``
-   * - Joint de-emphasis and preshoot at (4, 7)
+   * - Joint de-emphasis, and peak over the level after a transition, at (4, 7)
      - at least 6 dB and 3 dB
      - 18.06 / 3.52 dB
      - 18.05 / 3.51 dB
@@ -792,8 +794,15 @@ Each borrowed leg moves about 14.6 mV of weight from main to its tap at tt, out 
 every leg on main. Post-cursor
 de-emphasis is 20 log10((w_main + w_post) / (w_main - w_post)) with pre at 0, and pre-cursor
 preshoot is 20 log10((w_main + w_pre) / (w_main - w_pre)) with post at 0. With both taps on, the
-steady level is w_main - w_pre - w_post, the level after a transition w_main + w_post - w_pre and
-the peak w_main + w_pre + w_post.
+pad has four levels: the steady level w_main - w_pre - w_post, the level before a transition
+w_main + w_pre - w_post, the level after a transition w_main + w_post - w_pre and the peak
+w_main + w_pre + w_post. The joint de-emphasis is the level after a transition over the steady
+level, and the joint preshoot is the level before a transition over the steady level. The joint
+rows of the results table at (4, 7) give the de-emphasis (18.06 dB at tt) and the peak over the
+level after a transition (3.52 dB at tt), which is not the preshoot. The bench drives the steady,
+after-transition and peak states only. Taking the taps as adding linearly, as the tap weights do,
+its levels give a joint preshoot of about 14 dB at (4, 7) at every corner (worked out from the two
+joint figures of the same run, transistors, ``model`` bench, sign-off of commit d89204f).
 
 .. figure:: figures/bathtub_tt.png
 
@@ -1297,5 +1306,9 @@ These parts were not checked or are not met. Treat them as open when you integra
   6c2de8e. The run of 6c2de8e gave every figure of the run of d89204f and took 45.0 minutes. The runs at commits 5ed1b83 and 9882ca7 ended with SIGNOFF FAIL on simulator runs of the
   leg that found no operating point or stopped, which are fixed since (see Design failures, Idle leg
   with floating pull-down gates).
+- Icarus Verilog 13 evaluates tx_ctrl's port expression ``.idle(mode == MODE_IDLE)`` as false, so
+  in Icarus every main select is driven in reset and in electrical idle. Verilator and the
+  synthesised logic clear them. Simulate the logic's behaviour in Verilator. The Icarus reset test
+  checks only for unknown outputs.
 - The far-end margin counter that training needs was exercised only as the model's sampler. The
   receiver slice is later work.

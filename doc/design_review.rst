@@ -401,3 +401,23 @@ module was missing, and the lane, zout and rl benches measured on the codes of a
 not converged. The cache and every stand-in are gone. Each bench simulates what it reads in its own
 run folder, and a receiver that does not settle or a calibration or training that does not converge
 fails every bench that needs its state or codes, printing the figure it reached.
+
+Review of the documents for integrators
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The documents omitted ngspice 45's parameter substitution on tx_lane's 101 ports, the
+       running host clock and Icarus's idle selects, and called peak over after-transition level
+       the joint preshoot.
+     - low
+     - Each stated where integrators look.
+     - README, Use; datasheet

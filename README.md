@@ -77,7 +77,7 @@ and a limit in parentheses is a design figure that no row judges.
 | Pad node, pad cell and die side | (plan: 150 fF times cap_scale plus 90 fF) | 257.7 fF | 274.8 fF | 285.4 fF | 246.1 fF | transistors, `model` |
 | Post-cursor de-emphasis at post 7 | at least 6 dB | 7.60 dB | 7.59 dB | 7.59 dB | 7.60 dB | transistors, `model` |
 | Pre-cursor preshoot at pre 4 | at least 3 dB | 3.52 dB | 3.51 dB | 3.52 dB | 3.52 dB | transistors, `model` |
-| Joint de-emphasis and preshoot at (4, 7) | at least 6 dB and 3 dB | 18.06 / 3.52 dB | 18.05 / 3.51 dB | 18.06 / 3.52 dB | 18.06 / 3.52 dB | transistors, `model` |
+| Joint de-emphasis, and peak over the level after a transition, at (4, 7) | at least 6 dB and 3 dB | 18.06 / 3.52 dB | 18.05 / 3.51 dB | 18.06 / 3.52 dB | 18.06 / 3.52 dB | transistors, `model` |
 | Taps at code 0, both taps monotonic | at most 0.1 dB, monotonic | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | 0.00 dB, yes | transistors, `model` |
 | Calibration and training converge | converged | yes | yes | yes | yes | model and RTL, `model` |
 | Time-out with 1200 ohm and with 75 ohm | both reported | yes | yes | yes | yes | model and RTL, `model` |
@@ -257,6 +257,10 @@ Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, KLayout and the
 every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is
 signed off. The Python packages (numpy, scikit-rf, matplotlib, pytest and pytest-xdist) are installed into `build/venv`
 by make on first use.
+
+ngspice 45 replaces a node that is named like a parameter with the parameter's value on an X line
+of more than 100 nodes. tx_lane has 101 ports, so name its supply nodes apart from every `.param`.
+With `.param vdd` and a node `vdd`, the lane is left unpowered and ngspice reports no error.
 
 | Command | What it does |
 |---|---|
