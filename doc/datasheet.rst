@@ -798,7 +798,7 @@ pad has four levels: the steady level w_main - w_pre - w_post, the level before 
 w_main + w_pre - w_post, the level after a transition w_main + w_post - w_pre and the peak
 w_main + w_pre + w_post. The joint de-emphasis is the level after a transition over the steady
 level, and the joint preshoot is the level before a transition over the steady level. The joint
-rows of the results table at (4, 7) give the de-emphasis (18.06 dB at tt) and the peak over the
+row of the results table at (4, 7) gives the de-emphasis (18.06 dB at tt) and the peak over the
 level after a transition (3.52 dB at tt), which is not the preshoot. The bench drives the steady,
 after-transition and peak states only. Taking the taps as adding linearly, as the tap weights do,
 its levels give a joint preshoot of about 14 dB at (4, 7) at every corner (worked out from the two

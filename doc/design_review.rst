@@ -416,8 +416,8 @@ Review of the documents for integrators
      - Covered by
    * - 34
      - The documents omitted ngspice 45's parameter substitution on tx_lane's 101 ports, the
-       running host clock and Icarus's idle selects, and called peak over after-transition level
-       the joint preshoot.
+       running host clock and Icarus's idle selects, and called the peak over the after-transition
+       level the joint preshoot.
      - low
      - Each stated where integrators look.
      - README, Use; datasheet
